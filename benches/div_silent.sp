@@ -1,0 +1,68 @@
+div_silent: divider with the tank silent, with a 5 mV residual, and with the smallest swing
+.option num_threads=1
+.param fin=4.8g vamp=0 vcm=1.0
+.include $ROOT/spice/divider.spice
+
+* SUPPLY AND BIAS
+vsup vdd 0 {vdd}
+ibuf vdd ib_buf 25u
+icml vdd ib_cml 25u
+
+* TANK STAND-IN HELD AT ITS COMMON MODE, 50 OHM PER SIDE
+vsp sp 0 sin({vcm} {vamp} {fin} 0 0 0) ac 1
+vsn sn 0 sin({vcm} {vamp} {fin} 0 0 180)
+rsp sp in_p 50
+rsn sn in_n 50
+
+* N = 32
+xdiv in_p in_n fb 0 0 0 0 0 0 ib_buf ib_cml vdd 0 divider
+
+* FB LOAD: PFD INPUT, CLK_CNT DIVIDER, WIRE
+cpfd fb 0 5f
+cwfb fb 0 10f
+xcnt fb cnt vdd vdd 0 tspc_div2
+
+.control
+set num_threads=1
+
+* INPUT CAPACITANCE OF DIV_BUFFER AT 4.8 GHZ, IN_N AC GROUNDED THROUGH ITS 50 OHM
+ac lin 1 4.8g 4.8g
+let yin = -i(vsp)/v(in_p)
+let cin = imag(yin)/(2*pi*4.8e9)*1e15
+echo input_cap_ff = $&cin
+
+* SILENT FOR 1 US
+tran 4.1p 1u 0 4.1p
+let high1 = v(fb) gt 0.9
+let n1 = length(high1)
+let step1 = high1[1,n1-1] - high1[0,n1-2]
+let rises1 = mean(step1 gt 0.5) * (n1 - 1)
+echo silent_fb_edges = $&rises1
+
+* 5 MV PEAK RESIDUAL AT 4.8 GHZ FOR 200 NS
+alterparam vamp=0.005
+reset
+tran 4.1p 200n 0 4.1p
+let high2 = v(fb) gt 0.9
+let n2 = length(high2)
+let step2 = high2[1,n2-1] - high2[0,n2-2]
+let rises2 = mean(step2 gt 0.5) * (n2 - 1)
+echo residual_fb_edges = $&rises2
+
+* SMALLEST SWING, 0.15 V PEAK PER SIDE AT 4.62 GHZ
+alterparam vamp=0.15
+alterparam fin=4.62g
+reset
+tran 4.3p 40n 0 4.3p
+meas tran tin3 trig v(in_p) val=1.0 rise=20 targ v(in_p) val=1.0 rise=60
+meas tran tfb3 trig v(fb) val=0.9 rise=2 targ v(fb) val=0.9 rise=4
+if tin3 > 0 and tfb3 > 0
+  let cyc3 = (tfb3/2)/(tin3/40)
+  let err3 = abs(floor(cyc3 + 0.5) - 32) + floor(abs(cyc3 - floor(cyc3 + 0.5)) * 20)
+  echo small_swing_cycles = $&cyc3
+  echo small_swing_count_error = $&err3
+else
+  echo small_swing_count_error failed
+end
+.endc
+.end

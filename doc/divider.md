@@ -1,0 +1,97 @@
+# Feedback divider
+
+The divider takes tank A (a_p, a_n) and returns fb at f_osc / N to the PFD. It is a Vaucher chain of five 2/3 cells with range extension: div_buffer, one CML cell (cml_div23) and four TSPC cells (tspc_div23). The SPICE level is `spice/divider.spice`. Its subcircuit `divider` wraps `divider_core`, which is the same netlist with one supply per cell group so that benches can measure the current of each group.
+
+## Operation
+
+Every cell holds a toggle flop T and a modulus flop M, both clocked by the cell's own input:
+
+- T toggles on every clock edge unless M and p are both high, in which case it stays low for one more input cycle (divide by 3).
+- M samples mod_in while T is high, so it goes high for exactly one input cycle after T falls, once per chain period.
+- out is the inverse of T, so the next cell triggers on the falling edge of T. The next cell's mod_out then changes just after the edge at which this cell samples it, which gives two input periods of setup.
+
+fb is the mod_out of cml_div23. It is a TSPC flop inside that cell which samples mod_in (the mod_out of the first TSPC cell) on the rising edge of out. fb therefore rises once every N input cycles, on an edge of the first cell's output, and stays high for one period of that output (2 or 3 input cycles).
+
+With the tank silent, div_buffer holds its output at a fixed polarity through a built-in input offset, so the CML latches stand still instead of oscillating on their own.
+
+## Programming
+
+| N | ext | p4 | p3 | p2 | p1 | p0 |
+|---|---|---|---|---|---|---|
+| 16 | 1 | x | 0 | 0 | 0 | 0 |
+| 31 | 1 | x | 1 | 1 | 1 | 1 |
+| 32 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+In general N = 16 + p0 + 2 p1 + 4 p2 + 8 p3 with ext high, and N = 32 + p0 + 2 p1 + 4 p2 + 8 p3 + 16 p4 with ext low. p0 goes to cml_div23, p1 to p4 to the TSPC cells in order. ext goes to the ext port of the fourth cell (xcell3), which then treats its mod_in as high and the fifth cell no longer takes part. The ext ports of the other TSPC cells are tied to vss, and the mod_in of the last cell to vdd. All levels are 0 and vdd and static.
+
+## Cells
+
+| Cell | Ports | Transistors | Contents |
+|---|---|---|---|
+| div_buffer | in_p in_n out_p out_n ibias vdd vss | 4 | lvt pair 12 um / 8 um with 1 mA tail mirror (40:1), 800 ohm loads on a shared 350 ohm |
+| cml_div23 | in_p in_n mod_in mod_out p out ibias vdd vss | 49 | four CML latches (400 uA each, 1.1 kohm loads), AC-coupled CML-to-CMOS converter, TSPC flop for mod_out |
+| tspc_div23 | clk mod_in mod_out p out ext vdd vss | 34 | T and M TSPC flops with the 2/3 logic in their first stages |
+| tspc_div2 | clk out rst_n vdd vss | 13 | TSPC toggle flop, rst_n low holds out low |
+
+The divider has 4 + 49 + 4 x 34 = 189 transistors, and each fb load adds one tspc_div2 (13).
+
+### div_buffer
+
+The input pair is 1.5:1 in width, which gives an input offset of 44 to 58 mV over corners and 97 to 131 mV differential at the output at rest. That is well below the smallest tank swing (0.3 V peak differential) and enough to keep the CML latches from oscillating at ff_m40c_1v89, where a 62 mV rest output was not (doc/failures/div_buffer-offset.md). The shared load resistor sets the output common mode near 1.1 V, because the CML clock switches need that headroom at ss_125c_1v71. The input capacitance is 12.5 to 13.6 fF per side against a 25 fF budget.
+
+### cml_div23
+
+The four latches are the T master and slave and the M master and slave, with a tail, a clock pair, a data pair and a regeneration pair each. The logic is folded into the master latches without a third stacked level:
+
+- In the T master a 14 um device gated by the M slave shares the data pair's source through the p switch. With M high it outweighs the 6 um T pair and holds T low for the extra cycle.
+- In the M master a 12 um device gated by the inverse of mod_in pulls the output low whenever mod_in is low.
+
+The out converter is a 72 fF MIM capacitor from tp into an inverter that is self-biased through 28 kohm, then two inverters. Note that it takes a few nanoseconds after power-up to reach its bias point (the coupling corner is near 80 MHz), so the first fb edges of a run that starts from power-up are not to be trusted.
+
+### tspc_div23
+
+The first stage of the T flop computes T + M p from tb, mb and the inverse of p, and the first stage of the M flop computes the inverse of (mod_in + ext) t. In every first stage the clock PMOS sits next to the output node, because the feedback inputs change while the clock is high and an internal node would otherwise share its charge onto it (doc/failures/tspc_div23-charge-sharing.md).
+
+## Results
+
+All figures are from the schematics with junction areas and the wire estimates of `spice/divider.spice`. The tank is a differential sine through 50 ohm per side at a 1.0 V common mode, and fb is loaded with 5 fF (PFD input), 10 fF of wire and a tspc_div2.
+
+| Bench | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|---|
+| div_ratio | count error, N = 32 at 4.83 GHz (cycles) | 0 | 0 | 0 |
+| div_ratio | count error, N = 31 at 4.65 GHz (cycles) | 0 | 0 | 0 |
+| div_ratio | count error, N = 16 at 2.43 GHz (cycles) | 0 | 0 | 0 |
+| div_toggle | cml_div23 ratio at 6 GHz, set to 3 | 3.000 | 3.000 | 3.000 |
+| div_toggle | cml_div23 ratio at 6 GHz, set to 2 | 2.000 | 1.999 | 2.000 |
+| div_toggle | tspc_div23 ratio at 3.2 GHz, set to 3 | 3.000 | 2.999 | 3.000 |
+| div_toggle | tspc_div23 ratio at 3.2 GHz, set to 2 | 2.000 | 2.000 | 2.000 |
+| div_silent | fb edges, tank silent for 1 us | SILENT_TT | SILENT_SS | SILENT_FF |
+| div_silent | fb edges, 5 mV peak residual for 200 ns | 0 | 0 | 0 |
+| div_silent | count error, 0.15 V peak at 4.62 GHz, N = 32 | 0 | 0 | 0 |
+| div_silent | input capacitance per side (fF) | 13.2 | 13.6 | 12.5 |
+| div_offset | div_buffer input offset (mV) | 50 | 58 | 44 |
+
+The toggle ratios are the output period against the input period over a window of 6 to 10 output periods. A departure of 1e-3 from the integer comes from the converter's bias point still settling inside the window, not from a lost cycle.
+
+Supply current at 4.83 GHz with N = 32 (div_ratio):
+
+| Group | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| div_buffer | 0.90 mA | 0.81 mA | 0.93 mA |
+| cml_div23 | 1.73 mA | 1.60 mA | 1.79 mA |
+| four tspc_div23 | 0.33 mA | 0.33 mA | 0.34 mA |
+
+CPU time of one run on one core:
+
+| Bench | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| div_ratio (three cases, 32 ns each) | 28 s | 28 s | 31 s |
+| div_toggle (four cases, 14 ns each) | 16 s | 16 s | 17 s |
+| div_silent (1 us silent, 200 ns residual, 40 ns small swing) | CPU_SIL_TT | CPU_SIL_SS | CPU_SIL_FF |
+| div_offset (operating point and DC sweep) | 4 s | 3 s | 9 s |
+
+## Limitations
+
+- The divider has 189 transistors against an aim of 120 for the whole-loop deck. The four TSPC cells hold 136 of them, and each needs its 2/3 logic, an inverse of p and the inverters that make t, out and mod_out.
+- The self-biased converter needs a few nanoseconds to settle after power-up, so a deck that starts the divider from rest must allow for that before it counts fb.
+- Only the three corners were run. The crossings (slow and cold, fast and hot at low supply) have not been run yet.

@@ -1,0 +1,106 @@
+# Reference buffer, PFD, phase window and output buffer
+
+The reference reaches the chip through a 50 ohm source and 200 fF of pad and wire. We AC couple it into a self-biased inverter, square it with a second inverter and feed the PFD and the clock divider for clk_ctl. The PFD is a pair of single-clock dynamic flip-flops with a shared NOR reset. The phase window integrates the time in which exactly one of UP and DN is high on an RC ramp, so the reset overlap never counts. The CML output buffer copies tank A into the mixer load.
+
+All figures below are from the schematics (junction areas from the symbol formulas, wire estimates in the benches), run with `signoff sim build/dev/frontend.toml BENCH --corner CORNER`.
+
+## Ports
+
+| Cell | Ports, in netlist order |
+|---|---|
+| ref_buffer | in out vdd vss |
+| pfd | ref div up dn upb dnb vdd vss |
+| phase_window | up dn clk out_of_window vdd vss |
+| cml_out | in_p in_n lo_p lo_n ibias vdd vss |
+
+## ref_buffer
+
+A 0.5 pF MIM capacitor couples the pad into a small inverter (nfet 0.5/0.3, pfet 1.0/0.3) whose input is tied to its output by a 50 kohm res_high_po_0p35. The 25 ns time constant holds the droop of the coupled node to about 0.2 V over a half period. Because the bias settles to the mean of the inverter output, the duty cycle follows the reference and not the trip point of the inverter. A second inverter (2/4) drives the PFD and the tspc_div2 clock input.
+
+The coupling capacitor needs several time constants to settle from the operating point. The bench therefore starts the reference source at mid-supply. In the loop the reference runs long before lock, so this only affects benches.
+
+With the reference stopped the first inverter sits at its trip point. An operating-point run at tt_27c_1v80 gives 30 uA from the supply in that state.
+
+## pfd
+
+Each half holds a dynamic node (hold_ref, hold_div) that falls on the rising input edge once the arm node is high. The arm node is charged while the input is low and reset is low, and it is discharged by reset. The reset is a NOR of the two hold nodes, so the loop from the later input edge to the end of both pulses is three stages long. That sets the reset overlap with no extra delay cells.
+
+Each hold node drives two matched buffers. The true output (up, dn) goes through three inverters. The complement (upb, dnb) goes through two inverters and an always-on transmission gate that stands in for the middle inverter. The last stages of the two paths are sized against each other, so both edges line up within 17 ps at the three corners and within 19 ps at the crossings.
+
+## phase_window
+
+Two series NMOS pairs discharge a 20 fF MIM ramp through an 11 kohm res_high_po_0p35, one pair while up is high and dn is low and the other while dn is high and up is low. Two weak PMOS pairs restore the ramp whenever up equals dn. The reset overlap therefore leaves the ramp alone, and only the phase error discharges it. An inverter on the ramp sets a NOR latch, which drives out_of_window.
+
+The slow restore keeps the ramp below the threshold for a few hundred picoseconds after the pulse ends. Without it the set pulse was a runt and the latch never set.
+
+A TSPC flip-flop samples out_of_window on every rising edge of clk. On the following falling edge of clk a short pulse (three inverter delays) clears the latch, but only if the flip-flop saw it high. out_of_window therefore rises within the offending reference cycle, stays high through at least one rising edge of clk, and falls 260 to 430 ps after the first falling edge of clk that follows such a rising edge. The controller has half a clk period of hold margin. An out-of-window pulse that arrives during the clear pulse itself can be lost, and a phase error that persists sets the latch again one reference cycle later.
+
+The threshold comes from the RC product, so it moves with the kit's resistor and capacitor corners. We set it just above 100 ps at tt_27c_1v80.
+
+## cml_out
+
+An nfet_01v8_lvt pair (32/0.15, 8 fingers) switches a tail of 160 unit nfet_01v8 (4/0.3) that mirrors the 25 uA ibias input. Each load is two res_high_po_5p73 (L = 4.5 um) in parallel, about 165 ohm. The lvt pair leaves the tail node at 0.18 to 0.29 V over the corners with the 1.0 V tank common mode, and the swing still reaches 0.89 Vppd at 0.85 V. At 4.83 GHz the output pole of about 5 GHz shapes the swing into a near sine.
+
+## Results
+
+The PFD and window figures come from benches/fe_pfd.sp. That bench trims the feedback edge so that the offset is zero at the PFD pins, and then runs 39 reference cycles. It prints the offset it actually reached at the pins, because the reference buffer delay still drifts by a few picoseconds. The window rows name the nominal offset. The offset reached at the pins is about 10 ps more positive, for example +110 and -90 ps in the two 100 ps cases. The output buffer figures come from benches/fe_out.sp.
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| reset overlap, ps | 100.6 | 123.6 | 78.7 |
+| UP-DN at offset +3, +2, +3 ps, ps | 5.3 | -5.6 | 11.2 |
+| UP-DN at offset +47, +45, +48 ps, ps | 60.6 | 52.6 | 65.3 |
+| UP-DN at offset -31, -33, -30 ps, ps | -38.2 | -51.2 | -32.9 |
+| UP-DN at offset +260, +259, +261 ps, ps | 276.0 | 275.0 | 278.0 |
+| UP-DN at offset -240, -241, -240 ps, ps | -248.1 | -261.2 | -243.1 |
+| slope of UP-DN over offset, within 40 ps | 1.27 | 1.33 | 1.26 |
+| slope of UP-DN over offset, within 250 ps | 1.05 | 1.07 | 1.04 |
+| up/upb and dn/dnb edge skew, worst, ps | 11.9 | 10.5 | 16.7 |
+| window raised at offset 0, 40, 100, 250 ps | no, no, no, yes | no, no, no, yes | no, no, yes, yes |
+| window raised at offset -40, -100, -250 ps | no, no, yes | no, no, yes | no, yes, yes |
+| window raised at offset +150, +200 ps | yes, yes | no, yes | yes, yes |
+| window rise after the reference edge, 250 ps case, ps | 631 | 826 | 478 |
+| window clear after the clk falling edge, ps | 335 | 432 | 263 |
+| ref_buffer rising delay, ps | 148 | 193 | 112 |
+| ref_buffer falling delay, ps | 209 | 256 | 167 |
+| ref_buffer output duty cycle, % | 50.93 | 50.94 | 50.83 |
+| ref_buffer supply, uA | 21.2 | 18.2 | 25.1 |
+| pfd supply, uA | 76.4 | 74.8 | 77.7 |
+| phase_window supply, uA | 9.7 | 9.5 | 10.3 |
+| cml_out swing at 4.83 GHz, Vppd | 1.03 | 1.03 | 0.97 |
+| cml_out swing at 0.85 V input common mode, Vppd | 0.97 | 0.89 | 0.93 |
+| cml_out supply, mA | 3.51 | 3.39 | 3.58 |
+| cml_out input capacitance per side, fF | 50.5 | 48.6 | 51.8 |
+| cml_out output common mode, V | 1.51 | 1.38 | 1.64 |
+
+The bench CPU time is about 25 s a corner for fe_pfd and about 1 s for fe_out.
+
+| Cell | Transistors | Passives |
+|---|---|---|
+| ref_buffer | 4 | 1 res_high_po_0p35, 1 cap_mim_m3_1 |
+| pfd | 40 | |
+| phase_window | 45 | 1 res_high_po_0p35, 1 cap_mim_m3_1 |
+| cml_out | 4 instances (tail mult = 160) | 4 res_high_po_5p73 |
+
+## Crossings
+
+We ran both benches once at two crossings that the ranges allow, with `--at temp=-40` on ss_125c_1v71 (slow and cold) and `--at temp=125 --at vdd=1.71` on ff_m40c_1v89 (fast and hot at low supply). Every cell keeps working there.
+
+| Figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
+|---|---|---|
+| reset overlap, ps | 132.7 | 99.1 |
+| UP-DN at zero offset (offset 3.0, 2.3 ps), ps | -0.9 | 3.8 |
+| window raised at offset 0, 40, 100, 150, 200, 250 ps | no, no, no, no, yes, yes | no, no, yes, yes, yes, yes |
+| up/upb and dn/dnb edge skew, worst, ps | 18.6 | 17.4 |
+| ref_buffer rising delay, ps | 184 | 135 |
+| ref_buffer output duty cycle, % | 51.22 | 50.95 |
+| cml_out swing at 4.83 GHz, Vppd | 1.09 | 0.94 |
+| cml_out swing at 0.85 V input common mode, Vppd | 0.95 | 0.90 |
+| cml_out supply, mA | 3.36 | 3.65 |
+
+## Open points
+
+- The slope of UP-DN over the input offset is 1.26 to 1.33 within 40 ps of zero and 1.04 to 1.07 beyond. The response has no dead zone and is monotonic, but it is not one straight line. Two effects add up. The NOR reset trips about 7 ps later when both hold nodes fall together than when one is already low, and the later of two 100 ps pulses loses some width in the output inverters. An earlier sizing with 166 ps of overlap gave 1.18. We kept the 100 ps overlap and left the slope open.
+- UP-DN at zero offset is +3, -8 and +8 ps at tt, ss and ff. The ref input comes from ref_buffer with slower edges than the bench's div source, and the hold node discharges faster from the steeper edge. The loop value depends on the divider's real edges.
+- The window threshold lies between 100 and 150 ps at tt_27c_1v80, between 150 and 200 ps at ss_125c_1v71, and between 40 and 100 ps at ff_m40c_1v89. A pulse just at the threshold gives a runt on the latch input, which the latch resolves either way.
+- The reset overlap is 124 ps at ss_125c_1v71, inside the 170 ps that the static phase error budget assumes.

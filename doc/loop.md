@@ -1,0 +1,110 @@
+# Loop
+
+The loop is an integer-N charge-pump PLL with two paths that add in the oscillator. The proportional pump drives vp, where R = 10 kohm to vcm sets the proportional gain and C2 adds the ripple pole. The integral pump drives vi on C_I. With the PFD gain Ip/(2 pi) and the oscillator gain 2 pi Kv, the factors of 2 pi cancel and the open loop is
+
+    T(s) = [Kvp Ip R / (1 + s R C2') + Kvi Ii / (s C_I)] e^(-s T_ref/2) / (N s)
+
+with Kv in Hz/V and s in rad/s. C2' is C2 plus the proportional varactors on vp (0.35 pF). The delay term is half a reference period of PFD sampling. The figures below come from model/loop.py, which evaluates T(s) on the frequency axis and gives time responses from a sixth-order Pade form of the delay.
+
+| Quantity | High mode | Low mode |
+|---|---|---|
+| N | 32 | 16 |
+| Kvp, Kvi | 150, 300 MHz/V | 75, 150 MHz/V |
+| Ip, Ii | 320, 60 uA | 320, 60 uA |
+| R, C2', C_I | 10 kohm, 1.45 pF, 20 pF | 10 kohm, 1.45 pF, 20 pF |
+| f_ref | 150 MHz | 150 MHz |
+
+## Loop numbers
+
+The bandwidth is the closed-loop -3 dB frequency of the output phase transfer N T/(1 + T), taken against its DC value N. Both modes give the same numbers because Kvp, Kvi and N all halve together in the low mode.
+
+| Figure (`python3 model/loop.py`) | High mode | Low mode |
+|---|---|---|
+| unity-gain crossover | 2.41 MHz | 2.41 MHz |
+| closed-loop -3 dB bandwidth | 3.64 MHz | 3.64 MHz |
+| phase margin | 67.8 deg | 67.8 deg |
+
+`python3 model/loop.py --settling` adds the model's response to the lock run cases. A 300 ps phase step with vi at its lock value falls below 100 ps after 0.07 us and below 10 ps after 0.79 us. The slow part of the response is the integral path's zero near 0.3 MHz, so the residual error at 0.5 to 1 us is set mostly by how far vi starts from its lock value.
+
+## Behavioural loop bench
+
+benches/loop_behav.sp closes the loop around the subcircuits in spice/behavioural.spice. Each stand-in has the ports of the transistor cell that will replace it, so the cells can go in one at a time.
+
+| Subcircuit | Ports | Content |
+|---|---|---|
+| osc_behav | vp vi vcm phase out_p out_n vdd vss | f = f0 + Kvp (vp - vcm) + Kvi (vi - vi0), integrated on a 1 F capacitor. phase is the oscillator phase in cycles (1 V per cycle), out_p and out_n are tanh edges at the oscillator frequency. 0.35 pF on vp for the proportional varactors. |
+| div_behav | phase div vdd vss | Reads phase directly and rises each time it passes a multiple of n, so the deck needs no 4.8 GHz time steps. Edges about 60 ps (10 to 90%). |
+| pfd_behav | ref div up dn upb dnb vdd vss | XSPICE tri-state PFD, threshold vdd/2, 30 ps output edges. The reset path gives a 101 ps UP and DN overlap at zero phase error. |
+| cp_prop_behav | up dn upb dnb vp ibias trim0 trim1 en vdd vss | Ip scaled by the ibias current (25 uA nominal), code trim[1:0] = 2 gives 320 uA, 12.5% a code. Soft compliance 0.1 V from each rail. |
+| cp_int_behav | up dn upb dnb vi ibias en vdd vss | Ii = 60 uA at 25 uA bias, otherwise as cp_prop_behav. An ibias of zero gives a dead pump. |
+| loop_filter_behav | vp vi vcm preset vdd vss | Kit devices: res_high_po_1p41 (L = 42.22 um), cap_mim_m3_1 for C2 (23.26 um square) and C_I (20 units of 22.2 um square), and a transmission gate with its inverter for the preset. |
+
+The parameters f0, kvp, kvi, vi0 and n are subcircuit parameters, so a bench can set them from a fit at its corner. In loop_behav.sp f0 is N times f_ref and vi0 is vi_lock (0.9 V), so vi locks at vi_lock. loop_behav_filter.sp measures the filter from its small-signal impedances. The high-mode loop numbers with those values, and with the pumps and oscillator gains left at nominal, are in the last columns.
+
+| Corner (loop_behav_filter.sp) | R | C2 | C_I | Crossover | Bandwidth | Margin |
+|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 10.00 kohm | 1.10 pF | 19.98 pF | 2.41 MHz | 3.64 MHz | 67.8 deg |
+| ss_125c_1v71 | 11.97 kohm | 1.24 pF | 22.47 pF | 2.79 MHz | 4.55 MHz | 63.8 deg |
+| ff_m40c_1v89 | 8.36 kohm | 0.97 pF | 17.63 pF | 2.07 MHz | 2.96 MHz | 68.6 deg |
+
+The corner columns come from crossover, bandwidth and phase_margin in model/loop.py with r, c2 (plus 0.35 pF) and c_int replaced by the measured values. They show the spread that the kit's R and C corners alone bring, before any Kv or pump spread.
+
+The reference is a 150 MHz pulse with 200 ps edges through 50 ohm into 200 fF. The oscillator phase is offset so that DIV crosses vdd/2 phase_error after the first REF edge (initial_ps reads 299.8 ps for 300 ps). vi is set by .ic to vi_lock + vi_offset and vp starts at vcm.
+
+`settled_ps` is the largest |DIV - REF| offset of the rising vdd/2 crossings at the PFD inputs over the last ten reference cycles of the run. For each of the last ten REF edges the deck takes the DIV edge within half a period of it, and it prints an error instead of a figure when an edge is missing. It also prints `vi_error_mv`, the mean of vi over the last ten cycles less vi_lock, and the UP and DN widths of the last full cycle.
+
+The time step is held to 2 ps (tmax) because adc_bridge sees each crossing only at the next time point. At 0.5 us the phase step reads 28.0 ps with 10 ps steps, 23.9 ps with 5 ps, 21.6 ps with 2 ps and 21.3 ps with 1 ps.
+
+## Settling results
+
+Every run is benches/loop_behav.sp at tt_27c_1v80 with phase_error = 300p, with the mode set by n, kvp and kvi (high: 32, 150e6, 300e6; low: 16, 75e6, 150e6) and the other settings as listed. The model column is `python3 model/loop.py --settling`, which takes the same window from the continuous error. CPU is ngspice's transient analysis time for the run, on a machine shared with other jobs.
+
+| Mode | Settings | settled_ps | Model (ps) | vi from lock at end (mV) | CPU (s) | Time steps |
+|---|---|---|---|---|---|---|
+| high | tstop=0.5u | 21.6 | 21.3 | +4.3 | 24 | 252k |
+| high | tstop=0.7u | 13.7 | 14.0 | +2.8 | 34 | 353k |
+| high | tstop=1u | 7.4 | 7.5 | +1.5 | 52 | 506k |
+| high | vi_offset=60m, tstop=0.7u | 97.4 | 97.4 | +19.6 | 34 | 354k |
+| high | vi_offset=60m, tstop=1u | 53.0 | 51.9 | +10.4 | 46 | 507k |
+| high | vi_offset=-60m, tstop=0.7u | 70.0 | 69.4 | -14.0 | 37 | 354k |
+| high | vi_offset=-60m, tstop=1u | 37.4 | 36.9 | -7.4 | 47 | 507k |
+| high | vi_offset=60m, ibias_int=0, tstop=1u | 250.6 | 250.0 | +60.0 | 48 | 507k |
+| high | vi_offset=-60m, ibias_int=0, tstop=1u | 251.0 | 250.0 | -60.0 | 48 | 507k |
+| low | tstop=0.5u | 21.6 | 21.3 | +4.3 | 24 | 252k |
+| low | tstop=0.7u | 13.7 | 14.0 | +2.8 | 34 | 353k |
+| low | tstop=1u | 7.4 | 7.5 | +1.5 | 50 | 506k |
+| low | vi_offset=60m, tstop=0.7u | 97.4 | 97.4 | +19.6 | 40 | 354k |
+| low | vi_offset=60m, tstop=1u | 53.0 | 51.9 | +10.4 | 50 | 507k |
+| low | vi_offset=-60m, tstop=0.7u | 70.0 | 69.4 | -14.0 | 35 | 354k |
+| low | vi_offset=-60m, tstop=1u | 37.4 | 36.9 | -7.4 | 47 | 507k |
+| low | vi_offset=60m, ibias_int=0, tstop=1u | 250.6 | 250.0 | +60.0 | 54 | 507k |
+| low | vi_offset=-60m, ibias_int=0, tstop=1u | 251.0 | 250.0 | -60.0 | 55 | 507k |
+
+Note that the behavioural loop and the model agree within 1.5 ps on every case. Both modes give the same figures because the loop gain is the same. With the integral pump dead the loop is type 1 and holds the frequency offset with a standing phase error of Kvi dvi / (f_ref Kvp Ip R) = 250 ps, well outside the 100 ps limit, and vi does not move.
+
+## Lock run
+
+We recommend the following for the whole transistor lock run:
+
+- Start vi at the lock value that the corner's oscillator fit predicts for the code in use, within 20 mV, with vp at vcm and DIV 300 ps late.
+- Run it 0.7 us. The model then gives 14 ps with vi exact and at most 42 ps with vi 20 mV off, against the 100 ps limit. At 60 mV off the figure is 97 ps, with no margin, so a preset of vi to vcm alone is not enough when the lock value is far from vcm.
+- If the fit places vi within 10 mV, 0.5 us is enough (at most 43 ps in the model, 21.6 ps with vi exact in the bench) and saves 48k steps.
+
+At 50 steps a cycle of 4.80 GHz, 0.5, 0.7 and 1.0 us are 120k, 168k and 240k steps, or 6.0, 8.4 and 12 minutes at the estimate of 3 ms a step for the whole deck. The 0.7 us run keeps the length already planned, but its margin comes from the 100 ps limit and not from settling to 10 ps, which the model reaches only at 0.79 us.
+
+| vi start error | 0.5 us | 0.6 us | 0.7 us | 1.0 us |
+|---|---|---|---|---|
+| 0 mV | 21 ps | 17 ps | 14 ps | 7 ps |
+| 10 mV | 43 ps | 34 ps | 28 ps | 15 ps |
+| 20 mV | 64 ps | 52 ps | 42 ps | 22 ps |
+| 40 mV | 106 ps | 86 ps | 70 ps | 37 ps |
+| 60 mV | 148 ps | 120 ps | 97 ps | 52 ps |
+
+The table is the worse sign of each vi error with the 300 ps step, from `python3 model/loop.py --settling` (high mode, the low mode is the same).
+
+## What the bench leaves out
+
+- The pumps are matched and leak nothing, and the PFD is ideal apart from its reset delay, so the static phase error is zero here. It is measured by the pump bench.
+- The divider has no delay and the reference goes to the PFD without ref_buffer.
+- vcm is an ideal 0.9 V source in place of the bias cell, and each pump takes an ideal 25 uA into ibias.
+- The loop was run at tt_27c_1v80 only. The per-corner settling run takes f0, kvp, kvi and vi0 from the corner's fit.
