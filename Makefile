@@ -2,13 +2,16 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
+CONFIG := signoff/spectrumpair.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOCK_RUN := build/signoff/spectrumpair.sim.lock/spec/lock/tt_27c_1v80
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/net/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test clean
+.PHONY: all netlists lock plots test unit signoff clean
 
-all: netlists
+all: netlists lock
 
 netlists: $(NETLISTS)
 
@@ -16,6 +19,21 @@ build/net/%.spice: cells/%.sch
 	@mkdir -p build/net $(HOME)/.xschem
 	xschem $(XSCHEM_FLAGS) -o build/net $<
 	@test -s $@
+
+# typical-corner lock run and its plot
+lock: netlists
+	signoff sim $(CONFIG) lock --corner tt_27c_1v80
+	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/lock_transient.png
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: netlists unit signoff
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -91,6 +91,5 @@ let r = (t6-t0)*1e9
 echo t90_ib_cpi_ns = $&r
 let r = (tv-t0)*1e9
 echo t90_vcm_ns = $&r
-rusage cputime
 .endc
 .end

@@ -1,13 +1,13 @@
 cp_prop and cp_int static currents against output voltage and trim
 
 .option num_threads=1
-.param pu=0 pd=0 t0=0 t1=1
+.param pu=0 pd=0 t0=0 t1=1 ena=1
 
 * SUPPLY, BIAS AND CONTROLS
 vsup vdd 0 {vdd}
 ibp vdd ibp 25u
 ibi vdd ibi 25u
-ven en 0 {vdd}
+ven en 0 {vdd*ena}
 vup up 0 {vdd*pu}
 vupb upb 0 {vdd*(1-pu)}
 vdn dn 0 {vdd*pd}
@@ -119,6 +119,22 @@ reset
 op
 let isup = -i(vsup)*1e6
 echo idle_supply_ua = $&isup
+
+* both pumps disabled
+alterparam ena=0
+reset
+dc vvi 0.5 1.3 0.4
+let leak = abs(i(vvi))*1e9
+let lmax = vecmax(leak)
+echo cpi_off_leak_na = $&lmax
+let leak = abs(i(vvp))*1e9
+let lmax = vecmax(leak)
+echo cpp_off_leak_na = $&lmax
+let isup = -i(vsup)*1e6
+let smax = vecmax(isup)
+echo off_supply_ua = $&smax
+alterparam ena=1
+reset
 * filter values from DC and 1 MHz currents
 ac lin 1 1meg 1meg
 let rf = 1/abs(real(i(vfvp)))/1e3
@@ -127,6 +143,5 @@ let ci = abs(imag(i(vfvi)))/(2*pi*1meg)*1e12
 echo filter_r_kohm = $&rf
 echo filter_c2_pf = $&c2
 echo filter_ci_pf = $&ci
-rusage cputime
 .endc
 .end

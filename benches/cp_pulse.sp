@@ -119,6 +119,5 @@ let r = off_dvi*1e3
 echo off_vi_deviation_mv = $&r
 let r = (off_vi_end - off_vi_start)*1e3
 echo off_vi_drift_mv = $&r
-rusage cputime
 .endc
 .end

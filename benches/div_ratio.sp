@@ -46,6 +46,7 @@ meas tran icml1 avg i(vcml) from=10n to=32n
 meas tran itspc1 avg i(vtspc) from=10n to=32n
 if tin1 > 0 and tfb1 > 0
   let cyc1 = (tfb1/2)/(tin1/40)
+* a period more than 0.05 cycles off an integer also counts as an error
   let err1 = abs(floor(cyc1 + 0.5) - 32) + floor(abs(cyc1 - floor(cyc1 + 0.5)) * 20)
   let ib1 = -ibuf1*1e3
   let ic1 = -icml1*1e3

@@ -58,6 +58,7 @@ meas tran tin3 trig v(in_p) val=1.0 rise=20 targ v(in_p) val=1.0 rise=60
 meas tran tfb3 trig v(fb) val=0.9 rise=2 targ v(fb) val=0.9 rise=4
 if tin3 > 0 and tfb3 > 0
   let cyc3 = (tfb3/2)/(tin3/40)
+* a period more than 0.05 cycles off an integer also counts as an error
   let err3 = abs(floor(cyc3 + 0.5) - 32) + floor(abs(cyc3 - floor(cyc3 + 0.5)) * 20)
   echo small_swing_cycles = $&cyc3
   echo small_swing_count_error = $&err3

@@ -53,10 +53,10 @@ end
 alterparam pcml=0
 reset
 tran 3.3p 14n 0 3.3p
-meas tran tref2 trig v(in_p) val=1.0 rise=30 targ v(in_p) val=1.0 rise=60
-meas tran tout2 trig v(out0) val=0.9 rise=12 targ v(out0) val=0.9 rise=22
+meas tran tref2 trig v(in_p) val=1.0 rise=40 targ v(in_p) val=1.0 rise=80
+meas tran tout2 trig v(out0) val=0.9 rise=20 targ v(out0) val=0.9 rise=40
 if tref2 > 0 and tout2 > 0
-  let ratio2 = (tout2/10)/(tref2/30)
+  let ratio2 = (tout2/20)/(tref2/40)
   echo cml_ratio_n2 = $&ratio2
 else
   echo cml_ratio_n2 failed
@@ -67,12 +67,12 @@ end
 alterparam fin=6.4g
 alterparam ptspc=1
 reset
-tran 3.1p 14n 0 3.1p
-meas tran tref3 trig v(out0) val=0.9 rise=16 targ v(out0) val=0.9 rise=40
+tran 3.1p 15n 0 3.1p
+meas tran tref3 trig v(out0) val=0.9 rise=24 targ v(out0) val=0.9 rise=42
 meas tran tout3 trig v(out1) val=0.9 rise=8 targ v(out1) val=0.9 rise=14
 if tref3 > 0 and tout3 > 0
-  let ratio3 = (tout3/6)/(tref3/24)
-  let fclk3 = 24/tref3/1e9
+  let ratio3 = (tout3/6)/(tref3/18)
+  let fclk3 = 18/tref3/1e9
   echo tspc_clock_ghz = $&fclk3
   echo tspc_ratio_n3 = $&ratio3
 else
@@ -83,11 +83,11 @@ end
 * SAME CLOCK, TSPC CELL SET TO 2
 alterparam ptspc=0
 reset
-tran 3.1p 14n 0 3.1p
-meas tran tref4 trig v(out0) val=0.9 rise=16 targ v(out0) val=0.9 rise=40
-meas tran tout4 trig v(out1) val=0.9 rise=10 targ v(out1) val=0.9 rise=20
+tran 3.1p 15n 0 3.1p
+meas tran tref4 trig v(out0) val=0.9 rise=24 targ v(out0) val=0.9 rise=42
+meas tran tout4 trig v(out1) val=0.9 rise=10 targ v(out1) val=0.9 rise=19
 if tref4 > 0 and tout4 > 0
-  let ratio4 = (tout4/10)/(tref4/24)
+  let ratio4 = (tout4/9)/(tref4/18)
   echo tspc_ratio_n2 = $&ratio4
 else
   echo tspc_ratio_n2 failed

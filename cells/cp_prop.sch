@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l15 lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l16 lab=vdd}
 T {lvt, L=1 for lambda, W=8.5 centres up and down at 0.9 V} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MB3 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MB3 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l18 lab=tb}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l19 lab=vss}
@@ -82,12 +82,12 @@ C {devices/lab_pin.sym} 1020 630 0 0 {name=l50 lab=sn}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l51 lab=gn1}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l52 lab=vss}
 T {80 uA, trim1} 1040 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MS4 L=0.35 W=200 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MS4 L=0.15 W=200 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l54 lab=sp}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l55 lab=enb}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l56 lab=vdd}
-T {source switch, 10 mV at 360 uA, gates stay biased} 840 -210 0 0 0.2 0.2 {}
+T {source switch, nominal VT for low leakage when off} 840 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MS3 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l57 lab=sn}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l58 lab=vss}
@@ -118,135 +118,111 @@ C {devices/lab_pin.sym} 820 430 0 0 {name=l74 lab=nn}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l75 lab=dnb}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l76 lab=vss}
 T {same as MN2, steers to the park node} 840 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l77 lab=park}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l78 lab=vp}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l79 lab=enb}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l80 lab=vss}
-T {off: park tied to vp, so np and nn carry no charge} 1240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MS2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l81 lab=park}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l82 lab=vp}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l83 lab=en}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l84 lab=vdd}
-T {static, small} 1240 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MK3 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -30 0 0 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 2820 30 0 0 {name=l86 lab=k1}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l87 lab=k1}
-C {devices/lab_pin.sym} 2820 0 0 0 {name=l88 lab=vdd}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l78 lab=k1}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l79 lab=k1}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l80 lab=vdd}
 T {lvt load keeps MK1 saturated at vp = 1.35 V} 2840 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MK4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -30 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 3020 30 0 0 {name=l90 lab=park}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l91 lab=k1}
-C {devices/lab_pin.sym} 3020 0 0 0 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=l82 lab=park}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l83 lab=k1}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=l84 lab=vdd}
 T {matches MK3} 3040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 300 0 0 {name=MK1 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 270 0 0 {name=l93 lab=k1}
-C {devices/lab_pin.sym} 2820 330 0 0 {name=l94 lab=kt}
-C {devices/lab_pin.sym} 2780 300 0 0 {name=l95 lab=vp}
-C {devices/lab_pin.sym} 2820 300 0 0 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 2820 270 0 0 {name=l85 lab=k1}
+C {devices/lab_pin.sym} 2820 330 0 0 {name=l86 lab=kt}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=l87 lab=vp}
+C {devices/lab_pin.sym} 2820 300 0 0 {name=l88 lab=vss}
 T {lvt pair reaches vp = 0.45 V} 2840 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 300 0 0 {name=MK2 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 270 0 0 {name=l97 lab=park}
-C {devices/lab_pin.sym} 3020 330 0 0 {name=l98 lab=kt}
-C {devices/lab_pin.sym} 2980 300 0 0 {name=l99 lab=park}
-C {devices/lab_pin.sym} 3020 300 0 0 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 3020 270 0 0 {name=l89 lab=park}
+C {devices/lab_pin.sym} 3020 330 0 0 {name=l90 lab=kt}
+C {devices/lab_pin.sym} 2980 300 0 0 {name=l91 lab=park}
+C {devices/lab_pin.sym} 3020 300 0 0 {name=l92 lab=vss}
 T {matches MK1} 3040 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 600 0 0 {name=MK5 L=1 W=1.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 570 0 0 {name=l101 lab=kt}
-C {devices/lab_pin.sym} 2920 630 0 0 {name=l102 lab=ks}
-C {devices/lab_pin.sym} 2880 600 0 0 {name=l103 lab=ibias}
-C {devices/lab_pin.sym} 2920 600 0 0 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 2920 570 0 0 {name=l93 lab=kt}
+C {devices/lab_pin.sym} 2920 630 0 0 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 2880 600 0 0 {name=l95 lab=ibias}
+C {devices/lab_pin.sym} 2920 600 0 0 {name=l96 lab=vss}
 T {40 uA, covers 12% up and down difference} 2940 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 800 0 0 {name=MS5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 770 0 0 {name=l105 lab=ks}
-C {devices/lab_pin.sym} 2920 830 0 0 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 2880 800 0 0 {name=l107 lab=en}
-C {devices/lab_pin.sym} 2920 800 0 0 {name=l108 lab=vss}
-T {off: follower off} 2940 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -200 0 0 {name=MS6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -230 0 0 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 2820 -170 0 0 {name=l110 lab=k1}
-C {devices/lab_pin.sym} 2780 -200 0 0 {name=l111 lab=en}
-C {devices/lab_pin.sym} 2820 -200 0 0 {name=l112 lab=vdd}
-T {off: holds MK4 off, no leak into vp} 2840 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=CK model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 170 0 0 {name=l113 lab=park}
-C {devices/lab_pin.sym} 3200 230 0 0 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 3200 170 0 0 {name=l97 lab=park}
+C {devices/lab_pin.sym} 3200 230 0 0 {name=l98 lab=vss}
 T {1 pF, holds park through a pulse} 3240 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MG01 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l115 lab=vbp}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l116 lab=gp0}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l117 lab=t0b}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l99 lab=vbp}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l100 lab=gp0}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l101 lab=t0b}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l102 lab=vdd}
 T {static pass, small} 1640 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MG02 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l120 lab=gp0}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l121 lab=trim0}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l122 lab=vdd}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l104 lab=gp0}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l105 lab=trim0}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l106 lab=vdd}
 T {min size pull-up} 1840 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MG03 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 570 0 0 {name=l123 lab=gn0}
-C {devices/lab_pin.sym} 1620 630 0 0 {name=l124 lab=ibias}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l125 lab=trim0}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 1620 570 0 0 {name=l107 lab=gn0}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=l108 lab=ibias}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l109 lab=trim0}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l110 lab=vss}
 T {static pass, small} 1640 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MG04 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 570 0 0 {name=l127 lab=gn0}
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l128 lab=vss}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l129 lab=t0b}
-C {devices/lab_pin.sym} 1820 600 0 0 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 1820 570 0 0 {name=l111 lab=gn0}
+C {devices/lab_pin.sym} 1820 630 0 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l113 lab=t0b}
+C {devices/lab_pin.sym} 1820 600 0 0 {name=l114 lab=vss}
 T {min size pull-down} 1840 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MG05 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l131 lab=vdd}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l132 lab=t0b}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l133 lab=trim0}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l134 lab=vdd}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l116 lab=t0b}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l117 lab=trim0}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l118 lab=vdd}
 T {trim inverter} 2040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MG06 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 170 0 0 {name=l135 lab=t0b}
-C {devices/lab_pin.sym} 2020 230 0 0 {name=l136 lab=vss}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l137 lab=trim0}
-C {devices/lab_pin.sym} 2020 200 0 0 {name=l138 lab=vss}
+C {devices/lab_pin.sym} 2020 170 0 0 {name=l119 lab=t0b}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l121 lab=trim0}
+C {devices/lab_pin.sym} 2020 200 0 0 {name=l122 lab=vss}
 T {trim inverter} 2040 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MG11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -30 0 0 {name=l139 lab=vbp}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l140 lab=gp1}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l141 lab=t1b}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l142 lab=vdd}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l123 lab=vbp}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l124 lab=gp1}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l125 lab=t1b}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l126 lab=vdd}
 T {static pass, small} 2240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MG12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l143 lab=vdd}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l144 lab=gp1}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l145 lab=trim1}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l146 lab=vdd}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l128 lab=gp1}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l129 lab=trim1}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l130 lab=vdd}
 T {min size pull-up} 2440 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=MG13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 570 0 0 {name=l147 lab=gn1}
-C {devices/lab_pin.sym} 2220 630 0 0 {name=l148 lab=ibias}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l149 lab=trim1}
-C {devices/lab_pin.sym} 2220 600 0 0 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 2220 570 0 0 {name=l131 lab=gn1}
+C {devices/lab_pin.sym} 2220 630 0 0 {name=l132 lab=ibias}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l133 lab=trim1}
+C {devices/lab_pin.sym} 2220 600 0 0 {name=l134 lab=vss}
 T {static pass, small} 2240 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MG14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 570 0 0 {name=l151 lab=gn1}
-C {devices/lab_pin.sym} 2420 630 0 0 {name=l152 lab=vss}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l153 lab=t1b}
-C {devices/lab_pin.sym} 2420 600 0 0 {name=l154 lab=vss}
+C {devices/lab_pin.sym} 2420 570 0 0 {name=l135 lab=gn1}
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l136 lab=vss}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l137 lab=t1b}
+C {devices/lab_pin.sym} 2420 600 0 0 {name=l138 lab=vss}
 T {min size pull-down} 2440 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MG15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -30 0 0 {name=l155 lab=vdd}
-C {devices/lab_pin.sym} 2620 30 0 0 {name=l156 lab=t1b}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l157 lab=trim1}
-C {devices/lab_pin.sym} 2620 0 0 0 {name=l158 lab=vdd}
+C {devices/lab_pin.sym} 2620 -30 0 0 {name=l139 lab=vdd}
+C {devices/lab_pin.sym} 2620 30 0 0 {name=l140 lab=t1b}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l141 lab=trim1}
+C {devices/lab_pin.sym} 2620 0 0 0 {name=l142 lab=vdd}
 T {trim inverter} 2640 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=MG16 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 170 0 0 {name=l159 lab=t1b}
-C {devices/lab_pin.sym} 2620 230 0 0 {name=l160 lab=vss}
-C {devices/lab_pin.sym} 2580 200 0 0 {name=l161 lab=trim1}
-C {devices/lab_pin.sym} 2620 200 0 0 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 2620 170 0 0 {name=l143 lab=t1b}
+C {devices/lab_pin.sym} 2620 230 0 0 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 2580 200 0 0 {name=l145 lab=trim1}
+C {devices/lab_pin.sym} 2620 200 0 0 {name=l146 lab=vss}
 T {trim inverter} 2640 190 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=dn}

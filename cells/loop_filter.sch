@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=42.35 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=42.22 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vcm}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {10 kohm} 40 -10 0 0 0.2 0.2 {}
+T {10 kohm, length from the measured end resistance} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=23.3 L=23.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 lab=vp}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l5 lab=vss}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l8 lab=vi}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l9 lab=vcm}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=preset}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l11 lab=vss}
-T {preset gate, 1 kohm at ss so vi settles in 0.5 us} 640 -10 0 0 0.2 0.2 {}
+T {preset gate, wide for 0.5 us settling at ss} 640 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MT2 L=0.35 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l12 lab=vi}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l13 lab=vcm}

@@ -1,11 +1,9 @@
-* Feedback divider: div_buffer, cml_div23 and four tspc_div23 cells.
-* N = 16 + p0 + 2 p1 + 4 p2 + 8 p3 with ext high, N = 32 + p0 + ... + 16 p4 with ext low.
-
 .subckt divider in_p in_n fb p0 p1 p2 p3 p4 ext ib_buf ib_cml vdd vss
 xcore in_p in_n fb p0 p1 p2 p3 p4 ext ib_buf ib_cml vdd vdd vdd vss divider_core
 .ends divider
 
-* Same netlist with one supply per cell group, for current measurements
+* SPLIT SUPPLIES
+* Benches instantiate divider_core directly to measure each cell group's current.
 .subckt divider_core in_p in_n fb p0 p1 p2 p3 p4 ext ib_buf ib_cml vdd_buf vdd_cml vdd_tspc vss
 xbuf in_p in_n ck_p ck_n ib_buf vdd_buf vss div_buffer
 xcell0 ck_p ck_n mod1 fb p0 clk1 ib_cml vdd_cml vss cml_div23

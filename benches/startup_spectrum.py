@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Mode purity after start-up, and the divider count with the tail off."""
+import os
+import sys
+
+import numpy as np
+
+CASES = {1: ("high", 4.8), 0: ("low", 2.4)}
+WINDOW = (50e-9, 80e-9)
+STEP = 4e-12
+START_VPPD = 0.1
+
+
+def read_columns(path, columns):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != columns or len(data) < 100:
+        raise ValueError(f"{path}: expected {columns} columns of wrdata, got {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: non-finite values or time running backwards")
+    return data
+
+
+def spectrum(time, volts, window=WINDOW, step=STEP):
+    """Hann-windowed amplitude spectrum of volts, resampled on a uniform grid."""
+    if time[0] > window[0] or time[-1] < window[1]:
+        raise ValueError(f"the run covers {time[0]:.3g} to {time[-1]:.3g} s, not the window {window}")
+    grid = np.arange(window[0], window[1], step)
+    samples = np.interp(grid, time, volts)
+    samples = samples - samples.mean()
+    taper = np.hanning(len(grid))
+    amplitude = 2 * np.abs(np.fft.rfft(samples * taper)) / taper.sum()
+    return np.fft.rfftfreq(len(grid), step), amplitude
+
+
+def band_peak(freq, amplitude, low, high, exclude=()):
+    """Largest line between low and high, away from the excluded frequencies."""
+    mask = (freq >= low) & (freq <= high)
+    bin_width = freq[1] - freq[0]
+    for centre in exclude:
+        mask &= np.abs(freq - centre) > 3 * bin_width
+    if not mask.any():
+        raise ValueError(f"no bin between {low} and {high} Hz")
+    index = np.flatnonzero(mask)[np.argmax(amplitude[mask])]
+    return freq[index], amplitude[index]
+
+
+def purity(freq, amplitude, wanted_ghz):
+    """Carrier of the selected mode, and the unselected mode's level in dBc.
+
+    The unselected mode is looked for where it can sit in either state (the
+    in-phase mode and the secondary's third mode below 4 GHz in the high
+    state, the antiphase mode from 3.2 to 6.5 GHz in the low state), away
+    from the carrier's harmonics. It is compared with the carrier, so a start
+    in the wrong mode reads as a large positive figure.
+    """
+    carrier = band_peak(freq, amplitude, 0.8 * wanted_ghz * 1e9, 1.2 * wanted_ghz * 1e9)
+    harmonics = [k * carrier[0] for k in (2, 3)]
+    if wanted_ghz > 3:
+        other = band_peak(freq, amplitude, 1.0e9, 4.0e9, exclude=harmonics)
+    else:
+        other = band_peak(freq, amplitude, 3.2e9, 6.5e9, exclude=harmonics)
+    return carrier, other, 20 * np.log10(other[1] / carrier[1])
+
+
+def rising_edges(time, volts, threshold):
+    above = volts > threshold
+    return int(np.count_nonzero(~above[:-1] & above[1:]))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("no run folder")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    worst = {}
+    for mode, (name, wanted_ghz) in CASES.items():
+        for code in (0, 7):
+            data = read_columns(os.path.join(folder, f"startup_m{mode}_c{1 if code else 0}.txt"), 4)
+            time, volts, current = data[:, 0], data[:, 1], data[:, 3]
+            late = (time >= WINDOW[0]) & (time <= WINDOW[1])
+            swing = volts[late].max() - volts[late].min()
+            freq, amplitude = spectrum(time, volts)
+            carrier, other, dbc = purity(freq, amplitude, wanted_ghz)
+            if swing < START_VPPD:
+                raise SystemExit(f"{name} mode at code {code}: tank swing {swing:.3f} Vppd, no oscillation")
+            tag = f"{name}_c{code}"
+            print(f"{tag}_ghz = {carrier[0] / 1e9:.4f}")
+            print(f"{tag}_vppd = {swing:.4f}")
+            print(f"{tag}_unwanted_ghz = {other[0] / 1e9:.4f}")
+            print(f"{tag}_unwanted_dbc = {dbc:.2f}")
+            print(f"{tag}_current_ma = {current[late].mean() * 1e3:.4f}")
+            worst[name] = max(worst.get(name, -np.inf), dbc)
+    print(f"high_unwanted_dbc = {worst['high']:.2f}")
+    print(f"low_unwanted_dbc = {worst['low']:.2f}")
+
+    silent = read_columns(os.path.join(folder, "startup_silent.txt"), 2)
+    settled = silent[:, 0] >= 0.2e-6
+    if silent[-1, 0] < 1.1e-6:
+        raise SystemExit("the tail-off run stopped early")
+    print(f"tail_off_count = {rising_edges(silent[settled, 0], silent[settled, 1], vdd / 2)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -29,11 +29,11 @@ In general N = 16 + p0 + 2 p1 + 4 p2 + 8 p3 with ext high, and N = 32 + p0 + 2 p
 | Cell | Ports | Transistors | Contents |
 |---|---|---|---|
 | div_buffer | in_p in_n out_p out_n ibias vdd vss | 4 | lvt pair 12 um / 8 um with 1 mA tail mirror (40:1), 800 ohm loads on a shared 350 ohm |
-| cml_div23 | in_p in_n mod_in mod_out p out ibias vdd vss | 49 | four CML latches (400 uA each, 1.1 kohm loads), AC-coupled CML-to-CMOS converter, TSPC flop for mod_out |
+| cml_div23 | in_p in_n mod_in mod_out p out ibias vdd vss | 51 | four CML latches (400 uA each, 1.1 kohm loads), AC-coupled CML-to-CMOS converter, TSPC flop for mod_out |
 | tspc_div23 | clk mod_in mod_out p out ext vdd vss | 34 | T and M TSPC flops with the 2/3 logic in their first stages |
 | tspc_div2 | clk out rst_n vdd vss | 13 | TSPC toggle flop, rst_n low holds out low |
 
-The divider has 4 + 49 + 4 x 34 = 189 transistors, and each fb load adds one tspc_div2 (13).
+The divider has 4 + 51 + 4 x 34 = 191 transistors, and each fb load adds one tspc_div2 (13).
 
 ### div_buffer
 
@@ -61,9 +61,9 @@ All figures are from the schematics with junction areas and the wire estimates o
 | div_ratio | count error, N = 32 at 4.83 GHz (cycles) | 0 | 0 | 0 |
 | div_ratio | count error, N = 31 at 4.65 GHz (cycles) | 0 | 0 | 0 |
 | div_ratio | count error, N = 16 at 2.43 GHz (cycles) | 0 | 0 | 0 |
-| div_toggle | cml_div23 ratio at 6 GHz, set to 3 | 3.000 | 3.000 | 3.000 |
-| div_toggle | cml_div23 ratio at 6 GHz, set to 2 | 2.000 | 1.999 | 2.000 |
-| div_toggle | tspc_div23 ratio at 3.2 GHz, set to 3 | 3.000 | 2.999 | 3.000 |
+| div_toggle | cml_div23 ratio at 6 GHz, set to 3 | 3.002 | 3.001 | 3.002 |
+| div_toggle | cml_div23 ratio at 6 GHz, set to 2 | 2.000 | 1.999 | 2.001 |
+| div_toggle | tspc_div23 ratio at 3.2 GHz, set to 3 | 3.000 | 3.000 | 3.000 |
 | div_toggle | tspc_div23 ratio at 3.2 GHz, set to 2 | 2.000 | 2.000 | 2.000 |
 | div_silent | fb edges, tank silent for 1 us | SILENT_TT | SILENT_SS | SILENT_FF |
 | div_silent | fb edges, 5 mV peak residual for 200 ns | 0 | 0 | 0 |
@@ -71,27 +71,27 @@ All figures are from the schematics with junction areas and the wire estimates o
 | div_silent | input capacitance per side (fF) | 13.2 | 13.6 | 12.5 |
 | div_offset | div_buffer input offset (mV) | 50 | 58 | 44 |
 
-The toggle ratios are the output period against the input period over a window of 6 to 10 output periods. A departure of 1e-3 from the integer comes from the converter's bias point still settling inside the window, not from a lost cycle.
+The toggle ratios are the output period against the input period over a window of 6 to 20 output periods. A departure of up to 1.5e-3 from the integer comes from the converter's bias point still settling inside the window, not from a lost cycle, which would move the ratio by at least 0.1.
 
 Supply current at 4.83 GHz with N = 32 (div_ratio):
 
 | Group | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | div_buffer | 0.90 mA | 0.81 mA | 0.93 mA |
-| cml_div23 | 1.73 mA | 1.60 mA | 1.79 mA |
+| cml_div23 | 1.77 mA | 1.64 mA | 1.83 mA |
 | four tspc_div23 | 0.33 mA | 0.33 mA | 0.34 mA |
 
 CPU time of one run on one core:
 
 | Bench | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| div_ratio (three cases, 32 ns each) | 28 s | 28 s | 31 s |
-| div_toggle (four cases, 14 ns each) | 16 s | 16 s | 17 s |
+| div_ratio (three cases, 32 ns each) | 30 s | 29 s | 30 s |
+| div_toggle (four cases, 14 to 15 ns each) | 18 s | 17 s | 17 s |
 | div_silent (1 us silent, 200 ns residual, 40 ns small swing) | CPU_SIL_TT | CPU_SIL_SS | CPU_SIL_FF |
-| div_offset (operating point and DC sweep) | 4 s | 3 s | 9 s |
+| div_offset (operating point and DC sweep) | 4 s | 3 s | 11 s |
 
 ## Limitations
 
-- The divider has 189 transistors against an aim of 120 for the whole-loop deck. The four TSPC cells hold 136 of them, and each needs its 2/3 logic, an inverse of p and the inverters that make t, out and mod_out.
+- The divider has 191 transistors against an aim of 120 for the whole-loop deck. The four TSPC cells hold 136 of them, and each needs its 2/3 logic, an inverse of p and the inverters that make t, out and mod_out.
 - The self-biased converter needs a few nanoseconds to settle after power-up, so a deck that starts the divider from rest must allow for that before it counts fb.
 - Only the three corners were run. The crossings (slow and cold, fast and hot at low supply) have not been run yet.
