@@ -128,21 +128,32 @@ foreach mode 1 0
   let vi_lock = 0.8 + 0.2 * (target - f_lo) / (f_hi - f_lo)
   set vi_lock_value = $&vi_lock
   set vi_line = "$&f_lo $&f_hi $&vi_lock"
-  destroy all
+
 
   * EDGE TIMES AT LOCK, TO PLACE DIV 50 PS LATE
+  * The same run gives one secant step on vi, because the C-V curve bends.
+  let slope = (f_hi - f_lo) / 0.2
+  set slope_value = $&slope
   alterparam vi_start = $vi_lock_value
   reset
   tran 4p 40n 0 4p
+  let vd = v(xsynth.a_p) - v(xsynth.a_n)
+  meas tran mid_t1 when vd=0 rise=$rise_first_value
+  meas tran mid_t2 when vd=0 rise=$rise_last_value
+  let f_mid = 3 * $divide_value / (mid_t2 - mid_t1)
+  let vi_lock = $vi_lock_value + ($divide_value * 150e6 - f_mid) / $slope_value
+  set vi_lock_value = $&vi_lock
   meas tran cal_fb when v(xsynth.fb)=0.9 rise=3
   meas tran cal_ref when v(xsynth.ref)=0.9 rise=3
   let period = 1 / 150e6
   let delay = cal_fb - 50e-12 - (cal_ref - 2 * period)
   let delay = delay - period * floor(delay / period)
   set ref_delay_value = $&delay
-  echo "$band_line $vi_line $&delay" > cycles_cal_m{$mode}.txt
+  echo "$band_line $vi_line $&vi_lock $&delay" > cycles_cal_m{$mode}.txt
   destroy all
 
+  * TEN CYCLES FROM 20 NS, WHEN THE PUMPS START
+  alterparam vi_start = $vi_lock_value
   * TEN CYCLES FROM 20 NS, WHEN THE PUMPS START
   alterparam ref_delay = $ref_delay_value
   alterparam pumps_on = 1

@@ -72,10 +72,25 @@ meas tran cal_hi_t2 when vd=0 rise=120
 let f_hi = 80 / (cal_hi_t2 - cal_hi_t1)
 let f_lo = $f_lo_value
 let f_target = 32 * 150e6
-let vi_lock = 0.8 + 0.2 * (f_target - f_lo) / (f_hi - f_lo)
+let vi_first = 0.8 + 0.2 * (f_target - f_lo) / (f_hi - f_lo)
+let slope = (f_hi - f_lo) / 0.2
+set slope_value = $&slope
+set f_hi_value = $&f_hi
+set vi_first_value = $&vi_first
+destroy all
+
+* one secant step at the first estimate, because the C-V curve bends
+alterparam vi_start = $vi_first_value
+reset
+tran 4p 30n 0 4p
+let vd = v(xsynth.a_p) - v(xsynth.a_n)
+meas tran cal_mid_t1 when vd=0 rise=40
+meas tran cal_mid_t2 when vd=0 rise=120
+let f_mid = 80 / (cal_mid_t2 - cal_mid_t1)
+let vi_lock = $vi_first_value + (32 * 150e6 - f_mid) / $slope_value
 let start = vi_lock - 0.06
 set vi_start_value = $&start
-set calibration = "$&f_lo $&f_hi $&vi_lock $&start"
+set calibration = "$f_lo_value $f_hi_value $&vi_lock $&start"
 destroy all
 
 * EDGE TIMES AT THE START VALUE, TO PLACE DIV 300 PS LATE

@@ -47,16 +47,19 @@ def band_peak(freq, amplitude, low, high, exclude=()):
 def purity(freq, amplitude, wanted_ghz):
     """Carrier of the selected mode, and the unselected mode's level in dBc.
 
-    The unselected mode is looked for where it can sit in either state (the
-    in-phase mode and the secondary's third mode below 4 GHz in the high
-    state, the antiphase mode from 3.2 to 6.5 GHz in the low state), away
-    from the carrier's harmonics. It is compared with the carrier, so a start
-    in the wrong mode reads as a large positive figure.
+    The carrier is looked for within 20% of the wanted frequency, and the
+    unselected mode where it can sit in each state, outside that band: the
+    in-phase mode and the secondary's third mode from 1 GHz up to the
+    carrier band in the high state, the antiphase mode from 3.2 to 6.5 GHz
+    in the low state, away from the carrier's harmonics. It is compared
+    with the carrier, so a start in the wrong mode reads as a large
+    positive figure.
     """
-    carrier = band_peak(freq, amplitude, 0.8 * wanted_ghz * 1e9, 1.2 * wanted_ghz * 1e9)
+    low, high = 0.8 * wanted_ghz * 1e9, 1.2 * wanted_ghz * 1e9
+    carrier = band_peak(freq, amplitude, low, high)
     harmonics = [k * carrier[0] for k in (2, 3)]
     if wanted_ghz > 3:
-        other = band_peak(freq, amplitude, 1.0e9, 4.0e9, exclude=harmonics)
+        other = band_peak(freq, amplitude, 1.0e9, low, exclude=harmonics)
     else:
         other = band_peak(freq, amplitude, 3.2e9, 6.5e9, exclude=harmonics)
     return carrier, other, 20 * np.log10(other[1] / carrier[1])

@@ -35,6 +35,14 @@ def test_wrong_mode_start_reads_positive():
     assert dbc == pytest.approx(26, abs=1.5)
 
 
+def test_third_mode_just_below_the_carrier_band_counts_as_unwanted():
+    freq, amp = ss.spectrum(TIME, tones((3.75e9, 1.0), (4.3e9, 0.02)))
+    carrier, other, dbc = ss.purity(freq, amp, 4.8)
+    assert carrier[0] == pytest.approx(4.3e9, abs=40e6)
+    assert other[0] == pytest.approx(3.75e9, abs=40e6)
+    assert dbc == pytest.approx(34, abs=1.5)
+
+
 def test_harmonic_of_the_low_carrier_is_not_the_other_mode():
     freq, amp = ss.spectrum(TIME, tones((2.4e9, 1.0), (4.8e9, 0.1), (4.3e9, 0.001)))
     carrier, other, dbc = ss.purity(freq, amp, 2.4)

@@ -61,37 +61,39 @@ All figures are from the schematics with junction areas and the wire estimates o
 | div_ratio | count error, N = 32 at 4.83 GHz (cycles) | 0 | 0 | 0 |
 | div_ratio | count error, N = 31 at 4.65 GHz (cycles) | 0 | 0 | 0 |
 | div_ratio | count error, N = 16 at 2.43 GHz (cycles) | 0 | 0 | 0 |
-| div_toggle | cml_div23 ratio at 6 GHz, set to 3 | 3.002 | 3.001 | 3.002 |
-| div_toggle | cml_div23 ratio at 6 GHz, set to 2 | 2.000 | 1.999 | 2.001 |
+| div_toggle | cml_div23 ratio at 6 GHz, set to 3 | 3.000 | 3.000 | 3.000 |
+| div_toggle | cml_div23 ratio at 6 GHz, set to 2 | 2.000 | 1.999 | 1.999 |
 | div_toggle | tspc_div23 ratio at 3.2 GHz, set to 3 | 3.000 | 3.000 | 3.000 |
 | div_toggle | tspc_div23 ratio at 3.2 GHz, set to 2 | 2.000 | 2.000 | 2.000 |
-| div_silent | fb edges, tank silent for 1 us | SILENT_TT | SILENT_SS | SILENT_FF |
+| div_silent | fb edges, tank silent for 1 us | 0 | 0 | 0 |
 | div_silent | fb edges, 5 mV peak residual for 200 ns | 0 | 0 | 0 |
 | div_silent | count error, 0.15 V peak at 4.62 GHz, N = 32 | 0 | 0 | 0 |
 | div_silent | input capacitance per side (fF) | 13.2 | 13.6 | 12.5 |
 | div_offset | div_buffer input offset (mV) | 50 | 58 | 44 |
 
-The toggle ratios are the output period against the input period over a window of 6 to 20 output periods. A departure of up to 1.5e-3 from the integer comes from the converter's bias point still settling inside the window, not from a lost cycle, which would move the ratio by at least 0.1.
+The toggle ratios are the output period against the input period over a window of 6 to 20 output periods. A departure of up to 1e-3 from the integer comes from the converter's bias point still settling inside the window, not from a lost cycle, which would move the ratio by at least 0.05.
 
 Supply current at 4.83 GHz with N = 32 (div_ratio):
 
 | Group | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | div_buffer | 0.90 mA | 0.81 mA | 0.93 mA |
-| cml_div23 | 1.77 mA | 1.64 mA | 1.83 mA |
+| cml_div23 | 1.73 mA | 1.60 mA | 1.79 mA |
 | four tspc_div23 | 0.33 mA | 0.33 mA | 0.34 mA |
 
 CPU time of one run on one core:
 
 | Bench | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| div_ratio (three cases, 32 ns each) | 30 s | 29 s | 30 s |
-| div_toggle (four cases, 14 to 15 ns each) | 18 s | 17 s | 17 s |
-| div_silent (1 us silent, 200 ns residual, 40 ns small swing) | CPU_SIL_TT | CPU_SIL_SS | CPU_SIL_FF |
-| div_offset (operating point and DC sweep) | 4 s | 3 s | 11 s |
+| div_ratio (three cases, 32 ns each) | 32 s | 30 s | 32 s |
+| div_toggle (four cases, 14 to 15 ns each) | 20 s | 16 s | 19 s |
+| div_silent (1 us silent, 200 ns residual, 40 ns small swing) | 392 s | 405 s | 392 s |
+| div_offset (operating point and DC sweep) | 4 s | 3 s | 9 s |
 
 ## Limitations
 
 - The divider has 191 transistors against an aim of 120 for the whole-loop deck. The four TSPC cells hold 136 of them, and each needs its 2/3 logic, an inverse of p and the inverters that make t, out and mod_out.
 - The self-biased converter needs a few nanoseconds to settle after power-up, so a deck that starts the divider from rest must allow for that before it counts fb.
-- Only the three corners were run. The crossings (slow and cold, fast and hot at low supply) have not been run yet.
+- The slow and cold crossing (ss models and 1.71 V at -40 C) fails. The converter does not bring the one-in-three high phase of T to the rails at 4.83 GHz, so fb does not toggle at N = 32 or 31, and div_toggle fails in every case (doc/failures/cml_div23-cold-converter.md). A wider converter fixed part of it but then toggled on a silent tank, so it was not kept (doc/failures/cml_div23-converter-silence.md).
+- At the fast and hot crossing (ff models, 1.71 V, 125 C), div_ratio counts N = 32, 31 and 16 correctly, but cml_div23 set to 3 at 6 GHz gives 2.989. That is further off the integer than converter settling explains and less than one lost cycle, and it has not been looked into yet. The div_ratio run there took 481 s of CPU against 32 s at the corners.
+- With the CML latches at rest the converter input sits at its own trip point. Its gain is low enough that no fb edge appears with the tank silent or with 5 mV of residual, but the margin has not been measured.
