@@ -4,7 +4,7 @@
 .include $ROOT/spice/vco.spice
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/synth.spice
-.param pumps_on=0 vi_start=0.9 ref_delay=0 fref=150e6 pumps_at=20n
+.param pumps_on=0 vi_start=0.9 ref_delay=0 fref=150e6 pumps_at=40n
 .param high=1 b0=0 b1=0 b2=0
 
 vdd vdd 0 {vdd}
@@ -43,8 +43,8 @@ cwin out_of_window 0 5f
 * initial currents (tank B against tank A in the high mode, with it in the low).
 ikick_ap 0 xsynth.a_p pwl(0 0 100p 0 110p 3m 130p 3m 140p 0)
 ikick_an xsynth.a_n 0 pwl(0 0 100p 0 110p 3m 130p 3m 140p 0)
-ikick_bp xsynth.b_p 0 pwl(0 0 100p 0 110p {0.5m*(1-2*high)} 130p {0.5m*(1-2*high)} 140p 0)
-ikick_bn 0 xsynth.b_n pwl(0 0 100p 0 110p {0.5m*(1-2*high)} 130p {0.5m*(1-2*high)} 140p 0)
+ikick_bp xsynth.b_p 0 pwl(0 0 100p 0 110p {0.5m*(2*high-1)} 130p {0.5m*(2*high-1)} 140p 0)
+ikick_bn 0 xsynth.b_n pwl(0 0 100p 0 110p {0.5m*(2*high-1)} 130p {0.5m*(2*high-1)} 140p 0)
 .ic v(xsynth.vi)={vi_start} v(xsynth.vp)=0.9
 
 .control
@@ -56,10 +56,8 @@ foreach mode 1 0
   alterparam high = $mode
   let divide = 16 + 16 * $mode
   set divide_value = $&divide
-  let rise_first = 2.5 * divide
-  let rise_last = 5.5 * divide
-  set rise_first_value = $&rise_first
-  set rise_last_value = $&rise_last
+  let span = 2.5 * divide
+  set span_value = $&span
   alterparam ref_delay = 0
 
   * BAND: frequency at codes 0 and 7, nearest code by interpolation
@@ -68,22 +66,22 @@ foreach mode 1 0
   alterparam b1 = 0
   alterparam b2 = 0
   reset
-  tran 4p 40n 0 4p
+  tran 4p 52n 0 4p
   let vd = v(xsynth.a_p) - v(xsynth.a_n)
-  meas tran band0_t1 when vd=0 rise=$rise_first_value
-  meas tran band0_t2 when vd=0 rise=$rise_last_value
-  let f0 = 3 * $divide_value / (band0_t2 - band0_t1)
+  meas tran band0_t1 when vd=0 rise=1 td=30n
+  meas tran band0_t2 when vd=0 rise=$span_value td=30n
+  let f0 = ($span_value - 1) / (band0_t2 - band0_t1)
   set f0_value = $&f0
   destroy all
   alterparam b0 = 1
   alterparam b1 = 1
   alterparam b2 = 1
   reset
-  tran 4p 40n 0 4p
+  tran 4p 52n 0 4p
   let vd = v(xsynth.a_p) - v(xsynth.a_n)
-  meas tran band7_t1 when vd=0 rise=$rise_first_value
-  meas tran band7_t2 when vd=0 rise=$rise_last_value
-  let f7 = 3 * $divide_value / (band7_t2 - band7_t1)
+  meas tran band7_t1 when vd=0 rise=1 td=30n
+  meas tran band7_t2 when vd=0 rise=$span_value td=30n
+  let f7 = ($span_value - 1) / (band7_t2 - band7_t1)
   let f0 = $f0_value
   let target = $divide_value * 150e6
   let code = floor(7 * (f0 - target) / (f0 - f7) + 0.5)
@@ -109,56 +107,61 @@ foreach mode 1 0
   alterparam b2 = $bit2_value
   alterparam vi_start = 0.8
   reset
-  tran 4p 40n 0 4p
+  tran 4p 52n 0 4p
   let vd = v(xsynth.a_p) - v(xsynth.a_n)
-  meas tran vlo_t1 when vd=0 rise=$rise_first_value
-  meas tran vlo_t2 when vd=0 rise=$rise_last_value
-  let f_lo = 3 * $divide_value / (vlo_t2 - vlo_t1)
+  meas tran vlo_t1 when vd=0 rise=1 td=30n
+  meas tran vlo_t2 when vd=0 rise=$span_value td=30n
+  let f_lo = ($span_value - 1) / (vlo_t2 - vlo_t1)
   set f_lo_value = $&f_lo
   destroy all
   alterparam vi_start = 1.0
   reset
-  tran 4p 40n 0 4p
+  tran 4p 52n 0 4p
   let vd = v(xsynth.a_p) - v(xsynth.a_n)
-  meas tran vhi_t1 when vd=0 rise=$rise_first_value
-  meas tran vhi_t2 when vd=0 rise=$rise_last_value
-  let f_hi = 3 * $divide_value / (vhi_t2 - vhi_t1)
+  meas tran vhi_t1 when vd=0 rise=1 td=30n
+  meas tran vhi_t2 when vd=0 rise=$span_value td=30n
+  let f_hi = ($span_value - 1) / (vhi_t2 - vhi_t1)
   let f_lo = $f_lo_value
   let target = $divide_value * 150e6
   let vi_lock = 0.8 + 0.2 * (target - f_lo) / (f_hi - f_lo)
   set vi_lock_value = $&vi_lock
   set vi_line = "$&f_lo $&f_hi $&vi_lock"
 
-
-  * EDGE TIMES AT LOCK, TO PLACE DIV 50 PS LATE
-  * The same run gives one secant step on vi, because the C-V curve bends.
+  * ONE SECANT STEP ON VI, BECAUSE THE C-V CURVE BENDS
   let slope = (f_hi - f_lo) / 0.2
   set slope_value = $&slope
+  destroy all
   alterparam vi_start = $vi_lock_value
   reset
-  tran 4p 40n 0 4p
+  tran 4p 52n 0 4p
   let vd = v(xsynth.a_p) - v(xsynth.a_n)
-  meas tran mid_t1 when vd=0 rise=$rise_first_value
-  meas tran mid_t2 when vd=0 rise=$rise_last_value
-  let f_mid = 3 * $divide_value / (mid_t2 - mid_t1)
+  meas tran mid_t1 when vd=0 rise=1 td=30n
+  meas tran mid_t2 when vd=0 rise=$span_value td=30n
+  let f_mid = ($span_value - 1) / (mid_t2 - mid_t1)
   let vi_lock = $vi_lock_value + ($divide_value * 150e6 - f_mid) / $slope_value
   set vi_lock_value = $&vi_lock
-  meas tran cal_fb when v(xsynth.fb)=0.9 rise=3
-  meas tran cal_ref when v(xsynth.ref)=0.9 rise=3
-  let period = 1 / 150e6
-  let delay = cal_fb - 50e-12 - (cal_ref - 2 * period)
-  let delay = delay - period * floor(delay / period)
-  set ref_delay_value = $&delay
-  echo "$band_line $vi_line $&vi_lock $&delay" > cycles_cal_m{$mode}.txt
   destroy all
 
-  * TEN CYCLES FROM 20 NS, WHEN THE PUMPS START
+  * EDGE TIMES AT LOCK, TO PLACE DIV 50 PS LATE AT THE FIRST EDGE AFTER 40 NS
   alterparam vi_start = $vi_lock_value
-  * TEN CYCLES FROM 20 NS, WHEN THE PUMPS START
+  reset
+  tran 4p 52n 0 4p
+  meas tran cal_fb when v(xsynth.fb)=0.9 rise=1 td=40n
+  meas tran cal_ref when v(xsynth.ref)=0.9 rise=1 td=30n
+  let period = 1 / 150e6
+  let delay = cal_fb - 50e-12 - cal_ref
+  let delay = delay - period * floor(delay / period)
+  set ref_delay_value = $&delay
+  echo "$band_line $vi_line $vi_lock_value $&delay" > cycles_cal_m{$mode}.txt
+  destroy all
+
+  * TEN CYCLES FROM 40 NS, WHEN THE PUMPS START
+  * The kick-started tank is left 40 ns to settle its swing and frequency first.
+  alterparam vi_start = $vi_lock_value
   alterparam ref_delay = $ref_delay_value
   alterparam pumps_on = 1
   reset
-  tran 4p 95n 0 4p
+  tran 4p 115n 0 4p
   let vd = v(xsynth.a_p) - v(xsynth.a_n)
   let lo = v(lo_p) - v(lo_n)
   let supply = -i(vdd)

@@ -1,4 +1,4 @@
-div_offset: built-in input offset of div_buffer and its output at rest
+div_offset: div_buffer gate bias and output at rest against the tank common mode
 .option num_threads=1
 .param vcm=1.0
 
@@ -7,11 +7,10 @@ vsup vdd 0 {vdd}
 ibuf vdd ib_buf 25u
 icml vdd ib_cml 25u
 
-* DIFFERENTIAL DC INPUT AROUND THE TANK COMMON MODE
-vdm dm 0 0
+* TANK AT REST, 50 OHM PER SIDE
 vcm cm 0 {vcm}
-ep in_p cm dm 0 0.5
-en cm in_n dm 0 0.5
+rsp cm in_p 50
+rsn cm in_n 50
 
 * BUFFER LOADED BY THE FIRST DIVIDER CELL
 xbuf in_p in_n ck_p ck_n ib_buf vdd 0 div_buffer
@@ -23,15 +22,53 @@ cw2 ck_n 0 4f
 .control
 set num_threads=1
 op
-let rest = v(ck_p) - v(ck_n)
-let rest_mv = rest*1e3
-let cm_out = (v(ck_p) + v(ck_n))/2
-echo rest_output_mv = $&rest_mv
-echo output_cm_v = $&cm_out
-dc vdm -0.2 0.2 0.001
-let vout = v(ck_p) - v(ck_n)
-meas dc vtrip find v(dm) when vout=0
-let offset_mv = abs(vtrip)*1e3
-echo input_offset_mv = $&offset_mv
+let gate_offset_mv = (v(xbuf.gp) - v(xbuf.gn))*1e3
+let gate_cm_v = (v(xbuf.gp) + v(xbuf.gn))/2
+let ibias_v = v(ib_buf)
+echo gate_offset_mv = $&gate_offset_mv
+echo gate_cm_v = $&gate_cm_v
+echo ibias_v = $&ibias_v
+
+* REST OUTPUT FROM 0.85 V TO VDD
+alter vcm dc = 0.85
+op
+let rest_mv = (v(ck_p) - v(ck_n))*1e3
+let vki = v(xcml.ki)
+let vout = v(out0)
+echo rest_output_mv_cm085 = $&rest_mv
+echo converter_in_v_cm085 = $&vki
+echo converter_out_v_cm085 = $&vout
+alter vcm dc = 1.0
+op
+let rest_mv = (v(ck_p) - v(ck_n))*1e3
+let vki = v(xcml.ki)
+let vout = v(out0)
+echo rest_output_mv_cm100 = $&rest_mv
+echo converter_in_v_cm100 = $&vki
+echo converter_out_v_cm100 = $&vout
+alter vcm dc = 1.2
+op
+let rest_mv = (v(ck_p) - v(ck_n))*1e3
+let vki = v(xcml.ki)
+let vout = v(out0)
+echo rest_output_mv_cm120 = $&rest_mv
+echo converter_in_v_cm120 = $&vki
+echo converter_out_v_cm120 = $&vout
+alter vcm dc = 1.5
+op
+let rest_mv = (v(ck_p) - v(ck_n))*1e3
+let vki = v(xcml.ki)
+let vout = v(out0)
+echo rest_output_mv_cm150 = $&rest_mv
+echo converter_in_v_cm150 = $&vki
+echo converter_out_v_cm150 = $&vout
+alter vcm dc = 1.8
+op
+let rest_mv = (v(ck_p) - v(ck_n))*1e3
+let vki = v(xcml.ki)
+let vout = v(out0)
+echo rest_output_mv_cm180 = $&rest_mv
+echo converter_in_v_cm180 = $&vki
+echo converter_out_v_cm180 = $&vout
 .endc
 .end

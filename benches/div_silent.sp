@@ -1,6 +1,6 @@
 div_silent: divider with the tank silent, with a 5 mV residual, and with the smallest swing
 .option num_threads=1
-.param fin=4.8g vamp=0 vcm=1.0
+.param fin=4.8g vamp=0 vcm=1.0 tie=0
 .include $ROOT/spice/divider.spice
 
 * SUPPLY AND BIAS
@@ -9,8 +9,9 @@ ibuf vdd ib_buf 25u
 icml vdd ib_cml 25u
 
 * TANK STAND-IN HELD AT ITS COMMON MODE, 50 OHM PER SIDE
-vsp sp 0 sin({vcm} {vamp} {fin} 0 0 0) ac 1
-vsn sn 0 sin({vcm} {vamp} {fin} 0 0 180)
+* tie=1 pins the tank to vdd, as with the oscillator disabled
+vsp sp 0 sin({vcm+tie*(vdd-vcm)} {vamp} {fin} 0 0 0) ac 1
+vsn sn 0 sin({vcm+tie*(vdd-vcm)} {vamp} {fin} 0 0 180)
 rsp sp in_p 50
 rsn sn in_n 50
 
@@ -39,7 +40,29 @@ let step1 = high1[1,n1-1] - high1[0,n1-2]
 let rises1 = mean(step1 gt 0.5) * (n1 - 1)
 echo silent_fb_edges = $&rises1
 
+* SILENT WITH THE TANK AT VDD FOR 200 NS
+alterparam tie=1
+reset
+tran 4.1p 200n 0 4.1p
+let high4 = v(fb) gt 0.9
+let n4 = length(high4)
+let step4 = high4[1,n4-1] - high4[0,n4-2]
+let rises4 = mean(step4 gt 0.5) * (n4 - 1)
+echo silent_vdd_fb_edges = $&rises4
+
+* SILENT WITH THE TANK AT 0.85 V FOR 200 NS
+alterparam tie=0
+alterparam vcm=0.85
+reset
+tran 4.1p 200n 0 4.1p
+let high5 = v(fb) gt 0.9
+let n5 = length(high5)
+let step5 = high5[1,n5-1] - high5[0,n5-2]
+let rises5 = mean(step5 gt 0.5) * (n5 - 1)
+echo silent_low_cm_fb_edges = $&rises5
+
 * 5 MV PEAK RESIDUAL AT 4.8 GHZ FOR 200 NS
+alterparam vcm=1.0
 alterparam vamp=0.005
 reset
 tran 4.1p 200n 0 4.1p

@@ -4,7 +4,7 @@
 .include $ROOT/spice/vco.spice
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/synth.spice
-.param pumps_on=0 vi_start=0.9 ref_delay=0 fref=150e6 pumps_at=20n
+.param pumps_on=0 vi_start=0.9 ref_delay=0 fref=150e6 pumps_at=40n
 
 vdd vdd 0 {vdd}
 
@@ -21,8 +21,8 @@ vmode mode 0 {vdd}
 vprog prog 0 0
 vtrim1 trim1 0 {vdd}
 ven en 0 {vdd}
-* The pumps are enabled after the divider's first edges, as the controller
-* does in CLOSE, so the PFD has seen REF and DIV before any charge moves.
+* The pumps are enabled at 40 ns, as the controller does in CLOSE, after the
+* kick-started tank has settled its swing and the PFD has seen REF and DIV.
 vpump en_pump 0 pwl(0 0 {pumps_at} 0 {pumps_at+100p} {vdd*pumps_on})
 vpreset preset 0 0
 vrst rst_n 0 {vdd}
@@ -56,19 +56,19 @@ set wr_vecnames
 * OSCILLATOR GAIN WITH THE PUMPS OFF
 alterparam vi_start = 0.8
 reset
-tran 4p 30n 0 4p
+tran 4p 52n 0 4p
 let vd = v(xsynth.a_p) - v(xsynth.a_n)
-meas tran cal_lo_t1 when vd=0 rise=40
-meas tran cal_lo_t2 when vd=0 rise=120
+meas tran cal_lo_t1 when vd=0 rise=1 td=30n
+meas tran cal_lo_t2 when vd=0 rise=81 td=30n
 let f_lo = 80 / (cal_lo_t2 - cal_lo_t1)
 set f_lo_value = $&f_lo
 destroy all
 alterparam vi_start = 1.0
 reset
-tran 4p 30n 0 4p
+tran 4p 52n 0 4p
 let vd = v(xsynth.a_p) - v(xsynth.a_n)
-meas tran cal_hi_t1 when vd=0 rise=40
-meas tran cal_hi_t2 when vd=0 rise=120
+meas tran cal_hi_t1 when vd=0 rise=1 td=30n
+meas tran cal_hi_t2 when vd=0 rise=81 td=30n
 let f_hi = 80 / (cal_hi_t2 - cal_hi_t1)
 let f_lo = $f_lo_value
 let f_target = 32 * 150e6
@@ -82,10 +82,10 @@ destroy all
 * one secant step at the first estimate, because the C-V curve bends
 alterparam vi_start = $vi_first_value
 reset
-tran 4p 30n 0 4p
+tran 4p 52n 0 4p
 let vd = v(xsynth.a_p) - v(xsynth.a_n)
-meas tran cal_mid_t1 when vd=0 rise=40
-meas tran cal_mid_t2 when vd=0 rise=120
+meas tran cal_mid_t1 when vd=0 rise=1 td=30n
+meas tran cal_mid_t2 when vd=0 rise=81 td=30n
 let f_mid = 80 / (cal_mid_t2 - cal_mid_t1)
 let vi_lock = $vi_first_value + (32 * 150e6 - f_mid) / $slope_value
 let start = vi_lock - 0.06
@@ -93,14 +93,14 @@ set vi_start_value = $&start
 set calibration = "$f_lo_value $f_hi_value $&vi_lock $&start"
 destroy all
 
-* EDGE TIMES AT THE START VALUE, TO PLACE DIV 300 PS LATE
+* EDGE TIMES AT THE START VALUE, TO PLACE DIV 300 PS LATE AT THE FIRST EDGE AFTER 40 NS
 alterparam vi_start = $vi_start_value
 reset
-tran 4p 30n 0 4p
-meas tran cal_fb when v(xsynth.fb)=0.9 rise=3
-meas tran cal_ref when v(xsynth.ref)=0.9 rise=3
+tran 4p 52n 0 4p
+meas tran cal_fb when v(xsynth.fb)=0.9 rise=1 td=40n
+meas tran cal_ref when v(xsynth.ref)=0.9 rise=1 td=30n
 let period = 1 / 150e6
-let delay = cal_fb - 0.3e-9 - (cal_ref - 2 * period)
+let delay = cal_fb - 0.3e-9 - cal_ref
 let delay = delay - period * floor(delay / period)
 set ref_delay_value = $&delay
 echo "$calibration $&delay" > lock_cal.txt
@@ -110,7 +110,7 @@ destroy all
 alterparam ref_delay = $ref_delay_value
 alterparam pumps_on = 1
 reset
-tran 4p 1.0u 0 4p
+tran 4p 1.04u 0 4p
 wrdata lock_run.txt v(xsynth.ref) v(xsynth.fb) v(xsynth.vi) v(xsynth.vp)
 .endc
 .end

@@ -45,6 +45,9 @@ def read_run(path):
     return data
 
 
+PUMPS_AT = 40e-9
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
@@ -70,7 +73,10 @@ def main(argv=None):
     print(f"vi_start_v = {vi_start:.4f}")
     print(f"vi_end_v = {vi_end:.4f}")
     print(f"vi_return_pct = {returned:.2f}")
-    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
+    pumped = errors[ref_times >= PUMPS_AT]
+    if len(pumped) == 0:
+        raise SystemExit("no compared edge after the pumps start")
+    print(f"first_error_ps = {pumped[0] * 1e12:.2f}")
     print(f"settled_ps = {settled(errors) * 1e12:.2f}")
     np.savetxt(os.path.join(folder, "lock_phase.txt"), np.column_stack([ref_times, errors]),
                header="ref_edge_s div_minus_ref_s")

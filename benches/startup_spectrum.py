@@ -47,7 +47,7 @@ def band_peak(freq, amplitude, low, high, exclude=()):
 def purity(freq, amplitude, wanted_ghz):
     """Carrier of the selected mode, and the unselected mode's level in dBc.
 
-    The carrier is looked for within 20% of the wanted frequency, and the
+    The carrier is looked for within 15% of the wanted frequency, and the
     unselected mode where it can sit in each state, outside that band: the
     in-phase mode and the secondary's third mode from 1 GHz up to the
     carrier band in the high state, the antiphase mode from 3.2 to 6.5 GHz
@@ -55,7 +55,7 @@ def purity(freq, amplitude, wanted_ghz):
     with the carrier, so a start in the wrong mode reads as a large
     positive figure.
     """
-    low, high = 0.8 * wanted_ghz * 1e9, 1.2 * wanted_ghz * 1e9
+    low, high = 0.85 * wanted_ghz * 1e9, 1.15 * wanted_ghz * 1e9
     carrier = band_peak(freq, amplitude, low, high)
     harmonics = [k * carrier[0] for k in (2, 3)]
     if wanted_ghz > 3:

@@ -257,30 +257,30 @@ C {devices/lab_pin.sym} 900 1220 0 0 {name=l163 lab=ka}
 C {devices/lab_pin.sym} 900 1280 0 0 {name=l164 lab=ki}
 C {devices/lab_pin.sym} 880 1250 0 0 {name=l165 lab=vss}
 T {28 kohm self-bias, corner near 80 MHz} 940 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=MK1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=MK1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l166 lab=ka}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l167 lab=ki}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l168 lab=vdd}
 C {devices/lab_pin.sym} 1220 1250 0 0 {name=l169 lab=vdd}
-T {self-biased gain stage, gain kept low for silence} 1240 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MK2 L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {self-biased gain stage, sized for ss at -40 C} 1240 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MK2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 0 {name=l170 lab=ka}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=l171 lab=ki}
 C {devices/lab_pin.sym} 1520 1280 0 0 {name=l172 lab=vss}
 C {devices/lab_pin.sym} 1520 1250 0 0 {name=l173 lab=vss}
-T {half of p width, centred trip point} 1540 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=MK3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {half of p width, ki and ka rest at this trip point} 1540 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=MK3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1280 0 0 {name=l174 lab=kb}
 C {devices/lab_pin.sym} 1780 1250 0 0 {name=l175 lab=ka}
 C {devices/lab_pin.sym} 1820 1220 0 0 {name=l176 lab=vdd}
 C {devices/lab_pin.sym} 1820 1250 0 0 {name=l177 lab=vdd}
-T {second gain stage} 1840 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=MK4 L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {p equal to n, trip point below the first stage, so kb rests low} 1840 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=MK4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1220 0 0 {name=l178 lab=kb}
 C {devices/lab_pin.sym} 2080 1250 0 0 {name=l179 lab=ka}
 C {devices/lab_pin.sym} 2120 1280 0 0 {name=l180 lab=vss}
 C {devices/lab_pin.sym} 2120 1250 0 0 {name=l181 lab=vss}
-T {half of p width} 2140 1190 0 0 0.2 0.2 {}
+T {equal to p width} 2140 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MK7 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l182 lab=out}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l183 lab=kb}

@@ -36,10 +36,10 @@ def test_wrong_mode_start_reads_positive():
 
 
 def test_third_mode_just_below_the_carrier_band_counts_as_unwanted():
-    freq, amp = ss.spectrum(TIME, tones((3.75e9, 1.0), (4.3e9, 0.02)))
+    freq, amp = ss.spectrum(TIME, tones((3.93e9, 1.0), (4.3e9, 0.02)))
     carrier, other, dbc = ss.purity(freq, amp, 4.8)
     assert carrier[0] == pytest.approx(4.3e9, abs=40e6)
-    assert other[0] == pytest.approx(3.75e9, abs=40e6)
+    assert other[0] == pytest.approx(3.93e9, abs=40e6)
     assert dbc == pytest.approx(34, abs=1.5)
 
 

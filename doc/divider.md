@@ -12,7 +12,7 @@ Every cell holds a toggle flop T and a modulus flop M, both clocked by the cell'
 
 fb is the mod_out of cml_div23. It is a TSPC flop inside that cell which samples mod_in (the mod_out of the first TSPC cell) on the rising edge of out. fb therefore rises once every N input cycles, on an edge of the first cell's output, and stays high for one period of that output (2 or 3 input cycles).
 
-With the tank silent, div_buffer holds its output at a fixed polarity through a built-in input offset, so the CML latches stand still instead of oscillating on their own.
+With the tank silent, div_buffer holds its output at a fixed polarity through an offset in its gate bias, so the CML latches stand still instead of oscillating on their own. The inputs are AC-coupled, so this holds at any tank common mode, including vdd with the oscillator disabled. The converter in cml_div23 then rests with out at vdd.
 
 ## Programming
 
@@ -28,8 +28,8 @@ In general N = 16 + p0 + 2 p1 + 4 p2 + 8 p3 with ext high, and N = 32 + p0 + 2 p
 
 | Cell | Ports | Transistors | Contents |
 |---|---|---|---|
-| div_buffer | in_p in_n out_p out_n ibias vdd vss | 4 | lvt pair 12 um / 8 um with 1 mA tail mirror (40:1), 800 ohm loads on a shared 350 ohm |
-| cml_div23 | in_p in_n mod_in mod_out p out ibias vdd vss | 51 | four CML latches (400 uA each, 1.1 kohm loads), AC-coupled CML-to-CMOS converter, TSPC flop for mod_out |
+| div_buffer | in_p in_n out_p out_n ibias vdd vss | 4 | 150 fF input coupling, gates biased 57 mV apart, lvt pair 12 um / 12 um with 1 mA tail mirror (40:1), 800 ohm loads on a shared 350 ohm |
+| cml_div23 | in_p in_n mod_in mod_out p out ibias vdd vss | 51 | four CML latches (400 uA each, 1.1 kohm loads), AC-coupled CML-to-CMOS converter that rests at vdd, TSPC flop for mod_out |
 | tspc_div23 | clk mod_in mod_out p out ext vdd vss | 34 | T and M TSPC flops with the 2/3 logic in their first stages |
 | tspc_div2 | clk out rst_n vdd vss | 13 | TSPC toggle flop, rst_n low holds out low |
 
@@ -37,7 +37,11 @@ The divider has 4 + 51 + 4 x 34 = 191 transistors, and each fb load adds one tsp
 
 ### div_buffer
 
-The input pair is 1.5:1 in width, which gives an input offset of 44 to 58 mV over corners and 97 to 131 mV differential at the output at rest. That is well below the smallest tank swing (0.3 V peak differential) and enough to keep the CML latches from oscillating at ff_m40c_1v89, where a 62 mV rest output was not (doc/failures/div_buffer-offset.md). The shared load resistor sets the output common mode near 1.1 V, because the CML clock switches need that headroom at ss_125c_1v71. The input capacitance is 12.5 to 13.6 fF per side against a 25 fF budget.
+The tank drives the pair through 150 fF MIM capacitors, so about 0.9 of its swing reaches the gates. The bottom plates are on the gate side to keep their parasitic off the tank. Each gate is biased through 20 kohm from a tap on a resistor string that carries the cell's own 25 uA into the mirror diode. The 2.2 kohm between the two taps puts the in_p gate 48 to 67 mV above the in_n gate over corners, and the 6 kohm below them lifts the gate common mode to about 1.0 V. The rest output is 120 to 174 mV differential with out_p high, whatever the tank's DC level. A 62 mV rest output was not enough to keep the CML latches still at ff_m40c_1v89 (doc/failures/div_buffer-offset.md), and an offset taken from unequal pair widths collapsed with the tank at vdd (doc/failures/div_buffer-tank-common-mode.md).
+
+The shared load resistor sets the output common mode near 1.1 V, because the CML clock switches need that headroom at ss_125c_1v71. The input capacitance is 12.6 fF per side at tt against a 25 fF budget.
+
+The coupling corner is near 50 MHz. A step of the tank common mode (the oscillator being enabled from rest moves it from vdd to about 1.0 V) pulls both gates with it, and the bias recovers with a 3.3 ns time constant. fb edges in the first 20 ns after such a step are not to be trusted.
 
 ### cml_div23
 
@@ -46,7 +50,7 @@ The four latches are the T master and slave and the M master and slave, with a t
 - In the T master a 14 um device gated by the M slave shares the data pair's source through the p switch. With M high it outweighs the 6 um T pair and holds T low for the extra cycle.
 - In the M master a 12 um device gated by the inverse of mod_in pulls the output low whenever mod_in is low.
 
-The out converter is a 72 fF MIM capacitor from tp into an inverter that is self-biased through 28 kohm, then two inverters. Note that it takes a few nanoseconds after power-up to reach its bias point (the coupling corner is near 80 MHz), so the first fb edges of a run that starts from power-up are not to be trusted.
+The out converter is a 72 fF MIM capacitor from tp into an inverter (6 um over 3 um) that is self-biased through 28 kohm, then two inverters. The second inverter has equal widths, so its trip point lies below that of the first. With the CML latches at rest, ki and ka sit at the first trip point, kb rests low (0.24 to 0.57 V over corners and the cold crossing) and out rests at vdd, so ripple on tp is not amplified into edges (doc/failures/cml_div23-converter-rest.md). The skew also centres the decision level between the two phases of ka when T is high for one cycle in three. Note that the converter takes a few nanoseconds after power-up to reach its bias point (the coupling corner is near 70 MHz), so the first fb edges of a run that starts from power-up are not to be trusted.
 
 ### tspc_div23
 
