@@ -11,7 +11,7 @@ trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 MODES = {1: ("high", 32), 0: ("low", 16)}
 PERIOD = 1 / 150e6
-PUMPS_AT = 40e-9
+PUMPS_AT = 60e-9
 CYCLES = 10
 
 

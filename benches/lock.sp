@@ -4,7 +4,7 @@
 .include $ROOT/spice/vco.spice
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/synth.spice
-.param pumps_on=0 vi_start=0.9 ref_delay=0 fref=150e6 pumps_at=40n
+.param pumps_on=0 vi_start=0.9 ref_delay=0 fref=150e6 pumps_at=60n
 
 vdd vdd 0 {vdd}
 
@@ -21,15 +21,19 @@ vmode mode 0 {vdd}
 vprog prog 0 0
 vtrim1 trim1 0 {vdd}
 ven en 0 {vdd}
-* The pumps are enabled at 40 ns, as the controller does in CLOSE, after the
-* kick-started tank has settled its swing and the PFD has seen REF and DIV.
+* The oscillator is on from the operating point, so its varactor gates start
+* at their bias. Enabled at t = 0 instead, the tank's fall from vdd drags the
+* varactor references down for several hundred ns.
+ven_vco en_vco 0 {vdd}
+* The pumps are enabled at 60 ns, as the controller does in CLOSE, after the
+* tank has settled its swing and varactor bias and the PFD has seen REF and DIV.
 vpump en_pump 0 pwl(0 0 {pumps_at} 0 {pumps_at+100p} {vdd*pumps_on})
 vpreset preset 0 0
 vrst rst_n 0 {vdd}
 
 xsynth ref_in lo_p lo_n clk_ctl clk_cnt out_of_window
 + band0 band1 band2 mode prog prog prog prog prog prog prog trim1
-+ en en en_pump preset rst_n vdd 0 synth
++ en en_vco en_pump preset rst_n vdd 0 synth
 
 * MIXER LOAD AND CONTROLLER INPUTS
 cmixer_p lo_p 0 150f
@@ -40,12 +44,12 @@ cwin out_of_window 0 5f
 
 * START
 * The coils are DC shorts, so the tank cannot be given an initial voltage.
-* A 20 ps current pulse in the antiphase pattern gives the coils their
-* initial currents instead, and the high mode starts at once.
-ikick_ap 0 xsynth.a_p pwl(0 0 100p 0 110p 3m 130p 3m 140p 0)
-ikick_an xsynth.a_n 0 pwl(0 0 100p 0 110p 3m 130p 3m 140p 0)
-ikick_bp xsynth.b_p 0 pwl(0 0 100p 0 110p 0.5m 130p 0.5m 140p 0)
-ikick_bn 0 xsynth.b_n pwl(0 0 100p 0 110p 0.5m 130p 0.5m 140p 0)
+* A 20 ps current pulse in the antiphase pattern, once the core is biased,
+* gives the coils their initial currents instead.
+ikick_ap 0 xsynth.a_p pwl(0 0 5n 0 5.01n 3m 5.03n 3m 5.04n 0)
+ikick_an xsynth.a_n 0 pwl(0 0 5n 0 5.01n 3m 5.03n 3m 5.04n 0)
+ikick_bp xsynth.b_p 0 pwl(0 0 5n 0 5.01n 0.5m 5.03n 0.5m 5.04n 0)
+ikick_bn 0 xsynth.b_n pwl(0 0 5n 0 5.01n 0.5m 5.03n 0.5m 5.04n 0)
 .ic v(xsynth.vi)={vi_start} v(xsynth.vp)=0.9
 
 .control
@@ -56,19 +60,19 @@ set wr_vecnames
 * OSCILLATOR GAIN WITH THE PUMPS OFF
 alterparam vi_start = 0.8
 reset
-tran 4p 52n 0 4p
+tran 4p 62n 0 4p
 let vd = v(xsynth.a_p) - v(xsynth.a_n)
-meas tran cal_lo_t1 when vd=0 rise=1 td=30n
-meas tran cal_lo_t2 when vd=0 rise=81 td=30n
+meas tran cal_lo_t1 when vd=0 rise=1 td=40n
+meas tran cal_lo_t2 when vd=0 rise=81 td=40n
 let f_lo = 80 / (cal_lo_t2 - cal_lo_t1)
 set f_lo_value = $&f_lo
 destroy all
 alterparam vi_start = 1.0
 reset
-tran 4p 52n 0 4p
+tran 4p 62n 0 4p
 let vd = v(xsynth.a_p) - v(xsynth.a_n)
-meas tran cal_hi_t1 when vd=0 rise=1 td=30n
-meas tran cal_hi_t2 when vd=0 rise=81 td=30n
+meas tran cal_hi_t1 when vd=0 rise=1 td=40n
+meas tran cal_hi_t2 when vd=0 rise=81 td=40n
 let f_hi = 80 / (cal_hi_t2 - cal_hi_t1)
 let f_lo = $f_lo_value
 let f_target = 32 * 150e6
@@ -82,10 +86,10 @@ destroy all
 * one secant step at the first estimate, because the C-V curve bends
 alterparam vi_start = $vi_first_value
 reset
-tran 4p 52n 0 4p
+tran 4p 62n 0 4p
 let vd = v(xsynth.a_p) - v(xsynth.a_n)
-meas tran cal_mid_t1 when vd=0 rise=1 td=30n
-meas tran cal_mid_t2 when vd=0 rise=81 td=30n
+meas tran cal_mid_t1 when vd=0 rise=1 td=40n
+meas tran cal_mid_t2 when vd=0 rise=81 td=40n
 let f_mid = 80 / (cal_mid_t2 - cal_mid_t1)
 let vi_lock = $vi_first_value + (32 * 150e6 - f_mid) / $slope_value
 let start = vi_lock - 0.06
@@ -93,12 +97,12 @@ set vi_start_value = $&start
 set calibration = "$f_lo_value $f_hi_value $&vi_lock $&start"
 destroy all
 
-* EDGE TIMES AT THE START VALUE, TO PLACE DIV 300 PS LATE AT THE FIRST EDGE AFTER 40 NS
+* EDGE TIMES AT THE START VALUE, TO PLACE DIV 300 PS LATE AT THE FIRST EDGE AFTER 55 NS
 alterparam vi_start = $vi_start_value
 reset
-tran 4p 52n 0 4p
-meas tran cal_fb when v(xsynth.fb)=0.9 rise=1 td=40n
-meas tran cal_ref when v(xsynth.ref)=0.9 rise=1 td=30n
+tran 4p 62n 0 4p
+meas tran cal_fb when v(xsynth.fb)=0.9 rise=1 td=55n
+meas tran cal_ref when v(xsynth.ref)=0.9 rise=1 td=40n
 let period = 1 / 150e6
 let delay = cal_fb - 0.3e-9 - cal_ref
 let delay = delay - period * floor(delay / period)
@@ -110,7 +114,7 @@ destroy all
 alterparam ref_delay = $ref_delay_value
 alterparam pumps_on = 1
 reset
-tran 4p 1.04u 0 4p
+tran 4p 1.06u 0 4p
 wrdata lock_run.txt v(xsynth.ref) v(xsynth.fb) v(xsynth.vi) v(xsynth.vp)
 .endc
 .end

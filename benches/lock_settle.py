@@ -45,7 +45,7 @@ def read_run(path):
     return data
 
 
-PUMPS_AT = 40e-9
+PUMPS_AT = 60e-9
 
 
 def main(argv=None):

@@ -56,11 +56,11 @@ foreach m 1 0
   end
 end
 
-* tail off: the divider must stand still
+* tail off: the divider must stand still; 20 ps steps resolve a CML cell running on its own
 alterparam vco_on = 0
 alterparam kick = 0
 reset
-tran 100p 1.2u 0 100p
+tran 20p 1.2u 0 20p
 wrdata startup_silent.txt v(fb)
 .endc
 .end

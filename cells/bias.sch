@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 420 330 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l22 lab=xs}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l23 lab=vss}
 T {narrow, start-up kick only} 440 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MS2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MS2 L=20 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l25 lab=xs}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l26 lab=enb}

@@ -12,14 +12,14 @@ PERIOD = 1 / 150e6
 
 def synthetic(divide=32, first=50e-12, last=20e-12, vdd=1.8, current=8e-3, skip=0):
     """REF and DIV squares, an oscillator of divide cycles per DIV period, a decaying offset."""
-    time = np.arange(0, 115e-9, 2e-12)
-    # REF rises at a quarter period past each cycle start, so no edge sits on 20 ns
+    time = np.arange(0, 140e-9, 2e-12)
+    # REF rises at a quarter period past each cycle start, so no edge sits on 60 ns
     shifted = time - PERIOD / 4
     ref_phase = (shifted / PERIOD) % 1.0
     ref = np.where(ref_phase < 0.5, vdd, 0.0)
     # DIV lags REF by an offset that falls linearly from first to last over ten cycles
     cycle = np.floor(shifted / PERIOD)
-    offset = first + (last - first) * np.clip((cycle - 6) / 10, 0, 1)
+    offset = first + (last - first) * np.clip((cycle - 9) / 10, 0, 1)
     div_phase = ((shifted - offset) / PERIOD) % 1.0
     div = np.where(div_phase < 0.5, vdd, 0.0)
     tank_cycles = divide if not skip else divide + skip

@@ -39,9 +39,9 @@ The divider has 4 + 51 + 4 x 34 = 191 transistors, and each fb load adds one tsp
 
 The tank drives the pair through 150 fF MIM capacitors, so about 0.9 of its swing reaches the gates. The bottom plates are on the gate side to keep their parasitic off the tank. Each gate is biased through 20 kohm from a tap on a resistor string that carries the cell's own 25 uA into the mirror diode. The 2.2 kohm between the two taps puts the in_p gate 48 to 67 mV above the in_n gate over corners, and the 6 kohm below them lifts the gate common mode to about 1.0 V. The rest output is 120 to 174 mV differential with out_p high, whatever the tank's DC level. A 62 mV rest output was not enough to keep the CML latches still at ff_m40c_1v89 (doc/failures/div_buffer-offset.md), and an offset taken from unequal pair widths collapsed with the tank at vdd (doc/failures/div_buffer-tank-common-mode.md).
 
-The shared load resistor sets the output common mode near 1.1 V, because the CML clock switches need that headroom at ss_125c_1v71. The input capacitance is 12.6 fF per side at tt against a 25 fF budget.
+The shared load resistor sets the output common mode near 1.1 V, because the CML clock switches need that headroom at ss_125c_1v71. The input capacitance is 11.9 to 13.0 fF per side over corners against a 25 fF budget.
 
-The coupling corner is near 50 MHz. A step of the tank common mode (the oscillator being enabled from rest moves it from vdd to about 1.0 V) pulls both gates with it, and the bias recovers with a 3.3 ns time constant. fb edges in the first 20 ns after such a step are not to be trusted.
+The coupling corner is near 50 MHz. A step of the tank common mode (the oscillator being enabled from rest moves it from vdd to about 1.0 V) pulls both gates with it, and the bias recovers with a time constant near 3.3 ns (20 kohm against about 165 fF). fb is therefore not to be trusted for the first tens of nanoseconds after such a step, which has not been simulated at the block level.
 
 ### cml_div23
 
@@ -58,46 +58,56 @@ The first stage of the T flop computes T + M p from tb, mb and the inverse of p,
 
 ## Results
 
-All figures are from the schematics with junction areas and the wire estimates of `spice/divider.spice`. The tank is a differential sine through 50 ohm per side at a 1.0 V common mode, and fb is loaded with 5 fF (PFD input), 10 fF of wire and a tspc_div2.
+All figures are from the schematics with junction areas and the wire estimates of `spice/divider.spice`. The tank is a differential sine through 50 ohm per side at a 1.0 V common mode unless noted, and fb is loaded with 5 fF (PFD input), 10 fF of wire and a tspc_div2.
 
 | Bench | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|---|
 | div_ratio | count error, N = 32 at 4.83 GHz (cycles) | 0 | 0 | 0 |
 | div_ratio | count error, N = 31 at 4.65 GHz (cycles) | 0 | 0 | 0 |
 | div_ratio | count error, N = 16 at 2.43 GHz (cycles) | 0 | 0 | 0 |
-| div_toggle | cml_div23 ratio at 6 GHz, set to 3 | 3.000 | 3.000 | 3.000 |
-| div_toggle | cml_div23 ratio at 6 GHz, set to 2 | 2.000 | 1.999 | 1.999 |
+| div_toggle | cml_div23 ratio at 6 GHz, set to 3 | 3.001 | 3.001 | 3.001 |
+| div_toggle | cml_div23 ratio at 6 GHz, set to 2 | 2.000 | 1.999 | 2.001 |
 | div_toggle | tspc_div23 ratio at 3.2 GHz, set to 3 | 3.000 | 3.000 | 3.000 |
 | div_toggle | tspc_div23 ratio at 3.2 GHz, set to 2 | 2.000 | 2.000 | 2.000 |
-| div_silent | fb edges, tank silent for 1 us | 0 | 0 | 0 |
+| div_silent | fb edges, tank silent at 1.0 V for 1 us | 0 | 0 | 0 |
+| div_silent | fb edges, tank silent at vdd for 200 ns | 0 | 0 | 0 |
+| div_silent | fb edges, tank silent at 0.85 V for 200 ns | 0 | 0 | 0 |
 | div_silent | fb edges, 5 mV peak residual for 200 ns | 0 | 0 | 0 |
 | div_silent | count error, 0.15 V peak at 4.62 GHz, N = 32 | 0 | 0 | 0 |
-| div_silent | input capacitance per side (fF) | 13.2 | 13.6 | 12.5 |
-| div_offset | div_buffer input offset (mV) | 50 | 58 | 44 |
+| div_silent | input capacitance per side (fF) | 12.7 | 13.0 | 11.9 |
+| div_offset | div_buffer gate offset (mV) | 57 | 67 | 48 |
+| div_offset | div_buffer gate common mode (V) | 1.02 | 1.05 | 0.99 |
+| div_offset | div_buffer output at rest, tank at 0.85 V to 1.8 V (mV) | 153 | 174 | 120 |
+| div_offset | converter out at rest (V) | 1.80 | 1.71 | 1.89 |
+| startup | fb edges from 0.2 to 1.2 us with the oscillator disabled (tail_off_count) | 0 | 0 | 0 |
 
-The toggle ratios are the output period against the input period over a window of 6 to 20 output periods. A departure of up to 1e-3 from the integer comes from the converter's bias point still settling inside the window, not from a lost cycle, which would move the ratio by at least 0.05.
+The toggle ratios are the output period against the input period over a window of 6 to 20 output periods. A departure of up to 2e-3 from the integer comes from the converter's bias point still settling inside the window, not from a lost cycle, which would move the ratio by at least 0.05.
+
+In the start-up bench, high_unwanted_dbc reads -92.1, -70.9 and -93.6 dBc and low_unwanted_dbc -89.4, -84.1 and -86.1 dBc at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89. With the tank common mode at 0.95 V and at 1.2 V, div_ratio with its first case at 0.15 V peak and 4.62 GHz counts N = 32, 31 and 16 with no error at all three corners.
+
+At the slow and cold crossing (ss models, 1.71 V, -40 C), div_ratio counts N = 32, 31 and 16 with no error, and cml_div23 set to 3 at 6 GHz gives 3.002 in div_toggle.
 
 Supply current at 4.83 GHz with N = 32 (div_ratio):
 
 | Group | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| div_buffer | 0.90 mA | 0.81 mA | 0.93 mA |
-| cml_div23 | 1.73 mA | 1.60 mA | 1.79 mA |
+| div_buffer | 0.91 mA | 0.87 mA | 0.93 mA |
+| cml_div23 | 1.81 mA | 1.62 mA | 1.90 mA |
 | four tspc_div23 | 0.33 mA | 0.33 mA | 0.34 mA |
 
 CPU time of one run on one core:
 
 | Bench | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| div_ratio (three cases, 32 ns each) | 32 s | 30 s | 32 s |
-| div_toggle (four cases, 14 to 15 ns each) | 20 s | 16 s | 19 s |
-| div_silent (1 us silent, 200 ns residual, 40 ns small swing) | 392 s | 405 s | 392 s |
-| div_offset (operating point and DC sweep) | 4 s | 3 s | 9 s |
+| div_ratio (three cases, 32 ns each) | 31 s | 29 s | 30 s |
+| div_toggle (four cases, 14 to 15 ns each) | 18 s | 17 s | 17 s |
+| div_silent (1 us silent, three 200 ns cases, 40 ns small swing) | 359 s | 357 s | 349 s |
+| div_offset (six operating points) | 1.5 s | 1.3 s | 1.5 s |
 
 ## Limitations
 
 - The divider has 191 transistors against an aim of 120 for the whole-loop deck. The four TSPC cells hold 136 of them, and each needs its 2/3 logic, an inverse of p and the inverters that make t, out and mod_out.
 - The self-biased converter needs a few nanoseconds to settle after power-up, so a deck that starts the divider from rest must allow for that before it counts fb.
-- The slow and cold crossing (ss models and 1.71 V at -40 C) fails. The converter does not bring the one-in-three high phase of T to the rails at 4.83 GHz, so fb does not toggle at N = 32 or 31, and div_toggle fails in every case (doc/failures/cml_div23-cold-converter.md). A wider converter fixed part of it but then toggled on a silent tank, so it was not kept (doc/failures/cml_div23-converter-silence.md).
-- At the fast and hot crossing (ff models, 1.71 V, 125 C), div_ratio counts N = 32, 31 and 16 correctly, but cml_div23 set to 3 at 6 GHz gives 2.989. That is further off the integer than converter settling explains and less than one lost cycle, and it has not been looked into yet. The div_ratio run there took 481 s of CPU against 32 s at the corners.
-- With the CML latches at rest the converter input sits at its own trip point. Its gain is low enough that no fb edge appears with the tank silent or with 5 mV of residual, but the margin has not been measured.
+- At the slow and cold crossing the converter loses the 3 GHz and 3.2 GHz square waves of div_toggle (cml_div23 set to 2 at 6 GHz, and the TSPC cases clocked by it). These lie above the 2.4 GHz that the CML cell puts out in use, and div_ratio passes there (doc/failures/cml_div23-cold-converter.md).
+- At the fast and hot crossing (ff models, 1.71 V, 125 C), div_toggle gives 2.665 for cml_div23 set to 3 at 6 GHz and loses the case set to 2, and ngspice reports failed gmin stepping on its way to the operating point. The earlier cells gave 2.989 there. Set to 3 at 4.83 GHz, the cell still divides (2.999 over 10 output periods), with only 0.29 V of swing on tp. div_ratio counts N = 32, 31 and 16 with no error there, in a run of about 4 minutes. The cause of the 6 GHz failure is open.
+- At the cold crossing kb rests at 0.57 V, which leaves less margin against the out inverter's trip point than the 0.24 to 0.42 V at the three corners. Silence has not been simulated at the crossing.
