@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from lock_settle import phase_errors, rising_edges
+from lock_settle import phase_errors, read_table, rising_edges, run_context
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -16,12 +16,7 @@ CYCLES = 10
 
 
 def read_run(path):
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 6 or len(data) < 1000:
-        raise ValueError(f"{path}: expected time, ref, fb, tank, lo, supply, got {data.shape}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: non-finite values or time not increasing")
-    return data
+    return read_table(path, ("time", "ref", "fb", "tank", "lo", "supply"))
 
 
 def counts_between(edges, crossings):
@@ -63,11 +58,7 @@ def measure(data, divide, vdd):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("no run folder")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder, vdd = run_context(argv)
     for mode, (name, divide) in MODES.items():
         result = measure(read_run(os.path.join(folder, f"cycles_run_m{mode}.txt")), divide, vdd)
         print(f"{name}_count_error = {result['count_error']}")

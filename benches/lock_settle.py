@@ -36,24 +36,34 @@ def settled(errors, cycles=10):
     return float(np.max(np.abs(errors[-cycles:])))
 
 
-def read_run(path):
+def run_context(argv):
+    """The run folder (argument or $SIGNOFF_DIR) and the corner's supply."""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("no run folder")
+    return folder, float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def read_table(path, names):
+    """A wrdata table with a header line, one column for each of names."""
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 5 or len(data) < 1000:
-        raise ValueError(f"{path}: expected time, ref, fb, vi, vp, got {data.shape}")
+    if data.shape[1] != len(names) or len(data) < 1000:
+        raise ValueError(f"{path}: expected {', '.join(names)}, got {data.shape}")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: non-finite values or time not increasing")
     return data
+
+
+def read_run(path):
+    return read_table(path, ("time", "ref", "fb", "vi", "vp"))
 
 
 PUMPS_AT = 60e-9
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("no run folder")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder, vdd = run_context(argv)
     period = 1 / 150e6
 
     cal = np.loadtxt(os.path.join(folder, "lock_cal.txt"), ndmin=1)

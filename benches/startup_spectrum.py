@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from lock_settle import run_context
+
 CASES = {1: ("high", 4.8), 0: ("low", 2.4)}
 WINDOW = (50e-9, 80e-9)
 STEP = 4e-12
@@ -71,11 +73,7 @@ def rising_edges(time, volts, threshold):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("no run folder")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder, vdd = run_context(argv)
 
     worst = {}
     for mode, (name, wanted_ghz) in CASES.items():
