@@ -26,7 +26,7 @@ The plan was reviewed against the requirements before design work, by working co
      - A three-step search can end outside the integral path's reach, and nothing flags it.
      - major
      - Fourth count on the neighbour, Kvi of at least 300 MHz/V, out-of-range flag at code 0 or 7, TRACK timeout.
-     - Kvi 383 MHz/V in the lock bench calibration. The controller and its bench are not built yet (pending).
+     - Kvi 380 MHz/V in the lock bench calibration. The controller and its bench are not built yet (pending).
    * - R4
      - The reset overlap grows at the slow corner, so a window on each pulse never passes and the static error budget is exceeded.
      - major
@@ -51,7 +51,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The whole-transistor lock run takes longer than the CI aim.
      - minor
      - The tank is started by a current kick into its coils and the run is sized from the behavioural loop.
-     - lock bench, about 18 minutes on one core for 1.06 us.
+     - lock bench, 18.6 minutes on one core for 1.06 us.
    * - R9
      - cp_int has no compliance at the top of the vi range.
      - major
@@ -71,4 +71,4 @@ The plan was reviewed against the requirements before design work, by working co
      - The lock run passes with the integral path dead, because vi starts at its lock value.
      - major
      - The lock run starts vi 60 mV below its lock value and requires it to come back.
-     - lock bench, row lock_vi_return (68% of the offset removed in 1 us, 37 ps left). The behavioural loop shows a dead integral path leaving 250 ps. The same run on transistors with the integral pump dead is not done yet (pending).
+     - lock bench, row lock_vi_return (69% of the offset removed in 1 us, 37 ps left). The behavioural loop shows a dead integral path leaving 250 ps. The same run on transistors with the integral pump dead is not done yet (pending).

@@ -61,7 +61,7 @@ The gate bias settles with a time constant of about 50 ns. A first version with 
 
 The integral input vi drives three groups: vi against var_g1, vi against var_g2, and vi shifted down one VGS by a follower against var_g1. Their C-V steps are centred near vi = 0.6, 0.9 and 1.2 V. The proportional input vp drives one group against var_g2, centred at vcm. All groups sit on both tanks in the ratio C_B/C_A, as does the bank, so both modes move by the same fraction.
 
-In oscillation at code 1 in the high mode, vi from 0.8 to 1.0 V moves the carrier by 383 MHz/V, and 4.80 GHz is reached at vi = 0.716 V (lock bench calibration, tt_27c_1v80). Kvi over the whole vi range, its local slope and Kvp are measured by the model bench, which is not built yet.
+In oscillation at code 1 in the high mode, vi from 0.8 to 1.0 V moves the carrier by 380 MHz/V, and 4.80 GHz is reached at vi = 0.716 V (lock bench calibration, tt_27c_1v80). Kvi over the whole vi range, its local slope and Kvp are measured by the model bench, which is not built yet.
 
 ## Start-up
 
@@ -69,7 +69,7 @@ In oscillation at code 1 in the high mode, vi from 0.8 to 1.0 V moves the carrie
 
 | Corner | High mode, codes 0 / 7 | Unselected mode, high | Low mode, codes 0 / 7 | Unselected mode, low | fb edges, tail off |
 |---|---|---|---|---|---|
-| tt_27c_1v80 | 5.17 / 4.57 GHz | -92.1 dBc | 2.50 / 2.30 GHz | -89.4 dBc | 0 |
+| tt_27c_1v80 | 5.17 / 4.57 GHz | -91.9 dBc | 2.50 / 2.30 GHz | -89.4 dBc | 0 |
 | ss_125c_1v71 | 5.03 / 4.43 GHz | -70.9 dBc | 2.43 / 2.20 GHz | -84.1 dBc | 0 |
 | ff_m40c_1v89 | 5.30 / 4.73 GHz | -93.6 dBc | 2.60 / 2.37 GHz | -86.1 dBc | 0 |
 
