@@ -2,7 +2,7 @@
 
 The reference reaches the chip through a 50 ohm source and 200 fF of pad and wire. We AC couple it into a self-biased inverter, square it with a second inverter and feed the PFD and the clock divider for clk_ctl. The PFD is a pair of single-clock dynamic flip-flops with a shared NOR reset. The phase window integrates the time in which exactly one of UP and DN is high on an RC ramp, so the reset overlap never counts. The CML output buffer copies tank A into the mixer load.
 
-All figures below are from the schematics (junction areas from the symbol formulas, wire estimates in the benches), run with `signoff sim build/dev/frontend.toml BENCH --corner CORNER`.
+All figures below are from the schematics (junction areas from the symbol formulas, wire estimates in the benches), run with `signoff sim benches/blocks.toml BENCH --corner CORNER`.
 
 ## Ports
 
