@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from lock_settle import rising_edges as edge_times
 from lock_settle import run_context
 
 CASES = {1: ("high", 4.8), 0: ("low", 2.4)}
@@ -68,8 +69,8 @@ def purity(freq, amplitude, wanted_ghz):
 
 
 def rising_edges(time, volts, threshold):
-    above = volts > threshold
-    return int(np.count_nonzero(~above[:-1] & above[1:]))
+    """Number of rising crossings of threshold."""
+    return len(edge_times(time, volts, threshold))
 
 
 def main(argv=None):
