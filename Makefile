@@ -9,7 +9,7 @@ LOCK_RUN := build/signoff/spectrumpair.sim.lock/spec/lock/tt_27c_1v80
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/net/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists lock plots test unit signoff clean
+.PHONY: all netlists lock plots test unit rtl signoff crossings clean
 
 all: netlists lock
 
@@ -28,10 +28,18 @@ lock: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# controller lint and synthesis check
+rtl:
+	scripts/rtl_check.sh
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges (outside CI)
+crossings: netlists
+	scripts/crossings.sh
+
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists unit rtl signoff
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 

@@ -143,5 +143,9 @@ let ci = abs(imag(i(vfvi)))/(2*pi*1meg)*1e12
 echo filter_r_kohm = $&rf
 echo filter_c2_pf = $&c2
 echo filter_ci_pf = $&ci
+
+* Ip R at vcm and the nominal code, which the loop gain follows
+let ipr = (dc4.iup[1] + dc5.idn[1])/2*rf*1e3
+echo cpp_ip_r_v = $&ipr
 .endc
 .end

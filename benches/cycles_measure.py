@@ -1,22 +1,21 @@
 #!/usr/bin/env python3
-"""Count, correction, power and output swing over ten reference cycles from lock."""
+"""Count, the loop's own correction, power and output swing over ten reference cycles from lock."""
 import os
 import sys
 
 import numpy as np
 
-from lock_settle import phase_errors, read_table, rising_edges, run_context
+from lock_settle import RUN_COLUMNS, loop_run, phase_errors, read_table, rising_edges, run_context
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 MODES = {1: ("high", 32), 0: ("low", 16)}
 PERIOD = 1 / 150e6
-PUMPS_AT = 60e-9
 CYCLES = 10
 
 
 def read_run(path):
-    return read_table(path, ("time", "ref", "fb", "tank", "lo", "supply"))
+    return read_table(path, RUN_COLUMNS)
 
 
 def counts_between(edges, crossings):
@@ -24,22 +23,40 @@ def counts_between(edges, crossings):
     return np.diff(np.searchsorted(crossings, edges))
 
 
-def correction(errors):
-    """Share of the first error removed by the last, in percent; its sign shows the direction."""
-    if len(errors) < 2 or errors[0] == 0:
-        raise ValueError("need a nonzero first error and a later one")
-    return 100 * (1 - errors[-1] / errors[0])
-
-
-def measure(data, divide, vdd):
-    time, ref, div, tank, lo, supply = data.T
-    window = time >= PUMPS_AT
+def ten_cycles(data, close, vdd):
+    """REF edge times and DIV - REF errors of the first eleven compared edges after close."""
+    time, ref, div = data[:, 0], data[:, 1], data[:, 2]
+    window = time >= close
     ref_edges = rising_edges(time[window], ref[window], vdd / 2)
     div_edges = rising_edges(time[window], div[window], vdd / 2)
     ref_times, errors = phase_errors(ref_edges, div_edges, PERIOD)
     if len(errors) < CYCLES + 1:
         raise ValueError(f"only {len(errors)} compared edges after the pumps start")
-    errors = errors[:CYCLES + 1]
+    return ref_times[:CYCLES + 1], errors[:CYCLES + 1], div_edges
+
+
+def correction(errors, twin):
+    """Share of the first error that the loop removed in ten cycles, in percent, and the twin's drift.
+
+    The twin starts identically with the pumps off, so its change is the drift that the start
+    carries. The loop's own correction is what the pumped run gained on it, against the first
+    error; a loop that pushes the error the wrong way reads negative.
+    """
+    errors, twin = np.asarray(errors, float), np.asarray(twin, float)
+    if len(errors) != CYCLES + 1 or len(twin) != CYCLES + 1:
+        raise ValueError(f"need {CYCLES + 1} errors from each run")
+    if errors[0] == 0:
+        raise ValueError("the first error is zero, so no share can be taken")
+    if abs(twin[0] - errors[0]) > 0.05 * abs(errors[0]) + 1e-12:
+        raise ValueError(f"the twin starts at {twin[0] * 1e12:.1f} ps, not at {errors[0] * 1e12:.1f} ps")
+    return 100 * (twin[-1] - errors[-1]) / errors[0], twin[-1] - twin[0]
+
+
+def measure(data, twin_data, divide, close, vdd):
+    time, lo, supply, tank = data[:, 0], data[:, 6], data[:, 7], data[:, 5]
+    ref_times, errors, div_edges = ten_cycles(data, close, vdd)
+    _, twin, _ = ten_cycles(twin_data, close, vdd)
+    own, drift = correction(errors, twin)
     end = ref_times[CYCLES]
 
     crossings = rising_edges(time, tank, 0.0)
@@ -49,9 +66,12 @@ def measure(data, divide, vdd):
     span = (time >= ref_times[0]) & (time <= end)
     return {
         "count_error": int(np.max(np.abs(counts[:CYCLES] - divide))),
-        "correction_pct": correction(errors),
+        "correction_pct": own,
+        "raw_correction_pct": 100 * (1 - errors[-1] / errors[0]),
+        "twin_drift_ps": drift * 1e12,
         "first_error_ps": errors[0] * 1e12,
         "last_error_ps": errors[-1] * 1e12,
+        "twin_last_error_ps": twin[-1] * 1e12,
         "power_mw": float(trapezoid(supply[span], time[span]) / (end - ref_times[0]) * vdd * 1e3),
         "swing_vppd": float(lo[span].max() - lo[span].min()),
     }
@@ -60,13 +80,14 @@ def measure(data, divide, vdd):
 def main(argv=None):
     folder, vdd = run_context(argv)
     for mode, (name, divide) in MODES.items():
-        result = measure(read_run(os.path.join(folder, f"cycles_run_m{mode}.txt")), divide, vdd)
-        print(f"{name}_count_error = {result['count_error']}")
-        print(f"{name}_correction_pct = {result['correction_pct']:.2f}")
-        print(f"{name}_first_error_ps = {result['first_error_ps']:.2f}")
-        print(f"{name}_last_error_ps = {result['last_error_ps']:.2f}")
-        print(f"{name}_power_mw = {result['power_mw']:.3f}")
-        print(f"{name}_swing_vppd = {result['swing_vppd']:.4f}")
+        start = loop_run(folder, f"cycles_run_m{mode}")
+        result = measure(read_run(os.path.join(folder, f"cycles_run_m{mode}.txt")),
+                         read_run(os.path.join(folder, f"cycles_twin_m{mode}.txt")), divide, start["close_s"], vdd)
+        print(f"{name}_band_code = {int(start['code'])}")
+        print(f"{name}_vi_start_v = {start['vi_measured_v']:.4f}")
+        print(f"{name}_start_frequency_error_mhz = {(start['f_start_hz'] - divide * 150e6) / 1e6:.2f}")
+        for key, value in result.items():
+            print(f"{name}_{key} = {value:.{0 if key == 'count_error' else 3}f}")
         if mode == 1:
             print(f"power_mw = {result['power_mw']:.3f}")
             print(f"swing_vppd = {result['swing_vppd']:.4f}")

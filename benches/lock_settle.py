@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Phase error at the PFD inputs over the lock run, and how far vi came back."""
+"""Phase error at the PFD inputs over the lock run, its settling tail, and how far vi came back."""
 import os
 import sys
 
 import numpy as np
+
+PERIOD = 1 / 150e6
+RUN_COLUMNS = ("time", "ref", "fb", "vi", "vp", "tank", "lo", "supply")
 
 
 def rising_edges(time, volts, threshold):
@@ -36,6 +39,54 @@ def settled(errors, cycles=10):
     return float(np.max(np.abs(errors[-cycles:])))
 
 
+def lock_value(points, target):
+    """vi where the carrier reaches target, from the two readings that bracket it, and the slope there.
+
+    Outside the readings the nearest pair is extrapolated, and the third value returned is True.
+    """
+    points = sorted((float(vi), float(frequency)) for vi, frequency in points)
+    if len(points) < 2 or not np.all(np.isfinite(points)):
+        raise ValueError("need at least two finite (vi, frequency) readings")
+    volts, hertz = np.array(points).T
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise ValueError("the readings must rise in frequency with vi, at distinct vi")
+    index = int(np.clip(np.searchsorted(hertz, target) - 1, 0, len(points) - 2))
+    slope = (hertz[index + 1] - hertz[index]) / (volts[index + 1] - volts[index])
+    outside = not hertz[0] <= target <= hertz[-1]
+    return float(volts[index] + (target - hertz[index]) / slope), float(slope), outside
+
+
+def tail_fit(times, errors, taus=np.geomspace(10e-9, 20e-6, 240), refinements=60):
+    """Fit errors = final + amplitude exp(-(t - t0) / tau); returns tau, final and the rms residual.
+
+    tau is searched on a log grid and refined by golden section, with final and amplitude
+    solved by least squares at each tau.
+    """
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    if len(times) < 8 or len(times) != len(errors) or not np.all(np.isfinite(errors)):
+        raise ValueError(f"need at least eight finite errors to fit a tail, got {len(times)}")
+    offset = times - times[0]
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(offset), np.exp(-offset / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+        return float(np.sum((basis @ coefficients - errors) ** 2)), coefficients
+
+    residuals = [solve(tau)[0] for tau in taus]
+    best = int(np.argmin(residuals))
+    low, high = np.log(taus[max(best - 1, 0)]), np.log(taus[min(best + 1, len(taus) - 1)])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(refinements):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(np.exp(left))[0] < solve(np.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = float(np.exp((low + high) / 2))
+    residual, (final, _) = solve(tau)
+    return tau, float(final), float(np.sqrt(residual / len(errors)))
+
+
 def run_context(argv):
     """The run folder (argument or $SIGNOFF_DIR) and the corner's supply."""
     argv = sys.argv[1:] if argv is None else argv
@@ -55,40 +106,88 @@ def read_table(path, names):
     return data
 
 
-def read_run(path):
-    return read_table(path, ("time", "ref", "fb", "vi", "vp"))
+def read_records(path, names):
+    """Rows of a table that the deck echoes, keyed by its header; the column name stays text."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or tuple(lines[0]) != tuple(names):
+        raise ValueError(f"{path}: expected the header {' '.join(names)}")
+    records = []
+    for fields in lines[1:]:
+        if len(fields) != len(names):
+            raise ValueError(f"{path}: a row with {len(fields)} fields, not {len(names)}")
+        record = {key: (value if key == "name" else float(value)) for key, value in zip(names, fields)}
+        if not all(np.isfinite(value) for key, value in record.items() if key != "name"):
+            raise ValueError(f"{path}: non-finite value in {fields}")
+        records.append(record)
+    if not records:
+        raise ValueError(f"{path}: no rows")
+    return records
 
 
-PUMPS_AT = 60e-9
+RUNS_COLUMNS = ("name", "mode", "code", "vcm_v", "f_vcm_hz", "vi_second_v", "f_second_hz", "vi_third_v", "f_third_hz",
+                "vi_lock_v", "vi_start_v", "vi_measured_v", "f_start_hz", "ref_buffer_s", "div_next_s", "ref_start_s",
+                "close_s")
+
+
+def loop_run(folder, name):
+    found = [row for row in read_records(os.path.join(folder, "loop_runs.txt"), RUNS_COLUMNS) if row["name"] == name]
+    if len(found) != 1:
+        raise ValueError(f"loop_runs.txt: expected one run named {name}, found {len(found)}")
+    return found[0]
+
+
+def readings(run, spacing=10e-3):
+    """The run's (vi, frequency) readings, leaving out any within spacing of an earlier one."""
+    kept = []
+    for vi, frequency in ((run["vcm_v"], run["f_vcm_hz"]), (run["vi_second_v"], run["f_second_hz"]),
+                          (run["vi_third_v"], run["f_third_hz"]), (run["vi_measured_v"], run["f_start_hz"])):
+        if all(abs(vi - other) >= spacing for other, _ in kept):
+            kept.append((vi, frequency))
+    return kept
 
 
 def main(argv=None):
     folder, vdd = run_context(argv)
-    period = 1 / 150e6
+    target = 32 * 150e6
+    start = loop_run(folder, "lock_run")
+    data = read_table(os.path.join(folder, "lock_run.txt"), RUN_COLUMNS)
+    time, ref, div, vi = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
-    cal = np.loadtxt(os.path.join(folder, "lock_cal.txt"), ndmin=1)
-    if cal.shape != (5,) or not np.all(np.isfinite(cal)):
-        raise SystemExit("lock_cal.txt: expected five finite values")
-    f_low, f_high, vi_lock, vi_start, _ = cal
-    data = read_run(os.path.join(folder, "lock_run.txt"))
-    time, ref, div, vi, vp = data.T
+    # LOCK VALUE FROM EVERY READING
+    vi_lock, slope, outside = lock_value(readings(start), target)
+    vi_start = start["vi_measured_v"]
 
-    ref_times, errors = phase_errors(rising_edges(time, ref, vdd / 2), rising_edges(time, div, vdd / 2), period)
-    late = time > time[-1] - 10 * period
-    vi_end = float(vi[late].mean())
+    # PHASE ERROR AND VI
+    ref_times, errors = phase_errors(rising_edges(time, ref, vdd / 2), rising_edges(time, div, vdd / 2), PERIOD)
+    pumped = ref_times >= start["close_s"]
+    if np.count_nonzero(pumped) < 20:
+        raise SystemExit("fewer than 20 compared edges after the pumps start")
+    vi_end = float(vi[time > time[-1] - 10 * PERIOD].mean())
     returned = 100 * (vi_end - vi_start) / (vi_lock - vi_start)
 
-    print(f"kvi_mhz_per_v = {(f_high - f_low) / 0.2 / 1e6:.2f}")
+    # SETTLING TAIL: the second half of the pumped record
+    tail_start = start["close_s"] + (time[-1] - start["close_s"]) / 2
+    tail = ref_times >= tail_start
+    tau, final, rms = tail_fit(ref_times[tail], errors[tail])
+
+    print(f"band_code = {int(start['code'])}")
+    print(f"vcm_v = {start['vcm_v']:.4f}")
+    print(f"vi_lock_first_v = {start['vi_lock_v']:.4f}")
     print(f"vi_lock_v = {vi_lock:.4f}")
+    print(f"vi_lock_extrapolated = {int(outside)}")
+    print(f"kvi_mhz_per_v = {slope / 1e6:.1f}")
     print(f"vi_start_v = {vi_start:.4f}")
+    print(f"vi_offset_mv = {(vi_start - vi_lock) * 1e3:.1f}")
+    print(f"start_frequency_error_mhz = {(start['f_start_hz'] - target) / 1e6:.2f}")
     print(f"vi_end_v = {vi_end:.4f}")
     print(f"vi_return_pct = {returned:.2f}")
-    pumped = errors[ref_times >= PUMPS_AT]
-    if len(pumped) == 0:
-        raise SystemExit("no compared edge after the pumps start")
-    print(f"first_error_ps = {pumped[0] * 1e12:.2f}")
+    print(f"first_error_ps = {errors[pumped][0] * 1e12:.2f}")
     print(f"settled_ps = {settled(errors) * 1e12:.2f}")
-    np.savetxt(os.path.join(folder, "lock_phase.txt"), np.column_stack([ref_times, errors]),
+    print(f"tail_tau_ns = {tau * 1e9:.1f}")
+    print(f"converged_error_ps = {final * 1e12:.2f}")
+    print(f"tail_fit_rms_ps = {rms * 1e12:.2f}")
+    np.savetxt(os.path.join(folder, "lock_phase.txt"), np.column_stack([ref_times[pumped], errors[pumped]]),
                header="ref_edge_s div_minus_ref_s")
     return 0
 

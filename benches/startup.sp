@@ -3,14 +3,13 @@
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/vco.spice
 .include $ROOT/spice/divider.spice
-.param mode_sel=1 band_sel=0 vco_on=1 kick=1
+.param mode_sel=1 band_sel=0 vco_on=1 vco_rest=0 kick=1
 
-* The bias is on from the start, as after the controller's BIAS state (1 us,
-* against a 90% settling time of up to 92 ns). The oscillator and its
-* buffers start from their enable.
+* The bias is at its operating point from the start, as after the controller's
+* BIAS state. The oscillator and its buffers start from their enable at t = 0.
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vvco_en vco_en 0 pwl(0 0 100p {vdd*vco_on})
+vvco_en vco_en 0 pwl(0 {vdd*vco_rest} 100p {vdd*vco_on})
 vmode mode 0 {vdd*mode_sel}
 vext ext 0 {vdd*(1-mode_sel)}
 vband0 band0 0 {vdd*band_sel}
@@ -43,12 +42,42 @@ ikick_bn b_n 0 pwl(0 0 30n 0 30.01n {0.28m*kick} 30.03n {0.28m*kick} 30.04n 0)
 
 .control
 set num_threads=1
+
+* HEADROOM: tails and pairs at the operating point with the core enabled
+alterparam vco_rest = 1
 foreach m 1 0
+  alterparam mode_sel = $m
+  reset
+  op
+  let vds_n = @m.xvco.xcore.xm9.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat_n = @m.xvco.xcore.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+  if $m = 1
+    let vds_c = @m.xvco.xcore.xm10.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat_c = @m.xvco.xcore.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+  else
+    let vds_c = @m.xvco.xcore.xm11.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat_c = @m.xvco.xcore.xm11.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+  let vgs_p = v(vdd) - v(a_p)
+  let vgs_n = v(b_p) - v(xvco.xcore.tail_n)
+  echo $&vds_n $&vdsat_n $&vds_c $&vdsat_c $&vgs_p $&vgs_n > startup_op_m{$m}.txt
+  destroy all
+end
+alterparam vco_rest = 0
+
+* 200 ns covers the settling after enable and a settled stretch to read the final
+* frequency from. Steps give 50 a cycle at 5.26 and 2.63 GHz.
+foreach m 1 0
+  if $m = 1
+    set step = 3.8p
+  else
+    set step = 7.6p
+  end
   foreach c 0 1
     alterparam mode_sel = $m
     alterparam band_sel = $c
     reset
-    tran 4p 80n 0 4p
+    tran $step 200n 0 $step
     let vd = v(a_p) - v(a_n)
     let iq = -i(vdd)
     wrdata startup_m{$m}_c{$c}.txt vd iq
@@ -62,5 +91,6 @@ alterparam kick = 0
 reset
 tran 20p 1.2u 0 20p
 wrdata startup_silent.txt v(fb)
+rusage totcputime
 .endc
 .end

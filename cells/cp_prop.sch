@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MB1 L=1 W=1.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l1 lab=ibias}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l1 lab=nref}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l2 lab=sb}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l3 lab=ibias}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l3 lab=nref}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l4 lab=vss}
 T {5 uA unit, L=1 for lambda} 40 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MB2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -19,7 +19,7 @@ T {replica of MS3 at the diode density} 240 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MB4 L=1 W=1.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l10 lab=sb}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l11 lab=ibias}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l11 lab=nref}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
 T {25 uA into the PMOS diode} 40 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MB5 L=1 W=8.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l15 lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l16 lab=vdd}
 T {lvt, L=1 for lambda, W=8.5 centres up and down at 0.9 V} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MB3 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MB3 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l18 lab=tb}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l19 lab=vss}
@@ -67,7 +67,7 @@ T {80 uA, trim1} 1040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN1 L=1 W=1.5 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l41 lab=nn}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l42 lab=sn}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l43 lab=ibias}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l43 lab=nref}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l44 lab=vss}
 T {240 uA} 640 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN4 L=1 W=1.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -82,12 +82,12 @@ C {devices/lab_pin.sym} 1020 630 0 0 {name=l50 lab=sn}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l51 lab=gn1}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l52 lab=vss}
 T {80 uA, trim1} 1040 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MS4 L=0.15 W=200 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MS4 L=0.5 W=200 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l54 lab=sp}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l55 lab=enb}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l56 lab=vdd}
-T {source switch, nominal VT for low leakage when off} 840 -210 0 0 0.2 0.2 {}
+T {source switch, nominal VT and L = 0.5 for low leakage at 125 C} 840 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MS3 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l57 lab=sn}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l58 lab=vss}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 1820 0 0 0 {name=l106 lab=vdd}
 T {min size pull-up} 1840 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MG03 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l107 lab=gn0}
-C {devices/lab_pin.sym} 1620 630 0 0 {name=l108 lab=ibias}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=l108 lab=nref}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l109 lab=trim0}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l110 lab=vss}
 T {static pass, small} 1640 590 0 0 0.2 0.2 {}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 2420 0 0 0 {name=l130 lab=vdd}
 T {min size pull-up} 2440 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=MG13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 570 0 0 {name=l131 lab=gn1}
-C {devices/lab_pin.sym} 2220 630 0 0 {name=l132 lab=ibias}
+C {devices/lab_pin.sym} 2220 630 0 0 {name=l132 lab=nref}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l133 lab=trim1}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l134 lab=vss}
 T {static pass, small} 2240 590 0 0 0.2 0.2 {}
@@ -224,6 +224,105 @@ C {devices/lab_pin.sym} 2620 230 0 0 {name=l144 lab=vss}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l145 lab=trim1}
 C {devices/lab_pin.sym} 2620 200 0 0 {name=l146 lab=vss}
 T {trim inverter} 2640 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MT1 L=1 W=1.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l147 lab=ibias}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l148 lab=vss}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l149 lab=ibias}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l150 lab=vss}
+T {ibias input diode} 40 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MT2 L=1 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1070 0 0 {name=l151 lab=ot}
+C {devices/lab_pin.sym} 220 1130 0 0 {name=l152 lab=vss}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l153 lab=ibias}
+C {devices/lab_pin.sym} 220 1100 0 0 {name=l154 lab=vss}
+T {10 uA amplifier tail} 240 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1100 0 0 {name=MA1 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l155 lab=om}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=l156 lab=ot}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l157 lab=vr}
+C {devices/lab_pin.sym} 420 1100 0 0 {name=l158 lab=vss}
+T {lvt pair, inputs near 1 V} 440 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1100 0 0 {name=MA2 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l159 lab=vg}
+C {devices/lab_pin.sym} 620 1130 0 0 {name=l160 lab=ot}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l161 lab=vref}
+C {devices/lab_pin.sym} 620 1100 0 0 {name=l162 lab=vss}
+T {matches MA1} 640 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MA3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l163 lab=vdd}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l164 lab=om}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l165 lab=om}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l166 lab=vdd}
+T {mirror load} 440 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MA4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 770 0 0 {name=l167 lab=vdd}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l168 lab=vg}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l169 lab=om}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l170 lab=vdd}
+T {matches MA3} 640 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CC model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 770 0 0 {name=l171 lab=vg}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l172 lab=vdd}
+T {1.2 pF to vdd, 60 deg at 41 uA bias} 840 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=MV L=1 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 770 0 0 {name=l173 lab=sv}
+C {devices/lab_pin.sym} 1020 830 0 0 {name=l174 lab=vr}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l175 lab=vg}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l176 lab=vdd}
+T {reference current into RR1 to RR4} 1040 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MV2 L=1 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l177 lab=sv2}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l178 lab=nref}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l179 lab=vg}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l180 lab=vdd}
+T {copy of MV into MB1} 1240 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1000 500 0 0 {name=RS1 L=16.9 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 470 0 0 {name=l181 lab=vdd}
+C {devices/lab_pin.sym} 1000 530 0 0 {name=l182 lab=sv}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l183 lab=vss}
+T {degeneration, 0.1 V} 1040 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 500 0 0 {name=RS2 L=16.9 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=l184 lab=vdd}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=l185 lab=sv2}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l186 lab=vss}
+T {matches RS1} 1240 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1000 1100 0 0 {name=RR1 L=42.22 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 1070 0 0 {name=l187 lab=vr}
+C {devices/lab_pin.sym} 1000 1130 0 0 {name=l188 lab=r1}
+C {devices/lab_pin.sym} 980 1100 0 0 {name=l189 lab=vss}
+T {four copies of the loop filter resistor} 1040 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 1100 0 0 {name=RR2 L=42.22 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l190 lab=r1}
+C {devices/lab_pin.sym} 1200 1130 0 0 {name=l191 lab=r2}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=l192 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 1100 0 0 {name=RR3 L=42.22 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1070 0 0 {name=l193 lab=r2}
+C {devices/lab_pin.sym} 1400 1130 0 0 {name=l194 lab=r3}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=l195 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1600 1100 0 0 {name=RR4 L=42.22 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1070 0 0 {name=l196 lab=r3}
+C {devices/lab_pin.sym} 1600 1130 0 0 {name=l197 lab=vss}
+C {devices/lab_pin.sym} 1580 1100 0 0 {name=l198 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1800 800 0 0 {name=RD1 L=337.76 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 770 0 0 {name=l199 lab=vdd}
+C {devices/lab_pin.sym} 1800 830 0 0 {name=l200 lab=vref}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l201 lab=vss}
+T {vref = 5/9 vdd} 1840 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1800 1100 0 0 {name=RD2 L=422.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1070 0 0 {name=l202 lab=vref}
+C {devices/lab_pin.sym} 1800 1130 0 0 {name=l203 lab=rd}
+C {devices/lab_pin.sym} 1780 1100 0 0 {name=l204 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MD1 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1370 0 0 {name=l205 lab=rd}
+C {devices/lab_pin.sym} 1820 1430 0 0 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=l207 lab=ibias}
+C {devices/lab_pin.sym} 1820 1400 0 0 {name=l208 lab=vss}
+T {opens the divider when ibias is off} 1840 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1100 0 0 {name=CD model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1070 0 0 {name=l209 lab=vref}
+C {devices/lab_pin.sym} 2000 1130 0 0 {name=l210 lab=vss}
+T {filters supply noise above 2 MHz} 2040 1090 0 0 0.2 0.2 {}
+T {Iref is 5/9 vdd over four copies of the filter resistor and holds Ip R over the resistor corner} 0 850 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=dn}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=upb}

@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 820 90 0 0 {name=l45 lab=up}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 780 120 0 0 {name=l47 lab=earlyR}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l48 lab=vss}
-T {drives 15 fF of pump gates plus wire} 840 50 0 0 0.2 0.2 {}
+T {drives 70 fF of PMOS switch gates plus wire} 840 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MPJR L=0.15 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l50 lab=twinR}
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 1820 90 0 0 {name=l117 lab=dn}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 1780 120 0 0 {name=l119 lab=earlyD}
 C {devices/lab_pin.sym} 1820 120 0 0 {name=l120 lab=vss}
-T {drives 15 fF of pump gates plus wire} 1840 50 0 0 0.2 0.2 {}
+T {drives 12 fF of NMOS switch gates, the dummy and wire} 1840 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 320 0 0 {name=MPJD L=0.15 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 290 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 1420 350 0 0 {name=l122 lab=twinD}
@@ -223,6 +223,17 @@ C {devices/lab_pin.sym} 220 910 0 0 {name=l157 lab=rst}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 180 940 0 0 {name=l159 lab=hold_div}
 C {devices/lab_pin.sym} 220 940 0 0 {name=l160 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 560 0 0 {name=MPLD L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 530 0 0 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 1820 590 0 0 {name=l162 lab=vdd}
+C {devices/lab_pin.sym} 1780 560 0 0 {name=l163 lab=dn}
+C {devices/lab_pin.sym} 1820 560 0 0 {name=l164 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 560 0 0 {name=MPLB L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 530 0 0 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 2020 590 0 0 {name=l166 lab=vdd}
+C {devices/lab_pin.sym} 1980 560 0 0 {name=l167 lab=dnb}
+C {devices/lab_pin.sym} 2020 560 0 0 {name=l168 lab=vdd}
+T {dummy PMOS gates slow dn and dnb toward the up edges, 6 um centres the pump offset over vi} 1840 610 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 40 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -400 80 0 0 {name=p2 lab=div}
 C {devices/opin.sym} -400 120 0 0 {name=p3 lab=up}

@@ -5,9 +5,14 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, fields
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize, signal
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit  # noqa: E402
+import params  # noqa: E402
 
 
 @dataclass(frozen=True)
@@ -117,6 +122,42 @@ def bandwidth(p):
 def peaking_db(p):
     f = np.logspace(2, math.log10(p.f_ref / 2), 2000)
     return 20 * math.log10(np.max(np.abs(closed_loop(p, f))) / p.n)
+
+
+# FITTED VALUES
+TRIM_NOMINAL = 2                # the parameter file's ip lines are at trim 2'b10
+
+
+def trim_scale(trim):
+    """cp_prop current at trim over its current at 2'b10 (240, 280, 320, 360 uA)."""
+    if trim not in (0, 1, 2, 3):
+        raise ValueError(f"trim must be 0 to 3, got {trim!r}")
+    return (6 + trim) / 8
+
+
+def lock_point(values, mode, n, code, kvp=None, trim=TRIM_NOMINAL):
+    """Lock vi and loop parameters of one code from a fitted parameter set.
+
+    Kvi is the slope of the tuning segment that holds the lock vi, Ip the mean of up and down
+    at vcm scaled to trim, and Ii the mean at the lock vi. kvp overrides the file's per-mode value.
+    """
+    f_ref = values["fref_hz"]
+    vi = fit.lock_vi(values["tune"][(mode, code)], n * f_ref)
+    return vi, LoopParameters(
+        n=n,
+        kvp=float(values["kvp_hz_per_v"][mode] if kvp is None else kvp),
+        kvi=fit.local_slope(values["tune"][(mode, code)], vi),
+        ip=fit.pump_current(values["ip"], values["vcm_v"]) * trim_scale(trim),
+        ii=fit.pump_current(values["ii"], vi),
+        r=values["r_ohm"], c2=values["c2_f"], c_int=values["cint_f"], f_ref=f_ref)
+
+
+def serving_points(values, mode, n, trim=TRIM_NOMINAL):
+    """(code, vi, LoopParameters) at the lock point of every code that reaches N f_ref."""
+    codes = fit.serving_codes(values["tune"], mode, n * values["fref_hz"])
+    if not codes:
+        raise ValueError(f"no {mode} code reaches N = {n}")
+    return [(code, *lock_point(values, mode, n, code, trim=trim)) for code in codes]
 
 
 # TIME DOMAIN
@@ -229,7 +270,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Dual-path loop numbers for both modes.")
     parser.add_argument("--settling", action="store_true",
                         help="also print the model's lock run figures (300 ps step, vi 60 mV off)")
+    parser.add_argument("--params", help="fitted parameter file: print every serving code's lock point "
+                                         "with the file's per-mode Kvp, in place of the planned values")
+    parser.add_argument("--trim", type=int, default=TRIM_NOMINAL, help="cp_prop trim code with --params")
     args = parser.parse_args(argv)
+
+    if args.params:
+        values = params.read_params(args.params)
+        for mode, n in (("high", 32), ("high", 31), ("low", 16)):
+            for code, vi, p in serving_points(values, mode, n, args.trim):
+                print(f"{mode}_n{n}_code{code}_vi_v = {vi:.4f}")
+                print(f"{mode}_fc_mhz = {crossover(p) / 1e6:.4f}")
+                print(f"{mode}_bw_mhz = {bandwidth(p) / 1e6:.4f}")
+                print(f"{mode}_pm_deg = {phase_margin(p):.3f}")
+        return 0
 
     for mode, p in MODES.items():
         print(f"{mode}_fc_mhz = {crossover(p) / 1e6:.4f}")

@@ -5,20 +5,22 @@
 * its tolerance. The node has no DC path: set it with .ic v(XNAME.excess)=0.
 * out_p and out_n are the tank edges for benches that need them.
 .subckt osc_behav vp vi vcm phase out_p out_n vdd vss f0=4.8e9 kvp=150e6 kvi=300e6 vi0=0.9
-+ phase0=0 edge=3 cvp=0.35p
++ phase0=0 edge=3 cvp=0.35p cvi=0
 Bfrequency vss excess I = {kvp}*v(vp,vcm) + {kvi}*(v(vi,vss) - {vi0})
 Cintegrate excess vss 1
 Bphase phase vss V = {f0}*time + {phase0} + v(excess,vss)
 Bout_p out_p vss V = v(vdd,vss)/2*(1 + tanh({edge}*sin(2*pi*v(phase,vss))))
 Bout_n out_n vss V = v(vdd,vss)/2*(1 - tanh({edge}*sin(2*pi*v(phase,vss))))
 Cvaractor vp vss {cvp}
+Cvaractor_vi vi vss {cvi}
 .ends osc_behav
 
 * DIVIDER
 * Reads the oscillator phase node directly. The output rises each time the
-* phase passes a multiple of n cycles.
-.subckt div_behav phase div vdd vss n=32 edge=40
-Bdiv div vss V = v(vdd,vss)/2*(1 + tanh({edge}*sin(2*pi*v(phase,vss)/{n})))
+* phase passes a multiple of n cycles, delay later. fosc converts the delay
+* into cycles, so it should be the oscillator's nominal frequency.
+.subckt div_behav phase div vdd vss n=32 edge=40 delay=0 fosc=4.8e9
+Bdiv div vss V = v(vdd,vss)/2*(1 + tanh({edge}*sin(2*pi*(v(phase,vss) - {fosc*delay})/{n})))
 .ends div_behav
 
 * PFD

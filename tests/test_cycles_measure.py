@@ -8,56 +8,84 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import cycles_measure as cm  # noqa: E402
 
 PERIOD = 1 / 150e6
+CLOSE = 60e-9
 
 
-def synthetic(divide=32, first=50e-12, last=20e-12, vdd=1.8, current=8e-3, skip=0):
-    """REF and DIV squares, an oscillator of divide cycles per DIV period, a decaying offset."""
-    time = np.arange(0, 140e-9, 2e-12)
-    # REF rises at a quarter period past each cycle start, so no edge sits on 60 ns
-    shifted = time - PERIOD / 4
-    ref_phase = (shifted / PERIOD) % 1.0
-    ref = np.where(ref_phase < 0.5, vdd, 0.0)
-    # DIV lags REF by an offset that falls linearly from first to last over ten cycles
-    cycle = np.floor(shifted / PERIOD)
-    offset = first + (last - first) * np.clip((cycle - 9) / 10, 0, 1)
-    div_phase = ((shifted - offset) / PERIOD) % 1.0
-    div = np.where(div_phase < 0.5, vdd, 0.0)
-    tank_cycles = divide if not skip else divide + skip
-    # a quarter cycle of tank phase keeps its crossings off the DIV edges
-    tank = np.sin(2 * np.pi * tank_cycles * (shifted - offset) / PERIOD + np.pi / 2 + 0.3)
-    lo = 0.5 * tank
-    supply = np.full_like(time, current)
-    return np.column_stack([time, ref, div, tank, lo, supply])
+def synthetic(errors, divide=32, extra=0, vdd=1.8, current=8e-3):
+    """REF, DIV a given error behind each REF edge, and a tank of divide (+ extra) cycles a DIV period."""
+    time = np.arange(0, 160e-9, 2e-12)
+    # REF rises a quarter period into each cycle, so no edge sits on the close time
+    ref_rise = PERIOD / 4 + np.arange(24) * PERIOD
+    ref = np.where(((time - PERIOD / 4) / PERIOD) % 1.0 < 0.5, vdd, 0.0)
+    first = int(np.searchsorted(ref_rise, CLOSE))
+    offsets = np.full(len(ref_rise), errors[0])
+    offsets[first:first + len(errors)] = errors
+    offsets[first + len(errors):] = errors[-1]
+    div_rise = ref_rise + offsets
+    index = np.clip(np.searchsorted(div_rise, time, side="right") - 1, 0, len(div_rise) - 2)
+    fraction = (time - div_rise[index]) / (div_rise[index + 1] - div_rise[index])
+    div = np.where((fraction >= 0) & (fraction < 0.5), vdd, 0.0)
+    # a quarter tank cycle keeps its crossings off the DIV edges
+    phase = (divide + extra) * (index + fraction)
+    tank = np.sin(2 * np.pi * phase + np.pi / 2 + 0.3)
+    zeros = np.zeros_like(time)
+    return np.column_stack([time, ref, div, zeros, zeros, tank, 0.5 * tank, np.full_like(time, current)])
 
 
-def test_locked_loop_reads_the_right_count_and_correction():
-    result = cm.measure(synthetic(), 32, 1.8)
+def ramp(first, last):
+    return np.linspace(first, last, 11)
+
+
+def test_a_loop_removing_30_percent_with_a_still_twin():
+    result = cm.measure(synthetic(ramp(200e-12, 140e-12)), synthetic(np.full(11, 200e-12)), 32, CLOSE, 1.8)
     assert result["count_error"] == 0
-    assert result["first_error_ps"] == pytest.approx(50, abs=2)
-    assert result["last_error_ps"] == pytest.approx(20, abs=2)
-    assert result["correction_pct"] == pytest.approx(60, abs=1)
+    assert result["first_error_ps"] == pytest.approx(200, abs=1)
+    assert result["correction_pct"] == pytest.approx(30, abs=1)
+    assert result["raw_correction_pct"] == pytest.approx(30, abs=1)
+    assert result["twin_drift_ps"] == pytest.approx(0, abs=1)
     assert result["power_mw"] == pytest.approx(8e-3 * 1.8 * 1e3, rel=1e-3)
     assert result["swing_vppd"] == pytest.approx(1.0, abs=0.01)
 
 
+def test_a_loop_adding_30_percent_reads_negative():
+    result = cm.measure(synthetic(ramp(200e-12, 260e-12)), synthetic(np.full(11, 200e-12)), 32, CLOSE, 1.8)
+    assert result["correction_pct"] == pytest.approx(-30, abs=1)
+
+
+def test_a_drifting_twin_is_taken_out_in_both_directions():
+    # the start drifts 100 ps later in ten cycles; the loop still takes 60 ps off that
+    removing = cm.measure(synthetic(ramp(200e-12, 240e-12)), synthetic(ramp(200e-12, 300e-12)), 32, CLOSE, 1.8)
+    assert removing["twin_drift_ps"] == pytest.approx(100, abs=1)
+    assert removing["raw_correction_pct"] == pytest.approx(-20, abs=1)
+    assert removing["correction_pct"] == pytest.approx(30, abs=1)
+    # drifting 100 ps earlier, a loop that adds 60 ps reads -30%, although the raw error falls
+    adding = cm.measure(synthetic(ramp(200e-12, 160e-12)), synthetic(ramp(200e-12, 100e-12)), 32, CLOSE, 1.8)
+    assert adding["raw_correction_pct"] == pytest.approx(20, abs=1)
+    assert adding["correction_pct"] == pytest.approx(-30, abs=1)
+
+
+def test_an_early_start_keeps_the_sign():
+    result = cm.measure(synthetic(ramp(-200e-12, -140e-12)), synthetic(ramp(-200e-12, -180e-12)), 16, CLOSE, 1.8)
+    assert result["correction_pct"] == pytest.approx(20, abs=1)
+
+
 def test_a_wrong_ratio_shows_as_a_count_error():
-    result = cm.measure(synthetic(divide=32, skip=1), 32, 1.8)
-    assert result["count_error"] == 1
-    assert cm.measure(synthetic(divide=16), 32, 1.8)["count_error"] == 16
+    errors = np.full(11, 200e-12)
+    assert cm.measure(synthetic(errors, extra=1), synthetic(errors), 32, CLOSE, 1.8)["count_error"] == 1
+    assert cm.measure(synthetic(errors, divide=16), synthetic(errors), 32, CLOSE, 1.8)["count_error"] == 16
 
 
-def test_a_growing_error_reads_as_a_negative_correction():
-    result = cm.measure(synthetic(first=20e-12, last=50e-12), 32, 1.8)
-    assert result["correction_pct"] == pytest.approx(-150, abs=2)
-
-
-def test_correction_refuses_a_zero_start():
+def test_correction_refuses_a_zero_start_a_short_record_or_a_false_twin():
     with pytest.raises(ValueError):
-        cm.correction(np.array([0.0, 1e-12]))
+        cm.correction(np.zeros(11), np.zeros(11))
+    with pytest.raises(ValueError):
+        cm.correction(np.full(5, 1e-10), np.full(5, 1e-10))
+    with pytest.raises(ValueError):
+        cm.correction(np.full(11, 200e-12), np.full(11, 150e-12))
 
 
 def test_read_run_refuses_garbled_files(tmp_path):
     path = tmp_path / "run.txt"
-    np.savetxt(path, np.ones((2000, 5)), header="a b c d e")
+    np.savetxt(path, np.ones((2000, 6)), header="a b c d e f")
     with pytest.raises(ValueError):
         cm.read_run(path)

@@ -55,13 +55,107 @@ def test_a_missing_divider_gives_no_pairs():
         ls.settled(errors)
 
 
-def test_read_run_refuses_garbled_files(tmp_path):
+def test_lock_value_interpolates_the_bracketing_pair_in_any_order():
+    # 400 MHz/V below 1.0 V and 200 MHz/V above it
+    points = [(0.9, 4.76e9), (1.0, 4.80e9), (1.2, 4.84e9)]
+    for order in (points, points[::-1], [points[2], points[0], points[1]]):
+        vi, slope, outside = ls.lock_value(order, 4.78e9)
+        assert vi == pytest.approx(0.95)
+        assert slope == pytest.approx(400e6)
+        assert not outside
+    vi, slope, _ = ls.lock_value(points, 4.82e9)
+    assert vi == pytest.approx(1.1)
+    assert slope == pytest.approx(200e6)
+
+
+def test_lock_value_flags_an_extrapolation():
+    vi, slope, outside = ls.lock_value([(0.9, 4.76e9), (1.0, 4.80e9)], 4.72e9)
+    assert vi == pytest.approx(0.8)
+    assert outside
+
+
+def test_lock_value_refuses_a_falling_or_short_curve():
+    with pytest.raises(ValueError):
+        ls.lock_value([(0.9, 4.80e9), (1.0, 4.76e9)], 4.78e9)
+    with pytest.raises(ValueError):
+        ls.lock_value([(0.9, 4.80e9)], 4.78e9)
+    with pytest.raises(ValueError):
+        ls.lock_value([(0.9, 4.76e9), (np.nan, 4.80e9)], 4.78e9)
+
+
+@pytest.mark.parametrize("amplitude, final", [(60e-12, 4e-12), (-60e-12, -7e-12), (30e-12, -3e-12)])
+def test_tail_fit_finds_the_time_constant_and_the_final_error(amplitude, final):
+    times = 0.8e-6 + np.arange(75) * PERIOD
+    errors = final + amplitude * np.exp(-(times - times[0]) / 180e-9)
+    tau, found, rms = ls.tail_fit(times, errors)
+    assert tau == pytest.approx(180e-9, rel=0.01)
+    assert found == pytest.approx(final, abs=0.1e-12)
+    assert rms < 0.05e-12
+
+
+def test_tail_fit_keeps_its_answer_under_a_small_ripple():
+    times = 0.8e-6 + np.arange(75) * PERIOD
+    ripple = 0.5e-12 * np.where(np.arange(75) % 2, 1, -1)
+    errors = 5e-12 + 40e-12 * np.exp(-(times - times[0]) / 250e-9) + ripple
+    tau, found, rms = ls.tail_fit(times, errors)
+    assert tau == pytest.approx(250e-9, rel=0.1)
+    assert found == pytest.approx(5e-12, abs=1e-12)
+    assert rms == pytest.approx(0.5e-12, rel=0.1)
+
+
+def test_tail_fit_refuses_too_few_or_bad_errors():
+    with pytest.raises(ValueError):
+        ls.tail_fit(np.arange(5) * PERIOD, np.zeros(5))
+    errors = np.zeros(20)
+    errors[3] = np.inf
+    with pytest.raises(ValueError):
+        ls.tail_fit(np.arange(20) * PERIOD, errors)
+
+
+def test_read_table_refuses_garbled_files(tmp_path):
     path = tmp_path / "run.txt"
     np.savetxt(path, np.ones((2000, 4)), header="t a b c")
     with pytest.raises(ValueError):
-        ls.read_run(path)
-    rows = np.column_stack([np.arange(2000) * 1e-12, np.ones((2000, 4))])
+        ls.read_table(path, ls.RUN_COLUMNS)
+    rows = np.column_stack([np.arange(2000) * 1e-12, np.ones((2000, 7))])
     rows[100, 2] = np.inf
-    np.savetxt(path, rows, header="t a b c d")
+    np.savetxt(path, rows, header=" ".join(ls.RUN_COLUMNS))
     with pytest.raises(ValueError):
-        ls.read_run(path)
+        ls.read_table(path, ls.RUN_COLUMNS)
+
+
+ROW = "lock_run 1 3 0.903 4.83e9 0.703 4.75e9 0.82 4.795e9 0.825 0.765 0.766 4.777e9 2.1e-10 5.1e-7 5.08e-7 5.2e-7"
+
+
+def test_read_records_keys_rows_by_header_and_refuses_damage(tmp_path):
+    path = tmp_path / "loop_runs.txt"
+    header = " ".join(ls.RUNS_COLUMNS)
+    path.write_text(f"{header}\n{ROW}\n")
+    (record,) = ls.read_records(path, ls.RUNS_COLUMNS)
+    assert record["name"] == "lock_run"
+    assert record["code"] == 3
+    assert record["f_start_hz"] == pytest.approx(4.777e9)
+    path.write_text(f"{header}\nlock_run 1 3 0.85\n")
+    with pytest.raises(ValueError):
+        ls.read_records(path, ls.RUNS_COLUMNS)
+    path.write_text(f"{header}\n{ROW.replace('4.777e9', 'nan')}\n")
+    with pytest.raises(ValueError):
+        ls.read_records(path, ls.RUNS_COLUMNS)
+    path.write_text("name mode\nlock_run 1\n")
+    with pytest.raises(ValueError):
+        ls.read_records(path, ls.RUNS_COLUMNS)
+    path.write_text(f"{header}\n")
+    with pytest.raises(ValueError):
+        ls.read_records(path, ls.RUNS_COLUMNS)
+
+
+def test_readings_drop_a_repeat_of_an_earlier_vi(tmp_path):
+    path = tmp_path / "loop_runs.txt"
+    path.write_text(" ".join(ls.RUNS_COLUMNS) + "\n" + ROW + "\n" + ROW.replace("lock_run", "repeat").replace("0.766", "0.905") + "\n")
+    first, second = ls.read_records(path, ls.RUNS_COLUMNS)
+    assert [vi for vi, _ in ls.readings(first)] == [0.903, 0.703, 0.82, 0.766]
+    assert [vi for vi, _ in ls.readings(second)] == [0.903, 0.703, 0.82]
+    vi, slope, outside = ls.lock_value(ls.readings(first), 4.8e9)
+    assert 0.82 < vi < 0.903
+    assert slope == pytest.approx((4.83e9 - 4.795e9) / (0.903 - 0.82))
+    assert not outside

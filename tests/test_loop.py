@@ -180,3 +180,75 @@ def test_dead_integral_pump_leaves_type1_error():
     assert cases["dead_plus"][1.0e-6] == pytest.approx(expected, rel=0.01)
     assert cases["dead_minus"][1.0e-6] == pytest.approx(expected, rel=0.01)
     assert cases["step"][1.0e-6] < cases["step"][0.5e-6] < 30e-12
+
+
+# FITTED VALUES
+def planned_values(slope=300e6, ip=320e-6, kvp=150e6):
+    tune = {(mode, code): [(vi, scale * (4.80e9 + (3 - code) * 100e6 + slope * (vi - 0.9)))
+                           for vi in (0.5, 0.7, 0.9, 1.1, 1.3)]
+            for mode, scale in (("high", 1.0), ("low", 0.5)) for code in range(8)}
+    return dict(fref_hz=150e6, vcm_v=0.9, r_ohm=10e3, c2_f=1.45e-12, cint_f=20e-12,
+                kvp_hz_per_v={"high": kvp, "low": kvp / 2}, tune=tune,
+                ip=[(0.5, ip, ip), (1.3, ip, ip)], ii=[(0.5, 60e-6, 60e-6), (1.3, 60e-6, 60e-6)])
+
+
+def test_lock_point_reproduces_the_planned_loop():
+    vi, p = loop.lock_point(planned_values(), "high", 32, 3)
+    assert vi == pytest.approx(0.9)
+    assert p.kvi == pytest.approx(300e6)
+    assert p.ip == pytest.approx(320e-6)
+    assert loop.bandwidth(p) == pytest.approx(loop.bandwidth(loop.MODES["high"]), rel=1e-6)
+    assert loop.phase_margin(p) == pytest.approx(loop.phase_margin(loop.MODES["high"]), abs=1e-6)
+
+
+def test_lock_point_uses_the_local_slope_and_the_lock_vi():
+    values = planned_values()
+    values["tune"][("high", 2)] = [(0.5, 4.70e9), (0.7, 4.74e9), (0.9, 4.78e9), (1.1, 4.86e9), (1.3, 4.90e9)]
+    vi, p = loop.lock_point(values, "high", 32, 2)
+    assert vi == pytest.approx(0.95)
+    assert p.kvi == pytest.approx(400e6)
+    values["ii"] = [(0.5, 50e-6, 50e-6), (1.3, 70e-6, 70e-6)]
+    assert loop.lock_point(values, "high", 32, 2)[1].ii == pytest.approx(61.25e-6)
+
+
+@pytest.mark.parametrize("trim, scale", [(0, 0.75), (1, 0.875), (2, 1.0), (3, 1.125)])
+def test_trim_scales_ip(trim, scale):
+    _, p = loop.lock_point(planned_values(), "high", 32, 3, trim=trim)
+    assert p.ip == pytest.approx(320e-6 * scale)
+
+
+def test_kvp_override_and_bad_trim():
+    _, p = loop.lock_point(planned_values(), "high", 32, 3, kvp=210e6)
+    assert p.kvp == pytest.approx(210e6)
+    with pytest.raises(ValueError):
+        loop.lock_point(planned_values(), "high", 32, 3, trim=4)
+
+
+def test_serving_points_lists_every_code_that_reaches_the_channel():
+    codes = [code for code, _, _ in loop.serving_points(planned_values(), "high", 32)]
+    assert codes == [2, 3, 4]
+    values = planned_values()
+    values["tune"] = {key: [(vi, f + 2e9) for vi, f in points] for key, points in values["tune"].items()}
+    with pytest.raises(ValueError):
+        loop.serving_points(values, "high", 32)
+
+
+def test_command_line_reads_a_parameter_file(tmp_path):
+    from model import params
+    values = planned_values()
+    scalars = {name: values.get(name, 1e-10) for name in params.SCALARS}
+    path = tmp_path / "model_params.txt"
+    params.write_params(path, dict(scalars, kvp_hz_per_v=values["kvp_hz_per_v"],
+                                   startup_s={"high": 2e-8, "low": 2e-8}),
+                        values["tune"], values["ip"], values["ii"], "test")
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), "--params", str(path)],
+                            capture_output=True, text=True, check=True)
+    lines = result.stdout.splitlines()
+    for mode, count in (("high", 3 + 2), ("low", 3)):
+        bandwidths = [float(line.split(" = ")[1]) for line in lines if line.startswith(f"{mode}_bw_mhz")]
+        assert len(bandwidths) == count
+        assert bandwidths[0] == pytest.approx(loop.bandwidth(loop.MODES[mode]) / 1e6, rel=1e-3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(path.read_text().replace("r_ohm", "r_kohm"))
+    assert subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), "--params", str(garbled)],
+                          capture_output=True).returncode != 0

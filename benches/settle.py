@@ -1,0 +1,643 @@
+#!/usr/bin/env python3
+import glob
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCHES)
+sys.path.insert(0, BENCHES)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from lock_settle import phase_errors, rising_edges, settled, tail_fit  # noqa: E402
+from params import write_params  # noqa: E402
+
+FREF = 150e6
+PERIOD = 1 / FREF
+STEP_S = 300e-12
+PUMPS_AT = 2e-9
+STEP_CYCLE = 16
+SETTLE_CYCLES = 48
+WINDOW_S = 100e-12
+KVP_STEP_V = 0.1
+# phase errors of the transfer run, ps, and reference cycles spent at each
+TRANSFER_LEVELS_PS = (0, -160, -80, -40, -20, -10, 10, 20, 40, 80, 160, 320)
+TRANSFER_CYCLES = 3
+TRANSFER_LEAD = 9
+
+# n, mode bit, time step, length of a search run and of a fit run, and the Kvi and bank
+# step that guess the next vi and code of the search
+MODES = {
+    "high": dict(n=32, high=1, step=4e-12, search=16e-9, fit=20e-9, kvi_guess=350e6, bank_step=0.017),
+    "low": dict(n=16, high=0, step=8e-12, search=20e-9, fit=26e-9, kvi_guess=130e6, bank_step=0.0125),
+}
+KICK_S = 1.04e-9
+FIT_FROM = 5e-9
+FREQUENCY_TAUS = np.geomspace(1e-9, 1e-6, 120)
+SEARCH_RUNS = 8
+VI_RUNS = 5
+VI_RANGE = (0.3, 1.5)
+VI_BRACKET = 0.08
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+def render(template, values):
+    with open(os.path.join(BENCHES, template)) as handle:
+        text = handle.read()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value if isinstance(value, str) else f"{value:.12g}")
+    left = sorted(set(re.findall(r"@(\w+)@", text)))
+    if left:
+        raise BenchError(f"{template}: no value for {', '.join(left)}")
+    return text
+
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                        r"no such command|is not a valid|undefined parameter|unable to open|"
+                        r"too (few|many) parameters for subcircuit", re.I)
+
+
+def ngspice(name, text, expect=()):
+    """Run one deck in the run folder; returns its echoed figures. Any ngspice error stops the bench."""
+    deck = f"{name}.sp"
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], stdout=log, stderr=subprocess.STDOUT)
+    with open(f"{name}.log") as log:
+        lines = log.read().splitlines()
+    errors = [line for line in lines if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
+    figures = {}
+    for line in lines:
+        match = re.match(r"^(\w+) = ([-+.\deE]+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [key for key in expect if key not in figures]
+    if missing:
+        raise BenchError(f"{name}: no {', '.join(missing)} in the log")
+    return figures
+
+
+def read_columns(path, columns, rows=2):
+    """A wrdata table with its header line; every value finite, the first column rising."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[1] != columns or len(data) < rows:
+        raise BenchError(f"{path}: expected {columns} columns and {rows} rows, got {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: non-finite values or the first column not rising")
+    return data
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# OSCILLATOR FIT
+def frequency(time, tank, start, group=4):
+    """Carrier frequency after start, extrapolated to its settled value, and how far it
+    still had to move after the last group of cycles.
+
+    The varactor bias settles over tens of nanoseconds after the tank starts, so the
+    frequency of each group of cycles is fitted with an exponential and its limit taken.
+    A time constant longer than twice the record cannot be told from a linear drift, and
+    its limit would be an extrapolation far past the data, so the grid stops there."""
+    edges = rising_edges(time, tank, 0.0)
+    edges = edges[edges >= start]
+    count = (len(edges) - 1) // group
+    if count < 8:
+        raise BenchError(f"only {len(edges)} tank cycles after {start * 1e9:.1f} ns: no oscillation")
+    first, last = edges[:count * group:group], edges[group:count * group + 1:group]
+    readings = group / (last - first)
+    middle = (first + last) / 2
+    taus = FREQUENCY_TAUS[FREQUENCY_TAUS <= 2 * (middle[-1] - middle[0])]
+    _, limit, _ = tail_fit(middle, readings, taus=taus)
+    if abs(limit - readings[-1]) > 0.005 * readings[-1]:
+        raise BenchError(f"the carrier is still {(limit - readings[-1]) / 1e6:+.1f} MHz from its fitted limit")
+    return limit, limit - readings[-1]
+
+
+def last_before(later, earlier):
+    """For each time in later, the latest time in earlier before it."""
+    index = np.searchsorted(earlier, later) - 1
+    if np.any(index < 0):
+        raise BenchError("an edge has no earlier edge in the stage before it")
+    return earlier[index]
+
+
+def divider_delay(time, tank, clock, toggle, output, fb, start, vdd):
+    """fb edge less the tank edge that started it, traced back one stage at a time:
+    fb rises on the first cell's output, which rises when its T latch falls, which
+    follows the buffered clock, which follows the tank."""
+    keep = time >= start
+    time, tank, clock, toggle, output, fb = (column[keep] for column in (time, tank, clock, toggle, output, fb))
+    middle = (toggle.max() + toggle.min()) / 2
+    fb_edges = rising_edges(time, fb, vdd / 2)[1:]
+    if len(fb_edges) < 1:
+        raise BenchError("no fb edge in the window")
+    stage = last_before(fb_edges, rising_edges(time, output, vdd / 2))
+    stage = last_before(stage, rising_edges(time, -toggle, -middle))
+    stage = last_before(stage, rising_edges(time, clock, 0.0))
+    stage = last_before(stage, rising_edges(time, tank, 0.0))
+    return float(np.mean(fb_edges - stage))
+
+
+def swing_time(time, tank, kick, share=0.9):
+    """Time from the kick until the tank's cycle peaks reach share of their final value."""
+    keep = time >= kick
+    time, tank = time[keep], tank[keep]
+    peaks = np.flatnonzero((tank[1:-1] > tank[:-2]) & (tank[1:-1] >= tank[2:])) + 1
+    peaks = peaks[tank[peaks] > 0]
+    final = np.median(tank[peaks][-20:])
+    reached = peaks[tank[peaks] >= share * final]
+    if len(reached) == 0:
+        raise BenchError("the tank swing never settles")
+    return float(time[reached[0]] - kick)
+
+
+class Oscillator:
+    def __init__(self, mode, context):
+        self.mode = mode
+        self.setting = MODES[mode]
+        self.context = context
+        self.target = self.setting["n"] * FREF
+        self.runs = 0
+        self.drift = 0.0
+
+    def run(self, code, vi, vp, length="fit", keep=False, measure=False):
+        """One transistor run with vi and vp held; length is "search" or "fit"."""
+        self.runs += 1
+        name = f"fit_{self.mode}_{self.runs}"
+        stop = self.setting[length]
+        bits = [(code >> bit) & 1 for bit in range(3)]
+        text = render("settle_fit.sp", dict(self.context, high=self.setting["high"], b0=bits[0], b1=bits[1],
+                                            b2=bits[2], vi=vi, vp=vp, measure=int(measure),
+                                            step=self.setting["step"], stop=stop, out=f"{name}.txt"))
+        figures = ngspice(name, text, expect=("vcm_v", "cvp_f", "cvi_f") if measure else ("vcm_v",))
+        data = read_columns(f"{name}.txt", 6, rows=1000)
+        figures["frequency"], remainder = frequency(data[:, 0], data[:, 1], FIT_FROM)
+        if length == "fit":
+            self.drift = max(self.drift, abs(remainder))
+        print(f"# {self.mode} code {code} vi {vi:.4f} V vp {vp:.4f} V: {figures['frequency'] / 1e9:.6f} GHz, "
+              f"{remainder / 1e6:+.3f} MHz beyond the last reading")
+        return figures, data if keep else None
+
+    def search(self):
+        """Bank code nearest the channel with vi and vp at vcm, as the band search finds it."""
+        measured = {}
+        held = {}
+        code = 4
+        self.vcm = 0.9
+        for _ in range(SEARCH_RUNS):
+            figures = self.run(code, self.vcm, self.vcm, length="search")[0]
+            measured[code] = figures["frequency"]
+            held[code] = self.vcm
+            self.vcm = figures["vcm_v"]
+            fast = [c for c in measured if measured[c] >= self.target]
+            slow = [c for c in measured if measured[c] < self.target]
+            if fast and slow and min(slow) == max(fast) + 1:
+                pair = (max(fast), min(slow))
+                self.code = min(pair, key=lambda c: abs(measured[c] - self.target))
+                break
+            if not slow and 7 in measured or not fast and 0 in measured:
+                self.code = 7 if not slow else 0
+                break
+            codes = sorted(measured)
+            nearest = min(measured, key=lambda c: abs(measured[c] - self.target))
+            if len(codes) > 1:
+                step = (measured[codes[0]] - measured[codes[-1]]) / (codes[-1] - codes[0])
+                # well inside half a step, no neighbour can be nearer
+                if abs(measured[nearest] - self.target) < 0.3 * step:
+                    self.code = nearest
+                    break
+            else:
+                step = self.setting["bank_step"] * self.target
+            guess = int(round(nearest + (measured[nearest] - self.target) / max(step, 1e6)))
+            low = max(fast) + 1 if fast else 0
+            high = min(slow) - 1 if slow else 7
+            code = int(np.clip(guess, low, high))
+        else:
+            raise BenchError(f"{self.mode}: no bank code found in {SEARCH_RUNS} runs")
+        # the first run held vi and vp at 0.9 V before vcm was known, so it only guides the next step
+        self.guide = (held[self.code], measured[self.code])
+        self.points = [self.guide] if abs(held[self.code] - self.vcm) < 1e-4 else []
+
+    def tune(self):
+        """A few vi points around the lock value on that code; vi0 and Kvi from the pair that brackets it."""
+        vi_guide, f_guide = self.guide
+        vi_first = float(np.clip(vi_guide + (self.target - f_guide) / self.setting["kvi_guess"], *VI_RANGE))
+        self.points.append((vi_first, self.run(self.code, vi_first, self.vcm)[0]["frequency"]))
+        for _ in range(VI_RUNS):
+            points = sorted(self.points)
+            volts, hertz = np.array(points).T
+            if np.any(np.diff(hertz) <= 0):
+                raise BenchError(f"{self.mode}: frequency does not rise with vi: {points}")
+            inside = np.flatnonzero((hertz[:-1] <= self.target) & (hertz[1:] >= self.target))
+            if len(inside) and volts[inside[0] + 1] - volts[inside[0]] <= VI_BRACKET:
+                break
+
+            # next point just beyond the secant estimate, on the far side from the nearest reading
+            readings = self.points if len(self.points) > 1 else self.points + [self.guide]
+            (v_near, f_near), (v_other, f_other) = sorted(readings, key=lambda p: abs(p[1] - self.target))[:2]
+            estimate = v_near + (self.target - f_near) * (v_near - v_other) / (f_near - f_other)
+            side = 1.0 if estimate >= v_near else -1.0
+            vi_next = float(np.clip(estimate + side * np.clip(abs(estimate - v_near), 0.01, 0.03), *VI_RANGE))
+            if min(abs(vi_next - v) for v, _ in self.points) < 0.005:
+                if len(inside):
+                    break
+                raise BenchError(f"{self.mode}: vi search stalled at {vi_next:.4f} V")
+            self.points.append((vi_next, self.run(self.code, vi_next, self.vcm)[0]["frequency"]))
+        else:
+            raise BenchError(f"{self.mode}: lock value not bracketed within {VI_RUNS} more runs")
+        k = inside[0]
+        self.kvi = (hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k])
+        self.vi0 = volts[k] + (self.target - hertz[k]) / self.kvi
+        self.bracket = (volts[k], volts[k + 1])
+
+    def gain_and_delay(self):
+        """Kvp from a vp step at the bracket point nearest lock, divider delay and swing time from the same runs."""
+        vi = min(self.bracket, key=lambda v: abs(v - self.vi0))
+        base = dict(self.points)[vi]
+        figures, data = self.run(self.code, vi, self.vcm + KVP_STEP_V, keep=True, measure=True)
+        self.kvp = (figures["frequency"] - base) / KVP_STEP_V
+        self.cvp = figures["cvp_f"]
+        self.cvi = figures["cvi_f"]
+        time = data[:, 0]
+        self.div_delay = divider_delay(*data.T, time[-1] / 4, self.context["vdd"])
+        self.startup = swing_time(time, data[:, 1], KICK_S)
+
+    def fit(self):
+        self.search()
+        self.tune()
+        self.gain_and_delay()
+        return self
+
+
+# SETTLING RUN
+def place_divider(osc, context, name):
+    """Short pass with the pumps off: the phase offset that lines DIV up with REF, and the
+    time of the REF edge STEP_CYCLE cycles after PUMPS_AT."""
+    values = settle_values(osc, context, phase0=0.0, pumps_on=0, step_at=1.0, step_s=0.0,
+                           stop=PUMPS_AT + 1.5 * PERIOD, name=name)
+    ngspice(name, render("settle_loop.sp", values))
+    data = read_columns(f"{name}.txt", 8, rows=100)
+    time, ref, fb = data[:, 0], data[:, 1], data[:, 2]
+    vdd = context["vdd"]
+    ref_edges = rising_edges(time, ref, vdd / 2)
+    fb_edges = rising_edges(time, fb, vdd / 2)
+    if not len(fb_edges) or not np.any(ref_edges >= PUMPS_AT):
+        raise BenchError(f"{name}: no REF or DIV edge to place")
+    ref_edge = ref_edges[ref_edges >= PUMPS_AT][0]
+    fb_edge = fb_edges[np.argmin(np.abs(fb_edges - ref_edge))]
+    n = osc.setting["n"]
+    return float(-((osc.target * (ref_edge - fb_edge)) % n)), ref_edge
+
+
+def settle_values(osc, context, phase0, pumps_on, step_at, step_s, stop, name, vi_start=None):
+    return dict(header=context["header"], netlist=context["netlist"], root=context["root"],
+                n=osc.setting["n"], f0=osc.target, kvp=osc.kvp, kvi=osc.kvi, vi0=osc.vi0, vp0=osc.vcm,
+                vi_start=osc.vi0 if vi_start is None else vi_start,
+                cvp=osc.cvp, cvi=osc.cvi, div_delay=osc.div_delay, phase0=phase0, pumps_at=PUMPS_AT,
+                pumps_on=pumps_on, step_at=step_at, step_s=step_s, step="1p", stop=stop,
+                tmax=context["tmax"], out=f"{name}.txt")
+
+
+def settling_run(osc, context, lock):
+    """The loop starts at its lock state from the transfer run, runs in lock from PUMPS_AT,
+    then DIV steps STEP_S late a quarter period before a REF edge."""
+    mode = osc.mode
+    step_edge = osc.first_edge + STEP_CYCLE * PERIOD
+    step_at = step_edge - PERIOD / 4
+    name = f"settle_{mode}"
+    values = settle_values(osc, context, phase0=osc.phase0 - osc.target * lock["error"], pumps_on=1,
+                           step_at=step_at, step_s=STEP_S, stop=step_edge + (SETTLE_CYCLES - 0.5) * PERIOD,
+                           name=name, vi_start=lock["vi"])
+    ngspice(name, render("settle_loop.sp", values))
+    data = read_columns(f"{name}.txt", 8, rows=1000)
+    time, ref, fb, vi, vp, up, down, vcm = data.T
+    vdd = context["vdd"]
+    ref_times, errors = phase_errors(rising_edges(time, ref, vdd / 2), rising_edges(time, fb, vdd / 2), PERIOD)
+    before = errors[(ref_times < step_at) & (ref_times > step_at - 3 * PERIOD)]
+    stepped = ref_times >= step_at
+    ref_times, errors = ref_times[stepped], errors[stepped]
+    if len(before) == 0 or len(errors) < SETTLE_CYCLES - 2:
+        raise BenchError(f"{name}: only {len(errors)} compared edges after the step")
+    if abs(errors[0] - before[-1] - STEP_S) > 20e-12:
+        raise BenchError(f"{name}: the step moves DIV by {(errors[0] - before[-1]) * 1e12:.1f} ps, "
+                         f"not {STEP_S * 1e12:.0f} ps")
+    overlap = reset_overlap(time, up, down, vdd, time[-1] - 5 * PERIOD)
+    np.savetxt(f"{name}_phase.txt", np.column_stack([ref_times, errors]), header="ref_edge_s div_minus_ref_s")
+    late = time > time[-1] - 10 * PERIOD
+    return dict(ref_times=ref_times, errors=errors, before=float(before[-1]), overlap=overlap,
+                vi_end=float(vi[late].mean()), vcm=float(vcm[late].mean()))
+
+
+def reset_overlap(time, up, down, vdd, start):
+    """Mean width of the shorter of UP and DN over the pulses after start."""
+    widths = []
+    for signal in (up, down):
+        rise = rising_edges(time, signal, vdd / 2)
+        fall = rising_edges(time, -signal, -vdd / 2)
+        rise = rise[rise >= start]
+        pulses = [fall[fall > edge][0] - edge for edge in rise if np.any(fall > edge)]
+        if not pulses:
+            raise BenchError("no UP or DN pulse at the end of the settling run")
+        widths.append(np.mean(pulses))
+    return float(min(widths))
+
+
+# PUMP CHARGE AGAINST PHASE ERROR
+def staircase(levels_ps, first_edge, cycles=TRANSFER_CYCLES, ramp=100e-12):
+    """PWL pairs (s, ps) that hold each level for cycles reference periods from first_edge,
+    each change ramped while DIV is low, a quarter period before a REF edge."""
+    points = [(0.0, levels_ps[0])]
+    for index, level in enumerate(levels_ps[1:], 1):
+        start = first_edge + index * cycles * PERIOD - PERIOD / 4
+        points += [(start, points[-1][1]), (start + ramp, level)]
+    return points
+
+
+def cycle_charges(time, ref, fb, charge_p, charge_i, vdd, start):
+    """Phase error and net charge of each pump over every reference period from start,
+    the period centred on its REF edge."""
+    ref_edges = rising_edges(time, ref, vdd / 2)
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges + PERIOD / 2 <= time[-1])]
+    edge_times, errors = phase_errors(ref_edges, rising_edges(time, fb, vdd / 2), PERIOD)
+    if len(errors) != len(ref_edges) or len(errors) == 0:
+        raise BenchError("a REF edge of the transfer run has no DIV edge within half a period")
+    rows = []
+    for edge, error in zip(edge_times, errors):
+        ends = (edge - PERIOD / 2, edge + PERIOD / 2)
+        delivered = [np.diff(np.interp(ends, time, charge))[0] for charge in (charge_p, charge_i)]
+        rows.append((error, *delivered))
+    return np.array(rows)
+
+
+def transfer_table(rows, cycles=TRANSFER_CYCLES, spread_s=6e-12):
+    """Mean error and charges of the last cycles - 1 periods of every level; the first
+    period of a level is its settling time. Periods of one level must agree in error."""
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < cycles or len(rows) % cycles:
+        raise BenchError(f"transfer run: {len(rows)} periods is not a whole number of levels")
+    table = []
+    for level in rows.reshape(-1, cycles, 3):
+        kept = level[1:]
+        if np.ptp(kept[:, 0]) > spread_s:
+            raise BenchError(f"transfer run: the error moves by {np.ptp(kept[:, 0]) * 1e12:.1f} ps within a level")
+        table.append(tuple(kept.mean(axis=0)))
+    table.sort()
+    if np.any(np.diff([row[0] for row in table]) <= 0):
+        raise BenchError("transfer run: two levels give the same phase error")
+    return table
+
+
+def nominal_charge(error, overlap, up, down):
+    """Net charge of the model's PFD and pumps for one comparison: UP from REF, DN from
+    DIV, both cleared overlap after the later edge."""
+    return up * (max(error, 0.0) + overlap) - down * (max(-error, 0.0) + overlap)
+
+
+def pump_current(table, volts):
+    v, up, down = np.array(table).T
+    return float(np.interp(volts, v, up)), float(np.interp(volts, v, down))
+
+
+def excess_charge(table, overlap, ip, ii, vp, vi):
+    """Measured charge less the model's nominal charge, per pump, at the held outputs."""
+    up_p, down_p = pump_current(ip, vp)
+    up_i, down_i = pump_current(ii, vi)
+    qp = [(error, q - nominal_charge(error, overlap, up_p, down_p)) for error, q, _ in table]
+    qi = [(error, q - nominal_charge(error, overlap, up_i, down_i)) for error, _, q in table]
+    return qp, qi
+
+
+def zero_crossing(table):
+    """Phase error at which a pump's net charge changes sign, by linear interpolation."""
+    errors, charges = np.array([(row[0], row[1]) for row in table]).T
+    change = np.flatnonzero(np.sign(charges[:-1]) != np.sign(charges[1:]))
+    if len(change) != 1:
+        raise BenchError(f"the net charge changes sign {len(change)} times over the transfer run")
+    k = change[0]
+    return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))
+
+
+def lock_state(osc, table, r_ohm, span_s=20e-12):
+    """From the transfer table: the static phase error at which cp_int nets no charge,
+    cp_prop's net charge there, the vi that then holds the fitted oscillator on the channel
+    with vp off its rest level, and cp_int's charge slope near that error over its current."""
+    errors, charge_p, charge_i = np.array(table).T
+    error = zero_crossing(list(zip(errors, charge_i)))
+    prop = float(np.interp(error, errors, charge_p))
+    near = np.abs(errors - error) <= span_s
+    if near.sum() < 2:
+        raise BenchError(f"fewer than two transfer levels within {span_s * 1e12:.0f} ps of the static error")
+    slope = np.polyfit(errors[near], charge_i[near], 1)[0]
+    return dict(error=error, prop_charge=prop, vi=osc.vi0 - osc.kvp / osc.kvi * prop * FREF * r_ohm,
+                slope=float(slope))
+
+
+def transfer(osc, context, vp, vi):
+    """The front end and both pumps with vp and vi held, DIV stepped through TRANSFER_LEVELS_PS."""
+    name = f"transfer_{osc.mode}"
+    # the reference buffer's coupling capacitor is still settling over the first cycles
+    first_edge = osc.first_edge + TRANSFER_LEAD * PERIOD
+    late = staircase(TRANSFER_LEVELS_PS, first_edge)
+    stop = first_edge + (len(TRANSFER_LEVELS_PS) * TRANSFER_CYCLES - 0.5) * PERIOD + 0.2e-9
+    values = dict(header=context["header"], netlist=context["netlist"], root=context["root"],
+                  n=osc.setting["n"], f0=osc.target, phase0=osc.phase0, div_delay=osc.div_delay, vp=vp, vi=vi,
+                  late=" ".join(f"{t:.6e} {level:.6g}" for t, level in late), step="1p", stop=stop,
+                  tmax=context["tmax"], out=f"{name}.txt")
+    ngspice(name, render("settle_transfer.sp", values))
+    data = read_columns(f"{name}.txt", 7, rows=1000)
+    time, ref, fb, current_p, current_i = data[:, :5].T
+    charge_p = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current_p[1:] + current_p[:-1]) / 2)])
+    charge_i = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current_i[1:] + current_i[:-1]) / 2)])
+    rows = cycle_charges(time, ref, fb, charge_p, charge_i, context["vdd"], first_edge - PERIOD / 4)
+    return transfer_table(rows)
+
+
+# MODEL
+def read_step_table(path, rows=10):
+    """step_tb's output: a header line, then ref_edge_s and div_minus_ref_s on each line."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not lines or lines[0] != ["ref_edge_s", "div_minus_ref_s"]:
+        raise BenchError(f"{path}: no ref_edge_s div_minus_ref_s header")
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 or len(data) < rows:
+        raise BenchError(f"{path}: expected two columns and at least {rows} rows")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: non-finite values or edges not in order")
+    return data
+
+
+def model_error_pct(model, run):
+    """100 |e_model - e_run| / |e_run| over the run's edges from the step, paired by index."""
+    model, run = np.asarray(model, float), np.asarray(run, float)
+    if len(run) < 2 or not np.all(np.isfinite(run)):
+        raise BenchError("the run has too few edges")
+    if len(model) < len(run) or not np.all(np.isfinite(model[:len(run)])):
+        raise BenchError(f"the model gives {len(model)} edges for the run's {len(run)}")
+    norm = np.sqrt(np.sum(run ** 2))
+    if norm == 0:
+        raise BenchError("the run's error is zero throughout")
+    return float(100 * np.sqrt(np.sum((model[:len(run)] - run) ** 2)) / norm)
+
+
+def model_step(oscillators, pumps, results):
+    sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + sorted(glob.glob(os.path.join(ROOT, "model", "*.sv")))
+    if not any(os.path.basename(path) == "step_tb.sv" for path in sources):
+        raise BenchError("model/step_tb.sv is missing, so the model step cannot run")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "step_tb.vvp", "-s", "step_tb", *sources],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
+    tune = {(osc.mode, osc.code): sorted(osc.points) for osc in oscillators.values()}
+    errors = {}
+    for mode, osc in oscillators.items():
+        values = dict(fref_hz=FREF, vcm_v=pumps["vcm_v"], r_ohm=pumps["r_ohm"],
+                      c2_f=pumps["c2_f"] + osc.cvp, cint_f=pumps["cint_f"] + osc.cvi,
+                      pfd_reset_s=results[mode]["overlap"], div_delay_s=osc.div_delay, window_s=WINDOW_S,
+                      kvp_hz_per_v={m: o.kvp for m, o in oscillators.items()},
+                      startup_s={m: o.startup for m, o in oscillators.items()})
+        qp, qi = excess_charge(results[mode]["transfer"], values["pfd_reset_s"], pumps["ip"], pumps["ii"],
+                               osc.vcm, osc.vi0)
+        path = f"model_params_{mode}.txt"
+        write_params(path, values, tune, pumps["ip"], pumps["ii"], "benches/settle.py", all_codes=False,
+                     charge=dict(qp=qp, qi=qi))
+        out = f"model_step_{mode}.txt"
+        if os.path.exists(out):
+            os.remove(out)
+        run = results[mode]
+        tstop_ns = (osc.startup + (len(run["errors"]) + 3) * PERIOD) * 1e9 + 50
+        command = ["vvp", "-n", "step_tb.vvp", f"+params={path}", f"+mode={mode}", f"+n={osc.setting['n']}",
+                   f"+code={osc.code}", f"+step_ps={STEP_S * 1e12:.0f}", f"+tstop_ns={tstop_ns:.0f}", f"+out={out}"]
+        simulated = subprocess.run(command, capture_output=True, text=True)
+        if simulated.returncode != 0:
+            raise BenchError(f"step_tb ({mode}) failed: {(simulated.stdout + simulated.stderr).strip()[-400:]}")
+        model = read_step_table(out)[:, 1]
+        if abs(model[0] - STEP_S) > 30e-12:
+            raise BenchError(f"step_tb ({mode}) starts at {model[0] * 1e12:.1f} ps, not at the step")
+        count = len(run["errors"])
+        errors[mode] = model_error_pct(model, run["errors"])
+        # the same with each response less its own mean over the last ten edges, for reading only
+        shifted = model[:count] - model[count - 10:count].mean()
+        errors[f"{mode}_without_offsets"] = model_error_pct(shifted, run["errors"] - run["errors"][-10:].mean())
+    return errors
+
+
+# PUMPS AND FILTER
+def pumps_and_filter(context):
+    figures = ngspice("pumps", render("settle_pumps.sp", dict(context, out="pumps")),
+                      expect=("vcm_v", "r_ohm", "vcm_ohm", "c2_f", "cint_f"))
+    tables = {}
+    for label in ("ip", "ii"):
+        up = read_columns(f"pumps_{label}_up.txt", 2, rows=5)
+        down = read_columns(f"pumps_{label}_dn.txt", 2, rows=5)
+        if not np.allclose(up[:, 0], down[:, 0]) or np.any(up[:, 1] <= 0) or np.any(down[:, 1] <= 0):
+            raise BenchError(f"{label}: up and down sweeps disagree or a current is not positive")
+        tables[label] = [(float(v), float(i_up), float(i_down)) for v, i_up, i_down in zip(up[:, 0], up[:, 1], down[:, 1])]
+    return dict(figures, **tables)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        raise SystemExit("settle: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    os.chdir(folder)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    context = dict(header=header, netlist=netlist, root=ROOT, vdd=vdd, tmax="20p")
+
+    try:
+        oscillators = {}
+        results = {}
+        for mode in MODES:
+            osc = Oscillator(mode, context).fit()
+            oscillators[mode] = osc
+            print(f"{mode}_code = {osc.code}")
+            print(f"{mode}_vi0_v = {osc.vi0:.4f}")
+            print(f"{mode}_kvi_mhz_per_v = {osc.kvi / 1e6:.1f}")
+            print(f"{mode}_kvp_mhz_per_v = {osc.kvp / 1e6:.1f}")
+            print(f"{mode}_div_delay_ps = {osc.div_delay * 1e12:.1f}")
+            print(f"{mode}_fit_drift_mhz = {osc.drift / 1e6:.3f}")
+            print(f"{mode}_fit_runs = {osc.runs}")
+        fit_cpu = cpu_seconds()
+
+        pumps = pumps_and_filter(context)
+        for mode, osc in oscillators.items():
+            osc.phase0, osc.first_edge = place_divider(osc, context, f"place_{mode}")
+            table = transfer(osc, context, osc.vcm, osc.vi0)
+            lock = lock_state(osc, table, pumps["r_ohm"])
+            ii_up = pump_current(pumps["ii"], osc.vi0)[0]
+            print(f"{mode}_static_error_ps = {lock['error'] * 1e12:.2f}")
+            print(f"{mode}_prop_charge_fc = {lock['prop_charge'] * 1e15:.2f}")
+            print(f"{mode}_charge_gain = {lock['slope'] / ii_up:.3f}")
+            print(f"{mode}_vi_start_v = {lock['vi']:.4f}")
+            run = settling_run(osc, context, lock)
+            run["transfer"] = table
+            results[mode] = run
+            errors, times = run["errors"], run["ref_times"]
+            tail = times >= times[0] + (times[-1] - times[0]) / 2
+            tau, final, rms = tail_fit(times[tail], errors[tail])
+            last, before = np.abs(errors[-10:]).mean(), np.abs(errors[-20:-10]).mean()
+            print(f"{mode}_before_step_ps = {run['before'] * 1e12:.1f}")
+            print(f"{mode}_initial_ps = {errors[0] * 1e12:.1f}")
+            print(f"{mode}_settled_ps = {settled(errors) * 1e12:.2f}")
+            print(f"{mode}_reset_overlap_ps = {run['overlap'] * 1e12:.1f}")
+            print(f"{mode}_vi_end_from_vi0_mv = {(run['vi_end'] - osc.vi0) * 1e3:.2f}")
+            state = "still falling" if last < 0.9 * before else "no longer falling"
+            print(f"# {mode}: mean |error| {before * 1e12:.1f} ps, then {last * 1e12:.1f} ps over the last "
+                  f"ten cycles ({state})")
+            # a tail that is already flat drives the fitted time constant to an end of its search range
+            if 11e-9 < tau < 19e-6:
+                print(f"{mode}_tail_tau_ns = {tau * 1e9:.1f}")
+                print(f"{mode}_converged_error_ps = {final * 1e12:.2f}")
+                print(f"# {mode}: second half of the record decays with {tau * 1e9:.0f} ns toward "
+                      f"{final * 1e12:.1f} ps ({rms * 1e12:.1f} ps rms about the fit)")
+            else:
+                spread = np.ptp(errors[tail])
+                print(f"{mode}_tail_spread_ps = {spread * 1e12:.2f}")
+                print(f"# {mode}: no decaying tail in the second half of the record, which stays within "
+                      f"{spread * 1e12:.1f} ps about {errors[tail].mean() * 1e12:.1f} ps")
+        loop_cpu = cpu_seconds() - fit_cpu
+
+        print(f"r_with_vcm_kohm = {pumps['r_ohm'] / 1e3:.3f}")
+        print(f"vcm_source_kohm = {pumps['vcm_ohm'] / 1e3:.3f}")
+        print(f"c2_pf = {pumps['c2_f'] * 1e12:.4f}")
+        print(f"cint_pf = {pumps['cint_f'] * 1e12:.3f}")
+        errors = model_step(oscillators, pumps, results)
+        for mode in oscillators:
+            print(f"{mode}_model_error_pct = {errors[mode]:.2f}")
+            print(f"{mode}_model_error_without_offsets_pct = {errors[mode + '_without_offsets']:.2f}")
+    except BenchError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    finally:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    print(f"loop_cpu_s = {loop_cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import div_range_count as dr  # noqa: E402
+
+F_IN = 5.5e9
+VDD = 1.8
+
+
+def divider_run(pattern, step_s=3.6e-12, start_s=2e-9):
+    """Sine input and an fb square whose high and low halves take pattern[k] input cycles together."""
+    periods = np.asarray(pattern, dtype=float)
+    stop = start_s + periods.sum() / F_IN + 1e-9
+    time = np.arange(0, stop, step_s)
+    drive = 0.6 * np.sin(2 * np.pi * F_IN * time)
+    fb = np.zeros_like(time)
+    edge = start_s + 0.3 / F_IN
+    for cycles in periods:
+        width = cycles / F_IN
+        fb[(time >= edge) & (time < edge + width / 2)] = VDD
+        edge += width
+    return time, drive, fb
+
+
+def test_exact_division_has_no_errors():
+    time, drive, fb = divider_run([32] * 20)
+    counts = dr.period_counts(time, drive, fb, VDD / 2)
+    assert len(counts) >= 17
+    assert np.all(counts == 32)
+    assert dr.count_errors(counts) == 0
+
+
+def test_swallowed_and_extra_cycles_are_each_an_error():
+    time, drive, fb = divider_run([32] * 8 + [31] + [32] * 5 + [33] + [32] * 5)
+    assert dr.count_errors(dr.period_counts(time, drive, fb, VDD / 2)) == 2
+
+
+def test_divide_by_16_reads_as_every_period_wrong():
+    time, drive, fb = divider_run([16] * 40)
+    counts = dr.period_counts(time, drive, fb, VDD / 2)
+    assert np.all(counts == 16)
+    assert dr.count_errors(counts) == len(counts)
+
+
+def test_start_up_periods_before_the_skip_are_not_counted():
+    time, drive, fb = divider_run([5, 7] + [32] * 18, start_s=0.5e-9)
+    counts = dr.period_counts(time, drive, fb, VDD / 2, skip_s=2.5e-9)
+    assert dr.count_errors(counts) == 0
+
+
+def test_too_few_periods_fail():
+    time, drive, fb = divider_run([32] * 6)
+    with pytest.raises(ValueError):
+        dr.count_errors(dr.period_counts(time, drive, fb, VDD / 2))
+
+
+def test_silent_input_fails():
+    time, _, fb = divider_run([32] * 20)
+    with pytest.raises(ValueError):
+        dr.period_counts(time, np.zeros_like(time), fb, VDD / 2)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        dr.main([str(tmp_path)])
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "div_range.txt").write_text("time v(in_p)-v(in_n) v(dfb)\n0 0.1\n1e-12 nan 0.2\n")
+    with pytest.raises(ValueError):
+        dr.main([str(tmp_path)])
+
+
+def test_whole_run_from_a_table(tmp_path, capsys):
+    time, drive, fb = divider_run([32] * 10 + [30] + [32] * 9)
+    table = np.column_stack([time, drive, fb])
+    np.savetxt(tmp_path / "div_range.txt", table, header="time v(in_p)-v(in_n) v(dfb)", comments="")
+    assert dr.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 1" in out
+    assert "shortest_period_cycles = 30" in out

@@ -27,6 +27,15 @@ Each half holds a dynamic node (hold_ref, hold_div) that falls on the rising inp
 
 Each hold node drives two matched buffers. The true output (up, dn) goes through three inverters. The complement (upb, dnb) goes through two inverters and an always-on transmission gate that stands in for the middle inverter. The last stages of the two paths are sized against each other, so both edges line up within 17 ps at the three corners and within 19 ps at the crossings.
 
+The up switches of both pumps are PMOS, so up and upb see about 70 fF of gate against about 12 fF on dn and dnb. A dummy pfet_01v8_lvt gate (W = 6 um, L = 0.35 um, source, drain and body at vdd) on each of dn and dnb slows those edges toward the up edges. Its width was chosen in the pump bench, where it centres the zero-charge offset over vi. Upsizing the up stages instead made the offset worse, as the failure note on the PFD output load balance records.
+
+| Zero-charge offset, DIV minus REF, ps (pump, no mismatch) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| vi = 0.5, 0.9, 1.3 V, without the dummy gates | 27.6, 15.3, 5.4 | 32.2, 20.0, 11.0 | 39.6, 26.2, 16.2 |
+| vi = 0.5, 0.9, 1.3 V, with the dummy gates | 15.6, 1.4, -9.8 | 17.7, 5.6, -4.2 | 12.6, -2.4, -13.7 |
+
+Run: the pump bench at each corner with `--samples 0`, schematic, from a scratch configuration that differs from signoff/spectrumpair.toml only in the cell netlists. With the dummy gates, fe_pfd at tt_27c_1v80 gives a reset overlap of 90.3 ps, UP-DN of +25.7 ps at an offset of +2.6 ps, an edge skew of at most 11.7 ps and no window at offset -100 ps. The Results table below predates the dummy gates, and the ss and ff columns of fe_pfd have not been rerun.
+
 ## phase_window
 
 Two series NMOS pairs discharge a 20 fF MIM ramp through an 11 kohm res_high_po_0p35, one pair while up is high and dn is low and the other while dn is high and up is low. Two weak PMOS pairs restore the ramp whenever up equals dn. The reset overlap therefore leaves the ramp alone, and only the phase error discharges it. An inverter on the ramp sets a NOR latch, which drives out_of_window.
@@ -104,3 +113,4 @@ We ran both benches once at two crossings that the ranges allow, with `--at temp
 - UP-DN at zero offset is +3, -8 and +8 ps at tt, ss and ff. The ref input comes from ref_buffer with slower edges than the bench's div source, and the hold node discharges faster from the steeper edge. The loop value depends on the divider's real edges.
 - The window threshold lies between 100 and 150 ps at tt_27c_1v80, between 150 and 200 ps at ss_125c_1v71, and between 40 and 100 ps at ff_m40c_1v89. A pulse just at the threshold gives a runt on the latch input, which the latch resolves either way.
 - The reset overlap is 124 ps at ss_125c_1v71, inside the 170 ps that the static phase error budget assumes.
+- fe_pfd loads each output with 15 fF of pump gates. With the real gates in their place (pfet_01v8_lvt W = 20 um on up and upb, nfet_01v8 W = 5 um on dn and dnb) a trial copy at tt_27c_1v80 gives an up pulse of only 43 ps at vdd/2 at zero offset that never reaches 80 percent of the supply. The up stages must be sized for that load before the bench takes it, and the dummy gates rebalanced.

@@ -32,8 +32,8 @@ benches/loop_behav.sp closes the loop around the subcircuits in spice/behavioura
 
 | Subcircuit | Ports | Content |
 |---|---|---|
-| osc_behav | vp vi vcm phase out_p out_n vdd vss | f = f0 + Kvp (vp - vcm) + Kvi (vi - vi0), integrated on a 1 F capacitor. phase is the oscillator phase in cycles (1 V per cycle), out_p and out_n are tanh edges at the oscillator frequency. 0.35 pF on vp for the proportional varactors. |
-| div_behav | phase div vdd vss | Reads phase directly and rises each time it passes a multiple of n, so the deck needs no 4.8 GHz time steps. Edges about 60 ps (10 to 90%). |
+| osc_behav | vp vi vcm phase out_p out_n vdd vss | f = f0 + Kvp (vp - vcm) + Kvi (vi - vi0), integrated on a 1 F capacitor. phase is the oscillator phase in cycles (1 V per cycle), out_p and out_n are tanh edges at the oscillator frequency. cvp on vp for the proportional varactors (0.35 pF unless set) and cvi on vi (none unless set). |
+| div_behav | phase div vdd vss | Reads phase directly and rises each time it passes a multiple of n, so the deck needs no 4.8 GHz time steps. delay moves every edge by a fixed time (0 unless set). Edges about 60 ps (10 to 90%). |
 | pfd_behav | ref div up dn upb dnb vdd vss | XSPICE tri-state PFD, threshold vdd/2, 30 ps output edges. The reset path gives a 101 ps UP and DN overlap at zero phase error. |
 | cp_prop_behav | up dn upb dnb vp ibias trim0 trim1 en vdd vss | Ip scaled by the ibias current (25 uA nominal), code trim[1:0] = 2 gives 320 uA, 12.5% a code. Soft compliance 0.1 V from each rail. |
 | cp_int_behav | up dn upb dnb vi ibias en vdd vss | Ii = 60 uA at 25 uA bias, otherwise as cp_prop_behav. An ibias of zero gives a dead pump. |
@@ -108,3 +108,87 @@ The table is the worse sign of each vi error with the 300 ps step, from `python3
 - The divider has no delay and the reference goes to the PFD without ref_buffer.
 - vcm is an ideal 0.9 V source in place of the bias cell, and each pump takes an ideal 25 uA into ibias.
 - The loop was run at tt_27c_1v80 only. The per-corner settling run takes f0, kvp, kvi and vi0 from the corner's fit.
+
+## Settling run at each corner
+
+The settle bench closes the loop with the transistor front end, pumps, filter and bias, and puts fitted behavioural stand-ins in place of the oscillator and divider only. Both stand-ins are fitted at the corner by the bench's own short transistor runs. The same phase step is then applied to the SystemVerilog model, and the two responses are compared. `benches/settle.py` runs all of it as one command bench (`signoff sim signoff/spectrumpair.toml settle --corner CORNER`).
+
+### Fit
+
+Every fit run is spice/vco.spice with its real loads: cml_out into 150 fF a side, the divider programmed to N = 32 or 16 with 15 fF and a tspc_div2 on fb, and the bias cell for every current. The core is on from its operating point and kicked at 1 ns. vi and vp are held by sources, because tied to vcm the varactors' rectified current moves vcm and the carrier by several MHz (doc/failures/settle-fit-inputs-at-vcm.md). The time step is 4 ps in the high mode and 8 ps in the low mode.
+
+- Frequency: the rising zero crossings of tank A from 5 ns to the end of the run, in groups of four cycles. The varactor bias is still settling at the end of a 16 to 26 ns run, so an exponential is fitted to the group frequencies and its limit taken. At tt_27c_1v80 (high mode, code 2, vi = vp = vcm) a 120 ns run settles at 4.8121 GHz, and the limit from its first 16 ns is 4.8100 GHz.
+- Band code: the code nearest the channel with vi and vp at vcm, as the band search finds it. The search starts at code 4 and guesses each next code from the bank step. The first run holds 0.9 V, because vcm is read from its operating point.
+- Tuning: points on that code until two of them bracket the channel within 80 mV. vi0 and Kvi come from that pair by linear interpolation, as the model reads its table.
+- Kvp: vp 0.1 V above vcm at the bracketing point nearest vi0.
+- Divider delay: each fb edge is traced back to the tank edge that started it, through the first cell's output, its T latch and the div_buffer output. Every stage is shorter than one period of its input, so each step back is unambiguous.
+- Varactor capacitance on vp and vi: ac at the operating point, 100 MHz.
+
+### Run
+
+benches/settle_loop.sp holds ref_buffer (50 ohm source, 200 ps edges, 200 fF of pad), pfd, phase_window clocked by a tspc_div2, cp_prop at trim 2'b10, cp_int, loop_filter and bias, with the wire estimates of spice/synth.spice. div_behav drives fb through 2 kohm into the PFD, the wire and a tspc_div2, which gives an edge of about 120 ps (10 to 90%) against about 105 ps from the transistor divider in the fit runs. osc_behav reads vp against the level at which it was fitted rather than against vcm, as the transistor varactors do.
+
+1. A short pass with the pumps off places DIV on REF.
+2. The pumps are enabled at 2 ns, once the first REF and DIV edges have reset the PFD. The loop then runs in lock for 16 reference cycles (doc/failures/settle-step-at-pump-enable.md).
+3. DIV is moved 300 ps later, ramped over 100 ps while it is low, a quarter period before a REF edge.
+4. The run continues for 48 reference cycles after the step.
+
+The time step is held to 20 ps. Rerun with 10 ps at tt_27c_1v80 in the high mode, no edge error moved by more than 1.6 ps and settled_ps read 16.96 ps against 16.82 ps. `settled_ps` is the largest |DIV - REF| at vdd/2 over the last ten cycles, from the edge and pairing functions of benches/lock_settle.py. The bench also prints the error before the step, the first error after it, the reset overlap, where vi ended against vi0, and whether the error was still falling over the last ten cycles.
+
+### Model comparison
+
+The bench writes one parameter file per mode through model/params.py, with only the measured code of each mode tuned, and runs model/step_tb.sv on it with the same code, N and 300 ps step.
+
+| Parameter | Taken from |
+|---|---|
+| tune | the fitted vi points on the code in use, both modes |
+| kvp_hz_per_v, div_delay_s | the fit |
+| startup_s | the fit's Kvp run, kick to 90% of the final swing (step_tb uses it only to place its first edge) |
+| ip, ii | the pumps on the bias cell with their outputs held, vp 0.6 to 1.2 V and vi 0.5 to 1.3 V, trim 2'b10 |
+| r_ohm | Re Z(vp) at 100 kHz with the filter on the bias cell's vcm, so vcm's own source resistance is included |
+| c2_f, cint_f | C2 at 1 GHz and C_I at 1 MHz from the same ac, plus the varactor capacitance of the fit |
+| pfd_reset_s | the shorter of UP and DN over the last five cycles of the run |
+| window_s | 100 ps, the design value (not used by step_tb) |
+
+The error is 100 sqrt(sum (e_model - e_run)^2) / sqrt(sum e_run^2), with e = DIV - REF at every reference edge from the step to the end of the run, the edges paired by index from the step. The bench also prints the same figure with each response less its own mean over its last ten edges, which separates the static offset from the dynamics. It is for reading only.
+
+### Results
+
+The first version of the bench placed the step before the loop had reached its static offset and compared it with a model that had no charge-transfer term, which left the model 20 to 38% away from the run. The bench now measures the PFD and pumps' charge against phase error at the corner and starts the step from the measured lock state (doc/model.md, section "Agreement with the transistor loop"). The figures below are from one `signoff sim signoff/spectrumpair.toml settle --corner CORNER` run per corner on the schematics, with the cp_prop and cp_int cells of the longer enable switch.
+
+| Corner | high settled_ps | low settled_ps | high model error (%) | low model error (%) | CPU of the bench (s) |
+|---|---|---|---|---|---|
+| tt_27c_1v80 | 12.2 | 10.6 | 8.46 | 5.01 | 340 |
+| ss_125c_1v71 | 20.7 | 13.3 | 8.12 | 7.24 | 445 |
+| ff_m40c_1v89 | 11.2 | 5.4 | 9.17 | 6.64 | 463 |
+
+The settling rows (at most 100 ps) and the model agreement rows (at most 20%) are met in both modes at every corner. The CPU time is ngspice's and Icarus' on one core with the other cores busy.
+
+The first version's runs (tail readings and filter values below) are kept because they show the filter and vcm at each corner.
+
+The bench reads the tails as follows:
+
+- tt_27c_1v80: high within 9.1 ps about 14.0 ps over the second half of the record, with no decaying tail. Low decays with 80 ns toward 9.7 ps.
+- ss_125c_1v71: high within 23.4 ps about 22.4 ps, with the mean |error| rising from 19.3 to 22.4 ps over the last two sets of ten cycles as it returns from its undershoot. Low within 15.5 ps about 21.5 ps, mean |error| falling from 25.1 to 18.8 ps.
+- ff_m40c_1v89: high decays with 32 ns toward 10.7 ps, low with 39 ns toward 6.7 ps.
+
+| Corner | R with vcm (kohm) | vcm source (kohm) | C2 (pF) | C_I (pF) | Reset overlap, high / low (ps) | CPU of the bench (s) |
+|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 13.18 | 3.18 | 1.103 | 20.03 | 95.9 / 93.6 | 322 |
+| ss_125c_1v71 | 15.68 | 3.71 | 1.240 | 22.48 | 105.9 / 99.1 | 411 |
+| ff_m40c_1v89 | 11.09 | 2.73 | 0.974 | 17.71 | 72.0 / 69.3 | 414 |
+
+The CPU time is ngspice's and Icarus' on one core, with the other seven cores busy, and 60 to 70% of it is the fit.
+
+### Findings
+
+- vcm is not a stiff node for the proportional path. The bias cell's vcm has a source resistance of 2.7 to 3.7 kohm up to a few MHz, where its 2.5 pF of MIM starts to take over, and that resistance adds to R. The proportional gain is therefore 32% (tt) above what R = 10 kohm gives, and loop numbers computed from the filter's R alone are too low in bandwidth. The model file takes the effective R for that reason.
+- The first model did not agree with the transistors within 20%, because the transistor PFD and pumps hold a static offset of +9 to +20 ps and their net charge rises 2.6 to 3.1 times faster than the DC pump current within about 20 ps of that offset. The model now takes both from the bench's transfer run. Note that model/loop.py and the model bench's bandwidth still use the DC pump currents, so the small-signal gain near lock is higher than they assume.
+- In the low mode at ss_125c_1v71 the fastest code (0) reads 2.349 GHz with vi and vp at vcm, and lock needs vi = 1.354 V, above the 0.5 to 1.3 V over which cp_int is specified. The loop still settles there (21.6 ps), but the low band has no margin at its top at this corner.
+- cp_prop's enable transient moves the phase error to +68 ps and back within about 100 ns (doc/failures/settle-step-at-pump-enable.md).
+
+### What was not run
+
+- The crossings of the specification's ranges and mismatch samples were not run on this bench.
+- Only N = 32 and N = 16 were run, not N = 31.
+- The fit holds vi and vp with sources and measures one code a mode. Tuning curves over every code are the model bench's.

@@ -135,6 +135,8 @@ At ff and 125 C the lvt switches leak enough, with the output held for a static 
 | bias_start | 1 s |
 | cp_current | 3 to 4 s |
 | cp_pulse | 93 to 100 s |
+| pump | 70 to 136 s a mismatch sample, more where the search needs five blocks |
+| spur | 7.4 min (ss_125c_1v71 only) |
 
 ### Device count
 
@@ -145,6 +147,71 @@ At ff and 125 C the lvt switches leak enough, with the output held for a static 
 | cp_int | 27 | 61 | 0 | 2 |
 | loop_filter | 4 | 4 | 1 | 2 |
 
+## Static phase error (pump bench)
+
+After the PFD's dn and dnb outputs were given dummy gates that match the pump load on up and upb (doc/frontend.md), the worst of 16 samples is 31.5 ps at tt, 29.2 ps at ss and 32.2 ps at ff (check run of commit 689dbfd), and the row is met. The figures below are from the runs before that fix.
+
+benches/pump.sp holds the PFD, both pumps, the filter and the phase window, connected and loaded as in spice/synth.spice with the same wire estimates, and biased by the bias cell. REF comes from a 50 ohm source with 200 ps edges and 200 fF of pad through ref_buffer, which also clocks the tspc_div2 for clk_ctl. DIV comes from a copy of the fb output of cml_div23, the mod_out inverter (3/1.5 um) and the flop stage that drives it (1 um pull-up, two 0.84 um devices in series), and it drives the PFD and the tspc_div2 for clk_cnt. DIV is a square wave at half duty, while the divider's fb stays high for only 2 or 3 cycles of the cml_div23 output. The PFD and both tspc_div2 cells act on rising edges, and we have not simulated the difference. A voltage source holds vi, and its current is the net charge into the integral node from cp_int, the filter and the varactor estimate. vp is free on R and C2. The offset is DIV minus REF at the PFD inputs, each edge taken at vdd/2.
+
+The deck runs one transient for each vi (0.5, 0.9 and 1.3 V) from its own operating point:
+
+- The pumps are enabled 1.5 reference cycles in, between edges, as in CLOSE.
+- At the first vi, DIV is moved after three cycles so that it arrives 15 ps after REF at the PFD inputs. The later points start from the previous result.
+- Block 1 measures two cycles at that offset, and block 2 two cycles 10 ps towards zero charge. Up to three more blocks follow, each at the secant estimate (or by false position once two blocks bracket zero) after eight cycles of settling, until a block carries less than 0.1 fC a cycle.
+- benches/pump_offset.py takes the zero-charge offset from the last block, with the slope to the block of least charge at least 3 ps away (or a fit to all blocks if that slope is not positive). It prints the signed offset at each vi, the step from the last block to zero (extrapolated), and the worst magnitude as phase_error_ps. It refuses a step of more than 20 ps.
+
+Three properties of the path set this procedure:
+
+- Alternate reference cycles differ by about 4 ps in offset and 1 fC in charge, because clk_ctl toggles on every other REF edge. Every block therefore holds an even number of cycles.
+- Near zero offset the net charge changes by 0.5 to 5.5 times Ii per picosecond of DIV lag, depending on the sample and vi (the charge_slope figures), and by about 1.6 times Ii beyond 50 ps (tt_27c_1v80, one sample). About 1.3 of that is the PFD, whose UP minus DN grows faster than the offset within 40 ps (doc/frontend.md). At tt cp_int delivers about 2.2 times Ii per picosecond of UP minus DN width near zero, because the overlap of each switch with its park twin changes with the edge timing. In some samples the curve flattens near zero, so the search steps along it until one block lands close instead of fitting a line over wide offsets. The loop sees this gain for small phase errors: near lock the integral path is up to five times stronger, or in places half as strong, as the static Ii.
+- The net charge of cp_prop at the offset moves vp and vcm with a time constant near 50 ns, and the cp_int charge follows vp by about 0.07 ps per mV through the switch lines that both pumps share. Every block after the second waits eight cycles for that reason (doc/failures/pump-block-history.md).
+
+We checked the procedure at tt_27c_1v80, vi = 0.9 V, on one mismatch sample and with an earlier DIV driver (a stronger stage before the mod_out inverter). A 250 ns run at one fixed offset settles to a zero-charge offset of 11.93 ps, and the three-block search of that time gave 11.93 ps. The same fixed run gives 11.99 ps with a 5 ps time step and 11.37 ps with 20 ps. The bench uses 10 ps.
+
+| Figure (pump, 16 mismatch samples) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| search | current | three blocks | three blocks |
+| phase_error_ps, worst sample | 62.1 (unmet) | 46.5 (unmet) | 62.3 (unmet), sample 5 not converged |
+| samples above 40 ps | 2 | 1 | 3 of 15 |
+| offset at vi = 0.5 V, range (ps) | 19.8 to 62.1 | 23.7 to 46.5 | 16.9 to 62.3 |
+| offset at vi = 0.9 V, range (ps) | 10.5 to 21.6 | 14.0 to 27.3 | 7.3 to 20.0 |
+| offset at vi = 1.3 V, range (ps) | -0.6 to 12.0 | 4.8 to 18.7 | -4.8 to 8.0 |
+| mean and standard deviation of phase_error_ps | 31.0, 10.4 | 33.4, 5.7 | 29.0, 12.1 |
+| largest step from the last block to zero (ps) | 2.0 | 2.2 | 17.0 |
+| CPU time a sample (s) | 136 | 111 | 70 |
+
+Run: `signoff sim signoff/spectrumpair.toml pump --corner CORNER --samples 16`, schematic. The tt_27c_1v80 column comes from the current deck. The other two come from the three-block search that preceded it, read by the current script. The current deck runs the same first three blocks and adds blocks only where the third carries more than 0.1 fC a cycle, which most vi points needed at tt. The mismatch draws repeat under signoff: the three-block run and the current one agree within 0.4 ps on tt samples 1 to 3. Offsets are signed, DIV minus REF, and nearly all are positive, so DIV must lag for zero charge. The REF period at the PFD input still changes by less than 0.07 ps a cycle in the last block, so the reference buffer has settled.
+
+Where the charge curve is flat the three-block search ended up to 17 ps from zero (ff sample 4, tt sample 5 at vi = 0.9 V), and in ff sample 5 it ended 23.6 ps away, which the script refuses. The current deck continued the search in those cases at tt: sample 5 reads 62.1 ps at vi = 0.5 V and 21.2 ps at 0.9 V, against 64.5 and 24.3 ps extrapolated by three blocks, and sample 4 reads 41.7 ps against 48.2 ps. The ss and ff columns therefore carry a few picoseconds of extrapolation in their worst samples, and ff sample 5 has no figure yet.
+
+## Reference spur (spur bench)
+
+benches/spur.sp holds two benches in one netlist, and each is held still while the other runs. The first is spice/vco.spice with cml_out into 150 fF per side, the divider with a tspc_div2 on fb, and its own bias cell. The second is the PFD and pump path of the pump bench, with vp and vi free and a 0 V source in series with the cp_int output to carry its current. The deck runs the high mode (N = 32) and then the low mode (N = 16), both at code 0.
+
+- Oscillator gains. The core is on from its operating point, and a 20 ps current kick in the selected mode's pattern starts it. The frequency settles within 3 ns and is read from 10 to 20 ns. Runs at vi = 0.8 and 1.0 V with vp at vcm give Kvi and, by interpolation, the vi at which the carrier is N times 150 MHz (held within 0.5 to 1.3 V). Two runs at that vi with vp 50 mV either side of vcm give Kvp.
+- Lock. vi starts at that lock value and vp at vcm. DIV is aligned and moved as in the first three blocks of the pump bench until cp_int delivers almost no net charge, and the ripple is read over four whole cycles after eight cycles of settling.
+- benches/spur_measure.py reads the frequencies from the zero crossings of v(a_p) - v(a_n), and Vp1 and Vi1 as complex 150 MHz amplitudes fitted together with a straight line and the next harmonics, so that a drift of vi does not leak into them. The spur is 20 log10(|Kvp Vp1 + Kvi Vi1| / (2 f_ref)) with each mode's own gains.
+
+The gains come from runs that start at each vp and vi, so they include the slow settling of the AC-coupled varactor gates. At 150 MHz the gate follows vp only through its coupling capacitor, which should give a gain about a fifth lower. We did not measure the gain at 150 MHz, so the spur figures lean high by up to about 2 dB.
+
+| Figure (spur, ss_125c_1v71) | High mode, code 0 | Low mode, code 0 |
+|---|---|---|
+| Kvp (MHz/V) | 212.8 | 68.1 |
+| Kvi, vi 0.8 to 1.0 V (MHz/V) | 373.8 | 120.2 |
+| vi at lock (V) | 0.802 | 1.300, held at the limit |
+| carrier at that vi (GHz) | 4.7999 | 2.3902 |
+| offset at the PFD inputs (ps) | 22.43 | 12.13 |
+| cp_int charge left over the ripple window (fC a cycle) | -0.069 | 0.215 |
+| Vp1 (mV) | 0.438 | 2.333 |
+| Vi1 (mV) | 0.0029 | 0.0058 |
+| reference spur (dBc) | -70.1 | -65.5 |
+
+Run: `signoff sim signoff/spectrumpair.toml spur --corner ss_125c_1v71`, schematic, no mismatch, 7.4 minutes of CPU. The ripple window starts eight cycles after the last DIV step, and the cp_int charge left in it is worth about 0.3 ps of offset in the high mode and 0.9 ps in the low mode, at the charge slope of the pump bench.
+
+Vp1 is set by the net charge of cp_prop at the offset that cp_int chooses, because the two pumps balance at different offsets. At vi = 1.3 V cp_int balances about 10 ps earlier than at 0.8 V, and Vp1 is about five times larger there.
+
+In the low mode at ss_125c_1v71, code 0 reaches only 2.390 GHz at vi = 1.3 V, so the low-mode gains and the lock run use vi = 1.3 V, 10 MHz short of 2.40 GHz. This run does not judge the band rows, but the low band does not reach 2.40 GHz here.
+
 ## Open points
 
 - The beta multiplier current is flat over the three signoff corners only because process and temperature cancel there. At the crossings it runs from 15.2 uA (ss, -40 C) to 40.6 uA (ff, 125 C, 1.71 V), and every pump current and the loop bandwidth scale with it. A CTAT term (a VGS over a resistor added to the core current) or a trim is needed before the loop rows can hold at the crossings.
@@ -152,4 +219,5 @@ At ff and 125 C the lvt switches leak enough, with the output held for a static 
 - With en low the replica loop and both followers stay biased (167 uA for both pumps with their ibias, against 579 uA running). The cells draw no current only when the bias cell is off.
 - With en low and the preset open, up and down pulses still move vi by about 0.8 mV/us at tt, through the follower offset and the switch-node capacitance. The sequencer holds the preset closed whenever the pumps are off, so this case does not arise in operation.
 - The switch gates are estimated at about 70 fF on up and upb, and 12 fF on dn and dnb, for both pumps together. The PFD must drive that with matched edges.
-- No mismatch samples were run. The static phase error row needs the pump bench with 16 samples at ss_125c_1v71.
+- The static phase error row is missed at all three corners. The error is mostly systematic and largest at low vi, and mismatch adds 6 to 12 ps (one standard deviation). The PFD's four output stages are sized alike, but up and upb carry about 70 fF of PMOS switch gates and dn and dnb about 12 fF. At the zero-charge offset (ss_125c_1v71, vi = 0.5 V, no mismatch) up is high for 120.6 ps and dn for 118.1 ps at vdd/2, but upb is low for 174.0 ps and dnb for 102.8 ps. The up switch and its park twin in cp_int are then both on for about 50 ps a cycle, against about 15 ps on the down side, so DIV must lag REF by about 30 ps before cp_int delivers no net charge. Sizing the up and upb stages for their load, or loading dn and dnb to match, should remove most of it. These figures come from a copy of the pump deck with mismatch off, the first vi point only and the cp_prop netlist that preceded its own reference node, which gives 32.5 ps. With REF also driven by a copy of the DIV driver it gives 29.2 ps, so the different REF and DIV edges account for about 3 ps.
+- Near lock the integral path delivers 0.5 to 5.5 times Ii per picosecond of phase error, not Ii. A loop model fitted to the static currents misses that, and it moves the zero and the phase margin. The same incremental charge of cp_prop has not been measured.

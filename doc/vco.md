@@ -13,17 +13,33 @@ The schematic is `cells/vco_core.sch`. `spice/vco.spice` adds the coil models of
 | L_S | 7.4 nH per side | carries the stack current |
 | C_A | about 1.3 pF per side | fixed MIM 0.21 pF, bank, varactors, devices, buffers |
 | C_B | about 0.25 pF per side | bank, varactors, devices |
-| secondary | 400/1 um nfet_01v8 pair, 200 ohm per side to vdd | |
+| secondary | 56/8 um nfet_01v8 pair (7 fingers), about 100 ohm per side to vdd | long, narrow gate and low resistor centre the low band at the corners |
 | bank | 3 bits, 52/104/208 fF on A and 9.5/19/38 fF on B | step about 1.7% |
 
 Each coil is a pi model with a skin-effect branch. Its Q equals `coil_q` at both carriers within 3%, and its oxide capacitance scales with `coil_cox`.
 
 The two modes select as follows:
 
-- The secondary resonates near the unwanted mode. With the varactor inverted (high mode, mode_b low) it is 1.0 pF across L_2 and resonates near 2.1 GHz, which damps the in-phase mode and shortens L_A at 4.8 GHz. Depleted (low mode) it is 0.27 pF and resonates near 4 GHz, which damps the antiphase mode and lengthens L_A at 2.4 GHz. This follows the switching-varactor approach of "A Dual-Resonant Mode 10/22-GHz VCO With a ...", section III-C, with its sizing argument of section IV.
+- The secondary resonates near the unwanted mode. With the varactor inverted (high mode, mode_b low) its capacitance is set by the gate area; the secondary resonates below the in-phase mode, which damps that mode and shortens L_A at 4.8 GHz. Depleted (low mode) the capacitance is mostly gate overlap and junction, which scale with the width; the secondary resonates near the antiphase mode, which damps it and lengthens L_A at 2.4 GHz. This follows the switching-varactor approach of "A Dual-Resonant Mode 10/22-GHz VCO With a ...", section III-C, with its sizing argument of section IV.
 - A mode-steered coupling pair from tank A into tank B supplies most of the selectivity. The straight pair (gate a_p, drain b_p) is a negative conductance for the antiphase mode and a positive one for the in-phase mode. The crossed pair does the opposite. The mode bit steers the tail bias to one pair's tail transistor, so the switches act on gate voltages and never on the tank.
 
-The secondary alone does not select the high mode. With the coupling pair's gm taken out of the same measured tank, the unwanted mode needs only 0.45 to 0.66 times the wanted mode's start-up conductance in the high-mode state, and 0.97 to 1.09 times in the low-mode state (tank bench, `alone_ratio` figures). The coupling pair raises that to 4.6 or more.
+The secondary alone does not select the high mode. With the coupling pair's gm taken out of the same measured tank, the unwanted mode needs only 0.47 to 0.67 times the wanted mode's start-up conductance in the high-mode state, and 0.94 to 1.08 times in the low-mode state (tank bench, `alone_ratio` figures). The coupling pair raises that to 5.2 or more.
+
+### Centring the low band
+
+The first secondary (400/1 um varactor, 200 ohm a side) left the low band short at ss_125c_1v71: the model bench of the check run of commit 689dbfd read a top of 2.390 GHz there, under the 2.43 GHz limit, while ff_m40c_1v89 reached down to 2.249 GHz, 121 MHz under its 2.37 GHz limit. The high band was centred (top 4.977 GHz at ss, bottom 4.478 GHz at ff), so only the low mode could move. Two knobs on the secondary move the low mode and leave the high mode within 0.5%:
+
+| Change (tank bench, small-signal) | ss low top, GHz | ff low bottom, GHz | ss high wanted gain |
+|---|---|---|---|
+| first secondary, 400/1 um, 200 ohm | 2.438 | 2.339 | 2.07 |
+| varactor 56/8 um, 200 ohm | 2.483 (+1.8%) | 2.379 (+1.7%) | 2.09 |
+| varactor 400/1 um, 100 ohm | 2.484 (+1.9%) | 2.405 (+2.8%) | 2.06 |
+| varactor 56/8 um, 100 ohm (chosen) | 2.520 (+3.4%) | 2.432 (+4.0%) | 2.08 |
+| varactor 400/1 um, 72 ohm | 2.525 (+3.6%) | 2.458 (+5.1%) | 2.06 |
+
+The depleted varactor's capacitance is mostly gate overlap and junction, which scale with the width, so a long narrow gate of the same area lowers it and lifts the low mode evenly at every corner; the inverted capacitance, set by the area, keeps the high mode. A gate area under about 400 um2 lowers the high-state wanted gain at ss below 2.0 (60/6 um gave 1.98), so the width could not go lower. The smaller resistor lifts the low mode further but more at ff than at ss (measured at the two corners; the cause was not separated), so it was taken only to 100 ohm. The low band needs a lift between 1.7% (ss top to 2.43 GHz) and 5.4% (ff bottom to 2.37 GHz) if the model keeps its ratio to the tank bench; the chosen secondary gives 3.4% and 4.0%, about 1.5% from each end.
+
+In oscillation (model bench, development runs of commit 95d9b1f, settled carrier over eight codes and vi 0.5 to 1.3 V) the low band reads 2.132 to 2.457 GHz at ss_125c_1v71 and 2.217 to 2.548 GHz at tt_27c_1v80; at ff_m40c_1v89 it reads 2.325 to 2.675 GHz (model bench of the check run of commit ef960fc). The lift in oscillation is 2.8% at ss and 3.4% at ff (bottom), near the small-signal estimate. The margins are 27 MHz at the ss top and 45 MHz at the ff bottom. The failure note "Low band short at the slow corner" holds the cause.
 
 ## Tank bench
 
@@ -31,14 +47,14 @@ The secondary alone does not select the high mode. With the coupling pair's gm t
 
 | Corner | State | Wanted mode, GHz | Wanted loop gain | Worst unwanted loop gain | Threshold ratio | Secondary alone |
 |---|---|---|---|---|---|---|
-| tt_27c_1v80 | high | 4.38 to 4.96 | 2.54 to 3.18 | 0.66 | 4.8 | 0.52 to 0.60 |
-| tt_27c_1v80 | low | 2.24 to 2.49 | 3.39 to 3.61 | 0.41 | 8.7 | 1.01 to 1.03 |
-| ss_125c_1v71 | high | 4.22 to 4.83 | 2.08 to 2.87 | 0.61 | 4.6 | 0.45 to 0.55 |
-| ss_125c_1v71 | low | 2.17 to 2.44 | 3.42 to 3.58 | 0.37 | 9.4 | 1.07 to 1.09 |
-| ff_m40c_1v89 | high | 4.62 to 5.20 | 2.80 to 3.29 | 0.68 | 4.8 | 0.59 to 0.66 |
-| ff_m40c_1v89 | low | 2.34 to 2.57 | 3.18 to 3.40 | 0.46 | 7.1 | 0.97 to 1.00 |
+| tt_27c_1v80 | high | 4.36 to 4.94 | 2.54 to 3.15 | 0.60 | 5.3 | 0.53 to 0.61 |
+| tt_27c_1v80 | low | 2.31 to 2.60 | 3.04 to 3.18 | 0.47 | 6.6 | 0.99 to 1.02 |
+| ss_125c_1v71 | high | 4.20 to 4.81 | 2.08 to 2.83 | 0.54 | 5.3 | 0.47 to 0.56 |
+| ss_125c_1v71 | low | 2.22 to 2.52 | 3.02 to 3.12 | 0.38 | 8.0 | 1.07 to 1.08 |
+| ff_m40c_1v89 | high | 4.60 to 5.18 | 2.80 to 3.26 | 0.63 | 5.2 | 0.61 to 0.67 |
+| ff_m40c_1v89 | low | 2.43 to 2.72 | 2.91 to 3.04 | 0.55 | 5.3 | 0.94 to 0.97 |
 
-Run: `signoff sim signoff/spectrumpair.toml tank --corner CORNER`, schematic. The frequencies are small-signal at vi = vp = 0.9 V. In the whole loop with the oscillator settled they come within about 1% of these.
+Run: `signoff sim signoff/spectrumpair.toml tank --corner CORNER`, schematic. The frequencies are small-signal at vi = vp = 0.9 V. In the whole loop with the oscillator settled they come within about 1% of these. The table was read with the secondary of the low-band centring below (56/8 varactor, 100 ohm), tank bench at the three corners on the work tree of the commit that made that change.
 
 The ratio is the start-up conductance of the easiest unwanted mode over the wanted one's, which is the budget of at least 2.5. The wanted loop gain is at least 2.0 and every unwanted one at most 0.8 at every corner, code and coil Q.
 
@@ -46,31 +62,70 @@ The ratio is the start-up conductance of the easiest unwanted mode over the want
 
 | Device | Size | Reason |
 |---|---|---|
-| PMOS pair | pfet_01v8_lvt 130/0.35 | \|VGS\| 0.68 V at ss_125c_1v71, so the tails keep 0.30 V |
+| PMOS pair | pfet_01v8_lvt 130/0.35 | lvt keeps \|VGS\| near 0.73 V at ss_125c_1v71 |
 | NMOS pair | nfet_01v8_lvt 28/0.15 | gm about 0.75 of the PMOS pair's. Above that the tank B mode near 3 GHz starts in the high state |
 | coupling pairs | nfet_01v8_lvt 70/0.15 each | gm about 2.2 times the PMOS pair's |
 | tails | nfet_01v8 L 0.25, 36x and 120x the 25 uA input diode | short L keeps the bias node fast, so the core starts within 20 ns |
+| reference ladder | 16 slices, each a pfet_01v8 8/0.5 source, res_high_po_0p35 L 14 and 17.6 and an nfet_01v8 2/1 diode | 333 uA at tt, stiff against the varactor gates at enable (see Tuning) |
+| bias filters | res_xhigh_po_0p35 4.0 Mohm with 4.4 pF on the tail bias and on the ladder source gate, 2.0 Mohm with 1.1 pF on the vi_shift sink gate | remove the flicker of M12, M38 and the bias cell (doc/noise.md); bypassed while en is low, and the tail gates charge from the diode for 90 ns after enable |
 
-The headroom sum \|VGS,P\| + VGS,N + VDS,tail was 0.68 + 0.73 + 0.30 V at ss_125c_1v71 with the first tail sizes. The tails have since grown by a quarter, which the operating point has not been reread for.
+### Headroom
+
+The stack is \|VGS,P\| + VGS,N + VDS,tail, so the tails get whatever the two pairs leave of the supply. The start-up bench reads the operating point with the core enabled before its transient runs and prints each tail's VDS - VDSAT (the NMOS-pair tail and the coupling tail that is on).
+
+| Case | \|VGS,P\| | VGS,N | NMOS-pair tail, VDS - VDSAT | coupling tail, VDS - VDSAT |
+|---|---|---|---|---|
+| tt_27c_1v80 | 0.729 V | 0.725 V | 202 mV | 192 mV |
+| ss_125c_1v71 | 0.731 V | 0.734 V | 50 mV | 39 mV |
+| ff_m40c_1v89 | 0.696 V | 0.707 V | 376 mV | 365 mV |
+| ss, -40 C, 1.71 V | 0.798 V | 0.755 V | 57 mV | 54 mV |
+
+Run: `signoff sim signoff/spectrumpair.toml startup --corner CORNER`, schematic, with the bias cell's own current, figures `high_pmos_vgs_v`, `high_nmos_vgs_v`, `*_tail_margin_mv` and `tail_margin_mv`. The crossing was run with `--at temp=-40` on ss_125c_1v71. Both modes read the same, because the steering only moves the current between two equal coupling tails.
+
+Every tail is saturated at the three corners and at the crossing. The margin at the crossing depends on the bias current, which is about 15 uA there (see the note "bias: core current at the temperature crossings"). With an ideal 25 uA into ibias at the same crossing (scratch operating-point deck, not kept), \|VGS,P\| rises to 0.84 V and VGS,N to 0.76 V, the tails sit at VDS 0.089 to 0.091 V against VDSAT 0.110 V, and the tail currents come out about 20% low. The tank bench at that crossing, which feeds ibias from an ideal 25 uA, still gives a threshold ratio of 4.20, a wanted loop gain of 2.48 and a worst unwanted loop gain of 0.77 (tank bench, `--at temp=-40` on ss_125c_1v71). The tails are not resized yet. The PMOS pair's \|VGS\| is the largest term, and wider tails would slow the bias node and the start. A PMOS pair of 200/0.35 instead of 130/0.35 (scratch netlist, operating point and tank bench) puts the tails 11 to 14 mV inside saturation at that crossing with 25 uA and raises the tank's threshold ratio to 4.6 or more everywhere, but lowers both modes by about 4% at code 0. It therefore needs a smaller fixed capacitance and new start-up and loop runs before it can replace the present pair.
 
 ## Tuning
 
-The tuning varactors are nfet_01v8 devices with S/D on the control node. Each gate is AC coupled to the tank through a MIM capacitor four times its size and biased through 80 kohm from one of two references, var_g1 (1.28 V at tt) and var_g2 (1.59 V). The references are the bias current through res_high_po into an nfet diode, so they follow the varactors' threshold and not vdd or the tank's DC level. A supply step then moves the varactor bias by nothing but the diode's own change, and the tuning stays where the band search left it.
+The tuning varactors are nfet_01v8 devices with S/D on the control node. Each gate is AC coupled to the tank through a MIM capacitor four times its size and biased through about 15 kohm (res_high_po_0p35, L = 14 um, read from the ladder's operating point at tt) from one of two references, var_g1 (1.26 V at tt) and var_g2 (1.57 V). The gate time constant is about 10 ns.
 
-The gate bias settles with a time constant of about 50 ns. A first version with 230 kohm took over 150 ns, so the frequency drifted by several percent after every enable and the start-up bench read the bands 4% high (doc/failures/vco_core-varactor-bias-settling.md).
+The references are a PMOS current source into var_g2, res_high_po down to var_g1 and an nfet diode to vss. They follow the varactors' threshold and not vdd or the tank's DC level. A supply step then moves the varactor bias by nothing but the diode's own change, and the tuning stays where the band search left it.
 
-The integral input vi drives three groups: vi against var_g1, vi against var_g2, and vi shifted down one VGS by a follower against var_g1. Their C-V steps are centred near vi = 0.6, 0.9 and 1.2 V. The proportional input vp drives one group against var_g2, centred at vcm. All groups sit on both tanks in the ratio C_B/C_A, as does the bank, so both modes move by the same fraction.
+The ladder is built as 16 parallel slices of 21 uA and is mirrored from ibias, not from the enabled bias_n, so it runs whenever the bias does. Both choices are for the enable. When en rises, the tank falls from vdd to about 1.1 V, every gate follows it through its coupling capacitor, and each reference must then resupply about 1.9 pC through the gate resistors. With a single slice switched by en, the references fell to about -0.3 V and were still about 0.4 V low 500 ns later (see the note "vco_core: enable from rest drags the varactor references down"). The slices keep the DC values of the single ladder at every corner and cost about 0.6 mW while the bias is on.
 
-In oscillation at code 1 in the high mode, vi from 0.8 to 1.0 V moves the carrier by 380 MHz/V, and 4.80 GHz is reached at vi = 0.716 V (lock bench calibration, tt_27c_1v80). Kvi over the whole vi range, its local slope and Kvp are measured by the model bench, which is not built yet.
+The integral input vi drives three groups: vi against var_g1, vi against var_g2, and vi shifted down one VGS by a follower against var_g1. Their C-V steps are centred near vi = 0.6, 0.9 and 1.2 V. The follower's sink also hangs on ibias, so vi_shift does not step at enable. The proportional input vp drives one group against var_g2, centred at vcm. All groups sit on both tanks in the ratio C_B/C_A, as does the bank, so both modes move by the same fraction.
+
+In oscillation at code 1 in the high mode, vi from 0.8 to 1.0 V moves the carrier by 380 MHz/V, and 4.80 GHz is reached at vi = 0.716 V (lock bench calibration, tt_27c_1v80). Kvi over the whole vi range, its local slope and Kvp are measured by the model bench.
 
 ## Start-up
 
-`benches/startup.sp` starts bias, oscillator, cml_out and divider from enable in each mode at codes 0 and 7. After 30 ns a 20 ps current kick gives both modes the same amplitude (tank A twice tank B, as the mode shapes add). The post script `benches/startup_spectrum.py` reads the spectrum of v(a_p) - v(a_n) from 50 to 80 ns and compares the unselected mode with the selected carrier, away from the carrier's harmonics.
+`benches/startup.sp` holds the bias at its operating point and enables the oscillator with cml_out and the divider as loads at t = 0, in each mode at codes 0 and 7, with vi = vp = vcm. Each case runs for 200 ns with 50 steps a cycle at 5.26 GHz (high mode) or 2.63 GHz (low mode). After 30 ns a 20 ps current kick gives both modes the same amplitude (tank A twice tank B, as the mode shapes add). The post script `benches/startup_spectrum.py` reads v(a_p) - v(a_n) three ways:
 
-| Corner | High mode, codes 0 / 7 | Unselected mode, high | Low mode, codes 0 / 7 | Unselected mode, low | fb edges, tail off |
-|---|---|---|---|---|---|
-| tt_27c_1v80 | 5.17 / 4.57 GHz | -91.9 dBc | 2.50 / 2.30 GHz | -89.4 dBc | 0 |
-| ss_125c_1v71 | 5.03 / 4.43 GHz | -70.9 dBc | 2.43 / 2.20 GHz | -84.1 dBc | 0 |
-| ff_m40c_1v89 | 5.30 / 4.73 GHz | -93.6 dBc | 2.60 / 2.37 GHz | -86.1 dBc | 0 |
+- Purity is the unselected mode against the selected carrier in the spectrum from 50 to 80 ns, away from the carrier's harmonics.
+- The settled frequency is the cycle count over the last 20 ns. The same count 30 ns earlier must agree within 0.05%, a sixth of the settling band, or the script fails the run as not settled.
+- The settling time is the last rising zero crossing at which the carrier, counted over the preceding 5 ns, lies more than 0.3% from the settled frequency. Before the tank swings the crossings are noise, and they count as outside.
 
-Run: `signoff sim signoff/spectrumpair.toml startup --corner CORNER`, schematic, with vi = vp = vcm. The carrier frequencies are read 50 to 80 ns after enable, while the varactor gates are still recovering from the enable step (doc/failures/vco_core-enable-drags-references.md), so they sit 3 to 4% above the settled tuning. The bands themselves are judged by the model bench, which is not built yet.
+| Corner | Settling, high c0 / c7 | Settling, low c0 / c7 | Settled high c0 / c7 | Settled low c0 / c7 | Unselected, high | Unselected, low | fb edges, tail off |
+|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 100.3 / 95.5 ns | 89.7 / 85.9 ns | 4.992 / 4.444 GHz | 2.409 / 2.209 GHz | -87.7 dBc | -91.9 dBc | 0 |
+| ss_125c_1v71 | 93.7 / 90.5 ns | 81.5 / 78.0 ns | 4.874 / 4.308 GHz | 2.349 / 2.137 GHz | -64.5 dBc | -55.9 dBc | 0 |
+| ff_m40c_1v89 | 85.8 / 81.5 ns | 77.4 / 74.2 ns | 5.156 / 4.627 GHz | 2.493 / 2.295 GHz | -83.5 dBc | -93.3 dBc | 0 |
+
+Run: `signoff sim signoff/spectrumpair.toml startup --corner CORNER`, schematic. The late drift over 30 ns is at most 0.015%, so every run had settled. A 300 ns run of the high mode at code 0 and tt (scratch copy of the deck, 4 ps steps) ended 0.03% below the 200 ns reading, a slow tail well inside the band. The settled frequencies are at vi = vcm, and the band rows are judged by the model bench over the whole vi range. Note that the low mode settles at 2.349 GHz at code 0 and ss_125c_1v71, so the top of the low band (2.43 GHz) needs vi well above vcm at that corner.
+
+At ss_125c_1v71 the largest lines lie at the edges of their search bands (4.07 GHz, next to the high carrier's band, and 6.50 GHz, 100 MHz from the low carrier's third harmonic). That points to the skirt of a carrier still settling in the 50 to 80 ns window rather than to the other mode, and either way the figures bound the other mode from above.
+
+At the ss, -40 C, 1.71 V crossing the carrier settles more slowly. The bias current is about 15 uA there, so the ladder current is lower too and the core starts near 35 ns instead of 18 ns. The bench's 200 ns runs are too short to show a settled carrier at that crossing, and the script fails them as not settled. Runs of 320 ns at code 0 (a scratch copy of the deck, `--at temp=-40` on ss_125c_1v71, not kept) settle in 133 ns in the high mode and 158 ns in the low mode, with a late drift of 0.009% or less. Code 7 was not run for that long.
+
+One run of the bench took 10.0, 10.9 and 12.5 minutes at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, single-threaded on a machine with every core busy. The high-mode cases take about two thirds of it, and the tail-off run about a sixth.
+
+### Mode write while oscillating
+
+With the core left enabled, a write to mode must hand the tank over to the newly selected mode. The case is the start-up deck at code 2 without the kick, with the mode bit (and the divider's ext) changed at 60 ns while the first mode runs, and the spectrum read from 110 to 140 ns, 50 to 80 ns after the write. The old mode's level is the largest line in its search band, so it is an upper bound.
+
+| Corner | Low to high: new carrier | old mode | High to low: new carrier | old mode |
+|---|---|---|---|---|
+| tt_27c_1v80 | -0.3 dBV | -114.5 dBV | +1.1 dBV | -74.0 dBV |
+| ss_125c_1v71 | -1.8 dBV at 4.73 GHz | -94.4 dBV | +0.7 dBV at 2.30 GHz | -99.4 dBV |
+| ff_m40c_1v89 | -0.7 dBV at 5.03 GHz | -84.1 dBV | +0.1 dBV at 2.43 GHz | -93.0 dBV |
+
+The tt row was read 70 ns after the write, with the core as it was before the reference ladder change ("Design review of the architecture", section "Review of the first loop", F10). The ss and ff rows are from a scratch copy of the start-up deck with the present core, not kept. The newly selected mode is established and the old one is at least 74 dB down in every case, so the sequencer may keep the core enabled across a mode write.

@@ -1,0 +1,7 @@
+# Pump bench: offset search disturbed by its own steps
+
+The first offset search moved DIV 30 ps between blocks of two cycles and read the secant block two cycles later. At tt_27c_1v80, vi = 0.9 V, it gave a zero-charge offset of 9.33 ps, while a 250 ns run at one fixed offset settled to 11.93 ps. Each block changes the net charge of cp_prop, which moves vp and vcm with a time constant near 50 ns, and the cp_int charge follows vp by about 0.07 ps per mV through the switch lines that both pumps share. The search now steps 10 ps, waits eight cycles before each block after the second and takes the zero from the last block. It gives 11.93 ps in the same case.
+
+An earlier version also stepped vi from 0.5 to 0.9 and 1.3 V inside one transient. cp_int slews its replica loop (1 pF, 10 uA) for about 50 ns after a 0.4 V step, and the charge per cycle swung by more than 60 ps' worth for seven cycles. Each vi now has its own transient from its own operating point.
+
+With three blocks, the search still ended far from zero in samples whose charge curve flattens near zero. In ff_m40c_1v89 sample 5 at vi = 0.5 V the first two blocks read -2.9 and -2.6 fC a cycle at 24.7 and 36.3 ps, the secant step went to 111.9 ps, and the script refused a 23.6 ps step back to zero. The deck now adds up to three blocks, by secant (at most 40 ps a step) or by false position once two blocks bracket zero, until one carries less than 0.1 fC a cycle. The script takes its slope from a block at least 3 ps from the last one.

@@ -1,0 +1,276 @@
+# Model
+
+The model is the controller RTL (`rtl/`) wrapped in real-number SystemVerilog models of the analog blocks, run with Icarus. `spectrumpair_model` has the IP's own ports, so an integrating team can place it beside their logic, drive the reference and the register port, and see the LO, lock and loss of lock as the chip would give them. Every block model takes its numbers from one fitted parameter file, read at time zero. Three invariants of the specification are checked by assertions inside the model.
+
+## Blocks
+
+| Module | File | Content |
+|---|---|---|
+| spectrumpair_model | model/spectrumpair_model.sv | top: spectrumpair_ctrl, the block models below, the assertions |
+| oscillator_model | model/oscillator_model.sv | frequency from the tuning table and Kvp, start-up delay, which mode has built up |
+| divider_model | model/divider_model.sv | fb every N rising LO edges, N from p and ext, div_delay_s late |
+| pfd_model | model/pfd_model.sv | tri-state PFD, reset overlap pfd_reset_s, error of each comparison |
+| charge_pump_model | model/charge_pump_model.sv | cp_prop (INTEGRAL = 0) with trim, or cp_int (INTEGRAL = 1), with the measured excess charge |
+| loop_filter_model | model/loop_filter_model.sv | R to vcm with C2 on vp, C_I on vi, preset switch on vi, charge packets |
+| phase_window_model | model/phase_window_model.sv | UP xor DN against window_s, out_of_window held until clk_ctl samples it |
+| div2_model | model/div2_model.sv | divide-by-2 for clk_ctl and clk_cnt, held low by div_rst_n |
+| model_params | model/model_params.sv | parameter file reader and table lookups, one instance in each block |
+
+### Ports of spectrumpair_model
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref_in | in | 150 MHz reference |
+| rst_n | in | power-on reset, active low |
+| addr[3:0], wdata[7:0], write | in | register port, sampled on the rising edge of clk_ctl |
+| rdata[7:0] | out | registered read data, valid one clk_ctl cycle after addr |
+| clk_ctl | out | reference divided by 2 |
+| lo | out | LO (one wire for the differential pair), low when the tank is silent |
+| lock, lol | out | lock and loss of lock |
+
+The registers, state codes and fail reasons are those of the controller (doc/controller.md).
+
+## Equations
+
+Oscillator. Once the tank swings, its frequency is
+
+    f = interp(tune[m][band], vi) + kvp[m] (vp - vcm)
+
+where m is the mode that has built up. The tuning table is interpolated linearly and extended past its ends by its end segments. The selected mode builds up startup_s[m] after en and en_vco are both high, with lo low and the phase at zero. After a mode write with the tank running, the newly selected mode takes over startup_s later (the mode write at tt in the design review's finding F10 changed over within 70 ns). With en or en_vco low the tank stops at once and lo stays low. The wrong mode builds up only when a testbench forces `oscillator.built_mode`, which stands for a tank driven from outside its selection.
+
+Charge pumps. The current into the node is `s (UP I_up(v) - DN I_dn(v))`, with I_up and I_dn interpolated over the output voltage v from the ip or ii lines and held at their end values outside them. For cp_prop s = (6 + trim) / 8, for cp_int s = 1. Both give no current when en or en_pump is low.
+
+At the end of every comparison each pump also delivers `s q(e)` as one packet, where e is DIV minus REF of that comparison and q is read from the qp or qi table (linear, held at the end values outside it). The table holds what the transistor PFD and pumps deliver per comparison beyond the ideal PFD and the current tables: the delay difference of the REF and DIV paths, the extra gain near zero error, and switching charge. A file without the tables gives no packets.
+
+Filter. With the net currents I_p and I_i,
+
+    C2 dvp/dt = I_p - (vp - vcm) / R        C_I dvi/dt = I_i
+
+and preset holds vi at vcm. Both nodes stop at the rails (0 and 1.8 V). A charge packet q moves vp by q / C2 or vi by q / C_I at once.
+
+PFD. REF sets UP and DIV sets DN. When both are high they are cleared pfd_reset_s later, and an edge that arrives during that reset is lost. Without charge tables the net pump charge for a phase error e is therefore I e, whatever the overlap, as long as the up and down currents match.
+
+Phase window. An UP xor DN pulse longer than window_s raises out_of_window. The flag is cleared after the next rising edge of clk_ctl, at which the controller samples it. A flag raised exactly at that edge is kept for the following one, and a pulse that is still high at the edge (UP stays high when the tank dies) raises it again.
+
+Divider. fb rises div_delay_s after every Nth rising LO edge and falls after N/2 edges. N is loaded at the end of each period (and on the first edge) from ext and p: N = 16 + p[3:0] with ext high, N = 32 + p with ext low.
+
+## Integration
+
+The analog state is integrated in closed form between events. Pump currents change only at PFD edges, so within one segment vp relaxes exponentially toward vcm + I_p R and vi ramps linearly. The filter publishes each segment (start values, vp's end value and time constant, vi's slope and the start time), and the oscillator integrates its phase over it exactly:
+
+    phase(d) = (f0 + kvp (vp_end - vcm)) d + kvi vi_slope d^2 / 2 + kvp (vp_0 - vp_end) tau (1 - exp(-d / tau))
+
+The next LO edge is found from this by Newton steps (two or three in practice), and a new segment re-anchors the phase without losing any of it. Four approximations remain:
+
+- The pump currents are evaluated at the start of a segment, and the filter starts a new segment every 100 ps while a pump conducts. vp moves at most Ip/C2 x 100 ps = 22 mV in that time.
+- The local slope of the tuning table is held over a segment. vi moves at most 0.3 mV in 100 ps.
+- Delays round to 1 fs. The oscillator keeps the signed remainder of every edge in its phase, so the rounding does not gather.
+- The excess charge arrives at the end of the reset, while the transistor pumps spread it over the pulse. Delivering a packet q late by dt moves the next DIV edge by Kvp (q / C2) dt / f, about 0.1 fs for the largest excess at tt_27c_1v80 (12 fC at 332 ps, dt 300 ps).
+
+We chose this over a fixed step because one reference cycle then costs 2N LO edges, four PFD edges and two or three filter segments (435 segments in 210 cycles of a 300 ps step). A fixed step fine enough for the 1 ps error figures would need thousands of steps a cycle. A cold start of 14.5 us takes about 5 s of CPU in the high mode and 2 s in the low mode, and a 1.5 us step in 0.4 s. The known-answer check below shows the scheme exact to within 4 fs on a 1 ps correction.
+
+## Assertions
+
+The assertions are immediate assertions in procedural blocks. Each counts into `assertion_failures` and its own counter, once per episode, and prints a line starting with `ASSERTION`.
+
+| Counter | Invariant | Rule |
+|---|---|---|
+| mode_failures | only the selected mode builds up | at every rising LO edge, the mode that has built up equals the selected one, except within 1.5 startup_s of a mode write |
+| ratio_failures | in lock the output is N times the reference | from the first reference edge in lock, the LO edges counted differ from N times the reference edges by at most one, or lock falls within three clk_ctl periods of the miscount. A phase error outside the window stops the count until lock rises again |
+| window_failures | lock only while the phase error stays inside the window | after an out-of-window pulse, lock falls within three clk_ctl periods, or within eight when the reference has stopped and only the clk_cnt watchdog can see it |
+
+Each assertion is seen to fire. The wrong_mode case of the logic bench forces the tank into the unselected mode. tests/test_logic_bench.py replaces the controller with a stand-in that raises lock after reset and never clears it, with the pumps off so that the oscillator runs free at 4.79 GHz against 4.80 GHz. With the 100 ps window the window assertion fires. With a 1 us window, which never opens, the ratio assertion fires instead.
+
+## Running the model
+
+```
+iverilog -g2012 -o sim.vvp -s YOUR_TOP rtl/*.sv model/*.sv YOUR_FILES
+vvp -n sim.vvp +params=model_params.txt
+```
+
+Every model file uses `timescale 1ps/1fs`. The parameter file is plain text with one value a line, written and checked on the Python side by `model/params.py`. Its first line names what generated it.
+
+| Line | Meaning |
+|---|---|
+| `fref_hz`, `vcm_v`, `r_ohm`, `cint_f` | reference, filter common mode, R, C_I |
+| `c2_f` | C2 plus the proportional varactors on vp |
+| `pfd_reset_s`, `div_delay_s`, `window_s` | UP and DN overlap at zero error, LO edge to fb edge, lock window |
+| `kvp_hz_per_v MODE V`, `startup_s MODE V` | per mode (high or low) |
+| `ip VP I_UP I_DN` | cp_prop at trim 2'b10, one or more lines over vp |
+| `ii VI I_UP I_DN` | cp_int, one or more lines over vi |
+| `tune MODE CODE VI FREQ_HZ` | settled frequency with vp at vcm, at least two vi points for every mode and code |
+| `qp E Q`, `qi E Q` | optional: excess charge per comparison of cp_prop or cp_int at trim 2'b10, C, against DIV minus REF at the PFD inputs, s |
+
+A missing file, an unknown line or a missing key stops the simulation through `$fatal`. The power-on reset must fall after time zero (start rst_n high and pull it low at 1 ps), because a variable initialised low at time zero gives the asynchronous resets no edge (doc/failures/model-reset-edge.md).
+
+`tests/cases/model_params_nominal.txt` is written by hand from the planned loop values for the logic bench. It is not a fit. Kvp is the first loop's measured 210 MHz/V (105 in the low mode), Kvi is about 300 MHz/V (150), Ip 320 uA, Ii 60 uA, R 10 kohm, C2' 1.45 pF, C_I 20 pF, overlap and window 100 ps. The bank steps about 2.5%, and 4.80 GHz is reached at code 3 with vi at 0.933 V. The start-up times (50 and 60 ns) and the divider delay (150 ps) are assumed.
+
+### Testbenches
+
+| Top | Plusargs | Output |
+|---|---|---|
+| cold_start_tb | +params +mode=high\|low +n=N +out | lock_us (enable write to lock), band, state, fail_reason, assertion_failures; exits through $fatal without lock within 30 us or on any assertion failure |
+| step_tb | +params +mode +n +code +step_ps +tstop_ns +out | a header, then `ref_edge_s div_minus_ref_s` for every reference edge |
+| logic_tb | +params +ops | result lines of one logic case (below) |
+
+step_tb runs the loop models without the controller. The tank swings from time zero at the model's own lock state, the pumps are on, and the first DIV edge comes step_ps after the point where REF would lock it. The lock state follows from the tables. The static error e0 is where cp_int nets no charge per comparison, vp sits at vcm + R fref Q_prop(e0), and vi is where the tuning curve then gives N fref. Without charge tables and with matched pumps this is e0 = 0, vp = vcm and vi on the tuning curve at N fref. step_tb accepts a parameter file that tunes only some codes, as long as the one asked for is there.
+
+## Agreement with the loop equation
+
+tests/test_model_step.py runs step_tb on the nominal file with a 20 ps step (N = 32 at code 3, N = 16 at code 3) and compares it with `phase_step_error` of model/loop.py for the same loop values, with Kvi the local slope at the lock point.
+
+| Time after the step (ns) | step_tb, high (ps) | loop.py (ps) |
+|---|---|---|
+| 0 | 20.000 | 20.000 |
+| 6.7 | 18.960 | 19.848 |
+| 33.3 | 11.164 | 12.937 |
+| 66.7 | 3.439 | 3.954 |
+| 133.3 | -0.964 | -1.251 |
+| 266.7 | -1.013 | -1.011 |
+| 533.3 | -0.692 | -0.692 |
+| 1000 | -0.360 | -0.360 |
+
+The low mode agrees to 2 fs with the high mode at every time shown. Over the whole 1.5 us the model error defined below is 9.5% in both modes, and 4.6% after 150 ns. The difference in the first cycles is expected. The model corrects at each reference edge, and loop.py treats the PFD as continuous with half a period of delay. The first correction is checked against its closed form instead: a pulse of net width e0 moves vp by Ip e0 / C2 and vi by Ii e0 / C_I, acting for one period less the divider delay and half the pulse. That gives 1.037 ps in both modes, and step_tb reads it within 4 fs.
+
+The test's limits are 12% over the whole run and 10% after 150 ns. Doubling or halving Kvp, Ii, R or C_I in the parameter file gives at least 38% after 150 ns, and a step of the wrong sign gives more than 150%.
+
+The charge tables have known answers of their own in the same test file:
+
+- A constant qi of +0.6 fC makes cp_int net zero at e = -0.6 fC / 60 uA = -10 ps. step_tb starts at 290 ps for a 300 ps step and ends at -10 ps. +1.2 fC gives -20 ps and -0.6 fC gives +10 ps.
+- A qp table of 160 uA times e behaves as ip lines 1.5 times larger (within 3% over 600 ns), and the nominal file differs from both by more than 10%.
+
+The model agreement rows of the settle bench use
+
+    model_error_pct = 100 sqrt(sum_k (e_model(k) - e_run(k))^2) / sqrt(sum_k e_run(k)^2)
+
+over the reference edges k from the step to the end of the run, where e is DIV minus REF at the PFD inputs and the two runs are paired edge by edge from the step.
+
+## Agreement with the transistor loop
+
+The settle bench (benches/settle.py) applies the same 300 ps step to the transistor front end, pumps, filter and bias around a behavioural oscillator and divider fitted at the corner, and to step_tb. The loop note describes the fit and the settling run in its section "Settling run at each corner". Every line of the parameter file that step_tb reads is measured by the bench at the corner.
+
+| Lines | Measured by |
+|---|---|
+| tune, kvp_hz_per_v, div_delay_s | the oscillator fit runs on the code in use |
+| r_ohm | Re Z(vp) at 100 kHz with the filter on the bias cell's vcm, so vcm's own source resistance (2.7 to 3.7 kohm) is included |
+| c2_f, cint_f | the same ac run, plus the varactor capacitance of the fit |
+| ip, ii | both pumps on the bias cell with their outputs held, DC |
+| pfd_reset_s | the shorter of UP and DN over the last five cycles of the settling run |
+| qp, qi | the transfer run below, less what the ideal PFD and the ip and ii currents give at the held outputs |
+
+### Transfer run
+
+benches/settle_transfer.sp holds ref_buffer (50 ohm source, 200 ps edges), pfd, phase_window, cp_prop at trim 2'b10 and cp_int on the bias cell, with the settling run's divider model, 2 kohm source and tspc_div2 load on fb. vp is held at vcm and vi at the fitted vi0 by sources, which read the charge. The pumps are on from the operating point. After nine reference cycles, in which the ref_buffer coupling capacitor settles, DIV steps through twelve offsets from -160 to +320 ps, three reference cycles each. The first cycle of each offset is dropped and the other two (one even, one odd, because the tspc_div2 on REF moves alternate edges by about 2 ps) are averaged. The charge is the source current integrated over the period centred on the REF edge, so leakage is included. The error is DIV minus REF at vdd/2 at the PFD inputs, as in the settling run.
+
+| DIV minus REF (ps) | cp_prop charge (fC) | cp_int charge (fC) |
+|---|---|---|
+| -148.6 | -75.09 | -12.645 |
+| -28.2 | -37.50 | -6.298 |
+| -8.0 | -26.29 | -4.168 |
+| 2.2 | -17.91 | -2.417 |
+| 11.2 | -8.19 | -0.436 |
+| 22.2 | 0.52 | 1.125 |
+| 32.0 | 10.27 | 2.776 |
+| 92.0 | 39.07 | 7.775 |
+| 332.0 | 118.71 | 22.116 |
+
+The rows above are the high mode at tt_27c_1v80 (settle bench run, nine of the twelve offsets). Three effects that the current tables miss stand out:
+
+- cp_int nets no charge at +9 to +20 ps rather than at zero. REF reaches UP about 204 ps after its edge and DIV reaches DN about 178 ps after its own in the settling run at tt_27c_1v80.
+- Within 20 ps of that point the charge rises 2.6 to 3.1 times faster than the pump current times the error. Beyond about 150 ps the slope returns to the DC current. The loop's small-signal gain near lock is therefore much higher than Ip R and Ii suggest. This is what made the transistor loop ring more than the model before the tables were added.
+- At the static error cp_prop still delivers -2.6 to -12.9 fC per comparison. vp then sits R fref Q below its rest level in lock (30 mV at ss_125c_1v71 in the low mode), and vi rises by Kvp / Kvi of that to hold the channel.
+
+The bench prints `static_error_ps` (where cp_int nets no charge), `prop_charge_fc` (cp_prop at that error), `charge_gain` (cp_int's slope within 20 ps of it over Ii at vi0) and `vi_start_v` for each mode. The settling run starts from that lock state, with DIV late by the static error and vi at vi_start_v, and step_tb computes the same state from the tables.
+
+### Results
+
+One `signoff sim signoff/spectrumpair.toml settle --corner CORNER` run per corner on the schematics, all three with the same cell netlists. The settling figures are from the settling run with the behavioural oscillator and divider, and the model error is step_tb against that run over the 48 reference cycles after the step. The rows allow at most 20%.
+
+| Corner | Mode | Code | Static error (ps) | cp_prop charge (fC) | Charge gain | Error before the step (ps) | settled_ps | Model error (%) | Without offsets (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | high | 2 | 14.3 | -5.8 | 2.91 | 0.0 | 12.2 | 8.46 | 8.81 |
+| tt_27c_1v80 | low | 0 | 15.8 | -4.5 | 2.95 | 11.1 | 10.6 | 5.01 | 4.98 |
+| ss_125c_1v71 | high | 1 | 19.9 | -6.8 | 3.06 | 8.3 | 20.7 | 8.12 | 8.68 |
+| ss_125c_1v71 | low | 0 | 13.6 | -12.9 | 2.62 | 16.2 | 13.3 | 7.24 | 7.48 |
+| ff_m40c_1v89 | high | 4 | 12.4 | -2.6 | 2.69 | 5.4 | 11.2 | 9.17 | 9.68 |
+| ff_m40c_1v89 | low | 3 | 8.9 | -7.6 | 2.62 | 3.2 | 5.4 | 6.64 | 6.95 |
+
+Both agreement rows are met at every corner. Before the charge tables the same bench read 27.6 / 23.6% (tt), 37.6 / 29.8% (ss) and 23.2 / 19.96% (ff), high / low.
+
+Neither response reaches its static error within the record. The step leaves vi above its lock value, and the integral path takes that back slowly. Over the last ten cycles the transistor error averages 3.3 to 17.5 ps and the model's 4.3 to 17.6 ps, against static errors of 8.9 to 19.9 ps. The static phase error row itself belongs to the pump bench.
+
+Two differences remain, and neither is a model parameter:
+
+- The transistor loop is 2.6 to 14.3 ps away from its static error when the step comes (compare the two columns above), because cp_prop's enable transient (about -35 mV on vp over the first four comparisons at tt_27c_1v80) is not fully gone after 16 cycles. The model starts at its lock state. In the high mode at tt_27c_1v80 the first error after the step is 304 ps against the model's 314 ps.
+- The tspc_div2 that makes clk_ctl loads the REF net, so alternate REF edges at the PFD move by about 2 ps. This alone is 2.0 to 2.3% of the figure at tt_27c_1v80.
+
+| Corner | R with vcm (kohm) | CPU of the bench (s) | of which the fit (s) |
+|---|---|---|---|
+| tt_27c_1v80 | 13.18 | 340 | 166 |
+| ss_125c_1v71 | 15.68 | 445 | 229 |
+| ff_m40c_1v89 | 11.09 | 463 | 285 |
+
+The CPU time is ngspice's and Icarus' on one core while other benches ran on the remaining cores, and it depends on that load. Earlier runs of the same bench with less load took 230, 240 and 326 s. Each transfer run takes 20 to 55 s.
+
+### What was not run
+
+- The crossings of the specification's ranges and mismatch samples were not run on the settle bench.
+- Only N = 32 and N = 16 at trim 2'b10 were run. The model scales the excess charge by the trim like the pump current, which no run checks.
+- In the low mode at ss_125c_1v71 the lock point (vi0 1.354 V, and 1.371 V once cp_prop's charge is counted) lies above the 0.5 to 1.3 V over which cp_int is specified. The ii table holds its 1.3 V values there, and the transfer run's excess charge carries the difference at the held vi.
+
+## Logic bench
+
+The `logic` bench (benches/logic.py) compiles rtl/*.sv and model/*.sv with logic_tb, runs every case file in tests/cases/logic/, and runs the controller's reset test benches/logic_reset_tb.sv. It prints `cases`, `failures` (every expectation missed and every assertion failure that the case did not ask for) and `unknown_outputs`. A garbled case file, a failed compile, a simulator that exits early, a missing tool or a missing reset test stops it with a non-zero exit before any figure is printed.
+
+### Case files
+
+One command a line, `#` starts a comment. Times are in microseconds.
+
+| Command | Meaning |
+|---|---|
+| `params PATH` | parameter file, relative to the project (default tests/cases/model_params_nominal.txt) |
+| `tune_scale [high\|low] FACTOR` | multiply the tuning curves (of one mode) by FACTOR, for a bank that is short or shifted |
+| `write REG VALUE` | register write; REG is CTRL, NDIV, STATUS, BAND or 0 to 15 |
+| `run US` | let time pass |
+| `until lock\|lol 0\|1 US`, `until state NAME US` | wait for the condition, at most US; the expectations that follow judge it |
+| `mark` | start the lock timer and the clk_cnt edge count |
+| `expect lock\|lol\|cal_done\|cal_fail 0\|1` | lock and lol are read at the pins, the others through the register port |
+| `expect state NAME`, `expect reason NAME`, `expect band C`, `expect ndiv N` | read through the register port |
+| `expect cnt_edges N` | clk_cnt edges since the mark |
+| `expect lock_within US` | lock rose within US of the mark |
+| `ref stop\|start`, `ref skew PS` | stop or restart the reference on its grid, or move its next rising edge |
+| `tank silent\|release`, `tank mode high\|low` | force the tank silent or into one mode, then release it |
+| `assertion mode\|ratio\|window` | this assertion must fire in the case |
+
+State names are OFF, BIAS, PRESET, START, SEARCH, CHECK, TRACK and CAL_FAIL. Reason names are none, no_oscillation, wrong_mode, too_fast, too_slow, no_lock and n_refused. A register read gives up after 1 us (the reference may be stopped) and then counts as a miss.
+
+### Cases
+
+| Case | Stimulus | Expected |
+|---|---|---|
+| cold_start_high_32, cold_start_high_31, cold_start_low_16 | cold start at 4.80, 4.65 and 2.40 GHz | lock within 20 us at codes 3, 4 and 3 |
+| mode_change_locked | locked at 4.80 GHz, then N = 16 and the low mode | restart from PRESET, lock at code 3 |
+| enable_drop_search | enable low during SEARCH, later high again | OFF, no lock, then lock |
+| reference_stop | reference stopped in lock | lock low and lol high within 0.2 us, lol held until cleared, lock again |
+| out_of_window | one reference edge 300 ps late | lock low and lol high within 40 ns, lock again |
+| n_refused | N = 64, then 15, in lock | N stays 32, reason n_refused, lock held |
+| bank_short_slow, bank_short_fast | tuning scaled so that code 0 is 5% slow, or code 7 5% fast | CAL_FAIL, too_slow at code 0 or too_fast at code 7, no lock |
+| boundary_code0, boundary_code7 | 4.80 GHz 1% past the midpoint of codes 1 and 0, or 6 and 7 | lock at code 0 or 7 |
+| restart_bit | restart bit written in lock | restart from PRESET, lock at code 3, no lol |
+| silent_tank | tank forced silent | CAL_FAIL, no_oscillation, no clk_cnt edge |
+| tank_stops_locked | tank forced silent in lock | lock low and lol high within 0.1 us, no clk_cnt edge, lock stays low |
+| wrong_mode | tank forced into the high mode, low mode selected | CAL_FAIL, wrong_mode, and the mode assertion fires |
+
+The boundary cases sit 1% past the midpoint, just over one count of the 128-cycle window (0.78%). A first version at 0.3% read 130 counts at code 0 and 126 at code 1, an equal distance from 128, and the search kept code 1. The count cannot resolve that, so the case was moved out to 1%. The loop still locked on code 1 at 0.3%.
+
+### Results
+
+`signoff sim signoff/spectrumpair.toml logic --corner tt_27c_1v80` (the bench has no corners):
+
+| Figure | Value |
+|---|---|
+| cases | 16 |
+| failures | 0 |
+| unknown_outputs | 0 |
+
+Lock comes 14.23 us after the mark in every cold start of the bench (cold_start_tb reads 14.21 us from the enable write), because the sequencer's times are fixed in clk_ctl cycles, and 13.21 us after a restart from PRESET. The whole bench takes about 60 s of CPU.

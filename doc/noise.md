@@ -1,0 +1,138 @@
+# Noise budget
+
+The jitter rows are judged on an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `model/noise_budget.py` builds the output phase noise from simulated sensitivities and device noise densities, shapes it with the fitted loop and integrates it from 10 kHz to 40 MHz. The model bench runs it once per corner, in the corner's environment, as
+
+    python3 model/noise_budget.py --params PATH/model_params.txt --out DIR
+
+It prints `high_jitter_ps` (4.80 GHz, N = 32) and `low_jitter_ps` (2.40 GHz, N = 16), each source's jitter and share, and the figures in the tables below. Every jitter and phase noise figure it gives is an estimate, and its first line of output says so. It exits non-zero when a deck fails, a measurement is missing or an input cannot be read, and it writes its decks, logs and spectra (`noise_spectra_high.txt`, `noise_spectra_low.txt`) to DIR.
+
+## Lock point
+
+Each mode is evaluated where its loop would lock. The bank code is the one whose tuning curve comes nearest to N f_ref at vi = vcm, as the band search would choose it, and vi is where that curve reaches N f_ref. vp sits at vcm. The loop is `LoopParameters` from model/loop.py with the mode's Kvp, the local Kvi of the tuning segment at that vi, Ip at vcm and Ii at that vi (trim 10), and R, C2', C_I and f_ref from the parameter file.
+
+## Oscillator
+
+The oscillator's phase noise has four parts.
+
+**Impulse sensitivity.** `benches/noise_isf.sp` runs the oscillator at its lock point with the bias cell, cml_out into 150 fF per side and the divider's input stages as loads. After 24 cycles of settling it puts 24 charge kicks into the tank, 5 ps wide: 12 of 15 fC into a_p, then 12 of 5 fC into b_p, 7.618 periods apart, at 200 time steps a cycle. The rising crossings of v(a_p) - v(a_n) around each kick (four before it, and four after skipping three) are fitted with a quadratic drift plus a step. The step over the charge is the ISF h(x) in rad/C at the kick's phase x. A Fourier series to the fourth harmonic is fitted to each node's 12 points, and a_n and b_n use the p-side ISF half a cycle later. A short run without kicks measures the frequency first, so that each node's kicks step 0.618 of a cycle apart (see the note "Noise budget: charge kicks bunched in the cycle"). The divider is cut after its first TSPC cell (see the note "Noise budget: kick transient too slow with the whole divider").
+
+**Core devices.** `benches/noise_devices.sp` holds each noise-carrying core device at 16 points of one settled cycle, with its terminal voltages from the transient, and reads its drain current noise with .noise from 1 kHz to 10 GHz. These are the PMOS pair, the NMOS pair, the coupling pair that the mode selects and both active tails. The density at 1 GHz is taken as the white level and the rest as flicker.
+
+- White noise adds in power over the cycle, so the phase-rate density is the cycle mean of h^2 S_w.
+- Flicker is one slow process whose size follows the bias, so its amplitude is averaged first. The density is the square of the cycle mean of h sqrt(S_f), and only the mean of the effective ISF turns flicker into close-in phase noise.
+- A pair device injects at its drain, and its partner does the same half a cycle later. A tail's noise splits between its pair in proportion to their drain currents at each point.
+
+**Tank losses.** With the core disabled, `benches/noise_osc.sp` measures the 2x2 impedance of the differential ports of tanks A and B at the carrier. The passive network's noise currents have the correlation 4kT Re(Z^-1), which is weighted with the ports' ISFs (h at a_p minus h at a_n, and the same for b).
+
+**Control-node FM.** Low-frequency noise on a node that tunes the tank becomes frequency noise. These nodes are the 16 varactor gates (each biased through its own gate resistor from var_g1 or var_g2), vi_shift and the tail gates. A gate moved by dV changes its varactor's charge by C'(V) dV at every point of the cycle, which the tank node sees through the coupling capacitor. The frequency per volt of a gate is therefore the cycle mean of h C'(V) dV/dx times f, with C'(V) from a C-V sweep of the same device in `benches/noise_varactor.sp`. Each family (the vp gates, and the vi and vi_shift gates) is then scaled to its fitted Kvp or local Kvi. A tail gate's weight is the cycle mean of h_tail gm over 2 pi. At the operating point, `benches/noise_osc.sp` sums the node voltages with these weights in a behavioural source (noiseless in ngspice, 1 V per MHz) and runs .noise on it, which keeps the correlation between the nodes. vp and vi are held by sources in that deck, because their noise belongs to the filter and the pumps.
+
+**Direct pushes.** The kick fit sees only the first cycles after each kick. A change of tail current changes the swing, and the swing moves the varactor gates' bias through their gate resistors over tens of ns, which the kicks miss. The script therefore measures the tail and reference paths directly in `benches/noise_push.sp`. It runs the oscillator at its lock point for 150 ns at 50 steps a cycle, with current sources that the script places inside a copy of vco_core's netlist:
+
+- After 50 ns of settling, gm times 5 mV is drawn from the drain of each active tail, as a 5 mV step on the tail gates would.
+- After another 40 ns, 20 uA is drawn from the reference of the vp varactors (var_g2), and the shift of both references is read from the transient.
+
+The carrier and the references are read over the last 8 ns of each segment. The drift over the last two windows of the settling segment is extended linearly and removed. The tail push gives the carrier shift per ampere of tail current. Each tail gate's weight is that figure times the tail's mean gm, and the tails' own flicker reaches the carrier through the same figure, in place of the kick-based mean ISF. The kick-based tail weights are kept only for a printed ratio. The reference ratio (the measured shift over the shift that the gate weights predict for the measured move of both references) scales every varactor gate weight and, with them, vi_shift. The script fails when the reference push and its prediction differ in sign.
+
+## Loop
+
+**Pumps.** `benches/noise_loop.sp` reads each pump's output current noise into its held output (vp at vcm, vi at its lock value) through a zero-volt source and a noiseless current-controlled source. It does so once with both switches steered to the output and once with both parked. In lock both switches conduct only during the reset overlap (pfd_reset_s), a duty d of 1.5% at 100 ps. The white part of the extra noise is gated with d, which is an upper bound for a 100 ps window. Flicker is slow against the window, so it adds a charge i_n t_on each cycle and enters with d^2.
+
+**Filter resistor and vcm.** The same deck reads the Norton current from vp into a held vp through the filter's R to the bias cell's vcm. It contains the resistor's noise and the noise of vcm over R.
+
+**Reference path.** The reference comes from a 50 ohm source with 200 ps edges and a 200 fF pad into ref_buffer, which drives a PFD input. The .noise density at the self-biased first stage (node mid) is folded at f_ref into 0 to f_ref/2 and divided by the squared slew rate of mid at its falling edge, which gives the edge timing density.
+
+**Divider and PFD.** This part is a kT/C estimate, not a .noise run. Each of six switching edges (div_buffer, the cml_div23 latch, its output stage, the ref_buffer output and both PFD inputs) carries kT over an assumed 10 fF, divided by its squared slew rate (read at ck_p - ck_n, clk1 and mid). The sum is white and sampled at f_ref. In a 2/3 chain only the first cell retimes the output edge, so the later TSPC cells are left out.
+
+Each source reaches the output phase through its own transfer, with T the open loop of model/loop.py:
+
+| Source | Input | Transfer to output phase |
+|---|---|---|
+| oscillator | free-running phase | 1 / (1 + T) |
+| reference, divider and PFD | phase at the PFD input (2 pi f_ref times the edge timing) | N T / (1 + T) |
+| cp_prop, filter R and vcm | current into vp | 2 pi Kvp Z_p / (s (1 + T)), with Z_p = R / (1 + s R C2') |
+| cp_int | current into vi | 2 pi Kvi / (s^2 C_I (1 + T)) |
+
+The jitter is the square root of the integral of S_phi from 10 kHz to 40 MHz, divided by 2 pi f_out, where S_phi is the one-sided phase density (2 L(f)). Sources add in power.
+
+## Bias filters in vco_core
+
+The first budget found the free-running oscillator at -72.9 dBc/Hz at 1 MHz (4.80 GHz, tt_27c_1v80), nearly all of it control-node FM from the flicker of the tail-bias diode M12, the ladder mirror M38 and the bias cell (see the note "vco_core: bias flicker frequency-modulates the oscillator"). vco_core now places an RC low-pass behind each of them:
+
+| Node | Filter | Corner | Bypass while |
+|---|---|---|---|
+| bias_f (tail gates) | R63 res_xhigh_po_0p35 L = 700 um (4.0 Mohm), C35 MIM 50 x 50 um (4.4 pF) to vss | 9 kHz | en low (M59) |
+| mirror_f (gate of the ladder source M36) | R64 as R63, C36 as C35 but to vdd | 8 kHz (with the 0.6 pF gate of M36) | en low and 90 ns after (M60) |
+| sink_f (gate of the vi_shift sink M40) | R65 L = 350 um (2.0 Mohm), C37 25 x 25 um (1.1 pF) | 70 kHz | en low (M61) |
+
+The filters and the hold delay take about 11 pF of MIM (6100 um2) in all. C36 returns to vdd because M36 is a PMOS source, so a supply step does not move its gate-source voltage. The bypass switches let every filter follow its source while the core is off, so they are settled by the end of the controller's BIAS and PRESET states. The loop removes the oscillator's own noise only well inside its bandwidth of about 5 MHz, so the filters must act over the whole band from 10 kHz to 40 MHz, and their corners sit below its start.
+
+A held node cannot charge the tail gates at enable (0.9 pF from 0 to 0.82 V), so the tails take a separate path. For the first 90 ns after en rises (hold_b high, from R66 and C38 through an inverter) the tail gates charge from the diode through M13 and M67, as before the change. They then move to bias_f through M64 and M68, which has held its value since en rose. The vi_shift sink and the ladder source are isolated from the diode's dip at enable in the same way.
+
+## Results at tt_27c_1v80
+
+Run: `model/noise_budget.py` with tests/cases/model_params_nominal.txt at tt_27c_1v80, started by `signoff sim` through a configuration outside the project with every leaf cell as its schematic netlist, on the vco_core with the bias filters. The model bench with fitted parameters has not run yet, so the lock point comes from the hand-written file: code 3 at vi = 0.933 V in both modes, where the transistor oscillator runs at 4.732 and 2.324 GHz rather than at N f_ref. All figures are estimates.
+
+| Source | 4.80 GHz jitter | Share | 2.40 GHz jitter | Share |
+|---|---|---|---|---|
+| oscillator | 0.565 ps | 45.5% | 0.312 ps | 20.3% |
+| filter R and vcm | 0.605 ps | 52.2% | 0.605 ps | 76.5% |
+| pumps | 0.106 ps | 1.6% | 0.106 ps | 2.3% |
+| reference buffer and 50 ohm source | 0.054 ps | 0.4% | 0.054 ps | 0.6% |
+| divider and PFD | 0.037 ps | 0.2% | 0.039 ps | 0.3% |
+| total | 0.837 ps | | 0.692 ps | |
+
+| Figure | 4.80 GHz | 2.40 GHz |
+|---|---|---|
+| L(1 MHz), free-running oscillator | -95.5 dBc/Hz | -106.7 dBc/Hz |
+| of which control-node FM | -96.7 dBc/Hz | -108.0 dBc/Hz |
+| of which core devices | -101.9 dBc/Hz | -112.9 dBc/Hz |
+| of which tank losses | -119.2 dBc/Hz | -127.6 dBc/Hz |
+| tail push, carrier shift per mA of tail current | -60.6 MHz | -17.8 MHz |
+| tail push against the kick weights | 3.07 | 1.18 |
+| reference push, 20 uA from var_g2 (var_g2 moves -30.6 and -31.8 mV) | +10.4 MHz | +4.0 MHz |
+| reference push against the gate weights | 0.75 | 0.56 |
+| drift removed from the tail push | 1.7 MHz | 0.09 MHz |
+| Kvp from ISF and C-V (file: 210, 105 MHz/V) | 252 MHz/V | 72 MHz/V |
+| Kvi from ISF and C-V (file: 300, 150 MHz/V) | 420 MHz/V | 138 MHz/V |
+| closed-loop bandwidth of the file's loop | 5.25 MHz | 5.25 MHz |
+| ISF fit residual, against the largest coefficient | 3.2% | 4.5% |
+| CPU time, both modes | 331 s | |
+
+The filter, pump and reference figures are equal in both modes because the nominal file halves Kvp, Kvi and N together, which leaves the loop and the timing transfer unchanged.
+
+![Closed-loop phase noise by source](phase_noise.png)
+
+The plot is generated by `python3 scripts/plot_phase_noise.py RUN_FOLDER doc/phase_noise.png tt_27c_1v80` from the spectra of this run.
+
+Both estimates meet the specification's 1.5 ps, and the stretch goal of 1.2 ps. What is left of the oscillator's noise is white FM from the thermal noise of the varactor gate resistors (R15 to R30), which a split of the FM .noise run at 1 MHz ranks first (scratch copy of the high-mode deck), and the tails' own flicker. The bias nodes no longer appear among the leading contributors.
+
+Before the filters, the same script without the pushes gave 5.97 ps at 4.80 GHz and 5.98 ps at 2.40 GHz (oscillator 5.94 and 5.95 ps, L(1 MHz) -72.9 and -78.9 dBc/Hz, of which control-node FM -72.9 and -78.9 dBc/Hz). The pushes raise the tail path by 3.07 in the high mode, so that estimate was low. The present script was not rerun on the old core.
+
+The largest source is now the filter resistor and vcm. The filter's Norton current is 14.9 pA/rtHz at 1 MHz against 1.29 pA/rtHz from R alone, so the noise of vcm over R sets the 0.61 ps. Computed from the spectra of this run, an RC of 200 kohm and 8 pF (corner 100 kHz) between vcm and the filter resistor would lower that part to 0.13 ps at 4.80 GHz, including the new resistor's own noise. The preset switch would keep the unfiltered vcm, and the mean proportional current (pump mismatch times the reset duty, about 0.2 uA) would shift vp by about 50 mV, which the integral path takes up. This is a change to loop_filter, which has not been made.
+
+## Other corners
+
+The script also ran at the two other corners with the same nominal file, on the same core, and failed at neither. The jitter rows hold at the typical corner only, so these figures are for information.
+
+| Corner | 4.80 GHz | of which oscillator | 2.40 GHz | of which oscillator | CPU time |
+|---|---|---|---|---|---|
+| ss_125c_1v71 | 0.751 ps | 0.417 ps | 0.657 ps | 0.201 ps | 423 s |
+| ff_m40c_1v89 | 0.900 ps | 0.642 ps | 0.815 ps | 0.517 ps | 292 s |
+
+Before the filters, the script without the pushes gave 1.36 and 2.34 ps at ss_125c_1v71 and 8.75 and 9.73 ps at ff_m40c_1v89.
+
+At ss_125c_1v71 in the high mode the kick weights predict almost no tail shift, and the push is 74 times that prediction. This is why the script takes the tail path from the push itself and uses the kick weights for the tail only as a check.
+
+## Limits of the estimate
+
+- The ISF is measured on the tank nodes only. Pair devices inject at their drains, and the ISF of the tail nodes is taken as zero.
+- The noise at each of the 16 points is that of a device held at those voltages. Capacitive currents over the cycle are left out.
+- The tank losses come from the disabled core at the carrier frequency, and noise near the carrier's harmonics is weighted as at the carrier.
+- Both pushes are read 40 and 60 ns after their steps. In the low mode at tt_27c_1v80 the carrier was then still moving by 0.8% (tail) and 1.5% (reference) of the step every 4 ns, so both are somewhat low. The push gives one sensitivity for both active tails, weighted by their gm.
+- The varactor gate weights share one scale per family and then the reference ratio. The bias line's noise is taken at the balanced operating point, not in oscillation.
+- The gating of the pumps' white noise is an upper bound, and the divider and PFD figure rests on the assumed 10 fF.
+- No mismatch run is made.
+
+## CPU time
+
+About 5 to 7 minutes a corner on one core of a fully loaded machine. Most of it goes to the two kick transients (about 40,000 time steps each) and the two push transients (about 36,000 and 18,000 steps). A kick run is repeated only when its kicks bunch in the cycle, which the frequency run before it avoids unless the oscillator drifts by more than about half a percent.
