@@ -88,12 +88,16 @@ def loop_gains(freq, z_biased, gm, sign):
 
 
 def split_wanted(modes, wanted_ghz):
-    """The mode nearest the carrier, within 25%, and all others."""
+    """The mode nearest the carrier, within 25%, and all others.
+
+    A tank whose modes have all moved away from the carrier has no wanted mode
+    (None), so its every mode counts as unwanted.
+    """
     if not modes:
         raise ValueError("no mode starts in the sweep")
     wanted = min(modes, key=lambda mode: abs(mode[0] / 1e9 - wanted_ghz))
     if abs(wanted[0] / 1e9 / wanted_ghz - 1) > 0.25:
-        raise ValueError(f"no mode within 25% of {wanted_ghz} GHz")
+        return None, list(modes)
     return wanted, [mode for mode in modes if mode is not wanted]
 
 
@@ -119,7 +123,12 @@ def analyse_case(folder, mode, code, quality):
 
 
 def ratio(wanted, others):
-    """Threshold of the easiest unwanted mode over the wanted one's."""
+    """Threshold of the easiest unwanted mode over the wanted one's.
+
+    With no wanted mode the wanted threshold is infinite, so the ratio is 0.
+    """
+    if wanted is None:
+        return 0.0
     return min(wanted[1] / gain for _, gain in others) if others else float("inf")
 
 
@@ -131,15 +140,21 @@ def report(folder):
                 name, (wanted, others), (alone, alone_others) = analyse_case(folder, mode, code, quality)
                 tag = f"{name}_c{code}_q{quality}"
                 unwanted = max((gain for _, gain in others), default=0.0)
-                print(f"{tag}_ghz = {wanted[0] / 1e9:.4f}")
-                print(f"{tag}_gain = {wanted[1]:.4f}")
+                wanted_gain = wanted[1] if wanted else 0.0
+                if wanted:
+                    print(f"{tag}_ghz = {wanted[0] / 1e9:.4f}")
+                else:
+                    print(f"{name} state, code {code}, coil Q {quality}: no mode within 25% of the carrier")
+                print(f"{tag}_wanted_found = {1 if wanted else 0}")
+                print(f"{tag}_gain = {wanted_gain:.4f}")
                 print(f"{tag}_unwanted_gain = {unwanted:.4f}")
                 print(f"{tag}_ratio = {ratio(wanted, others):.4f}")
                 print(f"{tag}_alone_ratio = {ratio(alone, alone_others):.4f}")
                 for number, (freq, gain) in enumerate(others, 1):
                     print(f"{tag}_mode{number}_ghz = {freq / 1e9:.4f}")
+                    print(f"{tag}_mode{number}_gain = {gain:.4f}")
                 worst["ratio"] = min(worst["ratio"], ratio(wanted, others))
-                worst["wanted"] = min(worst["wanted"], wanted[1])
+                worst["wanted"] = min(worst["wanted"], wanted_gain)
                 worst["unwanted"] = max(worst["unwanted"], unwanted)
                 worst["alone"] = min(worst["alone"], ratio(alone, alone_others))
     print(f"ratio_min = {worst['ratio']:.4f}")

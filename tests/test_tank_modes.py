@@ -81,9 +81,16 @@ def test_split_wanted_takes_the_nearest_mode_in_either_order():
     assert tank_modes.ratio((4.6e9, 3.0), [(3.1e9, 0.75), (2.3e9, 0.5)]) == pytest.approx(4.0)
 
 
-def test_split_wanted_refuses_a_far_mode():
-    with pytest.raises(ValueError):
-        tank_modes.split_wanted([(3.2e9, 2.0)], 4.8)
+def test_split_wanted_finds_no_wanted_mode_when_every_mode_moved():
+    for modes in ([(3.2e9, 2.0), (5.4e9, 0.6)], [(5.4e9, 0.6), (3.2e9, 2.0)]):
+        wanted, others = tank_modes.split_wanted(modes, 2.4)
+        assert wanted is None
+        assert sorted(others) == [(3.2e9, 2.0), (5.4e9, 0.6)]
+        assert tank_modes.ratio(wanted, others) == 0.0
+    wanted, _ = tank_modes.split_wanted([(2.95e9, 2.0)], 2.4)
+    assert wanted == (2.95e9, 2.0)
+    wanted, _ = tank_modes.split_wanted([(3.05e9, 2.0)], 2.4)
+    assert wanted is None
     with pytest.raises(ValueError):
         tank_modes.split_wanted([], 2.4)
 
