@@ -93,12 +93,12 @@ def settling(time, volts, band=BAND):
     return final, settle, drift, swing
 
 
-def analysis_seconds(path):
-    """Sum of the deck's 'Total analysis time' lines, one after each transient."""
+def analysis_seconds(path, runs):
+    """Sum of the deck's 'Total analysis time' lines, one after each of its runs."""
     with open(path) as handle:
         found = [float(match.group(1)) for match in map(CPU_LINE.match, handle) if match]
-    if len(found) != len(MODES):
-        raise ValueError(f"{path}: expected {len(MODES)} analysis times, found {len(found)}")
+    if len(found) != runs:
+        raise ValueError(f"{path}: expected {runs} analysis times, found {len(found)}")
     return sum(found)
 
 
@@ -123,7 +123,7 @@ def main(argv=None):
         print(f"{name}_vppd = {swing:.4f}")
         print(f"{name}_steps_per_cycle = {steps:.1f}")
         print(f"{name}_settle_ns = {settle * 1e9:.1f}")
-    print(f"analysis_cpu_s = {analysis_seconds(os.path.join(folder, 'run.log')):.1f}")
+    print(f"analysis_cpu_s = {analysis_seconds(os.path.join(folder, 'run.log'), len(MODES)):.1f}")
     return 0
 
 

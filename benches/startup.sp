@@ -1,4 +1,4 @@
-* Oscillator start-up in each mode and code, and the divider with the tail off
+* Oscillator start-up purity in each mode and code, and the divider with the tail off
 .option num_threads=1
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/vco.spice
@@ -43,7 +43,7 @@ ikick_bn b_n 0 pwl(0 0 30n 0 30.01n {0.28m*kick} 30.03n {0.28m*kick} 30.04n 0)
 .control
 set num_threads=1
 
-* HEADROOM: tails and pairs at the operating point with the core enabled
+* HEADROOM: tails, pairs and bias current at the operating point with the core enabled
 alterparam vco_rest = 1
 foreach m 1 0
   alterparam mode_sel = $m
@@ -51,22 +51,24 @@ foreach m 1 0
   op
   let vds_n = @m.xvco.xcore.xm9.msky130_fd_pr__nfet_01v8[vds]
   let vdsat_n = @m.xvco.xcore.xm9.msky130_fd_pr__nfet_01v8[vdsat]
-  if $m = 1
-    let vds_c = @m.xvco.xcore.xm10.msky130_fd_pr__nfet_01v8[vds]
-    let vdsat_c = @m.xvco.xcore.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-  else
-    let vds_c = @m.xvco.xcore.xm11.msky130_fd_pr__nfet_01v8[vds]
-    let vdsat_c = @m.xvco.xcore.xm11.msky130_fd_pr__nfet_01v8[vdsat]
-  end
+  let id_n = @m.xvco.xcore.xm9.msky130_fd_pr__nfet_01v8[id]
+  let vds_s = @m.xvco.xcore.xm10.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat_s = @m.xvco.xcore.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+  let id_s = @m.xvco.xcore.xm10.msky130_fd_pr__nfet_01v8[id]
+  let vds_x = @m.xvco.xcore.xm11.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat_x = @m.xvco.xcore.xm11.msky130_fd_pr__nfet_01v8[vdsat]
+  let id_x = @m.xvco.xcore.xm11.msky130_fd_pr__nfet_01v8[id]
+  let ib = @m.xvco.xcore.xm12.msky130_fd_pr__nfet_01v8[id]
   let vgs_p = v(vdd) - v(a_p)
   let vgs_n = v(b_p) - v(xvco.xcore.tail_n)
-  echo $&vds_n $&vdsat_n $&vds_c $&vdsat_c $&vgs_p $&vgs_n > startup_op_m{$m}.txt
+  echo vds_n vdsat_n id_n vds_s vdsat_s id_s vds_x vdsat_x id_x ib vgs_p vgs_n > startup_op_m{$m}.txt
+  echo $&vds_n $&vdsat_n $&id_n $&vds_s $&vdsat_s $&id_s $&vds_x $&vdsat_x $&id_x $&ib $&vgs_p $&vgs_n >> startup_op_m{$m}.txt
   destroy all
 end
 alterparam vco_rest = 0
 
-* 200 ns covers the settling after enable and a settled stretch to read the final
-* frequency from. Steps give 50 a cycle at 5.26 and 2.63 GHz.
+* PURITY: the spectrum is read from 50 to 80 ns, 20 ns after the kick, where the
+* swing has settled. Steps give 50 a cycle at 5.26 and 2.63 GHz.
 foreach m 1 0
   if $m = 1
     set step = 3.8p
@@ -77,7 +79,8 @@ foreach m 1 0
     alterparam mode_sel = $m
     alterparam band_sel = $c
     reset
-    tran $step 200n 0 $step
+    tran $step 81n 0 $step
+    rusage time
     let vd = v(a_p) - v(a_n)
     let iq = -i(vdd)
     wrdata startup_m{$m}_c{$c}.txt vd iq
@@ -90,7 +93,7 @@ alterparam vco_on = 0
 alterparam kick = 0
 reset
 tran 20p 1.2u 0 20p
+rusage time
 wrdata startup_silent.txt v(fb)
-rusage totcputime
 .endc
 .end

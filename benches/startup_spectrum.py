@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Mode purity and carrier settling after start-up, tail headroom, and the divider count with the tail off."""
+"""Mode purity after start-up, tail headroom, and the divider count with the tail off."""
 import os
 import sys
 
 import numpy as np
 
+from enable_settle import analysis_seconds
+from lock_settle import read_records
 from lock_settle import rising_edges as edge_times
 from lock_settle import run_context
 
@@ -12,12 +14,12 @@ CASES = {1: ("high", 4.8), 0: ("low", 2.4)}
 WINDOW = (50e-9, 80e-9)
 STEP = 4e-12
 START_VPPD = 0.1
-
-SETTLE_BAND = 0.003      # carrier within 0.3% of its settled frequency
-TRACK_SPAN = 5e-9        # carrier frequency counted over the last 5 ns at each edge
-SETTLED_SPAN = 20e-9     # settled frequency: the last 20 ns of the run
-DRIFT_GAP = 30e-9        # the same count 30 ns earlier
-DRIFT_LIMIT = 0.0005     # must agree within a sixth of the band, or the run is too short
+SWING_SPAN = 10e-9       # swing compared over the first and last 10 ns of the window
+SWING_LIMIT = 0.05
+OP_COLUMNS = ("vds_n", "vdsat_n", "id_n", "vds_s", "vdsat_s", "id_s", "vds_x", "vdsat_x", "id_x", "ib",
+              "vgs_p", "vgs_n")
+STEERING = 10            # the selected coupling tail carries at least ten times the other
+RUNS = 5
 
 
 def read_columns(path, columns):
@@ -79,60 +81,37 @@ def rising_edges(time, volts, threshold):
     return len(edge_times(time, volts, threshold))
 
 
-def count_frequency(edges, start, stop):
-    """Cycles between the first and last edge inside [start, stop], over their spacing."""
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < 3:
-        raise ValueError(f"fewer than three carrier edges between {start:.3g} and {stop:.3g} s")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+def window_swing(time, volts, window=WINDOW, span=SWING_SPAN):
+    """Peak-to-peak swing over the first and the last span of the window."""
+    early = (time >= window[0]) & (time <= window[0] + span)
+    late = (time >= window[1] - span) & (time <= window[1])
+    if not early.any() or not late.any():
+        raise ValueError("the run does not cover the purity window")
+    return np.ptp(volts[early]), np.ptp(volts[late])
 
 
-def settling(time, volts, band=SETTLE_BAND, span=TRACK_SPAN):
-    """Settled carrier frequency, the time after which it stays within band of it, and the late drift.
+def headroom(path, mode):
+    """Tail saturation margins, pair VGS and bias current from the deck's operating-point table.
 
-    The settled frequency is counted over the last SETTLED_SPAN of the run.
-    The carrier is tracked at every rising zero crossing over the preceding
-    span, and the settling time is the last crossing at which it lies
-    outside the band. Before the tank swings, crossings are noise and read
-    as outside. The drift compares the settled count with the same count
-    DRIFT_GAP earlier.
+    VDS, VDSAT and the pair VGS are in volts, the currents in amperes. The
+    coupling tail that mode selects (the straight pair's in the high mode,
+    the crossed pair's in the low mode) is the active one, and must carry
+    STEERING times the other's current.
     """
-    end = time[-1]
-    if end < SETTLED_SPAN + DRIFT_GAP + span:
-        raise ValueError(f"the run ends at {end:.3g} s, too short to show a settled carrier")
-    edges = edge_times(time, volts, 0.0)
-    final = count_frequency(edges, end - SETTLED_SPAN, end)
-    earlier = count_frequency(edges, end - SETTLED_SPAN - DRIFT_GAP, end - DRIFT_GAP)
-    drift = earlier / final - 1
-
-    tracked = edges[edges >= edges[0] + span]
-    first = np.searchsorted(edges, tracked - span)
-    last = np.searchsorted(edges, tracked)
-    cycles = last - first
-    track = np.zeros(len(tracked))
-    counted = cycles > 0
-    track[counted] = cycles[counted] / (tracked[counted] - edges[first[counted]])
-    outside = np.abs(track / final - 1) > band
-    settle = tracked[np.flatnonzero(outside)[-1]] if outside.any() else tracked[0]
-    return final, settle, drift
-
-
-def headroom(path):
-    """Tail saturation margins (VDS - VDSAT) and pair VGS from the deck's operating-point line.
-
-    The line holds VDS and VDSAT of the NMOS-pair tail, the same of the
-    coupling tail that is on, then |VGS| of the PMOS pair and VGS of the
-    NMOS pair, all in volts.
-    """
-    with open(path) as handle:
-        fields = handle.read().split()
-    if len(fields) != 6:
-        raise ValueError(f"{path}: expected six operating-point values, got {len(fields)}")
-    vds_n, vdsat_n, vds_c, vdsat_c, vgs_p, vgs_n = (float(field) for field in fields)
-    if not np.all(np.isfinite([vds_n, vdsat_n, vds_c, vdsat_c, vgs_p, vgs_n])):
-        raise ValueError(f"{path}: non-finite operating-point values")
-    return {"tail_n_margin_mv": 1e3 * (vds_n - vdsat_n), "coupling_tail_margin_mv": 1e3 * (vds_c - vdsat_c),
-            "pmos_vgs_v": vgs_p, "nmos_vgs_v": vgs_n}
+    rows = read_records(path, OP_COLUMNS)
+    if len(rows) != 1:
+        raise ValueError(f"{path}: expected one operating point, got {len(rows)}")
+    op = rows[0]
+    on, off = ("s", "x") if mode else ("x", "s")
+    if op[f"id_{on}"] < STEERING * abs(op[f"id_{off}"]):
+        raise ValueError(f"{path}: coupling tail currents {op['id_s']:.3g} and {op['id_x']:.3g} A "
+                         f"do not follow the mode")
+    return {"tail_n_vds_v": op["vds_n"], "tail_n_vdsat_v": op["vdsat_n"],
+            "tail_n_margin_mv": 1e3 * (op["vds_n"] - op["vdsat_n"]), "tail_n_ma": 1e3 * op["id_n"],
+            "coupling_tail_vds_v": op[f"vds_{on}"], "coupling_tail_vdsat_v": op[f"vdsat_{on}"],
+            "coupling_tail_margin_mv": 1e3 * (op[f"vds_{on}"] - op[f"vdsat_{on}"]),
+            "coupling_tail_ma": 1e3 * op[f"id_{on}"], "bias_ua": 1e6 * op["ib"],
+            "pmos_vgs_v": op["vgs_p"], "nmos_vgs_v": op["vgs_n"]}
 
 
 def main(argv=None):
@@ -140,14 +119,13 @@ def main(argv=None):
 
     margins = []
     for mode, (name, _) in CASES.items():
-        for key, value in headroom(os.path.join(folder, f"startup_op_m{mode}.txt")).items():
+        for key, value in headroom(os.path.join(folder, f"startup_op_m{mode}.txt"), mode).items():
             print(f"{name}_{key} = {value:.4f}")
             if key.endswith("_margin_mv"):
                 margins.append(value)
     print(f"tail_margin_mv = {min(margins):.4f}")
 
     worst = {}
-    slowest = {}
     for mode, (name, wanted_ghz) in CASES.items():
         for code in (0, 7):
             data = read_columns(os.path.join(folder, f"startup_m{mode}_c{1 if code else 0}.txt"), 4)
@@ -156,33 +134,29 @@ def main(argv=None):
             swing = volts[late].max() - volts[late].min()
             if swing < START_VPPD:
                 raise SystemExit(f"{name} mode at code {code}: tank swing {swing:.3f} Vppd, no oscillation")
+            first, last = window_swing(time, volts)
+            if abs(last / first - 1) > SWING_LIMIT:
+                raise SystemExit(f"{name} mode at code {code}: swing moves from {first:.3f} to {last:.3f} Vppd "
+                                 f"across the purity window, not settled")
             freq, amplitude = spectrum(time, volts)
             carrier, other, dbc = purity(freq, amplitude, wanted_ghz)
-            final, settle, drift = settling(time, volts)
-            if abs(drift) > DRIFT_LIMIT:
-                raise SystemExit(f"{name} mode at code {code}: carrier still drifts {drift:.2%} "
-                                 f"over the last {DRIFT_GAP * 1e9:.0f} ns, not settled")
             tag = f"{name}_c{code}"
             print(f"{tag}_ghz = {carrier[0] / 1e9:.4f}")
             print(f"{tag}_vppd = {swing:.4f}")
+            print(f"{tag}_swing_change_pct = {100 * (last / first - 1):.2f}")
             print(f"{tag}_unwanted_ghz = {other[0] / 1e9:.4f}")
             print(f"{tag}_unwanted_dbc = {dbc:.2f}")
             print(f"{tag}_current_ma = {current[late].mean() * 1e3:.4f}")
-            print(f"{tag}_settled_ghz = {final / 1e9:.5f}")
-            print(f"{tag}_drift_pct = {drift * 100:.4f}")
-            print(f"{tag}_settle_ns = {settle * 1e9:.1f}")
             worst[name] = max(worst.get(name, -np.inf), dbc)
-            slowest[name] = max(slowest.get(name, 0.0), settle)
     print(f"high_unwanted_dbc = {worst['high']:.2f}")
     print(f"low_unwanted_dbc = {worst['low']:.2f}")
-    print(f"high_settle_ns = {slowest['high'] * 1e9:.1f}")
-    print(f"low_settle_ns = {slowest['low'] * 1e9:.1f}")
 
     silent = read_columns(os.path.join(folder, "startup_silent.txt"), 2)
     settled = silent[:, 0] >= 0.2e-6
     if silent[-1, 0] < 1.1e-6:
         raise SystemExit("the tail-off run stopped early")
     print(f"tail_off_count = {rising_edges(silent[settled, 0], silent[settled, 1], vdd / 2)}")
+    print(f"analysis_cpu_s = {analysis_seconds(os.path.join(folder, 'run.log'), RUNS):.1f}")
     return 0
 
 

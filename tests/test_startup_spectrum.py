@@ -8,16 +8,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import startup_spectrum as ss  # noqa: E402
 
 TIME = np.arange(0, 82e-9, 2e-12)
-RUN = np.arange(0, 200e-9, 4e-12)
+RUN = np.arange(0, 81e-9, 4e-12)
 
 
 def tones(*pairs):
     return sum(a * np.sin(2 * np.pi * f * TIME + 0.3) for f, a in pairs)
-
-
-def settling_carrier(f_settled, offset, tau, time=RUN):
-    """Carrier whose frequency is f_settled (1 + offset exp(-t / tau))."""
-    return np.sin(2 * np.pi * f_settled * (time + offset * tau * (1 - np.exp(-time / tau))))
 
 
 def test_amplitude_and_frequency_of_a_known_tone():
@@ -80,58 +75,36 @@ def test_read_columns_refuses_garbled_files(tmp_path):
         ss.read_columns(path, 4)
 
 
-@pytest.mark.parametrize("offset", [0.05, -0.05])
-def test_settling_time_of_an_exponential_approach_from_either_side(offset):
-    tau = 30e-9
-    final, settle, drift = ss.settling(RUN, settling_carrier(4.8e9, offset, tau))
-    # 0.3% is reached at tau ln(0.05 / 0.003); the 5 ns count lags by about half its span
-    assert settle == pytest.approx(tau * np.log(0.05 / 0.003) + 2.5e-9, abs=3e-9)
-    assert final == pytest.approx(4.8e9, rel=2e-4)
-    assert abs(drift) < ss.DRIFT_LIMIT
+OP_HEADER = " ".join(ss.OP_COLUMNS)
 
 
-def test_settling_of_a_carrier_that_starts_settled():
-    final, settle, drift = ss.settling(RUN, settling_carrier(2.4e9, 0.0, 30e-9))
-    assert settle < 6e-9
-    assert final == pytest.approx(2.4e9, rel=1e-4)
+def op_line(vds_n=0.24, vds_s=0.23, vds_x=0.23, id_s=2.0e-3, id_x=1e-9):
+    return f"{vds_n} 0.18 1.0e-3 {vds_s} 0.18 {id_s} {vds_x} 0.18 {id_x} 25e-6 0.72 0.73"
 
 
-def test_drift_sign_of_a_carrier_still_rising():
-    time = RUN
-    rate = 0.006 / 200e-9
-    volts = np.sin(2 * np.pi * 4.8e9 * (time + rate * time ** 2 / 2))
-    _, settle, drift = ss.settling(time, volts)
-    assert drift == pytest.approx(-rate * ss.DRIFT_GAP, rel=0.1)
-    assert abs(drift) > ss.DRIFT_LIMIT
-    # the band around the frequency of the last 20 ns is entered 0.3% / rate before their middle
-    assert settle == pytest.approx(190e-9 - 0.003 / rate + 2.5e-9, abs=3e-9)
+def write_run(folder, tight_mode=1, growth=(0.0, 0.0), unwanted=(1e-4, 1e-4)):
+    """Start-up files for both modes at both codes.
 
-
-def test_settling_refuses_a_silent_or_short_run():
-    with pytest.raises(ValueError):
-        ss.settling(RUN, np.zeros_like(RUN))
-    with pytest.raises(ValueError):
-        ss.settling(RUN[RUN < 50e-9], settling_carrier(4.8e9, 0.0, 30e-9, RUN[RUN < 50e-9]))
-
-
-def write_run(folder, slow_code, taus=(15e-9, 30e-9), tight_mode=1):
-    """Start-up files for both modes; the code named slow_code settles with the longer time constant.
-
-    The mode named tight_mode has the smaller coupling-tail margin (20 mV against 50 mV).
+    The mode named tight_mode has the smaller margin on its active coupling
+    tail (20 mV against 50 mV); growth is the relative rise of the swing over
+    the run for codes 0 and 7, and unwanted the other mode's amplitude.
     """
     rng = np.random.default_rng(3)
     for mode in (0, 1):
-        vds_c = 0.2 if mode == tight_mode else 0.23
-        (folder / f"startup_op_m{mode}.txt").write_text(f"2.4e-01 1.8e-01 {vds_c} 1.8e-01 7.2e-01 7.3e-01\n")
+        tight = 0.2 if mode == tight_mode else 0.23
+        line = op_line(vds_s=tight, id_s=2e-3, id_x=1e-9) if mode else op_line(vds_x=tight, id_s=1e-9, id_x=2e-3)
+        (folder / f"startup_op_m{mode}.txt").write_text(f"{OP_HEADER}\n{line}\n")
     for mode, wanted, other in ((1, 4.8e9, 2.2e9), (0, 2.4e9, 4.9e9)):
         for code in (0, 1):
-            tau = taus[1] if code == slow_code else taus[0]
-            volts = settling_carrier(wanted, 0.05, tau) + 1e-4 * np.sin(2 * np.pi * other * RUN)
+            envelope = 1 + growth[code] * RUN / RUN[-1]
+            volts = envelope * np.sin(2 * np.pi * wanted * RUN) + unwanted[code] * np.sin(2 * np.pi * other * RUN)
             volts += 1e-6 * rng.standard_normal(len(RUN))
             current = np.full(len(RUN), 10e-3)
             np.savetxt(folder / f"startup_m{mode}_c{code}.txt", np.column_stack([RUN, volts, RUN, current]))
     silent = np.arange(0, 1.2e-6, 1e-9)
     np.savetxt(folder / "startup_silent.txt", np.column_stack([silent, np.zeros_like(silent)]))
+    (folder / "run.log").write_text("".join(f"Total analysis time (seconds) = {value}\n"
+                                            for value in (60, 61, 30, 31, 100.5)))
 
 
 def figures(capsys, folder):
@@ -140,52 +113,86 @@ def figures(capsys, folder):
     return {name: float(value) for name, value in lines}
 
 
-@pytest.mark.parametrize("slow_code", [0, 1])
-def test_worst_settling_over_codes_in_either_order(tmp_path, capsys, slow_code):
-    write_run(tmp_path, slow_code)
+@pytest.mark.parametrize("worse_code", [0, 1])
+def test_worst_purity_over_codes_in_either_order(tmp_path, capsys, worse_code):
+    levels = [1e-4, 1e-4]
+    levels[worse_code] = 1e-3
+    write_run(tmp_path, unwanted=tuple(levels))
     values = figures(capsys, tmp_path)
-    slow, fast = (f"high_c{7 if slow_code else 0}", f"high_c{0 if slow_code else 7}")
-    assert values[f"{slow}_settle_ns"] == pytest.approx(30 * np.log(0.05 / 0.003) + 2.5, abs=3)
-    assert values[f"{fast}_settle_ns"] == pytest.approx(15 * np.log(0.05 / 0.003) + 2.5, abs=3)
-    assert values["high_settle_ns"] == values[f"{slow}_settle_ns"]
-    assert values["low_settle_ns"] == pytest.approx(values["high_settle_ns"], abs=3)
-    assert values["high_unwanted_dbc"] == pytest.approx(-80, abs=3)
+    worse, better = (f"high_c{7 if worse_code else 0}", f"high_c{0 if worse_code else 7}")
+    assert values[f"{worse}_unwanted_dbc"] == pytest.approx(-60, abs=1.5)
+    assert values[f"{better}_unwanted_dbc"] == pytest.approx(-80, abs=1.5)
+    assert values["high_unwanted_dbc"] == values[f"{worse}_unwanted_dbc"]
+    assert values["low_unwanted_dbc"] == pytest.approx(values["high_unwanted_dbc"], abs=1.5)
     assert values["tail_off_count"] == 0
+    assert values["analysis_cpu_s"] == pytest.approx(282.5)
 
 
 @pytest.mark.parametrize("tight_mode", [0, 1])
 def test_smallest_tail_margin_over_modes_in_either_order(tmp_path, capsys, tight_mode):
-    write_run(tmp_path, 0, tight_mode=tight_mode)
+    write_run(tmp_path, tight_mode=tight_mode)
     values = figures(capsys, tmp_path)
     tight, loose = ("high", "low") if tight_mode else ("low", "high")
     assert values[f"{tight}_coupling_tail_margin_mv"] == pytest.approx(20)
     assert values[f"{loose}_coupling_tail_margin_mv"] == pytest.approx(50)
+    assert values[f"{tight}_coupling_tail_vds_v"] == pytest.approx(0.2)
     assert values["high_tail_n_margin_mv"] == pytest.approx(60)
     assert values["tail_margin_mv"] == pytest.approx(20)
     assert values["high_pmos_vgs_v"] == pytest.approx(0.72)
+    assert values["low_bias_ua"] == pytest.approx(25)
 
 
-def test_headroom_refuses_a_garbled_line(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text("2.4e-01 1.8e-01 2.3e-01\n")
-    with pytest.raises(ValueError):
-        ss.headroom(path)
-    path.write_text("2.4e-01 1.8e-01 2.3e-01 1.8e-01 nan 7.3e-01\n")
-    with pytest.raises(ValueError):
-        ss.headroom(path)
-    path.write_text("2.4e-01 1.8e-01 2.3e-01 1.8e-01 vgs 7.3e-01\n")
-    with pytest.raises(ValueError):
-        ss.headroom(path)
+def test_the_coupling_tail_of_the_other_mode_is_not_read(tmp_path, capsys):
+    write_run(tmp_path)
+    line = op_line(vds_s=0.2, vds_x=0.05, id_s=2e-3, id_x=1e-9)
+    (tmp_path / "startup_op_m1.txt").write_text(f"{OP_HEADER}\n{line}\n")
+    values = figures(capsys, tmp_path)
+    assert values["high_coupling_tail_margin_mv"] == pytest.approx(20)
 
 
-def test_a_run_still_drifting_fails(tmp_path):
-    write_run(tmp_path, 0, taus=(15e-9, 120e-9))
-    with pytest.raises(SystemExit):
+def test_coupling_tails_that_ignore_the_mode_fail(tmp_path):
+    write_run(tmp_path)
+    line = op_line(id_s=1e-9, id_x=2e-3)
+    (tmp_path / "startup_op_m1.txt").write_text(f"{OP_HEADER}\n{line}\n")
+    with pytest.raises(ValueError, match="follow the mode"):
         ss.main([str(tmp_path)])
 
 
-def test_a_missing_case_fails(tmp_path):
-    write_run(tmp_path, 0)
+def test_headroom_refuses_a_garbled_table(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(f"{OP_HEADER}\n2.4e-01 1.8e-01 2.3e-01\n")
+    with pytest.raises(ValueError):
+        ss.headroom(path, 1)
+    path.write_text(f"{OP_HEADER}\n{op_line().replace('0.72', 'nan')}\n")
+    with pytest.raises(ValueError):
+        ss.headroom(path, 1)
+    path.write_text(f"{OP_HEADER}\n{op_line().replace('0.72', 'vgs')}\n")
+    with pytest.raises(ValueError):
+        ss.headroom(path, 1)
+    path.write_text(f"{op_line()}\n")
+    with pytest.raises(ValueError):
+        ss.headroom(path, 1)
+
+
+@pytest.mark.parametrize("growth", [(0.3, 0.0), (0.0, -0.3)])
+def test_a_swing_still_moving_in_the_window_fails(tmp_path, growth):
+    write_run(tmp_path, growth=growth)
+    with pytest.raises(SystemExit, match="not settled"):
+        ss.main([str(tmp_path)])
+
+
+def test_a_small_swing_change_passes(tmp_path, capsys):
+    write_run(tmp_path, growth=(0.02, -0.02))
+    values = figures(capsys, tmp_path)
+    assert abs(values["high_c0_swing_change_pct"]) < 2
+
+
+def test_a_missing_case_or_cpu_line_fails(tmp_path):
+    write_run(tmp_path)
     os.remove(tmp_path / "startup_m0_c1.txt")
     with pytest.raises(OSError):
+        ss.main([str(tmp_path)])
+    write_run(tmp_path)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 60\n")
+    with pytest.raises(ValueError):
         ss.main([str(tmp_path)])
