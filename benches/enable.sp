@@ -39,7 +39,7 @@ set num_threads=1
 
 * Steps give 50 a cycle at 5.0 and 2.5 GHz, above code 4 at every corner. 300 ns
 * leave a 50 ns settled stretch after a settling time up to the 250 ns limit.
-* No kick: the divider buffer's built-in offset starts the tank.
+* No kick: the tank starts on its own about 22 ns after en_vco.
 foreach m 1 0
   if $m = 1
     set step = 4.0p

@@ -74,7 +74,7 @@ Every figure is from the schematics with junction areas and estimated wire loads
 
 - the check run: `.ci/run` on a clean clone of commit 689dbfd with an empty HOME, with the first secondary of the mode transformer (400/1 um varactor, 200 ohm);
 - development runs of each bench alone on the same cells, `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER`, named in the block notes (lock and cycles in doc/lock.md, settle in doc/model.md, tank in doc/noise.md, cp_pulse and div_range in doc/crossings.md, logic in doc/model.md), also with the first secondary;
-- development runs of commit 95d9b1f, which resized the secondary (56/8 um varactor, 100 ohm): the tank bench at the three corners, the model bench at tt and ss, and the start-up bench at ss; and the model bench at ff of the check run of commit ef960fc (`.ci/run` on a clean clone, 147 minutes on 8 cores, SIGNOFF FAIL on the settle bench at ff, fixed since, and on the divider at ss, now pending; the model bench at tt and ss of that run printed the same figures as the development runs). They replace the older figures in the rows they name. The other rows were not rerun on the new secondary before this table was written; the secondary moves the high mode by less than 0.5%.
+- development runs of commit 95d9b1f, which resized the secondary (56/8 um varactor, 100 ohm): the tank bench at the three corners, the model bench at tt and ss, and the start-up bench at ss; and the model bench at ff of the check run of commit ef960fc (`.ci/run` on a clean clone, 147 minutes on 8 cores, SIGNOFF FAIL on the settle bench at ff, fixed since, and on the divider at ss, now pending; the model bench at tt and ss of that run printed the same figures as the development runs). They replace the older figures in the rows they name. The enable settling rows come from development runs of the enable bench on commit 581a76a at the three corners, in which the shortened start-up bench printed the same purity, headroom and tail-off figures as the check run of commit ef960fc. The other rows were not rerun on the new secondary before this table was written; the secondary moves the high mode by less than 0.5%.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench, run |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Every figure is from the schematics with junction areas and estimated wire loads
 | power (whole analog deck, 4.80 GHz) | at most 36 mW | 20.7 mW | | | cycles, check run of commit ef960fc |
 | output_swing (4.80 GHz into 150 fF per side) | at least 0.8 Vppd | 1.27 | unmeasured | 1.15 | cycles, check run of commit ef960fc |
 | high_mode_purity, low_mode_purity (unselected mode against the carrier) | at most -30 dBc | -85.8, -96.3 dBc | -74.1, -80.6 dBc | -83.3, -89.3 dBc | startup, check run of commit ef960fc |
-| high_enable_settle, low_enable_settle (within 0.3% of settled after enable from rest) | at most 250 ns | 109.0, 97.9 ns | 100.6, 90.9 ns | 85.8, 76.9 ns | startup, check run of commit ef960fc |
+| high_enable_settle, low_enable_settle (within 0.3% of settled after enable from rest, code 4) | at most 250 ns | 104.7, 94.2 ns | 96.7, 85.6 ns | 80.7, 72.5 ns | enable, development runs of commit 581a76a |
 | core_tail_headroom (smallest tail VDS - VDSAT) | at least 20 mV | 192 mV | 42.9 mV | 365 mV | startup, check run of commit ef960fc |
 | silent_divider (fb edges with the tail off) | 0 | 0 | 0 | 0 | startup, check run of commit ef960fc |
 | tank_mode_ratio, tank_wanted_gain, tank_unwanted_gain | at least 2.5, 2.0; at most 0.8 | 5.28, 2.54, 0.60 | 5.26, 2.08, 0.54 | 5.20, 2.80, 0.63 | tank, commit 95d9b1f |
@@ -106,7 +106,7 @@ Every figure is from the schematics with junction areas and estimated wire loads
 
 The lock transient of doc/lock_transient.png is the tt development run (scripts/plot_lock.py).
 
-On one core each, under the load of a full run, the lock bench takes 25 to 35 minutes a corner, the cycles bench 28 to 38, the model bench 23 to 31 (of which the noise budget 5 to 9), the start-up bench 10 to 12.5, the settle bench 4 to 8, the spur bench 7.4, the div_range bench 5 to 6, and the pump bench about 2 minutes a mismatch sample (48 samples). The whole `.ci/run` needs about 9 CPU hours, so about 70 to 100 minutes on 8 cores. On the machine of the development runs of commit 95d9b1f, with nine or ten simulations at once, the model bench took 45 to 50 minutes of CPU at tt and ss and the start-up bench 14 at ss, and the lock and cycles benches did not finish within their 60-minute time-outs, so the configuration doubles every time-out (patience = 2).
+On one core each, under the load of a full run, the lock bench takes 25 to 35 minutes a corner, the cycles bench 28 to 38, the model bench 23 to 31 (of which the noise budget 5 to 9), the start-up bench 10 to 12.5 (3.9 to 4.1 since its runs end with the purity window, and the enable bench 4.5 to 4.9, both measured with about five other simulations running), the settle bench 4 to 8, the spur bench 7.4, the div_range bench 5 to 6, and the pump bench about 2 minutes a mismatch sample (48 samples). The whole `.ci/run` needs about 9 CPU hours, so about 70 to 100 minutes on 8 cores. On the machine of the development runs of commit 95d9b1f, with nine or ten simulations at once, the model bench took 45 to 50 minutes of CPU at tt and ss and the start-up bench 14 at ss, and the lock and cycles benches did not finish within their 60-minute time-outs, so the configuration doubles every time-out (patience = 2).
 
 The open rows, with their figures and reasons, are in `signoff/pending`. The jitter figures are estimates from simulated sensitivities and device noise (doc/noise.md), because ngspice's devices are silent in transient.
 

@@ -71,18 +71,20 @@ The ratio is the start-up conductance of the easiest unwanted mode over the want
 
 ### Headroom
 
-The stack is \|VGS,P\| + VGS,N + VDS,tail, so the tails get whatever the two pairs leave of the supply. The start-up bench reads the operating point with the core enabled before its transient runs and prints each tail's VDS - VDSAT (the NMOS-pair tail and the coupling tail that is on).
+The stack is \|VGS,P\| + VGS,N + VDS,tail, so the tails get whatever the two pairs leave of the supply. vco_core has three tail current sources: M9 under the NMOS pair, M10 under the straight coupling pair and M11 under the crossed one. The mode bit grounds the gate of the coupling tail that it does not select. The start-up bench reads the operating point with the core enabled before its transients run. It prints VDS, VDSAT and VDS - VDSAT of M9 and of the selected coupling tail, and the bias current in the core's input diode M12. It fails the run if the unselected coupling tail carries more than a tenth of the selected one's current.
 
-| Case | \|VGS,P\| | VGS,N | NMOS-pair tail, VDS - VDSAT | coupling tail, VDS - VDSAT |
-|---|---|---|---|---|
-| tt_27c_1v80 | 0.729 V | 0.725 V | 202 mV | 192 mV |
-| ss_125c_1v71 | 0.731 V | 0.734 V | 50 mV | 39 mV |
-| ff_m40c_1v89 | 0.696 V | 0.707 V | 376 mV | 365 mV |
-| ss, -40 C, 1.71 V | 0.798 V | 0.755 V | 57 mV | 54 mV |
+| Corner | Bias current | Mode | M9, VDS / VDSAT / margin | M10 | M11 |
+|---|---|---|---|---|---|
+| ss_125c_1v71 | 26.4 uA | high | 0.233 / 0.178 V / 54.5 mV | 0.221 / 0.178 V / 42.9 mV | off (VDS 0.866 V, 2 nA) |
+| ss_125c_1v71 | 26.4 uA | low | 0.233 / 0.178 V / 54.5 mV | off (VDS 0.866 V, 2 nA) | 0.221 / 0.178 V / 42.9 mV |
+| ss_m40c_1v71 | 15.2 uA | high | 0.149 / 0.092 V / 57.4 mV | 0.146 / 0.092 V / 54.3 mV | off (VDS 0.697 V) |
+| ss_m40c_1v71 | 15.2 uA | low | 0.149 / 0.092 V / 57.4 mV | off (VDS 0.697 V) | 0.146 / 0.092 V / 54.3 mV |
 
-Run: `signoff sim signoff/spectrumpair.toml startup --corner CORNER`, schematic, with the bias cell's own current, figures `high_pmos_vgs_v`, `high_nmos_vgs_v`, `*_tail_margin_mv` and `tail_margin_mv`. The crossing was run with `--at temp=-40` on ss_125c_1v71. Both modes read the same, because the steering only moves the current between two equal coupling tails.
+The selected coupling tail carries 2.74 mA and M9 0.83 mA at ss_125c_1v71, and 1.52 and 0.46 mA at the crossing. \|VGS,P\| and VGS,N are 0.729 and 0.734 V at ss_125c_1v71, and 0.798 and 0.755 V at the crossing. At tt_27c_1v80 (24.6 uA) the smallest margin is 192 mV, and at ff_m40c_1v89 (23.6 uA) 365 mV.
 
-Every tail is saturated at the three corners and at the crossing. The margin at the crossing depends on the bias current, which is about 15 uA there (see the note "bias: core current at the temperature crossings"). With an ideal 25 uA into ibias at the same crossing (scratch operating-point deck, not kept), \|VGS,P\| rises to 0.84 V and VGS,N to 0.76 V, the tails sit at VDS 0.089 to 0.091 V against VDSAT 0.110 V, and the tail currents come out about 20% low. The tank bench at that crossing, which feeds ibias from an ideal 25 uA, still gives a threshold ratio of 4.20, a wanted loop gain of 2.48 and a worst unwanted loop gain of 0.77 (tank bench, `--at temp=-40` on ss_125c_1v71). The tails are not resized yet. The PMOS pair's \|VGS\| is the largest term, and wider tails would slow the bias node and the start. A PMOS pair of 200/0.35 instead of 130/0.35 (scratch netlist, operating point and tank bench) puts the tails 11 to 14 mV inside saturation at that crossing with 25 uA and raises the tank's threshold ratio to 4.6 or more everywhere, but lowers both modes by about 4% at code 0. It therefore needs a smaller fixed capacitance and new start-up and loop runs before it can replace the present pair.
+Runs: `signoff sim signoff/spectrumpair.toml startup --corner CORNER` for the signoff corners and `signoff sim benches/crossings.toml startup --corner ss_m40c_1v71` for the ss, -40 C, 1.71 V crossing, schematic, with the bias cell's own current, benches of commit 581a76a (figures `*_tail_n_*`, `*_coupling_tail_*`, `*_bias_ua` and `tail_margin_mv`). Both modes read the same, because the steering only moves the current between two equal coupling tails.
+
+Every tail that carries current is saturated, at least 42.9 mV above VDSAT, at the three corners and at the crossing, so no tail was resized. The margin at the crossing rests on the bias current, which the beta multiplier lets fall to 15.2 uA there (see the note "bias: core current at the temperature crossings"). With an ideal 25 uA into ibias at the same crossing (scratch operating-point deck, not kept), \|VGS,P\| rises to 0.84 V and VGS,N to 0.76 V, the tails sit at VDS 0.089 to 0.091 V against VDSAT 0.110 V, and the tail currents come out about 20% low. The tank bench at that crossing, which feeds ibias from an ideal 25 uA, still gives a threshold ratio of 4.20, a wanted loop gain of 2.48 and a worst unwanted loop gain of 0.77 (tank bench, `--at temp=-40` on ss_125c_1v71). The PMOS pair's \|VGS\| is the largest term, and wider tails would slow the bias node and the start. A PMOS pair of 200/0.35 instead of 130/0.35 (scratch netlist, operating point and tank bench) puts the tails 11 to 14 mV inside saturation at that crossing with 25 uA and raises the tank's threshold ratio to 4.6 or more everywhere, but lowers both modes by about 4% at code 0. It therefore needs a smaller fixed capacitance and new start-up and loop runs before it can replace the present pair, and it is needed only once the bias current stops falling at the cold crossing.
 
 ## Tuning
 
@@ -98,25 +100,19 @@ In oscillation at code 1 in the high mode, vi from 0.8 to 1.0 V moves the carrie
 
 ## Start-up
 
-`benches/startup.sp` holds the bias at its operating point and enables the oscillator with cml_out and the divider as loads at t = 0, in each mode at codes 0 and 7, with vi = vp = vcm. Each case runs for 200 ns with 50 steps a cycle at 5.26 GHz (high mode) or 2.63 GHz (low mode). After 30 ns a 20 ps current kick gives both modes the same amplitude (tank A twice tank B, as the mode shapes add). The post script `benches/startup_spectrum.py` reads v(a_p) - v(a_n) three ways:
+`benches/startup.sp` holds the bias at its operating point and enables the oscillator with cml_out and the divider as loads at t = 0, in each mode at codes 0 and 7, with vi = vp = vcm. After 30 ns a 20 ps current kick gives both modes the same amplitude (tank A twice tank B, as the mode shapes add). `benches/startup_spectrum.py` reads the unselected mode against the selected carrier in the spectrum of v(a_p) - v(a_n) from 50 to 80 ns, away from the carrier's harmonics. The swing over the first and the last 10 ns of that window must agree within 5%, or the script fails the run as not settled. Each case runs for 81 ns with 50 steps a cycle at 5.26 GHz (high mode) or 2.63 GHz (low mode). A last run with the tail off counts fb edges from 0.2 to 1.2 us.
 
-- Purity is the unselected mode against the selected carrier in the spectrum from 50 to 80 ns, away from the carrier's harmonics.
-- The settled frequency is the cycle count over the last 20 ns. The same count 30 ns earlier must agree within 0.05%, a sixth of the settling band, or the script fails the run as not settled.
-- The settling time is the last rising zero crossing at which the carrier, counted over the preceding 5 ns, lies more than 0.3% from the settled frequency. Before the tank swings the crossings are noise, and they count as outside.
+| Corner | Unselected, high c0 / c7 | Unselected, low c0 / c7 | Swing change in the window | fb edges, tail off | CPU |
+|---|---|---|---|---|---|
+| tt_27c_1v80 | -85.8 / -90.5 dBc | -98.0 / -96.3 dBc | 0.1 to 1.0% | 0 | 4.1 min |
+| ss_125c_1v71 | -89.5 / -74.1 dBc | -103.4 / -80.6 dBc | 1.6 to 2.0% | 0 | 4.0 min |
+| ff_m40c_1v89 | -83.3 / -84.6 dBc | -89.3 / -99.5 dBc | 0.2 to 0.6% | 0 | 3.9 min |
 
-| Corner | Settling, high c0 / c7 | Settling, low c0 / c7 | Settled high c0 / c7 | Settled low c0 / c7 | Unselected, high | Unselected, low | fb edges, tail off |
-|---|---|---|---|---|---|---|---|
-| tt_27c_1v80 | 100.3 / 95.5 ns | 89.7 / 85.9 ns | 4.992 / 4.444 GHz | 2.409 / 2.209 GHz | -87.7 dBc | -91.9 dBc | 0 |
-| ss_125c_1v71 | 93.7 / 90.5 ns | 81.5 / 78.0 ns | 4.874 / 4.308 GHz | 2.349 / 2.137 GHz | -64.5 dBc | -55.9 dBc | 0 |
-| ff_m40c_1v89 | 85.8 / 81.5 ns | 77.4 / 74.2 ns | 5.156 / 4.627 GHz | 2.493 / 2.295 GHz | -83.5 dBc | -93.3 dBc | 0 |
+Run: `signoff sim signoff/spectrumpair.toml startup --corner CORNER`, schematic, benches of commit 581a76a. The CPU is ngspice's analysis time on one core, summed over the five runs, with about five other simulations on the 8-core machine. The tail-off run takes about 40% of it.
 
-Run: `signoff sim signoff/spectrumpair.toml startup --corner CORNER`, schematic. The late drift over 30 ns is at most 0.015%, so every run had settled. A 300 ns run of the high mode at code 0 and tt (scratch copy of the deck, 4 ps steps) ended 0.03% below the 200 ns reading, a slow tail well inside the band. The settled frequencies are at vi = vcm, and the band rows are judged by the model bench over the whole vi range. Note that the low mode settles at 2.349 GHz at code 0 and ss_125c_1v71, so the top of the low band (2.43 GHz) needs vi well above vcm at that corner.
+The cases ran for 200 ns while this bench also read the enable settling, and they now end with the purity window. Nothing after 80 ns enters the purity reading, and at ss_125c_1v71 the 81 ns runs print the same figures as the 200 ns runs of the previous bench (every case's carrier, line and dBc). To check that the window sees a settled oscillator, the 200 ns records at ss_125c_1v71, the corner whose swing grows most in the window, were read again at 170 to 200 ns with the same script. At 50 to 80 ns the swing is within 2.6% of its final value and the carrier's mean frequency within 1.4% of its final one. The unselected lines read -89.1 / -60.5 dBc (high c0 / c7) and -93.9 / -88.0 dBc (low) there, against -89.5 / -74.1 and -103.4 / -80.6 dBc at 50 to 80 ns. The high-mode code 7 line at 170 to 200 ns is the settled carrier's own window skirt at the edge of the search band (4.07 GHz, 220 MHz below the carrier, rising monotonically toward it), and not the other mode.
 
-At ss_125c_1v71 the largest lines lie at the edges of their search bands (4.07 GHz, next to the high carrier's band, and 6.50 GHz, 100 MHz from the low carrier's third harmonic). That points to the skirt of a carrier still settling in the 50 to 80 ns window rather than to the other mode, and either way the figures bound the other mode from above.
-
-At the ss, -40 C, 1.71 V crossing the carrier settles more slowly. The bias current is about 15 uA there, so the ladder current is lower too and the core starts near 35 ns instead of 18 ns. The bench's 200 ns runs are too short to show a settled carrier at that crossing, and the script fails them as not settled. Runs of 320 ns at code 0 (a scratch copy of the deck, `--at temp=-40` on ss_125c_1v71, not kept) settle in 133 ns in the high mode and 158 ns in the low mode, with a late drift of 0.009% or less. Code 7 was not run for that long.
-
-One run of the bench took 10.0, 10.9 and 12.5 minutes at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, single-threaded on a machine with every core busy. The high-mode cases take about two thirds of it, and the tail-off run about a sixth.
+At the ss, -40 C, 1.71 V crossing the core starts late (15.2 uA of bias), and the swing still grows by 17% across the window in the high mode at code 0, so the bench fails there as not settled (`signoff sim benches/crossings.toml startup --corner ss_m40c_1v71`, commit 581a76a). In the low mode at code 0 the carrier is still near 2.83 GHz in the window, outside the carrier search band. The purity at that crossing is therefore not measured.
 
 ### Mode write while oscillating
 
@@ -129,3 +125,24 @@ With the core left enabled, a write to mode must hand the tank over to the newly
 | ff_m40c_1v89 | -0.7 dBV at 5.03 GHz | -84.1 dBV | +0.1 dBV at 2.43 GHz | -93.0 dBV |
 
 The tt row was read 70 ns after the write, with the core as it was before the reference ladder change ("Design review of the architecture", section "Review of the first loop", F10). The ss and ff rows are from a scratch copy of the start-up deck with the present core, not kept. The newly selected mode is established and the old one is at least 74 dB down in every case, so the sequencer may keep the core enabled across a mode write.
+
+## Enable
+
+The controller enables the core in START with the bias already on, vi and vp held at vcm and the bank at code 4. START lasts 0.31 us, and the band search counts only after it, so the carrier must have settled by then. The rows high_enable_settle and low_enable_settle allow 250 ns.
+
+`benches/enable.sp` is the start-up deck at code 4 without the kick. The bias cell is at its operating point, cml_out drives 150 fF per side, the divider and tspc_div2 load the tank and fb as in the start-up bench, and en_vco rises in 100 ps at t = 0 with the core at rest. Each mode runs for 300 ns with trap integration and 4 ps (high mode) or 8 ps (low mode) steps, 50 a cycle up to 5.0 and 2.5 GHz. The tank starts without a kick and reaches a tenth of its final swing 21 to 23 ns after en_vco at the signoff corners. Code 4 is the only code at which the core leaves rest in normal operation; every other code is reached by a bank step with the core running.
+
+`benches/enable_settle.py` finds the rising zero crossings of v(a_p) - v(a_n) and counts the carrier over 5 ns centred on each one. The settled frequency is the count over the last 50 ns, and the settling time is the centre of the last window more than 0.3% from it. 300 ns leaves that 50 ns stretch after a settling time up to the 250 ns limit. The script fails a run
+
+- whose swing over the last 50 ns is under 0.1 Vppd (the oscillator does not start),
+- whose carrier leaves the band inside the last 50 ns, or whose two 25 ns halves of it differ by more than 0.05% (no settled stretch),
+- whose carrier lies more than 15% from 4.8 or 2.4 GHz (wrong mode), or
+- whose steps give fewer than 50 a cycle of the settled carrier.
+
+| Mode | Code | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | ss_m40c_1v71 (crossing) |
+|---|---|---|---|---|---|
+| high | 4 | 4.661 GHz, 104.7 ns | 4.515 GHz, 96.7 ns | 4.856 GHz, 80.7 ns | 4.861 GHz, 127.8 ns |
+| low | 4 | 2.359 GHz, 94.2 ns | 2.267 GHz, 85.6 ns | 2.482 GHz, 72.5 ns | 2.470 GHz, 177.6 ns |
+| CPU | | 4.7 min | 4.5 min | 4.9 min | 4.4 min |
+
+Runs: `signoff sim signoff/spectrumpair.toml enable --corner CORNER` and `signoff sim benches/crossings.toml enable --corner ss_m40c_1v71`, schematic, benches of commit 581a76a (at ss_125c_1v71 and ff_m40c_1v89 with the post script of commit 1554bda, which prints the same figures). The CPU is as for the start-up bench. The drift between the halves of the last 50 ns is at most 0.003% at the signoff corners and 0.024% at the crossing. Once the tank swings, the carrier lies 4 to 6% above its final frequency and falls with a time constant of 25 to 30 ns. We take that for the recovery of the varactor references (note "vco_core: enable from rest drags the varactor references down"), which these runs do not record. At the crossing the tank reaches a tenth of its swing only 42 to 52 ns after en_vco, and the low mode settles last, 72 ns inside the limit. The settled frequencies are at vi = vcm.

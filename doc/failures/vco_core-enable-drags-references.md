@@ -7,4 +7,4 @@ Two changes fix it:
 - The ladder's mirror and the vi_shift follower's sink take their gate from ibias instead of bias_n. The references are up whenever the bias is on, whatever en does.
 - The ladder is built as 16 parallel slices of the old one (diode, both resistors and the PMOS source scaled together, 333 uA in all). The DC values of var_g1 and var_g2 are unchanged at every corner, and the references are about 16 times stiffer against the gates' charge.
 
-After the change the carrier stays within 0.3% of its settled frequency from 74 to 101 ns after enable, over both modes, codes 0 and 7 and the three corners (start-up bench, figures high_settle_ns and low_settle_ns). The ladder adds about 0.6 mW while the bias is on.
+After the change the carrier stayed within 0.3% of its settled frequency from 74 to 101 ns after enable, over both modes, codes 0 and 7 and the three corners, in the start-up bench that read the settling then. The enable bench (benches/enable.sp) now holds it, at code 4 as the controller enables the core: 72.5 to 104.7 ns over both modes and the three corners, and 127.8 and 177.6 ns at the ss, -40 C, 1.71 V crossing, against the 250 ns limit (development runs of commit 581a76a, doc/vco.md, section Enable). The ladder adds about 0.6 mW while the bias is on.
