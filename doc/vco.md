@@ -110,7 +110,7 @@ In oscillation at code 1 in the high mode, vi from 0.8 to 1.0 V moves the carrie
 
 Run: `signoff sim signoff/spectrumpair.toml startup --corner CORNER`, schematic, benches of commit 581a76a. The CPU is ngspice's analysis time on one core, summed over the five runs, with about five other simulations on the 8-core machine. The tail-off run takes about 40% of it.
 
-The cases ran for 200 ns while this bench also read the enable settling, and they now end with the purity window. Nothing after 80 ns enters the purity reading, and at ss_125c_1v71 the 81 ns runs print the same figures as the 200 ns runs of the previous bench (every case's carrier, line and dBc). To check that the window sees a settled oscillator, the 200 ns records at ss_125c_1v71, the corner whose swing grows most in the window, were read again at 170 to 200 ns with the same script. At 50 to 80 ns the swing is within 2.6% of its final value and the carrier's mean frequency within 1.4% of its final one. The unselected lines read -89.1 / -60.5 dBc (high c0 / c7) and -93.9 / -88.0 dBc (low) there, against -89.5 / -74.1 and -103.4 / -80.6 dBc at 50 to 80 ns. The high-mode code 7 line at 170 to 200 ns is the settled carrier's own window skirt at the edge of the search band (4.07 GHz, 220 MHz below the carrier, rising monotonically toward it), and not the other mode.
+The cases ran for 200 ns while this bench also read the enable settling, and they now end with the purity window. Nothing after 80 ns enters the purity reading, and at ss_125c_1v71 the 81 ns runs print the same figures as the 200 ns runs of the previous bench (every case's carrier, line and dBc). To check that the window sees a settled oscillator, the 200 ns records at ss_125c_1v71, the corner whose swing grows most in the window, were read again at 170 to 200 ns with the same script. At 50 to 80 ns the swing is within 2.6% of its final value and the carrier's mean frequency within 1.4% of its final one. The unselected lines read -89.1 / -60.5 dBc (high c0 / c7) and -93.9 / -88.0 dBc (low) there, against -89.5 / -74.1 and -103.4 / -80.6 dBc at 50 to 80 ns. The high-mode code 7 line at 170 to 200 ns is the settled carrier's own window skirt at the edge of the search band (4.07 GHz, 220 MHz below the carrier, rising monotonically toward it), and not the other mode. With the planted fault tests/faults/swapped_switching_varactor.patch applied, the shortened bench reads -13.2 dBc in the high mode and +6.1 dBc in the low mode at tt_27c_1v80, so it still catches that fault.
 
 At the ss, -40 C, 1.71 V crossing the core starts late (15.2 uA of bias), and the swing still grows by 17% across the window in the high mode at code 0, so the bench fails there as not settled (`signoff sim benches/crossings.toml startup --corner ss_m40c_1v71`, commit 581a76a). In the low mode at code 0 the carrier is still near 2.83 GHz in the window, outside the carrier search band. The purity at that crossing is therefore not measured.
 
