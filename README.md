@@ -2,7 +2,7 @@
 
 spectrumpair is a dual-band LO synthesizer IP for SKY130 at 1.8 V. One integer-N charge-pump PLL with a proportional and an integral path locks a single LC oscillator whose tank has two resonant modes. From a 150 MHz reference it makes 2.40 GHz (N = 16) in the low mode and 4.65 or 4.80 GHz (N = 31, 32) in the high mode, as a differential CML clock into the mixer load.
 
-Status: the whole loop is built on transistors and locks at every corner in the high mode, started from rest as the controller starts it. The controller RTL, the real-number model around it, and the model, settle, pump, spur and logic benches are built. The secondary of the mode transformer was resized so that the low band reaches 2.43 GHz at the slow corner (2.457 GHz). Open at ss_125c_1v71: in the low mode the divider gives no fb edge in the cycles bench, and the divider miscounts at 1.05 times the search top (divider_range). These, the high-mode correction at the slow corner, the lock and cycles benches at the controller's pump trim, the dead integral path on transistors, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons and best figures.
+Status: the whole loop is built on transistors and locks at every corner in the high mode, started from rest as the controller starts it. The controller RTL, the real-number model around it, and the model, settle, pump, spur and logic benches are built. The secondary of the mode transformer was resized so that the low band reaches 2.43 GHz at the slow corner (2.457 GHz). At ss_125c_1v71 the cycles bench stops in the low mode on its own fb reading window, which holds two fb edges in only about four runs in five; the divider counts there with a swing margin of 4.6 or more ([doc/divider.md](doc/divider.md)). This, the high-mode correction at the slow corner, the lock and cycles benches at the controller's pump trim, the dead integral path on transistors, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons and best figures.
 
 ```
 ref_in -> ref_buffer -> pfd -+-> cp_prop -> vp (R || C2) ---+
@@ -80,7 +80,7 @@ Every figure is from the schematics with junction areas and estimated wire loads
 |---|---|---|---|---|---|
 | lock_typical, lock_every_corner (largest REF-DIV offset over the last ten cycles, 4.80 GHz, loop started from rest) | at most 100 ps | 21.6 ps | 24.1 ps | 20.4 ps | lock, check run of commit ef960fc |
 | lock_vi_return (share of a 60 mV vi offset removed) | at least 50% | 80.4% | 74.0% | 80.8% | lock, check run of commit ef960fc |
-| high_cycle_count, low_cycle_count | 0 | 0, 0 | unmeasured (the low-mode divider gives no fb edge, see signoff/pending) | 0, 0 | cycles, check run of commit ef960fc |
+| high_cycle_count, low_cycle_count | 0 | 0, 0 | unmeasured (the deck's fb reading window, see signoff/pending) | 0, 0 | cycles, check run of commit ef960fc |
 | high_correction, low_correction (loop's own, twin run's drift removed) | at least 10% | 78.9%, 53.7% | unmeasured (5.3%, -0.8% with the first secondary, development) | 87.8%, 58.9% | cycles, check run of commit ef960fc |
 | power (whole analog deck, 4.80 GHz) | at most 36 mW | 20.7 mW | | | cycles, check run of commit ef960fc |
 | output_swing (4.80 GHz into 150 fF per side) | at least 0.8 Vppd | 1.27 | unmeasured | 1.15 | cycles, check run of commit ef960fc |
@@ -100,7 +100,7 @@ Every figure is from the schematics with junction areas and estimated wire loads
 | high_model_agreement, low_model_agreement | at most 20% | 11.35, 7.46% | 9.42, 6.77% | 11.31, 8.42% | settle, as the row above |
 | static_phase_error (16 mismatch samples, worst over vi 0.5, 0.9, 1.3 V) | at most 40 ps | 31.5 ps | 29.2 ps | 32.2 ps | pump, check run of commit ef960fc (the same as that of 689dbfd) |
 | high_ref_spur, low_ref_spur | at most -40 dBc | | -80.8, -84.4 dBc | | spur, check run of commit ef960fc |
-| divider_range (periods missing N = 32 at 1.05 times the search top) | 0 | 0 | 18 of 18 periods wrong (unmet; 0 with the first secondary) | 0 | div_range, check run of commit ef960fc |
+| divider_range (periods off N = 32 at 1.05 times the search top) | 0 | 0 | 0 | 0 | div_range, development runs of commit e20a1ff |
 | pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | 4.91, 0.53 mV | 4.95, 0.45 mV | 5.38, 0.52 mV | cp_pulse, development |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 18, 0 | | | logic, check run |
 

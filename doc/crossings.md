@@ -52,7 +52,7 @@ At ss_m40c_1v71 the local Kvi reaches 432 MHz/V near the bottom of the vi range 
 
 ## Divider range
 
-benches/div_range.sp first runs the oscillator at the top of the band search (high mode, code 0, vp and vi at the bias cell's vcm, loaded by cml_out and the whole divider) and reads its frequency in two 30-cycle windows after 12 ns, keeping the higher one. A second divider, with its own bias cell, is then driven at 1.05 times that frequency by a sine stand-in with the measured swing and mid level through 50 ohm and the tank's wire per side, at N = 32. benches/div_range_count.py counts the input cycles between successive fb rising edges after 4 ns and prints the periods that differ from 32.
+benches/div_range.sp first runs the oscillator at the top of the band search (high mode, code 0, vp and vi at the bias cell's vcm, loaded by cml_out and the whole divider) and reads its frequency in two 30-cycle windows after 12 ns, keeping the higher one. A second divider, with its own bias cell, is then driven at 1.05 times that frequency by a sine stand-in with the measured swing and mid level through 50 ohm and the tank's wire per side, at N = 32. benches/div_range_count.py places each fb rising edge after 4 ns by its phase within the input cycle and prints the periods more than 0.05 input cycles away from 32. It counted whole input edges until an fb edge that sat on an input edge read 31 and 33 in turn (doc/failures/divider-slow-corner-after-secondary.md).
 
 | Figure (div_range) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
