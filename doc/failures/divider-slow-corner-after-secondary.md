@@ -5,7 +5,7 @@ In the check run of commit ef960fc, after the secondary of the mode transformer 
 - div_range: at 1.05 times the search top in the high mode, all 18 periods read wrong, 31 to 33 oscillator cycles for N = 32. The check run of commit 689dbfd, with the first secondary, read 0.
 - cycles: in both low-mode runs the oscillator ran at 2.4006 GHz on code 0 with vi at 0.91 V, but the deck's measure div_t2 found no second fb rising edge, so the deck stopped before it wrote a figure.
 
-Both were put down to a divider with no margin on input swing at ss. They are not. The divider counts exactly in both cases, and each failure is a fault of the measurement.
+Both were put down to a divider with no margin on input swing at ss. They are not. The divider counts exactly in both cases, and each failure is a fault of the measurement. The div_range count is fixed, and the cycles deck's reading window is still to be widened in benches/loop_start.inc.
 
 ## div_range
 
@@ -15,9 +15,9 @@ The script now places each fb edge by its phase within the input cycle and flags
 
 ## cycles
 
-A development copy of the cycles deck (low-mode twin only, fb written out before the reading) was run at ss_125c_1v71 on commit 74e6546. fb rose every 16 oscillator cycles through the whole band search, from 100 ns to 377.8 ns, with 0.488 V of tank A swing per side. At the reading the deck looks for two fb rising edges in the 12 ns carrier window before the stop, and the fb period there is 6.665 ns, so a second edge exists only if the first comes within 5.3 ns of the window's start. In this run the first came 6.19 ns in, and the next fell 0.86 ns after the stop. The stop is placed by the reference phase while fb runs at its own phase, so the reading fails in about one run in five at any corner and mode, and the twin and the pumped run of one mode fail together because they are identical up to CLOSE.
+A development copy of the cycles deck (low-mode twin only, fb written out before the reading) was run at ss_125c_1v71 on commit 74e6546, in 243 s of CPU. fb rose every 16 oscillator cycles through the whole band search, from 100 ns to 377.8 ns, with 0.488 V of tank A swing per side. At the reading the deck looks for two fb rising edges in the 12 ns carrier window before the stop, and the fb period there is 6.665 ns, so a second edge exists only if the first comes within 5.3 ns of the window's start. In this run the first came 6.19 ns in, and the next fell 0.86 ns after the stop. The stop is placed by the reference phase while fb runs at its own phase, so the reading fails in about one run in five at any corner and mode, and the twin and the pumped run of one mode fail together because they are identical up to CLOSE.
 
-The fix belongs in benches/loop_start.inc: read div_t1 and div_t2 from a window of at least two fb periods (for example from now - 16n) instead of the carrier window. The same copy with that window was run through CLOSE, see doc/divider.md. The loop deck is maintained elsewhere, so the fix is not made here.
+The fix belongs in benches/loop_start.inc: read div_t1 and div_t2 from a window of at least two fb periods (for example from now - 16n) instead of the carrier window. The same copy with that window was run with the pumps on (cycles_run_m0, 85 ns after CLOSE) at ss_125c_1v71 on commit 74e6546, in 307 s of CPU. The reading passed, DIV was placed 200 ps late, fb held 16 oscillator cycles in every period through CLOSE, and the DIV-REF offset fell from 219 ps to 70 ps over the 85 ns after CLOSE. The loop deck is maintained elsewhere, so the fix is not made here.
 
 ## Margin
 
