@@ -1,4 +1,4 @@
-* Divider on the oscillator's tank A, low mode codes 0 and 7 and the high-mode search top
+* Divider on the oscillator's tank A, codes 0 and 7 of each mode
 .option num_threads=1 method=trap
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/vco.spice
@@ -43,14 +43,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* LOW MODE AT CODES 0 AND 7, THEN THE HIGH MODE AT THE SEARCH TOP (CODE 0)
+* LOW MODE AT CODES 0 AND 7, THEN THE HIGH MODE AT THE SEARCH TOP (CODE 0) AND CODE 7
 * Steps give 50 a cycle at 2.5 and 5.1 GHz. Swings are read over the last 20 ns.
-set case_names = ( low_c0 low_c7 high_c0 )
-set case_modes = ( 0 0 1 )
-set case_bands = ( 0 1 0 )
-set case_steps = ( 8p 8p 3.9p )
+set case_names = ( low_c0 low_c7 high_c0 high_c7 )
+set case_modes = ( 0 0 1 1 )
+set case_bands = ( 0 1 0 1 )
+set case_steps = ( 8p 8p 3.9p 3.9p )
 set index = 0
-repeat 3
+repeat 4
   let next = $index + 1
   set index = $&next
   set case = $case_names[$index]
