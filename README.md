@@ -2,7 +2,7 @@
 
 spectrumpair is a dual-band LO synthesizer IP for SKY130 at 1.8 V. One integer-N charge-pump PLL with a proportional and an integral path locks a single LC oscillator whose tank has two resonant modes. From a 150 MHz reference it makes 2.40 GHz (N = 16) in the low mode and 4.65 or 4.80 GHz (N = 31, 32) in the high mode, as a differential CML clock into the mixer load.
 
-Status: the whole loop is built on transistors and locks at every corner in the high mode, started from rest as the controller starts it. The controller RTL, the real-number model around it, and the model, settle, pump, spur and logic benches are built. The secondary of the mode transformer was resized so that the low band reaches 2.43 GHz at the slow corner (2.457 GHz). At ss_125c_1v71 the cycles bench stops in the low mode on its own fb reading window, which holds two fb edges in only about four runs in five; the divider counts there with a swing margin of 4.6 or more ([doc/divider.md](doc/divider.md)). This, the high-mode correction at the slow corner, the lock and cycles benches at the controller's pump trim, the dead integral path on transistors, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons and best figures.
+Status: the whole loop is built on transistors and locks at every corner in the high mode, started from rest as the controller starts it. The controller RTL, the real-number model around it, and the model, settle, pump, spur and logic benches are built. The secondary of the mode transformer was resized so that the low band reaches 2.43 GHz at the slow corner (2.457 GHz). At ss_125c_1v71 the cycles bench stops in the low mode on its own fb reading window, which holds two fb edges in only about four runs in five; the divider counts there with a swing margin of 3.3 or more ([doc/divider.md](doc/divider.md)). This, the high-mode correction at the slow corner, the lock and cycles benches at the controller's pump trim, the dead integral path on transistors, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons and best figures.
 
 ```
 ref_in -> ref_buffer -> pfd -+-> cp_prop -> vp (R || C2) ---+

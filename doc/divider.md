@@ -108,7 +108,7 @@ CPU time of one run on one core:
 
 The divider must count on tank A at every code of both modes, and stand still when the tank is silent. We measure the swing it gets from the oscillator itself and the least swing with which it still counts, near the top of each band:
 
-- div_tank runs the oscillator, cml_out and the divider as the start-up bench builds them (vp and vi at vcm, kick 10 ns after enable) for 100 ns in the low mode at codes 0 and 7 and in the high mode at code 0, the top of the band search. It reads tank A's peak swing on the smaller side over the last 20 ns and checks every fb period after 40 ns against N = 16 or 32.
+- div_tank runs the oscillator, cml_out and the divider as the start-up bench builds them (vp and vi at vcm, kick 10 ns after enable) for 100 ns at codes 0 and 7 of each mode. Code 0 of the high mode is the top of the band search. It reads tank A's peak swing on the smaller side over the last 20 ns and checks every fb period after 40 ns against N = 16 or 32.
 - div_margin drives the divider through 50 ohm and the tank's wire per side with a sine from 0.03 to 0.60 V peak per side, at 5.5 GHz with N = 32 and at 2.7 GHz with N = 16. Both frequencies lie above the top of their band at every corner (the high drive of div_range is 5.10 to 5.39 GHz). The least swing is the smallest from which every larger one counts exactly after 12 ns.
 
 benches/div_count.py reads both runs. It places each fb edge by its phase in the input cycle, and a period more than 0.05 input cycles off N, or a missing one, is an error.
@@ -118,23 +118,26 @@ benches/div_count.py reads both runs. It places each fb edge by its phase in the
 | tank A swing per side, low mode, code 0 (V) | 0.478 | 0.482 | 0.436 |
 | tank A swing per side, low mode, code 7 (V) | 0.509 | 0.504 | 0.471 |
 | tank A swing per side, high mode, code 0 (V) | 0.511 | 0.456 | 0.532 |
-| carrier at codes 0 and 7 low, code 0 high (GHz) | 2.527, 2.288, 5.079 | 2.433, 2.189, 4.922 | 2.638, 2.402, 5.232 |
-| fb errors at those three points | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| tank A swing per side, high mode, code 7 (V) | 0.420 | 0.334 | 0.469 |
+| carrier, low codes 0 and 7 (GHz) | 2.527, 2.288 | 2.433, 2.189 | 2.638, 2.402 |
+| carrier, high codes 0 and 7 (GHz) | 5.079, 4.496 | 4.922, 4.330 | 5.232, 4.671 |
+| fb errors at the four points | 0 | 0 | 0 |
 | least swing that counts, 2.7 GHz, N = 16 (V) | 0.07 | 0.07 | 0.07 |
 | least swing that counts, 5.5 GHz, N = 32 (V) | 0.10 | 0.10 | 0.10 |
 | margin, low mode (smallest swing over least) | 6.8 | 6.9 | 6.2 |
-| margin, high mode | 5.1 | 4.6 | 5.3 |
+| margin, high mode | 4.2 | 3.3 | 4.7 |
 | div_range errors at 1.05 times the search top | 0 | 0 | 0 |
 
-About 0.92 of the tank swing reaches the div_buffer gates. The least swing at 2.7 GHz lies close to the built-in offset: at 0.05 V the gate swing (46 mV) is below the offset of 48 to 67 mV at every corner, and the divider does not count. At 5.5 GHz the buffer's gain has fallen (0.33 to 0.36 V per side at its output from 0.42 to 0.49 V at its gates at the high search top), and 0.10 V is needed. Below the least swing the divider toggles but miscounts (34 cycles for N = 32 at 0.05 and 0.07 V at ss), or stands still. The swing reaches the need with a factor of 4.6 or more, so neither the offset nor the cells were resized. The offset is still what keeps the divider still with a silent tank (div_silent, silent_divider).
+About 0.92 of the tank swing reaches the div_buffer gates. The least swing at 2.7 GHz lies close to the built-in offset: at 0.05 V the gate swing (46 mV) is below the offset of 48 to 67 mV at every corner, and the divider does not count. At 5.5 GHz the buffer's gain has fallen (0.33 to 0.36 V per side at its output from 0.42 to 0.49 V at its gates at the high search top), and 0.10 V is needed. Below the least swing the divider toggles but miscounts (34 cycles for N = 32 at 0.05 and 0.07 V at ss), or stands still. The smallest swing is that of high-mode code 7 at ss_125c_1v71, and it is measured against the need at 5.5 GHz although that code runs at 4.33 GHz. Even so the swing exceeds the need by a factor of 3.3 or more, so neither the offset nor the cells were resized. The offset is still what keeps the divider still with a silent tank (div_silent, silent_divider).
 
-The two failures seen at ss_125c_1v71 after the secondary was resized were faults of the measurement, not of the divider (doc/failures/divider-slow-corner-after-secondary.md). Runs: div_tank, div_margin and div_range at the three corners on commit e20a1ff (div_range_count.py as in e3cfeab).
+The two failures seen at ss_125c_1v71 after the secondary was resized were faults of the measurement, not of the divider (doc/failures/divider-slow-corner-after-secondary.md). Runs: div_tank at the three corners on commit 8308653, div_margin and div_range on commit e20a1ff. The start-up bench was rerun at the three corners on the cells of commit 74e6546, which this work leaves unchanged, and tail_off_count (silent_divider) read 0 at each.
 
 | Bench | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| div_tank (three 100 ns runs), CPU | 122 s | 152 s | 126 s |
+| div_tank (four 100 ns runs), CPU | 233 s | 238 s | 251 s |
 | div_margin (sixteen 64 ns runs), CPU | 316 s | 371 s | 343 s |
 | div_range, CPU | 185 s | 192 s | 206 s |
+| startup, CPU | 567 s | 533 s | 577 s |
 
 ## Limitations
 

@@ -21,4 +21,4 @@ The fix belongs in benches/loop_start.inc: read div_t1 and div_t2 from a window 
 
 ## Margin
 
-The divider needs 0.10 V peak per side at 5.5 GHz and 0.07 V at 2.7 GHz at every corner, against 0.44 to 0.53 V of tank A swing (doc/divider.md, Input margin). No circuit was changed.
+The divider needs 0.10 V peak per side at 5.5 GHz and 0.07 V at 2.7 GHz at every corner, against 0.33 V of tank A swing or more (high mode, code 7, ss_125c_1v71; doc/divider.md, Input margin). No circuit was changed.
