@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from lock_settle import RUN_COLUMNS, loop_run, phase_errors, read_table, rising_edges, run_context
+from lock_settle import (RUN_COLUMNS, VI_TOLERANCE, loop_run, phase_errors, read_table, rising_edges,
+                         run_context)
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -52,10 +53,22 @@ def correction(errors, twin):
     return 100 * (twin[-1] - errors[-1]) / errors[0], twin[-1] - twin[0]
 
 
-def measure(data, twin_data, divide, close, vdd):
+def held(data, start, end, vi_start, tolerance=VI_TOLERANCE):
+    """Largest departure of vi from its start value between start and end; over tolerance fails."""
+    span = (data[:, 0] >= start) & (data[:, 0] <= end)
+    if not span.any():
+        raise ValueError("no samples of vi in the ten cycles")
+    miss = float(np.max(np.abs(data[span, 3] - vi_start)))
+    if miss > tolerance:
+        raise ValueError(f"vi of the twin moves {miss * 1e3:.1f} mV from its start value, more than {tolerance * 1e3:.0f} mV")
+    return miss
+
+
+def measure(data, twin_data, divide, close, vdd, vi_start):
     time, lo, supply, tank = data[:, 0], data[:, 6], data[:, 7], data[:, 5]
     ref_times, errors, div_edges = ten_cycles(data, close, vdd)
-    _, twin, _ = ten_cycles(twin_data, close, vdd)
+    twin_times, twin, _ = ten_cycles(twin_data, close, vdd)
+    twin_vi_miss = held(twin_data, close, twin_times[-1], vi_start)
     own, drift = correction(errors, twin)
     end = ref_times[CYCLES]
 
@@ -69,6 +82,7 @@ def measure(data, twin_data, divide, close, vdd):
         "correction_pct": own,
         "raw_correction_pct": 100 * (1 - errors[-1] / errors[0]),
         "twin_drift_ps": drift * 1e12,
+        "twin_vi_miss_mv": twin_vi_miss * 1e3,
         "first_error_ps": errors[0] * 1e12,
         "last_error_ps": errors[-1] * 1e12,
         "twin_last_error_ps": twin[-1] * 1e12,
@@ -81,9 +95,14 @@ def main(argv=None):
     folder, vdd = run_context(argv)
     for mode, (name, divide) in MODES.items():
         start = loop_run(folder, f"cycles_run_m{mode}")
+        twin_start = loop_run(folder, f"cycles_twin_m{mode}")
+        if start["close_s"] != twin_start["close_s"] or start["vi_measured_v"] != twin_start["vi_measured_v"]:
+            raise ValueError(f"the {name}-mode run and its twin do not start alike")
         result = measure(read_run(os.path.join(folder, f"cycles_run_m{mode}.txt")),
-                         read_run(os.path.join(folder, f"cycles_twin_m{mode}.txt")), divide, start["close_s"], vdd)
+                         read_run(os.path.join(folder, f"cycles_twin_m{mode}.txt")), divide, start["close_s"], vdd,
+                         twin_start["vi_measured_v"])
         print(f"{name}_band_code = {int(start['code'])}")
+        print(f"{name}_vi_lock_v = {start['vi_lock_v']:.4f}")
         print(f"{name}_vi_start_v = {start['vi_measured_v']:.4f}")
         print(f"{name}_start_frequency_error_mhz = {(start['f_start_hz'] - divide * 150e6) / 1e6:.2f}")
         for key, value in result.items():

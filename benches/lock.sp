@@ -2,11 +2,12 @@
 .option num_threads=1
 
 * LOCK RUN
-* Calibrated code, vi 60 mV below its lock value and DIV 300 ps late at CLOSE,
-* then 0.8 us with the pumps on.
+* Calibrated code, vi 60 mV below its lock value and DIV 300 ps late, then
+* 0.8 us with the pumps on, in the transient that calibrated it.
 .control
 set run_names = ( lock_run )
 set run_modes = ( 1 )
+set run_kinds = ( 1 )
 set run_pumps = ( 1 )
 set run_vi_offset = ( -0.06 )
 set run_div_late = ( 300e-12 )

@@ -125,37 +125,60 @@ def read_records(path, names):
     return records
 
 
-RUNS_COLUMNS = ("name", "mode", "code", "vcm_v", "f_vcm_hz", "vi_second_v", "f_second_hz", "vi_third_v", "f_third_hz",
-                "vi_lock_v", "vi_start_v", "vi_measured_v", "f_start_hz", "ref_buffer_s", "div_next_s", "ref_start_s",
-                "close_s")
+RUNS_COLUMNS = ("name", "mode", "code", "vi_lock_v", "vi_set_v", "vi_measured_v", "f_start_hz", "f_start_tank_hz",
+                "ref_buffer_s", "div_next_s", "ref_start_s", "close_s")
+READINGS_COLUMNS = ("name", "mode", "stage", "end_s", "code", "vi_set_v", "vi_v", "f_fb_hz", "f_tank_hz")
+VI_TOLERANCE = 5e-3
+WINDOW = 100e-12
+LOCK_CYCLES = 64
 
 
 def loop_run(folder, name):
     found = [row for row in read_records(os.path.join(folder, "loop_runs.txt"), RUNS_COLUMNS) if row["name"] == name]
     if len(found) != 1:
         raise ValueError(f"loop_runs.txt: expected one run named {name}, found {len(found)}")
-    return found[0]
+    run = found[0]
+    if abs(run["vi_measured_v"] - run["vi_set_v"]) > VI_TOLERANCE:
+        raise ValueError(f"{name} started with vi at {run['vi_measured_v']:.4f} V, set to {run['vi_set_v']:.4f} V")
+    return run
 
 
-def readings(run, spacing=10e-3):
-    """The run's (vi, frequency) readings, leaving out any within spacing of an earlier one."""
+def run_readings(folder, name):
+    """The calibration and start readings that a run made, in order."""
+    found = [row for row in read_records(os.path.join(folder, "loop_readings.txt"), READINGS_COLUMNS)
+             if row["name"] == name]
+    if not found:
+        raise ValueError(f"loop_readings.txt: no reading of {name}")
+    return found
+
+
+def readings(rows, code, spacing=10e-3):
+    """(vi, fb frequency) of the readings on code, leaving out any within spacing of an earlier one."""
     kept = []
-    for vi, frequency in ((run["vcm_v"], run["f_vcm_hz"]), (run["vi_second_v"], run["f_second_hz"]),
-                          (run["vi_third_v"], run["f_third_hz"]), (run["vi_measured_v"], run["f_start_hz"])):
-        if all(abs(vi - other) >= spacing for other, _ in kept):
-            kept.append((vi, frequency))
+    for row in rows:
+        if int(row["code"]) == int(code) and all(abs(row["vi_v"] - other) >= spacing for other, _ in kept):
+            kept.append((row["vi_v"], row["f_fb_hz"]))
     return kept
+
+
+def in_window_tail(errors, window=WINDOW):
+    """Compared cycles at the end of the record whose |DIV - REF| stays inside the lock window."""
+    inside = np.abs(np.asarray(errors, float)) < window
+    if inside.all():
+        return len(inside)
+    return int(len(inside) - 1 - np.flatnonzero(~inside)[-1])
 
 
 def main(argv=None):
     folder, vdd = run_context(argv)
     target = 32 * 150e6
     start = loop_run(folder, "lock_run")
+    calibration = run_readings(folder, "lock_run")
     data = read_table(os.path.join(folder, "lock_run.txt"), RUN_COLUMNS)
     time, ref, div, vi = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
-    # LOCK VALUE FROM EVERY READING
-    vi_lock, slope, outside = lock_value(readings(start), target)
+    # LOCK VALUE FROM EVERY READING ON THE CODE
+    vi_lock, slope, outside = lock_value(readings(calibration, start["code"]), target)
     vi_start = start["vi_measured_v"]
 
     # PHASE ERROR AND VI
@@ -165,25 +188,42 @@ def main(argv=None):
         raise SystemExit("fewer than 20 compared edges after the pumps start")
     vi_end = float(vi[time > time[-1] - 10 * PERIOD].mean())
     returned = 100 * (vi_end - vi_start) / (vi_lock - vi_start)
+    tail_cycles = in_window_tail(errors[pumped])
 
     # SETTLING TAIL: the second half of the pumped record
     tail_start = start["close_s"] + (time[-1] - start["close_s"]) / 2
     tail = ref_times >= tail_start
     tau, final, rms = tail_fit(ref_times[tail], errors[tail])
 
+    # CALIBRATION BESIDE THE FIRST REFERENCE CYCLES
+    div_edges = rising_edges(time, div, vdd / 2)
+    print("calibration readings: stage, code, vi (V), fb (GHz), tank (GHz)")
+    for row in calibration:
+        print(f"  {int(row['stage'])} {int(row['code'])} {row['vi_v']:.4f} {row['f_fb_hz'] / 1e9:.5f} {row['f_tank_hz'] / 1e9:.5f}")
+    print("first reference cycles after CLOSE: REF edge (ns), DIV - REF (ps), fb over two periods (GHz)")
+    for edge, error in list(zip(ref_times[pumped], errors[pumped]))[:6]:
+        index = int(np.argmin(np.abs(div_edges - edge - error)))
+        later = div_edges[index:index + 3]
+        carrier = 2 * 32 / (later[2] - later[0]) / 1e9 if len(later) == 3 else float("nan")
+        print(f"  {edge * 1e9:.2f} {error * 1e12:.1f} {carrier:.5f}")
+    print(f"the lock run {'had' if tail_cycles >= LOCK_CYCLES else 'had not'} settled: "
+          f"{tail_cycles} compared cycles inside 100 ps at the end")
+
     print(f"band_code = {int(start['code'])}")
-    print(f"vcm_v = {start['vcm_v']:.4f}")
-    print(f"vi_lock_first_v = {start['vi_lock_v']:.4f}")
+    print(f"vi_lock_calibrated_v = {start['vi_lock_v']:.4f}")
     print(f"vi_lock_v = {vi_lock:.4f}")
     print(f"vi_lock_extrapolated = {int(outside)}")
     print(f"kvi_mhz_per_v = {slope / 1e6:.1f}")
     print(f"vi_start_v = {vi_start:.4f}")
+    print(f"vi_start_miss_mv = {(vi_start - start['vi_set_v']) * 1e3:.2f}")
     print(f"vi_offset_mv = {(vi_start - vi_lock) * 1e3:.1f}")
     print(f"start_frequency_error_mhz = {(start['f_start_hz'] - target) / 1e6:.2f}")
     print(f"vi_end_v = {vi_end:.4f}")
     print(f"vi_return_pct = {returned:.2f}")
     print(f"first_error_ps = {errors[pumped][0] * 1e12:.2f}")
     print(f"settled_ps = {settled(errors) * 1e12:.2f}")
+    print(f"settled_cycles = {tail_cycles}")
+    print(f"settled = {int(tail_cycles >= LOCK_CYCLES)}")
     print(f"tail_tau_ns = {tau * 1e9:.1f}")
     print(f"converged_error_ps = {final * 1e12:.2f}")
     print(f"tail_fit_rms_ps = {rms * 1e12:.2f}")

@@ -2,7 +2,20 @@
 .include $ROOT/spice/vco.spice
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/synth.spice
-.param high=1 fref=150e6 vco_at=2n
+.param high=1 fref=150e6 kick_at=1n
+
+* PRESET CODE AND VI BY CORNER
+* The three signoff corners are told apart by their coil Q (10 at ss, 12 at ff),
+* which travels with the passive corner. The values are the lock points of the
+* model bench; the calibration moves the code where they miss. A run that
+* reuses a calibration sets code_set and vi_set.
+.param slow={coil_q < 10.5} fast={coil_q > 11.5}
+.param code_table={high ? (slow ? 1 : (fast ? 4 : 2)) : (slow ? 0 : (fast ? 3 : 0))}
+.param vi_table={high ? (slow ? 1.06 : (fast ? 0.86 : 0.94)) : (slow ? 0.91 : (fast ? 0.93 : 0.88))}
+.param code_set=-1 vi_set=-1
+.param code={code_set < 0 ? code_table : code_set}
+.param vi_start={vi_set < 0 ? vi_table : vi_set}
+.param bit2={floor(code / 4)} bit1={floor(code / 2) - 2 * floor(code / 4)} bit0={code - 2 * floor(code / 2)}
 
 vdd vdd 0 {vdd}
 
@@ -11,25 +24,23 @@ vref ref_src 0 pulse(0 {vdd} 0 200p 200p {0.5/fref-200p} {1/fref})
 rref ref_src ref_in 50
 cpad ref_in 0 200f
 
-* CONTROL LEVELS: code 4, high or low mode, N = 32 with ext low, N = 16 with ext high, Ip trim 320 uA
-* The code, the preset, the pump enable and the vi start gate are 4-point PWL
-* sources, so that the run can move them with alter while it is stopped.
-vband0 band0 0 pwl(0 0 1n 0 2n 0 1 0)
-vband1 band1 0 pwl(0 0 1n 0 2n 0 1 0)
-vband2 band2 0 pwl(0 {vdd} 1n {vdd} 2n {vdd} 1 {vdd})
-vpreset preset 0 pwl(0 {vdd} 1n {vdd} 2n {vdd} 1 {vdd})
+* CONTROL LEVELS: high or low mode, N = 32 with ext low, N = 16 with ext high, Ip trim 320 uA
+* The code, the pump enable and the vi start gate are 4-point PWL sources, so
+* that the run can move them with alter while it is stopped.
+vband0 band0 0 pwl(0 {vdd*bit0} 1n {vdd*bit0} 2n {vdd*bit0} 1 {vdd*bit0})
+vband1 band1 0 pwl(0 {vdd*bit1} 1n {vdd*bit1} 2n {vdd*bit1} 1 {vdd*bit1})
+vband2 band2 0 pwl(0 {vdd*bit2} 1n {vdd*bit2} 2n {vdd*bit2} 1 {vdd*bit2})
 vpump en_pump 0 pwl(0 0 1n 0 2n 0 1 0)
+vpreset preset 0 0
 vmode mode 0 {vdd*high}
 vext ext 0 {vdd*(1-high)}
 vprog prog 0 0
 vtrim1 trim1 0 {vdd}
 vrst rst_n 0 {vdd}
 
-* ENABLES
-* The bias is on from the operating point, as at the end of BIAS, and the
-* oscillator starts from rest at vco_at, as in START.
+* ENABLES: bias and oscillator on from the operating point, as at the end of START
 ven en 0 {vdd}
-ven_vco en_vco 0 pwl(0 0 {vco_at} 0 {vco_at+100p} {vdd})
+ven_vco en_vco 0 {vdd}
 
 xsynth ref_in lo_p lo_n clk_ctl clk_cnt out_of_window
 + band0 band1 band2 mode prog prog prog prog prog ext prog trim1
@@ -45,24 +56,23 @@ cwin out_of_window 0 5f
 * VI START GATE
 * A transmission gate from a bench level to vi, like the filter's preset gate
 * with a PMOS three times wider, because the NMOS barely conducts above 0.9 V.
-* It sets vi for the two calibration readings and for the start value, so that
-* vcm never carries the charge of C_I. It opens over 3 ns, which sends most of
-* its channel charge back to the bench level.
-vstart_level start_level 0 pwl(0 0.9 1n 0.9 2n 0.9 1 0.9)
-vstart_on start_on 0 pwl(0 0 1n 0 2n 0 1 0)
-vstart_off start_off 0 pwl(0 {vdd} 1n {vdd} 2n {vdd} 1 {vdd})
+* It is on at the operating point, so vi starts at the level with no .ic, and it
+* sets vi for every calibration reading. It opens over 3 ns before the run's
+* start reading, which sends most of its channel charge back to the level.
+vstart_level start_level 0 pwl(0 {vi_start} 1n {vi_start} 2n {vi_start} 1 {vi_start})
+vstart_on start_on 0 pwl(0 {vdd} 1n {vdd} 2n {vdd} 1 {vdd})
+vstart_off start_off 0 pwl(0 0 1n 0 2n 0 1 0)
 xstart_n xsynth.vi start_on start_level 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xstart_p start_level start_off xsynth.vi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * TANK KICK
-* The enable step is symmetric, so a 20 ps current pulse 20 ns after it gives
-* the coils their first current, in the selected mode's pattern (tank B against
-* tank A in the high mode, with it in the low mode).
-ikick_ap 0 xsynth.a_p pwl(0 0 {vco_at+20n} 0 {vco_at+20.01n} 3m {vco_at+20.03n} 3m {vco_at+20.04n} 0)
-ikick_an xsynth.a_n 0 pwl(0 0 {vco_at+20n} 0 {vco_at+20.01n} 3m {vco_at+20.03n} 3m {vco_at+20.04n} 0)
-ikick_bp xsynth.b_p 0 pwl(0 0 {vco_at+20n} 0 {vco_at+20.01n} {0.5m*(2*high-1)} {vco_at+20.03n} {0.5m*(2*high-1)} {vco_at+20.04n} 0)
-ikick_bn 0 xsynth.b_n pwl(0 0 {vco_at+20n} 0 {vco_at+20.01n} {0.5m*(2*high-1)} {vco_at+20.03n} {0.5m*(2*high-1)} {vco_at+20.04n} 0)
-.ic v(xsynth.vi)=0.9 v(xsynth.vp)=0.9
+* The core rests balanced at its operating point, so a 20 ps current pulse at
+* 1 ns gives the coils their first current, in the selected mode's pattern
+* (tank B against tank A in the high mode, with it in the low mode).
+ikick_ap 0 xsynth.a_p pwl(0 0 {kick_at} 0 {kick_at+10p} 3m {kick_at+30p} 3m {kick_at+40p} 0)
+ikick_an xsynth.a_n 0 pwl(0 0 {kick_at} 0 {kick_at+10p} 3m {kick_at+30p} 3m {kick_at+40p} 0)
+ikick_bp xsynth.b_p 0 pwl(0 0 {kick_at} 0 {kick_at+10p} {0.5m*(2*high-1)} {kick_at+30p} {0.5m*(2*high-1)} {kick_at+40p} 0)
+ikick_bn 0 xsynth.b_n pwl(0 0 {kick_at} 0 {kick_at+10p} {0.5m*(2*high-1)} {kick_at+30p} {0.5m*(2*high-1)} {kick_at+40p} 0)
 
 * SAVED NODES
 .save v(xsynth.a_p) v(xsynth.a_n) v(xsynth.vi) v(xsynth.vp) v(xsynth.ref) v(xsynth.fb)
@@ -73,18 +83,30 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* LOOP RUNS
-* One transient a run. It stops for every reading, and each source that it
-* moves with alter changes 0.1 ns after the stop, so the part already computed
-* keeps its values.
-echo "name mode stage end_s code vi_v f_first_hz f_second_hz" > loop_search.txt
-echo "name mode code vcm_v f_vcm_hz vi_second_v f_second_hz vi_third_v f_third_hz vi_lock_v vi_start_v vi_measured_v f_start_hz ref_buffer_s div_next_s ref_start_s close_s" > loop_runs.txt
+* RUN KINDS
+* 0: calibration alone; 1: calibration, then the start and CLOSE in the same
+* transient; 2: the start and CLOSE from the operating point with the code and vi
+* of the last calibration. Each run is one transient that stops for every
+* reading; each source that it moves with alter changes 0.1 ns after the stop,
+* so the part already computed keeps its values.
+set first_settle = 30e-9
+set window = 20.5e-9
+set vi_settle = 16e-9
+set code_settle = 12e-9
+set vi_tolerance = 5e-3
+set f_tolerance = 1.5e-4
+set cal_code = -1
+set cal_vi = 0
+set cal_mode = -1
+echo "name mode stage end_s code vi_set_v vi_v f_fb_hz f_tank_hz" > loop_readings.txt
+echo "name mode code vi_lock_v vi_set_v vi_measured_v f_start_hz f_start_tank_hz ref_buffer_s div_next_s ref_start_s close_s" > loop_runs.txt
 set run = 0
 repeat $#run_names
   let next = $run + 1
   set run = $&next
   set name_value = $run_names[$run]
   set mode_value = $run_modes[$run]
+  set kind_value = $run_kinds[$run]
   set pumps_value = $run_pumps[$run]
   set offset_value = $run_vi_offset[$run]
   set late_value = $run_div_late[$run]
@@ -92,187 +114,267 @@ repeat $#run_names
   let divide = 16 + 16 * $mode_value
   let step = 128e-12 / divide
   set step_value = $&step
-  let crossings = 1.5 * divide + 1
-  set crossings_value = $&crossings
-  let middle = 0.75 * divide + 1
-  set middle_value = $&middle
+  let tank_crossings = 2 * divide + 1
+  set tank_crossings_value = $&tank_crossings
 
+  * PRESET: table values, or the last calibration of this mode with the run's offset
   alterparam high = $mode_value
+  alterparam code_set = -1
+  alterparam vi_set = -1
+  let stage = 0
+  let first_stop = 1n + $first_settle + $window
+  if $kind_value eq 2
+    if $cal_mode ne $mode_value
+      echo "Error: run $name_value has no calibration of mode $mode_value before it"
+      quit 1
+    end
+    let vi_from_cal = $cal_vi + $offset_value
+    alterparam code_set = $cal_code
+    alterparam vi_set = $&vi_from_cal
+    let stage = -1
+    let first_stop = 1n + $first_settle
+  end
   reset
   delete all
-  stop when time = 0.25u
-  tran $step_value 3u 0 $step_value
+  stop when time = $&first_stop
+  tran $step_value 2u 0 $step_value
 
+  * OPERATING POINT CHECK
   let level = v(vdd)[0]
   let half = level / 2
-  let target = (16 + 16 * $mode_value) * 150e6
-  let periods = 12 + 12 * $mode_value
+  let vi_zero = v(xsynth.vi)[0]
+  let vi_level = v(start_level)[0]
+  if abs(vi_zero - vi_level) > $vi_tolerance
+    echo "Error: run $name_value starts with vi at $&vi_zero V, set to $&vi_level V at the operating point"
+    quit 1
+  end
+  let code = floor(v(band0)[0] / level + 0.5) + 2 * floor(v(band1)[0] / level + 0.5) + 4 * floor(v(band2)[0] / level + 0.5)
+  let target = divide * 150e6
+  let kvi_guess = 130e6 + 220e6 * $mode_value
   let period = 1 / 150e6
   let pumps = $pumps_value
   let offset = $offset_value
   let late = $late_value
   let after = $after_value
-  let low = 0
-  let top = 7
-  let code = 4
-  let best = -1
-  let f_code = vector(8) * 0
-  let probes = 0
-  let stage = 0
+  let code_steps = 0
+  let vi_readings = 0
+  let vi_last = 0
+  let f_last = 0
+  let vi_lock = 0
+  let vi_next = vi_level
+
   while stage < 4
-    * CARRIER OVER THE LAST 12 NS
     let vd = v(xsynth.a_p) - v(xsynth.a_n)
     let now = time[length(time) - 1]
-    let start = now - 12n
-    meas tran read_t1 when vd=0 rise=1 td=$&start
-    meas tran read_t2 when vd=0 rise=$middle_value td=$&start
-    meas tran read_t3 when vd=0 rise=$crossings_value td=$&start
-    meas tran read_vi avg v(xsynth.vi) from=$&start to=$&now
-    let f_first = periods / (read_t2 - read_t1)
-    let f_second = periods / (read_t3 - read_t2)
-    let f_read = 2 * periods / (read_t3 - read_t1)
-    echo "$name_value $mode_value $&stage $&now $&code $&read_vi $&f_first $&f_second" >> loop_search.txt
-    let settle = 20n
+    let start = now - $window
+    let settle = $vi_settle + $window
 
-    * SEARCH: largest code at or above N fref, then its slower neighbour
-    if stage eq 0
-      let f_code[code] = f_read
-      let vcm_level = read_vi
-      let probes = probes + 1
-      if low <= top
-        if f_read >= target
-          let best = code
-          let low = code + 1
-        else
-          let top = code - 1
-        end
-      end
-      if low <= top
-        let code = floor((low + top + 1) / 2)
-      else
-        let code = best + 1
-        if best < 0
-          let code = 0
-        end
-        if best eq 7
-          let code = 7
-        end
-        if f_code[code] > 0
-          * nearer of the best code and its neighbour
-          if best < 0
-            let best = 0
-          end
-          if best < 7
-            if target - f_code[best + 1] < f_code[best] - target
-              let best = best + 1
-            end
-          end
-          let code = best
-          let f_vcm = f_code[best]
-          let stage = 1
-          let vi_second = vcm_level - 0.2
-          if f_vcm < target
-            let vi_second = vcm_level + 0.2
-          end
-          let vi_next = vi_second
-          let t_on = now + 0.1n
-          let t_high = now + 0.2n
-          let t_gate = now + 0.3n
-          let t_gate_high = now + 0.4n
-          alter @vpreset[pwl] = [ 0 $&level $&t_on $&level $&t_high 0 1 0 ]
-          alter @vstart_on[pwl] = [ 0 0 $&t_gate 0 $&t_gate_high $&level 1 $&level ]
-          alter @vstart_off[pwl] = [ 0 $&level $&t_gate $&level $&t_gate_high 0 1 0 ]
-        end
-      end
-      if probes >= 6
-        echo "band search did not end in six readings" > loop_failed.txt
+    * READING: carrier over two fb periods and over 2N tank cycles, vi over the window
+    * Two fb periods, because the divider's delay alternates by a few ps from one
+    * fb edge to the next.
+    if stage >= 0
+      let fb_t1 = -1
+      let fb_t2 = -1
+      let tank_t1 = -1
+      let tank_t2 = -1
+      meas tran fb_t1 when v(xsynth.fb)=$&half rise=1 td=$&start
+      meas tran fb_t2 when v(xsynth.fb)=$&half rise=3 td=$&start
+      if fb_t2 <= fb_t1
+        echo "Error: run $name_value gives fewer than three fb edges from $&start s to $&now s (mode $mode_value, code $&code)"
         quit 1
       end
+      meas tran tank_t1 when vd=0 rise=1 td=$&start
+      meas tran tank_t2 when vd=0 rise=$tank_crossings_value td=$&start
+      if tank_t2 <= tank_t1
+        echo "Error: run $name_value gives no tank cycles from $&start s to $&now s"
+        quit 1
+      end
+      let f_fb = 2 * divide / (fb_t2 - fb_t1)
+      let f_tank = 2 * divide / (tank_t2 - tank_t1)
+      if abs(f_fb / f_tank - 1) > 0.01
+        echo "Error: run $name_value: fb gives $&f_fb Hz times N but the tank runs at $&f_tank Hz, so the divider miscounts"
+        quit 1
+      end
+      meas tran vi_mean avg v(xsynth.vi) from=$&start to=$&now
+      meas tran vi_top max v(xsynth.vi) from=$&start to=$&now
+      meas tran vi_bottom min v(xsynth.vi) from=$&start to=$&now
+      let vi_miss = abs(vi_top - vi_next)
+      if abs(vi_bottom - vi_next) > vi_miss
+        let vi_miss = abs(vi_bottom - vi_next)
+      end
+      if vi_miss > $vi_tolerance
+        echo "Error: run $name_value: vi reads $&vi_bottom to $&vi_top V from $&start s to $&now s, set to $&vi_next V"
+        quit 1
+      end
+      echo "$name_value $mode_value $&stage $&now $&code $&vi_next $&vi_mean $&f_fb $&f_tank" >> loop_readings.txt
+    end
+
+    if stage eq -1
+      * GATE OPENS after the first settling of a start from a calibration
+      let t_open = now + 0.1n
+      let t_open_low = now + 3.1n
+      alter @vstart_on[pwl] = [ 0 $&level $&t_open $&level $&t_open_low 0 1 0 ]
+      alter @vstart_off[pwl] = [ 0 0 $&t_open 0 $&t_open_low $&level 1 $&level ]
+      let stage = 2
+      let ready = t_open_low + 2n + $window
+      let settle = ceil((ready - period / 2 - 0.3n) / period) * period + period / 2 + 0.3n - now
     else
-      * VI READINGS ON THE CHOSEN CODE
-      if stage eq 1
-        let f_vi_second = f_read
-        let vi_second = read_vi
-        let stage = 2
-        let vi_next = vcm_level + (vi_second - vcm_level) * (target - f_vcm) / (f_vi_second - f_vcm)
-      else
-        if stage eq 2
-          let f_vi_third = f_read
-          let vi_third = read_vi
-          let stage = 3
-          * the pair of readings that brackets N fref, or the outer pair
-          let vi_lock = vi_third + (vi_second - vi_third) * (target - f_vi_third) / (f_vi_second - f_vi_third)
-          if (target - f_vi_third) * (target - f_vcm) < 0
-            let vi_lock = vi_third + (vcm_level - vi_third) * (target - f_vi_third) / (f_vcm - f_vi_third)
+      if stage eq 0
+        * CODE: move by one where the nominal Kvi puts the lock value outside 0.55 to 1.25 V
+        let estimate = vi_mean + (target - f_fb) / kvi_guess
+        let code_from = code
+        if code_steps < 3
+          if estimate > 1.25
+            if code > 0
+              let code = code - 1
+            end
           end
-          let vi_next = vi_lock + offset
-          let t_open = now + 16n
-          let t_open_low = now + 19n
-          alter @vstart_on[pwl] = [ 0 $&level $&t_open $&level $&t_open_low 0 1 0 ]
-          alter @vstart_off[pwl] = [ 0 0 $&t_open 0 $&t_open_low $&level 1 $&level ]
-          * stop while REF is low, so that moving it makes no step
-          let ready = now + 31n
-          let settle = ceil((ready - period / 2 - 0.3n) / period) * period + period / 2 + 0.3n - now
+          if estimate < 0.55
+            if code < 7
+              let code = code + 1
+            end
+          end
+        end
+        if code eq code_from
+          let stage = 1
+          let vi_last = vi_mean
+          let f_last = f_fb
+          * the second reading at least 30 mV from the first, inside 0.5 to 1.3 V
+          let vi_next = estimate
+          if abs(estimate - vi_mean) < 0.03
+            let vi_next = vi_mean + 0.03
+            if estimate < vi_mean
+              let vi_next = vi_mean - 0.03
+            end
+          end
+          if vi_next < 0.5
+            let vi_next = 0.5
+          end
+          if vi_next > 1.3
+            let vi_next = 1.3
+          end
         else
-          * PLACE REF AND CLOSE
-          let f_start = f_read
-          let vi_measured = read_vi
-          meas tran ref_cross when v(xsynth.ref)=$&half rise=1 td=$&start
-          let ref_buffer = ref_cross - floor(ref_cross / period) * period
-          meas tran div_t1 when v(xsynth.fb)=$&half rise=1 td=$&start
-          meas tran div_t2 when v(xsynth.fb)=$&half rise=2 td=$&start
-          let div_period = div_t2 - div_t1
-          let ahead = floor((now + 1.2n - div_t2) / div_period) + 1
-          let div_next = div_t2 + ahead * div_period
-          let ref_start = div_next - late - ref_buffer
-          let width = period / 2 - 200p
-          alter @vref[pulse] = [ 0 $&level $&ref_start 200p 200p $&width $&period ]
-          let close = now + 10n
-          let close_high = close + 100p
-          let pump_level = level * pumps
-          alter @vpump[pwl] = [ 0 0 $&close 0 $&close_high $&pump_level 1 $&pump_level ]
-          echo "$name_value $mode_value $&best $&vcm_level $&f_vcm $&vi_second $&f_vi_second $&vi_third $&f_vi_third $&vi_lock $&vi_next $&vi_measured $&f_start $&ref_buffer $&div_next $&ref_start $&close" >> loop_runs.txt
-          let stage = 4
-          let settle = close - now + after
+          let code_steps = code_steps + 1
+          let settle = $code_settle + $window
+        end
+      else
+        if stage eq 1
+          * VI: secant on the last two readings, until the carrier is within tolerance
+          let vi_readings = vi_readings + 1
+          let slope = (f_fb - f_last) / (vi_mean - vi_last)
+          if slope <= 0
+            echo "Error: run $name_value: vi does not tune the carrier ($&vi_last V gives $&f_last Hz, $&vi_mean V gives $&f_fb Hz)"
+            quit 1
+          end
+          let vi_lock = vi_mean + (target - f_fb) / slope
+          let vi_last = vi_mean
+          let f_last = f_fb
+          let vi_next = vi_lock
+          if abs(f_fb / target - 1) < $f_tolerance
+            let stage = 3
+          end
+          if vi_readings >= 3
+            let stage = 3
+          end
+          if stage eq 3
+            if vi_lock < 0.5
+              echo "Error: run $name_value: the lock value of vi, $&vi_lock V, is below the 0.5 to 1.3 V range on code $&code"
+              quit 1
+            end
+            if vi_lock > 1.3
+              echo "Error: run $name_value: the lock value of vi, $&vi_lock V, is above the 0.5 to 1.3 V range on code $&code"
+              quit 1
+            end
+            set cal_code = "$&code"
+            set cal_vi = "$&vi_lock"
+            set cal_mode = $mode_value
+            if $kind_value eq 0
+              let stage = 9
+            else
+              * START VALUE: held 16 ns, then the gate opens over 3 ns
+              let vi_next = vi_lock + offset
+              let t_open = now + 16n
+              let t_open_low = now + 19n
+              alter @vstart_on[pwl] = [ 0 $&level $&t_open $&level $&t_open_low 0 1 0 ]
+              alter @vstart_off[pwl] = [ 0 0 $&t_open 0 $&t_open_low $&level 1 $&level ]
+              let stage = 2
+              * stop while REF is low, so that moving it makes no step
+              let ready = t_open_low + 2n + $window
+              let settle = ceil((ready - period / 2 - 0.3n) / period) * period + period / 2 + 0.3n - now
+            end
+          end
+        else
+          if stage eq 2
+            if vi_lock eq 0
+              let vi_lock = $cal_vi
+            end
+            * PLACE REF AND CLOSE 2 NS BEFORE A REF EDGE
+            let ref_cross = -1
+            meas tran ref_cross when v(xsynth.ref)=$&half rise=1 td=$&start
+            if ref_cross < 0
+              echo "Error: run $name_value: no REF edge at the PFD from $&start s"
+              quit 1
+            end
+            let ref_buffer = ref_cross - floor(ref_cross / period) * period
+            let div_period = (fb_t2 - fb_t1) / 2
+            let ahead = floor((now + 1.2n - fb_t2) / div_period) + 1
+            let div_next = fb_t2 + ahead * div_period
+            let ref_start = div_next - late - ref_buffer
+            let width = period / 2 - 200p
+            alter @vref[pulse] = [ 0 $&level $&ref_start 200p 200p $&width $&period ]
+            let first_ref = div_next - late
+            if first_ref < now + 3n
+              let first_ref = first_ref + ceil((now + 3n - first_ref) / period) * period
+            end
+            let close = first_ref - 2n
+            let close_high = close + 100p
+            let pump_level = level * pumps
+            alter @vpump[pwl] = [ 0 0 $&close 0 $&close_high $&pump_level 1 $&pump_level ]
+            echo "$name_value $mode_value $&code $&vi_lock $&vi_next $&vi_mean $&f_fb $&f_tank $&ref_buffer $&div_next $&ref_start $&close" >> loop_runs.txt
+            let stage = 4
+            let settle = close - now + after
+          end
         end
       end
     end
 
-    * START GATE LEVEL FOR THE NEXT READING
-    if stage > 0
-      if stage < 4
-        let t_on = now + 0.1n
-        let t_high = now + 0.2n
-        let from = v(start_level)[length(time) - 1]
-        alter @vstart_level[pwl] = [ 0 $&from $&t_on $&from $&t_high $&vi_next 1 $&vi_next ]
+    * GATE LEVEL AND CODE FOR THE NEXT READING
+    if stage < 9
+      if stage >= 0
+        if stage < 3
+          let t_on = now + 0.1n
+          let t_high = now + 0.2n
+          let from = v(start_level)[length(time) - 1]
+          alter @vstart_level[pwl] = [ 0 $&from $&t_on $&from $&t_high $&vi_next 1 $&vi_next ]
+        end
       end
+      let b2_next = floor(code / 4)
+      let b1_next = floor((code - 4 * b2_next) / 2)
+      let b0_next = code - 4 * b2_next - 2 * b1_next
+      let t_on = now + 0.1n
+      let t_high = now + 0.2n
+      let b0_from = v(band0)[length(time) - 1]
+      let b1_from = v(band1)[length(time) - 1]
+      let b2_from = v(band2)[length(time) - 1]
+      let b0_to = level * b0_next
+      let b1_to = level * b1_next
+      let b2_to = level * b2_next
+      alter @vband0[pwl] = [ 0 $&b0_from $&t_on $&b0_from $&t_high $&b0_to 1 $&b0_to ]
+      alter @vband1[pwl] = [ 0 $&b1_from $&t_on $&b1_from $&t_high $&b1_to 1 $&b1_to ]
+      alter @vband2[pwl] = [ 0 $&b2_from $&t_on $&b2_from $&t_high $&b2_to 1 $&b2_to ]
+      let stop_at = now + settle
+      delete all
+      stop when time = $&stop_at
+      resume
     end
-
-    * CODE FOR THE NEXT READING
-    let b2_next = floor(code / 4)
-    let b1_next = floor((code - 4 * b2_next) / 2)
-    let b0_next = code - 4 * b2_next - 2 * b1_next
-    let t_on = now + 0.1n
-    let t_high = now + 0.2n
-    let b0_from = v(band0)[length(time) - 1]
-    let b1_from = v(band1)[length(time) - 1]
-    let b2_from = v(band2)[length(time) - 1]
-    let b0_to = level * b0_next
-    let b1_to = level * b1_next
-    let b2_to = level * b2_next
-    alter @vband0[pwl] = [ 0 $&b0_from $&t_on $&b0_from $&t_high $&b0_to 1 $&b0_to ]
-    alter @vband1[pwl] = [ 0 $&b1_from $&t_on $&b1_from $&t_high $&b1_to 1 $&b1_to ]
-    alter @vband2[pwl] = [ 0 $&b2_from $&t_on $&b2_from $&t_high $&b2_to 1 $&b2_to ]
-    let stop_at = now + settle
-    delete all
-    stop when time = $&stop_at
-    resume
   end
 
-  let vd = v(xsynth.a_p) - v(xsynth.a_n)
-  let lo = v(lo_p) - v(lo_n)
-  let supply = -i(vdd)
-  wrdata {$name_value}.txt v(xsynth.ref) v(xsynth.fb) v(xsynth.vi) v(xsynth.vp) vd lo supply
+  if stage eq 4
+    let vd = v(xsynth.a_p) - v(xsynth.a_n)
+    let lo = v(lo_p) - v(lo_n)
+    let supply = -i(vdd)
+    wrdata {$name_value}.txt v(xsynth.ref) v(xsynth.fb) v(xsynth.vi) v(xsynth.vp) vd lo supply
+  end
   delete all
   destroy all
 end

@@ -37,7 +37,7 @@ def ramp(first, last):
 
 
 def test_a_loop_removing_30_percent_with_a_still_twin():
-    result = cm.measure(synthetic(ramp(200e-12, 140e-12)), synthetic(np.full(11, 200e-12)), 32, CLOSE, 1.8)
+    result = cm.measure(synthetic(ramp(200e-12, 140e-12)), synthetic(np.full(11, 200e-12)), 32, CLOSE, 1.8, 0.0)
     assert result["count_error"] == 0
     assert result["first_error_ps"] == pytest.approx(200, abs=1)
     assert result["correction_pct"] == pytest.approx(30, abs=1)
@@ -48,31 +48,31 @@ def test_a_loop_removing_30_percent_with_a_still_twin():
 
 
 def test_a_loop_adding_30_percent_reads_negative():
-    result = cm.measure(synthetic(ramp(200e-12, 260e-12)), synthetic(np.full(11, 200e-12)), 32, CLOSE, 1.8)
+    result = cm.measure(synthetic(ramp(200e-12, 260e-12)), synthetic(np.full(11, 200e-12)), 32, CLOSE, 1.8, 0.0)
     assert result["correction_pct"] == pytest.approx(-30, abs=1)
 
 
 def test_a_drifting_twin_is_taken_out_in_both_directions():
     # the start drifts 100 ps later in ten cycles; the loop still takes 60 ps off that
-    removing = cm.measure(synthetic(ramp(200e-12, 240e-12)), synthetic(ramp(200e-12, 300e-12)), 32, CLOSE, 1.8)
+    removing = cm.measure(synthetic(ramp(200e-12, 240e-12)), synthetic(ramp(200e-12, 300e-12)), 32, CLOSE, 1.8, 0.0)
     assert removing["twin_drift_ps"] == pytest.approx(100, abs=1)
     assert removing["raw_correction_pct"] == pytest.approx(-20, abs=1)
     assert removing["correction_pct"] == pytest.approx(30, abs=1)
     # drifting 100 ps earlier, a loop that adds 60 ps reads -30%, although the raw error falls
-    adding = cm.measure(synthetic(ramp(200e-12, 160e-12)), synthetic(ramp(200e-12, 100e-12)), 32, CLOSE, 1.8)
+    adding = cm.measure(synthetic(ramp(200e-12, 160e-12)), synthetic(ramp(200e-12, 100e-12)), 32, CLOSE, 1.8, 0.0)
     assert adding["raw_correction_pct"] == pytest.approx(20, abs=1)
     assert adding["correction_pct"] == pytest.approx(-30, abs=1)
 
 
 def test_an_early_start_keeps_the_sign():
-    result = cm.measure(synthetic(ramp(-200e-12, -140e-12)), synthetic(ramp(-200e-12, -180e-12)), 16, CLOSE, 1.8)
+    result = cm.measure(synthetic(ramp(-200e-12, -140e-12)), synthetic(ramp(-200e-12, -180e-12)), 16, CLOSE, 1.8, 0.0)
     assert result["correction_pct"] == pytest.approx(20, abs=1)
 
 
 def test_a_wrong_ratio_shows_as_a_count_error():
     errors = np.full(11, 200e-12)
-    assert cm.measure(synthetic(errors, extra=1), synthetic(errors), 32, CLOSE, 1.8)["count_error"] == 1
-    assert cm.measure(synthetic(errors, divide=16), synthetic(errors), 32, CLOSE, 1.8)["count_error"] == 16
+    assert cm.measure(synthetic(errors, extra=1), synthetic(errors), 32, CLOSE, 1.8, 0.0)["count_error"] == 1
+    assert cm.measure(synthetic(errors, divide=16), synthetic(errors), 32, CLOSE, 1.8, 0.0)["count_error"] == 16
 
 
 def test_correction_refuses_a_zero_start_a_short_record_or_a_false_twin():
@@ -82,6 +82,18 @@ def test_correction_refuses_a_zero_start_a_short_record_or_a_false_twin():
         cm.correction(np.full(5, 1e-10), np.full(5, 1e-10))
     with pytest.raises(ValueError):
         cm.correction(np.full(11, 200e-12), np.full(11, 150e-12))
+
+
+def test_a_twin_whose_vi_moves_fails():
+    errors = np.full(11, 200e-12)
+    twin = synthetic(errors)
+    assert cm.measure(synthetic(errors), twin, 32, CLOSE, 1.8, 0.004)["twin_vi_miss_mv"] == pytest.approx(4)
+    twin[:, 3] = np.where(twin[:, 0] > CLOSE + 30e-9, 0.006, 0.0)
+    with pytest.raises(ValueError):
+        cm.measure(synthetic(errors), twin, 32, CLOSE, 1.8, 0.0)
+    twin[:, 3] = -twin[:, 3]
+    with pytest.raises(ValueError):
+        cm.measure(synthetic(errors), twin, 32, CLOSE, 1.8, 0.0)
 
 
 def test_read_run_refuses_garbled_files(tmp_path):

@@ -124,7 +124,15 @@ def test_read_table_refuses_garbled_files(tmp_path):
         ls.read_table(path, ls.RUN_COLUMNS)
 
 
-ROW = "lock_run 1 3 0.903 4.83e9 0.703 4.75e9 0.82 4.795e9 0.825 0.765 0.766 4.777e9 2.1e-10 5.1e-7 5.08e-7 5.2e-7"
+ROW = "lock_run 1 3 0.825 0.765 0.766 4.777e9 4.7772e9 2.1e-10 5.1e-7 5.08e-7 5.2e-7"
+READINGS = """name mode stage end_s code vi_set_v vi_v f_fb_hz f_tank_hz
+lock_run 1 0 5.15e-8 4 0.86 0.8598 4.70e9 4.70e9
+lock_run 1 0 8.4e-8 3 0.86 0.8601 4.83e9 4.83e9
+lock_run 1 1 1.2e-7 3 0.703 0.7031 4.75e9 4.75e9
+lock_run 1 1 1.6e-7 3 0.82 0.8199 4.795e9 4.795e9
+lock_run 1 2 2.0e-7 3 0.765 0.766 4.777e9 4.7772e9
+other 1 1 1.6e-7 3 0.9 0.9 4.9e9 4.9e9
+"""
 
 
 def test_read_records_keys_rows_by_header_and_refuses_damage(tmp_path):
@@ -149,13 +157,36 @@ def test_read_records_keys_rows_by_header_and_refuses_damage(tmp_path):
         ls.read_records(path, ls.RUNS_COLUMNS)
 
 
-def test_readings_drop_a_repeat_of_an_earlier_vi(tmp_path):
-    path = tmp_path / "loop_runs.txt"
-    path.write_text(" ".join(ls.RUNS_COLUMNS) + "\n" + ROW + "\n" + ROW.replace("lock_run", "repeat").replace("0.766", "0.905") + "\n")
-    first, second = ls.read_records(path, ls.RUNS_COLUMNS)
-    assert [vi for vi, _ in ls.readings(first)] == [0.903, 0.703, 0.82, 0.766]
-    assert [vi for vi, _ in ls.readings(second)] == [0.903, 0.703, 0.82]
-    vi, slope, outside = ls.lock_value(ls.readings(first), 4.8e9)
-    assert 0.82 < vi < 0.903
-    assert slope == pytest.approx((4.83e9 - 4.795e9) / (0.903 - 0.82))
+def test_a_start_away_from_its_set_vi_fails(tmp_path):
+    header = " ".join(ls.RUNS_COLUMNS)
+    (tmp_path / "loop_runs.txt").write_text(f"{header}\n{ROW}\n")
+    assert ls.loop_run(tmp_path, "lock_run")["vi_measured_v"] == pytest.approx(0.766)
+    for measured in ("0.7712", "0.7588"):
+        (tmp_path / "loop_runs.txt").write_text(f"{header}\n{ROW.replace(' 0.766 ', f' {measured} ')}\n")
+        with pytest.raises(ValueError):
+            ls.loop_run(tmp_path, "lock_run")
+    with pytest.raises(ValueError):
+        ls.loop_run(tmp_path, "cycles_run_m1")
+
+
+def test_readings_keep_the_run_and_code_and_drop_a_repeat(tmp_path):
+    (tmp_path / "loop_readings.txt").write_text(READINGS)
+    rows = ls.run_readings(tmp_path, "lock_run")
+    assert len(rows) == 5
+    assert [vi for vi, _ in ls.readings(rows, 3)] == [0.8601, 0.7031, 0.8199, 0.766]
+    assert [vi for vi, _ in ls.readings(rows, 4)] == [0.8598]
+    vi, slope, outside = ls.lock_value(ls.readings(rows, 3), 4.8e9)
+    assert 0.8199 < vi < 0.8601
+    assert slope == pytest.approx((4.83e9 - 4.795e9) / (0.8601 - 0.8199))
     assert not outside
+    with pytest.raises(ValueError):
+        ls.run_readings(tmp_path, "cycles_cal_m0")
+
+
+def test_in_window_tail_counts_back_from_the_end():
+    errors = np.array([300, 150, 90, 120, 60, 40, -30, 20, 10]) * 1e-12
+    assert ls.in_window_tail(errors) == 5
+    assert ls.in_window_tail(-errors) == 5
+    assert ls.in_window_tail(errors[::-1]) == 0
+    assert ls.in_window_tail(np.full(70, 99e-12)) == 70
+    assert ls.in_window_tail(np.append(np.full(70, 20e-12), 101e-12)) == 0
