@@ -74,6 +74,14 @@ ikick_an xsynth.a_n 0 pwl(0 0 {kick_at} 0 {kick_at+10p} 3m {kick_at+30p} 3m {kic
 ikick_bp xsynth.b_p 0 pwl(0 0 {kick_at} 0 {kick_at+10p} {0.5m*(2*high-1)} {kick_at+30p} {0.5m*(2*high-1)} {kick_at+40p} 0)
 ikick_bn 0 xsynth.b_n pwl(0 0 {kick_at} 0 {kick_at+10p} {0.5m*(2*high-1)} {kick_at+30p} {0.5m*(2*high-1)} {kick_at+40p} 0)
 
+* CORE OPERATING POINT
+* The core also solves with its tail bias and varactor ladder collapsed (tail
+* bias 0.35 V, tank near vdd), where the kick does not start it; gmin stepping
+* lands there at some vi. These guesses hold the solver to the biased core.
+.nodeset v(xsynth.xvco.xcore.bias_n)=0.82 v(xsynth.xvco.xcore.bias_f)=0.82 v(xsynth.xvco.xcore.bias_s)=0.82
+.nodeset v(xsynth.xvco.xcore.tail_run)=0.82 v(xsynth.xvco.xcore.var_g1)=1.24 v(xsynth.xvco.xcore.var_g2)=1.54
+.nodeset v(xsynth.a_p)=1.07 v(xsynth.a_n)=1.07 v(xsynth.b_p)=1.07 v(xsynth.b_n)=1.07
+
 * SAVED NODES
 .save v(xsynth.a_p) v(xsynth.a_n) v(xsynth.vi) v(xsynth.vp) v(xsynth.ref) v(xsynth.fb)
 .save v(lo_p) v(lo_n) v(vdd) i(vdd) v(band0) v(band1) v(band2) v(start_level)
@@ -146,6 +154,11 @@ repeat $#run_names
   let vi_level = v(start_level)[0]
   if abs(vi_zero - vi_level) > $vi_tolerance
     echo "Error: run $name_value starts with vi at $&vi_zero V, set to $&vi_level V at the operating point"
+    quit 1
+  end
+  let tank_zero = v(xsynth.a_p)[0]
+  if tank_zero > 0.8 * level
+    echo "Error: run $name_value: the core's operating point has the tank at $&tank_zero V, near vdd, so its tail is off"
     quit 1
   end
   let code = floor(v(band0)[0] / level + 0.5) + 2 * floor(v(band1)[0] / level + 0.5) + 4 * floor(v(band2)[0] / level + 0.5)
