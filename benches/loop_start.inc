@@ -97,12 +97,13 @@ set wr_vecnames
 * of the last calibration. Each run is one transient that stops for every
 * reading; each source that it moves with alter changes 0.1 ns after the stop,
 * so the part already computed keeps its values.
-set first_settle = 30e-9
+set first_settle = 15e-9
+set start_settle = 20e-9
 set window = 20.5e-9
-set vi_settle = 16e-9
+set vi_settle = 12e-9
 set code_settle = 12e-9
 set vi_tolerance = 5e-3
-set f_tolerance = 1.5e-4
+set f_tolerance = 5e-4
 set cal_code = -1
 set cal_vi = 0
 set cal_mode = -1
@@ -140,7 +141,7 @@ repeat $#run_names
     alterparam code_set = $cal_code
     alterparam vi_set = $&vi_from_cal
     let stage = -1
-    let first_stop = 1n + $first_settle
+    let first_stop = 1n + $start_settle
   end
   reset
   delete all
