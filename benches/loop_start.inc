@@ -8,13 +8,10 @@
 * The three signoff corners are told apart by their coil Q (10 at ss, 12 at ff),
 * which travels with the passive corner. The values are the lock points of the
 * model bench; the calibration moves the code where they miss. A run that
-* reuses a calibration sets code_set and vi_set.
+* reuses a calibration starts here too and moves to its code and vi at 0.1 ns.
 .param slow={coil_q < 10.5} fast={coil_q > 11.5}
-.param code_table={high ? (slow ? 1 : (fast ? 4 : 2)) : (slow ? 0 : (fast ? 3 : 0))}
-.param vi_table={high ? (slow ? 1.06 : (fast ? 0.86 : 0.94)) : (slow ? 0.91 : (fast ? 0.93 : 0.88))}
-.param code_set=-1 vi_set=-1
-.param code={code_set < 0 ? code_table : code_set}
-.param vi_start={vi_set < 0 ? vi_table : vi_set}
+.param code={high ? (slow ? 1 : (fast ? 4 : 2)) : (slow ? 0 : (fast ? 3 : 0))}
+.param vi_start={high ? (slow ? 1.06 : (fast ? 0.86 : 0.94)) : (slow ? 0.91 : (fast ? 0.93 : 0.88))}
 .param bit2={floor(code / 4)} bit1={floor(code / 2) - 2 * floor(code / 4)} bit0={code - 2 * floor(code / 2)}
 
 vdd vdd 0 {vdd}
@@ -126,10 +123,9 @@ repeat $#run_names
   let tank_crossings = 2 * divide + 1
   set tank_crossings_value = $&tank_crossings
 
-  * PRESET: table values, or the last calibration of this mode with the run's offset
+  * PRESET: table values at the operating point, whose solution the calibration
+  * has already shown to be the biased core
   alterparam high = $mode_value
-  alterparam code_set = -1
-  alterparam vi_set = -1
   let stage = 0
   let first_stop = 1n + $first_settle + $window
   if $kind_value eq 2
@@ -137,11 +133,8 @@ repeat $#run_names
       echo "Error: run $name_value has no calibration of mode $mode_value before it"
       quit 1
     end
-    let vi_from_cal = $cal_vi + $offset_value
-    alterparam code_set = $cal_code
-    alterparam vi_set = $&vi_from_cal
-    let stage = -1
-    let first_stop = 1n + $start_settle
+    let stage = -2
+    let first_stop = 50p
   end
   reset
   delete all
@@ -223,130 +216,139 @@ repeat $#run_names
       echo "$name_value $mode_value $&stage $&now $&code $&vi_next $&vi_mean $&f_fb $&f_tank" >> loop_readings.txt
     end
 
-    if stage eq -1
-      * GATE OPENS after the first settling of a start from a calibration
-      let t_open = now + 0.1n
-      let t_open_low = now + 3.1n
-      alter @vstart_on[pwl] = [ 0 $&level $&t_open $&level $&t_open_low 0 1 0 ]
-      alter @vstart_off[pwl] = [ 0 0 $&t_open 0 $&t_open_low $&level 1 $&level ]
-      let stage = 2
-      let ready = t_open_low + 2n + $window
-      let settle = ceil((ready - period / 2 - 0.3n) / period) * period + period / 2 + 0.3n - now
+    if stage eq -2
+      * CALIBRATED CODE AND VI, moved from the table's before the kick
+      let code = $cal_code
+      let vi_lock = $cal_vi
+      let vi_next = vi_lock + offset
+      let stage = -1
+      let settle = 1n + $start_settle - now
     else
-      if stage eq 0
-        * CODE: move by one where the nominal Kvi puts the lock value outside 0.55 to 1.25 V
-        let estimate = vi_mean + (target - f_fb) / kvi_guess
-        let code_from = code
-        if code_steps < 3
-          if estimate > 1.25
-            if code > 0
-              let code = code - 1
-            end
-          end
-          if estimate < 0.55
-            if code < 7
-              let code = code + 1
-            end
-          end
-        end
-        if code eq code_from
-          let stage = 1
-          let vi_last = vi_mean
-          let f_last = f_fb
-          * the second reading at least 30 mV from the first, inside 0.5 to 1.3 V
-          let vi_next = estimate
-          if abs(estimate - vi_mean) < 0.03
-            let vi_next = vi_mean + 0.03
-            if estimate < vi_mean
-              let vi_next = vi_mean - 0.03
-            end
-          end
-          if vi_next < 0.5
-            let vi_next = 0.5
-          end
-          if vi_next > 1.3
-            let vi_next = 1.3
-          end
-        else
-          let code_steps = code_steps + 1
-          let settle = $code_settle + $window
-        end
+      if stage eq -1
+        * GATE OPENS after the first settling of a start from a calibration
+        let t_open = now + 0.1n
+        let t_open_low = now + 3.1n
+        alter @vstart_on[pwl] = [ 0 $&level $&t_open $&level $&t_open_low 0 1 0 ]
+        alter @vstart_off[pwl] = [ 0 0 $&t_open 0 $&t_open_low $&level 1 $&level ]
+        let stage = 2
+        let ready = t_open_low + 2n + $window
+        let settle = ceil((ready - period / 2 - 0.3n) / period) * period + period / 2 + 0.3n - now
       else
-        if stage eq 1
-          * VI: secant on the last two readings, until the carrier is within tolerance
-          let vi_readings = vi_readings + 1
-          let slope = (f_fb - f_last) / (vi_mean - vi_last)
-          if slope <= 0
-            echo "Error: run $name_value: vi does not tune the carrier ($&vi_last V gives $&f_last Hz, $&vi_mean V gives $&f_fb Hz)"
-            quit 1
-          end
-          let vi_lock = vi_mean + (target - f_fb) / slope
-          let vi_last = vi_mean
-          let f_last = f_fb
-          let vi_next = vi_lock
-          if abs(f_fb / target - 1) < $f_tolerance
-            let stage = 3
-          end
-          if vi_readings >= 3
-            let stage = 3
-          end
-          if stage eq 3
-            if vi_lock < 0.5
-              echo "Error: run $name_value: the lock value of vi, $&vi_lock V, is below the 0.5 to 1.3 V range on code $&code"
-              quit 1
+        if stage eq 0
+          * CODE: move by one where the nominal Kvi puts the lock value outside 0.55 to 1.25 V
+          let estimate = vi_mean + (target - f_fb) / kvi_guess
+          let code_from = code
+          if code_steps < 3
+            if estimate > 1.25
+              if code > 0
+                let code = code - 1
+              end
             end
-            if vi_lock > 1.3
-              echo "Error: run $name_value: the lock value of vi, $&vi_lock V, is above the 0.5 to 1.3 V range on code $&code"
-              quit 1
+            if estimate < 0.55
+              if code < 7
+                let code = code + 1
+              end
             end
-            set cal_code = "$&code"
-            set cal_vi = "$&vi_lock"
-            set cal_mode = $mode_value
-            if $kind_value eq 0
-              let stage = 9
-            else
-              * START VALUE: held 16 ns, then the gate opens over 3 ns
-              let vi_next = vi_lock + offset
-              let t_open = now + 16n
-              let t_open_low = now + 19n
-              alter @vstart_on[pwl] = [ 0 $&level $&t_open $&level $&t_open_low 0 1 0 ]
-              alter @vstart_off[pwl] = [ 0 0 $&t_open 0 $&t_open_low $&level 1 $&level ]
-              let stage = 2
-              * stop while REF is low, so that moving it makes no step
-              let ready = t_open_low + 2n + $window
-              let settle = ceil((ready - period / 2 - 0.3n) / period) * period + period / 2 + 0.3n - now
+          end
+          if code eq code_from
+            let stage = 1
+            let vi_last = vi_mean
+            let f_last = f_fb
+            * the second reading at least 30 mV from the first, inside 0.5 to 1.3 V
+            let vi_next = estimate
+            if abs(estimate - vi_mean) < 0.03
+              let vi_next = vi_mean + 0.03
+              if estimate < vi_mean
+                let vi_next = vi_mean - 0.03
+              end
             end
+            if vi_next < 0.5
+              let vi_next = 0.5
+            end
+            if vi_next > 1.3
+              let vi_next = 1.3
+            end
+          else
+            let code_steps = code_steps + 1
+            let settle = $code_settle + $window
           end
         else
-          if stage eq 2
-            if vi_lock eq 0
-              let vi_lock = $cal_vi
-            end
-            * PLACE REF AND CLOSE 2 NS BEFORE A REF EDGE
-            let ref_cross = -1
-            meas tran ref_cross when v(xsynth.ref)=$&half rise=1 td=$&start
-            if ref_cross < 0
-              echo "Error: run $name_value: no REF edge at the PFD from $&start s"
+          if stage eq 1
+            * VI: secant on the last two readings, until the carrier is within tolerance
+            let vi_readings = vi_readings + 1
+            let slope = (f_fb - f_last) / (vi_mean - vi_last)
+            if slope <= 0
+              echo "Error: run $name_value: vi does not tune the carrier ($&vi_last V gives $&f_last Hz, $&vi_mean V gives $&f_fb Hz)"
               quit 1
             end
-            let ref_buffer = ref_cross - floor(ref_cross / period) * period
-            let div_period = (fb_t2 - fb_t1) / 2
-            let ahead = floor((now + 1.2n - fb_t2) / div_period) + 1
-            let div_next = fb_t2 + ahead * div_period
-            let ref_start = div_next - late - ref_buffer
-            let width = period / 2 - 200p
-            alter @vref[pulse] = [ 0 $&level $&ref_start 200p 200p $&width $&period ]
-            let first_ref = div_next - late
-            if first_ref < now + 3n
-              let first_ref = first_ref + ceil((now + 3n - first_ref) / period) * period
+            let vi_lock = vi_mean + (target - f_fb) / slope
+            let vi_last = vi_mean
+            let f_last = f_fb
+            let vi_next = vi_lock
+            if abs(f_fb / target - 1) < $f_tolerance
+              let stage = 3
             end
-            let close = first_ref - 2n
-            let close_high = close + 100p
-            let pump_level = level * pumps
-            alter @vpump[pwl] = [ 0 0 $&close 0 $&close_high $&pump_level 1 $&pump_level ]
-            echo "$name_value $mode_value $&code $&vi_lock $&vi_next $&vi_mean $&f_fb $&f_tank $&ref_buffer $&div_next $&ref_start $&close" >> loop_runs.txt
-            let stage = 4
-            let settle = close - now + after
+            if vi_readings >= 3
+              let stage = 3
+            end
+            if stage eq 3
+              if vi_lock < 0.5
+                echo "Error: run $name_value: the lock value of vi, $&vi_lock V, is below the 0.5 to 1.3 V range on code $&code"
+                quit 1
+              end
+              if vi_lock > 1.3
+                echo "Error: run $name_value: the lock value of vi, $&vi_lock V, is above the 0.5 to 1.3 V range on code $&code"
+                quit 1
+              end
+              set cal_code = "$&code"
+              set cal_vi = "$&vi_lock"
+              set cal_mode = $mode_value
+              if $kind_value eq 0
+                let stage = 9
+              else
+                * START VALUE: held 16 ns, then the gate opens over 3 ns
+                let vi_next = vi_lock + offset
+                let t_open = now + 16n
+                let t_open_low = now + 19n
+                alter @vstart_on[pwl] = [ 0 $&level $&t_open $&level $&t_open_low 0 1 0 ]
+                alter @vstart_off[pwl] = [ 0 0 $&t_open 0 $&t_open_low $&level 1 $&level ]
+                let stage = 2
+                * stop while REF is low, so that moving it makes no step
+                let ready = t_open_low + 2n + $window
+                let settle = ceil((ready - period / 2 - 0.3n) / period) * period + period / 2 + 0.3n - now
+              end
+            end
+          else
+            if stage eq 2
+              if vi_lock eq 0
+                let vi_lock = $cal_vi
+              end
+              * PLACE REF AND CLOSE 2 NS BEFORE A REF EDGE
+              let ref_cross = -1
+              meas tran ref_cross when v(xsynth.ref)=$&half rise=1 td=$&start
+              if ref_cross < 0
+                echo "Error: run $name_value: no REF edge at the PFD from $&start s"
+                quit 1
+              end
+              let ref_buffer = ref_cross - floor(ref_cross / period) * period
+              let div_period = (fb_t2 - fb_t1) / 2
+              let ahead = floor((now + 1.2n - fb_t2) / div_period) + 1
+              let div_next = fb_t2 + ahead * div_period
+              let ref_start = div_next - late - ref_buffer
+              let width = period / 2 - 200p
+              alter @vref[pulse] = [ 0 $&level $&ref_start 200p 200p $&width $&period ]
+              let first_ref = div_next - late
+              if first_ref < now + 3n
+                let first_ref = first_ref + ceil((now + 3n - first_ref) / period) * period
+              end
+              let close = first_ref - 2n
+              let close_high = close + 100p
+              let pump_level = level * pumps
+              alter @vpump[pwl] = [ 0 0 $&close 0 $&close_high $&pump_level 1 $&pump_level ]
+              echo "$name_value $mode_value $&code $&vi_lock $&vi_next $&vi_mean $&f_fb $&f_tank $&ref_buffer $&div_next $&ref_start $&close" >> loop_runs.txt
+              let stage = 4
+              let settle = close - now + after
+            end
           end
         end
       end
@@ -354,13 +356,11 @@ repeat $#run_names
 
     * GATE LEVEL AND CODE FOR THE NEXT READING
     if stage < 9
-      if stage >= 0
-        if stage < 3
-          let t_on = now + 0.1n
-          let t_high = now + 0.2n
-          let from = v(start_level)[length(time) - 1]
-          alter @vstart_level[pwl] = [ 0 $&from $&t_on $&from $&t_high $&vi_next 1 $&vi_next ]
-        end
+      if stage < 3
+        let t_on = now + 0.1n
+        let t_high = now + 0.2n
+        let from = v(start_level)[length(time) - 1]
+        alter @vstart_level[pwl] = [ 0 $&from $&t_on $&from $&t_high $&vi_next 1 $&vi_next ]
       end
       let b2_next = floor(code / 4)
       let b1_next = floor((code - 4 * b2_next) / 2)
