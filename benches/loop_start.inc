@@ -7,13 +7,14 @@
 * PRESET CODE AND VI BY CORNER
 * The three signoff corners are told apart by their coil Q (10 at ss, 12 at ff),
 * which travels with the passive corner. The values are the lock points of the
-* model bench, except the low mode at ff, which sits three codes lower since the
-* secondary was resized (2.50 GHz on code 3 at vi 0.93 V). The calibration moves
+* model bench, except the low mode at tt and ff, which the resized secondary
+* moved up by two and three codes (2.48 GHz on code 0 at tt and 2.50 GHz on
+* code 3 at ff, vi 0.88 and 0.93 V). The calibration moves
 * the code where they miss. A run that reuses a calibration starts here too and
 * moves to its code and vi at 0.1 ns.
 .param slow={coil_q < 10.5} fast={coil_q > 11.5}
-.param code={high ? (slow ? 1 : (fast ? 4 : 2)) : (slow ? 0 : (fast ? 6 : 0))}
-.param vi_start={high ? (slow ? 1.06 : (fast ? 0.86 : 0.94)) : (slow ? 0.91 : (fast ? 0.88 : 0.88))}
+.param code={high ? (slow ? 1 : (fast ? 4 : 2)) : (slow ? 0 : (fast ? 6 : 2))}
+.param vi_start={high ? (slow ? 1.06 : (fast ? 0.86 : 0.94)) : (slow ? 0.91 : (fast ? 0.88 : 0.84))}
 .param bit2={floor(code / 4)} bit1={floor(code / 2) - 2 * floor(code / 4)} bit0={code - 2 * floor(code / 2)}
 
 vdd vdd 0 {vdd}
@@ -73,17 +74,10 @@ ikick_an xsynth.a_n 0 pwl(0 0 {kick_at} 0 {kick_at+10p} 3m {kick_at+30p} 3m {kic
 ikick_bp xsynth.b_p 0 pwl(0 0 {kick_at} 0 {kick_at+10p} {0.5m*(2*high-1)} {kick_at+30p} {0.5m*(2*high-1)} {kick_at+40p} 0)
 ikick_bn 0 xsynth.b_n pwl(0 0 {kick_at} 0 {kick_at+10p} {0.5m*(2*high-1)} {kick_at+30p} {0.5m*(2*high-1)} {kick_at+40p} 0)
 
-* CORE OPERATING POINT
-* The core also solves with its tail bias and varactor ladder collapsed (tail
-* bias 0.35 V, tank near vdd), where the kick does not start it; gmin stepping
-* lands there at some vi. These guesses hold the solver to the biased core.
-.nodeset v(xsynth.xvco.xcore.bias_n)=0.82 v(xsynth.xvco.xcore.bias_f)=0.82 v(xsynth.xvco.xcore.bias_s)=0.82
-.nodeset v(xsynth.xvco.xcore.tail_run)=0.82 v(xsynth.xvco.xcore.var_g1)=1.24 v(xsynth.xvco.xcore.var_g2)=1.54
-.nodeset v(xsynth.a_p)=1.07 v(xsynth.a_n)=1.07 v(xsynth.b_p)=1.07 v(xsynth.b_n)=1.07
-
 * SAVED NODES
 .save v(xsynth.a_p) v(xsynth.a_n) v(xsynth.vi) v(xsynth.vp) v(xsynth.ref) v(xsynth.fb)
 .save v(lo_p) v(lo_n) v(vdd) i(vdd) v(band0) v(band1) v(band2) v(start_level)
+.save v(xsynth.xvco.xcore.bias_f) v(xsynth.ib_vco)
 
 .control
 set num_threads=1
@@ -106,6 +100,7 @@ set f_tolerance = 5e-4
 set cal_code = -1
 set cal_vi = 0
 set cal_mode = -1
+set vi_shifts = ( 3e-3 -3e-3 6e-3 )
 echo "name mode stage end_s code vi_set_v vi_v f_fb_hz f_tank_hz" > loop_readings.txt
 echo "name mode code vi_lock_v vi_set_v vi_measured_v f_start_hz f_start_tank_hz ref_buffer_s div_next_s ref_start_s close_s" > loop_runs.txt
 set run = 0
@@ -125,37 +120,67 @@ repeat $#run_names
   let tank_crossings = 2 * divide + 1
   set tank_crossings_value = $&tank_crossings
 
-  * PRESET: table values at the operating point, whose solution the calibration
-  * has already shown to be the biased core
-  alterparam high = $mode_value
-  let stage = 0
-  let first_stop = 1n + $first_settle + $window
   if $kind_value eq 2
     if $cal_mode ne $mode_value
       echo "Error: run $name_value has no calibration of mode $mode_value before it"
       quit 1
     end
-    let stage = -2
-    let first_stop = 50p
   end
-  reset
-  delete all
-  stop when time = $&first_stop
-  tran $step_value 2u 0 $step_value
 
-  * OPERATING POINT CHECK
-  let level = v(vdd)[0]
-  let half = level / 2
-  let vi_zero = v(xsynth.vi)[0]
-  let vi_level = v(start_level)[0]
-  if abs(vi_zero - vi_level) > $vi_tolerance
-    echo "Error: run $name_value starts with vi at $&vi_zero V, set to $&vi_level V at the operating point"
+  * OPERATING POINT: table code and vi, checked at 50 ps
+  * A solve that fails falls back to a state with the core's tail bias far below
+  * ibias and the tank near vdd, where the kick does not start it. Which vi fails
+  * changes by the millivolt, so the run retries with the gate level moved by
+  * 3 and 6 mV; the gate brings vi back to its value before the kick.
+  alterparam high = $mode_value
+  set attempt = 0
+  set started = 0
+  repeat 4
+  if $started eq 0
+    reset
+    if $attempt > 0
+      let shifted = $table_vi + $vi_shifts[$attempt]
+      alter @vstart_level[pwl] = [ 0 $&shifted 1n $&shifted 2n $&shifted 1 $&shifted ]
+    end
+    delete all
+    stop when time = 50p
+    tran $step_value 2u 0 $step_value
+    let level = v(vdd)[0]
+    let vi_zero = v(xsynth.vi)[0]
+    let vi_level = v(start_level)[0]
+    if $attempt eq 0
+      set table_vi = "$&vi_level"
+    end
+    let tank_zero = v(xsynth.a_p)[0]
+    let bias_miss = abs(v(xsynth.xvco.xcore.bias_f)[0] - v(xsynth.ib_vco)[0])
+    if abs(vi_zero - vi_level) > $vi_tolerance
+      echo "Error: run $name_value starts with vi at $&vi_zero V, set to $&vi_level V at the operating point"
+      quit 1
+    end
+    set started = 1
+    if tank_zero > 0.8 * level
+      set started = 0
+    end
+    if bias_miss > 0.02
+      set started = 0
+    end
+    if $started eq 0
+      echo "run $name_value: operating point with the core's tail bias $&bias_miss V off ibias and the tank at $&tank_zero V"
+      let next_attempt = $attempt + 1
+      set attempt = "$&next_attempt"
+    end
+  end
+  end
+  if $started eq 0
+    echo "Error: run $name_value: no operating point with the core biased in four tries"
     quit 1
   end
-  let tank_zero = v(xsynth.a_p)[0]
-  if tank_zero > 0.8 * level
-    echo "Error: run $name_value: the core's operating point has the tank at $&tank_zero V, near vdd, so its tail is off"
-    quit 1
+
+  let half = level / 2
+  let stage = -3
+  let first_stop = 1n + $first_settle + $window
+  if $kind_value eq 2
+    let stage = -2
   end
   let code = floor(v(band0)[0] / level + 0.5) + 2 * floor(v(band1)[0] / level + 0.5) + 4 * floor(v(band2)[0] / level + 0.5)
   let target = divide * 150e6
@@ -170,7 +195,7 @@ repeat $#run_names
   let vi_last = 0
   let f_last = 0
   let vi_lock = 0
-  let vi_next = vi_level
+  let vi_next = $table_vi
 
   while stage < 4
     let vd = v(xsynth.a_p) - v(xsynth.a_n)
@@ -354,6 +379,11 @@ repeat $#run_names
           end
         end
       end
+    end
+
+    if stage eq -3
+      let stage = 0
+      let settle = first_stop - now
     end
 
     * GATE LEVEL AND CODE FOR THE NEXT READING

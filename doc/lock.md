@@ -8,15 +8,15 @@ The benches start from the operating point with preset codes and voltages, as th
 
 At the operating point the bias and the oscillator are enabled, the pumps are off, the filter's preset is open, and the vi start gate holds vi at its level. The gate is a transmission gate from a bench source to vi, like the filter's preset gate with a PMOS three times wider (nfet_01v8 20/0.15 beside pfet_01v8_lvt 120/0.35), because the NMOS barely conducts above 0.9 V. vi therefore starts at a set voltage with no `.ic`, which is what failed at ff_m40c_1v89 in the first loop (doc/failures/lock-ic-fallback.md).
 
-The core has a second DC solution with its tail bias and varactor ladder collapsed (tail bias 0.35 V, tank at 1.74 V at tt_27c_1v80), where the kick does not start it. gmin stepping reached it with vi set to 0.986 V at tt. The fragment gives `.nodeset` guesses for the tail bias, the varactor references and the tank nodes, taken from the biased solution at the three corners, and the operating point then lands on the biased core at every vi tried (0.6 to 1.25 V at tt).
+The core has a second DC solution with its tail bias and varactor ladder collapsed (tail bias 0.35 V, tank at 1.74 V at tt_27c_1v80), where the kick does not start it (doc/failures/lock-core-operating-point.md). Which solution the solver reaches depends on the start vi by a millivolt, with gmin or with source stepping. The fragment gives `.nodeset` guesses for the tail bias, the varactor references and the tank nodes, and every run solves its operating point at the table's code and vi below, the point that its calibration has already shown to be the biased core. A cycles run that reuses a calibration moves its code and gate level 0.15 ns into the transient, before the kick. Every run checks the tank at t = 0 and stops with its own message when it sits above 0.8 vdd.
 
-The code and the first vi come from a table keyed on the corner. The deck sees the corner through signoff's parameters, and tells the three signoff corners apart by coil_q (10 at ss_125c_1v71, 12 at ff_m40c_1v89). The values are the lock points of the model bench:
+The code and the first vi come from a table keyed on the corner. The deck sees the corner through signoff's parameters, and tells the three signoff corners apart by coil_q (10 at ss_125c_1v71, 12 at ff_m40c_1v89). The values are the lock points of the model bench, except the low mode at ff_m40c_1v89, which the resized secondary moved up by three codes (2.500 GHz on code 3 at vi 0.93 V, 2.470 GHz on code 4):
 
 | Corner | High mode code, vi | Low mode code, vi |
 |---|---|---|
 | tt_27c_1v80 | 2, 0.94 V | 0, 0.88 V |
 | ss_125c_1v71 | 1, 1.06 V | 0, 0.91 V |
-| ff_m40c_1v89 | 4, 0.86 V | 3, 0.93 V |
+| ff_m40c_1v89 | 4, 0.86 V | 6, 0.88 V |
 
 A 20 ps current pulse at 1 ns gives the coils their first current in the selected mode's pattern (tank B against tank A in the high mode, with it in the low mode).
 
@@ -26,12 +26,12 @@ Each run is one transient that stops for every reading. A reading takes the carr
 
 | Step | Time | What the run does |
 |---|---|---|
-| first reading | 31 to 51.5 ns | On the table's code and vi. Where the nominal Kvi (350 MHz/V high, 130 MHz/V low) puts the lock value outside 0.55 to 1.25 V, the code moves by one and the reading is repeated 12 ns later, at most three times. |
-| vi readings | 36.5 ns each | The gate moves vi to the estimate, at least 30 mV from the first reading and inside 0.5 to 1.3 V, waits 16 ns and reads. Each further reading takes the secant of the last two, until the carrier is within 150 ppm of N fref or after three readings. |
-| start | 35 to 42 ns | The gate moves vi to the lock value plus the run's offset, holds it 16 ns and opens over 3 ns, which sends most of its channel charge back to the level. The carrier and vi are read once more, with REF low at the stop. |
-| CLOSE | 2 ns before a REF edge | REF was moved at the stop so that DIV lags it by the run's offset at the next DIV edge. The pumps are enabled. |
+| first reading | 16 to 36.5 ns | On the table's code and vi. Where the nominal Kvi (350 MHz/V high, 130 MHz/V low) puts the lock value outside 0.55 to 1.25 V, the code moves by one and the reading is repeated 12 ns later, at most three times. |
+| vi readings | 32.5 ns each | The gate moves vi to the estimate, at least 30 mV from the first reading and inside 0.5 to 1.3 V, waits 12 ns and reads. Each further reading takes the secant of the last two, until a reading is within 500 ppm of N fref or after three readings. The lock value is the secant's. |
+| start | 41.5 to 48 ns | The gate moves vi to the lock value plus the run's offset, holds it 16 ns and opens over 3 ns, which sends most of its channel charge back to the level. The carrier and vi are read once more, and the run stops while REF is low. |
+| CLOSE | 3 to 10 ns later | REF was moved at the stop so that DIV lags it by the run's offset at the next DIV edge. The pumps are enabled 2 ns before a REF edge. |
 
-With the model bench's lock points the first vi reading already lands within tolerance in the high mode at tt, and the calibration takes 88 ns. The lock bench calibrates in its own transient and goes on to CLOSE. The cycles bench runs the calibration alone once a mode, and then the twin and the pumped run each from the operating point with the calibrated code and vi set at the gate. These wait 30 ns after the kick, open the gate, read and close, so the two runs are identical up to CLOSE.
+The first reading comes while the carrier still settles (about 1 MHz in the first 40 ns from the operating point, 0.3 MHz after that), which moves the secant's slope a little but not the lock value, because the last reading lies within 500 ppm of the channel. The lock bench calibrates in its own transient and goes on to CLOSE. The cycles bench runs the calibration alone once a mode. The twin and the pumped run then each start from the same operating point, move to the calibrated code and vi before the kick, open the gate 20 ns after the kick, read and close, so the two runs are identical up to CLOSE.
 
 ## Checks
 
