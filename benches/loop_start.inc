@@ -91,7 +91,7 @@ set wr_vecnames
 * reading; each source that it moves with alter changes 0.1 ns after the stop,
 * so the part already computed keeps its values.
 set first_settle = 15e-9
-set start_settle = 20e-9
+set start_settle = 12e-9
 set window = 20.5e-9
 set vi_settle = 12e-9
 set code_settle = 12e-9

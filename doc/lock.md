@@ -8,13 +8,13 @@ The benches start from the operating point with preset codes and voltages, as th
 
 At the operating point the bias and the oscillator are enabled, the pumps are off, the filter's preset is open, and the vi start gate holds vi at its level. The gate is a transmission gate from a bench source to vi, like the filter's preset gate with a PMOS three times wider (nfet_01v8 20/0.15 beside pfet_01v8_lvt 120/0.35), because the NMOS barely conducts above 0.9 V. vi therefore starts at a set voltage with no `.ic`, which is what failed at ff_m40c_1v89 in the first loop (doc/failures/lock-ic-fallback.md).
 
-The core has a second DC solution with its tail bias and varactor ladder collapsed (tail bias 0.35 V, tank at 1.74 V at tt_27c_1v80), where the kick does not start it (doc/failures/lock-core-operating-point.md). Which solution the solver reaches depends on the start vi by a millivolt, with gmin or with source stepping. The fragment gives `.nodeset` guesses for the tail bias, the varactor references and the tank nodes, and every run solves its operating point at the table's code and vi below, the point that its calibration has already shown to be the biased core. A cycles run that reuses a calibration moves its code and gate level 0.15 ns into the transient, before the kick. Every run checks the tank at t = 0 and stops with its own message when it sits above 0.8 vdd.
+Where the operating point does not converge, ngspice falls back to a state with the core's tail bias far below ibias (0.28 V against 0.82 V at ss_125c_1v71) and the tank near vdd, where the kick does not start the core (doc/failures/lock-core-operating-point.md). Which start vi fails changes by the millivolt. Every run therefore stops at 50 ps and checks that vi sits at the gate's level, that the tank is below 0.8 vdd and that the tail bias is within 20 mV of ibias. A run that misses the last two is solved again with the gate level moved by +3, -3 and +6 mV, and stops with its own message after four tries. The gate brings vi back to its value 0.15 ns into the transient, before the kick.
 
-The code and the first vi come from a table keyed on the corner. The deck sees the corner through signoff's parameters, and tells the three signoff corners apart by coil_q (10 at ss_125c_1v71, 12 at ff_m40c_1v89). The values are the lock points of the model bench, except the low mode at ff_m40c_1v89, which the resized secondary moved up by three codes (2.500 GHz on code 3 at vi 0.93 V, 2.470 GHz on code 4):
+The code and the first vi come from a table keyed on the corner. The deck sees the corner through signoff's parameters, and tells the three signoff corners apart by coil_q (10 at ss_125c_1v71, 12 at ff_m40c_1v89). The values are the lock points of the model bench, except the low mode at tt_27c_1v80 and ff_m40c_1v89, which the resized secondary moved up by two and three codes (2.482 GHz on code 0 at vi 0.88 V at tt, 2.500 GHz on code 3 at vi 0.93 V at ff):
 
 | Corner | High mode code, vi | Low mode code, vi |
 |---|---|---|
-| tt_27c_1v80 | 2, 0.94 V | 0, 0.88 V |
+| tt_27c_1v80 | 2, 0.94 V | 2, 0.84 V |
 | ss_125c_1v71 | 1, 1.06 V | 0, 0.91 V |
 | ff_m40c_1v89 | 4, 0.86 V | 6, 0.88 V |
 
@@ -31,13 +31,13 @@ Each run is one transient that stops for every reading. A reading takes the carr
 | start | 41.5 to 48 ns | The gate moves vi to the lock value plus the run's offset, holds it 16 ns and opens over 3 ns, which sends most of its channel charge back to the level. The carrier and vi are read once more, and the run stops while REF is low. |
 | CLOSE | 3 to 10 ns later | REF was moved at the stop so that DIV lags it by the run's offset at the next DIV edge. The pumps are enabled 2 ns before a REF edge. |
 
-The first reading comes while the carrier still settles (about 1 MHz in the first 40 ns from the operating point, 0.3 MHz after that), which moves the secant's slope a little but not the lock value, because the last reading lies within 500 ppm of the channel. The lock bench calibrates in its own transient and goes on to CLOSE. The cycles bench runs the calibration alone once a mode. The twin and the pumped run then each start from the same operating point, move to the calibrated code and vi before the kick, open the gate 20 ns after the kick, read and close, so the two runs are identical up to CLOSE.
+The first reading comes while the carrier still settles (about 1 MHz in the first 40 ns from the operating point, 0.3 MHz after that), which moves the secant's slope a little but not the lock value, because the last reading lies within 500 ppm of the channel. The lock bench calibrates in its own transient and goes on to CLOSE. The cycles bench runs the calibration alone once a mode. The twin and the pumped run then each start from the calibration's operating point, move to the calibrated code and vi 0.15 ns into the transient, before the kick, open the gate 12 ns after the kick, read and close, so the two runs are identical up to CLOSE.
 
 ## Checks
 
 Every run fails with its own message, rather than giving a figure, when:
 
-- vi at t = 0 is more than 5 mV from the gate's level, or the tank's operating point is above 0.8 vdd (core off);
+- vi at t = 0 is more than 5 mV from the gate's level, or four solves of the operating point leave the core unbiased;
 - vi leaves its set value by more than 5 mV anywhere in a reading window, the start reading included (after the gate has opened);
 - a window has fewer than three fb edges or no tank cycles, or the fb and tank carriers disagree by more than 1%;
 - vi does not tune the carrier (a secant slope of zero or less), or the lock value lies outside 0.5 to 1.3 V;
