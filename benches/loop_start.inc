@@ -90,10 +90,14 @@ set wr_vecnames
 * of the last calibration. Each run is one transient that stops for every
 * reading; each source that it moves with alter changes 0.1 ns after the stop,
 * so the part already computed keeps its values.
-set first_settle = 15e-9
+
+* Settling before the first reading and after a vi step, low mode then high
+* mode. The low mode keeps the longer times: with 15 and 12 ns its transient
+* crawled after the second reading's stop at 69 ns at every corner.
+set first_settles = ( 30e-9 15e-9 )
 set start_settle = 12e-9
 set window = 20.5e-9
-set vi_settle = 12e-9
+set vi_settles = ( 16e-9 12e-9 )
 set code_settle = 12e-9
 set vi_tolerance = 5e-3
 set f_tolerance = 5e-4
@@ -119,6 +123,10 @@ repeat $#run_names
   set step_value = $&step
   let tank_crossings = 2 * divide + 1
   set tank_crossings_value = $&tank_crossings
+  let mode_index = $mode_value + 1
+  set mode_index_value = $&mode_index
+  set first_settle = $first_settles[$mode_index_value]
+  set vi_settle = $vi_settles[$mode_index_value]
 
   if $kind_value eq 2
     if $cal_mode ne $mode_value
@@ -409,6 +417,7 @@ repeat $#run_names
       alter @vband1[pwl] = [ 0 $&b1_from $&t_on $&b1_from $&t_high $&b1_to 1 $&b1_to ]
       alter @vband2[pwl] = [ 0 $&b2_from $&t_on $&b2_from $&t_high $&b2_to 1 $&b2_to ]
       let stop_at = now + settle
+      echo "run $name_value stage $&stage at $&now s, next stop $&stop_at s"
       delete all
       stop when time = $&stop_at
       resume
