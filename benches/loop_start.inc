@@ -124,9 +124,9 @@ repeat $#run_names
   let tank_crossings = 2 * divide + 1
   set tank_crossings_value = $&tank_crossings
   let mode_index = $mode_value + 1
-  set mode_index_value = $&mode_index
-  set first_settle = $first_settles[$mode_index_value]
-  set vi_settle = $vi_settles[$mode_index_value]
+  set slot = $&mode_index
+  set first_settle = $first_settles[$slot]
+  set vi_settle = $vi_settles[$slot]
 
   if $kind_value eq 2
     if $cal_mode ne $mode_value

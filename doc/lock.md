@@ -26,12 +26,12 @@ Each run is one transient that stops for every reading. A reading takes the carr
 
 | Step | Time | What the run does |
 |---|---|---|
-| first reading | 16 to 36.5 ns | On the table's code and vi. Where the nominal Kvi (350 MHz/V high, 130 MHz/V low) puts the lock value outside 0.55 to 1.25 V, the code moves by one and the reading is repeated 12 ns later, at most three times. |
-| vi readings | 32.5 ns each | The gate moves vi to the estimate, at least 30 mV from the first reading and inside 0.5 to 1.3 V, waits 12 ns and reads. Each further reading takes the secant of the last two, until a reading is within 500 ppm of N fref or after three readings. The lock value is the secant's. |
+| first reading | 16 to 36.5 ns high, 31 to 51.5 ns low | On the table's code and vi. Where the nominal Kvi (350 MHz/V high, 130 MHz/V low) puts the lock value outside 0.55 to 1.25 V, the code moves by one and the reading is repeated 12 ns later, at most three times. |
+| vi readings | 32.5 ns each high, 36.5 ns low | The gate moves vi to the estimate, at least 30 mV from the first reading and inside 0.5 to 1.3 V, waits 12 ns (16 ns in the low mode) and reads. Each further reading takes the secant of the last two, until a reading is within 500 ppm of N fref or after three readings. The lock value is the secant's. |
 | start | 41.5 to 48 ns | The gate moves vi to the lock value plus the run's offset, holds it 16 ns and opens over 3 ns, which sends most of its channel charge back to the level. The carrier and vi are read once more, and the run stops while REF is low. |
 | CLOSE | 3 to 10 ns later | REF was moved at the stop so that DIV lags it by the run's offset at the next DIV edge. The pumps are enabled 2 ns before a REF edge. |
 
-The first reading comes while the carrier still settles (about 1 MHz in the first 40 ns from the operating point, 0.3 MHz after that), which moves the secant's slope a little but not the lock value, because the last reading lies within 500 ppm of the channel. The lock bench calibrates in its own transient and goes on to CLOSE. The cycles bench runs the calibration alone once a mode. The twin and the pumped run then each start from the calibration's operating point, move to the calibrated code and vi 0.15 ns into the transient, before the kick, open the gate 12 ns after the kick, read and close, so the two runs are identical up to CLOSE.
+The low mode keeps the longer settling because with the high mode's times its transient crawled after the stop of the second reading at 69 ns, at all three corners (doc/failures/cycles-low-mode-stall.md). The first reading comes while the carrier still settles (about 1 MHz in the first 40 ns from the operating point, 0.3 MHz after that), which moves the secant's slope a little but not the lock value, because the last reading lies within 500 ppm of the channel. The lock bench calibrates in its own transient and goes on to CLOSE. The cycles bench runs the calibration alone once a mode. The twin and the pumped run then each start from the calibration's operating point, move to the calibrated code and vi 0.15 ns into the transient, before the kick, open the gate 12 ns after the kick, read and close, so the two runs are identical up to CLOSE.
 
 ## Checks
 
