@@ -73,3 +73,62 @@ The correction is the loop's own: what the pumped run gained on its twin over te
 The count, the power and the output swing are measured on the high-mode pumped run: the largest difference from N of the oscillator cycles between DIV edges, the mean supply power of the whole deck over the ten cycles at 4.80 GHz, and the peak-to-peak differential swing into the 150 fF per side of the mixer load.
 
 ## Results
+
+Every figure below is from the schematics with junction areas and estimated wire loads, run with `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER --out build/sim/BENCH.CORNER` in clones of this repository at the commit named. CPU is the user time of that command (`/usr/bin/time -v`), on a machine that ran four to six other simulations at the same time. The lock runs were made at commit d6daaa8. Commit fb9d834 changed the low mode's settling times and added progress lines to the log, and it runs the high-mode calibration and lock run exactly as d6daaa8 does.
+
+### Lock bench
+
+| Figure | tt_27c_1v80 | ff_m40c_1v89 |
+|---|---|---|
+| band code kept by the calibration | 2 | 4 |
+| calibration readings, vi and carrier on fb | 0.9400 V 4.78296 GHz, 0.9887 V 4.80080 GHz | 0.8600 V 4.77990 GHz, 0.9174 V 4.80078 GHz |
+| vi at lock (vi_lock_v) | 0.9865 V | 0.9153 V |
+| Kvi at lock, bracketing readings | 367 MHz/V | 364 MHz/V |
+| start vi less its set value (gate charge) | +1.8 mV | +1.1 mV |
+| start vi less vi_lock_v | -58.2 mV | -58.9 mV |
+| start carrier on fb less 4.80 GHz | -20.43 MHz | -19.75 MHz |
+| first compared error after CLOSE | 321.0 ps | 320.0 ps |
+| settled_ps (last ten cycles) | 16.85 ps | 14.32 ps |
+| compared cycles inside 100 ps at the end, settled | 103 of 120, yes | 104 of 120, yes |
+| tail time constant | 619 ns | 436 ns |
+| error the tail converges to | 4.0 ps | 4.9 ps |
+| vi at the end | 0.9705 V | 0.8987 V |
+| vi_return_pct | 72.5% | 71.8% |
+| CPU, calibration included | 21.8 min | 19.4 min |
+
+The carrier over the first reference cycles after CLOSE climbs from the start reading (4.7796 and 4.7803 GHz) through 4.80 GHz in the fifth cycle, so the error first grows to 416 and 375 ps, falls below 100 ps about 0.12 us after CLOSE, and then follows the integral path's slow tail. doc/lock_transient.png is the tt run (scripts/plot_lock.py).
+
+Before these, the same bench at commit 1b762bb (tt) and 1b9189d (ff), with 30 ns of settling before the first reading and 16 ns after a vi step, gave 16.98 ps and 72.9% at tt (18.1 CPU-min) and 14.61 ps and 72.7% at ff (17.8 CPU-min). The first loop's bench did not lock at ff (F12).
+
+### Cycles bench
+
+Runs at commit fb9d834. Power and swing are the high-mode pumped run at 4.80 GHz.
+
+| Figure | tt high | tt low | ss high | ss low | ff high | ff low |
+|---|---|---|---|---|---|---|
+| band code | 2 | 2 | 1 | 0 | 4 | 6 |
+| calibrated vi | 0.9865 V | 0.8135 V | 1.1112 V | 0.8984 V | 0.9153 V | 0.8737 V |
+| start vi (gate open) | 0.9887 V | 0.8143 V | 1.1146 V | 0.9005 V | 0.9168 V | 0.8748 V |
+| start carrier on fb less N fref | +0.65 MHz | +0.03 MHz | +1.86 MHz | +1.55 MHz | +0.05 MHz | -0.32 MHz |
+| count error | 0 | 0 | 0 | 0 | 0 | 0 |
+| first error | 172.4 ps | 197.1 ps | 166.6 ps | 194.2 ps | 176.6 ps | 206.8 ps |
+| error after ten cycles | 41.7 ps | 95.5 ps | 82.5 ps | 118.6 ps | 5.5 ps | 59.4 ps |
+| twin after ten cycles | 143.9 ps | 170.8 ps | 121.3 ps | 148.6 ps | 157.8 ps | 171.7 ps |
+| twin drift | -28.5 ps | -26.4 ps | -45.3 ps | -45.7 ps | -18.8 ps | -34.9 ps |
+| largest twin vi departure | 1.1 mV | 2.2 mV | 0.7 mV | 1.8 mV | 1.2 mV | 2.1 mV |
+| correction, twin taken out | 59.3% | 38.2% | 23.3% | 15.5% | 86.3% | 54.3% |
+| correction without the twin | 75.8% | 51.6% | 50.5% | 39.0% | 96.9% | 71.3% |
+| power | 20.82 mW | 19.94 mW | 19.65 mW | 18.79 mW | 21.68 mW | 20.78 mW |
+| output swing | 1.276 Vppd | 1.412 Vppd | 1.345 Vppd | 1.617 Vppd | 1.156 Vppd | 1.204 Vppd |
+| CPU of the bench | 10.6 min | (same run) | 10.1 min | (same run) | 10.3 min | (same run) |
+
+The first error is below the placed 200 ps in the high mode because the offset is placed at a DIV edge one cycle before the first compared edge, and the twins all drift early, by 19 to 46 ps in ten cycles. That drift comes partly from the start's own carrier error, since the gate's charge leaves vi 1 to 3 mV above the calibrated value, and partly from the carrier still settling 40 to 120 ns after the kick. The correction rows take it out.
+
+The low mode at ss_125c_1v71 ran through on code 0 with vi at 0.90 V: the divider gave every fb edge and the count error is 0. The divider's silence recorded in doc/failures/divider-slow-corner-after-secondary.md did not appear with this start.
+
+## Not run
+
+- The lock bench at ss_125c_1v71 was started last and is reported only if it ended before these notes were written.
+- The crossings of the specification's ranges were not run for either bench.
+- The lock bench runs the high mode only, as the rows ask. The low mode is closed on transistors only for the ten cycles of the cycles bench.
+- The CPU times above were measured beside four to six other simulations; none was measured on an idle core.
