@@ -70,7 +70,7 @@ benches/cycles.sp has six runs: in each mode a calibration, a twin with the pump
 
 The correction is the loop's own: what the pumped run gained on its twin over ten cycles, as a share of the first error, 100 (e_twin,10 - e_10) / e_0. A loop that pushes the error the wrong way reads negative whatever the drift. The figure without the twin, 100 (1 - e_10 / e_0), is printed as raw_correction_pct. The twin must start within 5% of the pumped run's first error, and both must report the same start, or the script fails.
 
-The count, the power and the output swing are measured on the high-mode pumped run: the largest difference from N of the oscillator cycles between DIV edges, the mean supply power of the whole deck over the ten cycles at 4.80 GHz, and the peak-to-peak differential swing into the 150 fF per side of the mixer load.
+The count error is the largest difference from N of the oscillator cycles between DIV edges in each pumped run. Power and output swing come from the high-mode pumped run: the mean supply power of the whole deck over the ten cycles at 4.80 GHz, and the peak-to-peak differential swing into the 150 fF per side of the mixer load.
 
 ## Results
 
@@ -125,6 +125,10 @@ Runs at commit fb9d834. Power and swing are the high-mode pumped run at 4.80 GHz
 The first error is below the placed 200 ps in the high mode because the offset is placed at a DIV edge one cycle before the first compared edge, and the twins all drift early, by 19 to 46 ps in ten cycles. That drift comes partly from the start's own carrier error, since the gate's charge leaves vi 1 to 3 mV above the calibrated value, and partly from the carrier still settling 40 to 120 ns after the kick. The correction rows take it out.
 
 The low mode at ss_125c_1v71 ran through on code 0 with vi at 0.90 V: the divider gave every fb edge and the count error is 0. The divider's silence recorded in doc/failures/divider-slow-corner-after-secondary.md did not appear with this start.
+
+## Dead integral path
+
+tests/faults/dead_integral_path.patch is a deliberate test bug: it ties cp_int's bias input to vss in spice/synth.spice, so the integral pump carries no current. Applied to a copy of the tree, the lock bench of that time (started from rest, with its band search) at tt_27c_1v80 was started twice on 2026-12-22. The first run, with cp_prop at trim 2'b10, was stopped after 8 minutes to start it again at 2'b00, the trim the controller sets. The second ran beside nine other simulations and was stopped by the bench's 60-minute time-out after the search, at the start reading (0.36 us), before CLOSE and the 0.8 us pumped run, so neither settled_ps nor vi_return_pct is recorded. The behavioural loop gives 250 ps with the integral path dead. A [[fault]] on a short bench cannot catch this slip, because only the lock bench closes the loop long enough to see the integral path, and a fault reruns its bench at every corner.
 
 ## Not run
 
