@@ -74,29 +74,29 @@ The count error is the largest difference from N of the oscillator cycles betwee
 
 ## Results
 
-Every figure below is from the schematics with junction areas and estimated wire loads, run with `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER --out build/sim/BENCH.CORNER` in clones of this repository at the commit named. CPU is the user time of that command (`/usr/bin/time -v`), on a machine that ran four to six other simulations at the same time. The lock runs were made at commit d6daaa8. Commit fb9d834 changed the low mode's settling times and added progress lines to the log, and it runs the high-mode calibration and lock run exactly as d6daaa8 does.
+Every figure below is from the schematics with junction areas and estimated wire loads, run with `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER --out build/sim/BENCH.CORNER` in clones of this repository at the commit named. CPU is the user time of that command (`/usr/bin/time -v`), on a machine that ran four to six other simulations at the same time. The lock runs at tt and ff were made at commit d6daaa8, the one at ss at fb9d834. Commit fb9d834 changed the low mode's settling times and added progress lines to the log, and it runs the high-mode calibration and lock run exactly as d6daaa8 does.
 
 ### Lock bench
 
-| Figure | tt_27c_1v80 | ff_m40c_1v89 |
-|---|---|---|
-| band code kept by the calibration | 2 | 4 |
-| calibration readings, vi and carrier on fb | 0.9400 V 4.78296 GHz, 0.9887 V 4.80080 GHz | 0.8600 V 4.77990 GHz, 0.9174 V 4.80078 GHz |
-| vi at lock (vi_lock_v) | 0.9865 V | 0.9153 V |
-| Kvi at lock, bracketing readings | 367 MHz/V | 364 MHz/V |
-| start vi less its set value (gate charge) | +1.8 mV | +1.1 mV |
-| start vi less vi_lock_v | -58.2 mV | -58.9 mV |
-| start carrier on fb less 4.80 GHz | -20.43 MHz | -19.75 MHz |
-| first compared error after CLOSE | 321.0 ps | 320.0 ps |
-| settled_ps (last ten cycles) | 16.85 ps | 14.32 ps |
-| compared cycles inside 100 ps at the end, settled | 103 of 120, yes | 104 of 120, yes |
-| tail time constant | 619 ns | 436 ns |
-| error the tail converges to | 4.0 ps | 4.9 ps |
-| vi at the end | 0.9705 V | 0.8987 V |
-| vi_return_pct | 72.5% | 71.8% |
-| CPU, calibration included | 21.8 min | 19.4 min |
+| Figure | tt_27c_1v80 | ff_m40c_1v89 | ss_125c_1v71 |
+|---|---|---|---|
+| band code kept by the calibration | 2 | 4 | 1 |
+| calibration readings, vi and carrier on fb | 0.9400 V 4.78296 GHz, 0.9887 V 4.80080 GHz | 0.8600 V 4.77990 GHz, 0.9174 V 4.80078 GHz | 1.0600 V 4.78402 GHz, 1.1056 V 4.79826 GHz |
+| vi at lock (vi_lock_v) | 0.9865 V | 0.9153 V | 1.1112 V |
+| Kvi at lock, bracketing readings | 367 MHz/V | 364 MHz/V | 312 MHz/V |
+| start vi less its set value (gate charge) | +1.8 mV | +1.1 mV | +3.1 mV |
+| start vi less vi_lock_v | -58.2 mV | -58.9 mV | -56.9 mV |
+| start carrier on fb less 4.80 GHz | -20.43 MHz | -19.75 MHz | -19.04 MHz |
+| first compared error after CLOSE | 321.0 ps | 320.0 ps | 317.0 ps |
+| settled_ps (last ten cycles) | 16.85 ps | 14.32 ps | 20.15 ps |
+| compared cycles inside 100 ps at the end, settled | 103 of 120, yes | 104 of 120, yes | 101 of 120, yes |
+| tail time constant | 619 ns | 436 ns | 6.09 us (no decay seen) |
+| error the tail converges to | 4.0 ps | 4.9 ps | (not meaningful) |
+| vi at the end | 0.9705 V | 0.8987 V | 1.0970 V |
+| vi_return_pct | 72.5% | 71.8% | 75.0% |
+| CPU, calibration included | 21.8 min | 19.4 min | 14.9 min |
 
-The carrier over the first reference cycles after CLOSE climbs from the start reading (4.7796 and 4.7803 GHz) through 4.80 GHz in the fifth cycle, so the error first grows to 416 and 375 ps, falls below 100 ps about 0.12 us after CLOSE, and then follows the integral path's slow tail. doc/lock_transient.png is the tt run (scripts/plot_lock.py).
+The carrier over the first reference cycles after CLOSE climbs from the start reading (4.7796 and 4.7803 GHz) through 4.80 GHz in the fifth cycle, so the error first grows to 416 and 375 ps, falls below 100 ps about 0.12 us after CLOSE, and then follows the integral path's slow tail. At ss_125c_1v71 the error over the second half of the run shows no decay that the fit can tell from a drift, so its time constant and final value are not figures. doc/lock_transient.png is the tt run (scripts/plot_lock.py).
 
 Before these, the same bench at commit 1b762bb (tt) and 1b9189d (ff), with 30 ns of settling before the first reading and 16 ns after a vi step, gave 16.98 ps and 72.9% at tt (18.1 CPU-min) and 14.61 ps and 72.7% at ff (17.8 CPU-min). The first loop's bench did not lock at ff (F12).
 
@@ -132,7 +132,6 @@ tests/faults/dead_integral_path.patch is a deliberate test bug: it ties cp_int's
 
 ## Not run
 
-- The lock bench at ss_125c_1v71 was started last and is reported only if it ended before these notes were written.
 - The crossings of the specification's ranges were not run for either bench.
 - The lock bench runs the high mode only, as the rows ask. The low mode is closed on transistors only for the ten cycles of the cycles bench.
 - The CPU times above were measured beside four to six other simulations; none was measured on an idle core.
