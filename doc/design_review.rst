@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, by working concrete cases through it. A second reading of the plan and the specification added C1 to C3. The first transistor loop was then read as a whole (netlists, decks, scripts and the waveforms of one full run), which gave F1 to F10, and the blocks' own benches added C4 and N1 to N4. Each case below held for the design it was found in. The last column names the run that covers it now, or says that nothing covers it yet.
+The plan was reviewed against the requirements before design work, by working concrete cases through it. A second reading of the plan and the specification added C1 to C3. The first transistor loop was then read as a whole (netlists, decks, scripts and the waveforms of one full run), which gave F1 to F10, and the blocks' own benches added C4 and N1 to N5. The controller work that went past CI's time was read against the budgets and signoff's scheduling (F11, F12), and the plan that splits it into steps was read again by counting every run it starts (S1 to S5). Each case below held for the design it was found in. The last column names the run that covers it now, or says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before design work, by working co
      - In the high-mode state the low mode needs less start-up conductance, so the tank starts in the wrong mode. The secondary alone gives a threshold ratio of about 1 at best.
      - blocker
      - Secondary with switching varactor plus a mode-steered coupling pair from tank A into tank B, sized together by a linear sweep.
-     - tank bench, rows tank_mode_ratio, tank_wanted_gain and tank_unwanted_gain at every corner (ratio 4.6 to 4.8 over corners, codes and coil Q, against the budget of 2.5; the secondary alone gives 0.45 to 0.66 in the high-mode state and 0.97 to 1.09 in the low-mode state). Start-up bench, rows high_mode_purity and low_mode_purity.
+     - tank bench, rows tank_mode_ratio, tank_wanted_gain and tank_unwanted_gain at every corner (ratio 5.20 to 5.28 over corners, codes and coil Q, wanted loop gain at least 2.08 and unwanted at most 0.63, against 2.5, 2.0 and 0.8; check run of commit ef960fc with the present secondary). Start-up bench, rows high_mode_purity and low_mode_purity.
    * - R2
      - Once the secondary's reflected reactance is included, C_B = C_A/2 puts the mode ratio at 2.36 or more, outside the bands.
      - blocker
@@ -31,12 +31,12 @@ The plan was reviewed against the requirements before design work, by working co
      - The reset overlap grows at the slow corner, so a window on each pulse never passes and the static error budget is exceeded.
      - major
      - 100 ps overlap at tt, and the window times UP xor DN so that the overlap cancels.
-     - fe_pfd block bench (overlap 100.6 ps at tt, 123.6 ps at ss_125c_1v71). The pump bench is not built yet (pending).
+     - fe_pfd block bench (overlap 100.6 ps at tt, 123.6 ps at ss_125c_1v71). The pump bench is built but stays outside signoff/ until the model lands (pending).
    * - R5
      - The closed-loop bandwidth exceeds 6 MHz and the margin spread is understated.
      - major
      - The row is the closed-loop -3 dB bandwidth, Ip 320 uA and Ii 60 uA, C2 counted with the varactors, cp_prop trim.
-     - model/loop.py (3.64 MHz, 67.8 deg from the planned values). The model bench is not built yet (pending).
+     - model/loop.py (3.64 MHz, 67.8 deg from the planned values). The model bench is built but stays outside signoff/ until it is refitted on the repaired oscillator (pending).
    * - R6
      - Lock outlives a stopped reference and an out-of-window cycle.
      - major
@@ -56,7 +56,7 @@ The plan was reviewed against the requirements before design work, by working co
      - cp_int has no compliance at the top of the vi range.
      - major
      - vi working range 0.5 to 1.3 V, wide-swing pump with replica matching.
-     - cp_current block bench. The pump bench is not built yet (pending).
+     - cp_current block bench. The pump bench is built but stays outside signoff/ until the model lands (pending).
    * - C1
      - After the search at high supply the supply falls. The varactors sit on the tank's DC level, which follows vdd, so vi must move out of the pump's range.
      - major
@@ -81,27 +81,27 @@ The plan was reviewed against the requirements before design work, by working co
      - Enabling vco_core from rest drags var_g1 and var_g2 for several hundred ns (var_g1 at -0.33 V 55 ns after enable), so vi stops tuning during the search.
      - major
      - The reference ladder is mirrored from ibias, so it is on whenever the bias is, and built as 16 parallel slices (333 uA) with the same DC values.
-     - start-up bench, rows high_enable_settle and low_enable_settle (74 to 101 ns at the three corners against 250 ns). The lock and cycles benches enable the oscillator from rest.
+     - enable bench, rows high_enable_settle and low_enable_settle: 104.7 and 94.2 ns at tt, 96.7 and 85.6 ns at ss_125c_1v71, 80.7 and 72.5 ns at ff_m40c_1v89 against 250 ns (code 4, doc/vco.md). The lock and cycles benches start from the operating point with preset codes, as the specification words it (S2).
    * - F2
      - The whole transistor lock ran at tt only, with a fixed band code, though it takes under 30 minutes a corner.
      - major
-     - The lock bench picks its code by its own calibration at each corner and runs at every corner.
-     - lock bench, rows lock_typical and lock_every_corner (43.9, 42.1 and 40.9 ps at tt, ss and ff, codes 2, 1 and 4), and lock_vi_return at every corner (78.9, 73.8 and 69.3%).
+     - The lock bench runs at every corner from a code and vi preset by corner, moves the code by its own calibration on fb when the lock value falls outside 0.55 to 1.25 V, and calibrates vi by secant readings.
+     - lock bench, rows lock_typical, lock_every_corner and lock_vi_return: 16.85, 20.15 and 14.32 ps and 72.5, 75.0 and 71.8% at tt, ss_125c_1v71 and ff_m40c_1v89 on codes 2, 1 and 4 (doc/lock.md). The code table still comes from the earlier model bench; a calibration that picks the code from a ramp at every corner is the next step.
    * - F3
      - Ten cycles from lock cannot show a correction while the calibration leaves MHz of frequency error.
      - major
-     - A larger start offset and a twin run with the pumps disabled from the same start, whose drift is subtracted.
-     - cycles bench, rows high_correction and low_correction: 62.1% and 32.2% at tt, 67.7% and 52.9% at ff, 5.3% and -0.8% at ss (unmet, pending: vp dips after en_pump rises, and the low channel needs vi above 1.3 V there).
+     - Each mode starts 200 ps late, with a twin run with the pumps off from the same start whose drift is subtracted, and one calibration a mode serves both runs.
+     - cycles bench, rows high_correction and low_correction: 59.3 and 38.2% at tt, 23.3 and 15.5% at ss_125c_1v71, 86.3 and 54.3% at ff_m40c_1v89 (commit fb9d834, doc/lock.md); tests of cycles_measure.py with loops that correct and that push the wrong way, and twins that drift each way.
    * - F4
      - The divider's range was not held against the highest frequency the band search visits (5.3 GHz at ff).
      - major
-     - The div_range bench measures the search top at the corner and drives the divider at 1.05 times it.
-     - div_range bench, row divider_range: 0 errors at the three corners with the first secondary (check run of commit 689dbfd); 18 of 18 periods wrong at ss_125c_1v71 after the secondary was resized (check run of commit ef960fc, pending, not traced). The divider also fails at ss, -40 C, 1.71 V with the bias cell's 15 uA (crossings, pending).
+     - The div_range bench measures the search top at the corner and drives the divider at 1.05 times it. Its count places each fb edge by its phase in the input cycle, because the fb period alternates by 2.5 ps with the load of clk_cnt's divider and a whole-edge count read 31 and 33 for a correct 32.
+     - div_range bench (benches/blocks.toml until it joins signoff/ with the model bench), 0 wrong periods at the three corners (doc/divider.md). The divider also failed at ss, -40 C, 1.71 V with the bias cell's 15 uA and the earlier oscillator (crossings, pending).
    * - F5
      - The tails' headroom was not reread after they grew, and at ss, -40 C, 1.71 V they can leave saturation.
      - minor
-     - Reread at every corner and at that crossing. With the bias cell's current every tail is saturated (smallest margin 39 mV at ss_125c_1v71). With 25 uA at the crossing the tails are 20 mV in triode while the tank rows hold. No resize yet; a 200/0.35 PMOS pair fixes it but needs a new bank centre.
-     - start-up bench, row core_tail_headroom. Open at the crossing (pending, vco_tail_headroom).
+     - Reread at ss_125c_1v71 and at that crossing with the bias cell's own current: every tail is saturated, at least 42.9 mV above VDSAT (54.3 mV at the crossing, where the bias cell gives 15.2 uA). No resize. With an ideal 25 uA at the crossing the tails would sit about 20 mV in triode; a 200/0.35 PMOS pair fixes that but needs a new bank centre, so it waits until the bias current stops falling there.
+     - start-up bench, row core_tail_headroom (192, 42.9 and 365 mV at tt, ss and ff); headroom table in doc/vco.md.
    * - F6
      - The bias current spreads from 15 to 41 uA at the crossings, and Ip and the bandwidth with it.
      - major
@@ -110,8 +110,8 @@ The plan was reviewed against the requirements before design work, by working co
    * - F7
      - The design review table gave the R1 ratio as at least 5.5, and the lock and cycles decks repeated the same start-up steps with thresholds at 0.9 V.
      - minor
-     - Table corrected. One included fragment for the shared steps, thresholds at vdd/2.
-     - this table; benches/loop_start.inc.
+     - Table gives the measured ratio. One included fragment (benches/loop_start.inc) holds the reference, preset, kick, start gate and calibration steps with the start checks, and every edge threshold is vdd/2 of the corner.
+     - this table; lock and cycles benches.
    * - F8
      - The leaf schematics hold devices and net labels but no wires.
      - major
@@ -121,12 +121,47 @@ The plan was reviewed against the requirements before design work, by working co
      - Kvp is about 210 MHz/V against 150 planned, so the bandwidth was 5.3 MHz at tt and over 6 MHz at ss.
      - major
      - Ip R held by cp_prop's own reference, and trims 2'b00 (high mode) and 2'b11 (low mode) set by the controller.
-     - model bench rows high_bandwidth, low_bandwidth, high_phase_margin and low_phase_margin: with trim 2'b00 in both modes the high mode reads 5.29 to 5.63 MHz and the low mode 3.50 MHz at tt and ff, margins 59 deg or more (check run of commit 689dbfd); trim 2'b10 gave 7.35 to 7.74 MHz. The high mode stays near 6 MHz because vcm's source resistance adds to R (N2).
+     - model bench rows high_bandwidth, low_bandwidth, high_phase_margin and low_phase_margin: with trim 2'b00 in both modes the high mode reads 5.29 to 5.63 MHz and the low mode 3.50 MHz at tt and ff, margins 59 deg or more (check run of commit 689dbfd); trim 2'b10 gave 7.35 to 7.74 MHz. The high mode stays near 6 MHz because vcm's source resistance adds to R (N2). These figures are of the oscillator before F1; the model bench is refitted on the present one before its rows leave the pending list, and the lock and cycles benches still run trim 2'b10.
    * - F10
      - A mode write while the oscillator runs could leave the old mode established.
      - none
      - None needed. 50 to 80 ns after the write the new mode is established and the old one is at least 74 dB down at tt, ss_125c_1v71 and ff_m40c_1v89.
      - start-up deck variant at code 2 (doc/vco.md), run before the bias filters went in; with them a mode write while en stays high would leave the tail current low while the filter recharges, so the controller's drop of en_vco in PRESET is now required. The model's oscillator hands over startup_s after a mode write, and its mode assertion fires in the logic bench's wrong_mode case.
+   * - F11
+     - The benches' CPU added up to about 9 CPU-hours, the lock rows stood last, and patience = 2 doubled every time-out, so three check runs went past CI's 120 minutes and none landed.
+     - blocking
+     - Rows listed longest run first in the limits, every bench capped at about twice its slowest measured run, patience removed, the work landed in steps with the later benches outside signoff/, and .ci/run prints its wall time.
+     - CPU table in doc/benches.md; ci_budget.py bound 45 minutes on 8 cores; the timed clean-clone run of .ci/run in the closing record of this step.
+   * - F12
+     - At ff_m40c_1v89 the operating point with .ic on vi did not converge, ngspice dropped the .ic, and the calibration measured at vi 0.49 V without noticing; the lock run started 376 MHz off and did not lock (328 ps).
+     - major
+     - vi is set by a bench start gate at the operating point instead of .ic. Every run checks vi within 5 mV of its set value at t = 0 and over every reading, checks at 50 ps that the core is biased and solves again with the level moved when it is not, and reads the carrier from two fb periods beside the tank, which must agree within 1%.
+     - lock bench at ff_m40c_1v89: 14.32 ps, vi returned 71.8%, 19.4 CPU-minutes (commit d6daaa8); tests of lock_settle.py and cycles_measure.py for a start off its set vi.
+   * - S1
+     - The model fault would rerun the model bench in two waves, and sixteen oscillator starts cost about 9 CPU-minutes before anything is fitted.
+     - major
+     - One ramped transient a mode, 6 CPU-minutes at ss and ff and 12 at tt.
+     - not covered yet: the model bench stays outside signoff/ until it is rebuilt that way (pending).
+   * - S2
+     - The lock run cannot stay within its budget once it also enables the oscillator from rest.
+     - major
+     - The lock and cycles benches start from the operating point with preset codes and voltages; the enable from rest has its own bench.
+     - lock bench, 14.9 to 21.8 CPU-minutes a corner against 24 (doc/benches.md).
+   * - S3
+     - The cycles bench with its twin runs and six calibrations a mode would take about 18.5 CPU-minutes, and its rows started late.
+     - major
+     - One calibration a mode serves the run and its twin, and the cycles rows come second in the limits.
+     - cycles bench, 10.1 to 10.6 CPU-minutes a corner against 11 (doc/benches.md).
+   * - S4
+     - A model fitted before the oscillator's repairs would break the rows it met.
+     - major
+     - F1 and F5 land first, before anything is fitted.
+     - F1 and F5 above; the model bench is refitted on this oscillator before it joins signoff/.
+   * - S5
+     - The enable row on the start-up bench triples it, and the swapped-varactor fault on that bench reruns it in two waves. The tank bench stopped with an error under that fault instead of reporting the moved modes.
+     - major
+     - The enable rows have their own short bench, and the start-up bench holds purity over 50 to 80 ns only. The tank script reports every mode with its loop gain, and a state whose modes have all left the carrier has no wanted mode, so its ratio and wanted gain read 0. The fault is aimed at tank_mode_ratio.
+     - enable bench; start-up bench 3.9 to 4.1 CPU-minutes; swapped-varactor fault on the tank bench: ratio 0 and wanted gain 0 at the three corners (the low-mode state's modes move to 3.14 and 5.36 GHz at tt), about 6 seconds a corner.
    * - N1
      - Flicker noise of the oscillator's tail bias and varactor references frequency-modulates the carrier: 5.97 ps at 4.80 GHz and 5.98 ps at 2.40 GHz (tt, first noise budget) against 1.5 ps.
      - major

@@ -2,7 +2,7 @@
 
 spectrumpair is a dual-band LO synthesizer IP for SKY130 at 1.8 V. One integer-N charge-pump PLL with a proportional and an integral path locks a single LC oscillator whose tank has two resonant modes. From a 150 MHz reference it makes 2.40 GHz (N = 16) in the low mode and 4.65 or 4.80 GHz (N = 31, 32) in the high mode, as a differential CML clock into the mixer load.
 
-Status: the whole loop is built on transistors and locks at every corner in the high mode, started from rest as the controller starts it. The controller RTL, the real-number model around it, and the model, settle, pump, spur and logic benches are built. The secondary of the mode transformer was resized so that the low band reaches 2.43 GHz at the slow corner (2.457 GHz). At ss_125c_1v71 the cycles bench stops in the low mode on its own fb reading window, which holds two fb edges in only about four runs in five; the divider counts there with a swing margin of 3.3 or more ([doc/divider.md](doc/divider.md)). This, the high-mode correction at the slow corner, the lock and cycles benches at the controller's pump trim, the dead integral path on transistors, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons and best figures.
+Status: the whole loop is built on transistors and locks at every corner, started from the operating point with a preset code and a phase error. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL, the real-number model around it, and the model, settle, pump, spur, div_range and logic benches are built but stay outside signoff/ (in benches/blocks.toml) until the model is refitted on the repaired oscillator. Those rows, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons.
 
 ```
 ref_in -> ref_buffer -> pfd -+-> cp_prop -> vp (R || C2) ---+
@@ -55,7 +55,7 @@ The controller (`rtl/`, SystemVerilog, synthesised to sky130_fd_sc_hd by `make r
 | 6 | TRACK | 2.85 us to lock | preset released and pumps on; lock after 64 in-window cycles, an out-of-window cycle clears it at once and sets lol |
 | 7 | CAL_FAIL | | reason in BAND |
 
-Cold start is 1080 clk_ctl cycles (14.4 us) to lock in the model. A write to mode or N restarts from PRESET, and enable low returns to OFF. A watchdog on clk_cnt clears lock and sets lol when the reference stops.
+Cold start is 1080 clk_ctl cycles (14.4 us) to lock in the model (logic and model benches of the earlier oscillator, run outside signoff/). A write to mode or N restarts from PRESET, and enable low returns to OFF. A watchdog on clk_cnt clears lock and sets lol when the reference stops.
 
 ## Model
 
@@ -66,7 +66,7 @@ iverilog -g2012 -o sim.vvp -s YOUR_TOP rtl/*.sv model/*.sv YOUR_FILES
 vvp -n sim.vvp +params=model_params.txt
 ```
 
-The parameter file is fitted at a corner by the model bench (`model_params.txt` in its run folder, `build/signoff/spectrumpair/spec/model/CORNER/` after `make test`); `tests/cases/model_params_nominal.txt` is a hand-written file for the logic bench. Assertions check that only the selected mode builds up, that the output is N times the reference in lock, and that lock is high only while the phase error stays inside the window. Equations, integration, assertions and the agreement with the transistors are in [doc/model.md](doc/model.md).
+The parameter file is fitted at a corner by the model bench (`signoff sim benches/blocks.toml model --corner CORNER`, which leaves `model_params.txt` in its run folder); `tests/cases/model_params_nominal.txt` is a hand-written file for the logic bench. The fitted values of doc/model_fit.md are of the oscillator before its enable repair, and the model bench is refitted on the present one before its rows are signed off. Assertions check that only the selected mode builds up, that the output is N times the reference in lock, and that lock is high only while the phase error stays inside the window. Equations, integration, assertions and the agreement with the transistors are in [doc/model.md](doc/model.md).
 
 ## Results
 
@@ -106,7 +106,7 @@ Every figure is from the schematics with junction areas and estimated wire loads
 
 The lock transient of doc/lock_transient.png is the tt development run (scripts/plot_lock.py).
 
-On one core each, under the load of a full run, the lock bench takes 25 to 35 minutes a corner, the cycles bench 28 to 38, the model bench 23 to 31 (of which the noise budget 5 to 9), the start-up bench 10 to 12.5 (3.9 to 4.1 since its runs end with the purity window, and the enable bench 4.5 to 4.9, both measured with about five other simulations running), the settle bench 4 to 8, the spur bench 7.4, the div_range bench 5 to 6, and the pump bench about 2 minutes a mismatch sample (48 samples). The whole `.ci/run` needs about 9 CPU hours, so about 70 to 100 minutes on 8 cores. On the machine of the development runs of commit 95d9b1f, with nine or ten simulations at once, the model bench took 45 to 50 minutes of CPU at tt and ss and the start-up bench 14 at ss, and the lock and cycles benches did not finish within their 60-minute time-outs, so the configuration doubles every time-out (patience = 2).
+Each bench's CPU time at each corner, against the architecture's budgets and the bench's cap, is in [doc/benches.md](doc/benches.md).
 
 The open rows, with their figures and reasons, are in `signoff/pending`. The jitter figures are estimates from simulated sensitivities and device noise (doc/noise.md), because ngspice's devices are silent in transient.
 
@@ -120,7 +120,8 @@ The open rows, with their figures and reasons, are in `signoff/pending`. The jit
 | `make test` | the test command: netlists, the measurement scripts' unit tests, the controller's lint and synthesis check, `signoff run` on each configuration in signoff/, and the pending list |
 | `make rtl` | Verilator lint (-Wall) and Yosys synthesis of the controller to sky130_fd_sc_hd, with no latch |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI ([doc/crossings.md](doc/crossings.md)) |
-| `signoff sim signoff/spectrumpair.toml startup --corner ss_125c_1v71` | one bench at one corner |
+| `signoff sim signoff/spectrumpair.toml enable --corner ss_125c_1v71` | one bench at one corner |
+| `signoff sim benches/blocks.toml model --corner tt_27c_1v80` | a bench that is not yet in signoff/ (model, settle, pump, spur, div_range, logic) |
 | `signoff sim benches/blocks.toml div_ratio --corner tt_27c_1v80` | one block bench (their results are in the block notes) |
 
 Tools: ngspice, xschem, Icarus Verilog (iverilog, vvp), Verilator, Yosys with read_slang built in, the sky130A kit under PDK_ROOT, signoff, python3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages with pip, and Debian's Icarus, Verilator and Yosys where the machine lacks them). The PNG plots in doc/ are generated by the scripts in scripts/ from the run they name.
