@@ -70,45 +70,28 @@ The parameter file is fitted at a corner by the model bench (`signoff sim benche
 
 ## Results
 
-Every figure is from the schematics with junction areas and estimated wire loads. Three sets of runs made them:
+Every figure is from the schematics with junction areas and estimated wire loads, and from the check run: `.ci/run` on a clean clone of commit 7618ff6 with an empty HOME, 18 minutes 39 seconds on 8 cores, SIGNOFF OPEN (every failed item is on the pending list). The lock and cycles figures are the same to the printed digit as the development runs of the same decks named in doc/lock.md.
 
-- the check run: `.ci/run` on a clean clone of commit 689dbfd with an empty HOME, with the first secondary of the mode transformer (400/1 um varactor, 200 ohm);
-- development runs of each bench alone on the same cells, `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER`, named in the block notes (lock and cycles in doc/lock.md, settle in doc/model.md, tank in doc/noise.md, cp_pulse and div_range in doc/crossings.md, logic in doc/model.md), also with the first secondary;
-- development runs of commit 95d9b1f, which resized the secondary (56/8 um varactor, 100 ohm): the tank bench at the three corners, the model bench at tt and ss, and the start-up bench at ss; and the model bench at ff of the check run of commit ef960fc (`.ci/run` on a clean clone, 147 minutes on 8 cores, SIGNOFF FAIL on the settle bench at ff, fixed since, and on the divider at ss, now pending; the model bench at tt and ss of that run printed the same figures as the development runs). They replace the older figures in the rows they name. The enable settling rows come from development runs of the enable bench on commit 581a76a at the three corners, in which the shortened start-up bench printed the same purity, headroom and tail-off figures as the check run of commit ef960fc. The other rows were not rerun on the new secondary before this table was written; the secondary moves the high mode by less than 0.5%.
-
-| Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench, run |
+| Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner (largest REF-DIV offset over the last ten cycles, 4.80 GHz, loop started from rest) | at most 100 ps | 21.6 ps | 24.1 ps | 20.4 ps | lock, check run of commit ef960fc |
-| lock_vi_return (share of a 60 mV vi offset removed) | at least 50% | 80.4% | 74.0% | 80.8% | lock, check run of commit ef960fc |
-| high_cycle_count, low_cycle_count | 0 | 0, 0 | unmeasured (the deck's fb reading window, see signoff/pending) | 0, 0 | cycles, check run of commit ef960fc |
-| high_correction, low_correction (loop's own, twin run's drift removed) | at least 10% | 78.9%, 53.7% | unmeasured (5.3%, -0.8% with the first secondary, development) | 87.8%, 58.9% | cycles, check run of commit ef960fc |
-| power (whole analog deck, 4.80 GHz) | at most 36 mW | 20.7 mW | | | cycles, check run of commit ef960fc |
-| output_swing (4.80 GHz into 150 fF per side) | at least 0.8 Vppd | 1.27 | unmeasured | 1.15 | cycles, check run of commit ef960fc |
-| high_mode_purity, low_mode_purity (unselected mode against the carrier) | at most -30 dBc | -85.8, -96.3 dBc | -74.1, -80.6 dBc | -83.3, -89.3 dBc | startup, check run of commit ef960fc |
-| high_enable_settle, low_enable_settle (within 0.3% of settled after enable from rest, code 4) | at most 250 ns | 104.7, 94.2 ns | 96.7, 85.6 ns | 80.7, 72.5 ns | enable, development runs of commit 581a76a |
-| core_tail_headroom (smallest tail VDS - VDSAT) | at least 20 mV | 192 mV | 42.9 mV | 365 mV | startup, check run of commit ef960fc |
-| silent_divider (fb edges with the tail off) | 0 | 0 | 0 | 0 | startup, check run of commit ef960fc |
-| tank_mode_ratio, tank_wanted_gain, tank_unwanted_gain | at least 2.5, 2.0; at most 0.8 | 5.28, 2.54, 0.60 | 5.26, 2.08, 0.54 | 5.20, 2.80, 0.63 | tank, commit 95d9b1f |
-| high_band_bottom, high_band_top (model bench, tuning over eight codes and vi 0.5 to 1.3 V) | 4.62 GHz or lower, 4.83 or higher | 4.291, 5.093 GHz | 4.167, 4.960 GHz | 4.458, 5.266 GHz | model, commit 95d9b1f at tt and ss; ff from the check run of commit ef960fc |
-| low_band_bottom, low_band_top | 2.37 GHz or lower, 2.43 or higher | 2.217, 2.548 GHz | 2.132, 2.457 GHz | 2.325, 2.675 GHz | model, commit 95d9b1f at tt and ss; ff from the check run of commit ef960fc |
-| high_code_overlap, low_code_overlap | at least 0 | 146, 59 MHz | 122, 46 MHz | 173, 77 MHz | model, commit 95d9b1f at tt and ss; ff from the check run of commit ef960fc |
-| high_bandwidth, high_phase_margin (every serving code, N = 32 and 31, trim 2'b00) | 2 to 6 MHz, at least 50 deg | 5.44 to 5.76 MHz, 58.5 deg | 4.98 to 5.11 MHz, 55.2 deg | 5.46 to 5.82 MHz, 63.9 deg | model, commit 95d9b1f at tt and ss; ff from the check run of commit ef960fc |
-| low_bandwidth, low_phase_margin | 2 to 6 MHz, at least 50 deg | 3.64 to 3.75 MHz, 64.3 deg | 3.53 to 3.54 MHz, 60.9 deg | 3.79 to 3.81 MHz, 68.1 deg | model, commit 95d9b1f at tt and ss; ff from the check run of commit ef960fc |
-| high_cold_start, low_cold_start, high31_cold_start (model with band search) | at most 20 us | 14.41 us | 14.41 us | 14.41 us | model, commit 95d9b1f at tt and ss; ff from the check run of commit ef960fc |
-| high_jitter, low_jitter (10 kHz to 40 MHz, estimate) | at most 1.5 ps (stretch 1.2) | 0.90, 0.94 ps | (0.98, 0.92 ps, printed, not a row there) | | model, commit 95d9b1f |
-| high_settling, low_settling (300 ps step, fitted behavioural oscillator and divider) | at most 100 ps | 6.72, 4.22 ps | 4.51, 4.94 ps | 10.11, 10.89 ps | settle, check run of commit ef960fc at tt and ss; ff from the development run of commit c04e258 (that check run stopped there, see doc/failures) |
-| high_model_agreement, low_model_agreement | at most 20% | 11.35, 7.46% | 9.42, 6.77% | 11.31, 8.42% | settle, as the row above |
-| static_phase_error (16 mismatch samples, worst over vi 0.5, 0.9, 1.3 V) | at most 40 ps | 31.5 ps | 29.2 ps | 32.2 ps | pump, check run of commit ef960fc (the same as that of 689dbfd) |
-| high_ref_spur, low_ref_spur | at most -40 dBc | | -80.8, -84.4 dBc | | spur, check run of commit ef960fc |
-| divider_range (periods off N = 32 at 1.05 times the search top) | 0 | 0 | 0 | 0 | div_range, development runs of commit e20a1ff |
-| pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | 4.91, 0.53 mV | 4.95, 0.45 mV | 5.38, 0.52 mV | cp_pulse, development |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0, 18, 0 | | | logic, check run |
+| lock_typical, lock_every_corner (largest DIV - REF over the last ten cycles, 4.80 GHz, from 300 ps and a 60 mV vi offset) | at most 100 ps | 16.85 ps | 20.15 ps | 14.32 ps | lock |
+| lock_vi_return (share of the 60 mV vi offset removed) | at least 50% | 72.5% | 75.0% | 71.8% | lock |
+| high_cycle_count, low_cycle_count | 0 | 0, 0 | 0, 0 | 0, 0 | cycles |
+| high_correction, low_correction (loop's own, twin run's drift removed) | at least 10% | 59.3%, 38.2% | 23.3%, 15.5% | 86.3%, 54.3% | cycles |
+| power (whole analog deck, 4.80 GHz; row at tt) | at most 36 mW | 20.8 mW | (19.6 mW) | (21.7 mW) | cycles |
+| output_swing (4.80 GHz into 150 fF per side) | at least 0.8 Vppd | 1.28 | 1.35 | 1.16 | cycles |
+| high_mode_purity, low_mode_purity (unselected mode against the carrier) | at most -30 dBc | -85.8, -96.3 dBc | -74.1, -80.6 dBc | -83.3, -89.3 dBc | startup |
+| core_tail_headroom (smallest tail VDS - VDSAT) | at least 20 mV | 192 mV | 42.9 mV | 365 mV | startup |
+| silent_divider (fb edges with the tail off) | 0 | 0 | 0 | 0 | startup |
+| high_enable_settle, low_enable_settle (within 0.3% of settled after enable from rest, code 4) | at most 250 ns | 104.7, 94.2 ns | 96.7, 85.6 ns | 80.7, 72.5 ns | enable |
+| tank_mode_ratio, tank_wanted_gain, tank_unwanted_gain | at least 2.5, 2.0; at most 0.8 | 5.28, 2.54, 0.60 | 5.26, 2.08, 0.54 | 5.20, 2.80, 0.63 | tank |
+| pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | 4.91, 0.53 mV | 4.95, 0.45 mV | 5.38, 0.52 mV | cp_pulse |
 
-The lock transient of doc/lock_transient.png is the tt development run (scripts/plot_lock.py).
+The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner.
 
-Each bench's CPU time at each corner, against the architecture's budgets and the bench's cap, is in [doc/benches.md](doc/benches.md).
+The model, settle, pump, spur, div_range and logic benches ran in the earlier work on the oscillator before its enable repair; their figures are in the block notes with those runs and are not repeated here, because they are refitted before their rows leave `signoff/pending`. The lock transient of doc/lock_transient.png is the tt development run of the lock bench (scripts/plot_lock.py). The bench CPU times are in [doc/benches.md](doc/benches.md).
 
-The open rows, with their figures and reasons, are in `signoff/pending`. The jitter figures are estimates from simulated sensitivities and device noise (doc/noise.md), because ngspice's devices are silent in transient.
+The open rows, with their reasons, are in `signoff/pending`. The jitter figures of doc/noise.md are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient.
 
 ## Use
 

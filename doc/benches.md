@@ -17,20 +17,32 @@ The swapped-varactor fault reruns the tank bench, the shortest one that shows it
 
 ## CPU table
 
-CPU minutes on one core, one bench at one corner, `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER` on the 8-core machine of 2026-12-23 with four to six other simulations running. The budget is the architecture's for one corner.
+CPU minutes on one core for one corner. The development runs are `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER`, one bench at one corner, on the 8-core machine of 2026-12-23 with four to six other simulations running. The check run is `.ci/run` on a clean clone of commit 7618ff6 with an empty HOME on the same machine, where every run had a core of its own; its figures are the time from each run's deck to its last output. The budget is the architecture's for one corner.
 
-| Bench | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Budget | Cap (minutes) | Run |
-|---|---|---|---|---|---|---|
-| lock | 21.8 | 14.9 to 15.6 | 19.4 | 24 | 44 | benches of the lock and cycles work (loop_start.inc of commits d6daaa8 at tt and ff, fb9d834 at ss) |
-| cycles | 10.6 | 10.1 | 10.3 | 11 | 22 | commit fb9d834 |
-| startup | 4.1 | 4.0 | 3.9 | 8 | 8 | commit 5d18d27 |
-| enable | 4.7 | 4.5 | 4.9 | 3 | 10 | commit 581a76a at tt, 1554bda at ss and ff |
-| tank | 0.10 | 0.10 | 0.12 | 2 | 1 | commit 74e6546 (the deck is unchanged since) |
-| cp_pulse | 1.9 | 2.0 | 2.0 | 2 | 4 | commit 74e6546 (the deck is unchanged since) |
+| Bench | Corner | Development run, CPU min | Check run, min | Budget | Cap |
+|---|---|---|---|---|---|
+| lock | tt_27c_1v80 | 21.8 (commit d6daaa8) | 17.8 | 24 | 44 |
+| lock | ss_125c_1v71 | 15.6 (commit fb9d834) | 16.4 | 24 | 44 |
+| lock | ff_m40c_1v89 | 19.4 (commit d6daaa8) | 17.9 | 24 | 44 |
+| cycles | tt_27c_1v80 | 10.6 (commit fb9d834) | 10.0 | 11 | 22 |
+| cycles | ss_125c_1v71 | 10.1 (commit fb9d834) | 9.8 | 11 | 22 |
+| cycles | ff_m40c_1v89 | 10.3 (commit fb9d834) | 10.6 | 11 | 22 |
+| startup | tt_27c_1v80 | 4.1 (commit 5d18d27) | 4.1 | 8 | 8 |
+| startup | ss_125c_1v71 | 4.0 (commit 5d18d27) | 4.2 | 8 | 8 |
+| startup | ff_m40c_1v89 | 3.9 (commit 5d18d27) | 4.5 | 8 | 8 |
+| enable | tt_27c_1v80 | 4.7 (commit 581a76a) | 4.8 | 3 | 10 |
+| enable | ss_125c_1v71 | 4.5 (commit 1554bda) | 4.8 | 3 | 10 |
+| enable | ff_m40c_1v89 | 4.9 (commit 1554bda) | 5.0 | 3 | 10 |
+| tank | tt_27c_1v80 | 0.10 (commit 74e6546) | 0.12 | 2 | 1 |
+| tank | ss_125c_1v71 | 0.10 (commit 74e6546) | 0.13 | 2 | 1 |
+| tank | ff_m40c_1v89 | 0.12 (commit 74e6546) | 0.10 | 2 | 1 |
+| cp_pulse | tt_27c_1v80 | 1.9 (commit 74e6546) | 2.2 | 2 | 4 |
+| cp_pulse | ss_125c_1v71 | 2.0 (commit 74e6546) | 2.2 | 2 | 4 |
+| cp_pulse | ff_m40c_1v89 | 2.0 (commit 74e6546) | 2.1 | 2 | 4 |
 
-The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 1.9 minutes over its budget of 3.
+The tank and cp_pulse decks did not change after commit 74e6546. The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 2 minutes over its budget of 3.
 
-With these caps the rows take at most 44 minutes on 8 cores and the fault at most 1 more (ci_budget.py). The sum of the measured runs is about 170 CPU-minutes.
+The check run took 18 minutes 39 seconds of wall time on 8 cores and 116 CPU-minutes in all (SIGNOFF OPEN: every failed item is on the pending list; the fault check 7 seconds). The caps allow at most 44 minutes for the rows and 1 for the fault (ci_budget.py).
 
 ## Outside signoff/
 
