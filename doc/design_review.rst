@@ -71,7 +71,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The lock run passes with the integral path dead, because vi starts at its lock value.
      - major
      - The lock run starts vi 60 mV below its lock value and requires it to come back.
-     - lock bench, row lock_vi_return (69% of the offset removed in 1 us, 37 ps left). The behavioural loop shows a dead integral path leaving 250 ps. The same run on transistors with the integral pump dead is not done yet (pending).
+     - lock bench, row lock_vi_return at every corner (71.8 to 75.0% of the offset removed in the check run of commit 7618ff6). With the integral pump dead (tests/faults/dead_integral_path.patch, lock bench at tt outside CI, doc/lock.md) the loop still settles to 62.9 ps but returns only 9.35% of the offset, so lock_vi_return misses.
    * - C4
      - div_rst_n released through a clk_ctl synchroniser never releases, because the tspc_div2 it resets makes clk_ctl.
      - major

@@ -128,7 +128,17 @@ The low mode at ss_125c_1v71 ran through on code 0 with vi at 0.90 V: the divide
 
 ## Dead integral path
 
-tests/faults/dead_integral_path.patch is a deliberate test bug: it ties cp_int's bias input to vss in spice/synth.spice, so the integral pump carries no current. Applied to a copy of the tree, the lock bench of that time (started from rest, with its band search) at tt_27c_1v80 was started twice on 2026-12-22. The first run, with cp_prop at trim 2'b10, was stopped after 8 minutes to start it again at 2'b00, the trim the controller sets. The second ran beside nine other simulations and was stopped by the bench's 60-minute time-out after the search, at the start reading (0.36 us), before CLOSE and the 0.8 us pumped run, so neither settled_ps nor vi_return_pct is recorded. The behavioural loop gives 250 ps with the integral path dead. A [[fault]] on a short bench cannot catch this slip, because only the lock bench closes the loop long enough to see the integral path, and a fault reruns its bench at every corner.
+tests/faults/dead_integral_path.patch is a deliberate test bug: it ties cp_int's bias input to vss in spice/synth.spice, so the integral pump carries no current. Applied to a copy of the tree at commit 5497187, the lock bench at tt_27c_1v80 (`signoff sim signoff/spectrumpair.toml lock --corner tt_27c_1v80`, 18.8 CPU-minutes) gave:
+
+| Figure | Healthy loop | Integral path dead |
+|---|---|---|
+| settled_ps | 16.85 ps | 62.86 ps |
+| error the tail converges to | 4.0 ps | 62.8 ps |
+| tail time constant | 619 ns | 107 ns |
+| vi at the start, at the end | 0.9293 to 0.9705 V | 0.9293 to 0.9346 V |
+| vi_return_pct | 72.5% | 9.35% |
+
+The proportional path alone still pulls the phase inside 100 ps, because it holds the 20 MHz that vi leaves uncorrected with a standing phase offset of about 63 ps. So lock_typical alone would pass this slip, and lock_vi_return is the row that catches it (9.35% against at least 50%). The 5 mV that vi moves without its pump is the start gate's charge and the node's leakage. This run stays outside CI and is not a [[fault]]: a fault reruns its bench at every corner, and the lock bench is the longest one.
 
 ## Not run
 
