@@ -70,7 +70,7 @@ The parameter file is fitted at a corner by the model bench (`signoff sim benche
 
 ## Results
 
-Every figure is from the schematics with junction areas and estimated wire loads, and from the check run: `.ci/run` on a clean clone of commit 7618ff6 with an empty HOME, 18 minutes 39 seconds on 8 cores, SIGNOFF OPEN (every failed item is on the pending list). The lock and cycles figures are the same to the printed digit as the development runs of the same decks named in doc/lock.md.
+Every figure is from the schematics with junction areas and estimated wire loads, and from the check run: `.ci/run` on a clean clone of commit 7618ff6 with an empty HOME, 18 minutes 39 seconds on 8 cores, SIGNOFF OPEN (every failed item is on the pending list); a second check run of commit cf270ec printed the same figures in 24 minutes 7 seconds. The lock and cycles figures are the same to the printed digit as the development runs of the same decks named in doc/lock.md.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|

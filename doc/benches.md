@@ -17,32 +17,32 @@ The swapped-varactor fault reruns the tank bench, the shortest one that shows it
 
 ## CPU table
 
-CPU minutes on one core for one corner. The development runs are `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER`, one bench at one corner, on the 8-core machine of 2026-12-23 with four to six other simulations running. The check run is `.ci/run` on a clean clone of commit 7618ff6 with an empty HOME on the same machine, where every run had a core of its own; its figures are the time from each run's deck to its last output. The budget is the architecture's for one corner.
+CPU minutes on one core for one corner. The development runs are `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER`, one bench at one corner, on the 8-core machine of 2026-12-23 with four to six other simulations running. The check runs are `.ci/run` on clean clones of commits 7618ff6 and cf270ec with an empty HOME on the same machine, where every run had a core of its own; their figures are the time from each run's deck to its last output. The two commits run the same decks and printed the same figures, yet the second run was slower by about a third on the lock and cycles benches and by up to 42% on the short ones, which shows how much one machine's speed moves from hour to hour. The caps are about twice the slowest of the three figures. The budget is the architecture's for one corner.
 
-| Bench | Corner | Development run, CPU min | Check run, min | Budget | Cap |
-|---|---|---|---|---|---|
-| lock | tt_27c_1v80 | 21.8 (commit d6daaa8) | 17.8 | 24 | 44 |
-| lock | ss_125c_1v71 | 15.6 (commit fb9d834) | 16.4 | 24 | 44 |
-| lock | ff_m40c_1v89 | 19.4 (commit d6daaa8) | 17.9 | 24 | 44 |
-| cycles | tt_27c_1v80 | 10.6 (commit fb9d834) | 10.0 | 11 | 22 |
-| cycles | ss_125c_1v71 | 10.1 (commit fb9d834) | 9.8 | 11 | 22 |
-| cycles | ff_m40c_1v89 | 10.3 (commit fb9d834) | 10.6 | 11 | 22 |
-| startup | tt_27c_1v80 | 4.1 (commit 5d18d27) | 4.1 | 8 | 8 |
-| startup | ss_125c_1v71 | 4.0 (commit 5d18d27) | 4.2 | 8 | 8 |
-| startup | ff_m40c_1v89 | 3.9 (commit 5d18d27) | 4.5 | 8 | 8 |
-| enable | tt_27c_1v80 | 4.7 (commit 581a76a) | 4.8 | 3 | 10 |
-| enable | ss_125c_1v71 | 4.5 (commit 1554bda) | 4.8 | 3 | 10 |
-| enable | ff_m40c_1v89 | 4.9 (commit 1554bda) | 5.0 | 3 | 10 |
-| tank | tt_27c_1v80 | 0.10 (commit 74e6546) | 0.12 | 2 | 1 |
-| tank | ss_125c_1v71 | 0.10 (commit 74e6546) | 0.13 | 2 | 1 |
-| tank | ff_m40c_1v89 | 0.12 (commit 74e6546) | 0.10 | 2 | 1 |
-| cp_pulse | tt_27c_1v80 | 1.9 (commit 74e6546) | 2.2 | 2 | 4 |
-| cp_pulse | ss_125c_1v71 | 2.0 (commit 74e6546) | 2.2 | 2 | 4 |
-| cp_pulse | ff_m40c_1v89 | 2.0 (commit 74e6546) | 2.1 | 2 | 4 |
+| Bench | Corner | Development run, CPU min | First check run, min | Second check run, min | Budget | Cap |
+|---|---|---|---|---|---|---|
+| lock | tt_27c_1v80 | 21.8 (commit d6daaa8) | 17.8 | 21.1 | 24 | 46 |
+| lock | ss_125c_1v71 | 15.6 (commit fb9d834) | 16.4 | 21.4 | 24 | 46 |
+| lock | ff_m40c_1v89 | 19.4 (commit d6daaa8) | 17.9 | 22.9 | 24 | 46 |
+| cycles | tt_27c_1v80 | 10.6 (commit fb9d834) | 10.0 | 14.1 | 11 | 28 |
+| cycles | ss_125c_1v71 | 10.1 (commit fb9d834) | 9.8 | 12.8 | 11 | 28 |
+| cycles | ff_m40c_1v89 | 10.3 (commit fb9d834) | 10.6 | 14.1 | 11 | 28 |
+| startup | tt_27c_1v80 | 4.1 (commit 5d18d27) | 4.1 | 5.1 | 8 | 13 |
+| startup | ss_125c_1v71 | 4.0 (commit 5d18d27) | 4.2 | 4.8 | 8 | 13 |
+| startup | ff_m40c_1v89 | 3.9 (commit 5d18d27) | 4.5 | 6.3 | 8 | 13 |
+| enable | tt_27c_1v80 | 4.7 (commit 581a76a) | 4.8 | 6.8 | 3 | 14 |
+| enable | ss_125c_1v71 | 4.5 (commit 1554bda) | 4.8 | 5.7 | 3 | 14 |
+| enable | ff_m40c_1v89 | 4.9 (commit 1554bda) | 5.0 | 6.1 | 3 | 14 |
+| tank | tt_27c_1v80 | 0.10 (commit 74e6546) | 0.12 | 0.1 | 2 | 1 |
+| tank | ss_125c_1v71 | 0.10 (commit 74e6546) | 0.13 | 0.08 | 2 | 1 |
+| tank | ff_m40c_1v89 | 0.12 (commit 74e6546) | 0.10 | 0.15 | 2 | 1 |
+| cp_pulse | tt_27c_1v80 | 1.9 (commit 74e6546) | 2.2 | 2.1 | 2 | 5 |
+| cp_pulse | ss_125c_1v71 | 2.0 (commit 74e6546) | 2.2 | 2.2 | 2 | 5 |
+| cp_pulse | ff_m40c_1v89 | 2.0 (commit 74e6546) | 2.1 | 2.2 | 2 | 5 |
 
-The tank and cp_pulse decks did not change after commit 74e6546. The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 2 minutes over its budget of 3.
+The tank and cp_pulse decks did not change after commit 74e6546. The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 3.8 minutes over its budget of 3. The cycles bench stays within its 11 minutes in the development runs and the first check run, and took 12.8 to 14.1 minutes in the slower second one.
 
-The check run took 18 minutes 39 seconds of wall time on 8 cores and 116 CPU-minutes in all (SIGNOFF OPEN: every failed item is on the pending list; the fault check 7 seconds). The caps allow at most 44 minutes for the rows and 1 for the fault (ci_budget.py).
+The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 CPU-minutes in all, the second 24 minutes 7 seconds (both SIGNOFF OPEN: every failed item is on the pending list; the fault check 7 and 12 seconds). The caps allow at most 46 minutes for the rows and 1 for the fault (ci_budget.py).
 
 ## Outside signoff/
 
