@@ -131,7 +131,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The benches' CPU added up to about 9 CPU-hours, the lock rows stood last, and patience = 2 doubled every time-out, so three check runs went past CI's 120 minutes and none landed.
      - blocking
      - Rows listed longest run first in the limits, every bench capped at about twice its slowest measured run, patience removed, the work landed in steps with the later benches outside signoff/, and .ci/run prints its wall time.
-     - CPU table in doc/benches.md; ci_budget.py bound 45 minutes on 8 cores; the timed clean-clone run of .ci/run in the closing record of this step.
+     - CPU table in doc/benches.md; ci_budget.py bound 47 minutes on 8 cores; .ci/run on clean clones of commits 7618ff6, cf270ec and 31ddeda: 18 min 39 s, 24 min 7 s and 21 min 52 s on 8 cores, SIGNOFF OPEN.
    * - F12
      - At ff_m40c_1v89 the operating point with .ic on vi did not converge, ngspice dropped the .ic, and the calibration measured at vi 0.49 V without noticing; the lock run started 376 MHz off and did not lock (328 ps).
      - major
@@ -146,12 +146,12 @@ The plan was reviewed against the requirements before design work, by working co
      - The lock run cannot stay within its budget once it also enables the oscillator from rest.
      - major
      - The lock and cycles benches start from the operating point with preset codes and voltages; the enable from rest has its own bench.
-     - lock bench, 14.9 to 21.8 CPU-minutes a corner against 24 (doc/benches.md).
+     - lock bench, 14.9 to 22.9 minutes a corner against 24 over the development and check runs (doc/benches.md).
    * - S3
      - The cycles bench with its twin runs and six calibrations a mode would take about 18.5 CPU-minutes, and its rows started late.
      - major
      - One calibration a mode serves the run and its twin, and the cycles rows come second in the limits.
-     - cycles bench, 10.1 to 10.6 CPU-minutes a corner against 11 (doc/benches.md).
+     - cycles bench, 9.8 to 10.6 minutes a corner in the development runs and the first check run against 11, but 12.8 to 14.1 in the slower second check run (doc/benches.md).
    * - S4
      - A model fitted before the oscillator's repairs would break the rows it met.
      - major
@@ -161,7 +161,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The enable row on the start-up bench triples it, and the swapped-varactor fault on that bench reruns it in two waves. The tank bench stopped with an error under that fault instead of reporting the moved modes.
      - major
      - The enable rows have their own short bench, and the start-up bench holds purity over 50 to 80 ns only. The tank script reports every mode with its loop gain, and a state whose modes have all left the carrier has no wanted mode, so its ratio and wanted gain read 0. The fault is aimed at tank_mode_ratio.
-     - enable bench; start-up bench 3.9 to 4.1 CPU-minutes; swapped-varactor fault on the tank bench: ratio 0 and wanted gain 0 at the three corners (the low-mode state's modes move to 3.14 and 5.36 GHz at tt), about 6 seconds a corner.
+     - enable bench (4.5 to 6.8 minutes a corner, over its budget of 3 because it runs 300 ns a mode); start-up bench 3.9 to 6.3 minutes; swapped-varactor fault on the tank bench: ratio 0 and wanted gain 0 at the three corners (the low-mode state's modes move to 3.14 and 5.36 GHz at tt), about 6 seconds a corner.
    * - N1
      - Flicker noise of the oscillator's tail bias and varactor references frequency-modulates the carrier: 5.97 ps at 4.80 GHz and 5.98 ps at 2.40 GHz (tt, first noise budget) against 1.5 ps.
      - major

@@ -96,7 +96,7 @@ The ladder is built as 16 parallel slices of 21 uA and is mirrored from ibias, n
 
 The integral input vi drives three groups: vi against var_g1, vi against var_g2, and vi shifted down one VGS by a follower against var_g1. Their C-V steps are centred near vi = 0.6, 0.9 and 1.2 V. The follower's sink also hangs on ibias, so vi_shift does not step at enable. The proportional input vp drives one group against var_g2, centred at vcm. All groups sit on both tanks in the ratio C_B/C_A, as does the bank, so both modes move by the same fraction.
 
-In oscillation at code 1 in the high mode, vi from 0.8 to 1.0 V moves the carrier by 380 MHz/V, and 4.80 GHz is reached at vi = 0.716 V (lock bench calibration, tt_27c_1v80). Kvi over the whole vi range, its local slope and Kvp are measured by the model bench.
+In oscillation at code 2 in the high mode, vi from 0.940 to 0.989 V moves the carrier from 4.7830 to 4.8008 GHz, 367 MHz/V, and 4.80 GHz is reached at vi = 0.9865 V (lock bench calibration on fb, tt_27c_1v80, commit d6daaa8, doc/lock.md). Kvi over the whole vi range, its local slope and Kvp are measured by the model bench.
 
 ## Start-up
 
