@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from div_range_count import input_phase
 from lock_settle import (RUN_COLUMNS, VI_TOLERANCE, loop_run, phase_errors, read_table, rising_edges,
                          run_context)
 
@@ -20,8 +21,13 @@ def read_run(path):
 
 
 def counts_between(edges, crossings):
-    """Oscillator cycles between consecutive divider edges."""
-    return np.diff(np.searchsorted(crossings, edges))
+    """Oscillator cycles between consecutive divider edges, to the nearest whole cycle.
+
+    Each divider edge is placed by its phase within the oscillator cycle, because the
+    divider's delay alternates by a few ps and an edge next to a tank crossing would
+    otherwise read one cycle short and the next one long.
+    """
+    return np.rint(np.diff(input_phase(crossings, edges))).astype(int)
 
 
 def ten_cycles(data, close, vdd):

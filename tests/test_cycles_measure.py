@@ -101,3 +101,12 @@ def test_read_run_refuses_garbled_files(tmp_path):
     np.savetxt(path, np.ones((2000, 6)), header="a b c d e f")
     with pytest.raises(ValueError):
         cm.read_run(path)
+
+
+def test_counts_between_holds_divider_edges_beside_a_tank_crossing():
+    crossings = np.arange(200) * 208e-12
+    edges = np.array([10, 42, 74, 106]) * 208e-12 + np.array([2e-12, -2e-12, 2e-12, -2e-12])
+    assert list(cm.counts_between(edges, crossings)) == [32, 32, 32]
+    assert list(cm.counts_between(edges + np.array([0, 0, 208e-12, 208e-12]), crossings)) == [32, 33, 32]
+    with pytest.raises(ValueError):
+        cm.counts_between(np.array([-1e-9, 1e-9]), crossings)
