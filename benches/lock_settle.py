@@ -93,7 +93,10 @@ def run_context(argv):
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("no run folder")
-    return folder, float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not supply:
+        raise SystemExit("no supply: SIGNOFF_VDD is not set, so the edge thresholds are unknown")
+    return folder, float(supply)
 
 
 def read_table(path, names):

@@ -562,10 +562,11 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        raise SystemExit("settle: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not (folder and header and netlist and supply):
+        raise SystemExit("settle: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
     os.chdir(folder)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd = float(supply)
     context = dict(header=header, netlist=netlist, root=ROOT, vdd=vdd, tmax="20p")
 
     try:

@@ -190,3 +190,11 @@ def test_in_window_tail_counts_back_from_the_end():
     assert ls.in_window_tail(errors[::-1]) == 0
     assert ls.in_window_tail(np.full(70, 99e-12)) == 70
     assert ls.in_window_tail(np.append(np.full(70, 20e-12), 101e-12)) == 0
+
+
+def test_run_context_fails_without_the_supply(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(SystemExit):
+        ls.run_context([str(tmp_path)])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert ls.run_context([str(tmp_path)]) == (str(tmp_path), 1.71)
