@@ -5,7 +5,7 @@ module logic_reset_tb;
 
   localparam real CTL_HALF = 6.667;   // clk_ctl 75 MHz
   localparam real CNT_HALF = 6.493;   // clk_cnt about 77 MHz, free running
-  localparam int  OUTPUT_BITS = 27;
+  localparam int  OUTPUT_BITS = 26;
 
   logic       clk_ctl = 1'b0;
   logic       clk_cnt = 1'b0;
@@ -24,7 +24,6 @@ module logic_reset_tb;
   logic       en_vco;
   logic       en_pump;
   logic       preset;
-  logic       div_rst_n;
   logic       lock;
   logic       lol;
 
@@ -38,21 +37,20 @@ module logic_reset_tb;
   logic [OUTPUT_BITS-1:0] unknown = '0;
   string                  names [OUTPUT_BITS];
 
-  assign outputs = {rdata, band, mode, p, ext, trim, en, en_vco, en_pump, preset, div_rst_n, lock, lol};
+  assign outputs = {rdata, band, mode, p, ext, trim, en, en_vco, en_pump, preset, lock, lol};
 
   initial begin
-    for (int i = 0; i < 8; i++) names[26 - i] = $sformatf("rdata[%0d]", 7 - i);
-    for (int i = 0; i < 3; i++) names[18 - i] = $sformatf("band[%0d]", 2 - i);
-    names[15] = "mode";
-    for (int i = 0; i < 5; i++) names[14 - i] = $sformatf("p[%0d]", 4 - i);
-    names[9] = "ext";
-    names[8] = "trim[1]";
-    names[7] = "trim[0]";
-    names[6] = "en";
-    names[5] = "en_vco";
-    names[4] = "en_pump";
-    names[3] = "preset";
-    names[2] = "div_rst_n";
+    for (int i = 0; i < 8; i++) names[25 - i] = $sformatf("rdata[%0d]", 7 - i);
+    for (int i = 0; i < 3; i++) names[17 - i] = $sformatf("band[%0d]", 2 - i);
+    names[14] = "mode";
+    for (int i = 0; i < 5; i++) names[13 - i] = $sformatf("p[%0d]", 4 - i);
+    names[8] = "ext";
+    names[7] = "trim[1]";
+    names[6] = "trim[0]";
+    names[5] = "en";
+    names[4] = "en_vco";
+    names[3] = "en_pump";
+    names[2] = "preset";
     names[1] = "lock";
     names[0] = "lol";
   end

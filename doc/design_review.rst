@@ -75,7 +75,7 @@ The plan was reviewed against the requirements before design work, by working co
    * - C4
      - div_rst_n released through a clk_ctl synchroniser never releases, because the tspc_div2 it resets makes clk_ctl.
      - major
-     - div_rst_n is the controller's reset passed through. The controller's own flops release through a synchroniser in each clock domain.
+     - The tspc_div2 cells take rst_n at the top level, outside the controller. The controller's own flops release through a synchroniser in each clock domain.
      - logic bench (every case starts from reset) and the Icarus reset test.
    * - F1
      - Enabling vco_core from rest drags var_g1 and var_g2 for several hundred ns (var_g1 at -0.33 V 55 ns after enable), so vi stops tuning during the search.

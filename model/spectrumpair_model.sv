@@ -17,7 +17,7 @@ module spectrumpair_model (
   // CONTROLLER
   logic clk_cnt, out_of_window;
   logic [2:0] band;
-  logic mode, ext, en, en_vco, en_pump, preset, div_rst_n;
+  logic mode, ext, en, en_vco, en_pump, preset;
   logic [4:0] p;
   logic [1:0] trim;
 
@@ -27,13 +27,13 @@ module spectrumpair_model (
     .out_of_window(out_of_window),
     .band(band), .mode(mode), .p(p), .ext(ext), .trim(trim),
     .en(en), .en_vco(en_vco), .en_pump(en_pump), .preset(preset),
-    .div_rst_n(div_rst_n), .lock(lock), .lol(lol));
+    .lock(lock), .lol(lol));
 
   // CLOCKS
   logic fb;
 
-  div2_model ctl_divider (.clk(ref_in), .rst_n(div_rst_n), .out(clk_ctl));
-  div2_model cnt_divider (.clk(fb), .rst_n(div_rst_n), .out(clk_cnt));
+  div2_model ctl_divider (.clk(ref_in), .rst_n(rst_n), .out(clk_ctl));
+  div2_model cnt_divider (.clk(fb), .rst_n(rst_n), .out(clk_cnt));
 
   // LOOP
   logic up, dn;

@@ -20,7 +20,6 @@ module spectrumpair_ctrl #(
   output logic       en_vco,
   output logic       en_pump,
   output logic       preset,
-  output logic       div_rst_n,
   output logic       lock,
   output logic       lol
 );
@@ -70,9 +69,6 @@ module spectrumpair_ctrl #(
 
   ctrl_reset_sync reset_ctl (.clk(clk_ctl), .rst_n(rst_n), .rst_sync_n(rst_ctl_n));
   ctrl_reset_sync reset_cnt (.clk(clk_cnt), .rst_n(rst_n), .rst_sync_n(rst_cnt_n));
-
-  // The divide-by-2 cells make both clocks, so their reset must not wait for a clock edge.
-  assign div_rst_n = rst_n;
 
   // REGISTER WRITES
   logic       enable;

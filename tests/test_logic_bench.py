@@ -138,9 +138,9 @@ module spectrumpair_ctrl (
   input logic out_of_window,
   output logic [2:0] band, output logic mode, output logic [4:0] p, output logic ext,
   output logic [1:0] trim, output logic en, output logic en_vco, output logic en_pump,
-  output logic preset, output logic div_rst_n, output logic lock, output logic lol);
+  output logic preset, output logic lock, output logic lol);
   assign {band, mode, p, ext, trim} = {3'd3, 1'b1, 5'd0, 1'b0, 2'b10};
-  assign {en, en_vco, en_pump, preset, div_rst_n, lol, rdata} = {1'b1, 1'b1, 1'b0, 1'b0, rst_n, 1'b0, 8'd0};
+  assign {en, en_vco, en_pump, preset, lol, rdata} = {1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 8'd0};
   always_ff @(posedge clk_ctl or negedge rst_n)
     if (!rst_n) lock <= 1'b0;
     else lock <= 1'b1;

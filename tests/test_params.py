@@ -80,3 +80,17 @@ def test_garbled_charge_table_fails(tmp_path, line, message):
     params.write_params(path, values, tune, ip, ii, "test")
     with pytest.raises(ValueError, match=message):
         params.read_text(path.read_text() + line + "\n")
+
+
+def test_runs_named_per_key(tmp_path):
+    values, tune, ip, ii = full_set()
+    keys = list(params.SCALARS) + list(params.MODE_VALUES) + ["ip", "ii", "tune"]
+    runs = {key: f"deck_{key}" for key in keys}
+    path = tmp_path / "p.txt"
+    params.write_params(path, values, tune, ip, ii, "test", runs=runs)
+    text = path.read_text()
+    assert "# kvp_hz_per_v: deck_kvp_hz_per_v\n" in text
+    assert params.read_params(path)["r_ohm"] == pytest.approx(1e4)
+    del runs["startup_s"]
+    with pytest.raises(ValueError, match="no run named for startup_s"):
+        params.write_params(tmp_path / "q.txt", values, tune, ip, ii, "test", runs=runs)

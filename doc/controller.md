@@ -25,12 +25,13 @@ The controller is a small synchronous block in SystemVerilog that brings the loo
 | p, ext | out | 5, 1 | clk_ctl | divider program (below) |
 | trim | out | 2 | clk_ctl | cp_prop trim, TRIM_HIGH or TRIM_LOW by mode |
 | en, en_vco, en_pump, preset | out | 1 each | clk_ctl | bias, oscillator, pump and preset controls |
-| div_rst_n | out | 1 | async | reset of the two tspc_div2 cells |
 | lock, lol | out | 1 each | clk_ctl and clk_cnt | lock and loss-of-lock flags |
 
 The divider program follows the divider's own equation. For N from 16 to 31 the controller drives ext = 1 and p = N - 16 with p[4] = 0. For N from 32 to 63 it drives ext = 0 and p = N - 32. TRIM_HIGH and TRIM_LOW both default to 2'b00 (247 uA at tt), the lowest proportional current. With the fitted gains that gives 3.5 MHz in the low mode and 4.9 to 6.0 MHz in the high mode (doc/model_fit.md), so the high mode needs a lower Ip than the trim reaches.
 
-Every output comes from a flip-flop with an asynchronous reset, with two exceptions that are deliberate. div_rst_n is rst_n passed straight through, because the tspc_div2 cells that it resets make clk_ctl and clk_cnt, and a synchroniser on either clock would never release. lol is the OR of a clk_ctl flop and the watchdog's clk_cnt flop, as described under the reference watchdog. The OR of two flops cannot glitch in this use, because the watchdog flop is only released once the clk_ctl flop is set.
+Every output comes from a flip-flop with an asynchronous reset, with one deliberate exception. lol is the OR of a clk_ctl flop and the watchdog's clk_cnt flop, as described under the reference watchdog, because a flop with both an asynchronous set and reset is rejected by read_slang. The OR of two flops cannot glitch in this use, because the watchdog flop is only released once the clk_ctl flop is set.
+
+The two tspc_div2 cells that make clk_ctl and clk_cnt take rst_n itself at the top level and not a signal of the controller, because a synchroniser on either clock would never release.
 
 ## Registers
 
@@ -165,4 +166,4 @@ The closed-loop cases are the logic bench's (benches/logic.py with the cases in 
 | model/cold_start_tb, high mode N = 32, high mode N = 31, low mode N = 16 | enable write to lock | 14.413 us in each, bands 3, 4 and 3 |
 | benches/logic.py with tests/faults/watchdog_lock_clear.patch on a copy | failed cases | 2 (reference_stop) |
 
-The cold start runs end with lock set by the controller, which needs 64 in-window cycles, so the loop had settled into the window. The OpenROAD flow has not been run on this RTL yet. Its constraints must treat clk_ctl and clk_cnt as asynchronous clock groups, limit the delay of the gray count bits as described above, and buffer div_rst_n, which has no cell between its input and output.
+The cold start runs end with lock set by the controller, which needs 64 in-window cycles, so the loop had settled into the window. The OpenROAD flow has not been run on this RTL yet. Its constraints must treat clk_ctl and clk_cnt as asynchronous clock groups and limit the delay of the gray count bits as described above.

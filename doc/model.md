@@ -13,7 +13,7 @@ The model is the controller RTL (`rtl/`) wrapped in real-number SystemVerilog mo
 | charge_pump_model | model/charge_pump_model.sv | cp_prop (INTEGRAL = 0) with trim, or cp_int (INTEGRAL = 1), with the measured excess charge |
 | loop_filter_model | model/loop_filter_model.sv | R to vcm with C2 on vp, C_I on vi, preset switch on vi, charge packets |
 | phase_window_model | model/phase_window_model.sv | UP xor DN against window_s, out_of_window held until clk_ctl samples it |
-| div2_model | model/div2_model.sv | divide-by-2 for clk_ctl and clk_cnt, held low by div_rst_n |
+| div2_model | model/div2_model.sv | divide-by-2 for clk_ctl and clk_cnt, held low by rst_n |
 | model_params | model/model_params.sv | parameter file reader and table lookups, one instance in each block |
 
 ### Ports of spectrumpair_model
