@@ -438,6 +438,32 @@ def noise_budget(directory, params_path):
     return figures
 
 
+# PARAMETER SOURCES
+# The deck in this run's folder behind each key of model_params.txt
+PARAMETER_RUNS = {
+    "fref_hz": "reference of every deck",
+    "vcm_v": "model_tune, mean tank common mode over every code and vi",
+    "r_ohm": "model_pumps, real part of the vp node impedance at 1 kHz",
+    "c2_f": "model_pumps, vp node capacitance at 10 MHz",
+    "cint_f": "model_pumps, vi node capacitance at 1 MHz",
+    "pfd_reset_s": "model_pfd, UP and DN overlap at zero offset",
+    "div_delay_s": "model_divider, oscillator edge to fb edge in the high mode",
+    "window_s": "model_pfd, mean offset at which the window trips on either side",
+    "kvp_hz_per_v": "model_lock, vp stepped 0.1 V either way at the lock code",
+    "startup_s": "model_start, enable from rest at code 4 to full swing",
+    "ip": "model_pumps, cp_prop up and down current against output voltage",
+    "ii": "model_pumps, cp_int up and down current against output voltage",
+    "tune": "model_tune, settled frequency at every code and vi point, with model_lock's points merged",
+}
+
+
+def run_label():
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    revision = commit.stdout.strip() if commit.returncode == 0 and commit.stdout.strip() else "no git revision"
+    return f"benches/model.py at {corner} (commit {revision})"
+
+
 # BENCH
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
@@ -485,8 +511,7 @@ def main():
                   kvp_hz_per_v={mode: kvp[(mode, CHANNELS[mode][0][0])]["kvp"] for mode in CHANNELS},
                   startup_s={mode: extra[f"{mode}_startup_s"] for mode in CHANNELS}, **filter_values)
     params_path = Path(directory) / "model_params.txt"
-    params.write_params(params_path, values, merged, pumps["ip"], pumps["ii"],
-                        f"benches/model.py at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}")
+    params.write_params(params_path, values, merged, pumps["ip"], pumps["ii"], run_label(), runs=PARAMETER_RUNS)
     values = params.read_params(params_path)
 
     # BLOCK FIGURES
