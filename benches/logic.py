@@ -16,6 +16,7 @@ _spec.loader.exec_module(params)
 
 CASES = ROOT / "tests" / "cases" / "logic"
 NOMINAL = "tests/cases/model_params_nominal.txt"
+CASE_TB = ROOT / "benches" / "logic_tb.sv"
 RESET_TB = ROOT / "benches" / "logic_reset_tb.sv"
 
 REGISTERS = {"CTRL": 0, "NDIV": 1, "STATUS": 2, "BAND": 3}
@@ -208,6 +209,38 @@ def _compile(top, sources, output, folder):
         raise RuntimeError(f"iverilog {top} failed:\n{result.stdout}{result.stderr}")
 
 
+def rtl_sources():
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise RuntimeError("no sources in rtl/")
+    return rtl
+
+
+def compile_case_runner(folder):
+    """logic_tb on the controller and the models, compiled into folder."""
+    models = sorted((ROOT / "model").glob("*.sv"))
+    if not models:
+        raise RuntimeError("no sources in model/")
+    if not CASE_TB.is_file():
+        raise RuntimeError(f"missing {CASE_TB.relative_to(ROOT)}")
+    binary = Path(folder) / "logic_tb.vvp"
+    _compile("logic_tb", rtl_sources() + models + [CASE_TB], binary, folder)
+    return binary
+
+
+def run_case(binary, params_path, ops, folder, name):
+    """Output of logic_tb on one list of operations; a simulator that exits early raises."""
+    folder = Path(folder)
+    ops_path = folder / f"{name}.ops"
+    write_ops(ops, ops_path)
+    result = _run(["vvp", "-n", str(binary), f"+params={Path(params_path).resolve()}",
+                   f"+ops={ops_path.resolve()}"], folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"case {name}: vvp exited with {result.returncode}:\n{result.stderr}")
+    return result.stdout
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     for tool in ("iverilog", "vvp"):
@@ -228,26 +261,17 @@ def main(argv=None):
             label = path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path
             cases.append((path.stem,) + parse_case(path.read_text(), str(label)))
 
-        rtl = sorted((ROOT / "rtl").glob("*.sv"))
-        models = sorted((ROOT / "model").glob("*.sv"))
-        if not rtl or not models:
-            raise RuntimeError("no sources in rtl/ or model/")
         if not RESET_TB.is_file():
             raise RuntimeError(f"missing {RESET_TB.relative_to(ROOT)}")
-        _compile("logic_tb", rtl + models, folder / "logic_tb.vvp", folder)
-        _compile("logic_reset_tb", rtl + [RESET_TB], folder / "logic_reset_tb.vvp", folder)
+        binary = compile_case_runner(folder)
+        _compile("logic_reset_tb", rtl_sources() + [RESET_TB], folder / "logic_reset_tb.vvp", folder)
 
         failures = 0
         for name, params_path, scale, ops in cases:
             case_params = folder / f"{name}.params.txt"
             write_case_params(ROOT / params_path, scale, case_params)
-            write_ops(ops, folder / f"{name}.ops")
-            result = _run(["vvp", "-n", "logic_tb.vvp", f"+params={case_params}",
-                           f"+ops={folder / (name + '.ops')}"], folder)
-            (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-            if result.returncode != 0:
-                raise RuntimeError(f"case {name}: vvp exited with {result.returncode}:\n{result.stderr}")
-            misses, results = parse_case_output(result.stdout, f"case {name}")
+            output = run_case(binary, case_params, ops, folder, name)
+            misses, results = parse_case_output(output, f"case {name}")
             failures += misses
             print(f"case {name}: {'pass' if misses == 0 else f'{misses} missed'}")
             for line, verdict, text in results:

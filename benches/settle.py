@@ -503,9 +503,11 @@ def model_error_pct(model, run):
 
 
 def model_step(oscillators, pumps, results):
-    sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + sorted(glob.glob(os.path.join(ROOT, "model", "*.sv")))
-    if not any(os.path.basename(path) == "step_tb.sv" for path in sources):
-        raise BenchError("model/step_tb.sv is missing, so the model step cannot run")
+    testbench = os.path.join(ROOT, "benches", "step_tb.sv")
+    if not os.path.isfile(testbench):
+        raise BenchError("benches/step_tb.sv is missing, so the model step cannot run")
+    sources = [*sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))),
+               *sorted(glob.glob(os.path.join(ROOT, "model", "*.sv"))), testbench]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "step_tb.vvp", "-s", "step_tb", *sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:

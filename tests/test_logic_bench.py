@@ -154,7 +154,8 @@ def test_assertions_catch_a_held_lock(tmp_path, window_s, fired):
     stub.write_text(HELD_LOCK_CTRL)
     models = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
     binary = tmp_path / "logic_tb.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "logic_tb", str(stub), *models],
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "logic_tb", str(stub), *models,
+                            str(logic.CASE_TB)],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
 

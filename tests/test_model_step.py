@@ -28,7 +28,8 @@ def step_tb(tmp_path_factory):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} not found"
     folder = tmp_path_factory.mktemp("step_tb")
-    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + sorted(str(p) for p in (ROOT / "model").glob("*.sv"))
+    sources = [*sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")),
+               *sorted(str(p) for p in (ROOT / "model").glob("*.sv")), str(ROOT / "benches" / "step_tb.sv")]
     binary = folder / "step_tb.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "step_tb", *sources],
                            capture_output=True, text=True)

@@ -137,7 +137,7 @@ The time step is held to 20 ps. Rerun with 10 ps at tt_27c_1v80 in the high mode
 
 ### Model comparison
 
-The bench writes one parameter file per mode through model/params.py, with only the measured code of each mode tuned, and runs model/step_tb.sv on it with the same code, N and 300 ps step.
+The bench writes one parameter file per mode through model/params.py, with only the measured code of each mode tuned, and runs benches/step_tb.sv on it with the same code, N and 300 ps step.
 
 | Parameter | Taken from |
 |---|---|

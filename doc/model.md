@@ -107,6 +107,8 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 
 ### Testbenches
 
+The testbenches are in benches/, so model/ holds only the models, model_params.sv and the top.
+
 | Top | Plusargs | Output |
 |---|---|---|
 | cold_start_tb | +params +mode=high\|low +n=N +out | lock_us (enable write to lock), band, state, fail_reason, assertion_failures; exits through $fatal without lock within 30 us or on any assertion failure |
@@ -220,7 +222,7 @@ The CPU time is ngspice's and Icarus' on one core while other benches ran on the
 
 ## Logic bench
 
-The `logic` bench (benches/logic.py) compiles rtl/*.sv and model/*.sv with logic_tb, runs every case file in tests/cases/logic/, and runs the controller's reset test benches/logic_reset_tb.sv. It prints `cases`, `failures` (every expectation missed and every assertion failure that the case did not ask for) and `unknown_outputs`. A garbled case file, a failed compile, a simulator that exits early, a missing tool or a missing reset test stops it with a non-zero exit before any figure is printed.
+The `logic` bench (benches/logic.py) compiles rtl/*.sv and model/*.sv with benches/logic_tb.sv, runs every case file in tests/cases/logic/, and runs the controller's reset test benches/logic_reset_tb.sv. It prints `cases`, `failures` (every expectation missed and every assertion failure that the case did not ask for) and `unknown_outputs`. A garbled case file, a failed compile, a simulator that exits early, a missing tool or a missing reset test stops it with a non-zero exit before any figure is printed.
 
 ### Case files
 
