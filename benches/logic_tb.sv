@@ -150,6 +150,7 @@ module logic_tb;
   initial begin
     string ops_path, verb, what, name;
     int fd, line, a, b, items, fired;
+    logic [7:0] status, band_register;
 
     if (!$value$plusargs("ops=%s", ops_path)) $fatal(1, "logic_tb: +ops=PATH is required");
     fd = $fopen(ops_path, "r");
@@ -209,6 +210,15 @@ module logic_tb;
         $display("result 0 pass assertion %s fired as expected", name);
       end
     end
+    // SUMMARY
+    // Read after the assertions are judged, so the reads add nothing to a case's verdict.
+    read_register(2, status);
+    read_register(3, band_register);
+    if (lock_rise >= mark_time) $display("lock_us = %0.4f", (lock_rise - mark_time) * 1e-6);
+    $display("band = %0d", band_register[2:0]);
+    $display("fail_reason = %0d", band_register[5:3]);
+    $display("state = %0d", status[6:4]);
+    $display("assertion_failures = %0d", dut.assertion_failures);
     $display("misses = %0d", misses);
     $display("sim_us = %0.3f", $realtime * 1e-6);
     $display("done");

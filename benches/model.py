@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
+import importlib.util
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +17,10 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import loop  # noqa: E402
 import params  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(logic)
 
 FREF = 150e6
 VI_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
@@ -393,30 +399,52 @@ def emit(name, value):
 
 
 # LOGIC MODEL AND NOISE BUDGET
+COLD_STARTS = (("high", "high", 32), ("low", "low", 16), ("high31", "high", 31))
+COLD_START_CASE = """\
+write NDIV {n}
+mark
+write CTRL {ctrl}
+until lock 1 30
+expect lock 1
+"""
+COLD_START_LINES = ("band", "fail_reason", "state", "assertion_failures")
+
+
+def cold_start_figures(label, output):
+    """Lock time, band and fail reason of one cold start from logic_tb's output."""
+    try:
+        misses, _ = logic.parse_case_output(output, f"cold start {label}")
+    except RuntimeError as error:
+        raise BenchError(str(error)) from None
+    lines = {name: float(value) for name, value in FIGURE.findall(output)}
+    missing = [name for name in COLD_START_LINES if name not in lines]
+    if missing:
+        raise BenchError(f"cold start {label}: no {', '.join(missing)} line")
+    if misses:
+        raise BenchError(f"cold start {label}: no lock within 30 us (state {lines['state']:.0f}, "
+                         f"fail reason {lines['fail_reason']:.0f})")
+    if "lock_us" not in lines:
+        raise BenchError(f"cold start {label}: no lock_us line")
+    if lines["assertion_failures"] != 0:
+        raise BenchError(f"cold start {label}: {lines['assertion_failures']:.0f} assertion failures")
+    return [(f"{label}_lock_us", lines["lock_us"]), (f"{label}_lock_band", lines["band"]),
+            (f"{label}_lock_fail_reason", lines["fail_reason"])]
+
+
 def cold_start(directory, params_path):
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + \
-        sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
-    binary = Path(directory) / "cold_start.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "cold_start_tb", *sources],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise BenchError("iverilog cold_start_tb: " + (build.stderr.strip().splitlines() or ["failed"])[-1])
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"cold start: {tool} not found")
     figures = []
-    for label, mode, n in (("high", "high", 32), ("low", "low", 16), ("high31", "high", 31)):
-        out = Path(directory) / f"cold_start_{label}.txt"
-        out.unlink(missing_ok=True)
-        result = subprocess.run(["vvp", "-n", str(binary), f"+params={params_path}", f"+mode={mode}",
-                                 f"+n={n}", f"+out={out}"], capture_output=True, text=True, cwd=directory)
-        (Path(directory) / f"cold_start_{label}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not out.is_file():
-            raise BenchError(f"cold start {label}: vvp exit {result.returncode}, see cold_start_{label}.log")
-        lines = dict(FIGURE.findall(out.read_text()))
-        if "lock_us" not in lines:
-            raise BenchError(f"cold start {label}: no lock_us in {out.name}")
-        figures.append((f"{label}_lock_us", float(lines["lock_us"])))
-        for name in ("band", "fail_reason"):
-            if name in lines:
-                figures.append((f"{label}_lock_{name}", float(lines[name])))
+    try:
+        binary = logic.compile_case_runner(directory)
+        for label, mode, n in COLD_STARTS:
+            text = COLD_START_CASE.format(n=n, ctrl=3 if mode == "high" else 1)
+            ops = logic.parse_case(text, f"cold start {label}")[2]
+            output = logic.run_case(binary, params_path, ops, directory, f"cold_start_{label}")
+            figures += cold_start_figures(label, output)
+    except RuntimeError as error:
+        raise BenchError(str(error)) from None
     return figures
 
 

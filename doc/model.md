@@ -111,9 +111,10 @@ The testbenches are in benches/, so model/ holds only the models, model_params.s
 
 | Top | Plusargs | Output |
 |---|---|---|
-| cold_start_tb | +params +mode=high\|low +n=N +out | lock_us (enable write to lock), band, state, fail_reason, assertion_failures; exits through $fatal without lock within 30 us or on any assertion failure |
 | step_tb | +params +mode +n +code +step_ps +tstop_ns +out | a header, then `ref_edge_s div_minus_ref_s` for every reference edge |
-| logic_tb | +params +ops | result lines of one logic case (below) |
+| logic_tb | +params +ops | result lines of one logic case (below), then `lock_us`, `band`, `fail_reason`, `state` and `assertion_failures` |
+
+logic_tb prints `lock_us` (from the mark to the first rise of lock after it) only when lock rose after the mark. The register fields are read after the case's assertions are judged, so the reads never change a verdict. The model bench's cold start is logic_tb with an operations file that benches/model.py writes: NDIV, the mark, CTRL with enable and the mode, then `until lock 1 30` and `expect lock 1`. The bench fails the cold start on a missed expectation, a missing line, a vvp error or any assertion failure, and it prints `high_lock_us`, `low_lock_us` and `high31_lock_us` with their `_band` and `_fail_reason`. tests/test_model_cold_start.py runs it on the nominal file and on that file with the tuning scaled by 0.8, which must fail.
 
 step_tb runs the loop models without the controller. The tank swings from time zero at the model's own lock state, the pumps are on, and the first DIV edge comes step_ps after the point where REF would lock it. The lock state follows from the tables. The static error e0 is where cp_int nets no charge per comparison, vp sits at vcm + R fref Q_prop(e0), and vi is where the tuning curve then gives N fref. Without charge tables and with matched pumps this is e0 = 0, vp = vcm and vi on the tuning curve at N fref. step_tb accepts a parameter file that tunes only some codes, as long as the one asked for is there.
 
@@ -267,12 +268,12 @@ The boundary cases sit 1% past the midpoint, just over one count of the 128-cycl
 
 ### Results
 
-`signoff sim signoff/spectrumpair.toml logic --corner tt_27c_1v80` (the bench has no corners):
+`signoff sim benches/blocks.toml logic` (the bench has no corners, so it runs once at tt_27c_1v80):
 
 | Figure | Value |
 |---|---|
-| cases | 16 |
+| cases | 18 |
 | failures | 0 |
 | unknown_outputs | 0 |
 
-Lock comes 14.23 us after the mark in every cold start of the bench (cold_start_tb reads 14.21 us from the enable write), because the sequencer's times are fixed in clk_ctl cycles, and 13.21 us after a restart from PRESET. The whole bench takes about 60 s of CPU.
+Lock comes 14.43 us after the mark in every cold start of the bench, because the sequencer's times are fixed in clk_ctl cycles, and 13.41 us after a restart from PRESET. The mark comes one clk_ctl cycle (13.3 ns) before the enable write completes, so the earlier cold start testbench, which timed from the end of that write, read 14.41 us for the same lock. The whole bench takes about 60 s of CPU.
