@@ -268,7 +268,7 @@ The boundary cases sit 1% past the midpoint, just over one count of the 128-cycl
 
 ### Results
 
-`signoff sim benches/blocks.toml logic` (the bench has no corners, so it runs once at tt_27c_1v80):
+`signoff sim benches/blocks.toml logic` at commit e3f7ea0 (the bench has no corners, so it runs once at tt_27c_1v80):
 
 | Figure | Value |
 |---|---|
@@ -276,4 +276,4 @@ The boundary cases sit 1% past the midpoint, just over one count of the 128-cycl
 | failures | 0 |
 | unknown_outputs | 0 |
 
-Lock comes 14.43 us after the mark in every cold start of the bench, because the sequencer's times are fixed in clk_ctl cycles, and 13.41 us after a restart from PRESET. The mark comes one clk_ctl cycle (13.3 ns) before the enable write completes, so the earlier cold start testbench, which timed from the end of that write, read 14.41 us for the same lock. The whole bench takes about 60 s of CPU.
+Lock comes 14.43 us after the mark in every cold start of the bench, because the sequencer's times are fixed in clk_ctl cycles, and 13.41 us after a restart from PRESET. The mark comes one clk_ctl cycle (13.3 ns) before the enable write completes, so the earlier cold start testbench, which timed from the end of that write, read 14.41 us for the same lock. The whole bench took 56 s of CPU.
