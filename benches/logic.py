@@ -223,18 +223,18 @@ def compile_case_runner(folder):
         raise RuntimeError("no sources in model/")
     if not CASE_TB.is_file():
         raise RuntimeError(f"missing {CASE_TB.relative_to(ROOT)}")
-    binary = Path(folder) / "logic_tb.vvp"
+    binary = Path(folder).resolve() / "logic_tb.vvp"
     _compile("logic_tb", rtl_sources() + models + [CASE_TB], binary, folder)
     return binary
 
 
 def run_case(binary, params_path, ops, folder, name):
     """Output of logic_tb on one list of operations; a simulator that exits early raises."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     ops_path = folder / f"{name}.ops"
     write_ops(ops, ops_path)
-    result = _run(["vvp", "-n", str(binary), f"+params={Path(params_path).resolve()}",
-                   f"+ops={ops_path.resolve()}"], folder)
+    result = _run(["vvp", "-n", str(Path(binary).resolve()), f"+params={Path(params_path).resolve()}",
+                   f"+ops={ops_path}"], folder)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"case {name}: vvp exited with {result.returncode}:\n{result.stderr}")

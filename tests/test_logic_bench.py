@@ -128,6 +128,17 @@ def test_garbled_case_stops_the_bench(monkeypatch, tmp_path, capsys):
     assert "cases =" not in captured.out
 
 
+def test_case_runner_in_a_relative_folder(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    Path("run").mkdir()
+    binary = logic.compile_case_runner("run")
+    assert binary == tmp_path / "run" / "logic_tb.vvp" and binary.is_file()
+    ops = logic.parse_case("run 0.5\nexpect lock 0\n")[2]
+    output = logic.run_case(binary, ROOT / logic.NOMINAL, ops, "run", "idle")
+    assert logic.parse_case_output(output)[0] == 0
+    assert "state = 0" in output.splitlines() and Path("run/idle.log").is_file()
+
+
 # ASSERTIONS
 # A stand-in controller that raises lock after reset and never clears it, with the pumps
 # off, so the oscillator runs free at code 3 (4.79 GHz against 4.80 GHz).
