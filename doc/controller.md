@@ -162,7 +162,7 @@ The closed-loop cases are the logic bench's (benches/logic.py with the cases in 
 | logic_reset_tb | unknown outputs | 0 |
 | logic_reset_tb, resets of band and rdata removed in a scratch copy | unknown outputs | 11 |
 | benches/logic.py, 18 cases | failed cases | 0 |
-| cold_start() of benches/model.py on the nominal file (tests/test_model_cold_start.py, commit e3f7ea0), high mode N = 32, high mode N = 31, low mode N = 16 | mark before the enable write to lock | 14.427 us in each, bands 3, 4 and 3 |
+| cold_start() of benches/model.py on the nominal file (run folder build/cold_start, commit 1b98c29, 9 s of CPU), high mode N = 32, high mode N = 31, low mode N = 16 | mark before the enable write to lock | 14.427 us in each, bands 3, 4 and 3 |
 | benches/logic.py with tests/faults/watchdog_lock_clear.patch on a copy | failed cases | 2 (reference_stop) |
 
 The cold start runs end with lock set by the controller, which needs 64 in-window cycles, so the loop had settled into the window. The OpenROAD flow has not been run on this RTL yet. Its constraints must treat clk_ctl and clk_cnt as asynchronous clock groups, limit the delay of the gray count bits as described above, and buffer div_rst_n, which has no cell between its input and output.
