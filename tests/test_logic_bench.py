@@ -128,6 +128,17 @@ def test_garbled_case_stops_the_bench(monkeypatch, tmp_path, capsys):
     assert "cases =" not in captured.out
 
 
+def test_case_runner_in_a_relative_folder(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    Path("run").mkdir()
+    binary = logic.compile_case_runner("run")
+    assert binary == tmp_path / "run" / "logic_tb.vvp" and binary.is_file()
+    ops = logic.parse_case("run 0.5\nexpect lock 0\n")[2]
+    output = logic.run_case(binary, ROOT / logic.NOMINAL, ops, "run", "idle")
+    assert logic.parse_case_output(output)[0] == 0
+    assert "state = 0" in output.splitlines() and Path("run/idle.log").is_file()
+
+
 # ASSERTIONS
 # A stand-in controller that raises lock after reset and never clears it, with the pumps
 # off, so the oscillator runs free at code 3 (4.79 GHz against 4.80 GHz).
@@ -154,7 +165,8 @@ def test_assertions_catch_a_held_lock(tmp_path, window_s, fired):
     stub.write_text(HELD_LOCK_CTRL)
     models = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
     binary = tmp_path / "logic_tb.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "logic_tb", str(stub), *models],
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "logic_tb", str(stub), *models,
+                            str(logic.CASE_TB)],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
 
