@@ -9,7 +9,7 @@ LOCK_RUN := build/signoff/spectrumpair.sim.lock/spec/lock/tt_27c_1v80
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/net/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists lock plots test unit rtl signoff crossings clean
+.PHONY: all netlists lock params-tt plots test unit rtl signoff crossings clean
 
 all: netlists lock
 
@@ -24,6 +24,11 @@ build/net/%.spice: cells/%.sch
 lock: netlists
 	signoff sim $(CONFIG) lock --corner tt_27c_1v80
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/lock_transient.png
+
+# tt parameter file of the block models, from the model bench (outside CI)
+params-tt: netlists
+	signoff sim benches/blocks.toml model --corner tt_27c_1v80 --out build/params_tt
+	cp build/params_tt/spec/model/tt_27c_1v80/model_params.txt model/params_tt.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -15,7 +15,7 @@ params = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(params)
 
 CASES = ROOT / "tests" / "cases" / "logic"
-NOMINAL = "tests/cases/model_params_nominal.txt"
+PARAMETERS = "model/params_tt.txt"
 CASE_TB = ROOT / "benches" / "logic_tb.sv"
 RESET_TB = ROOT / "benches" / "logic_reset_tb.sv"
 
@@ -62,7 +62,7 @@ def _named(word, names, where):
 
 def parse_case(text, where="case"):
     """Parameter file, tuning scale per mode and the testbench operations of one case file."""
-    params_path = NOMINAL
+    params_path = PARAMETERS
     scale = {"high": 1.0, "low": 1.0}
     ops = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -109,6 +109,10 @@ def parse_case(text, where="case"):
             else:
                 raise CaseError(f"{at}: until takes lock, lol or state, not {args[0]!r}")
             ops.append((number, "until", args[0], value, _nanoseconds(args[2], at)))
+        elif verb == "expect" and args[:1] == ["band"] and len(args) > 2:
+            # any of the listed codes, as a mask
+            codes = {_integer(word, at, 0, 7) for word in args[1:]}
+            ops.append((number, "expect", "band_in", sum(1 << code for code in codes), 0))
         elif verb == "expect":
             need(2)
             what = args[0]

@@ -99,6 +99,16 @@ module logic_tb;
       if (value !== 'x) value = what == "band" ? value[2:0] : value[5:3];
       check(line, what, expected, value);
     end
+    else if (what == "band_in") begin
+      read_register(3, value);
+      if (value !== 'x && expected[value[2:0]]) begin
+        $display("result %0d pass band %0d, one of mask %0d", line, value[2:0], expected);
+      end else begin
+        misses++;
+        $display("result %0d fail band: expected one of mask %0d, got %0d (t = %0.3f us)", line, expected,
+                 value[2:0], $realtime * 1e-6);
+      end
+    end
     else if (what == "ndiv") begin
       read_register(1, value);
       if (value !== 'x) value = value[5:0];

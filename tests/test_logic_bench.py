@@ -32,7 +32,7 @@ assertion mode
 # CASE FILES
 def test_good_case_parses():
     params_path, scale, ops = logic.parse_case(GOOD)
-    assert params_path == logic.NOMINAL
+    assert params_path == logic.PARAMETERS
     assert scale == {"high": 0.9, "low": 1.0}
     assert ops == [
         (3, "write", "-", 0, 3),
@@ -78,8 +78,8 @@ def test_case_without_expectation_fails():
 
 def test_tune_scale_applies_to_its_mode_only(tmp_path):
     path = tmp_path / "scaled.txt"
-    logic.write_case_params(ROOT / logic.NOMINAL, {"high": 0.5, "low": 1.0}, path)
-    nominal = params.read_params(ROOT / logic.NOMINAL)
+    logic.write_case_params(ROOT / logic.PARAMETERS, {"high": 0.5, "low": 1.0}, path)
+    nominal = params.read_params(ROOT / logic.PARAMETERS)
     scaled = params.read_params(path)
     assert scaled["tune"][("high", 3)][2][1] == pytest.approx(0.5 * nominal["tune"][("high", 3)][2][1])
     assert scaled["tune"][("low", 3)] == nominal["tune"][("low", 3)]
@@ -134,7 +134,7 @@ def test_case_runner_in_a_relative_folder(monkeypatch, tmp_path):
     binary = logic.compile_case_runner("run")
     assert binary == tmp_path / "run" / "logic_tb.vvp" and binary.is_file()
     ops = logic.parse_case("run 0.5\nexpect lock 0\n")[2]
-    output = logic.run_case(binary, ROOT / logic.NOMINAL, ops, "run", "idle")
+    output = logic.run_case(binary, ROOT / logic.PARAMETERS, ops, "run", "idle")
     assert logic.parse_case_output(output)[0] == 0
     assert "state = 0" in output.splitlines() and Path("run/idle.log").is_file()
 
@@ -171,7 +171,7 @@ def test_assertions_catch_a_held_lock(tmp_path, window_s, fired):
     assert built.returncode == 0, built.stderr
 
     # a window of 1 us never opens, so only the edge count can see the free-running oscillator
-    nominal = (ROOT / logic.NOMINAL).read_text()
+    nominal = (ROOT / "tests" / "cases" / "model_params_nominal.txt").read_text()
     params_path = tmp_path / "params.txt"
     params_path.write_text(nominal.replace("window_s 100e-12", f"window_s {window_s}"))
     ops = tmp_path / "case.ops"
@@ -183,3 +183,20 @@ def test_assertions_catch_a_held_lock(tmp_path, window_s, fired):
     assert f"ASSERTION {fired}:" in result.stdout
     assert ("0", "fail", f"assertion {fired} fired 1 times") in results
     assert misses == 1
+
+
+def test_band_list_is_a_mask():
+    ops = logic.parse_case("expect band 1 2\nexpect band 7\n")[2]
+    assert ops[0][1:4] == ("expect", "band_in", 0b110)
+    assert ops[1][1:4] == ("expect", "band", 7)
+    with pytest.raises(logic.CaseError, match="outside 0 to 7"):
+        logic.parse_case("expect band 1 8\n")
+
+
+@pytest.mark.parametrize("codes, misses", [("0 4", 0), ("4 0", 0), ("1 2", 1)])
+def test_band_list_judged_by_the_testbench(tmp_path, codes, misses):
+    # BAND reads 4 after reset, before any search
+    binary = logic.compile_case_runner(tmp_path)
+    ops = logic.parse_case(f"run 0.5\nexpect band {codes}\n")[2]
+    output = logic.run_case(binary, ROOT / logic.PARAMETERS, ops, tmp_path, "band")
+    assert logic.parse_case_output(output)[0] == misses

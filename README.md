@@ -59,14 +59,17 @@ Cold start is 1080 clk_ctl cycles (14.4 us) to lock in the model (logic and mode
 
 ## Model
 
-`spectrumpair_model` (`model/`) wraps the controller RTL in real-number SystemVerilog models of the oscillator, divider, PFD, pumps, filter and phase window, with the IP's own ports, so it can run beside the integrating team's logic in Icarus:
+`spectrumpair_model` (`model/`) wraps the controller RTL in real-number SystemVerilog models of the oscillator, divider, PFD, pumps, filter and phase window, with the IP's own ports, so it can run beside the integrating team's logic in Icarus. examples/spectrumpair_host.sv stands for that logic. It resets the model, writes N = 32 and the high mode, waits for lock and checks that the LO gives exactly 32 edges in every reference cycle. From a clean clone:
 
 ```
-iverilog -g2012 -o sim.vvp -s YOUR_TOP rtl/*.sv model/*.sv YOUR_FILES
-vvp -n sim.vvp +params=model_params.txt
+mkdir -p build
+iverilog -g2012 -o build/host.vvp -s spectrumpair_host rtl/*.sv model/*.sv examples/spectrumpair_host.sv
+vvp -n build/host.vvp +params=model/params_tt.txt
 ```
 
-The parameter file is fitted at a corner by the model bench (`signoff sim benches/blocks.toml model --corner CORNER`, which leaves `model_params.txt` in its run folder); `tests/cases/model_params_nominal.txt` is a hand-written file for the logic bench. The fitted values of doc/model_fit.md are of the oscillator before its enable repair, and the model bench is refitted on the present one before its rows are signed off. Assertions check that only the selected mode builds up, that the output is N times the reference in lock, and that lock is high only while the phase error stays inside the window. Equations, integration, assertions and the agreement with the transistors are in [doc/model.md](doc/model.md).
+It prints the time from the enable write to lock, the state, the band and the LO edge count. Replace examples/spectrumpair_host.sv with your own top to run your logic. The ports are those of the IP (ref_in, rst_n, addr, wdata, write, rdata, clk_ctl, lo, lock, lol), with lo as the oscillator's output edges. Every block model reads the parameter file named by `+params` at time zero.
+
+`model/params_tt.txt` holds tt_27c_1v80 values measured on the present oscillator by the model bench, and names the deck of that run behind each value. `make params-tt` runs the bench again and replaces it. The model bench fits a file at each corner in its own run folder. Its per-corner fit, and with it the rows of the model, are not signed off yet (see signoff/pending). Assertions check that only the selected mode builds up, that the output is N times the reference in lock, and that lock is high only while the phase error stays inside the window. Equations, integration, assertions and the agreement with the transistors are in [doc/model.md](doc/model.md).
 
 ## Results
 
