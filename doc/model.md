@@ -84,9 +84,11 @@ Each assertion is seen to fire. The wrong_mode case of the logic bench forces th
 ## Running the model
 
 ```
-iverilog -g2012 -o sim.vvp -s YOUR_TOP rtl/*.sv model/*.sv YOUR_FILES
-vvp -n sim.vvp +params=model_params.txt
+iverilog -g2012 -o build/host.vvp -s spectrumpair_host rtl/*.sv model/*.sv examples/spectrumpair_host.sv
+vvp -n build/host.vvp +params=model/params_tt.txt
 ```
+
+examples/spectrumpair_host.sv stands for the integrating team's logic and is replaced by their own top. tests/test_readme_model.py runs the README's copy of these commands in a copy of rtl/, model/ and examples/, and checks the lock time and the LO edge count that the host prints.
 
 Every model file uses `timescale 1ps/1fs`. The parameter file is plain text with one value a line, written and checked on the Python side by `model/params.py`. Its first line names what generated it.
 
@@ -103,7 +105,23 @@ Every model file uses `timescale 1ps/1fs`. The parameter file is plain text with
 
 A missing file, an unknown line or a missing key stops the simulation through `$fatal`. The power-on reset must fall after time zero (start rst_n high and pull it low at 1 ps), because a variable initialised low at time zero gives the asynchronous resets no edge (doc/failures/model-reset-edge.md).
 
-`tests/cases/model_params_nominal.txt` is written by hand from the planned loop values for the logic bench. It is not a fit. Kvp is the first loop's measured 210 MHz/V (105 in the low mode), Kvi is about 300 MHz/V (150), Ip 320 uA, Ii 60 uA, R 10 kohm, C2' 1.45 pF, C_I 20 pF, overlap and window 100 ps. The bank steps about 2.5%, and 4.80 GHz is reached at code 3 with vi at 0.933 V. The start-up times (50 and 60 ns) and the divider delay (150 ps) are assumed.
+### Parameters at tt
+
+`model/params_tt.txt` is the parameter file of the model bench at tt_27c_1v80 on the present oscillator (commit 2bf2395, `signoff sim benches/blocks.toml model --corner tt_27c_1v80`, 20.9 CPU-minutes). `make params-tt` runs the bench again and replaces the file. Each key's comment line names the deck of that run that measured it. The logic bench and the README's example run on it until the model is fitted at each corner.
+
+| Value | tt_27c_1v80 | Deck |
+|---|---|---|
+| high mode, code 0 to 7 at vcm | 4.943 to 4.399 GHz | model_tune |
+| low mode, code 0 to 7 at vcm | 2.486 to 2.258 GHz | model_tune |
+| Kvp, high and low mode | 225.4 and 74.3 MHz/V | model_lock |
+| start-up from rest at code 4, high and low mode | 29.6 and 33.2 ns | model_start |
+| divider delay, LO edge to fb edge | 324 ps | model_divider |
+| Ip and Ii at vcm (cp_prop at trim 2'b10) | 322.6 and 58.5 uA | model_pumps |
+| R, C2', C_I | 13.18 kohm, 1.561 pF, 20.97 pF | model_pumps |
+| PFD reset overlap, lock window | 81.9 ps, 115 ps | model_pfd |
+| vcm | 0.9048 V | model_tune |
+
+`tests/cases/model_params_nominal.txt` is written by hand from the planned loop values and is only a fixture of the unit tests (tests/test_model_step.py, tests/test_model_cold_start.py, tests/test_noise_budget.py and the assertion test of tests/test_logic_bench.py), whose known answers were worked out on it. It is not a fit.
 
 ### Testbenches
 
@@ -231,14 +249,14 @@ One command a line, `#` starts a comment. Times are in microseconds.
 
 | Command | Meaning |
 |---|---|
-| `params PATH` | parameter file, relative to the project (default tests/cases/model_params_nominal.txt) |
+| `params PATH` | parameter file, relative to the project (default model/params_tt.txt) |
 | `tune_scale [high\|low] FACTOR` | multiply the tuning curves (of one mode) by FACTOR, for a bank that is short or shifted |
 | `write REG VALUE` | register write; REG is CTRL, NDIV, STATUS, BAND or 0 to 15 |
 | `run US` | let time pass |
 | `until lock\|lol 0\|1 US`, `until state NAME US` | wait for the condition, at most US; the expectations that follow judge it |
 | `mark` | start the lock timer and the clk_cnt edge count |
 | `expect lock\|lol\|cal_done\|cal_fail 0\|1` | lock and lol are read at the pins, the others through the register port |
-| `expect state NAME`, `expect reason NAME`, `expect band C`, `expect ndiv N` | read through the register port |
+| `expect state NAME`, `expect reason NAME`, `expect band C [C ...]`, `expect ndiv N` | read through the register port; a list of codes accepts any of them |
 | `expect cnt_edges N` | clk_cnt edges since the mark |
 | `expect lock_within US` | lock rose within US of the mark |
 | `ref stop\|start`, `ref skew PS` | stop or restart the reference on its grid, or move its next rising edge |
@@ -251,20 +269,22 @@ State names are OFF, BIAS, PRESET, START, SEARCH, CHECK, TRACK and CAL_FAIL. Rea
 
 | Case | Stimulus | Expected |
 |---|---|---|
-| cold_start_high_32, cold_start_high_31, cold_start_low_16 | cold start at 4.80, 4.65 and 2.40 GHz | lock within 20 us at codes 3, 4 and 3 |
-| mode_change_locked | locked at 4.80 GHz, then N = 16 and the low mode | restart from PRESET, lock at code 3 |
+| cold_start_high_32, cold_start_high_31, cold_start_low_16 | cold start at 4.80, 4.65 and 2.40 GHz | lock within 20 us at one of the two codes around the channel (1 or 2, 3 or 4, 2 or 3) |
+| mode_change_locked | locked at 4.80 GHz, then N = 16 and the low mode | restart from PRESET, lock at code 2 or 3 |
 | enable_drop_search | enable low during SEARCH, later high again | OFF, no lock, then lock |
 | reference_stop | reference stopped in lock | lock low and lol high within 0.2 us, lol held until cleared, lock again |
 | out_of_window | one reference edge 300 ps late | lock low and lol high within 40 ns, lock again |
 | n_refused | N = 64, then 15, in lock | N stays 32, reason n_refused, lock held |
 | bank_short_slow, bank_short_fast | tuning scaled so that code 0 is 5% slow, or code 7 5% fast | CAL_FAIL, too_slow at code 0 or too_fast at code 7, no lock |
 | boundary_code0, boundary_code7 | 4.80 GHz 1% past the midpoint of codes 1 and 0, or 6 and 7 | lock at code 0 or 7 |
-| restart_bit | restart bit written in lock | restart from PRESET, lock at code 3, no lol |
+| restart_bit | restart bit written in lock | restart from PRESET, lock at code 1 or 2, no lol |
 | silent_tank | tank forced silent | CAL_FAIL, no_oscillation, no clk_cnt edge |
 | tank_stops_locked | tank forced silent in lock | lock low and lol high within 0.1 us, no clk_cnt edge, lock stays low |
 | wrong_mode | tank forced into the high mode, low mode selected | CAL_FAIL, wrong_mode, and the mode assertion fires |
 
 The boundary cases sit 1% past the midpoint, just over one count of the 128-cycle window (0.78%). A first version at 0.3% read 130 counts at code 0 and 126 at code 1, an equal distance from 128, and the search kept code 1. The count cannot resolve that, so the case was moved out to 1%. The loop still locked on code 1 at 0.3%.
+
+The tune_scale factors are worked out from model/params_tt.txt at vcm, so each comment holds for that file (the bank short by 5% scales the high mode by 0.92261 or 1.14584, the boundary cases by 0.97049 and 1.09362, the near ones by 0.97726 and 1.08594). A channel that falls between two codes reads within one or two counts of 128 at both, and the rounding of the count decides between them. At a cold start to 4.80 GHz, codes 1 and 2 run 1.07% above and 0.65% below the channel and count 129 and 127, an equal distance, so the search keeps code 1. Either code reaches the channel with vi inside its range, so the cold start, restart and mode change cases accept both codes around the channel. The boundary and bank cases still ask for one code.
 
 ### Results
 
