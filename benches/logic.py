@@ -258,6 +258,10 @@ def main(argv=None):
         print(f"logic: no case files in {CASES}", file=sys.stderr)
         return 2
 
+    commit = _run(["git", "describe", "--always", "--dirty"], ROOT)
+    revision = commit.stdout.strip() if commit.returncode == 0 and commit.stdout.strip() else "no git revision"
+    print(f"run: benches/logic.py at commit {revision}, in {folder}; default parameters {PARAMETERS}")
+
     try:
         # parse everything first, so a garbled case stops the bench before any run
         cases = []

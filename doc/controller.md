@@ -152,18 +152,18 @@ The specification's limit is 20 us. Lock is reached at 14.40 us only if the loop
 
 The reset test is benches/logic_reset_tb.sv in Icarus. It holds the register inputs and out_of_window at X until reset is released, runs both clocks, and checks every output bit with === before the first clock edge, during reset, after release and while reading every address. It prints `unknown_outputs = N` and exits non-zero when N is not 0. The first check comes before any clock edge because a flop without reset that is clocked during reset can load a known value through the case default of an unknown address, and rdata would then pass.
 
-The closed-loop cases are the logic bench's (benches/logic.py with the cases in tests/cases/logic). It runs the controller inside the real-number model. The parameter file of these runs is the nominal one written from the planned values, not a fit at a corner.
+The closed-loop cases are the logic bench's (benches/logic.py with the cases in tests/cases/logic). It runs the controller inside the real-number model on model/params_tt.txt, the tt_27c_1v80 values of the present oscillator from the model bench (doc/model.md, section "Parameters at tt"). The logic bench is in signoff/ (rows logic_bench, logic_cases and logic_reset), and its planted fault is tests/faults/watchdog_lock_clear.patch, which must fail logic_bench. The figures below are from the development runs of commit c739dc5 (`make rtl`, and `signoff sim signoff/spectrumpair.toml logic`, 49 s of CPU) and of the check run named in the README.
 
 | Run | Figure | Result |
 |---|---|---|
 | `scripts/rtl_check.sh` | Verilator -Wall warnings | 0 |
-| `scripts/rtl_check.sh` | cells, of which flip-flops | 572, 143 |
+| `scripts/rtl_check.sh` | cells, of which flip-flops | 582, 143 |
 | `scripts/rtl_check.sh` | area (Yosys stat, tt library) | 6146 um2 |
 | `scripts/rtl_check.sh` | latches, unmapped cells | 0 |
 | logic_reset_tb | unknown outputs | 0 |
-| logic_reset_tb, resets of band and rdata removed in a scratch copy | unknown outputs | 11 |
-| benches/logic.py, 18 cases | failed cases | 0 |
-| cold_start() of benches/model.py on the nominal file (run folder build/cold_start, commit 1b98c29, 9 s of CPU), high mode N = 32, high mode N = 31, low mode N = 16 | mark before the enable write to lock | 14.427 us in each, bands 3, 4 and 3 |
-| benches/logic.py with tests/faults/watchdog_lock_clear.patch on a copy | failed cases | 2 (reference_stop) |
+| logic_reset_tb, resets of band and rdata removed in a scratch copy (earlier RTL, not rerun) | unknown outputs | 11 |
+| logic bench, 18 cases | failed cases | 0 |
+| logic bench, cold_start_high_32, cold_start_high_31, cold_start_low_16 | mark before the enable write to lock | 14.427 us in each, bands 1, 3 and 3 |
+| logic bench with tests/faults/watchdog_lock_clear.patch on a copy | failed cases | 2 (reference_stop: lock stays high with the reference stopped, and the window assertion fires) |
 
 The cold start runs end with lock set by the controller, which needs 64 in-window cycles, so the loop had settled into the window. The OpenROAD flow has not been run on this RTL yet. Its constraints must treat clk_ctl and clk_cnt as asynchronous clock groups and limit the delay of the gray count bits as described above.
