@@ -288,7 +288,7 @@ The tune_scale factors are worked out from model/params_tt.txt at vcm, so each c
 
 ### Results
 
-`signoff sim benches/blocks.toml logic` at commit e3f7ea0 (the bench has no corners, so it runs once at tt_27c_1v80):
+`signoff sim signoff/spectrumpair.toml logic` at commit c739dc5, on model/params_tt.txt (the bench has no corners, so it runs once at tt_27c_1v80):
 
 | Figure | Value |
 |---|---|
@@ -296,4 +296,4 @@ The tune_scale factors are worked out from model/params_tt.txt at vcm, so each c
 | failures | 0 |
 | unknown_outputs | 0 |
 
-Lock comes 14.43 us after the mark in every cold start of the bench, because the sequencer's times are fixed in clk_ctl cycles, and 13.41 us after a restart from PRESET. The mark comes one clk_ctl cycle (13.3 ns) before the enable write completes, so the earlier cold start testbench, which timed from the end of that write, read 14.41 us for the same lock. The whole bench took 56 s of CPU.
+Every case passed. Lock comes 14.43 us after the mark in every cold start of the bench, because the sequencer's times are fixed in clk_ctl cycles. The mark comes one clk_ctl cycle (13.3 ns) before the enable write completes. The cold starts kept codes 1, 3 and 3 for 4.80, 4.65 and 2.40 GHz. The whole bench took 49 s of CPU.
