@@ -73,7 +73,7 @@ It prints the time from the enable write to lock, the state, the band and the LO
 
 ## Results
 
-Every figure is from the schematics with junction areas and estimated wire loads, and from the check run: `.ci/run` on a clean clone of commit 7618ff6 with an empty HOME, 18 minutes 39 seconds on 8 cores, SIGNOFF OPEN (every failed item is on the pending list); a second check run of commit cf270ec printed the same figures in 24 minutes 7 seconds. The lock and cycles figures are the same to the printed digit as the development runs of the same decks named in doc/lock.md.
+Every figure is from the schematics with junction areas and estimated wire loads, and from the check run: `.ci/run` on a clean clone of commit 73934fd with an empty HOME, 17 minutes 11 seconds on 8 cores, SIGNOFF OPEN (every failed item is on the pending list). The earlier check runs of commits 7618ff6 and cf270ec printed the same transistor figures in 18 minutes 39 seconds and 24 minutes 7 seconds. The lock and cycles figures are the same to the printed digit as the development runs of the same decks named in doc/lock.md.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
@@ -89,8 +89,10 @@ Every figure is from the schematics with junction areas and estimated wire loads
 | high_enable_settle, low_enable_settle (within 0.3% of settled after enable from rest, code 4) | at most 250 ns | 104.7, 94.2 ns | 96.7, 85.6 ns | 80.7, 72.5 ns | enable |
 | tank_mode_ratio, tank_wanted_gain, tank_unwanted_gain | at least 2.5, 2.0; at most 0.8 | 5.28, 2.54, 0.60 | 5.26, 2.08, 0.54 | 5.20, 2.80, 0.63 | tank |
 | pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | 4.91, 0.53 mV | 4.95, 0.45 mV | 5.38, 0.52 mV | cp_pulse |
+| logic_bench, logic_cases (controller RTL in the model on model/params_tt.txt) | 0 failed, at least 6 cases | 0 of 18 failed | | | logic |
+| logic_reset (outputs unknown after reset, Icarus) | 0 | 0 | | | logic |
 
-The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner.
+The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case.
 
 The settle, pump, spur and div_range benches ran in the earlier work on the oscillator before its enable repair, and the model bench has run on the present oscillator only at tt (doc/model.md); their figures are in the block notes with those runs and are not repeated here, because they are refitted before their rows leave `signoff/pending`. The lock transient of doc/lock_transient.png is the tt development run of the lock bench (scripts/plot_lock.py). The bench CPU times are in [doc/benches.md](doc/benches.md).
 

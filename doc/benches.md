@@ -44,7 +44,7 @@ CPU minutes on one core for one corner. The development runs are `signoff sim si
 
 The tank and cp_pulse decks did not change after commit 74e6546. The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 3.8 minutes over its budget of 3. The cycles bench stays within its 11 minutes in the development runs and the first check run, and took 12.8 to 14.1 minutes in the slower second one.
 
-The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 CPU-minutes in all, the second 24 minutes 7 seconds (both SIGNOFF OPEN: every failed item is on the pending list; the fault check 7 and 12 seconds). A third check run, of commit 31ddeda, which only raised the caps to the values above, printed the same figures in 21 minutes 52 seconds, with lock runs of 19.6 to 20.7 minutes and cycles runs of 12.4 to 12.8. A fourth, of commit e27e60e, which counts the cycles bench's DIV edges by phase and makes the measurement scripts fail without the corner's supply, printed the same figures in 21 minutes 4 seconds. The caps allow at most 46 minutes for the rows and 1 for the fault (ci_budget.py).
+The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 CPU-minutes in all, the second 24 minutes 7 seconds (both SIGNOFF OPEN: every failed item is on the pending list; the fault check 7 and 12 seconds). A third check run, of commit 31ddeda, which only raised the caps to the values above, printed the same figures in 21 minutes 52 seconds, with lock runs of 19.6 to 20.7 minutes and cycles runs of 12.4 to 12.8. A fourth, of commit e27e60e, which counts the cycles bench's DIV edges by phase and makes the measurement scripts fail without the corner's supply, printed the same figures in 21 minutes 4 seconds. A fifth, of commit 73934fd, which adds the logic bench and the controller fault, printed the same transistor figures in 17 minutes 11 seconds, with the logic bench at 0.93 minutes and the two faults checked in 55 seconds. The caps allow at most 46 minutes for the rows and 2 for the faults (ci_budget.py, bound 48 minutes).
 
 ## Outside signoff/
 
