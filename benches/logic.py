@@ -109,8 +109,10 @@ def parse_case(text, where="case"):
             else:
                 raise CaseError(f"{at}: until takes lock, lol or state, not {args[0]!r}")
             ops.append((number, "until", args[0], value, _nanoseconds(args[2], at)))
-        elif verb == "expect" and args[:1] == ["band"] and len(args) > 2:
+        elif verb == "expect" and args[:1] == ["band"]:
             # any of the listed codes, as a mask
+            if len(args) < 2:
+                raise CaseError(f"{at}: expect band takes one or more codes: {line.strip()!r}")
             codes = {_integer(word, at, 0, 7) for word in args[1:]}
             ops.append((number, "expect", "band_in", sum(1 << code for code in codes), 0))
         elif verb == "expect":
@@ -122,8 +124,6 @@ def parse_case(text, where="case"):
                 value = _named(args[1], STATES, at)
             elif what == "reason":
                 value = _named(args[1], REASONS, at)
-            elif what == "band":
-                value = _integer(args[1], at, 0, 7)
             elif what == "ndiv":
                 value = _integer(args[1], at, 0, 63)
             elif what == "cnt_edges":
@@ -213,6 +213,11 @@ def _compile(top, sources, output, folder):
         raise RuntimeError(f"iverilog {top} failed:\n{result.stdout}{result.stderr}")
 
 
+def revision():
+    commit = _run(["git", "describe", "--always", "--dirty"], ROOT)
+    return commit.stdout.strip() if commit.returncode == 0 and commit.stdout.strip() else "no git revision"
+
+
 def rtl_sources():
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not rtl:
@@ -258,9 +263,7 @@ def main(argv=None):
         print(f"logic: no case files in {CASES}", file=sys.stderr)
         return 2
 
-    commit = _run(["git", "describe", "--always", "--dirty"], ROOT)
-    revision = commit.stdout.strip() if commit.returncode == 0 and commit.stdout.strip() else "no git revision"
-    print(f"run: benches/logic.py at commit {revision}, in {folder}; default parameters {PARAMETERS}")
+    print(f"run: benches/logic.py at commit {revision()}, in {folder}; default parameters {PARAMETERS}")
 
     try:
         # parse everything first, so a garbled case stops the bench before any run

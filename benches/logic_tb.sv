@@ -94,9 +94,9 @@ module logic_tb;
       if (value !== 'x) value = what == "state" ? value[6:4] : (what == "cal_done" ? value[2] : value[3]);
       check(line, what, expected, value);
     end
-    else if (what == "band" || what == "reason") begin
+    else if (what == "reason") begin
       read_register(3, value);
-      if (value !== 'x) value = what == "band" ? value[2:0] : value[5:3];
+      if (value !== 'x) value = value[5:3];
       check(line, what, expected, value);
     end
     else if (what == "band_in") begin

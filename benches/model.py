@@ -487,9 +487,7 @@ PARAMETER_RUNS = {
 
 def run_label():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    revision = commit.stdout.strip() if commit.returncode == 0 and commit.stdout.strip() else "no git revision"
-    return f"benches/model.py at {corner} (commit {revision})"
+    return f"benches/model.py at {corner} (commit {logic.revision()})"
 
 
 # BENCH

@@ -60,6 +60,7 @@ def test_good_case_parses():
     ("until lock 1", "takes 3 argument"),
     ("until state SERCH 5", "expected one of"),
     ("expect band 8", "outside 0 to 7"),
+    ("expect band", "one or more codes"),
     ("expect colour 1", "unknown expectation"),
     ("ref pause", "ref takes"),
     ("tank mode middle", "tank takes"),
@@ -188,12 +189,12 @@ def test_assertions_catch_a_held_lock(tmp_path, window_s, fired):
 def test_band_list_is_a_mask():
     ops = logic.parse_case("expect band 1 2\nexpect band 7\n")[2]
     assert ops[0][1:4] == ("expect", "band_in", 0b110)
-    assert ops[1][1:4] == ("expect", "band", 7)
+    assert ops[1][1:4] == ("expect", "band_in", 0b10000000)
     with pytest.raises(logic.CaseError, match="outside 0 to 7"):
         logic.parse_case("expect band 1 8\n")
 
 
-@pytest.mark.parametrize("codes, misses", [("0 4", 0), ("4 0", 0), ("1 2", 1)])
+@pytest.mark.parametrize("codes, misses", [("0 4", 0), ("4 0", 0), ("1 2", 1), ("4", 0), ("3", 1)])
 def test_band_list_judged_by_the_testbench(tmp_path, codes, misses):
     # BAND reads 4 after reset, before any search
     binary = logic.compile_case_runner(tmp_path)

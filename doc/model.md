@@ -107,7 +107,7 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 
 ### Parameters at tt
 
-`model/params_tt.txt` is the parameter file of the model bench at tt_27c_1v80 on the present oscillator (commit 2bf2395, `signoff sim benches/blocks.toml model --corner tt_27c_1v80`, 20.9 CPU-minutes). `make params-tt` runs the bench again and replaces the file. Each key's comment line names the deck of that run that measured it. The logic bench and the README's example run on it until the model is fitted at each corner.
+`model/params_tt.txt` is the parameter file of the model bench at tt_27c_1v80 on the present oscillator (commit 2bf2395, `signoff sim benches/blocks.toml model --corner tt_27c_1v80`, 20.9 CPU-minutes). `make params-tt` runs the bench again and replaces the file. Each key's comment line names the deck of that run that measured it. The run of commit 2bf2395 wrote the values alone. The comment lines were added afterwards by passing that run's file once through model/params.py's write_params with the bench's table of decks (commit 781b878). Every later run of the bench writes the lines itself. The logic bench and the README's example run on it until the model is fitted at each corner.
 
 | Value | tt_27c_1v80 | Deck |
 |---|---|---|
