@@ -9,7 +9,7 @@ LOCK_RUN := build/signoff/spectrumpair.sim.lock/spec/lock/tt_27c_1v80
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/net/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists lock params-tt plots test unit rtl signoff crossings clean
+.PHONY: all netlists lock params-tt test unit rtl signoff crossings clean
 
 all: netlists lock
 
@@ -29,6 +29,7 @@ lock: netlists
 params-tt: netlists
 	signoff sim benches/blocks.toml model --corner tt_27c_1v80 --out build/params_tt
 	cp build/params_tt/spec/model/tt_27c_1v80/model_params.txt model/params_tt.txt
+	$(PYTHON) scripts/plot_tuning.py model/params_tt.txt doc/tuning_tt.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -107,7 +107,7 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 
 ### Parameters at tt
 
-`model/params_tt.txt` is the parameter file of the model bench at tt_27c_1v80 on the present oscillator (commit 2bf2395, `signoff sim benches/blocks.toml model --corner tt_27c_1v80`, 20.9 CPU-minutes). `make params-tt` runs the bench again and replaces the file. Each key's comment line names the deck of that run that measured it. The run of commit 2bf2395 wrote the values alone. The comment lines were added afterwards by passing that run's file once through model/params.py's write_params with the bench's table of decks (commit 781b878). Every later run of the bench writes the lines itself. The logic bench and the README's example run on it until the model is fitted at each corner.
+`model/params_tt.txt` is the parameter file of the model bench at tt_27c_1v80 on the present oscillator (commit 2bf2395, `signoff sim benches/blocks.toml model --corner tt_27c_1v80`, 20.9 CPU-minutes). `make params-tt` runs the bench again and replaces the file. Each key's comment line names the deck of that run that measured it. The run of commit 2bf2395 wrote the values alone. The comment lines were added afterwards by passing that run's file once through model/params.py's write_params with the bench's table of decks (commit 781b878). Every later run of the bench writes the lines itself. doc/tuning_tt.png plots the file's tuning curves (scripts/plot_tuning.py, also run by `make params-tt`). Every point comes from a transient whose last two frequency windows agree within 0.03% (the run's settle_step_ppm is 284.5, against the bench's tolerance of 0.05%). The two band ends (5.093 GHz at code 0 and vi 1.3 V, 2.217 GHz at code 7 and vi 0.5 V) were read again from their waveforms (tune_high_0_4 and tune_low_7_0 of that run). The earlier window agreed with the last to 1.7e-4 and 4e-5, so those transients had settled. The logic bench and the README's example run on it until the model is fitted at each corner.
 
 | Value | tt_27c_1v80 | Deck |
 |---|---|---|
