@@ -55,7 +55,7 @@ The controller (`rtl/`, SystemVerilog, synthesised to sky130_fd_sc_hd by `make r
 | 6 | TRACK | 2.85 us to lock | preset released and pumps on; lock after 64 in-window cycles, an out-of-window cycle clears it at once and sets lol |
 | 7 | CAL_FAIL | | reason in BAND |
 
-Cold start is 1080 clk_ctl cycles (14.4 us) from the enable write to lock in the model on the tt values of the present oscillator (logic bench). A write to mode or N restarts from PRESET, and enable low returns to OFF. A watchdog on clk_cnt clears lock and sets lol when the reference stops.
+Cold start is 1080 clk_ctl cycles (14.4 us) from the enable write to lock. The logic bench measured 14.43 us from its mark, one clk_ctl cycle before the write, in every cold start on the tt values of the present oscillator (check run of commit 73934fd). A write to mode or N restarts from PRESET, and enable low returns to OFF. A watchdog on clk_cnt clears lock and sets lol when the reference stops.
 
 ## Model
 
