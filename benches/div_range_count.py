@@ -1,11 +1,7 @@
-#!/usr/bin/env python3
 """Divider output periods that do not hold exactly N input cycles."""
-import os
-import sys
-
 import numpy as np
 
-from lock_settle import read_table, rising_edges, run_context
+from lock_settle import rising_edges
 
 N = 32
 COLUMNS = ("time", "drive", "fb")
@@ -43,16 +39,11 @@ def count_errors(counts, n=N, least=LEAST_PERIODS, tolerance=TOLERANCE_CYCLES):
     return int(np.count_nonzero(np.abs(np.asarray(counts) - n) > tolerance))
 
 
-def main(argv=None):
-    folder, vdd = run_context(argv)
-    data = read_table(os.path.join(folder, "div_range.txt"), COLUMNS)
+def figures(data, vdd):
+    """Printed figures of a table of time, drive and fb."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
+        raise ValueError(f"divider table must hold {len(COLUMNS)} finite columns")
     counts = period_counts(data[:, 0], data[:, 1], data[:, 2], vdd / 2)
-    print(f"periods = {len(counts)}")
-    print(f"errors = {count_errors(counts)}")
-    print(f"shortest_period_cycles = {np.min(counts):.3f}")
-    print(f"longest_period_cycles = {np.max(counts):.3f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return dict(periods=len(counts), errors=count_errors(counts),
+                shortest_period_cycles=float(np.min(counts)), longest_period_cycles=float(np.max(counts)))

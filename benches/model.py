@@ -14,6 +14,8 @@ import numpy as np
 # model's modules from their own folder instead.
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(1, str(ROOT / "benches"))
+import div_range_count  # noqa: E402
 import fit  # noqa: E402
 import loop  # noqa: E402
 import params  # noqa: E402
@@ -23,27 +25,52 @@ logic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(logic)
 
 FREF = 150e6
-VI_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
-VI_LOCAL = 0.05                 # half span of the local Kvi reading
 VP_SHIFT = 0.1                  # half span of the Kvp reading
 CHANNELS = {"high": ((32, 4.80e9), (31, 4.65e9)), "low": ((16, 2.40e9),)}
 TRIM = {"high": 0, "low": 0}    # the controller's TRIM_HIGH and TRIM_LOW
 START_CODE = 4                  # the controller's code in START
+EDGE = 20e-12                   # code and vp steps
 
-# Time steps keep 50 a cycle up to 5.33 and 2.67 GHz. The frequency is read in two
-# windows after the kick at 1 ns, and the later one is kept. The low mode's swing
-# settles more slowly, so its windows sit later.
+# Time steps keep 50 a cycle up to 5.33 and 2.67 GHz.
 STEP = {"high": 3.75e-12, "low": 7.5e-12}
-WINDOWS = {"high": ((12e-9, 20e-9), (20e-9, 28e-9)), "low": ((20e-9, 30e-9), (30e-9, 40e-9))}
 
-# At ff_m40c_1v89 the swing and vcm settle with a time constant near 15 ns, so a run whose
-# windows still differ is repeated once with later windows.
-LONG_WINDOWS = {"high": ((30e-9, 40e-9), (40e-9, 50e-9)), "low": ((40e-9, 50e-9), (50e-9, 60e-9))}
+# TUNING RAMP
+# One transient a mode: vi ramps over 0.5 to 1.3 V at vp = vcm, alternately up and
+# down, and the code steps after each ramp. The carrier follows vi about 1 ns late
+# (0.8 to 1.1 ns at the three corners, read from both directions of one code), so
+# vi is delayed by RAMP_LAG before the curves are read. vi_shift's follower sinks
+# only a few uA, so a ramp down faster than about 20 mV/ns leaves vi_shift behind.
+RAMP_RANGE = (0.5, 1.3)
+TUNE_GRID = tuple(round(0.5 + 0.05 * index, 3) for index in range(17))
+RAMP_LAG = 1e-9
+RAMP_START = {"high": 12e-9, "low": 20e-9}
+RAMP_HOLD = 12e-9               # a bank's switch nodes recharge through their bias resistors after a code step
+RAMP_TIME = 40e-9
+RAMP_SKIP = 0.5e-9              # cycles read from this after each ramp starts
+RAMP_END = 0.5e-9               # and to this before the next code
+RAMP_WIDTH = 0.08               # half span of the cycles fitted at each vi
+RAMP_LEAST = 5
+
+# GAIN RUNS
+# Per mode: the first channel's anchor with vp at vcm, then vp 0.1 V either side; in
+# the high mode the same steps at the N = 31 anchor follow in the same transient.
+GAIN_SETTLE = {"high": ((12e-9, 21e-9), (21e-9, 30e-9)), "low": ((20e-9, 30e-9), (30e-9, 40e-9))}
+# The varactor gates follow a vp step with a time constant near 15 ns, so each
+# level is held GAIN_STEP and its settled frequency extrapolated by an exponential.
+GAIN_STEP = 20e-9
+GAIN_SKIP = 2e-9
+GAIN_GROUP = 4                  # cycles a frequency reading
+GAIN_TAUS = tuple(index * 1e-9 for index in range(3, 61))
+SWITCH_WAIT = 18e-9             # after the code step to the next channel
 SETTLE_TOLERANCE = 5e-4
-STARTUP_STOP = 80e-9
+
+STARTUP_STOP = 60e-9
 PFD_STOP = 24.5e-9
 PFD_SPREAD = 15e-12
 PFD_READ = 16e-9                # after clk_ctl has cleared the window latch once
+PFD_TRIALS = 4                  # bisection of 30 to 270 ps on each side
+DIVIDER_MARGIN = 1.05           # divider driven this far above the search's highest frequency
+DIVIDER_PERIODS = 13
 
 REDUCED_DIVIDER = """\
 * div_buffer with its own next stage, the CML cell, and that cell's load: the
@@ -56,29 +83,17 @@ cwck_n ck_n 0 5f
 cwclk1 clk1 0 4f
 ctspc_clk clk1 0 20f
 cwmod mod_out 0 4f
-.save v(a_p) v(a_n) v(vcm)"""
+.save v(a_p) v(a_n) v(vcm) v(vi)"""
 
-FULL_DIVIDER = """\
-* whole divider, with the PFD input and the counter's divide-by-2 on fb
-xdiv a_p a_n fb prog prog prog prog prog ext ib_divbuf ib_cmldiv vdd 0 divider
-cpfd fb 0 5f
-cwire_fb fb 0 10f
-xcnt fb cnt en vdd 0 tspc_div2
-.save v(a_p) v(a_n) v(vcm) v(fb) v(xdiv.xcore.ck_p) v(xdiv.xcore.ck_n)
-+ v(xdiv.xcore.xcell0.tp) v(xdiv.xcore.xcell0.tn) v(xdiv.xcore.clk1)"""
-
-FULL_COLUMNS = ("v(a_p)-v(a_n) v(vcm) v(fb) v(xdiv.xcore.ck_p)-v(xdiv.xcore.ck_n) "
-                "v(xdiv.xcore.xcell0.tp)-v(xdiv.xcore.xcell0.tn) v(xdiv.xcore.clk1)")
+RAMP_COLUMNS = "v(a_p)-v(a_n) v(vcm) v(vi) v(a_p)"
+DIVIDER_COLUMNS = ("v(in_p)-v(in_n) v(fb) v(xdiv.xcore.ck_p)-v(xdiv.xcore.ck_n) "
+                   "v(xdiv.xcore.xcell0.tp)-v(xdiv.xcore.xcell0.tn) v(xdiv.xcore.clk1)")
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
 
 class BenchError(Exception):
-    pass
-
-
-class StillMoving(BenchError):
     pass
 
 
@@ -132,179 +147,248 @@ class Runner:
         return data
 
 
-def settings_for(mode, code, vi, vp_shift=0.0, rest=0, kick=1.0):
-    return dict(high=1 if mode == "high" else 0, b0=code & 1, b1=(code >> 1) & 1, b2=(code >> 2) & 1,
-                vi_set=f"{vi:.6g}", vp_shift=f"{vp_shift:.6g}", rest=rest, kick=f"{kick:g}",
-                kick_at="3n" if rest else "1n")
+# SOURCES
+def step_points(steps):
+    """pwl points of a value held between steps: steps is [(time, value)], first at 0."""
+    points = [(0.0, steps[0][1])]
+    for (time, value), (_, old) in zip(steps[1:], steps):
+        points += [(time, old), (time + EDGE, value)]
+    return points
+
+
+def pwl(points, scale=None):
+    last = points[-1]
+    text = " ".join(f"{time:.6g} " + (f"{{vdd*{value}}}" if scale else f"{value:.6g}")
+                    for time, value in points + [(max(last[0], 0.0) + 1.0, last[1])])
+    return f"pwl({text})"
+
+
+def sources(codes, vi, vp):
+    """Deck fill for the band bits (codes: [(time, code)] held) and vi and vp ([(time, volts)] as lines)."""
+    bands = [f"vband{bit} band{bit} 0 " + pwl(step_points([(time, (code >> bit) & 1) for time, code in codes]), True)
+             for bit in range(3)]
+    tuning = [f"vvi vi 0 {pwl(vi)}", f"vvp vp vcm {pwl(vp)}"]
+    return dict(bands="\n".join(bands), tuning="\n".join(tuning))
 
 
 def run_block(name, settings, step, stop, columns):
     lines = [f"alterparam {key} = {value}" for key, value in settings.items()]
-    lines += ["reset", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              f"wrdata {name} {columns}", "destroy all"]
+    lines += ["reset", f"tran {step:.4g} {stop:.9g} 0 {step:.4g}", f"wrdata {name} {columns}"]
     return "\n".join(lines)
 
 
-def oscillator_runs(runner, label, runs, divider=REDUCED_DIVIDER, columns="v(a_p)-v(a_n) v(vcm)"):
-    """runs: {name: (mode, settings, stop)}; returns {name: data}."""
-    blocks = [run_block(f"{name}.txt", settings, STEP[mode], stop, columns)
-              for name, (mode, settings, stop) in runs.items()]
-    deck = runner.deck("model_osc.sp", label, divider=divider, runs="\n\n".join(blocks))
-    runner.run(deck, [f"{name}.txt" for name in runs])
-    return {name: runner.table(f"{name}.txt", stop) for name, (_, _, stop) in runs.items()}
+def oscillator_run(runner, name, mode, fill, stop, settings=None, divider=REDUCED_DIVIDER,
+                   columns="v(a_p)-v(a_n) v(vcm)"):
+    """One oscillator transient in a deck of its own, so that no run starts from another's state."""
+    settings = dict(dict(high=1 if mode == "high" else 0, rest=0, kick=1, kick_at="1n"), **(settings or {}))
+    block = run_block(f"{name}.txt", settings, STEP[mode], stop, columns)
+    deck = runner.deck("model_osc.sp", name, divider=divider, runs=block, **fill)
+    runner.run(deck, [f"{name}.txt"])
+    return runner.table(f"{name}.txt", stop)
 
 
-def settled(data, name, mode, windows=None):
-    try:
-        frequency, step = fit.settled_frequency(data[:, 0], data[:, 1], windows or WINDOWS[mode], SETTLE_TOLERANCE)
-    except ValueError as error:
-        kind = StillMoving if "still moving" in str(error) else BenchError
-        raise kind(f"{name}: {error}") from None
+def held(code, vi, vp=0.0):
+    return sources([(0.0, code)], [(0.0, vi)], [(0.0, vp)])
+
+
+def check_mode(name, mode, frequency):
     if (mode == "high") != (frequency > 3.5e9):
         raise BenchError(f"{name}: {frequency / 1e9:.4f} GHz is the wrong mode")
-    return frequency, step
 
 
-def read_frequencies(runner, label, runs):
-    """Settled frequency and window step of every run, the data of the first pass, and how many
-    runs were repeated with LONG_WINDOWS."""
-    data = oscillator_runs(runner, label, runs)
-    readings, moving = {}, {}
-    for name, (mode, settings, _) in runs.items():
+# TUNING
+def ramp_schedule(mode):
+    """(code, code step, ramp start, ramp end, vi from, vi to) of each segment of one mode's ramp."""
+    low, high = RAMP_RANGE
+    time, segments = RAMP_START[mode] - RAMP_HOLD, []
+    for index, code in enumerate(range(8)):
+        start, end = (low, high) if index % 2 == 0 else (high, low)
+        segments.append((code, time, time + RAMP_HOLD, time + RAMP_HOLD + RAMP_TIME, start, end))
+        time += RAMP_HOLD + RAMP_TIME
+    return segments
+
+
+def ramp_sources(segments):
+    codes = [(0.0, segments[0][0])] + [(segment[1], segment[0]) for segment in segments[1:]]
+    vi = [(0.0, segments[0][4])]
+    for _, _, start, end, first, last in segments:
+        vi += [(start, first), (end, last)]
+    return sources(codes, vi, [(0.0, 0.0)])
+
+
+def read_ramp(data, segments, name, lag=RAMP_LAG):
+    """Tuning curves of every code, the mean vcm over the ramps and the cycles for search_drive."""
+    t, tank, vcm, vi, a_p = data.T
+    try:
+        mid, frequency = fit.cycle_frequencies(t, tank)
+        vi_mid = np.interp(mid, t, fit.lowpass(t, vi, lag))
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+    curves = {}
+    for code, _, start, end, _, _ in segments:
+        chosen = (mid >= start + RAMP_SKIP) & (mid < end - RAMP_END)
         try:
-            readings[name] = settled(data[name], name, mode)
-        except StillMoving:
-            moving[name] = (mode, settings, LONG_WINDOWS[mode][-1][1])
-    if moving:
-        longer = oscillator_runs(runner, f"{label}_long", moving)
-        for name, (mode, _, _) in moving.items():
-            readings[name] = settled(longer[name], name, mode, LONG_WINDOWS[mode])
-    return readings, data, len(moving)
+            curves[code] = fit.ramp_points(vi_mid[chosen], frequency[chosen], TUNE_GRID, RAMP_WIDTH, RAMP_LEAST)
+        except ValueError as error:
+            raise BenchError(f"{name}, code {code}: {error}") from None
+    ramping = np.zeros(len(t), dtype=bool)
+    for _, _, start, end, _, _ in segments:
+        ramping |= (t >= start) & (t < end)
+    return curves, float(np.mean(vcm[ramping])), (t, a_p, vi_mid, mid)
 
 
-# MEASUREMENTS
+def search_drive(ramp, segment, vcm):
+    """Swing and mid level of tank A at code 0 with vi near vcm, as the band search runs it."""
+    t, a_p, vi_mid, mid = ramp
+    _, _, start, end, _, _ = segment
+    near = (mid >= start + RAMP_SKIP) & (mid < end - RAMP_END) & (np.abs(vi_mid - vcm) < 0.02)
+    if near.sum() < 10:
+        raise BenchError("search drive: too few code 0 cycles near vcm")
+    window = (t >= mid[near][0]) & (t <= mid[near][-1])
+    high, low = float(np.max(a_p[window])), float(np.min(a_p[window]))
+    return (high - low) / 2, (high + low) / 2
+
+
 def measure_tuning(runner):
-    runs = {f"tune_{mode}_{code}_{index}": (mode, settings_for(mode, code, vi), WINDOWS[mode][-1][1])
-            for mode in ("high", "low") for code in range(8) for index, vi in enumerate(VI_POINTS)}
-    readings, data, repeated = read_frequencies(runner, "model_tune", runs)
-    tune = {}
-    for name, (mode, settings, _) in runs.items():
-        code = settings["b0"] + 2 * settings["b1"] + 4 * settings["b2"]
-        tune.setdefault((mode, code), []).append((float(settings["vi_set"]), readings[name][0]))
-    worst = max(step for _, step in readings.values())
-    vcm = float(np.mean([np.mean(data[name][:, 2]) for name in runs]))
-    return tune, worst, vcm, repeated
+    tune, figures, drive = {}, {}, None
+    vcm_values = []
+    for mode in ("high", "low"):
+        segments = ramp_schedule(mode)
+        name = f"model_ramp_{mode}"
+        data = oscillator_run(runner, name, mode, ramp_sources(segments), segments[-1][3], columns=RAMP_COLUMNS)
+        curves, vcm, ramp = read_ramp(data, segments, name)
+        for code, points in curves.items():
+            check_mode(f"{name}, code {code}", mode, points[0][1])
+            tune[(mode, code)] = points
+        vcm_values.append(vcm)
+        if mode == "high":
+            drive = (segments[0], ramp)
+    vcm = float(np.mean(vcm_values))
+    swing, level = search_drive(drive[1], drive[0], vcm)
+    figures.update(search_swing_v=swing, search_mid_v=level)
+    return tune, vcm, figures
 
 
-def nearest_point(tune, mode, target):
-    """(code, vi) of the measured point nearest target, for a channel that no code reaches."""
-    candidates = [(abs(f - target), code, vi) for (m, code), points in tune.items() if m == mode
-                  for vi, f in points]
-    _, code, vi = min(candidates)
-    return code, vi
+def lock_points(curves, vcm):
+    """Lock point of every code that serves a channel, and the channel's anchor: the serving
+    code whose lock vi lies nearest vcm, which the band search picks, where Kvp is read.
 
-
-def lock_runs(tune, vcm):
-    """Runs at vi_lock +- VI_LOCAL for every code that serves a channel, and at vp = vcm +- VP_SHIFT
-    on the serving code whose lock vi lies nearest vcm, which the band search picks.
-
-    Every serving code of a channel locks at the same frequency with the same vp varactor bias,
-    so Kvp is read once a channel and shared by its codes. A channel that no code reaches gets
-    its Kvp at the nearest measured point, so that the parameter file can still be written,
-    and is reported as a failure.
+    Every serving code of a channel locks at the same frequency with the same vp varactor
+    bias, so Kvp is read once a channel and shared by its codes. A channel that no code
+    reaches is reported as a failure and anchored at the measured point nearest to it, so
+    that the parameter file can still be written.
     """
-    runs, points, anchors, failures = {}, {}, {}, []
+    points, anchors, failures = {}, {}, []
     for mode, channels in CHANNELS.items():
-        stop = WINDOWS[mode][-1][1]
         for n, target in channels:
-            codes = fit.serving_codes(tune, mode, target)
+            codes = fit.serving_codes(curves, mode, target)
             for code in codes:
-                vi = fit.lock_vi(tune[(mode, code)], target)
-                low, high = max(vi - VI_LOCAL, VI_POINTS[0]), min(vi + VI_LOCAL, VI_POINTS[-1])
-                key = f"{mode}_n{n}_c{code}"
-                points[key] = (mode, n, code, vi, low, high)
-                runs[f"lock_{key}_vilow"] = (mode, settings_for(mode, code, low), stop)
-                runs[f"lock_{key}_vihigh"] = (mode, settings_for(mode, code, high), stop)
+                vi = fit.lock_vi(curves[(mode, code)], target)
+                points[f"{mode}_n{n}_c{code}"] = dict(mode=mode, n=n, code=code, vi=vi,
+                                                      kvi=fit.local_slope(curves[(mode, code)], vi))
             if codes:
-                anchor = min(((code, points[f"{mode}_n{n}_c{code}"][3]) for code in codes),
+                anchor = min(((code, points[f"{mode}_n{n}_c{code}"]["vi"]) for code in codes),
                              key=lambda pair: abs(pair[1] - vcm))
             else:
                 failures.append(f"no {mode} code reaches {target / 1e9:.3f} GHz (N = {n})")
-                anchor = nearest_point(tune, mode, target)
+                _, code, vi = min((abs(f - target), code, vi) for (m, code), curve in curves.items()
+                                  if m == mode for vi, f in curve)
+                anchor = (code, vi)
             anchors[(mode, n)] = anchor
-            runs[f"kvp_{mode}_n{n}_low"] = (mode, settings_for(mode, anchor[0], anchor[1], -VP_SHIFT), stop)
-            runs[f"kvp_{mode}_n{n}_high"] = (mode, settings_for(mode, anchor[0], anchor[1], VP_SHIFT), stop)
-    return runs, points, anchors, failures
+    return points, anchors, failures
 
 
-def measure_lock_points(runner, tune, vcm):
-    """Lock points of the serving codes, Kvp and its point for every channel, the tuning table
-    with the local points added, and the channels that no code reaches."""
-    runs, points, anchors, failures = lock_runs(tune, vcm)
-    readings, _, _ = read_frequencies(runner, "model_lock", runs)
-    reading = {name: frequency for name, (frequency, _) in readings.items()}
-    kvp = {(mode, n): dict(code=code, vi=vi, kvp=fit.gain(reading[f"kvp_{mode}_n{n}_low"],
-                                                         reading[f"kvp_{mode}_n{n}_high"], 2 * VP_SHIFT))
-           for (mode, n), (code, vi) in anchors.items()}
-    merged = {key: list(value) for key, value in tune.items()}
-    results = {}
-    for key, (mode, n, code, vi, low, high) in points.items():
-        kvi = fit.gain(reading[f"lock_{key}_vilow"], reading[f"lock_{key}_vihigh"], high - low)
-        results[key] = dict(mode=mode, n=n, code=code, vi=vi, kvi=kvi, kvp=kvp[(mode, n)]["kvp"])
-        for volts, name in ((low, "vilow"), (high, "vihigh")):
-            known = [v for v, _ in merged[(mode, code)]]
-            if min(abs(volts - v) for v in known) > 5e-3:
-                merged[(mode, code)].append((volts, reading[f"lock_{key}_{name}"]))
-    return results, kvp, merged, failures
+def gain_schedule(mode, anchors):
+    """Sources, stop, the vp = vcm window and the (channel, vp shift, read window) readings."""
+    channels = [n for n, _ in CHANNELS[mode]]
+    time = GAIN_SETTLE[mode][-1][1]
+    code, vi = anchors[(mode, channels[0])]
+    codes, vis, vps = [(0.0, code)], [(0.0, vi)], [(0.0, 0.0)]
+    readings = []
+    for index, n in enumerate(channels):
+        if index:
+            code, vi = anchors[(mode, n)]
+            codes.append((time, code))
+            vis += [(time, vis[-1][1]), (time + EDGE, vi)]
+            time += SWITCH_WAIT
+        for shift in (-VP_SHIFT, VP_SHIFT):
+            vps += [(time, vps[-1][1]), (time + EDGE, shift)]
+            readings.append((n, shift, (time, time + GAIN_STEP)))
+            time += GAIN_STEP
+    return sources(codes, vis, vps), time, readings
+
+
+def measure_gains(runner, tune, anchors):
+    """Kvp of every channel, read at the serving code whose lock vi lies nearest vcm."""
+    kvp, figures = {}, {}
+    for mode, channels in CHANNELS.items():
+        fill, stop, readings = gain_schedule(mode, anchors)
+        name = f"model_gain_{mode}"
+        data = oscillator_run(runner, name, mode, fill, stop)
+        t, tank = data[:, 0], data[:, 1]
+        try:
+            frequency, _ = fit.settled_frequency(t, tank, GAIN_SETTLE[mode], SETTLE_TOLERANCE)
+            edges = fit.crossings(t, tank)
+            read, taus = {}, []
+            for n, shift, (step, end) in readings:
+                chosen = edges[(edges >= step + GAIN_SKIP) & (edges < end)]
+                groups = chosen[::GAIN_GROUP]
+                limit, tau = fit.settling_limit((groups[1:] + groups[:-1]) / 2, GAIN_GROUP / np.diff(groups),
+                                                step, GAIN_TAUS)
+                read[(n, shift)] = limit
+                taus.append(tau)
+        except ValueError as error:
+            raise BenchError(f"{name}: {error}") from None
+        check_mode(name, mode, frequency)
+        figures[f"{mode}_kvp_tau_ns"] = max(taus) * 1e9
+        for n, _ in channels:
+            kvp[(mode, n)] = dict(code=anchors[(mode, n)][0], vi=anchors[(mode, n)][1],
+                                  kvp=fit.gain(read[(n, -VP_SHIFT)], read[(n, VP_SHIFT)], 2 * VP_SHIFT))
+    return kvp, figures
 
 
 def measure_startup(runner, vcm):
     """Start-up from rest at the START code with vi at its preset, both modes."""
-    startup = {f"start_{mode}": (mode, settings_for(mode, START_CODE, vcm, rest=1, kick=1e-3), STARTUP_STOP)
-               for mode in ("high", "low")}
-    data = oscillator_runs(runner, "model_start", startup)
     figures = {}
-    for name, (mode, _, _) in startup.items():
+    for mode in ("high", "low"):
+        name = f"model_start_{mode}"
+        data = oscillator_run(runner, name, mode, held(START_CODE, vcm), STARTUP_STOP,
+                              settings=dict(rest=1, kick="1e-3", kick_at="3n"))
         try:
-            time, _ = fit.startup_time(data[name][:, 0], data[name][:, 1], 1e-9)
+            time, _ = fit.startup_time(data[:, 0], data[:, 1], 1e-9)
+            edges = fit.crossings(data[:, 0], data[:, 1])
+            figures[f"{mode}_startup_end_hz"] = fit.window_frequency(edges, STARTUP_STOP - 9e-9, STARTUP_STOP)
         except ValueError as error:
             raise BenchError(f"{name}: {error}") from None
         figures[f"{mode}_startup_s"] = time
-        edges = fit.crossings(data[name][:, 0], data[name][:, 1])
-        figures[f"{mode}_startup_end_hz"] = fit.window_frequency(edges, STARTUP_STOP - 9e-9, STARTUP_STOP)
     return figures
 
 
-def measure_divider(runner, tune, kvp):
-    """The whole divider on the tank at the Kvp point of each mode's first channel."""
-    divider = {}
-    for mode, channels in CHANNELS.items():
-        point = kvp[(mode, channels[0][0])]
-        divider[f"div_{mode}"] = (mode, settings_for(mode, point["code"], point["vi"]), LONG_WINDOWS[mode][-1][1])
-    data = oscillator_runs(runner, "model_divider", divider, FULL_DIVIDER, FULL_COLUMNS)
-    figures = {}
-    for name, (mode, settings, _) in divider.items():
-        t, tank, _, fb, clock, latch, converter = data[name].T
-        frequency, _ = settled(data[name], name, mode, LONG_WINDOWS[mode])
-        n = CHANNELS[mode][0][0]
+def measure_divider_range(runner, search_hz, swing, level):
+    """The whole divider, N = 32, driven at DIVIDER_MARGIN times the search's highest frequency
+    with the tank's swing and mid level there: periods that miss 32 input cycles, and the delay
+    from an input edge to the fb edge it causes."""
+    drive = DIVIDER_MARGIN * search_hz
+    step = 1 / (50 * drive)
+    stop = div_range_count.SKIP_S + (DIVIDER_PERIODS + 1) * div_range_count.N / drive
+    block = "\n".join([f"alterparam fin = {drive:.6g}", f"alterparam vamp = {swing:.6g}",
+                       f"alterparam vmid = {level:.6g}", "reset",
+                       f"tran {step:.4g} {stop:.9g} 0 {step:.4g}", f"wrdata div_range.txt {DIVIDER_COLUMNS}"])
+    deck = runner.deck("model_divider.sp", "model_divider", runs=block)
+    runner.run(deck, ["div_range.txt"])
+    data = runner.table("div_range.txt", stop)
+    t, drive_v, fb, clock, latch, converter = data.T
+    try:
+        counted = div_range_count.figures(data[:, :3], runner.vdd)
         fb_edges = fit.crossings(t, fb, runner.vdd / 2, 1)
-        fb_edges = fb_edges[fb_edges > LONG_WINDOWS[mode][0][0]]
-        if len(fb_edges) < 2:
-            raise BenchError(f"{name}: {len(fb_edges)} fb edges in the settled part")
-        cycles = np.diff(fb_edges) * frequency
-        if np.max(np.abs(cycles - n)) > 0.05:
-            raise BenchError(f"{name}: fb period is {cycles} tank cycles, not {n}")
-        chain = [fit.crossings(t, tank, 0.0, 0), fit.crossings(t, clock, 0.0, 0),
+        fb_edges = fb_edges[fb_edges > div_range_count.SKIP_S]
+        chain = [fit.crossings(t, drive_v, 0.0, 0), fit.crossings(t, clock, 0.0, 0),
                  fit.crossings(t, latch, 0.0, 0), fit.crossings(t, converter, runner.vdd / 2, 1)]
-        try:
-            delays = [fit.causal_delay(chain, edge) for edge in fb_edges]
-        except ValueError as error:
-            raise BenchError(f"{name}: {error}") from None
-        figures[f"{mode}_div_delay_s"] = float(np.mean(delays))
-        code = settings["b0"] + 2 * settings["b1"] + 4 * settings["b2"]
-        expected = fit.frequency_at(tune[(mode, code)], float(settings["vi_set"]))
-        figures[f"{mode}_divider_load_ppm"] = (frequency - expected) / expected * 1e6
-    return figures
+        delay = float(np.mean([fit.causal_delay(chain, edge) for edge in fb_edges]))
+    except ValueError as error:
+        raise BenchError(f"model_divider: {error}") from None
+    return dict(divider_drive_ghz=drive / 1e9, divider_delay_ps=delay * 1e12,
+                **{f"divider_range_{name}": value for name, value in counted.items()})
 
 
 def measure_pumps(runner):
@@ -340,7 +424,7 @@ def measure_pumps(runner):
 def measure_pfd(runner):
     """Reset overlap at zero offset, and the offset at which the lock window trips on either side."""
     deck = runner.deck("model_pfd.sp", "model_pfd")
-    trials = [f"pfd_{sign}_{trial}.txt" for sign in (1, -1) for trial in range(1, 6)]
+    trials = [f"pfd_{sign}_{trial}.txt" for sign in (1, -1) for trial in range(1, PFD_TRIALS + 1)]
     runner.run(deck, ["pfd_zero.txt"] + trials)
     half = runner.vdd / 2
 
@@ -364,7 +448,7 @@ def measure_pfd(runner):
 
     edges = {}
     for sign, side in ((1, "late"), (-1, "early")):
-        readings = [read(f"pfd_{sign}_{trial}.txt")[3:] for trial in range(1, 6)]
+        readings = [read(f"pfd_{sign}_{trial}.txt")[3:] for trial in range(1, PFD_TRIALS + 1)]
         inside = [abs(x) for x, flag in readings if not flag] + [abs(offset)]
         outside = [abs(x) for x, flag in readings if flag]
         if not outside:
@@ -388,9 +472,9 @@ def loop_figures(values, lock):
         figures.append((f"{mode}_n{n}_code{code}_kvi_mhz_per_v", p.kvi / 1e6))
         figures.append((f"{mode}_n{n}_code{code}_kvi_over_average",
                         p.kvi / fit.average_slope(values["tune"][(mode, code)])))
-        figures.append((f"{mode}_fc_mhz", loop.crossover(p) / 1e6))
-        figures.append((f"{mode}_bw_mhz", loop.bandwidth(p) / 1e6))
-        figures.append((f"{mode}_pm_deg", loop.phase_margin(p)))
+        figures.append((f"{mode}_n{n}_code{code}_fc_mhz", loop.crossover(p) / 1e6))
+        figures.append((f"{mode}_n{n}_code{code}_bw_mhz", loop.bandwidth(p) / 1e6))
+        figures.append((f"{mode}_n{n}_code{code}_pm_deg", loop.phase_margin(p)))
     return figures
 
 
@@ -399,6 +483,7 @@ def emit(name, value):
 
 
 # LOGIC MODEL AND NOISE BUDGET
+NOISE_CORNER = "tt_27c_1v80"
 COLD_STARTS = (("high", "high", 32), ("low", "low", 16), ("high31", "high", 31))
 COLD_START_CASE = """\
 write NDIV {n}
@@ -470,18 +555,18 @@ def noise_budget(directory, params_path):
 # The deck in this run's folder behind each key of model_params.txt
 PARAMETER_RUNS = {
     "fref_hz": "reference of every deck",
-    "vcm_v": "model_tune, mean tank common mode over every code and vi",
+    "vcm_v": "model_ramp_high and model_ramp_low, mean tank common mode over the ramps",
     "r_ohm": "model_pumps, real part of the vp node impedance at 1 kHz",
     "c2_f": "model_pumps, vp node capacitance at 10 MHz",
     "cint_f": "model_pumps, vi node capacitance at 1 MHz",
     "pfd_reset_s": "model_pfd, UP and DN overlap at zero offset",
-    "div_delay_s": "model_divider, oscillator edge to fb edge in the high mode",
+    "div_delay_s": "model_divider, input edge to fb edge at 1.05 times the search's highest frequency",
     "window_s": "model_pfd, mean offset at which the window trips on either side",
-    "kvp_hz_per_v": "model_lock, vp stepped 0.1 V either way at the lock code",
-    "startup_s": "model_start, enable from rest at code 4 to full swing",
+    "kvp_hz_per_v": "model_gain_high and model_gain_low, vp stepped 0.1 V either way at the first channel's code, settled values extrapolated",
+    "startup_s": "model_start_high and model_start_low, enable from rest at code 4 to full swing",
     "ip": "model_pumps, cp_prop up and down current against output voltage",
     "ii": "model_pumps, cp_int up and down current against output voltage",
-    "tune": "model_tune, settled frequency at every code and vi point, with model_lock's points merged",
+    "tune": "model_ramp_high and model_ramp_low, vi ramped at every code, read cycle by cycle with vi delayed by the carrier's lag",
 }
 
 
@@ -490,20 +575,28 @@ def run_label():
     return f"benches/model.py at {corner} (commit {logic.revision()})"
 
 
+def worst_bandwidth(values):
+    """The bandwidth nearest either limit of 2 to 6 MHz, by ratio."""
+    return min(values, key=lambda bw: min(bw / 2.0, 6.0 / bw))
+
+
 # BENCH
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (directory and header and netlist):
-        print("model bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not (directory and header and netlist and corner):
+        print("model bench: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set",
+              file=sys.stderr)
         return 2
     runner = Runner(directory, header, netlist)
     failures = []
+    print(f"run: {run_label()}", flush=True)
 
     # TUNING AND BAND ROWS
     try:
-        tune, settle_step, vcm, repeated = measure_tuning(runner)
+        tune, vcm, ramp = measure_tuning(runner)
     except (BenchError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -514,30 +607,35 @@ def main():
         overlap, pair = fit.smallest_overlap(tune, mode)
         emit(f"{mode}_overlap_mhz", overlap / 1e6)
         emit(f"{mode}_overlap_codes", 10 * pair[0] + pair[1])
-    emit("search_max_ghz", max(fit.frequency_at(tune[(mode, 0)], vcm) for mode in ("high", "low")) / 1e9)
-    emit("settle_step_ppm", settle_step * 1e6)
-    emit("settle_repeated_runs", repeated)
+    search_hz = fit.frequency_at(tune[("high", 0)], vcm)
+    emit("search_max_ghz", search_hz / 1e9)
+    emit("search_swing_v", ramp["search_swing_v"])
     emit("vcm_v", vcm)
 
     # OTHER BLOCKS
     try:
-        lock, kvp, merged, missing = measure_lock_points(runner, tune, vcm)
+        lock, anchors, missing = lock_points(tune, vcm)
         failures += missing
-        extra = measure_startup(runner, vcm)
-        extra.update(measure_divider(runner, merged, kvp))
+        kvp, extra = measure_gains(runner, tune, anchors)
+        extra.update(measure_startup(runner, vcm))
+        divider = measure_divider_range(runner, search_hz, ramp["search_swing_v"], ramp["search_mid_v"])
         pumps, filter_values = measure_pumps(runner)
         reset_overlap, reset_spread, window_edges = measure_pfd(runner)
     except (BenchError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+    for entry in lock.values():
+        entry["kvp"] = kvp[(entry["mode"], entry["n"])]["kvp"]
+    for name, value in divider.items():
+        emit(name, value)
 
     # PARAMETER FILE
-    values = dict(fref_hz=FREF, vcm_v=vcm, pfd_reset_s=reset_overlap, div_delay_s=extra["high_div_delay_s"],
+    values = dict(fref_hz=FREF, vcm_v=vcm, pfd_reset_s=reset_overlap, div_delay_s=divider["divider_delay_ps"] * 1e-12,
                   window_s=float(np.mean(list(window_edges.values()))),
                   kvp_hz_per_v={mode: kvp[(mode, CHANNELS[mode][0][0])]["kvp"] for mode in CHANNELS},
                   startup_s={mode: extra[f"{mode}_startup_s"] for mode in CHANNELS}, **filter_values)
     params_path = Path(directory) / "model_params.txt"
-    params.write_params(params_path, values, merged, pumps["ip"], pumps["ii"], run_label(), runs=PARAMETER_RUNS)
+    params.write_params(params_path, values, tune, pumps["ip"], pumps["ii"], run_label(), runs=PARAMETER_RUNS)
     values = params.read_params(params_path)
 
     # BLOCK FIGURES
@@ -556,21 +654,27 @@ def main():
     for mode in ("high", "low"):
         emit(f"{mode}_startup_ns", extra[f"{mode}_startup_s"] * 1e9)
         emit(f"{mode}_startup_end_ghz", extra[f"{mode}_startup_end_hz"] / 1e9)
-        emit(f"{mode}_div_delay_ps", extra[f"{mode}_div_delay_s"] * 1e12)
-        emit(f"{mode}_divider_load_ppm", extra[f"{mode}_divider_load_ppm"])
+        emit(f"{mode}_kvp_tau_ns", extra[f"{mode}_kvp_tau_ns"])
 
     # LOOP AT EVERY SERVING CODE
     try:
-        for name, value in loop_figures(values, lock):
+        figures = loop_figures(values, lock)
+        for name, value in figures:
             emit(name, value)
+        for mode in CHANNELS:
+            emit(f"{mode}_bw_mhz", worst_bandwidth([v for k, v in figures if k.startswith(mode) and k.endswith("_bw_mhz")]))
+            emit(f"{mode}_pm_deg", min(v for k, v in figures if k.startswith(mode) and k.endswith("_pm_deg")))
     except (ArithmeticError, ValueError) as error:
         failures.append(f"loop figures: {error}")
 
     # COLD START AND JITTER
-    # The noise budget repeats some loop figures under the bench's own row names; only
-    # the bench's values of those are printed, so each row is judged once a code.
+    # The jitter rows hold at tt_27c_1v80 only, where the noise budget runs. Its loop
+    # figures repeat the bench's under their row names, so they are not passed on.
     own = {"high_bw_mhz", "low_bw_mhz", "high_pm_deg", "low_pm_deg", "high_fc_mhz", "low_fc_mhz"}
-    for step in (cold_start, noise_budget):
+    steps = [cold_start] + ([noise_budget] if corner == NOISE_CORNER else [])
+    if corner != NOISE_CORNER:
+        print(f"model bench: noise budget not run at {corner}, the jitter rows hold at {NOISE_CORNER}")
+    for step in steps:
         try:
             for name, value in step(directory, params_path):
                 if step is noise_budget and name in own:

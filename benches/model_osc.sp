@@ -1,4 +1,4 @@
-* Oscillator settled at set vi and vp, loaded by cml_out and the divider
+* Oscillator at set or ramped vi, vp and code, loaded by cml_out and the divider
 .option num_threads=1 method=trap
 .include @header@
 .include @netlist@
@@ -11,9 +11,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vmode mode 0 {vdd*high}
 vext ext 0 {vdd*(1-high)}
-vband0 band0 0 {vdd*b0}
-vband1 band1 0 {vdd*b1}
-vband2 band2 0 {vdd*b2}
+@bands@
 vprog prog 0 0
 
 * The oscillator is on from its operating point, so the varactor gates start at
@@ -27,8 +25,7 @@ xload_cpi ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.
 
 * TUNING INPUTS
 * vp sits vp_shift above the bias cell's vcm, as it does through R in the loop.
-vvi vi 0 {vi_set}
-vvp vp vcm {vp_shift}
+@tuning@
 cw_vp vp 0 15f
 cw_vi vi 0 15f
 

@@ -48,7 +48,7 @@ set wr_singlescale
 set wr_vecnames
 
 * DIV TRIMMED TO THE REFERENCE AT THE PFD PINS
-tran 4p 24.5n 0 4p
+tran 5p 24.5n 0 5p
 let half = v(vdd)[0] / 2
 meas tran ref_pin when v(ref)=$&half rise=2
 meas tran div_pin when v(fb)=$&half rise=2
@@ -58,7 +58,7 @@ destroy all
 
 * ZERO OFFSET
 reset
-tran 4p 24.5n 0 4p
+tran 5p 24.5n 0 5p
 wrdata pfd_zero.txt v(ref) v(fb) v(up) v(dn) v(out_of_window)
 destroy all
 
@@ -66,15 +66,15 @@ destroy all
 * Every cycle carries the offset, so the window is read from 16 ns, after the
 * latch has been cleared once by clk_ctl.
 foreach sign 1 -1
-  set low = 0
-  set high = 320e-12
-  foreach trial 1 2 3 4 5
+  set low = 30e-12
+  set high = 270e-12
+  foreach trial 1 2 3 4
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     let offset = $sign * $middle
     alterparam offset = $&offset
     reset
-    tran 4p 24.5n 0 4p
+    tran 5p 24.5n 0 5p
     wrdata pfd_{$sign}_{$trial}.txt v(ref) v(fb) v(up) v(dn) v(out_of_window)
     meas tran raised max v(out_of_window) from=16n to=24.5n
     let half = v(vdd)[0] / 2

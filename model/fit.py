@@ -63,6 +63,93 @@ def settled_frequency(t, v, windows, tolerance=5e-4, least_swing=0.2):
     return readings[-1], worst
 
 
+# TUNING RAMP
+def cycle_frequencies(t, v, least_swing=0.2):
+    """Midpoint time and frequency of every whole cycle between rising zero crossings."""
+    t, v = _series(t, v)
+    if np.ptp(v) < least_swing:
+        raise ValueError("no oscillation in the record")
+    edges = crossings(t, v, 0.0, 1)
+    if len(edges) < 3:
+        raise ValueError(f"only {len(edges)} rising crossings in the record")
+    return (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
+
+
+def lowpass(t, v, tau):
+    """First-order lag of v with time constant tau, exact for a straight line between samples."""
+    t, v = _series(t, v)
+    if not math.isfinite(tau) or tau < 0:
+        raise ValueError(f"time constant must be finite and not negative, got {tau!r}")
+    if tau == 0:
+        return v.copy()
+    out = np.empty_like(v)
+    out[0] = v[0]
+    dt = np.diff(t)
+    decay = np.exp(-dt / tau)
+    slope = np.diff(v) / dt
+    # y' = (v - y) / tau with v linear over the step
+    for index in range(len(dt)):
+        lagging = v[index] - slope[index] * tau
+        out[index + 1] = (v[index + 1] - slope[index] * tau) + (out[index] - lagging) * decay[index]
+    return out
+
+
+def ramp_points(vi, f, grid, half_width=0.025, least=20):
+    """(vi, f) at each grid voltage from a straight-line fit to the cycles within half_width of it.
+
+    vi and f are one segment's cycles; a grid voltage with fewer than least cycles around it
+    raises, so that a ramp that does not cover its range is never read as a curve.
+    """
+    vi = np.asarray(vi, dtype=float)
+    f = np.asarray(f, dtype=float)
+    if vi.shape != f.shape or vi.ndim != 1 or not (np.all(np.isfinite(vi)) and np.all(np.isfinite(f))):
+        raise ValueError("ramp cycles must be finite arrays of equal length")
+    points = []
+    for volts in grid:
+        near = np.abs(vi - volts) <= half_width
+        if near.sum() < least:
+            raise ValueError(f"{int(near.sum())} cycles within {half_width} V of {volts:.3f} V, need {least}")
+        slope, value = np.polyfit(vi[near] - volts, f[near], 1)
+        points.append((float(volts), float(value)))
+    return points
+
+
+def ramp_mismatch(first, second):
+    """Largest relative difference of two curves read over the same grid."""
+    if len(first) != len(second) or not first:
+        raise ValueError("curves must be read over the same grid")
+    worst = 0.0
+    for (va, fa), (vb, fb) in zip(first, second):
+        if abs(va - vb) > 1e-9:
+            raise ValueError("curves must be read over the same grid")
+        worst = max(worst, abs(fa - fb) / fb)
+    return worst
+
+
+def settling_limit(times, values, start, taus):
+    """Limit c of c - a exp(-(t - start) / tau) fitted to values, with tau the best of taus.
+
+    Raises when the best tau is the longest one tried, because the record is then too short
+    to show where the values settle.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1 or len(times) < 4:
+        raise ValueError("settling fit needs four or more readings")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("settling fit needs finite readings")
+    best = None
+    for tau in taus:
+        basis = np.column_stack([np.ones_like(times), -np.exp(-(times - start) / tau)])
+        solution, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+        residual = float(np.sum((basis @ solution - values) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(solution[0]), tau)
+    if best[2] >= max(taus):
+        raise ValueError(f"no settling within {max(taus):.3g} s in the record")
+    return best[1], best[2]
+
+
 def causal_chain(stages, last_edge, share=0.8):
     """Edge times, source first, of the chain of stages that led to last_edge.
 

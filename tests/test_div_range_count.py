@@ -91,23 +91,19 @@ def test_silent_input_fails():
         dr.period_counts(time, np.zeros_like(time), fb, VDD / 2)
 
 
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(OSError):
-        dr.main([str(tmp_path)])
-
-
-def test_garbled_table_fails(tmp_path):
-    (tmp_path / "div_range.txt").write_text("time v(in_p)-v(in_n) v(dfb)\n0 0.1\n1e-12 nan 0.2\n")
-    with pytest.raises(ValueError):
-        dr.main([str(tmp_path)])
-
-
-def test_whole_run_from_a_table(tmp_path, capsys):
-    time, drive, fb = divider_run([32] * 10 + [30] + [32] * 9)
+def test_garbled_table_fails():
+    time, drive, fb = divider_run([32] * 20)
     table = np.column_stack([time, drive, fb])
-    np.savetxt(tmp_path / "div_range.txt", table, header="time v(in_p)-v(in_n) v(dfb)", comments="")
-    assert dr.main([str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "errors = 1" in out
-    assert "shortest_period_cycles = 30.000" in out
-    assert "longest_period_cycles = 32.000" in out
+    table[5, 1] = np.nan
+    with pytest.raises(ValueError):
+        dr.figures(table, VDD)
+    with pytest.raises(ValueError):
+        dr.figures(table[:, :2], VDD)
+
+
+def test_whole_run_from_a_table():
+    time, drive, fb = divider_run([32] * 10 + [30] + [32] * 9)
+    result = dr.figures(np.column_stack([time, drive, fb]), VDD)
+    assert result["errors"] == 1
+    assert result["shortest_period_cycles"] == pytest.approx(30.0, abs=1e-3)
+    assert result["longest_period_cycles"] == pytest.approx(32.0, abs=1e-3)

@@ -210,3 +210,27 @@ def test_node_from_impedance_known_answer():
         fit.node_from_impedance(f, 1 / (1 / r - 1j))
     with pytest.raises(ValueError):
         fit.node_from_impedance(f, complex("nan"))
+
+
+# SETTLING LIMIT
+def test_settling_limit_known_answer_both_signs():
+    t = np.linspace(2e-9, 26e-9, 40)
+    taus = [k * 1e-9 for k in range(3, 61)]
+    for sign in (1, -1):
+        values = 4.8e9 - sign * 20e6 * np.exp(-t / 15e-9)
+        limit, tau = fit.settling_limit(t, values, 0.0, taus)
+        assert limit == pytest.approx(4.8e9, rel=1e-7)
+        assert tau == pytest.approx(15e-9)
+
+
+def test_settling_limit_refuses_a_short_record_and_garbage():
+    t = np.linspace(2e-9, 26e-9, 40)
+    taus = [k * 1e-9 for k in range(3, 61)]
+    with pytest.raises(ValueError):
+        fit.settling_limit(t, 4.8e9 - 20e6 * np.exp(-t / 500e-9), 0.0, taus)
+    with pytest.raises(ValueError):
+        fit.settling_limit(t[:3], t[:3], 0.0, taus)
+    bad = 4.8e9 - 20e6 * np.exp(-t / 15e-9)
+    bad[4] = np.nan
+    with pytest.raises(ValueError):
+        fit.settling_limit(t, bad, 0.0, taus)
