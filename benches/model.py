@@ -71,6 +71,7 @@ PFD_READ = 16e-9                # after clk_ctl has cleared the window latch onc
 PFD_TRIALS = 4                  # bisection of 30 to 270 ps on each side
 DIVIDER_MARGIN = 1.05           # divider driven this far above the search's highest frequency
 DIVIDER_PERIODS = 13
+DIVIDER_SHARE = 0.9             # the converter takes 158 ps against 196 ps between latch edges at ss_125c_1v71
 
 REDUCED_DIVIDER = """\
 * div_buffer with its own next stage, the CML cell, and that cell's load: the
@@ -241,7 +242,7 @@ def search_drive(ramp, segment, vcm):
     """Swing and mid level of tank A at code 0 with vi near vcm, as the band search runs it."""
     t, a_p, vi_mid, mid = ramp
     _, _, start, end, _, _ = segment
-    near = (mid >= start + RAMP_SKIP) & (mid < end - RAMP_END) & (np.abs(vi_mid - vcm) < 0.02)
+    near = (mid >= start + RAMP_SKIP) & (mid < end - RAMP_END) & (np.abs(vi_mid - vcm) < 0.04)
     if near.sum() < 10:
         raise BenchError("search drive: too few code 0 cycles near vcm")
     window = (t >= mid[near][0]) & (t <= mid[near][-1])
@@ -384,7 +385,7 @@ def measure_divider_range(runner, search_hz, swing, level):
         fb_edges = fb_edges[fb_edges > div_range_count.SKIP_S]
         chain = [fit.crossings(t, drive_v, 0.0, 0), fit.crossings(t, clock, 0.0, 0),
                  fit.crossings(t, latch, 0.0, 0), fit.crossings(t, converter, runner.vdd / 2, 1)]
-        delay = float(np.mean([fit.causal_delay(chain, edge) for edge in fb_edges]))
+        delay = float(np.mean([fit.causal_delay(chain, edge, DIVIDER_SHARE) for edge in fb_edges]))
     except ValueError as error:
         raise BenchError(f"model_divider: {error}") from None
     return dict(divider_drive_ghz=drive / 1e9, divider_delay_ps=delay * 1e12,

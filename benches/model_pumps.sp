@@ -4,7 +4,7 @@
 .include @netlist@
 .include @root@/spice/coils.spice
 .include @root@/spice/vco.spice
-.param pu=0 pd=0 ac_vp=0 ac_vi=0 vco_on=0
+.param pu=0 pd=0 ac_vp=0 ac_vi=0
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -39,10 +39,7 @@ vvi vi_held 0 0.9
 xfilter fvp fvi fvcm zero vdd 0 loop_filter
 xprop_idle zero zero vdd vdd fvp fb_cpp zero vdd en vdd 0 cp_prop
 xint_idle zero zero vdd vdd fvi fb_cpi en vdd 0 cp_int
-* The core is off for the pump sweeps: on, its balanced operating point needs
-* source stepping at every point of a sweep at ff_m40c_1v89.
-ven_vco en_vco 0 {vdd*vco_on}
-xvco a_p a_n b_p b_n fvp fvi zero zero vdd vdd en_vco fb_vco vdd 0 vco
+xvco a_p a_n b_p b_n fvp fvi zero zero vdd vdd en fb_vco vdd 0 vco
 cw_vp fvp 0 15f
 cw_vi fvi 0 15f
 cw_vcm fvcm 0 20f
@@ -85,7 +82,6 @@ wrdata ii_dn.txt i(vvi)
 destroy all
 
 * FILTER
-alterparam vco_on = 1
 alterparam pu = 0
 alterparam pd = 0
 alterparam ac_vp = 1

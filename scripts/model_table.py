@@ -79,8 +79,12 @@ def write(runs, output):
         "wire loads on vp and vi. C2' is the capacitance on vp at 10 MHz, near the ripple pole, so it holds the "
         "proportional varactors as the loop sees them. Ip is the mean of up and down at vcm (trim 2'b10), and Ii "
         "the mean at vi. Kvp is read at the lock point of the code that the band search picks for 4.80 and "
-        "2.40 GHz, with vp at vcm plus and minus 0.1 V. Each channel's other codes share that channel's Kvp, "
-        "because they lock at the same frequency with the same vp varactor bias.")
+        "2.40 GHz (and 4.65 GHz), with vp stepped to vcm minus and plus 0.1 V. Each level is held 20 ns and "
+        "its settled frequency is extrapolated from an exponential, because the varactor gates follow a vp step "
+        "with a time constant near 15 ns. Each channel's other codes share that channel's Kvp, because they "
+        "lock at the same frequency with the same vp varactor bias. The divider delay runs from an input edge "
+        "to the fb edge that it causes, with the divider driven at 1.05 times the band search's highest "
+        "frequency.")
     text.append("")
 
     def row(label, function, digits=3):
@@ -108,8 +112,7 @@ def write(runs, output):
         row("PFD overlap spread over three cycles (ps)", lambda run: one(run, "pfd_reset_spread_ps"), 1),
         row("lock window, DIV late (ps)", lambda run: one(run, "window_late_ps"), 1),
         row("lock window, DIV early (ps)", lambda run: one(run, "window_early_ps"), 1),
-        row("divider delay, 4.80 GHz (ps)", lambda run: one(run, "high_div_delay_ps"), 1),
-        row("divider delay, 2.40 GHz (ps)", lambda run: one(run, "low_div_delay_ps"), 1),
+        row("divider delay (ps)", lambda run: one(run, "divider_delay_ps"), 1),
         row("start-up, high mode (ns)", lambda run: run["values"]["startup_s"]["high"] * 1e9, 1),
         row("start-up, low mode (ns)", lambda run: run["values"]["startup_s"]["low"] * 1e9, 1),
     ]
@@ -117,13 +120,12 @@ def write(runs, output):
 
     text += ["", "## Tuning", ""]
     text.append(
-        "Each reading is the carrier frequency with the oscillator on from its operating point, vp at vcm and "
-        "the divider buffer, first divider cell and cml_out as loads. After a kick at 1 ns it is taken over 20 "
-        "to 28 ns in the high mode and 30 to 40 ns in the low mode, and the window before it (12 to 20 ns, "
-        "20 to 30 ns) must agree within 0.05%. A run that misses this is repeated once with both windows "
-        "18 ns later in the high mode and 20 ns later in the low mode, and the bench fails if it misses again. "
-        "The varactor gates still creep with their "
-        "own time constant of about 50 ns after that, which two short windows cannot see. The table gives "
+        "Each mode is read from one transient with the oscillator on from its operating point, vp at vcm "
+        "and the divider buffer, first divider cell and cml_out as loads. vi ramps over 0.5 to 1.3 V in 40 ns, "
+        "alternately up and down, and the code steps 12 ns before each ramp. The frequency of every cycle is "
+        "paired with vi delayed by 1 ns, the lag of the carrier behind vi, and a line fitted to the cycles "
+        "within 0.08 V of each 0.05 V point gives the table. doc/model.md compares the ramp with settled "
+        "points. The table gives "
         "each code's range over vi from 0.5 to 1.3 V in GHz.")
     text.append("")
     rows = []
@@ -143,16 +145,16 @@ def write(runs, output):
         row("low mode, lowest (GHz)", lambda run: one(run, "low_min_ghz")),
         row("low mode, highest (GHz)", lambda run: one(run, "low_max_ghz")),
         row("low mode, smallest code overlap (MHz)", lambda run: one(run, "low_overlap_mhz"), 1),
-        row("code 0 at vi = vcm, highest of both modes (GHz)", lambda run: one(run, "search_max_ghz")),
-        row("largest step between the two windows (ppm)", lambda run: one(run, "settle_step_ppm"), 0),
-        row("runs repeated with the later windows", lambda run: one(run, "settle_repeated_runs"), 0),
+        row("band search top, high mode, code 0, vi = vcm (GHz)", lambda run: one(run, "search_max_ghz")),
+        row("divider drive, 1.05 times that (GHz)", lambda run: one(run, "divider_drive_ghz")),
+        row("divider periods that miss N = 32 at that drive", lambda run: one(run, "divider_range_errors"), 0),
     ]
     text.append(table(["Figure"] + corners, summary))
 
     text += ["", "## Loop at every serving code", ""]
     text.append(
         "Each code whose range holds the channel is evaluated at its own lock point with `model/loop.py`: its "
-        "Kvp, the local Kvi (vi at lock plus and minus 0.05 V), Ip at vcm, Ii at the lock vi and the corner's "
+        "Kvp, the local Kvi (the slope of the 0.05 V segment that holds the lock vi), Ip at vcm, Ii at the lock vi and the corner's "
         "R, C2' and C_I. The specification's limits are 2 to 6 MHz and at least 50 degrees.")
     text.append("")
     rows = []
