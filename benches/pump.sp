@@ -1,5 +1,7 @@
 PFD, pumps, filter and phase window: REF-to-DIV offset for zero integral charge
-.option num_threads=1
+* The default chgtol of 10 fC lets the time step grow past the sub-fC charge that
+* the search reads, so it is set to 0.3 fC with a 100 ps step limit.
+.option num_threads=1 chgtol=3e-16
 .param fref=150e6 ref_at=1n vi_hold=0.5 div_shift=130p
 
 vdd vdd 0 {vdd}
@@ -87,14 +89,18 @@ set wr_vecnames
 * One transient for each vi point, each from its own operating point, because
 * cp_int slews its replica loop for about 50 ns after a vi step. The run pauses
 * a quarter cycle after a reference edge, where no edge is near, to move the
-* DIV source. At the first point it aligns DIV 15 ps after REF at the PFD
-* inputs after three cycles, whatever the corner's path delays. Then come
-* blocks of two measured cycles, because clk_ctl makes alternate cycles
-* differ: the guess, 10 ps towards zero charge, and up to three secant or
-* false-position steps, until a block carries less than 0.1 fC a cycle. Each
-* of those waits eight cycles, because the proportional pump's net charge moves
-* vp and vcm with a time constant near 50 ns, and through the switch lines
-* that both pumps share that shifts the integral charge.
+* DIV source. At the first point it aligns DIV 10 ps after REF at the PFD
+* inputs after three cycles, whatever the corner's path delays. Blocks hold two
+* measured cycles, because clk_ctl makes alternate cycles differ, and each
+* block's offset is measured at the PFD inputs, because the REF path delay
+* still falls by several ps over the first ten cycles. The second block steps
+* to zero charge at an assumed slope of 3 Ii per ps (4 to 20 ps). Later blocks
+* take the secant, or the false position once the last two blocks lie on one
+* side of zero, and each waits eight cycles, because the proportional pump's
+* net charge moves vp and vcm with a time constant near 50 ns, and through the
+* switch lines that both pumps share that shifts the integral charge. The
+* search stops after the third block once a block carries less than 0.1 fC a
+* cycle or the next step would be under 0.5 ps.
 let period = 1/150e6
 let supply = @vdd[dc]
 let half = supply / 2
@@ -104,34 +110,50 @@ let warm = 6
 let gap = 1
 let final_gap = 8
 let measured = 2
-let blocks = 5
 let q_close = 0.2f
+let x_close = 1p
+let block_slope = 2 * 180u
+let step_min = 4p
+let step_max = 20p
+let secant_max = 40p
+let first_offset = 10p
+let step_12 = -14p
+let ratio_23 = 0.75
+let tmax = 100p
 let shift = 130p
+let delay_start = 0
+let zero_1 = 0
+let zero_2 = 0
 let tstop = ref_at + (warm + gap + 2 * measured + 3 * (final_gap + measured) + 1) * period
 echo "vi_v start_s stop_s" > pump_blocks.txt
 
 foreach point 1 2 3
   let vi_now = 0.1 + 0.4 * $point
   alter vhold dc = $&vi_now
-  let div_at = ref_at + shift
+  if $point = 2
+    let shift = zero_1 + step_12 + delay_start
+  end
+  if $point = 3
+    let shift = zero_2 + ratio_23 * (zero_2 - zero_1) + delay_start
+  end
   let div_high = 0.5 * period - 60p
-  alter @vdiv[pulse] = [ $&supply 0 $&div_at 60p 60p $&div_high $&period ]
   let next_edge = 0
   let settle = warm
-  let have_low = 0
-  let have_high = 0
-  let shift_low = 0
-  let shift_high = 0
-  let q_low = 0
-  let q_high = 0
-  let shift_last = 0
+  let have_opposite = 0
+  let x_opposite = 0
+  let q_opposite = 0
+  let x_last = 0
   let q_last = 0
+  let x_block = 0
   let q_block = 0
+  let target = 0
 
   if $point = 1
+    let div_at = ref_at + shift
+    alter @vdiv[pulse] = [ $&supply 0 $&div_at 60p 60p $&div_high $&period ]
     let pause_at = ref_at + (align + 0.25) * period
     stop when time = $&pause_at
-    tran 2p $&tstop 0 10p
+    tran 2p $&tstop 0 $&tmax
     let ref_edge = 0
     let fb_edge = 1
     meas tran ref_edge when v(ref)=$&half rise=$&align
@@ -140,34 +162,16 @@ foreach point 1 2 3
       echo "pump: no aligned REF and DIV edge after $&align cycles"
       quit 1
     end
-    let shift = shift + 15p - (fb_edge - ref_edge)
+    let shift = shift + first_offset - (fb_edge - ref_edge)
   end
 
   foreach block 1 2 3 4 5
-    let shift_old = shift
-    let q_old = q_block
-    if $block = 2
-      let shift = shift_old + 10p
-      if q_old > 0
-        let shift = shift_old - 10p
-      end
+    if $block > 1
+      let shift = target + shift - x_block
     end
     if $block > 2
       let settle = final_gap
-      if have_low * have_high
-        let shift = shift_low - q_low * (shift_high - shift_low) / (q_high - q_low)
-      else
-        let shift = shift_last - q_last * (shift_old - shift_last) / (q_old - q_last)
-        if shift > shift_old + 40p
-          let shift = shift_old + 40p
-        end
-        if shift < shift_old - 40p
-          let shift = shift_old - 40p
-        end
-      end
     end
-    let shift_last = shift_old
-    let q_last = q_old
     let div_at = ref_at + shift
     alter @vdiv[pulse] = [ $&supply 0 $&div_at 60p 60p $&div_high $&period ]
 
@@ -178,37 +182,90 @@ foreach point 1 2 3
     stop when time = $&window_stop
     let fresh = ($block eq 1) * ($point gt 1)
     if fresh
-      tran 2p $&tstop 0 10p
+      tran 2p $&tstop 0 $&tmax
     else
       resume
     end
 
+    * charge and offset of the block
+    let x_previous = x_block
+    let q_previous = q_block
     let q_block = 1
+    let ref_1 = 0
+    let ref_2 = 0
+    let fb_1 = 1
+    let fb_2 = 1
     meas tran q_block integ i(vhold) from=$&window_start to=$&window_stop
-    if q_block = 1
-      echo "pump: charge of block $block at vi point $point not measured"
+    meas tran ref_1 when v(ref)=$&half rise=1 td=$&window_start
+    meas tran ref_2 when v(ref)=$&half rise=2 td=$&window_start
+    meas tran fb_1 when v(fb)=$&half rise=1 td=$&window_start
+    meas tran fb_2 when v(fb)=$&half rise=2 td=$&window_start
+    let x_block = (fb_1 - ref_1 + fb_2 - ref_2) / 2
+    let measured_all = (q_block ne 1) * (ref_2 gt ref_1) * (ref_1 gt 0) * (fb_2 gt fb_1) * (abs(x_block) lt 0.25 * period)
+    if measured_all = 0
+      echo "pump: charge or offset of block $block at vi point $point not measured"
       quit 1
     end
     echo "$&vi_now $&window_start $&window_stop" >> pump_blocks.txt
     let next_edge = first + measured
     let settle = gap
+    if $block = 1
+      let delay_start = shift - x_block
+    end
 
-    let better_low = (q_block lt 0) * ((have_low eq 0) + (q_block gt q_low))
-    let better_high = (q_block ge 0) * ((have_high eq 0) + (q_block lt q_high))
-    if better_low
-      let shift_low = shift
-      let q_low = q_block
-      let have_low = 1
+    * next offset
+    if $block > 1
+      let x_last = x_previous
+      let q_last = q_previous
+      if q_block * q_last < 0
+        let x_opposite = x_last
+        let q_opposite = q_last
+        let have_opposite = 1
+      end
     end
-    if better_high
-      let shift_high = shift
-      let q_high = q_block
-      let have_high = 1
+    if $block = 1
+      let step = -q_block / block_slope
+      if abs(step) < step_min
+        let step = step_min
+        if q_block > 0
+          let step = -step_min
+        end
+      end
+      if step > step_max
+        let step = step_max
+      end
+      if step < -step_max
+        let step = -step_max
+      end
+      let target = x_block + step
+    else
+      let x_other = x_last
+      let q_other = q_last
+      let one_side = (q_block * q_last gt 0) * have_opposite
+      if one_side
+        let x_other = x_opposite
+        let q_other = q_opposite
+      end
+      let target = x_block - q_block * (x_block - x_other) / (q_block - q_other)
+      if target > x_block + secant_max
+        let target = x_block + secant_max
+      end
+      if target < x_block - secant_max
+        let target = x_block - secant_max
+      end
     end
-    let converged = ($block gt 2) * (abs(q_block) lt q_close)
+    let converged = ($block gt 2) * ((abs(q_block) lt q_close) + (abs(target - x_block) lt x_close))
     if converged
       break
     end
+  end
+
+  * zero of this point, the guess for the next
+  if $point = 1
+    let zero_1 = target
+  end
+  if $point = 2
+    let zero_2 = target
   end
 
   let tail = window_stop + 0.25 * period
@@ -219,5 +276,6 @@ foreach point 1 2 3
   destroy all
   reset
 end
+rusage totalcputime
 .endc
 .end

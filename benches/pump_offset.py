@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 
 import numpy as np
@@ -60,7 +61,7 @@ def block_point(time, ref, fb, current, vdd, start, stop):
     return float(np.mean(offsets)), float(charge / cycles)
 
 
-def zero_offset(offsets, charges, reach=20e-12):
+def zero_offset(offsets, charges, reach=5e-12):
     """Offset at zero charge from the last block, which the search places near
     zero and settles longest. The slope is taken to the block with the least
     charge that lies at least PARTNER_SPACING away, or else fitted to all."""
@@ -100,6 +101,16 @@ def ref_drift(time, ref, vdd, stop):
     return float((edges[-1] - edges[-3]) / 2 - PERIOD)
 
 
+def run_seconds(path):
+    """ngspice's elapsed time at the end of the deck (rusage totalcputime), which
+    equals the CPU time of a single-threaded run that has a core of its own."""
+    with open(path) as handle:
+        found = re.findall(r"^Total elapsed time \(seconds\) = *(\S+)", handle.read(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one elapsed time, found {len(found)}")
+    return float(found[0])
+
+
 def figure_name(vi):
     return f"{vi:.1f}".replace(".", "p")
 
@@ -127,6 +138,7 @@ def measure(folder, vdd):
 def main(argv=None):
     folder, vdd = run_context(argv)
     results = measure(folder, vdd)
+    seconds = run_seconds(os.path.join(folder, "run.log"))
     for vi, (offset, slope, drift, step) in results.items():
         name = figure_name(vi)
         print(f"offset_{name}v_ps = {offset * 1e12:.2f}")
@@ -134,6 +146,7 @@ def main(argv=None):
         print(f"charge_slope_{name}v_ii = {slope / NOMINAL_II:.2f}")
         print(f"ref_drift_{name}v_ps = {drift * 1e12:.3f}")
     print(f"phase_error_ps = {worst([result[0] for result in results.values()]) * 1e12:.2f}")
+    print(f"run_s = {seconds:.1f}")
     return 0
 
 

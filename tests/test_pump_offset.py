@@ -57,6 +57,8 @@ def write_case(folder, zeros, steps=(-12e-12, 9e-12, 2.5e-12), sign=1.0):
         handle.write("vi_v start_s stop_s\n")
         for row in rows:
             handle.write("%g %g %g\n" % row)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("q_block             =  1.2e-16 from=  1e-08 to=  2e-08\nTotal elapsed time (seconds) = 18.346 \n")
 
 
 def figures(capsys):
@@ -83,6 +85,7 @@ def test_worst_magnitude_in_either_order(tmp_path, capsys):
     assert first["offset_0p5v_ps"] == pytest.approx(-30, abs=0.3)
     assert last["offset_1p3v_ps"] == pytest.approx(-30, abs=0.3)
     assert first["charge_slope_0p9v_ii"] == pytest.approx(3.0, rel=0.02)
+    assert first["run_s"] == pytest.approx(18.3)
     assert first["extrapolated_0p9v_ps"] == pytest.approx(-2.5, abs=0.1)
     assert po.worst([-30e-12, 10e-12]) == po.worst([10e-12, -30e-12]) == pytest.approx(30e-12)
 
@@ -181,3 +184,25 @@ def test_window_with_the_wrong_edge_count_fails(tmp_path):
         po.block_point(time, ref, fb, current, 1.8, 20e-9, 20e-9 + 2.4 * PERIOD)
     with pytest.raises(ValueError, match="DIV edge"):
         po.block_point(time, ref, np.zeros_like(fb), current, 1.8, 20e-9, 20e-9 + 2 * PERIOD)
+
+
+def test_run_time_is_read_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 3.5\nTotal elapsed time (seconds) = 21.07 \n")
+    assert po.run_seconds(log) == pytest.approx(21.07)
+    log.write_text("Total analysis time (seconds) = 3.5\n")
+    with pytest.raises(ValueError, match="elapsed"):
+        po.run_seconds(log)
+    log.write_text("Total elapsed time (seconds) = 21.07\nTotal elapsed time (seconds) = 9.1\n")
+    with pytest.raises(ValueError, match="elapsed"):
+        po.run_seconds(log)
+    log.write_text("Total elapsed time (seconds) = n/a\n")
+    with pytest.raises(ValueError):
+        po.run_seconds(log)
+
+
+def test_missing_run_log_fails(tmp_path):
+    write_case(tmp_path, (5e-12, 5e-12, 5e-12))
+    os.remove(tmp_path / "run.log")
+    with pytest.raises(OSError):
+        po.main([str(tmp_path)])
