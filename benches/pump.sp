@@ -98,9 +98,10 @@ set wr_vecnames
 * take the secant, or the false position once the last two blocks lie on one
 * side of zero, and each waits eight cycles, because the proportional pump's
 * net charge moves vp and vcm with a time constant near 50 ns, and through the
-* switch lines that both pumps share that shifts the integral charge. The
-* search stops after the third block once a block carries less than 0.1 fC a
-* cycle or the next step would be under 0.5 ps.
+* switch lines that both pumps share that shifts the integral charge. A step
+* under 2 ps after the third block waits four cycles. The search stops after
+* the third block once a block carries less than 0.1 fC a cycle, or lies within
+* 1.5 ps of zero at the slope to the farther of the first two blocks.
 let period = 1/150e6
 let supply = @vdd[dc]
 let half = supply / 2
@@ -109,9 +110,11 @@ let align = 3
 let warm = 6
 let gap = 1
 let final_gap = 8
+let short_gap = 4
+let short_step = 2p
 let measured = 2
 let q_close = 0.2f
-let x_close = 1p
+let x_close = 1.5p
 let block_slope = 2 * 180u
 let step_min = 4p
 let step_max = 20p
@@ -147,6 +150,11 @@ foreach point 1 2 3
   let x_block = 0
   let q_block = 0
   let target = 0
+  let small_step = 0
+  let x_first = 0
+  let q_first = 0
+  let x_second = 0
+  let q_second = 0
 
   if $point = 1
     let div_at = ref_at + shift
@@ -171,6 +179,10 @@ foreach point 1 2 3
     end
     if $block > 2
       let settle = final_gap
+    end
+    let short_wait = ($block gt 3) * small_step
+    if short_wait
+      let settle = short_gap
     end
     let div_at = ref_at + shift
     alter @vdiv[pulse] = [ $&supply 0 $&div_at 60p 60p $&div_high $&period ]
@@ -211,6 +223,12 @@ foreach point 1 2 3
     let settle = gap
     if $block = 1
       let delay_start = shift - x_block
+      let x_first = x_block
+      let q_first = q_block
+    end
+    if $block = 2
+      let x_second = x_block
+      let q_second = q_block
     end
 
     * next offset
@@ -254,7 +272,16 @@ foreach point 1 2 3
         let target = x_block - secant_max
       end
     end
-    let converged = ($block gt 2) * ((abs(q_block) lt q_close) + (abs(target - x_block) lt x_close))
+    let small_step = abs(target - x_block) lt short_step
+    let x_far = x_first
+    let q_far = q_first
+    if abs(x_second - x_block) > abs(x_first - x_block)
+      let x_far = x_second
+      let q_far = q_second
+    end
+    let slope_far = (q_block - q_far) / (x_block - x_far)
+    let near_zero = (slope_far gt 0) * (abs(q_block) lt x_close * slope_far)
+    let converged = ($block gt 2) * ((abs(q_block) lt q_close) + near_zero)
     if converged
       break
     end
