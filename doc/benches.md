@@ -12,6 +12,7 @@ signoff gives every bench run one core and starts the runs in the order of the r
 | enable | the same deck at code 4, enabled from rest, 300 ns a mode (doc/vco.md) | high_enable_settle, low_enable_settle | 3 |
 | tank | linear tank with the coupling pair in both states, codes 0 and 7, coil Q 10 and 12 | tank_mode_ratio, tank_wanted_gain, tank_unwanted_gain | 3 |
 | cp_pulse | pumps and filter, one pulse each way, and both pumps disabled (doc/pumps.md) | pumps_off_vp, pumps_off_vi | 3 |
+| pump | PFD, both pumps, filter and phase window with vi held at 0.5, 0.9 and 1.3 V, searching the offset of zero cp_int charge, 16 mismatch samples (doc/pumps.md) | static_phase_error | 3 |
 | logic | the controller RTL in the real-number model on model/params_tt.txt, 18 cases, and the Icarus reset test (doc/model.md) | logic_bench, logic_cases, logic_reset | one, no corners |
 
 The swapped-varactor fault reruns the tank bench, the shortest one that shows it, and the watchdog fault of the controller reruns the logic bench.
@@ -41,6 +42,9 @@ CPU minutes on one core for one corner. The development runs are `signoff sim si
 | cp_pulse | ss_125c_1v71 | 2.0 (commit 74e6546) | 2.2 | 2.2 | 2 | 5 |
 | cp_pulse | ff_m40c_1v89 | 2.0 (commit 74e6546) | 2.1 | 2.2 | 2 | 5 |
 | logic | tt_27c_1v80 (no corners) | 0.81 (commit c739dc5) | | | 3 | 2 |
+| pump, a sample | tt_27c_1v80 | 0.40 mean, 0.44 largest (commit bd08104) | | | | 2 |
+| pump, a sample | ss_125c_1v71 | 0.43 mean, 0.53 largest (commit bd08104) | | | | 2 |
+| pump, a sample | ff_m40c_1v89 | 0.46 mean, 0.59 largest (commit bd08104) | | | | 2 |
 
 The tank and cp_pulse decks did not change after commit 74e6546. The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 3.8 minutes over its budget of 3. The cycles bench stays within its 11 minutes in the development runs and the first check run, and took 12.8 to 14.1 minutes in the slower second one.
 
@@ -48,4 +52,6 @@ The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 C
 
 ## Outside signoff/
 
-The model, settle, pump, spur and div_range benches are in benches/blocks.toml with the block benches, and their rows stand in signoff/pending until they join signoff/. The model bench on the present oscillator took 20.9 CPU-minutes at tt_27c_1v80 (commit 2bf2395), of which 10.2 went to the 80 tuning runs, 3.5 to the lock points and 4.2 to the noise budget, against a budget of 12 at tt. The other benches' CPU was measured on the earlier oscillator and is well over the architecture's budgets (pump bench about 4 minutes a sample, on the machine of 2026-12-22).
+The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with three to five other simulations on the machine. With it the caps allow at most 59 minutes for the rows (ci_budget.py, bound 61 minutes).
+
+The model, settle, spur and div_range benches are in benches/blocks.toml with the block benches, and their rows stand in signoff/pending until they join signoff/. The model bench on the present oscillator took 20.9 CPU-minutes at tt_27c_1v80 (commit 2bf2395), of which 10.2 went to the 80 tuning runs, 3.5 to the lock points and 4.2 to the noise budget, against a budget of 12 at tt. The other benches' CPU was measured on the earlier oscillator and is well over the architecture's budgets.

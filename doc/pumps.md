@@ -135,7 +135,7 @@ At ff and 125 C the lvt switches leak enough, with the output held for a static 
 | bias_start | 1 s |
 | cp_current | 3 to 4 s |
 | cp_pulse | 93 to 100 s |
-| pump | 70 to 136 s a mismatch sample, more where the search needs five blocks |
+| pump | 24 to 27 s a mismatch sample on average, up to 36 s where a vi point needs five blocks |
 | spur | 7.4 min (ss_125c_1v71 only) |
 
 ### Device count
@@ -149,40 +149,69 @@ At ff and 125 C the lvt switches leak enough, with the output held for a static 
 
 ## Static phase error (pump bench)
 
-After the PFD's dn and dnb outputs were given dummy gates that match the pump load on up and upb (doc/frontend.md), the worst of 16 samples is 31.5 ps at tt, 29.2 ps at ss and 32.2 ps at ff (check run of commit 689dbfd), and the row is met. The figures below are from the runs before that fix.
-
 benches/pump.sp holds the PFD, both pumps, the filter and the phase window, connected and loaded as in spice/synth.spice with the same wire estimates, and biased by the bias cell. REF comes from a 50 ohm source with 200 ps edges and 200 fF of pad through ref_buffer, which also clocks the tspc_div2 for clk_ctl. DIV comes from a copy of the fb output of cml_div23, the mod_out inverter (3/1.5 um) and the flop stage that drives it (1 um pull-up, two 0.84 um devices in series), and it drives the PFD and the tspc_div2 for clk_cnt. DIV is a square wave at half duty, while the divider's fb stays high for only 2 or 3 cycles of the cml_div23 output. The PFD and both tspc_div2 cells act on rising edges, and we have not simulated the difference. A voltage source holds vi, and its current is the net charge into the integral node from cp_int, the filter and the varactor estimate. vp is free on R and C2. The offset is DIV minus REF at the PFD inputs, each edge taken at vdd/2.
 
-The deck runs one transient for each vi (0.5, 0.9 and 1.3 V) from its own operating point:
+The deck runs one transient for each vi (0.5, 0.9 and 1.3 V) from its own operating point, with a 100 ps step limit and chgtol at 0.3 fC:
 
 - The pumps are enabled 1.5 reference cycles in, between edges, as in CLOSE.
-- At the first vi, DIV is moved after three cycles so that it arrives 15 ps after REF at the PFD inputs. The later points start from the previous result.
-- Block 1 measures two cycles at that offset, and block 2 two cycles 10 ps towards zero charge. Up to three more blocks follow, each at the secant estimate (or by false position once two blocks bracket zero) after eight cycles of settling, until a block carries less than 0.1 fC a cycle.
-- benches/pump_offset.py takes the zero-charge offset from the last block, with the slope to the block of least charge at least 3 ps away (or a fit to all blocks if that slope is not positive). It prints the signed offset at each vi, the step from the last block to zero (extrapolated), and the worst magnitude as phase_error_ps. It refuses a step of more than 20 ps.
+- At the first vi, DIV is moved after three cycles so that it arrives 10 ps after REF at the PFD inputs. The second vi starts 14 ps below the first one's zero, and the third continues the step from the first to the second at 0.75 of its size.
+- Each block measures two cycles and the mean offset of their two edge pairs. Block 1 is at the guess. Block 2 steps to zero charge at an assumed slope of 3 times Ii per ps, by 4 to 20 ps. Up to three more blocks follow, each at the secant estimate of the last two blocks (or by false position to the latest block of the other sign once the last two lie on one side of zero), at most 40 ps a step.
+- Block 3 waits eight cycles. A later block waits eight cycles, or four when its step is under 2 ps.
+- The search ends after block 3 once a block carries less than 0.1 fC a cycle, or lies within 1.5 ps of zero at the slope to the farther of blocks 1 and 2. A charge or edge measure that fails ends the run with an error.
+- benches/pump_offset.py takes the zero-charge offset from the last block, with the slope to the block of least charge at least 3 ps away (or a fit to all blocks if that slope is not positive). It prints the signed offset at each vi, the step from the last block to zero (extrapolated), the worst magnitude as phase_error_ps and ngspice's elapsed time as run_s. It refuses a step of more than 5 ps, so a search that did not converge fails the run.
 
-Three properties of the path set this procedure:
+Four properties of the path set this procedure:
 
 - Alternate reference cycles differ by about 4 ps in offset and 1 fC in charge, because clk_ctl toggles on every other REF edge. Every block therefore holds an even number of cycles.
 - Near zero offset the net charge changes by 0.5 to 5.5 times Ii per picosecond of DIV lag, depending on the sample and vi (the charge_slope figures), and by about 1.6 times Ii beyond 50 ps (tt_27c_1v80, one sample). About 1.3 of that is the PFD, whose UP minus DN grows faster than the offset within 40 ps (doc/frontend.md). At tt cp_int delivers about 2.2 times Ii per picosecond of UP minus DN width near zero, because the overlap of each switch with its park twin changes with the edge timing. In some samples the curve flattens near zero, so the search steps along it until one block lands close instead of fitting a line over wide offsets. The loop sees this gain for small phase errors: near lock the integral path is up to five times stronger, or in places half as strong, as the static Ii.
-- The net charge of cp_prop at the offset moves vp and vcm with a time constant near 50 ns, and the cp_int charge follows vp by about 0.07 ps per mV through the switch lines that both pumps share. Every block after the second waits eight cycles for that reason (doc/failures/pump-block-history.md).
+- The REF path delay at the PFD input falls by about 7 ps between the third and the twentieth cycle after the operating point, as the coupling capacitor of ref_buffer settles (282.7 ps at cycle 3, 277.8 and 275.8 ps on alternate cycles from cycle 20, tt_27c_1v80). The deck therefore measures each block's offset from the edges, and steps in measured offset.
+- The net charge of cp_prop at the offset moves vp and vcm with a time constant near 50 ns, and the cp_int charge follows vp by about 0.07 ps per mV through the switch lines that both pumps share. From the operating point vp takes about 20 cycles to settle, and in that time the zero-charge offset seen by a block rises by up to 2.6 ps. The third block therefore starts at cycle 17, eight cycles after the second (doc/failures/pump-block-history.md).
 
-We checked the procedure at tt_27c_1v80, vi = 0.9 V, on one mismatch sample and with an earlier DIV driver (a stronger stage before the mod_out inverter). A 250 ns run at one fixed offset settles to a zero-charge offset of 11.93 ps, and the three-block search of that time gave 11.93 ps. The same fixed run gives 11.99 ps with a 5 ps time step and 11.37 ps with 20 ps. The bench uses 10 ps.
+### Run time of the search
 
-| Figure (pump, 16 mismatch samples) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+One sample of the deck before this work took 70 to 136 CPU-seconds, which the bench's cap in signoff/ cannot carry 16 times at three corners. Most of it was the 10 ps step limit, which kept about 700 time points in every cycle, and the fourth and fifth blocks, which most vi points needed because the early blocks see a zero up to 2.6 ps lower than the settled one. The table gives each change on tt_27c_1v80 mismatch sample 1 (seed 1), with the deck of the row above changed in one setting. The first six rows run the previous search, and the last four the present one. CPU is /usr/bin/time user time of a single ngspice run, with three to five other simulations on the 8-core machine.
+
+| Deck | 0.5 V (ps) | 0.9 V (ps) | 1.3 V (ps) | Blocks | CPU (s) |
+|---|---|---|---|---|---|
+| previous deck, 10 ps step (commit 1b7bc9a) | 17.00 | 2.93 | -7.90 | 4, 4, 5 | 86 |
+| previous search, 5 ps step, trtol 1, chgtol 0.1 fC (reference) | 17.04 | 2.79 | -8.04 | 4, 4, 5 | 166 |
+| previous search, 20 ps step | 16.48 | 2.74 | -8.41 | 3, 5, 5 | 51 |
+| previous search, 40 ps step | 15.50 | 2.81 | -10.60 | 5, 5, 3 | 33 |
+| previous search, 40 ps step, chgtol 0.1 fC | 17.10 | 2.72 | -8.02 | 4, 4, 5 | 46 |
+| previous search, 100 ps step, trtol 1 | 17.15 | 3.34 | -7.69 | 4, 5, 5 | 36 |
+| present search, 100 ps step, chgtol 0.1 fC, stop within 0.5 ps | 17.00 | 2.72 | -8.13 | 4, 3, 3 | 33 to 39 |
+| the same, stop within 1 ps | 17.00 | 2.69 | -8.03 | 3, 3, 3 | 28 |
+| the same, chgtol 0.3 fC (commit 7703b60) | 17.16 | 2.68 | -8.10 | 3, 3, 3 | 24 to 26 |
+| the same, four warm-up cycles and a six-cycle wait | 17.48 | 2.60 | -8.27 | 4, 3, 4 | 31 |
+
+With the default chgtol of 10 fC the time step grows past the sub-fC charge of a block, and at a 40 ps step limit the block charges jump by about 1 fC. A tighter trtol gave no better figure for its cost, the KLU solver gave no speed, and a shorter warm-up or wait cost both blocks and accuracy, so the warm-up and the eight-cycle wait of block 3 stay. The 50-cycle runs at one fixed offset below (vi = 0.5 V, sample 1, DIV stepped by -10 ps at cycle 25) give the zero from the last four cycles before and after the step.
+
+| Fixed-offset run | Zero-charge offset (ps) | CPU (s) |
+|---|---|---|
+| 5 ps step, trtol 1, chgtol 0.1 fC | 16.78 | 87 |
+| 10 ps step (previous numerics) | 16.72 | 50 |
+| 100 ps step, chgtol 0.1 fC | 16.81 | 19 |
+| 100 ps step, chgtol 1 fC | 16.92 | 16 |
+
+After the 10 ps step the charge of a two-cycle block came within 0.19 ps of its settled value after four cycles and within 0.04 ps after eight (40 ps step limit, trtol 1). That is why a step under 2 ps after block 3 waits only four cycles. On tt sample 2 the present deck (commit bd08104) gives 11.99, -3.99 and -17.87 ps against 11.83, -4.33 and -18.19 ps from the previous deck, and 27 CPU-seconds against 86. We take the search to be accurate to about 0.4 ps.
+
+### Results (16 mismatch samples)
+
+| Figure (pump, 16 mismatch samples, commit bd08104) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| search | current | three blocks | three blocks |
-| phase_error_ps, worst sample | 62.1 (unmet) | 46.5 (unmet) | 62.3 (unmet), sample 5 not converged |
-| samples above 40 ps | 2 | 1 | 3 of 15 |
-| offset at vi = 0.5 V, range (ps) | 19.8 to 62.1 | 23.7 to 46.5 | 16.9 to 62.3 |
-| offset at vi = 0.9 V, range (ps) | 10.5 to 21.6 | 14.0 to 27.3 | 7.3 to 20.0 |
-| offset at vi = 1.3 V, range (ps) | -0.6 to 12.0 | 4.8 to 18.7 | -4.8 to 8.0 |
-| mean and standard deviation of phase_error_ps | 31.0, 10.4 | 33.4, 5.7 | 29.0, 12.1 |
-| largest step from the last block to zero (ps) | 2.0 | 2.2 | 17.0 |
-| CPU time a sample (s) | 136 | 111 | 70 |
+| samples measured | 15 (sample 13 refused) | 15 (sample 13 refused) | 16 |
+| phase_error_ps, worst sample | 30.84 (sample 9) | 29.63 (sample 9) | 31.90 (sample 9) |
+| mean and standard deviation of phase_error_ps | 16.37, 4.54 | 17.21, 4.29 | 18.34, 5.82 |
+| offset at vi = 0.5 V, range (ps) | 9.67 to 30.84 | 10.85 to 29.63 | 7.66 to 31.90 |
+| offset at vi = 0.9 V, range (ps) | -3.99 to 9.69 | -1.81 to 13.75 | -6.87 to 3.78 |
+| offset at vi = 1.3 V, range (ps) | -17.87 to -0.94 | -13.45 to 5.32 | -21.22 to -6.44 |
+| largest step from the last block to zero (ps) | 1.48 | 4.00 | 3.63 |
+| CPU a sample, mean (s) | 23.7 | 26.0 | 27.3 |
+| run_s, largest (s) | 26.6 | 31.9 (sample 5) | 35.6 (sample 13) |
 
-Run: `signoff sim signoff/spectrumpair.toml pump --corner CORNER --samples 16`, schematic. The tt_27c_1v80 column comes from the current deck. The other two come from the three-block search that preceded it, read by the current script. The current deck runs the same first three blocks and adds blocks only where the third carries more than 0.1 fC a cycle, which most vi points needed at tt. The mismatch draws repeat under signoff: the three-block run and the current one agree within 0.4 ps on tt samples 1 to 3. Offsets are signed, DIV minus REF, and nearly all are positive, so DIV must lag for zero charge. The REF period at the PFD input still changes by less than 0.07 ps a cycle in the last block, so the reference buffer has settled.
+Run: `signoff sim signoff/spectrumpair.toml pump --corner CORNER --samples 16 -j 1 --out build/sim/pump16.CORNER` under /usr/bin/time, schematic, two corners at a time with three to five other simulations on the machine. The mean CPU is the user time of the whole command over 16 samples, and run_s is each sample's elapsed ngspice time. Every measured sample meets the 40 ps of static_phase_error, but the row stays in signoff/pending because sample 13 gives no figure at tt and ss. A sample that needs five blocks at one vi takes more than 30 CPU-seconds (35.6 s for ff sample 13), so the 30-second target is met only on average.
 
-Where the charge curve is flat the three-block search ended up to 17 ps from zero (ff sample 4, tt sample 5 at vi = 0.9 V), and in ff sample 5 it ended 23.6 ps away, which the script refuses. The current deck continued the search in those cases at tt: sample 5 reads 62.1 ps at vi = 0.5 V and 21.2 ps at 0.9 V, against 64.5 and 24.3 ps extrapolated by three blocks, and sample 4 reads 41.7 ps against 48.2 ps. The ss and ff columns therefore carry a few picoseconds of extrapolation in their worst samples, and ff sample 5 has no figure yet.
+In sample 13 the search does not converge at vi = 0.5 V, and the script refuses it (72.3 ps from zero at tt, 19.3 ps at ss). At tt blocks 2 to 5 sit between 24.5 and 25.6 ps while their charge drifts from +0.02 to -0.45 fC a cycle as vp settles. Block 2 read almost zero before vp settled, so false position kept returning to it, and the slope to block 1 at 19.2 ps is nearly flat. Several other samples also need five blocks, with a step to zero of up to 4 ps at ss (ss sample 5 has 5, 5 and 3 blocks and 31.9 s). Blocks measured before the third should be left out of the bracket and the secant, and used only for the slope. That change has not been made or run.
 
 ## Reference spur (spur bench)
 
