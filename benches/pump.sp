@@ -94,14 +94,16 @@ set wr_vecnames
 * measured cycles, because clk_ctl makes alternate cycles differ, and each
 * block's offset is measured at the PFD inputs, because the REF path delay
 * still falls by several ps over the first ten cycles. The second block steps
-* to zero charge at an assumed slope of 3 Ii per ps (4 to 20 ps). Later blocks
-* take the secant, or the false position once the last two blocks lie on one
-* side of zero, and each waits eight cycles, because the proportional pump's
-* net charge moves vp and vcm with a time constant near 50 ns, and through the
-* switch lines that both pumps share that shifts the integral charge. A step
-* under 2 ps after the third block waits four cycles. The search stops after
-* the third block once a block carries less than 0.1 fC a cycle, or lies within
-* 1.5 ps of zero at the slope to the farther of the first two blocks.
+* to zero charge at an assumed slope of 3 Ii per ps (4 to 20 ps). The first
+* two blocks are read while vp and vcm still settle from the enable (a time
+* constant of about four cycles), which shifts their charge by up to 0.9 fC a
+* cycle, so they give only the slope (held within 0.5 to 6 Ii per ps) for the
+* steps to blocks 3 and 4. Block 3 waits eight cycles. Later blocks take the
+* secant, or the false position once the last two lie on one side of zero,
+* among blocks 3 onwards only, and wait eight cycles, or four after a step
+* under 4 ps. The search stops after the third block once a block carries less
+* than 0.1 fC a cycle, or lies within 1.5 ps of zero at the slope to an earlier
+* settled block (block 3 alone uses the farther of blocks 1 and 2).
 let period = 1/150e6
 let supply = @vdd[dc]
 let half = supply / 2
@@ -111,13 +113,15 @@ let warm = 6
 let gap = 1
 let final_gap = 8
 let short_gap = 4
-let short_step = 2p
+let short_step = 4p
 let measured = 2
 let q_close = 0.2f
 let x_close = 1.5p
 let block_slope = 2 * 180u
 let step_min = 4p
 let step_max = 20p
+let slope_low = 2 * 30u
+let slope_high = 2 * 360u
 let secant_max = 40p
 let first_offset = 10p
 let step_12 = -14p
@@ -155,6 +159,8 @@ foreach point 1 2 3
   let q_first = 0
   let x_second = 0
   let q_second = 0
+  let slope_early = block_slope
+  let slope_settled = 0
 
   if $point = 1
     let div_at = ref_at + shift
@@ -232,7 +238,7 @@ foreach point 1 2 3
     end
 
     * next offset
-    if $block > 1
+    if $block > 3
       let x_last = x_previous
       let q_last = q_previous
       if q_block * q_last < 0
@@ -256,7 +262,27 @@ foreach point 1 2 3
         let step = -step_max
       end
       let target = x_block + step
-    else
+    end
+    if $block = 2
+      let slope_early = (q_block - q_first) / (x_block - x_first)
+      if slope_early < slope_low
+        let slope_early = slope_low
+      end
+      if slope_early > slope_high
+        let slope_early = slope_high
+      end
+    end
+    let step = -q_block / slope_early
+    if step > step_max
+      let step = step_max
+    end
+    if step < -step_max
+      let step = -step_max
+    end
+    if $block > 1
+      let target = x_block + step
+    end
+    if $block > 3
       let x_other = x_last
       let q_other = q_last
       let one_side = (q_block * q_last gt 0) * have_opposite
@@ -264,7 +290,10 @@ foreach point 1 2 3
         let x_other = x_opposite
         let q_other = q_opposite
       end
-      let target = x_block - q_block * (x_block - x_other) / (q_block - q_other)
+      let slope_settled = (q_block - q_other) / (x_block - x_other)
+      if slope_settled > 0
+        let target = x_block - q_block / slope_settled
+      end
       if target > x_block + secant_max
         let target = x_block + secant_max
       end
@@ -280,6 +309,11 @@ foreach point 1 2 3
       let q_far = q_second
     end
     let slope_far = (q_block - q_far) / (x_block - x_far)
+    if $block > 3
+      if slope_settled > 0
+        let slope_far = slope_settled
+      end
+    end
     let near_zero = (slope_far gt 0) * (abs(q_block) lt x_close * slope_far)
     let converged = ($block gt 2) * ((abs(q_block) lt q_close) + near_zero)
     if converged

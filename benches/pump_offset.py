@@ -12,7 +12,9 @@ trapezoid = getattr(np, "trapezoid", None) or np.trapz
 PERIOD = 1 / 150e6
 VI_POINTS = (0.5, 0.9, 1.3)
 BLOCKS = (3, 5)  # fewest and most blocks at one vi
-PARTNER_SPACING = 3e-12  # s, for the local slope
+EARLY_BLOCKS = 2  # measured before vp settles
+PARTNER_SPACING = 3e-12  # s, to an early block for the local slope
+SETTLED_SPACING = 1e-12  # s, to a settled block
 NOMINAL_II = 60e-6  # A, to quote charge as time
 
 
@@ -61,19 +63,24 @@ def block_point(time, ref, fb, current, vdd, start, stop):
     return float(np.mean(offsets)), float(charge / cycles)
 
 
-def zero_offset(offsets, charges, reach=5e-12):
+def zero_offset(offsets, charges, reach=5e-12, early=EARLY_BLOCKS):
     """Offset at zero charge from the last block, which the search places near
-    zero and settles longest. The slope is taken to the block with the least
-    charge that lies at least PARTNER_SPACING away, or else fitted to all."""
+    zero and settles longest. The slope is taken to the settled block of least
+    charge at least SETTLED_SPACING away, else to the early block of least
+    charge at least PARTNER_SPACING away, else fitted to all blocks."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if len(offsets) < 2 or np.ptp(offsets) == 0:
         raise ValueError("need two or more blocks at different offsets")
-    apart = np.flatnonzero(np.abs(offsets[:-1] - offsets[-1]) >= PARTNER_SPACING)
+    distance = np.abs(offsets[:-1] - offsets[-1])
+    index = np.arange(len(offsets) - 1)
     slope = 0.0
-    if len(apart):
-        partner = apart[np.argmin(np.abs(charges[apart]))]
-        slope = (charges[-1] - charges[partner]) / (offsets[-1] - offsets[partner])
+    for apart in (np.flatnonzero((index >= early) & (distance >= SETTLED_SPACING)),
+                  np.flatnonzero((index < early) & (distance >= PARTNER_SPACING))):
+        if len(apart):
+            partner = apart[np.argmin(np.abs(charges[apart]))]
+            slope = (charges[-1] - charges[partner]) / (offsets[-1] - offsets[partner])
+            break
     if slope <= 0:
         slope = np.polyfit(offsets, charges, 1)[0]
     if slope <= 0:

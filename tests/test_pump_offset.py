@@ -120,6 +120,22 @@ def test_zero_offset_anchors_on_the_last_block():
     assert po.zero_offset([-20e-12, 8e-12, 4e-12], [-2.2e-15, 0.1e-15, 0.2e-15])[1] == pytest.approx(np.polyfit([-20, 8, 4], [-2.2e-3, 0.1e-3, 0.2e-3], 1)[0])
 
 
+def test_zero_offset_prefers_a_settled_partner():
+    # blocks 1 and 2 read 0.5 fC high, blocks 3 to 5 lie on a line of 0.2 fC/ps through 3 ps
+    line = lambda x: 0.2e-3 * (x - 3e-12)
+    offsets = np.array([-5e-12, 9e-12, 6e-12, 1.5e-12, 3.5e-12])
+    charges = np.array([line(x) for x in offsets]) + np.array([0.5e-15, 0.5e-15, 0, 0, 0])
+    offset, slope = po.zero_offset(offsets, charges)
+    assert slope == pytest.approx(0.2e-3, rel=1e-6)
+    assert offset == pytest.approx(3e-12, abs=0.001e-12)
+    # the settled partner of least charge, whichever comes first
+    swapped = po.zero_offset(offsets[[0, 1, 3, 2, 4]], charges[[0, 1, 3, 2, 4]])
+    assert swapped == pytest.approx((offset, slope))
+    # a settled block under 1 ps away is skipped for an early one 3 ps or more away
+    offset, slope = po.zero_offset([-5e-12, 9e-12, 4e-12, 3.5e-12], [charges[0], charges[1], line(4e-12), line(3.5e-12)])
+    assert slope == pytest.approx((line(3.5e-12) - charges[0]) / 8.5e-12, rel=1e-6)
+
+
 def test_zero_offset_refuses_a_search_that_did_not_converge():
     with pytest.raises(ValueError, match="converge"):
         po.zero_offset([0.0, 10e-12, 20e-12], [1e-15, 2e-15, 3e-15])
