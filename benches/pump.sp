@@ -98,10 +98,9 @@ set wr_vecnames
 * two blocks are read while vp and vcm still settle from the enable (a time
 * constant of about four cycles), which shifts their charge by up to 0.9 fC a
 * cycle, so they give only the slope (held within 0.5 to 6 Ii per ps) for the
-* steps to blocks 3 and 4. Block 3 waits eight cycles. Later blocks take the
-* secant, or the false position once the last two lie on one side of zero,
-* among blocks 3 onwards only, and wait eight cycles, or four after a step
-* under 4 ps. The search stops after the third block once a block carries less
+* steps to blocks 3 and 4. Block 3 waits eight cycles. Block 5 takes the
+* secant of blocks 3 and 4. Blocks 4 and 5 wait eight cycles, or four after a
+* step under 4 ps. The search stops after the third block once a block carries less
 * than 0.1 fC a cycle, or lies within 1.5 ps of zero at the slope to an earlier
 * settled block (block 3 alone uses the farther of blocks 1 and 2).
 let period = 1/150e6
@@ -146,11 +145,6 @@ foreach point 1 2 3
   let div_high = 0.5 * period - 60p
   let next_edge = 0
   let settle = warm
-  let have_opposite = 0
-  let x_opposite = 0
-  let q_opposite = 0
-  let x_last = 0
-  let q_last = 0
   let x_block = 0
   let q_block = 0
   let target = 0
@@ -238,15 +232,6 @@ foreach point 1 2 3
     end
 
     * next offset
-    if $block > 3
-      let x_last = x_previous
-      let q_last = q_previous
-      if q_block * q_last < 0
-        let x_opposite = x_last
-        let q_opposite = q_last
-        let have_opposite = 1
-      end
-    end
     if $block = 1
       let step = -q_block / block_slope
       if abs(step) < step_min
@@ -283,14 +268,7 @@ foreach point 1 2 3
       let target = x_block + step
     end
     if $block > 3
-      let x_other = x_last
-      let q_other = q_last
-      let one_side = (q_block * q_last gt 0) * have_opposite
-      if one_side
-        let x_other = x_opposite
-        let q_other = q_opposite
-      end
-      let slope_settled = (q_block - q_other) / (x_block - x_other)
+      let slope_settled = (q_block - q_previous) / (x_block - x_previous)
       if slope_settled > 0
         let target = x_block - q_block / slope_settled
       end
