@@ -42,9 +42,9 @@ CPU minutes on one core for one corner. The development runs are `signoff sim si
 | cp_pulse | ss_125c_1v71 | 2.0 (commit 74e6546) | 2.2 | 2.2 | 2 | 5 |
 | cp_pulse | ff_m40c_1v89 | 2.0 (commit 74e6546) | 2.1 | 2.2 | 2 | 5 |
 | logic | tt_27c_1v80 (no corners) | 0.81 (commit c739dc5) | | | 3 | 2 |
-| pump, a sample | tt_27c_1v80 | 0.40 mean, 0.44 largest (commit bd08104) | | | | 2 |
-| pump, a sample | ss_125c_1v71 | 0.43 mean, 0.53 largest (commit bd08104) | | | | 2 |
-| pump, a sample | ff_m40c_1v89 | 0.46 mean, 0.59 largest (commit bd08104) | | | | 2 |
+| pump, a sample | tt_27c_1v80 | 0.37 mean, 0.45 largest (commit 38223cc) | | | | 1 |
+| pump, a sample | ss_125c_1v71 | 0.38 mean, 0.44 largest (commit 38223cc) | | | | 1 |
+| pump, a sample | ff_m40c_1v89 | 0.41 mean, 0.45 largest (commit 38223cc) | | | | 1 |
 
 The tank and cp_pulse decks did not change after commit 74e6546. The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 3.8 minutes over its budget of 3. The cycles bench stays within its 11 minutes in the development runs and the first check run, and took 12.8 to 14.1 minutes in the slower second one.
 
@@ -52,6 +52,6 @@ The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 C
 
 ## Outside signoff/
 
-The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with three to five other simulations on the machine. With it the caps allow at most 59 minutes for the rows (ci_budget.py, bound 61 minutes).
+The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with one to three other simulations on the machine. Its cap of 1 minute is about twice the slowest sample (27.1 s). With it the caps allow at most 49 minutes for the rows and 2 for the faults (ci_budget.py, bound 51 minutes).
 
 The model, settle, spur and div_range benches are in benches/blocks.toml with the block benches, and their rows stand in signoff/pending until they join signoff/. The model bench on the present oscillator took 20.9 CPU-minutes at tt_27c_1v80 (commit 2bf2395), of which 10.2 went to the 80 tuning runs, 3.5 to the lock points and 4.2 to the noise budget, against a budget of 12 at tt. The other benches' CPU was measured on the earlier oscillator and is well over the architecture's budgets.

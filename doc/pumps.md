@@ -135,7 +135,7 @@ At ff and 125 C the lvt switches leak enough, with the output held for a static 
 | bias_start | 1 s |
 | cp_current | 3 to 4 s |
 | cp_pulse | 93 to 100 s |
-| pump | 24 to 27 s a mismatch sample on average, up to 36 s where a vi point needs five blocks |
+| pump | 22 to 25 s a mismatch sample on average, up to 27 s where a vi point needs four or five blocks |
 | spur | 7.4 min (ss_125c_1v71 only) |
 
 ### Device count
@@ -155,21 +155,23 @@ The deck runs one transient for each vi (0.5, 0.9 and 1.3 V) from its own operat
 
 - The pumps are enabled 1.5 reference cycles in, between edges, as in CLOSE.
 - At the first vi, DIV is moved after three cycles so that it arrives 10 ps after REF at the PFD inputs. The second vi starts 14 ps below the first one's zero, and the third continues the step from the first to the second at 0.75 of its size.
-- Each block measures two cycles and the mean offset of their two edge pairs. Block 1 is at the guess. Block 2 steps to zero charge at an assumed slope of 3 times Ii per ps, by 4 to 20 ps. Up to three more blocks follow, each at the secant estimate of the last two blocks (or by false position to the latest block of the other sign once the last two lie on one side of zero), at most 40 ps a step.
-- Block 3 waits eight cycles. A later block waits eight cycles, or four when its step is under 2 ps.
-- The search ends after block 3 once a block carries less than 0.1 fC a cycle, or lies within 1.5 ps of zero at the slope to the farther of blocks 1 and 2. A charge or edge measure that fails ends the run with an error.
-- benches/pump_offset.py takes the zero-charge offset from the last block, with the slope to the block of least charge at least 3 ps away (or a fit to all blocks if that slope is not positive). It prints the signed offset at each vi, the step from the last block to zero (extrapolated), the worst magnitude as phase_error_ps and ngspice's elapsed time as run_s. It refuses a step of more than 5 ps, so a search that did not converge fails the run.
+- Each block measures two cycles and the mean offset of their two edge pairs. Block 1 is at the guess. Block 2 steps to zero charge at an assumed slope of 3 times Ii per ps, by 4 to 20 ps.
+- Blocks 1 and 2 are read while vp and vcm still settle from the enable, so they only give a slope (their secant, held within 0.5 to 6 times Ii per ps). Block 3 steps to zero at that slope from block 2, and block 4 from block 3, each by at most 20 ps.
+- Block 5 takes the secant of blocks 3 and 4, at most 40 ps a step.
+- Block 3 waits eight cycles. A later block waits eight cycles, or four when its step is under 4 ps.
+- The search ends after block 3 once a block carries less than 0.1 fC a cycle, or lies within 1.5 ps of zero at the slope to the previous settled block (for block 3, the farther of blocks 1 and 2). A charge or edge measure that fails ends the run with an error.
+- benches/pump_offset.py takes the zero-charge offset from the last block. The slope is taken to the block of least charge among blocks 3 onwards at least 1 ps away, else among blocks 1 and 2 at least 3 ps away, or fitted to all blocks if that slope is not positive. It prints the signed offset at each vi, the step from the last block to zero (extrapolated), the worst magnitude as phase_error_ps and ngspice's elapsed time as run_s. It refuses a step of more than 5 ps, so a search that did not converge fails the run.
 
 Four properties of the path set this procedure:
 
 - Alternate reference cycles differ by about 4 ps in offset and 1 fC in charge, because clk_ctl toggles on every other REF edge. Every block therefore holds an even number of cycles.
-- Near zero offset the net charge changes by 0.5 to 5.5 times Ii per picosecond of DIV lag, depending on the sample and vi (the charge_slope figures), and by about 1.6 times Ii beyond 50 ps (tt_27c_1v80, one sample). About 1.3 of that is the PFD, whose UP minus DN grows faster than the offset within 40 ps (doc/frontend.md). At tt cp_int delivers about 2.2 times Ii per picosecond of UP minus DN width near zero, because the overlap of each switch with its park twin changes with the edge timing. In some samples the curve flattens near zero, so the search steps along it until one block lands close instead of fitting a line over wide offsets. The loop sees this gain for small phase errors: near lock the integral path is up to five times stronger, or in places half as strong, as the static Ii.
+- Near zero offset the net charge changes by 1 to 7 times Ii per picosecond of DIV lag, depending on the sample and vi (the charge_slope figures of commit 38223cc, 0.96 to 6.88), and by about 1.6 times Ii beyond 50 ps (tt_27c_1v80, one sample). About 1.3 of that is the PFD, whose UP minus DN grows faster than the offset within 40 ps (doc/frontend.md). At tt cp_int delivers about 2.2 times Ii per picosecond of UP minus DN width near zero, because the overlap of each switch with its park twin changes with the edge timing. In some samples the curve flattens near zero, so the search steps along it until one block lands close instead of fitting a line over wide offsets. The loop sees this gain for small phase errors: near lock the integral path is up to seven times stronger than the static Ii, and never weaker.
 - The REF path delay at the PFD input falls by about 7 ps between the third and the twentieth cycle after the operating point, as the coupling capacitor of ref_buffer settles (282.7 ps at cycle 3, 277.8 and 275.8 ps on alternate cycles from cycle 20, tt_27c_1v80). The deck therefore measures each block's offset from the edges, and steps in measured offset.
 - The net charge of cp_prop at the offset moves vp and vcm with a time constant near 50 ns, and the cp_int charge follows vp by about 0.07 ps per mV through the switch lines that both pumps share. From the operating point vp takes about 20 cycles to settle, and in that time the zero-charge offset seen by a block rises by up to 2.6 ps. The third block therefore starts at cycle 17, eight cycles after the second (doc/failures/pump-block-history.md).
 
 ### Run time of the search
 
-One sample of the deck before this work took 70 to 136 CPU-seconds, which the bench's cap in signoff/ cannot carry 16 times at three corners. Most of it was the 10 ps step limit, which kept about 700 time points in every cycle, and the fourth and fifth blocks, which most vi points needed because the early blocks see a zero up to 2.6 ps lower than the settled one. The table gives each change on tt_27c_1v80 mismatch sample 1 (seed 1), with the deck of the row above changed in one setting. The first six rows run the previous search, and the last four the present one. CPU is /usr/bin/time user time of a single ngspice run, with three to five other simulations on the 8-core machine.
+One sample of the deck before this work took 70 to 136 CPU-seconds, which the bench's cap in signoff/ cannot carry 16 times at three corners. Most of it was the 10 ps step limit, which kept about 700 time points in every cycle, and the fourth and fifth blocks, which most vi points needed because the early blocks see a zero up to 2.6 ps lower than the settled one. The table gives each change on tt_27c_1v80 mismatch sample 1 (seed 1), with the deck of the row above changed in one setting. The first six rows run the previous search, the next four the search of commit bd08104, and the last two the present one. CPU is /usr/bin/time user time of a single ngspice run, with three to five other simulations on the 8-core machine.
 
 | Deck | 0.5 V (ps) | 0.9 V (ps) | 1.3 V (ps) | Blocks | CPU (s) |
 |---|---|---|---|---|---|
@@ -183,6 +185,8 @@ One sample of the deck before this work took 70 to 136 CPU-seconds, which the be
 | the same, stop within 1 ps | 17.00 | 2.69 | -8.03 | 3, 3, 3 | 28 |
 | the same, chgtol 0.3 fC (commit 7703b60) | 17.16 | 2.68 | -8.10 | 3, 3, 3 | 24 to 26 |
 | the same, four warm-up cycles and a six-cycle wait | 17.48 | 2.60 | -8.27 | 4, 3, 4 | 31 |
+| blocks 1 and 2 for the slope only, four-cycle wait after steps under 4 ps (commit 38223cc) | 17.16 | 2.87 | -7.80 | 3, 3, 3 | 21 |
+| the same, 200 ps step | 17.18 | 2.59 | -7.98 | 5, 3, 3 | 24 |
 
 With the default chgtol of 10 fC the time step grows past the sub-fC charge of a block, and at a 40 ps step limit the block charges jump by about 1 fC. A tighter trtol gave no better figure for its cost, the KLU solver gave no speed, and a shorter warm-up or wait cost both blocks and accuracy, so the warm-up and the eight-cycle wait of block 3 stay. The 50-cycle runs at one fixed offset below (vi = 0.5 V, sample 1, DIV stepped by -10 ps at cycle 25) give the zero from the last four cycles before and after the step.
 
@@ -193,25 +197,29 @@ With the default chgtol of 10 fC the time step grows past the sub-fC charge of a
 | 100 ps step, chgtol 0.1 fC | 16.81 | 19 |
 | 100 ps step, chgtol 1 fC | 16.92 | 16 |
 
-After the 10 ps step the charge of a two-cycle block came within 0.19 ps of its settled value after four cycles and within 0.04 ps after eight (40 ps step limit, trtol 1). That is why a step under 2 ps after block 3 waits only four cycles. On tt sample 2 the present deck (commit bd08104) gives 11.99, -3.99 and -17.87 ps against 11.83, -4.33 and -18.19 ps from the previous deck, and 27 CPU-seconds against 86. We take the search to be accurate to about 0.4 ps.
+After the 10 ps step the charge of a two-cycle block came within 0.19 ps of its settled value after four cycles and within 0.04 ps after eight (40 ps step limit, trtol 1). That is why a step under 4 ps after block 3 waits only four cycles, which by those figures leaves under 0.1 ps. On tt sample 2 the deck of commit bd08104 gives 11.99, -3.99 and -17.87 ps against 11.83, -4.33 and -18.19 ps from the previous deck, and 27 CPU-seconds against 86. Commit 38223cc gives 11.99, -4.31 and -17.98 ps in 24 s. A 200 ps step limit saved nothing and moved the early blocks. Saving only the four vectors that the deck reads gave the same figures on ff_m40c_1v89 sample 16 in the same CPU time (26.6 against 26.8 s). We take the search to be accurate to about 0.4 ps.
 
 ### Results (16 mismatch samples)
 
-| Figure (pump, 16 mismatch samples, commit bd08104) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+| Figure (pump, 16 mismatch samples, commit 38223cc) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| samples measured | 15 (sample 13 refused) | 15 (sample 13 refused) | 16 |
+| samples measured | 16 | 16 | 16 |
 | phase_error_ps, worst sample | 30.84 (sample 9) | 29.63 (sample 9) | 31.90 (sample 9) |
-| mean and standard deviation of phase_error_ps | 16.37, 4.54 | 17.21, 4.29 | 18.34, 5.82 |
+| mean and standard deviation of phase_error_ps | 17.01, 5.18 | 17.65, 4.50 | 18.22, 5.56 |
 | offset at vi = 0.5 V, range (ps) | 9.67 to 30.84 | 10.85 to 29.63 | 7.66 to 31.90 |
-| offset at vi = 0.9 V, range (ps) | -3.99 to 9.69 | -1.81 to 13.75 | -6.87 to 3.78 |
-| offset at vi = 1.3 V, range (ps) | -17.87 to -0.94 | -13.45 to 5.32 | -21.22 to -6.44 |
-| largest step from the last block to zero (ps) | 1.48 | 4.00 | 3.63 |
-| CPU a sample, mean (s) | 23.7 | 26.0 | 27.3 |
-| run_s, largest (s) | 26.6 | 31.9 (sample 5) | 35.6 (sample 13) |
+| offset at vi = 0.9 V, range (ps) | -4.31 to 9.53 | -1.80 to 14.21 | -6.79 to 3.75 |
+| offset at vi = 1.3 V, range (ps) | -17.98 to -0.92 | -13.21 to 4.93 | -21.16 to -6.29 |
+| offset of sample 13 at 0.5, 0.9 and 1.3 V (ps) | 27.26, 4.37, -6.47 | 24.32, 9.17, -1.40 | 29.69, 0.52, -10.73 |
+| largest step from the last block to zero (ps) | 1.28 | 1.93 | 1.26 |
+| vi points that needed 4 or 5 blocks, of 48 | 5 (none 5) | 17 (2 with 5) | 2 (none 5) |
+| CPU a sample, mean (s) | 22.4 | 23.1 | 24.5 |
+| run_s, largest (s) | 27.1 (sample 9) | 26.2 (sample 5) | 27.1 (sample 16) |
 
-Run: `signoff sim signoff/spectrumpair.toml pump --corner CORNER --samples 16 -j 1 --out build/sim/pump16.CORNER` under /usr/bin/time, schematic, two corners at a time with three to five other simulations on the machine. The mean CPU is the user time of the whole command over 16 samples, and run_s is each sample's elapsed ngspice time. Every measured sample meets the 40 ps of static_phase_error, but the row stays in signoff/pending because sample 13 gives no figure at tt and ss. A sample that needs five blocks at one vi takes more than 30 CPU-seconds (35.6 s for ff sample 13), so the 30-second target is met only on average.
+Run: `signoff sim signoff/spectrumpair.toml pump --corner CORNER --samples 16 -j 1 --out build/sim/pump16.CORNER` under /usr/bin/time, schematic, tt and ss side by side and then ff, with one to three other simulations on the machine. The mean CPU is the user time of the whole command over 16 samples, and run_s is each sample's elapsed ngspice time. Every sample at every corner meets the 40 ps of static_phase_error, and every sample takes under 30 CPU-seconds.
 
-In sample 13 the search does not converge at vi = 0.5 V, and the script refuses it (72.3 ps from zero at tt, 19.3 ps at ss). At tt blocks 2 to 5 sit between 24.5 and 25.6 ps while their charge drifts from +0.02 to -0.45 fC a cycle as vp settles. Block 2 read almost zero before vp settled, so false position kept returning to it, and the slope to block 1 at 19.2 ps is nearly flat. Several other samples also need five blocks, with a step to zero of up to 4 ps at ss (ss sample 5 has 5, 5 and 3 blocks and 31.9 s). Blocks measured before the third should be left out of the bracket and the secant, and used only for the slope. That change has not been made or run.
+Sample 13 no longer stops short of zero. At tt and vi = 0.5 V its blocks 1 and 2 read -0.48 fC a cycle at 19.2 ps and +0.02 fC at 24.7 ps, block 3 reads -0.23 fC at 25.6 ps, and block 4, one step at the early slope away, reads +0.14 fC at 28.3 ps. Fixed-offset runs at tt (a copy of the deck that holds DIV at one offset for 50 cycles, read over the last 20, 18 to 19 CPU-seconds each) give the settled charge of that point as -0.36, +0.12, +0.93 and +1.65 fC a cycle at 25.2, 28.2, 34.3 and 40.3 ps, so the zero lies at about 27.45 ps, against 27.26 ps from the search.
+
+Against commit bd08104 the figures agree within 0.5 ps at tt and ff, except ff sample 13 at vi = 0.5 V (29.69 against 31.58 ps, where bd08104 needed five blocks). At ss they move by up to 2.4 ps. There bd08104 took its slope from a block read before vp settled and extrapolated up to 4 ps. In ss sample 8 at vi = 0.9 V, for example, its blocks 4 and 5 read -0.008 fC at 5.55 ps and +0.062 fC at 5.86 ps, which puts the zero near 5.6 ps, yet it gave 3.43 ps. The present search gives 5.82 ps there.
 
 ## Reference spur (spur bench)
 
@@ -248,5 +256,5 @@ In the low mode at ss_125c_1v71, code 0 reaches only 2.390 GHz at vi = 1.3 V, so
 - With en low the replica loop and both followers stay biased (167 uA for both pumps with their ibias, against 579 uA running). The cells draw no current only when the bias cell is off.
 - With en low and the preset open, up and down pulses still move vi by about 0.8 mV/us at tt, through the follower offset and the switch-node capacitance. The sequencer holds the preset closed whenever the pumps are off, so this case does not arise in operation.
 - The switch gates are estimated at about 70 fF on up and upb, and 12 fF on dn and dnb, for both pumps together. The PFD must drive that with matched edges.
-- The static phase error row is missed at all three corners. The error is mostly systematic and largest at low vi, and mismatch adds 6 to 12 ps (one standard deviation). The PFD's four output stages are sized alike, but up and upb carry about 70 fF of PMOS switch gates and dn and dnb about 12 fF. At the zero-charge offset (ss_125c_1v71, vi = 0.5 V, no mismatch) up is high for 120.6 ps and dn for 118.1 ps at vdd/2, but upb is low for 174.0 ps and dnb for 102.8 ps. The up switch and its park twin in cp_int are then both on for about 50 ps a cycle, against about 15 ps on the down side, so DIV must lag REF by about 30 ps before cp_int delivers no net charge. Sizing the up and upb stages for their load, or loading dn and dnb to match, should remove most of it. These figures come from a copy of the pump deck with mismatch off, the first vi point only and the cp_prop netlist that preceded its own reference node, which gives 32.5 ps. With REF also driven by a copy of the DIV driver it gives 29.2 ps, so the different REF and DIV edges account for about 3 ps.
-- Near lock the integral path delivers 0.5 to 5.5 times Ii per picosecond of phase error, not Ii. A loop model fitted to the static currents misses that, and it moves the zero and the phase margin. The same incremental charge of cp_prop has not been measured.
+- The static phase error row is met at all three corners, but with at most 8 ps of its 40 ps to spare (31.90 ps, ff_m40c_1v89 sample 9). The error is mostly systematic and largest at low vi, and mismatch adds 6 to 12 ps (one standard deviation). The PFD's four output stages are sized alike, but up and upb carry about 70 fF of PMOS switch gates and dn and dnb about 12 fF. At the zero-charge offset (ss_125c_1v71, vi = 0.5 V, no mismatch) up is high for 120.6 ps and dn for 118.1 ps at vdd/2, but upb is low for 174.0 ps and dnb for 102.8 ps. The up switch and its park twin in cp_int are then both on for about 50 ps a cycle, against about 15 ps on the down side, so DIV must lag REF by about 30 ps before cp_int delivers no net charge. Sizing the up and upb stages for their load, or loading dn and dnb to match, should remove most of it. These figures come from a copy of the pump deck with mismatch off, the first vi point only and the cp_prop netlist that preceded its own reference node, which gives 32.5 ps. With REF also driven by a copy of the DIV driver it gives 29.2 ps, so the different REF and DIV edges account for about 3 ps.
+- Near lock the integral path delivers 1 to 7 times Ii per picosecond of phase error, not Ii. A loop model fitted to the static currents misses that, and it moves the zero and the phase margin. The same incremental charge of cp_prop has not been measured.
