@@ -165,7 +165,7 @@ The deck runs one transient for each vi (0.5, 0.9 and 1.3 V) from its own operat
 Four properties of the path set this procedure:
 
 - Alternate reference cycles differ by about 4 ps in offset and 1 fC in charge, because clk_ctl toggles on every other REF edge. Every block therefore holds an even number of cycles.
-- Near zero offset the net charge changes by 1 to 7 times Ii per picosecond of DIV lag, depending on the sample and vi (the charge_slope figures of commit 38223cc, 0.96 to 6.88), and by about 1.6 times Ii beyond 50 ps (tt_27c_1v80, one sample). About 1.3 of that is the PFD, whose UP minus DN grows faster than the offset within 40 ps (doc/frontend.md). At tt cp_int delivers about 2.2 times Ii per picosecond of UP minus DN width near zero, because the overlap of each switch with its park twin changes with the edge timing. In some samples the curve flattens near zero, so the search steps along it until one block lands close instead of fitting a line over wide offsets. The loop sees this gain for small phase errors: near lock the integral path is up to seven times stronger than the static Ii, and never weaker.
+- Near zero offset the net charge changes by 1 to 7 times Ii per picosecond of DIV lag, depending on the sample and vi (the charge_slope figures of commit 38223cc, 0.96 to 6.88), and by about 1.6 times Ii beyond 50 ps (tt_27c_1v80, one sample). About 1.3 of that is the PFD, whose UP minus DN grows faster than the offset within 40 ps (doc/frontend.md). At tt cp_int delivers about 2.2 times Ii per picosecond of UP minus DN width near zero, because the overlap of each switch with its park twin changes with the edge timing. In some samples the curve flattens near zero, so the search steps along it until one block lands close instead of fitting a line over wide offsets. The loop sees this gain for small phase errors: near lock the integral path is up to seven times stronger than the static Ii, and at least about as strong.
 - The REF path delay at the PFD input falls by about 7 ps between the third and the twentieth cycle after the operating point, as the coupling capacitor of ref_buffer settles (282.7 ps at cycle 3, 277.8 and 275.8 ps on alternate cycles from cycle 20, tt_27c_1v80). The deck therefore measures each block's offset from the edges, and steps in measured offset.
 - The net charge of cp_prop at the offset moves vp and vcm with a time constant near 50 ns, and the cp_int charge follows vp by about 0.07 ps per mV through the switch lines that both pumps share. From the operating point vp takes about 20 cycles to settle, and in that time the zero-charge offset seen by a block rises by up to 2.6 ps. The third block therefore starts at cycle 17, eight cycles after the second (doc/failures/pump-block-history.md).
 
@@ -215,7 +215,7 @@ After the 10 ps step the charge of a two-cycle block came within 0.19 ps of its 
 | CPU a sample, mean (s) | 22.4 | 23.1 | 24.5 |
 | run_s, largest (s) | 27.1 (sample 9) | 26.2 (sample 5) | 27.1 (sample 16) |
 
-Run: `signoff sim signoff/spectrumpair.toml pump --corner CORNER --samples 16 -j 1 --out build/sim/pump16.CORNER` under /usr/bin/time, schematic, tt and ss side by side and then ff, with one to three other simulations on the machine. The mean CPU is the user time of the whole command over 16 samples, and run_s is each sample's elapsed ngspice time. Every sample at every corner meets the 40 ps of static_phase_error, and every sample takes under 30 CPU-seconds.
+Run: `signoff sim signoff/spectrumpair.toml pump --corner CORNER --samples 16 -j 1 --out build/sim/pump16.CORNER` under /usr/bin/time, schematic, tt and ss side by side and then ff, with one to three other simulations on the machine. The mean CPU is the user time of the whole command over 16 samples, and run_s is each sample's elapsed ngspice time. Every sample at every corner meets the 40 ps of static_phase_error, and every sample takes under 30 CPU-seconds. Commit 181123c only removes a branch of the deck that no sample reaches, and gives the same figures for tt sample 13.
 
 Sample 13 no longer stops short of zero. At tt and vi = 0.5 V its blocks 1 and 2 read -0.48 fC a cycle at 19.2 ps and +0.02 fC at 24.7 ps, block 3 reads -0.23 fC at 25.6 ps, and block 4, one step at the early slope away, reads +0.14 fC at 28.3 ps. Fixed-offset runs at tt (a copy of the deck that holds DIV at one offset for 50 cycles, read over the last 20, 18 to 19 CPU-seconds each) give the settled charge of that point as -0.36, +0.12, +0.93 and +1.65 fC a cycle at 25.2, 28.2, 34.3 and 40.3 ps, so the zero lies at about 27.45 ps, against 27.26 ps from the search.
 
