@@ -57,6 +57,8 @@ def write_case(folder, zeros, steps=(-12e-12, 9e-12, 2.5e-12), sign=1.0):
         handle.write("vi_v start_s stop_s\n")
         for row in rows:
             handle.write("%g %g %g\n" % row)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("q_block             =  1.2e-16 from=  1e-08 to=  2e-08\nTotal elapsed time (seconds) = 18.346 \n")
 
 
 def figures(capsys):
@@ -83,6 +85,7 @@ def test_worst_magnitude_in_either_order(tmp_path, capsys):
     assert first["offset_0p5v_ps"] == pytest.approx(-30, abs=0.3)
     assert last["offset_1p3v_ps"] == pytest.approx(-30, abs=0.3)
     assert first["charge_slope_0p9v_ii"] == pytest.approx(3.0, rel=0.02)
+    assert first["run_s"] == pytest.approx(18.3)
     assert first["extrapolated_0p9v_ps"] == pytest.approx(-2.5, abs=0.1)
     assert po.worst([-30e-12, 10e-12]) == po.worst([10e-12, -30e-12]) == pytest.approx(30e-12)
 
@@ -115,6 +118,22 @@ def test_zero_offset_anchors_on_the_last_block():
     # a partner closer than 3 ps is skipped, and a falling local slope falls back to the fit
     assert po.zero_offset([-20e-12, 5e-12, 4e-12], [-2.2e-15, 0.3e-15, 0.2e-15])[1] == pytest.approx(1e-4)
     assert po.zero_offset([-20e-12, 8e-12, 4e-12], [-2.2e-15, 0.1e-15, 0.2e-15])[1] == pytest.approx(np.polyfit([-20, 8, 4], [-2.2e-3, 0.1e-3, 0.2e-3], 1)[0])
+
+
+def test_zero_offset_prefers_a_settled_partner():
+    # blocks 1 and 2 read 0.5 fC high, blocks 3 to 5 lie on a line of 0.2 fC/ps through 3 ps
+    line = lambda x: 0.2e-3 * (x - 3e-12)
+    offsets = np.array([-5e-12, 9e-12, 6e-12, 1.5e-12, 3.5e-12])
+    charges = np.array([line(x) for x in offsets]) + np.array([0.5e-15, 0.5e-15, 0, 0, 0])
+    offset, slope = po.zero_offset(offsets, charges)
+    assert slope == pytest.approx(0.2e-3, rel=1e-6)
+    assert offset == pytest.approx(3e-12, abs=0.001e-12)
+    # the settled partner of least charge, whichever comes first
+    swapped = po.zero_offset(offsets[[0, 1, 3, 2, 4]], charges[[0, 1, 3, 2, 4]])
+    assert swapped == pytest.approx((offset, slope))
+    # a settled block under 1 ps away is skipped for an early one 3 ps or more away
+    offset, slope = po.zero_offset([-5e-12, 9e-12, 4e-12, 3.5e-12], [charges[0], charges[1], line(4e-12), line(3.5e-12)])
+    assert slope == pytest.approx((line(3.5e-12) - charges[0]) / 8.5e-12, rel=1e-6)
 
 
 def test_zero_offset_refuses_a_search_that_did_not_converge():
@@ -181,3 +200,25 @@ def test_window_with_the_wrong_edge_count_fails(tmp_path):
         po.block_point(time, ref, fb, current, 1.8, 20e-9, 20e-9 + 2.4 * PERIOD)
     with pytest.raises(ValueError, match="DIV edge"):
         po.block_point(time, ref, np.zeros_like(fb), current, 1.8, 20e-9, 20e-9 + 2 * PERIOD)
+
+
+def test_run_time_is_read_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 3.5\nTotal elapsed time (seconds) = 21.07 \n")
+    assert po.run_seconds(log) == pytest.approx(21.07)
+    log.write_text("Total analysis time (seconds) = 3.5\n")
+    with pytest.raises(ValueError, match="elapsed"):
+        po.run_seconds(log)
+    log.write_text("Total elapsed time (seconds) = 21.07\nTotal elapsed time (seconds) = 9.1\n")
+    with pytest.raises(ValueError, match="elapsed"):
+        po.run_seconds(log)
+    log.write_text("Total elapsed time (seconds) = n/a\n")
+    with pytest.raises(ValueError):
+        po.run_seconds(log)
+
+
+def test_missing_run_log_fails(tmp_path):
+    write_case(tmp_path, (5e-12, 5e-12, 5e-12))
+    os.remove(tmp_path / "run.log")
+    with pytest.raises(OSError):
+        po.main([str(tmp_path)])
