@@ -46,54 +46,54 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l27 lab=en}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l28 lab=vss}
 T {enable inverter, min L} 440 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP1 L=1 W=8 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP1 L=1 W=8 nf=1 mult=21 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l29 lab=sp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l30 lab=np}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l31 lab=vbp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l32 lab=vdd}
-T {240 uA} 640 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP4 L=1 W=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {105 uA, always on} 640 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP4 L=1 W=8 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l33 lab=sp}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l34 lab=np}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l35 lab=gp0}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l36 lab=vdd}
-T {40 uA, trim0} 840 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MP5 L=1 W=8 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {35 uA, trim0} 840 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MP5 L=1 W=8 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l37 lab=sp}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l38 lab=np}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l39 lab=gp1}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l40 lab=vdd}
-T {80 uA, trim1} 1040 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN1 L=1 W=1.5 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {125 uA, trim1} 1040 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN1 L=1 W=1.5 nf=1 mult=21 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l41 lab=nn}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l42 lab=sn}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l43 lab=nref}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l44 lab=vss}
-T {240 uA} 640 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN4 L=1 W=1.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {105 uA, always on} 640 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN4 L=1 W=1.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l45 lab=nn}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l46 lab=sn}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l47 lab=gn0}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l48 lab=vss}
-T {40 uA, trim0} 840 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MN5 L=1 W=1.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {35 uA, trim0} 840 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MN5 L=1 W=1.5 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l49 lab=nn}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l50 lab=sn}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l51 lab=gn1}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l52 lab=vss}
-T {80 uA, trim1} 1040 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MS4 L=0.5 W=200 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {125 uA, trim1} 1040 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MS4 L=0.5 W=144 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l54 lab=sp}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l55 lab=enb}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l56 lab=vdd}
-T {source switch, nominal VT and L = 0.5 for low leakage at 125 C} 840 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MS3 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {source switch, nominal VT and L = 0.5 for low leakage at 125 C, W at the replica density for 230 uA} 840 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MS3 L=0.15 W=29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l57 lab=sn}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l59 lab=en}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l60 lab=vss}
-T {sink switch, 4 mV at 360 uA} 840 790 0 0 0.2 0.2 {}
+T {sink switch, 3 mV at 270 uA} 840 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MP2 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l61 lab=np}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l62 lab=vp}
@@ -322,7 +322,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1100 0 0 {name=CD model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 2000 1070 0 0 {name=l209 lab=vref}
 C {devices/lab_pin.sym} 2000 1130 0 0 {name=l210 lab=vss}
 T {filters supply noise above 2 MHz} 2040 1090 0 0 0.2 0.2 {}
-T {Iref is 5/9 vdd over four copies of the filter resistor and holds Ip R over the resistor corner} 0 850 0 0 0.25 0.25 {}
+T {Iref is 5/9 vdd over four copies of the filter resistor and holds Ip R over the resistor corner. Trim 01 (150 uA) serves the high mode and 10 (230 uA) the low mode} 0 850 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=dn}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=upb}
