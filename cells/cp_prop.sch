@@ -82,18 +82,18 @@ C {devices/lab_pin.sym} 1020 630 0 0 {name=l50 lab=sn}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l51 lab=gn1}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l52 lab=vss}
 T {125 uA, trim1} 1040 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MS4 L=0.5 W=144 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MS4 L=0.5 W=200 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l54 lab=sp}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l55 lab=enb}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l56 lab=vdd}
-T {source switch, nominal VT and L = 0.5 for low leakage at 125 C, W at the replica density for 230 uA} 840 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MS3 L=0.15 W=29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {source switch, nominal VT and L = 0.5 for low leakage at 125 C} 840 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MS3 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l57 lab=sn}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l59 lab=en}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l60 lab=vss}
-T {sink switch, 3 mV at 270 uA} 840 790 0 0 0.2 0.2 {}
+T {sink switch, 3 mV at 260 uA} 840 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MP2 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l61 lab=np}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l62 lab=vp}
