@@ -128,11 +128,17 @@ def peaking_db(p):
 TRIM_NOMINAL = 2                # the parameter file's ip lines are at trim 2'b10
 
 
+# cp_current at tt_27c_1v80, vp = 0.9 V: 118.8, 155.1, 242.5 and 274.5 uA; the ratios
+# hold within 1% at every corner and crossing. The low codes run above their finger
+# count because the common source and sink switches drop less there.
+TRIM_SCALE = (0.490, 0.639, 1.0, 1.132)
+
+
 def trim_scale(trim):
-    """cp_prop current at trim over its current at 2'b10 (240, 280, 320, 360 uA)."""
+    """cp_prop current at trim over its current at 2'b10."""
     if trim not in (0, 1, 2, 3):
         raise ValueError(f"trim must be 0 to 3, got {trim!r}")
-    return (6 + trim) / 8
+    return TRIM_SCALE[trim]
 
 
 def lock_point(values, mode, n, code, kvp=None, trim=TRIM_NOMINAL):

@@ -211,7 +211,7 @@ def test_lock_point_uses_the_local_slope_and_the_lock_vi():
     assert loop.lock_point(values, "high", 32, 2)[1].ii == pytest.approx(61.25e-6)
 
 
-@pytest.mark.parametrize("trim, scale", [(0, 0.75), (1, 0.875), (2, 1.0), (3, 1.125)])
+@pytest.mark.parametrize("trim, scale", [(0, 0.490), (1, 0.639), (2, 1.0), (3, 1.132)])
 def test_trim_scales_ip(trim, scale):
     _, p = loop.lock_point(planned_values(), "high", 32, 3, trim=trim)
     assert p.ip == pytest.approx(320e-6 * scale)
