@@ -26,6 +26,36 @@ The bandwidth is the closed-loop -3 dB frequency of the output phase transfer N 
 
 `python3 model/loop.py --settling` adds the model's response to the lock run cases. A 300 ps phase step with vi at its lock value falls below 100 ps after 0.07 us and below 10 ps after 0.79 us. The slow part of the response is the integral path's zero near 0.3 MHz, so the residual error at 0.5 to 1 us is set mostly by how far vi starts from its lock value.
 
+## Loop centre
+
+The fitted oscillator gains put the loop well above the planned numbers. With model/params_tt.txt (the model bench at tt on the present oscillator) and cp_prop at 2'b00 of the earlier trim law in both modes, loop.py gives 5.67 to 5.92 MHz in the high mode and 3.64 to 3.75 MHz in the low mode. The low mode has about two thirds of the high mode's Kvp/N, so one trim code cannot centre both modes. We therefore gave cp_prop trim steps that serve the mode (doc/pumps.md) and the controller sets 2'b01 (155 uA at tt) in the high mode and 2'b10 (243 uA) in the low mode. Each mode keeps a code on either side of its own, 0.77 and 1.56 times its current in the high mode and 0.64 and 1.13 times in the low mode.
+
+The table gives the closed-loop bandwidth over every code that serves the channel and the least phase margin among them, from `python3 scripts/loop_centre.py` at commit a69d6ff. Its inputs are as follows:
+
+- tt_27c_1v80: the tt parameter file, with Ip scaled from the earlier cell to the present one (242.5 over 322.6 uA at 2'b10, cp_current) and then by the trim law of model/loop.py.
+- ss_125c_1v71 and ff_m40c_1v89: R, C2', C_I, Ip, Ii and Kvp of the model bench at those corners on the earlier oscillator (doc/model_fit.md), with Ip scaled the same way. Kvi is taken from the tt file's tuning curves, because the present oscillator has not been fitted at ss or ff.
+- Crossings: the gains of the signoff corner with the same devices. R, C2', C_I and Ip are scaled by their cp_current ratios to that corner, and Ii by the bias_start ratio, because cp_int follows the bias cell.
+
+| Corner | High, N = 32 | High, N = 31 | Low, N = 16 |
+|---|---|---|---|
+| tt_27c_1v80 | 3.62 to 3.77 MHz, 62.0 deg | 3.74 to 3.88 MHz, 62.2 deg | 3.65 to 3.76 MHz, 64.3 deg |
+| ss_125c_1v71 | 3.34 to 3.50 MHz, 58.2 deg | 3.44 to 3.58 MHz, 58.5 deg | 3.17 to 3.29 MHz, 61.2 deg |
+| ff_m40c_1v89 | 3.44 to 3.61 MHz, 65.8 deg | 3.56 to 3.71 MHz, 66.1 deg | 3.37 to 3.49 MHz, 68.4 deg |
+| ss_m40c_1v71 | 3.04 to 3.14 MHz, 64.3 deg | 3.15 to 3.24 MHz, 64.3 deg | 2.90 to 2.98 MHz, 66.4 deg |
+| ff_125c_1v71 | 3.43 to 3.70 MHz, 57.6 deg | 3.53 to 3.77 MHz, 58.5 deg | 3.28 to 3.48 MHz, 62.1 deg |
+| ss_125c_1v71_rclow | 3.40 to 3.69 MHz, 56.4 deg | 3.50 to 3.76 MHz, 57.3 deg | 3.14 to 3.37 MHz, 60.8 deg |
+| ff_m40c_1v89_rchigh | 3.58 to 3.66 MHz, 63.3 deg | 3.70 to 3.77 MHz, 63.1 deg | 3.55 to 3.61 MHz, 64.6 deg |
+
+Over the three corners the loop stays within 3.17 to 3.88 MHz with at least 58 degrees, and over the crossings within 2.90 to 3.77 MHz with at least 56 degrees. The geometric centre of all of it is 3.35 MHz, a factor 1.7 inside either limit of 2 to 6 MHz. The tt point sits slightly above 3.5 MHz because ss and the cold crossing fall below it.
+
+The spread that remains is a factor 1.34, and the trim change does not narrow it. It comes from three sources:
+
+- Ip R follows the supply through the 5/9 vdd reference (-9% to +7% over the crossings).
+- Kvp differs by corner (215 and 211 MHz/V at ss and ff against 237 at tt on the earlier oscillator).
+- Ii follows the beta multiplier (35 to 102 uA). It moves the bandwidth by a few percent but sets the least margins at the two hot crossings, where it is 1.6 and 1.7 times its tt value.
+
+Note that these figures assume the Kvp and Kvi of the corners scale from one fitted file. The model bench's fit at each corner on the present oscillator replaces them, and its rows judge the result. model/loop.py and the model bench still use the DC pump currents, while the small-signal charge near lock is larger (doc/pumps.md), so the bandwidth in the transistor loop can be higher than listed.
+
 ## Behavioural loop bench
 
 benches/loop_behav.sp closes the loop around the subcircuits in spice/behavioural.spice. Each stand-in has the ports of the transistor cell that will replace it, so the cells can go in one at a time.

@@ -16,17 +16,37 @@ Rail parking, a park node shared with the replica, and a series enable gate at t
 
 ## cp_prop
 
-- The reference is 25 uA into an NMOS diode (5 units), mirrored to a PMOS diode (pfet_01v8_lvt, L = 1 um). The sources and sinks are split 240 + 40 + 80 uA. trim0 and trim1 switch the gates of the 40 and 80 uA segments between the bias line and the off rail.
-- The sources use L = 1 um because L = 0.5 um lost 22% of the up current over the vp range. The PMOS diode is 8.5 um wide against 8 um in the sources, which centres up and down at vp = vcm.
+- The reference current is made inside the cell. An amplifier (lvt NMOS pair, 10 uA tail from ibias) holds 5/9 of vdd across four series copies of the filter resistor (res_high_po_1p41, L = 42.22 um), and a degenerated PMOS copy of that branch feeds 25 uA into an NMOS diode (5 units), mirrored to a PMOS diode (pfet_01v8_lvt, L = 1 um). Ip is then (5/9) vdd / 4R times the mirror ratio, so Ip R follows the supply and neither the resistor corner nor the bias cell.
+- We chose the divided supply as the reference because the IP has no bandgap and vcm is worse. vcm moves from 0.818 to 1.045 V over the crossings (bias_start), which is -9% to +16% of its tt value, while the supply stays within 5%. A reference current from vcm would also carry the bias cell's start-up and load into the proportional gain.
+- The sources and sinks are split into 21, 7 and 25 units of 5 uA (105, 35 and 125 uA nominal). The 21 units are always on, and trim0 and trim1 switch the gates of the 7 and 25 unit segments between the bias line and the off rail. Trim 2'b01 serves the high mode and 2'b10 the low mode, because the low mode has about two thirds of the high mode's Kvp/N. Each mode then has a code on either side of its own.
+- The sources use L = 1 um because L = 0.5 um lost 22% of the up current over the vp range. The PMOS diode is 8.5 um wide against 8 um in the sources, which centred up and down at vp = vcm with the earlier 64 units at trim 2'b10.
 - The switches and their park twins are pfet_01v8_lvt W = 16 um and nfet_01v8 W = 4 um. The park follower has a 40 uA tail and 1 pF, enough for the 12% up/down difference at the ends of the vp range.
-- en low opens a common source switch for all sources (pfet_01v8, W = 200 um) and a common sink switch (nfet_01v8, W = 40 um). The gates stay biased, so the pump is at full current within a few ns of en. Scaled copies of both switches sit in series with the reference diodes. The follower stays on, as in cp_int.
+- en low opens a common source switch for all sources (pfet_01v8, W = 200 um) and a common sink switch (nfet_01v8, W = 40 um). The gates stay biased, so the pump is at full current within a few ns of en. Scaled copies of both switches sit in series with the reference diodes, sized for 320 uA. The follower stays on, as in cp_int.
 
-| trim1 trim0 | Ip, tt (cp_current, up at vp = 0.9 V) |
-|---|---|
-| 0 0 | 243 uA |
-| 0 1 | 280 uA |
-| 1 0 | 317 uA (nominal) |
-| 1 1 | 352 uA |
+| trim1 trim0 | Ip at tt (uA) | Over 2'b10 | Set by |
+|---|---|---|---|
+| 0 0 | 118.8 | 0.490 | |
+| 0 1 | 155.1 | 0.639 | TRIM_HIGH |
+| 1 0 | 242.5 | 1 | TRIM_LOW, and the lock, cycles, settle and model benches |
+| 1 1 | 274.5 | 1.132 | |
+
+Ip is the mean of up and down at vp = 0.9 V (cp_current, commit a69d6ff). The ratios hold within 1% at every corner and crossing below. The low codes deliver 10 to 13% more than their unit count, because the common switches drop less at the lower current while their replicas in the reference branch keep the drop of 320 uA. For the same reason up runs 5.5% above down at 2'b01 (tt). The common switches were first narrowed with the current, which broke the operating point of the whole loop deck (doc/failures/cp_prop-trim-switch-operating-point.md).
+
+### Ip R over the corners and crossings
+
+| Corner | Ip at 2'b01 (uA) | Ip at 2'b10 (uA) | Up over down at 2'b01 (%) | Ii with 25 uA ibias (uA) | Bias cell output (uA) | Ii on the bias cell (uA) | Filter R (kohm) | Ip R at 2'b01 / 2'b10 (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 155.1 | 242.5 | +5.5 | 59.4 | 24.6 | 58.5 | 10.00 | 1.551 / 2.425 |
+| ss_125c_1v71 | 122.3 | 191.8 | +4.8 | 58.8 | 26.5 | 62.3 | 11.97 | 1.464 / 2.296 |
+| ff_m40c_1v89 | 196.8 | 307.8 | +7.5 | 60.0 | 23.9 | 57.4 | 8.36 | 1.645 / 2.573 |
+| ss_m40c_1v71 | 129.6 | 201.9 | +2.2 | 58.2 | 15.1 | 35.3 | 10.98 | 1.423 / 2.217 |
+| ff_125c_1v71 | 163.9 | 256.2 | +8.9 | 59.3 | 40.6 | 96.2 | 9.11 | 1.494 / 2.335 |
+| ss_125c_1v71_rclow | 163.6 | 254.4 | +4.8 | 58.8 | 43.4 | 102.1 | 8.97 | 1.467 / 2.282 |
+| ff_m40c_1v89_rchigh | 147.3 | 232.1 | +7.8 | 60.0 | 14.7 | 35.3 | 11.15 | 1.643 / 2.588 |
+
+Every figure is from one cp_current and one bias_start run per corner (`signoff sim benches/blocks.toml BENCH --corner C`, and benches/crossings.toml for the crossings), commit a69d6ff, 2.4 to 3.9 CPU-seconds for each cp_current run and about 1.2 for each bias_start run. cp_current feeds each pump an ideal 25 uA, so the Ii on the bias cell is its Ii scaled by the bias cell's output at the same corner. Ip R uses the filter's own R. With the model bench's r_ohm, which adds vcm's source resistance, Ip R at 2'b01 / 2'b10 is 2.044 / 3.196 V at tt (13.18 kohm), 1.918 / 3.009 V at ss_125c_1v71 (15.69 kohm) and 2.183 / 3.414 V at ff_m40c_1v89 (11.09 kohm).
+
+Ip R stays within -9% and +7% of its tt value over the corners and crossings at both codes, and most of that is the supply. Ii still follows the beta multiplier, from 35 to 102 uA. That moves the integral zero and costs margin (doc/loop.md, section "Loop centre"), but it hardly moves the bandwidth.
 
 ## loop_filter
 
@@ -63,41 +83,44 @@ Each bench is a plain deck run by `signoff sim` at each corner, with the four ce
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| cp_int up / down at vi = 0.5 V (uA) | 57.5 / 57.6 | 56.9 / 57.0 | 57.6 / 57.7 |
-| cp_int mismatch at vi = 0.5 V (%) | -0.15 | -0.31 | -0.17 |
-| cp_int up / down at vi = 0.9 V (uA) | 59.5 / 59.4 | 58.8 / 58.8 | 60.0 / 60.0 |
-| cp_int mismatch at vi = 0.9 V (%) | +0.07 | -0.02 | +0.02 |
+| cp_int up / down at vi = 0.5 V (uA) | 57.5 / 57.6 | 56.8 / 57.0 | 57.6 / 57.7 |
+| cp_int mismatch at vi = 0.5 V (%) | -0.18 | -0.34 | -0.20 |
+| cp_int up / down at vi = 0.9 V (uA) | 59.4 / 59.4 | 58.7 / 58.8 | 60.0 / 60.0 |
+| cp_int mismatch at vi = 0.9 V (%) | +0.02 | -0.06 | -0.03 |
 | cp_int up / down at vi = 1.3 V (uA) | 59.8 / 59.7 | 59.3 / 59.0 | 60.4 / 60.4 |
-| cp_int mismatch at vi = 1.3 V (%) | +0.18 | +0.47 | +0.09 |
+| cp_int mismatch at vi = 1.3 V (%) | +0.13 | +0.41 | +0.04 |
 | cp_int leakage into vi, idle / disabled (nA) | 0.000799 / 0.000801 | 0.00706 / 0.00794 | 0.00089 / 0.00089 |
-| cp_prop up / down at vp = 0.45 V (uA) | 323.7 / 306.5 | 320.0 / 302.8 | 332.9 / 308.1 |
-| cp_prop mismatch at vp = 0.45 V (%) | +5.4 | +5.5 | +7.8 |
-| cp_prop up / down at vp = 0.9 V (uA) | 316.5 / 318.6 | 312.6 / 315.9 | 325.0 / 322.0 |
-| cp_prop mismatch at vp = 0.9 V (%) | -0.7 | -1.1 | +0.9 |
-| cp_prop up / down at vp = 1.35 V (uA) | 296.9 / 320.2 | 282.8 / 317.3 | 305.3 / 324.6 |
-| cp_prop mismatch at vp = 1.35 V (%) | -7.6 | -11.5 | -6.1 |
-| cp_prop code 0 up / down at vp = 0.9 V (uA) | 243.4 / 245.4 | 240.5 / 244.3 | 249.8 / 246.4 |
-| cp_prop code 1 up / down at vp = 0.9 V (uA) | 280.4 / 282.5 | 277.0 / 280.7 | 287.9 / 284.6 |
-| cp_prop code 2 up / down at vp = 0.9 V (uA) | 316.5 / 318.6 | 312.6 / 315.9 | 325.0 / 322.0 |
-| cp_prop code 3 up / down at vp = 0.9 V (uA) | 351.8 / 353.9 | 347.3 / 350.1 | 361.4 / 358.7 |
+| cp_prop, trim 2'b10, up / down at vp = 0.45 V (uA) | 250.4 / 230.7 | 198.7 / 182.9 | 319.1 / 289.9 |
+| cp_prop, trim 2'b10, mismatch at vp = 0.45 V (%) | +8.2 | +8.3 | +9.6 |
+| cp_prop, trim 2'b10, up / down at vp = 0.9 V (uA) | 245.1 / 239.9 | 193.8 / 189.8 | 312.8 / 302.9 |
+| cp_prop, trim 2'b10, mismatch at vp = 0.9 V (%) | +2.2 | +2.1 | +3.2 |
+| cp_prop, trim 2'b10, up / down at vp = 1.35 V (uA) | 231.2 / 241.1 | 179.5 / 190.5 | 296.6 / 305.3 |
+| cp_prop, trim 2'b10, mismatch at vp = 1.35 V (%) | -4.2 | -5.9 | -2.9 |
+| cp_prop code 0 up / down at vp = 0.9 V (uA) | 122.9 / 114.6 | 96.3 / 90.7 | 157.7 / 143.7 |
+| cp_prop code 1 up / down at vp = 0.9 V (uA) | 159.4 / 150.8 | 125.2 / 119.3 | 204.2 / 189.5 |
+| cp_prop code 2 up / down at vp = 0.9 V (uA) | 245.1 / 239.9 | 193.8 / 189.8 | 312.8 / 302.9 |
+| cp_prop code 3 up / down at vp = 0.9 V (uA) | 275.8 / 273.1 | 218.5 / 216.0 | 351.4 / 345.4 |
 | cp_prop leakage into vp, disabled (nA) | 2.37e-06 | 0.0224 | 9e-05 |
-| both pumps, vdd current idle / disabled (uA, with 50 uA of ibias) | 579 / 167 | 575 / 167 | 584 / 166 |
+| both pumps, vdd current idle / disabled (uA, with 50 uA of ibias) | 565 / 234 | 490 / 216 | 661 / 256 |
 
-The cp_prop mismatch at the ends of the vp range is the source output resistance and the down switch losing overdrive. It only shifts the vp rest level there, because the integral pump holds the loop. The leakage rows are DC currents into the held output with both switches off, the largest over vi = 0.5 to 1.3 V for cp_int and at vp = 0.9 V for cp_prop.
+Run: `signoff sim benches/blocks.toml cp_current --corner CORNER`, commit a69d6ff. The cp_prop mismatch at the ends of the vp range is the source output resistance and the down switch losing overdrive. It only shifts the vp rest level there, because the integral pump holds the loop. The leakage rows are DC currents into the held output with both switches off, the largest over vi = 0.5 to 1.3 V for cp_int and at vp = 0.9 V for cp_prop.
 
 ### Reset-overlap pulses (cp_pulse)
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| net vi charge per cycle (fC) | -0.033 | +0.054 | -0.069 |
-| equivalent time offset (ps) | -0.56 | +0.90 | -1.15 |
-| vp ripple (mVpp) | 5.90 | 7.34 | 5.14 |
-| vp ripple at 150 MHz (mV amplitude) | 0.401 | 0.460 | 0.086 |
-| vp minus vcm, average (mV) | -2.85 | -4.19 | +0.07 |
-| vdd current, bias and filter / cp_prop / cp_int (uA) | 296 / 380 / 106 | 318 / 406 / 113 | 284 / 367 / 103 |
-| disabled: largest vp - vcm (mV) | 4.81 | 4.90 | 5.32 |
-| disabled: largest vi - vcm (mV) | 0.53 | 0.54 | 0.52 |
-| disabled: vi drift over 0.22 us (mV) | +0.171 | +0.077 | +0.289 |
+| net vi charge per cycle (fC) | -0.036 | +0.062 | -0.070 |
+| equivalent time offset (ps) | -0.61 | +1.04 | -1.17 |
+| vp ripple (mVpp) | 4.98 | 5.60 | 6.50 |
+| vp ripple at 150 MHz (mV amplitude) | 0.168 | 0.184 | 0.537 |
+| vp minus vcm, average (mV) | +1.04 | +1.36 | +2.97 |
+| vdd current, bias and filter / cp_prop / cp_int (uA) | 296 / 374 / 106 | 318 / 310 / 113 | 284 / 458 / 103 |
+| disabled: largest vp - vcm (mV) | 4.40 | 4.49 | 4.82 |
+| disabled: largest vi - vcm (mV) | 0.52 | 0.45 | 0.51 |
+| disabled: vi drift over 0.22 us (mV) | +0.171 | +0.063 | +0.289 |
+| CPU of the run (s) | 111 | 111 | 108 |
+
+Run: `signoff sim signoff/spectrumpair.toml cp_pulse --corner CORNER`, commit a69d6ff, cp_prop at trim 2'b10 (242.5 uA at tt). Before the trim steps changed (cp_prop at 322 uA) the disabled deviations were 4.81 / 0.53, 4.90 / 0.54 and 5.32 / 0.52 mV at tt, ss and ff, and vp sat 2.9 to 4.2 mV below vcm at tt and ss. vp now sits 1.0 to 3.0 mV above vcm, because up runs 2 to 3% above down at this code.
 
 The disabled case runs up at 150 MHz and down at 140 MHz, both 1 ns wide, with en low and the preset released. Its deviations are taken from 20 ns after the preset release, so the release step itself is left out. Most of the vp figure is the edge feedthrough of the up and down switches, which R and C2 filter back to vcm within each cycle.
 
@@ -143,7 +166,7 @@ At ff and 125 C the lvt switches leak enough, with the output held for a static 
 | Cell | MOS instances | MOS devices with mult | Resistors | MIM instances |
 |---|---|---|---|---|
 | bias | 20 | 65 | 2 | 1 |
-| cp_prop | 36 | 194 | 0 | 1 |
+| cp_prop | 45 | 173 | 8 | 3 |
 | cp_int | 27 | 61 | 0 | 2 |
 | loop_filter | 4 | 4 | 1 | 2 |
 
@@ -214,7 +237,7 @@ In the low mode at ss_125c_1v71, code 0 reaches only 2.390 GHz at vi = 1.3 V, so
 
 ## Open points
 
-- The beta multiplier current is flat over the three signoff corners only because process and temperature cancel there. At the crossings it runs from 15.2 uA (ss, -40 C) to 40.6 uA (ff, 125 C, 1.71 V), and every pump current and the loop bandwidth scale with it. A CTAT term (a VGS over a resistor added to the core current) or a trim is needed before the loop rows can hold at the crossings.
+- The beta multiplier current is flat over the three signoff corners only because process and temperature cancel there. At the crossings it runs from 14.7 uA (ff, -40 C, 1.89 V, R and C high) to 43.4 uA (ss, 125 C, 1.71 V, R and C low). cp_prop no longer follows it, but Ii does (35 to 102 uA), and with it the integral zero. Relative to tt, Ii / (Ip R C_I) runs from 0.59 (ss_m40c_1v71) to 2.10 (ss_125c_1v71_rclow) over the corners and crossings, though only 1.00 to 1.05 at the signoff corners. A cp_int reference of the cp_prop kind would make it follow 1/RC instead, about 0.75 to 1.35 everywhere. It was not built.
 - vcm has a source resistance of about 3 kohm. When the preset closes onto a discharged C_I, vi settles with a time constant of about 120 ns at ss_125c_1v71, so by that time constant a preset from 0 V leaves about 15 mV after the 0.5 us PRESET state.
 - With en low the replica loop and both followers stay biased (167 uA for both pumps with their ibias, against 579 uA running). The cells draw no current only when the bias cell is off.
 - With en low and the preset open, up and down pulses still move vi by about 0.8 mV/us at tt, through the follower offset and the switch-node capacitance. The sequencer holds the preset closed whenever the pumps are off, so this case does not arise in operation.
