@@ -24,7 +24,7 @@ vref ref_src 0 pulse(0 {vdd} 0 200p 200p {0.5/fref-200p} {1/fref})
 rref ref_src ref_in 50
 cpad ref_in 0 200f
 
-* CONTROL LEVELS: high or low mode, N = 32 with ext low, N = 16 with ext high, Ip trim 320 uA
+* CONTROL LEVELS: high or low mode, N = 32 with ext low, N = 16 with ext high, Ip trim 2'b10 (243 uA)
 * The code, the pump enable and the vi start gate are 4-point PWL sources, so
 * that the run can move them with alter while it is stopped.
 vband0 band0 0 pwl(0 {vdd*bit0} 1n {vdd*bit0} 2n {vdd*bit0} 1 {vdd*bit0})

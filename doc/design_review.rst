@@ -105,8 +105,8 @@ The plan was reviewed against the requirements before design work, by working co
    * - F6
      - The bias current spreads from 15 to 41 uA at the crossings, and Ip and the bandwidth with it.
      - major
-     - cp_prop makes its own current from 5/9 vdd over four copies of the filter resistor, so Ip follows neither the bias cell nor the resistor corner (Ip R 3.06 to 3.42 V).
-     - cp_current block bench; model/loop.py with the gains measured at the crossings (2.93 to 3.91 MHz, at least 61 deg, doc/crossings.md). The divider still follows the bias cell (crossings, pending).
+     - cp_prop makes its own current from 5/9 vdd over four copies of the filter resistor, so Ip follows neither the bias cell nor the resistor corner (Ip R 2.22 to 2.59 V at trim 2'b10 over the corners and crossings, 2.43 V at tt).
+     - cp_current block bench at the corners and crossings (doc/pumps.md); model/loop.py at the controller's trims (2.90 to 3.88 MHz, at least 56 deg, doc/loop.md). cp_int and the divider still follow the bias cell (crossings, pending).
    * - F7
      - The design review table gave the R1 ratio as at least 5.5, and the lock and cycles decks repeated the same start-up steps with thresholds at 0.9 V.
      - minor
@@ -120,8 +120,8 @@ The plan was reviewed against the requirements before design work, by working co
    * - F9
      - Kvp is about 210 MHz/V against 150 planned, so the bandwidth was 5.3 MHz at tt and over 6 MHz at ss.
      - major
-     - Ip R held by cp_prop's own reference, and trims 2'b00 (high mode) and 2'b11 (low mode) set by the controller.
-     - model bench rows high_bandwidth, low_bandwidth, high_phase_margin and low_phase_margin: with trim 2'b00 in both modes the high mode reads 5.29 to 5.63 MHz and the low mode 3.50 MHz at tt and ff, margins 59 deg or more (check run of commit 689dbfd); trim 2'b10 gave 7.35 to 7.74 MHz. The high mode stays near 6 MHz because vcm's source resistance adds to R (N2). These figures are of the oscillator before F1; the model bench is refitted on the present one before its rows leave the pending list, and the lock and cycles benches still run trim 2'b10.
+     - Ip R held by cp_prop's own reference. cp_prop's trim steps serve the mode, and the controller sets 2'b01 (155 uA at tt) in the high mode and 2'b10 (243 uA) in the low mode, which centres both modes near 3.5 MHz.
+     - model/loop.py on the tt parameter file of the present oscillator with the present cp_prop currents (scripts/loop_centre.py, doc/loop.md): 3.62 to 3.88 MHz in the high mode and 3.65 to 3.76 MHz in the low mode at tt, 2.90 to 3.88 MHz and at least 56 deg over the corners and crossings, with the ss and ff gains of the earlier oscillator. The model bench rows (high_bandwidth, low_bandwidth, high_phase_margin, low_phase_margin) are judged once the bench is refitted at every corner, and the lock and cycles benches still run trim 2'b10.
    * - F10
      - A mode write while the oscillator runs could leave the old mode established.
      - none

@@ -6,8 +6,8 @@ CONFIG=benches/crossings.toml
 OUT=${OUT:-build/crossings}
 CORNERS=${CORNERS:-"ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ff_m40c_1v89_rchigh"}
 BENCHES=${BENCHES:-"tank bias_start cp_current fe_out fe_pfd div_offset div_toggle div_ratio div_range cp_pulse model"}
-TRIM_HIGH=0                     # cp_prop trim of each mode, as the controller sets it
-TRIM_LOW=3
+TRIM_HIGH=1                     # cp_prop trim of each mode, as the controller sets it
+TRIM_LOW=2
 
 mkdir -p "$OUT"
 failed=0

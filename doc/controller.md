@@ -27,7 +27,7 @@ The controller is a small synchronous block in SystemVerilog that brings the loo
 | en, en_vco, en_pump, preset | out | 1 each | clk_ctl | bias, oscillator, pump and preset controls |
 | lock, lol | out | 1 each | clk_ctl and clk_cnt | lock and loss-of-lock flags |
 
-The divider program follows the divider's own equation. For N from 16 to 31 the controller drives ext = 1 and p = N - 16 with p[4] = 0. For N from 32 to 63 it drives ext = 0 and p = N - 32. TRIM_HIGH and TRIM_LOW both default to 2'b00 (247 uA at tt), the lowest proportional current. With the fitted gains that gives 3.5 MHz in the low mode and 4.9 to 6.0 MHz in the high mode (doc/model_fit.md), so the high mode needs a lower Ip than the trim reaches.
+The divider program follows the divider's own equation. For N from 16 to 31 the controller drives ext = 1 and p = N - 16 with p[4] = 0. For N from 32 to 63 it drives ext = 0 and p = N - 32. TRIM_HIGH defaults to 2'b01 (cp_prop at 155 uA at tt) and TRIM_LOW to 2'b10 (243 uA). With the fitted gains both modes then sit near 3.5 MHz, 3.6 to 3.9 MHz at tt and 2.9 to 3.9 MHz over the corners and crossings (doc/loop.md, section "Loop centre"). Each default leaves a trim code on either side of it. The trim follows the mode bit of every CTRL write, and reset leaves TRIM_LOW.
 
 Every output comes from a flip-flop with an asynchronous reset, with one deliberate exception. lol is the OR of a clk_ctl flop and the watchdog's clk_cnt flop, as described under the reference watchdog, because a flop with both an asynchronous set and reset is rejected by read_slang. The OR of two flops cannot glitch in this use, because the watchdog flop is only released once the clk_ctl flop is set.
 

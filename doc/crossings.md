@@ -15,7 +15,7 @@ cp_prop's reference is a local loop. An lvt NMOS amplifier (10 uA tail from ibia
 | cp_prop mismatch at 0.45 / 0.9 / 1.35 V (%) | +5.1 / -0.8 / -7.1 | +5.8 / -0.3 / -8.9 | +5.7 / -0.5 / -6.3 |
 | pumps disabled, largest vp and vi deviation (mV, cp_pulse) | 4.91, 0.53 | 4.95, 0.45 | 5.38, 0.52 |
 
-The common source switches of both pumps are L = 0.5 um, which holds their leakage at 125 C (doc/failures/cp_prop-off-leakage-hot.md). The trim codes give 0.75, 0.875, 1 and 1.125 of the trim 10 current (247, 286, 322 and 358 uA at tt). The low mode has about a third of the high mode's Kvp/N, so it needs the larger current. These figures take R from cp_current, without the 3.2 kohm that the bias cell's vcm adds to it (doc/loop.md). With that resistance the model bench's fitted loop puts the high mode at 5.3 to 5.6 MHz with trim 2'b00 and the low mode at 3.5 MHz with 2'b00 as well, so the controller sets 2'b00 in both modes (doc/model_fit.md). The table below keeps the trims 2'b00 and 2'b11 with which it was computed.
+The common source switches of both pumps are L = 0.5 um, which holds their leakage at 125 C (doc/failures/cp_prop-off-leakage-hot.md). The first table and the loop tables below are of the cell before its trim steps changed, whose codes gave 0.75, 0.875, 1 and 1.125 of the trim 10 current (247, 286, 322 and 358 uA at tt), and they were computed with 2'b00 in the high mode and 2'b11 in the low mode. They take R from cp_current, without the 3.2 kohm that the bias cell's vcm adds to it (doc/loop.md). The present cell gives 119, 155, 243 and 275 uA at tt, the controller sets 2'b01 in the high mode and 2'b10 in the low mode, and the loop at the corners and crossings with those trims is in doc/loop.md (section "Loop centre"). The Ip R of the present cell at every crossing is in doc/pumps.md.
 
 The loop figures below come from model/loop.py (bandwidth, phase_margin) with Kvp and the local Kvi measured on the transistor oscillator at the lock point of every serving code, R, C2 and C_I from cp_current, 0.35 pF of proportional varactor added to C2, and Ip at the mode's trim. The gains at tt are from the model bench's lock-point runs, and those at ss and ff from the same measurement functions (benches/model.py, three vi points a code). All of them were read on the vco_core netlist from before its varactor reference ladder was made stiffer. That change keeps the varactors' DC levels, so the gains should hold, but they were not measured again.
 

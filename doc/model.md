@@ -38,7 +38,7 @@ Oscillator. Once the tank swings, its frequency is
 
 where m is the mode that has built up. The tuning table is interpolated linearly and extended past its ends by its end segments. The selected mode builds up startup_s[m] after en and en_vco are both high, with lo low and the phase at zero. After a mode write with the tank running, the newly selected mode takes over startup_s later (the mode write at tt in the design review's finding F10 changed over within 70 ns). With en or en_vco low the tank stops at once and lo stays low. The wrong mode builds up only when a testbench forces `oscillator.built_mode`, which stands for a tank driven from outside its selection.
 
-Charge pumps. The current into the node is `s (UP I_up(v) - DN I_dn(v))`, with I_up and I_dn interpolated over the output voltage v from the ip or ii lines and held at their end values outside them. For cp_prop s = (6 + trim) / 8, for cp_int s = 1. Both give no current when en or en_pump is low.
+Charge pumps. The current into the node is `s (UP I_up(v) - DN I_dn(v))`, with I_up and I_dn interpolated over the output voltage v from the ip or ii lines and held at their end values outside them. For cp_prop s is 0.490, 0.639, 1 and 1.132 for trim 2'b00 to 2'b11, the ratios of its current to the current at 2'b10 (cp_current at tt, within 1% at every corner), and for cp_int s = 1. Both give no current when en or en_pump is low.
 
 At the end of every comparison each pump also delivers `s q(e)` as one packet, where e is DIV minus REF of that comparison and q is read from the qp or qi table (linear, held at the end values outside it). The table holds what the transistor PFD and pumps deliver per comparison beyond the ideal PFD and the current tables: the delay difference of the REF and DIV paths, the extra gain near zero error, and switching charge. A file without the tables gives no packets.
 
@@ -116,7 +116,7 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 | Kvp, high and low mode | 225.4 and 74.3 MHz/V | model_lock |
 | start-up from rest at code 4, high and low mode | 29.6 and 33.2 ns | model_start |
 | divider delay, LO edge to fb edge | 324 ps | model_divider |
-| Ip and Ii at vcm (cp_prop at trim 2'b10) | 322.6 and 58.5 uA | model_pumps |
+| Ip and Ii at vcm (cp_prop at trim 2'b10) | 322.6 and 58.5 uA, Ip of the cp_prop before its trim steps changed (242.5 uA now, cp_current) | model_pumps |
 | R, C2', C_I | 13.18 kohm, 1.561 pF, 20.97 pF | model_pumps |
 | PFD reset overlap, lock window | 81.9 ps, 115 ps | model_pfd |
 | vcm | 0.9048 V | model_tune |
