@@ -30,7 +30,7 @@ Rail parking, a park node shared with the replica, and a series enable gate at t
 | 1 0 | 242.5 | 1 | TRIM_LOW, and the lock, cycles, settle and model benches |
 | 1 1 | 274.5 | 1.132 | |
 
-Ip is the mean of up and down at vp = 0.9 V (cp_current, commit a69d6ff). The ratios hold within 1% at every corner and crossing below. The low codes deliver 10 to 13% more than their unit count, because the common switches drop less at the lower current while their replicas in the reference branch keep the drop of 320 uA. For the same reason up runs 5.5% above down at 2'b01 (tt). The common switches were first narrowed with the current, which broke the operating point of the whole loop deck (doc/failures/cp_prop-trim-switch-operating-point.md).
+Ip is the mean of up and down at vp = 0.9 V (cp_current, commit a69d6ff). The ratios hold within 1% at every corner and crossing below. Every code delivers more than its count of 5 uA units, 4% at 2'b11 and up to 13% at 2'b00, because the common switches drop less at the lower current while their replicas in the reference branch keep the drop of 320 uA. For the same reason up runs 5.5% above down at 2'b01 (tt). The common switches were first narrowed with the current, which broke the operating point of the whole loop deck (doc/failures/cp_prop-trim-switch-operating-point.md).
 
 ### Ip R over the corners and crossings
 
