@@ -13,8 +13,8 @@ TRIM = {"high": 1, "low": 2}    # TRIM_HIGH and TRIM_LOW of rtl/spectrumpair_ctr
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.M)
 
 # CELL CHANGE
-# cp_prop at 2'b10 and vp = 0.9 V, tt_27c_1v80: 322.6 uA before the trim steps changed
-# (the model bench's file was fitted on that cell), 242.5 uA after.
+# cp_prop at 2'b10 and vp = 0.9 V, tt_27c_1v80: 322.6 uA before the trim steps changed,
+# which the ss and ff blocks below were measured on, and 242.5 uA after (cp_current).
 IP_CHANGE = 242.5 / 322.6
 
 # CORNER BLOCKS
@@ -62,7 +62,6 @@ def corner_points(values, blocks, mode, n):
     ii_tt = fit.pump_current(values["ii"], 0.9)
     points = []
     for code, vi, p in loop.serving_points(values, mode, n, trim=TRIM[mode]):
-        p = p.replace(ip=p.ip * IP_CHANGE)
         if blocks is not None:
             p = p.replace(r=blocks["r"], c2=blocks["c2"], c_int=blocks["c_int"],
                           ip=blocks["ip"] * IP_CHANGE * loop.trim_scale(TRIM[mode]),

@@ -28,13 +28,13 @@ The bandwidth is the closed-loop -3 dB frequency of the output phase transfer N 
 
 ## Loop centre
 
-The fitted oscillator gains put the loop well above the planned numbers. With model/params_tt.txt (the model bench at tt on the present oscillator) and cp_prop at 2'b00 of the earlier trim law in both modes, loop.py gives 5.67 to 5.92 MHz in the high mode and 3.64 to 3.75 MHz in the low mode. The low mode has about two thirds of the high mode's Kvp/N, so one trim code cannot centre both modes. We therefore gave cp_prop trim steps that serve the mode (doc/pumps.md) and the controller sets 2'b01 (155 uA at tt) in the high mode and 2'b10 (243 uA) in the low mode. Each mode keeps a code on either side of its own, 0.77 and 1.56 times its current in the high mode and 0.64 and 1.13 times in the low mode.
+The fitted oscillator gains put the loop well above the planned numbers. With the model bench's tt file on the present oscillator and the earlier cp_prop (commit 2bf2395), at 2'b00 of the earlier trim law in both modes, loop.py gave 5.67 to 5.92 MHz in the high mode and 3.64 to 3.75 MHz in the low mode. The low mode has about two thirds of the high mode's Kvp/N, so one trim code cannot centre both modes. We therefore gave cp_prop trim steps that serve the mode (doc/pumps.md) and the controller sets 2'b01 (155 uA at tt) in the high mode and 2'b10 (243 uA) in the low mode. Each mode keeps a code on either side of its own, 0.77 and 1.56 times its current in the high mode and 0.64 and 1.13 times in the low mode.
 
-The table gives the closed-loop bandwidth over every code that serves the channel and the least phase margin among them, from `python3 scripts/loop_centre.py` at commit a69d6ff. Its inputs are as follows:
+The table gives the closed-loop bandwidth over every code that serves the channel and the least phase margin among them, from `python3 scripts/loop_centre.py`. Its inputs are as follows:
 
-- tt_27c_1v80: the tt parameter file, with Ip scaled from the earlier cell to the present one (242.5 over 322.6 uA at 2'b10, cp_current) and then by the trim law of model/loop.py.
-- ss_125c_1v71 and ff_m40c_1v89: R, C2', C_I, Ip, Ii and Kvp of the model bench at those corners on the earlier oscillator (doc/model_fit.md), with Ip scaled the same way. Kvi is taken from the tt file's tuning curves, because the present oscillator has not been fitted at ss or ff.
-- Crossings: the gains of the signoff corner with the same devices. R, C2', C_I and Ip are scaled by their cp_current ratios to that corner, and Ii by the bias_start ratio, because cp_int follows the bias cell.
+- tt_27c_1v80: model/params_tt.txt, the model bench at tt on the present oscillator and cp_prop (commit 5960e2a), with Ip scaled by the trim law of model/loop.py.
+- ss_125c_1v71 and ff_m40c_1v89: R, C2', C_I, Ip, Ii and Kvp of the model bench at those corners on the earlier oscillator and cp_prop (doc/model_fit.md), with Ip scaled from the earlier cell to the present one (242.5 over 322.6 uA at 2'b10, cp_current at tt) and then by the trim law. Kvi is taken from the tt file's tuning curves, because the present oscillator has not been fitted at ss or ff.
+- Crossings: the gains of the signoff corner with the same devices. R, C2', C_I and Ip are scaled by their cp_current ratios to that corner, and Ii by the bias_start ratio, because cp_int follows the bias cell. The cp_current and bias_start runs are those of doc/pumps.md (commit a69d6ff).
 
 | Corner | High, N = 32 | High, N = 31 | Low, N = 16 |
 |---|---|---|---|

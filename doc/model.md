@@ -107,7 +107,7 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 
 ### Parameters at tt
 
-`model/params_tt.txt` is the parameter file of the model bench at tt_27c_1v80 on the present oscillator (commit 2bf2395, `signoff sim benches/blocks.toml model --corner tt_27c_1v80`, 20.9 CPU-minutes). `make params-tt` runs the bench again and replaces the file. Each key's comment line names the deck of that run that measured it. The run of commit 2bf2395 wrote the values alone. The comment lines were added afterwards by passing that run's file once through model/params.py's write_params with the bench's table of decks (commit 781b878). Every later run of the bench writes the lines itself. doc/tuning_tt.png plots the file's tuning curves (scripts/plot_tuning.py, also run by `make params-tt`). Every point comes from a transient whose last two frequency windows agree within 0.03% (the run's settle_step_ppm is 284.5, against the bench's tolerance of 0.05%). The two band ends (5.093 GHz at code 0 and vi 1.3 V, 2.217 GHz at code 7 and vi 0.5 V) were read again from their waveforms (tune_high_0_4 and tune_low_7_0 of that run). The earlier window agreed with the last to 1.7e-4 and 4e-5, so those transients had settled. The logic bench and the README's example run on it until the model is fitted at each corner.
+`model/params_tt.txt` is the parameter file of the model bench at tt_27c_1v80 on the present oscillator and the present cp_prop (commit 5960e2a, `signoff sim benches/blocks.toml model --corner tt_27c_1v80`, 22.0 CPU-minutes). `make params-tt` runs the bench again and replaces the file. Each key's comment line names the deck of that run that measured it. Its tune lines are the same to the printed digit as those of the earlier run at commit 2bf2395, whose cp_prop gave 322.6 uA at 2'b10. doc/tuning_tt.png plots the file's tuning curves (scripts/plot_tuning.py, also run by `make params-tt`). Every point comes from a transient whose last two frequency windows agree within 0.03% (the run's settle_step_ppm is 284.5, against the bench's tolerance of 0.05%). The two band ends (5.093 GHz at code 0 and vi 1.3 V, 2.217 GHz at code 7 and vi 0.5 V) were read again from their waveforms (tune_high_0_4 and tune_low_7_0 of the run at 2bf2395). The earlier window agreed with the last to 1.7e-4 and 4e-5, so those transients had settled. The logic bench and the README's example run on it until the model is fitted at each corner.
 
 | Value | tt_27c_1v80 | Deck |
 |---|---|---|
@@ -116,9 +116,9 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 | Kvp, high and low mode | 225.4 and 74.3 MHz/V | model_lock |
 | start-up from rest at code 4, high and low mode | 29.6 and 33.2 ns | model_start |
 | divider delay, LO edge to fb edge | 324 ps | model_divider |
-| Ip and Ii at vcm (cp_prop at trim 2'b10) | 322.6 and 58.5 uA, Ip of the cp_prop before its trim steps changed (242.5 uA now, cp_current) | model_pumps |
+| Ip and Ii at vcm (cp_prop at trim 2'b10) | 242.5 and 58.5 uA | model_pumps |
 | R, C2', C_I | 13.18 kohm, 1.561 pF, 20.97 pF | model_pumps |
-| PFD reset overlap, lock window | 81.9 ps, 115 ps | model_pfd |
+| PFD reset overlap, lock window | 84.0 ps, 115 ps | model_pfd |
 | vcm | 0.9048 V | model_tune |
 
 `tests/cases/model_params_nominal.txt` is written by hand from the planned loop values and is only a fixture of the unit tests (tests/test_model_step.py, tests/test_model_cold_start.py, tests/test_noise_budget.py and the assertion test of tests/test_logic_bench.py), whose known answers were worked out on it. It is not a fit.
