@@ -132,15 +132,15 @@ The trim steps of commit a69d6ff give 242.5 uA at 2'b10 in place of 322 uA at tt
 
 | Figure (before, after) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| lock settled_ps | 16.85, 15.51 ps | 20.15, 19.46 ps | 14.32, not finished |
-| lock_vi_return_pct | 72.5, 75.2% | 75.0, 76.7% | 71.8, not finished |
-| lock tail time constant, converged error | 619 ns 4.0 ps, 438 ns 5.6 ps | no decay seen, 502 ns 10.0 ps | |
+| lock settled_ps | 16.85, 15.51 ps | 20.15, 19.46 ps | 14.32, 12.54 ps |
+| lock_vi_return_pct | 72.5, 75.2% | 75.0, 76.7% | 71.8, 75.2% |
+| lock tail time constant, converged error | 619 ns 4.0 ps, 438 ns 5.6 ps | no decay seen, 502 ns 10.0 ps | 436 ns 4.9 ps, 350 ns 4.6 ps |
 | cycles correction, high mode | 59.3, 66.0% | 23.3, 43.9% | 86.3, 83.8% |
 | cycles correction, low mode | 38.2, 40.3% | 15.5, 27.0% | 54.3, 49.3% |
 | cycles power, high mode | 20.82, 20.70 mW | 19.65, 19.56 mW | 21.68, 21.51 mW |
 | cycles output swing, high mode | 1.276, 1.275 Vppd | 1.345, 1.345 Vppd | 1.156, 1.156 Vppd |
 | count errors | 0, 0 | 0, 0 | 0, 0 |
-| CPU of the new run, lock / cycles | 18.0 / 9.8 min | 16.4 / 8.4 min | not finished / 10.5 min |
+| CPU of the new run, lock / cycles | 18.0 / 9.8 min | 16.4 / 8.4 min | 15.2 / 10.5 min |
 
 Every row stays met. The corrections at ff_m40c_1v89 moved towards their 10% limit (high by 2.5 and low by 5.0 points), and every other figure moved away from its limit. The operating point needed the third shifted level in the tt runs and the fourth and last in the high-mode runs of the cycles bench at ff (doc/failures/cp_prop-trim-switch-operating-point.md).
 
