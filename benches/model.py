@@ -27,7 +27,6 @@ _spec.loader.exec_module(logic)
 FREF = 150e6
 VP_SHIFT = 0.1                  # half span of the Kvp reading
 CHANNELS = {"high": ((32, 4.80e9), (31, 4.65e9)), "low": ((16, 2.40e9),)}
-TRIM = {"high": 0, "low": 0}    # the controller's TRIM_HIGH and TRIM_LOW
 START_CODE = 4                  # the controller's code in START
 EDGE = 20e-12                   # code and vp steps
 
@@ -90,6 +89,8 @@ RAMP_COLUMNS = "v(a_p)-v(a_n) v(vcm) v(vi) v(a_p)"
 DIVIDER_COLUMNS = ("v(in_p)-v(in_n) v(fb) v(xdiv.xcore.ck_p)-v(xdiv.xcore.ck_n) "
                    "v(xdiv.xcore.xcell0.tp)-v(xdiv.xcore.xcell0.tn) v(xdiv.xcore.clk1)")
 
+
+TRIM = loop.controller_trims()
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -139,6 +140,18 @@ def trim_scale(trim):
     if trim not in (0, 1, 2, 3):
         raise ValueError(f"trim must be 0 to 3, got {trim!r}")
     return TRIM_SCALE[trim]
+
+
+def controller_trims(path=Path(__file__).resolve().parents[1] / "rtl" / "spectrumpair_ctrl.sv"):
+    """cp_prop trim of each mode, as the controller's TRIM_HIGH and TRIM_LOW set it."""
+    text = Path(path).read_text()
+    trims = {}
+    for mode in ("high", "low"):
+        match = re.search(rf"TRIM_{mode.upper()}\s*=\s*2'b([01]{{2}})", text)
+        if not match:
+            raise ValueError(f"{path}: no TRIM_{mode.upper()}")
+        trims[mode] = int(match.group(1), 2)
+    return trims
 
 
 def lock_point(values, mode, n, code, kvp=None, trim=TRIM_NOMINAL):

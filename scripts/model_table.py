@@ -41,12 +41,15 @@ def one(run, name):
     return found[0]
 
 
-def lock_rows(run, trim=loop.TRIM_NOMINAL):
+TRIMS = loop.controller_trims()
+
+
+def lock_rows(run, trim=None):
     rows = []
     for mode, n in CHANNELS:
         for code in fit.serving_codes(run["values"]["tune"], mode, n * run["values"]["fref_hz"]):
             kvp = one(run, f"{mode}_n{n}_code{code}_kvp_mhz_per_v") * 1e6
-            vi, p = loop.lock_point(run["values"], mode, n, code, kvp=kvp, trim=trim)
+            vi, p = loop.lock_point(run["values"], mode, n, code, kvp=kvp, trim=TRIMS[mode] if trim is None else trim)
             average = fit.average_slope(run["values"]["tune"][(mode, code)])
             rows.append(dict(mode=mode, n=n, code=code, vi=vi, p=p, ratio=p.kvi / average,
                              fc=loop.crossover(p) / 1e6, bw=loop.bandwidth(p) / 1e6,
@@ -155,7 +158,9 @@ def write(runs, output):
     text.append(
         "Each code whose range holds the channel is evaluated at its own lock point with `model/loop.py`: its "
         "Kvp, the local Kvi (the slope of the 0.05 V segment that holds the lock vi), Ip at vcm, Ii at the lock vi and the corner's "
-        "R, C2' and C_I. The specification's limits are 2 to 6 MHz and at least 50 degrees.")
+        f"R, C2' and C_I, with cp_prop at the controller's trim (2'b{TRIMS['high']:02b} in the high mode, "
+        f"2'b{TRIMS['low']:02b} in the low mode). The specification's limits are 2 to 6 MHz and at least "
+        "50 degrees.")
     text.append("")
     rows = []
     for run in runs:
@@ -172,8 +177,9 @@ def write(runs, output):
 
     text += ["", "## Bandwidth against the cp_prop trim", ""]
     text.append(
-        "The same lock points with cp_prop at each trim code, which sets 0.75, 0.875, 1 and 1.125 times its "
-        "current at 2'b10 for 00 to 11. "
+        "The same lock points with cp_prop at each trim code, which sets "
+        + ", ".join(f"{scale:g}" for scale in loop.TRIM_SCALE)
+        + " times its current at 2'b10 for 00 to 11. "
         "Each cell gives the lowest and highest bandwidth over the serving codes, in MHz, and the lowest margin.")
     text.append("")
     rows = []

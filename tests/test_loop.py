@@ -252,3 +252,15 @@ def test_command_line_reads_a_parameter_file(tmp_path):
     garbled.write_text(path.read_text().replace("r_ohm", "r_kohm"))
     assert subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), "--params", str(garbled)],
                           capture_output=True).returncode != 0
+
+
+# CONTROLLER TRIMS
+def test_controller_trims_read_both_modes_and_refuse_a_missing_one(tmp_path):
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("parameter logic [1:0] TRIM_HIGH = 2'b01,\n  parameter logic [1:0] TRIM_LOW  = 2'b10\n")
+    assert loop.controller_trims(rtl) == {"high": 1, "low": 2}
+    rtl.write_text("parameter logic [1:0] TRIM_HIGH = 2'b11,\n  parameter logic [1:0] TRIM_LOW  = 2'b00\n")
+    assert loop.controller_trims(rtl) == {"high": 3, "low": 0}
+    rtl.write_text("parameter logic [1:0] TRIM_HIGH = 2'b01\n")
+    with pytest.raises(ValueError):
+        loop.controller_trims(rtl)
