@@ -9,7 +9,7 @@ LOCK_RUN := build/signoff/spectrumpair.sim.lock/spec/lock/tt_27c_1v80
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/net/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists lock params-tt test unit rtl signoff crossings clean
+.PHONY: all netlists lock model-fit test unit rtl signoff crossings model-crossings clean
 
 all: netlists lock
 
@@ -25,11 +25,15 @@ lock: netlists
 	signoff sim $(CONFIG) lock --corner tt_27c_1v80
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/lock_transient.png
 
-# tt parameter file of the block models, from the model bench (outside CI)
-params-tt: netlists
-	signoff sim benches/blocks.toml model --corner tt_27c_1v80 --out build/params_tt
-	cp build/params_tt/spec/model/tt_27c_1v80/model_params.txt model/params_tt.txt
+# fitted model at the three corners: tt parameter file, tuning curves, doc/model_fit.md (outside CI)
+MODEL_CORNERS := tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89
+MODEL_RUNS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner))
+model-fit: netlists
+	for corner in $(MODEL_CORNERS); do signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner & done; wait
+	cp build/model/tt_27c_1v80/spec/model/tt_27c_1v80/model_params.txt model/params_tt.txt
 	$(PYTHON) scripts/plot_tuning.py model/params_tt.txt doc/tuning_tt.png
+	$(PYTHON) scripts/plot_phase_noise.py build/model/tt_27c_1v80/spec/model/tt_27c_1v80/noise doc/phase_noise.png tt_27c_1v80
+	$(PYTHON) scripts/model_table.py $(MODEL_RUNS)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +45,10 @@ rtl:
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges (outside CI)
 crossings: netlists
 	scripts/crossings.sh
+
+# the model bench alone at the crossings, bandwidth and margin at the controller's trims (outside CI)
+model-crossings: netlists
+	BENCHES=model scripts/crossings.sh
 
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

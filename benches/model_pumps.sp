@@ -57,13 +57,13 @@ set wr_vecnames
 alterparam pu = 1
 alterparam pd = 0
 reset
-dc vvp 0.5 1.3 0.1
+dc vvp 0.5 1.3 0.2
 wrdata ip_up.txt i(vvp)
 destroy all
 alterparam pu = 0
 alterparam pd = 1
 reset
-dc vvp 0.5 1.3 0.1
+dc vvp 0.5 1.3 0.2
 wrdata ip_dn.txt i(vvp)
 destroy all
 
@@ -71,13 +71,13 @@ destroy all
 alterparam pu = 1
 alterparam pd = 0
 reset
-dc vvi 0.5 1.3 0.1
+dc vvi 0.5 1.3 0.2
 wrdata ii_up.txt i(vvi)
 destroy all
 alterparam pu = 0
 alterparam pd = 1
 reset
-dc vvi 0.5 1.3 0.1
+dc vvi 0.5 1.3 0.2
 wrdata ii_dn.txt i(vvi)
 destroy all
 

@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from loop import LoopParameters, bandwidth, closed_loop, open_loop  # noqa: E402
+from loop import LoopParameters, bandwidth, closed_loop, controller_trims, open_loop, trim_scale  # noqa: E402
 from params import read_params  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -92,7 +92,7 @@ def lock_point(params, mode, n):
     kvi = float((frequency[segment + 1] - frequency[segment]) / (vi[segment + 1] - vi[segment]))
     loop = LoopParameters(
         n=n, kvp=params["kvp_hz_per_v"][mode], kvi=kvi,
-        ip=_pump_current(params["ip"], vcm), ii=_pump_current(params["ii"], vi_lock),
+        ip=_pump_current(params["ip"], vcm) * trim_scale(controller_trims()[mode]), ii=_pump_current(params["ii"], vi_lock),
         r=params["r_ohm"], c2=params["c2_f"], c_int=params["cint_f"], f_ref=params["fref_hz"])
     return LockPoint(mode, n, code, vi_lock, kvi, target, loop)
 

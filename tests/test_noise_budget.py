@@ -205,7 +205,7 @@ def test_lock_point_from_nominal_file():
     vi = sorted(points)
     assert np.interp(lock.vi, vi, [points[v] for v in vi]) == pytest.approx(4.8e9, rel=1e-9)
     assert lock.loop.kvp == pytest.approx(210e6)
-    assert lock.loop.ip == pytest.approx(320e-6)
+    assert lock.loop.ip == pytest.approx(320e-6 * 0.639)   # cp_prop at the controller's high-mode trim 2'b01
     assert lock.loop.n == 32
 
 

@@ -8,7 +8,7 @@ It prints `high_jitter_ps` (4.80 GHz, N = 32) and `low_jitter_ps` (2.40 GHz, N =
 
 ## Lock point
 
-Each mode is evaluated where its loop would lock. The bank code is the one whose tuning curve comes nearest to N f_ref at vi = vcm, as the band search would choose it, and vi is where that curve reaches N f_ref. vp sits at vcm. The loop is `LoopParameters` from model/loop.py with the mode's Kvp, the local Kvi of the tuning segment at that vi, Ip at vcm and Ii at that vi (trim 10), and R, C2', C_I and f_ref from the parameter file.
+Each mode is evaluated where its loop would lock. The bank code is the one whose tuning curve comes nearest to N f_ref at vi = vcm, as the band search would choose it, and vi is where that curve reaches N f_ref. vp sits at vcm. The loop is `LoopParameters` from model/loop.py with the mode's Kvp, the local Kvi of the tuning segment at that vi, Ip at vcm scaled to the controller's cp_prop trim of the mode (model/loop.py reads TRIM_HIGH and TRIM_LOW from the RTL), Ii at that vi, and R, C2', C_I and f_ref from the parameter file. The pump noise itself is read with cp_prop at trim 2'b10, the largest of the two trims, so it is an upper bound in both modes.
 
 ## Oscillator
 
