@@ -63,8 +63,8 @@ GAIN_TAUS = tuple(index * 1e-9 for index in range(3, 61))
 SWITCH_WAIT = 18e-9             # after the code step to the next channel
 SETTLE_TOLERANCE = 5e-4
 
-STARTUP_STOP = 60e-9
-PFD_STOP = 24.5e-9
+STARTUP_STOP = 50e-9
+PFD_STOP = 22.5e-9
 PFD_SPREAD = 15e-12
 PFD_READ = 16e-9                # after clk_ctl has cleared the window latch once
 PFD_TRIALS = 4                  # bisection of 30 to 270 ps on each side

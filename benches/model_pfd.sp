@@ -48,7 +48,7 @@ set wr_singlescale
 set wr_vecnames
 
 * DIV TRIMMED TO THE REFERENCE AT THE PFD PINS
-tran 5p 24.5n 0 5p
+tran 5p 22.5n 0 5p
 let half = v(vdd)[0] / 2
 meas tran ref_pin when v(ref)=$&half rise=2
 meas tran div_pin when v(fb)=$&half rise=2
@@ -58,7 +58,7 @@ destroy all
 
 * ZERO OFFSET
 reset
-tran 5p 24.5n 0 5p
+tran 5p 22.5n 0 5p
 wrdata pfd_zero.txt v(ref) v(fb) v(up) v(dn) v(out_of_window)
 destroy all
 
@@ -74,9 +74,9 @@ foreach sign 1 -1
     let offset = $sign * $middle
     alterparam offset = $&offset
     reset
-    tran 5p 24.5n 0 5p
+    tran 5p 22.5n 0 5p
     wrdata pfd_{$sign}_{$trial}.txt v(ref) v(fb) v(up) v(dn) v(out_of_window)
-    meas tran raised max v(out_of_window) from=16n to=24.5n
+    meas tran raised max v(out_of_window) from=16n to=22.5n
     let half = v(vdd)[0] / 2
     if raised > half
       set high = "$middle"

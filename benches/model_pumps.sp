@@ -1,5 +1,7 @@
 * Pump currents over the output range, and the loop filter's small-signal values
-.option num_threads=1
+* With the default gmin every operating point at ff_m40c_1v89 needs source
+* stepping. 1e-10 S moves the pump currents by 1e-5 and C2' and C_I by 1e-3.
+.option num_threads=1 gmin=1e-10
 .include @header@
 .include @netlist@
 .include @root@/spice/coils.spice

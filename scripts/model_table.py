@@ -16,9 +16,10 @@ def read_run(folder):
     folder = Path(folder)
     values = params.read_params(folder / "model_params.txt")
     first = (folder / "model_params.txt").read_text().splitlines()[0]
-    corner = re.search(r" at (\S+?);", first)
+    corner = re.search(r" at (\S+?)[ ;]", first)
     if not corner:
         raise ValueError(f"{folder}: model_params.txt does not name its corner")
+    commit = re.search(r"\(commit (\S+?)\)", first)
     figures = {}
     for line in (folder / "command.log").read_text().splitlines():
         match = FIGURE.match(line.strip())
@@ -27,7 +28,8 @@ def read_run(folder):
     for name in ("high_min_ghz", "high_overlap_mhz", "search_max_ghz", "cpu_s"):
         if name not in figures:
             raise ValueError(f"{folder}: command.log has no {name}")
-    return dict(folder=folder, corner=corner.group(1), values=values, figures=figures)
+    return dict(folder=folder, corner=corner.group(1), commit=commit.group(1) if commit else "not named",
+                values=values, figures=figures)
 
 
 class MissingFigure(ValueError):
@@ -73,8 +75,22 @@ def write(runs, output):
         "`signoff sim signoff/spectrumpair.toml model --corner CORNER`, so it is rerun after the bench and never "
         "edited by hand. Every figure is from the schematics with junction areas and estimated wire loads.")
     text.append("")
-    text.append(table(["Corner", "Run folder", "CPU of the run (s)"],
-                      [[run["corner"], f"`{run['folder']}`", f"{one(run, 'cpu_s'):.0f}"] for run in runs]))
+    text.append(table(["Corner", "Commit", "Run folder", "CPU of the run (s)"],
+                      [[run["corner"], run["commit"], f"`{run['folder']}`", f"{one(run, 'cpu_s'):.0f}"]
+                       for run in runs]))
+
+    stages = sorted({name for run in runs for name in run["figures"] if name.startswith("cpu_") and name != "cpu_s"},
+                    key=lambda name: min(list(run["figures"]).index(name) for run in runs if name in run["figures"]))
+    text += ["", "CPU seconds of each stage on one core (ngspice and Icarus; the whole run adds the Python of the bench):",
+             ""]
+    rows = []
+    for name in stages + ["noise_cpu_s"]:
+        cells = []
+        for run in runs:
+            found = run["figures"].get(name)
+            cells.append(f"{found[0]:.0f}" if found else "not run")
+        rows.append([name.removeprefix("cpu_").removesuffix("_s")] + cells)
+    text.append(table(["Stage"] + corners, rows))
 
     text += ["", "## Blocks", ""]
     text.append(
