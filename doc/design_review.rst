@@ -96,7 +96,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The divider's range was not held against the highest frequency the band search visits (5.3 GHz at ff).
      - major
      - The div_range bench measures the search top at the corner and drives the divider at 1.05 times it. Its count places each fb edge by its phase in the input cycle, because the fb period alternates by 2.5 ps with the load of clk_cnt's divider and a whole-edge count read 31 and 33 for a correct 32.
-     - div_range bench (benches/blocks.toml until it joins signoff/ with the model bench), 0 wrong periods at the three corners (doc/divider.md). The divider also failed at ss, -40 C, 1.71 V with the bias cell's 15 uA and the earlier oscillator (crossings, pending).
+     - model bench, project row divider_range: the model_divider deck drives the divider at 1.05 times the search top that the corner's tuning ramp reads (5.19, 5.07 and 5.35 GHz at tt, ss and ff), 0 wrong periods at the three corners (make model-fit, commit af5a0c2, doc/model_fit.md). The divider also failed at ss, -40 C, 1.71 V with the bias cell's 15 uA and the earlier oscillator (crossings, pending).
    * - F5
      - The tails' headroom was not reread after they grew, and at ss, -40 C, 1.71 V they can leave saturation.
      - minor
@@ -121,7 +121,7 @@ The plan was reviewed against the requirements before design work, by working co
      - Kvp is about 210 MHz/V against 150 planned, so the bandwidth was 5.3 MHz at tt and over 6 MHz at ss.
      - major
      - Ip R held by cp_prop's own reference. cp_prop's trim steps serve the mode, and the controller sets 2'b01 (155 uA at tt) in the high mode and 2'b10 (243 uA) in the low mode, which centres both modes near 3.5 MHz.
-     - model/loop.py on the tt parameter file of the present oscillator with the present cp_prop currents (scripts/loop_centre.py, doc/loop.md): 3.62 to 3.88 MHz in the high mode and 3.65 to 3.76 MHz in the low mode at tt, 2.90 to 3.88 MHz and at least 56 deg over the corners and crossings, with the ss and ff gains of the earlier oscillator. The model bench rows (high_bandwidth, low_bandwidth, high_phase_margin, low_phase_margin) are judged once the bench is refitted at every corner, and the lock and cycles benches still run trim 2'b10.
+     - model bench rows high_bandwidth, low_bandwidth, high_phase_margin and low_phase_margin, fitted at each corner (make model-fit, commit af5a0c2, doc/model_fit.md): 3.24 to 3.76 MHz and at least 58.6 deg over every serving code at the three corners. At the crossings only scripts/loop_centre.py's estimate stands (2.90 to 3.88 MHz, at least 56 deg, doc/loop.md), because the model bench did not finish there (crossings, pending), and the lock and cycles benches still run trim 2'b10 (lock_trim, pending).
    * - F10
      - A mode write while the oscillator runs could leave the old mode established.
      - none
@@ -141,7 +141,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The model fault would rerun the model bench in two waves, and sixteen oscillator starts cost about 9 CPU-minutes before anything is fitted.
      - major
      - One ramped transient a mode, 6 CPU-minutes at ss and ff and 12 at tt.
-     - not covered yet: the model bench stays outside signoff/ until it is rebuilt that way (pending).
+     - model bench in signoff/ (doc/model.md): 10.7 CPU-minutes at tt with the noise budget, 6.2 at ss and 6.8 at ff on a loaded machine, so ss and ff still run over their 6 by up to 0.8 minutes. ci_budget.py bound 96 minutes with the model fault (cp_int_sink_one_unit).
    * - S2
      - The lock run cannot stay within its budget once it also enables the oscillator from rest.
      - major

@@ -14,8 +14,9 @@ signoff gives every bench run one core and starts the runs in the order of the r
 | cp_pulse | pumps and filter, one pulse each way, and both pumps disabled (doc/pumps.md) | pumps_off_vp, pumps_off_vi | 3 |
 | pump | PFD, both pumps, filter and phase window with vi held at 0.5, 0.9 and 1.3 V, searching the offset of zero cp_int charge, 16 mismatch samples (doc/pumps.md) | static_phase_error | 3 |
 | logic | the controller RTL in the real-number model on model/params_tt.txt, 18 cases, and the Icarus reset test (doc/model.md) | logic_bench, logic_cases, logic_reset | one, no corners |
+| model | every leaf cell: a tuning ramp a mode, Kvp, start-up, divider, pumps, filter and PFD; the fitted file, the loop at every serving code, cold starts in Icarus and at tt the noise budget (doc/model.md) | band, overlap, bandwidth, margin, cold start and jitter rows, divider_range, high31_cold_start | 3 |
 
-The swapped-varactor fault reruns the tank bench, the shortest one that shows it, and the watchdog fault of the controller reruns the logic bench.
+The swapped-varactor fault reruns the tank bench, the shortest one that shows it, the watchdog fault of the controller reruns the logic bench, and the cp_int sink fault reruns the model bench.
 
 ## CPU table
 
@@ -45,6 +46,9 @@ CPU minutes on one core for one corner. The development runs are `signoff sim si
 | pump, a sample | tt_27c_1v80 | 0.37 mean, 0.45 largest (commit 38223cc) | | | | 1 |
 | pump, a sample | ss_125c_1v71 | 0.38 mean, 0.44 largest (commit 38223cc) | | | | 1 |
 | pump, a sample | ff_m40c_1v89 | 0.41 mean, 0.45 largest (commit 38223cc) | | | | 1 |
+| model | tt_27c_1v80 | 10.7 (commit af5a0c2) | | | 12 | 18 |
+| model | ss_125c_1v71 | 6.2 (commit af5a0c2) | | | 6 | 18 |
+| model | ff_m40c_1v89 | 6.8 (commit af5a0c2) | | | 6 | 18 |
 
 The tank and cp_pulse decks did not change after commit 74e6546. The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 3.8 minutes over its budget of 3. The cycles bench stays within its 11 minutes in the development runs and the first check run, and took 12.8 to 14.1 minutes in the slower second one.
 
@@ -54,4 +58,4 @@ The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 C
 
 The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with one to three other simulations on the machine. Its cap of 1 minute is about twice the slowest sample (27.1 s). With it the caps allow at most 49 minutes for the rows and 2 for the faults (ci_budget.py, bound 51 minutes).
 
-The model, settle, spur and div_range benches are in benches/blocks.toml with the block benches, and their rows stand in signoff/pending until they join signoff/. The model bench on the present oscillator took 20.9 CPU-minutes at tt_27c_1v80 (commit 2bf2395), of which 10.2 went to the 80 tuning runs, 3.5 to the lock points and 4.2 to the noise budget, against a budget of 12 at tt. The other benches' CPU was measured on the earlier oscillator and is well over the architecture's budgets.
+The model bench is in signoff/ with a cap of 18 minutes. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The model fault reruns the bench at the three corners on two cores, so it takes at most 36 minutes under the caps. With the model bench the caps allow at most 60 minutes for the rows and 36 for the faults (ci_budget.py, bound 96 minutes). The settle and spur benches stay in benches/blocks.toml, and their CPU was measured on the earlier oscillator.

@@ -52,7 +52,7 @@ At ss_m40c_1v71 the local Kvi reaches 432 MHz/V near the bottom of the vi range 
 
 ## Divider range
 
-benches/div_range.sp first runs the oscillator at the top of the band search (high mode, code 0, vp and vi at the bias cell's vcm, loaded by cml_out and the whole divider) and reads its frequency in two 30-cycle windows after 12 ns, keeping the higher one. A second divider, with its own bias cell, is then driven at 1.05 times that frequency by a sine stand-in with the measured swing and mid level through 50 ohm and the tank's wire per side, at N = 32. benches/div_range_count.py places each fb rising edge after 4 ns by its phase within the input cycle and prints the periods more than 0.05 input cycles away from 32. It counted whole input edges until an fb edge that sat on an input edge read 31 and 33 in turn (doc/failures/divider-slow-corner-after-secondary.md).
+The div_range bench below is now the model bench's model_divider deck (doc/model.md), which drives the divider at 1.05 times the search top that the corner's own tuning ramp reads. The figures of this section are from the earlier bench. benches/div_range.sp first runs the oscillator at the top of the band search (high mode, code 0, vp and vi at the bias cell's vcm, loaded by cml_out and the whole divider) and reads its frequency in two 30-cycle windows after 12 ns, keeping the higher one. A second divider, with its own bias cell, is then driven at 1.05 times that frequency by a sine stand-in with the measured swing and mid level through 50 ohm and the tank's wire per side, at N = 32. benches/div_range_count.py places each fb rising edge after 4 ns by its phase within the input cycle and prints the periods more than 0.05 input cycles away from 32. It counted whole input edges until an fb edge that sat on an input edge read 31 and 33 in turn (doc/failures/divider-slow-corner-after-secondary.md).
 
 | Figure (div_range) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -117,3 +117,16 @@ The drift run (the whole transistor loop locked at 1.89 V, then the supply rampe
 | div_range | 5 to 6 min |
 | tuning and lock-point runs for the loop figures (84 oscillator runs a corner) | 15 to 25 min |
 | scripts/crossings.sh without the model bench, one crossing | about 12 min |
+
+## Model bench at the crossings
+
+`make model-crossings` (scripts/crossings.sh with BENCHES=model, benches/crossings.toml) runs the model bench at the four crossings and prints its bandwidth and margin at the controller's trims. Its first run, at commit 42c64b9, failed at every crossing before the loop figures:
+
+| Crossing | Where it stopped |
+|---|---|
+| ss_m40c_1v71 | model_gain_high: the carrier at the anchor code still moved by 0.13% between 12 to 21 ns and 21 to 30 ns after the start, against 0.05% |
+| ff_125c_1v71 | model_gain_high: the same, 0.067% |
+| ss_125c_1v71_rclow | model_pfd: the run read a PFD deck that was shortened from 24.5 to 22.5 ns while it ran |
+| ff_m40c_1v89_rchigh | model_gain_high: a vp level found no settling time constant up to 60 ns in its 20 ns record |
+
+The tuning ramps themselves passed at all four crossings. The gain run starts the oscillator from its operating point and reads Kvp 30 ns later, which is enough at the three corners but not where the bias cell gives 15 uA or 41 uA. Until the gain run waits for the swing at the crossings, the bandwidth and margin there rest on scripts/loop_centre.py (2.90 to 3.77 MHz, at least 56 degrees, doc/loop.md), and the crossings item stays in signoff/pending.

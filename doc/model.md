@@ -107,19 +107,55 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 
 ### Parameters at tt
 
-`model/params_tt.txt` is the parameter file of the model bench at tt_27c_1v80 on the present oscillator and the present cp_prop (commit 5960e2a, `signoff sim benches/blocks.toml model --corner tt_27c_1v80`, 22.0 CPU-minutes). `make params-tt` runs the bench again and replaces the file. Each key's comment line names the deck of that run that measured it. Its tune lines are the same to the printed digit as those of the earlier run at commit 2bf2395, whose cp_prop gave 322.6 uA at 2'b10. doc/tuning_tt.png plots the file's tuning curves (scripts/plot_tuning.py, also run by `make params-tt`). Every point comes from a transient whose last two frequency windows agree within 0.03% (the run's settle_step_ppm is 284.5, against the bench's tolerance of 0.05%). The two band ends (5.093 GHz at code 0 and vi 1.3 V, 2.217 GHz at code 7 and vi 0.5 V) were read again from their waveforms (tune_high_0_4 and tune_low_7_0 of the run at 2bf2395). The earlier window agreed with the last to 1.7e-4 and 4e-5, so those transients had settled. The logic bench and the README's example run on it until the model is fitted at each corner.
+`model/params_tt.txt` is the parameter file that the model bench wrote at tt_27c_1v80 in `make model-fit` (its first line names the commit). `make model-fit` runs the bench at the three corners, replaces the file, plots its tuning curves into doc/tuning_tt.png (scripts/plot_tuning.py) and the noise budget's spectra into doc/phase_noise.png, and writes doc/model_fit.md from the three run folders. Each key's comment line names the deck of the run that measured it. The logic bench and the README's example run on this file.
 
-| Value | tt_27c_1v80 | Deck |
+## Model bench
+
+The `model` bench (benches/model.py, in signoff/) measures every leaf cell on transistors at the corner, writes `model_params.txt` into its run folder and judges the model's rows from it. Nothing is carried between benches or runs. Each oscillator run is a deck of its own, started from its own operating point.
+
+| Deck | Run | Gives |
 |---|---|---|
-| high mode, code 0 to 7 at vcm | 4.943 to 4.399 GHz | model_tune |
-| low mode, code 0 to 7 at vcm | 2.486 to 2.258 GHz | model_tune |
-| Kvp, high and low mode | 225.4 and 74.3 MHz/V | model_lock |
-| start-up from rest at code 4, high and low mode | 29.6 and 33.2 ns | model_start |
-| divider delay, LO edge to fb edge | 324 ps | model_divider |
-| Ip and Ii at vcm (cp_prop at trim 2'b10) | 242.5 and 58.5 uA | model_pumps |
-| R, C2', C_I | 13.18 kohm, 1.561 pF, 20.97 pF | model_pumps |
-| PFD reset overlap, lock window | 84.0 ps, 115 ps | model_pfd |
-| vcm | 0.9048 V | model_tune |
+| model_ramp_high, model_ramp_low | one transient a mode, vi ramped at every code | tune lines, band and overlap rows, vcm, the band search's top and the tank swing there |
+| model_gain_high, model_gain_low | vp stepped 0.1 V either way at each channel's anchor code | kvp_hz_per_v |
+| model_start_high, model_start_low | enable from rest at code 4 with vi at vcm | startup_s |
+| model_divider | the whole divider at N = 32, driven at 1.05 times the search top | divider_range_errors, div_delay_s |
+| model_pumps | DC sweeps of both pumps, small-signal impedance of vp and vi | ip, ii, r_ohm, c2_f, cint_f |
+| model_pfd | PFD with both pumps as load, zero offset and a bisection of the window | pfd_reset_s, window_s |
+| logic_tb (Icarus) | cold start with band search, controller RTL in the block models | high_lock_us, low_lock_us, high31_lock_us |
+| model/noise_budget.py | at tt_27c_1v80 only (doc/noise.md) | high_jitter_ps, low_jitter_ps |
+
+### Tuning ramp
+
+In each mode vi ramps from 0.5 to 1.3 V and back in 40 ns steps at vp = vcm, and the bank code steps through its eight values, one a ramp, so the mode needs one oscillator start. The frequency of every cycle (rising zero crossings of tank A) is paired with vi at the cycle's midpoint, and a straight line through the cycles within 0.08 V of each 0.05 V point gives the tune line there. Three properties of the oscillator set this schedule (doc/failures/model-tuning-ramp.md):
+
+- The carrier follows vi about 1 ns late, so a ramp up reads low and a ramp down reads high by about 0.13% at 20 mV/ns. vi is delayed by 1 ns (a first-order lag) before the pairing. Fitted on both directions of one code, the lag was 0.8 to 1.1 ns at the three corners.
+- vi_shift's follower sinks only a few uA, so vi must not fall faster than about 20 mV/ns.
+- After a code step the bank's switch nodes recharge through their bias resistors for 8 to 10 ns at ss_125c_1v71, so vi is held 12 ns before each ramp.
+
+The `tune_check` block bench (benches/tune_check.py, benches/blocks.toml) runs the same ramp and settled points at code 3 (150 ns from the operating point, the last two 40 ns windows within 30 ppm), both under signoff. `signoff sim benches/blocks.toml tune_check --corner CORNER` at commit 42c64b9:
+
+| Corner | Mode | vi = 0.6 V | vi = 0.9 V | vi = 1.2 V |
+|---|---|---|---|---|
+| tt_27c_1v80 | high | +0.052 | -0.013 | -0.054 |
+| tt_27c_1v80 | low | +0.038 | +0.006 | -0.036 |
+| ss_125c_1v71 | high | +0.030 | -0.021 | -0.055 |
+| ss_125c_1v71 | low | +0.027 | +0.005 | -0.034 |
+| ff_m40c_1v89 | high | +0.044 | +0.026 | -0.011 |
+| ff_m40c_1v89 | low | +0.028 | +0.023 | -0.018 |
+
+Each cell is the ramp's reading less the settled frequency, in percent of it. The ramp agrees within 0.06% everywhere. Settled points must run under signoff's own ngspice settings (its `.spiceinit` sets `ngbehavior=hsa`): the same deck run without them reads 0.36 to 0.5% lower.
+
+### Gains, divider and blocks
+
+Kvp comes from one transient a mode at the anchor code of each channel, the serving code whose lock vi lies nearest vcm (the band search picks it). vp steps to vcm minus and plus 0.1 V and each level is held 20 ns. The varactor gates follow a vp step with a time constant of 9 to 15 ns (printed as kvp_tau_ns), so the settled frequency of each level is taken from an exponential fitted to four-cycle readings. At tt in the high mode this gives 223.1 MHz/V, against 225.4 MHz/V read after holding each level 100 ns. In the high mode the N = 31 anchor follows in the same transient, 18 ns after its code step.
+
+The divider is driven by a sine with the tank's swing and mid level at the search top (high mode, code 0, vi = vcm, the highest frequency the band search visits), at 1.05 times that frequency, through 50 ohm and the tank's wire. Every fb period must hold exactly 32 input cycles (project row divider_range, design review F4), and the mean delay from an input edge to the fb edge it causes is div_delay_s. At ss_125c_1v71 the converter takes 158 ps against 196 ps between the latch's edges at that drive, so the edge chain allows a stage 0.9 of its input spacing.
+
+### Loop rows
+
+For every code whose range holds a channel, model/loop.py takes the lock vi, the local Kvi (slope of the 0.05 V segment that holds it), the channel's Kvp, Ip at vcm scaled to the controller's trim of the mode (read from TRIM_HIGH and TRIM_LOW in rtl/spectrumpair_ctrl.sv), Ii at the lock vi and the corner's R, C2' and C_I. The bench prints bandwidth, crossover and margin for each code, and under the row names the bandwidth nearest either limit of 2 to 6 MHz (by ratio) and the least margin of each mode. The cold starts run logic_tb on the run's own file at N = 32, 16 and 31 (project row high31_cold_start). doc/model_fit.md has every fitted value, the loop at every serving code and the CPU of each stage at the three corners.
+
+A fault in a copy (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) leaves Ii at 31.8 uA on average, so bandwidth and margin still pass (5.57 MHz and 60.7 degrees at trim 2'b00 in a development run), but the model then needs DIV far late for cp_int to balance, the lock window never stays clear and the cold start ends in CAL_FAIL with reason no_lock. The fault names high_cold_start.
 
 `tests/cases/model_params_nominal.txt` is written by hand from the planned loop values and is only a fixture of the unit tests (tests/test_model_step.py, tests/test_model_cold_start.py, tests/test_noise_budget.py and the assertion test of tests/test_logic_bench.py), whose known answers were worked out on it. It is not a fit.
 
