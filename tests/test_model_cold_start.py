@@ -36,11 +36,12 @@ def test_nominal_cold_start_locks(nominal, label):
     assert nominal[f"{label}_lock_fail_reason"] == 0
 
 
-def test_short_tuning_fails(tmp_path):
+def test_short_tuning_reads_the_limit(tmp_path):
     scaled = tmp_path / "scaled.txt"
     model_bench.logic.write_case_params(NOMINAL, {"high": 0.8, "low": 0.8}, scaled)
-    with pytest.raises(model_bench.BenchError, match="cold start high: no lock within 30 us"):
-        model_bench.cold_start(tmp_path, scaled)
+    figures = dict(model_bench.cold_start(tmp_path, scaled))
+    assert figures["high_lock_us"] == 30.0
+    assert figures["high_lock_fail_reason"] != 0
 
 
 def test_missing_params_fails(tmp_path):
@@ -55,6 +56,13 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 
 
 # TESTBENCH OUTPUT
+def test_a_run_without_lock_reads_the_limit():
+    output = LOCKED.replace("misses = 0", "misses = 1").replace("lock_us = 14.4267\n", "").replace(
+        "fail_reason = 0", "fail_reason = 5")
+    assert model_bench.cold_start_figures("low", output) == [
+        ("low_lock_us", 30.0), ("low_lock_band", 3.0), ("low_lock_fail_reason", 5.0)]
+
+
 def test_figures_of_a_locked_run():
     assert model_bench.cold_start_figures("high31", LOCKED.replace("band = 3", "band = 4")) == [
         ("high31_lock_us", 14.4267), ("high31_lock_band", 4.0), ("high31_lock_fail_reason", 0.0)]
@@ -66,7 +74,6 @@ def test_figures_of_a_locked_run():
     (("band = 3", "band = x"), "no band"),
     (("fail_reason = 0\n", ""), "no fail_reason"),
     (("assertion_failures = 0", "assertion_failures = 2"), "2 assertion failures"),
-    (("misses = 0", "misses = 1"), "no lock within 30 us"),
     (("misses = 0\n", ""), "no single misses"),
     (("done\n", ""), "did not finish"),
 ])

@@ -155,7 +155,7 @@ The divider is driven by a sine with the tank's swing and mid level at the searc
 
 For every code whose range holds a channel, model/loop.py takes the lock vi, the local Kvi (slope of the 0.05 V segment that holds it), the channel's Kvp, Ip at vcm scaled to the controller's trim of the mode (read from TRIM_HIGH and TRIM_LOW in rtl/spectrumpair_ctrl.sv), Ii at the lock vi and the corner's R, C2' and C_I. The bench prints bandwidth, crossover and margin for each code, and under the row names the bandwidth nearest either limit of 2 to 6 MHz (by ratio) and the least margin of each mode. The cold starts run logic_tb on the run's own file at N = 32, 16 and 31 (project row high31_cold_start). doc/model_fit.md has every fitted value, the loop at every serving code and the CPU of each stage at the three corners.
 
-A fault in a copy (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) leaves Ii at 31.8 uA on average, so bandwidth and margin still pass (5.57 MHz and 60.7 degrees at trim 2'b00 in a development run), but the model then needs DIV far late for cp_int to balance, the lock window never stays clear and the cold start ends in CAL_FAIL with reason no_lock. The fault names high_cold_start.
+A fault in a copy (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) leaves Ii at 31.8 uA on average, so bandwidth and margin still pass (5.57 MHz and 60.7 degrees at trim 2'b00 in a development run), but the model then needs DIV far late for cp_int to balance, the lock window never stays clear and the cold start ends in CAL_FAIL with reason no_lock, printed as a lock time of 30 us. The fault names high_cold_start.
 
 `tests/cases/model_params_nominal.txt` is written by hand from the planned loop values and is only a fixture of the unit tests (tests/test_model_step.py, tests/test_model_cold_start.py, tests/test_noise_budget.py and the assertion test of tests/test_logic_bench.py), whose known answers were worked out on it. It is not a fit.
 
@@ -168,7 +168,7 @@ The testbenches are in benches/, so model/ holds only the models, model_params.s
 | step_tb | +params +mode +n +code +step_ps +tstop_ns +out | a header, then `ref_edge_s div_minus_ref_s` for every reference edge |
 | logic_tb | +params +ops | result lines of one logic case (below), then `lock_us`, `band`, `fail_reason`, `state` and `assertion_failures` |
 
-logic_tb prints `lock_us` (from the mark to the first rise of lock after it) only when lock rose after the mark. The register fields are read after the case's assertions are judged, so the reads never change a verdict. The model bench's cold start is logic_tb with an operations file that benches/model.py writes: NDIV, the mark, CTRL with enable and the mode, then `until lock 1 30` and `expect lock 1`. The bench fails the cold start on a missed expectation, a missing line, a vvp error or any assertion failure, and it prints `high_lock_us`, `low_lock_us` and `high31_lock_us` with their `_band` and `_fail_reason`. tests/test_model_cold_start.py runs it on the nominal file and on that file with the tuning scaled by 0.8, which must fail.
+logic_tb prints `lock_us` (from the mark to the first rise of lock after it) only when lock rose after the mark. The register fields are read after the case's assertions are judged, so the reads never change a verdict. The model bench's cold start is logic_tb with an operations file that benches/model.py writes: NDIV, the mark, CTRL with enable and the mode, then `until lock 1 30` and `expect lock 1`. A cold start that does not lock within 30 us prints its lock time as 30 us, so the row judges it. The bench fails the cold start on a missing line, a vvp error or any assertion failure, and it prints `high_lock_us`, `low_lock_us` and `high31_lock_us` with their `_band` and `_fail_reason`. tests/test_model_cold_start.py runs it on the nominal file and on that file with the tuning scaled by 0.8, which must fail.
 
 step_tb runs the loop models without the controller. The tank swings from time zero at the model's own lock state, the pumps are on, and the first DIV edge comes step_ps after the point where REF would lock it. The lock state follows from the tables. The static error e0 is where cp_int nets no charge per comparison, vp sits at vcm + R fref Q_prop(e0), and vi is where the tuning curve then gives N fref. Without charge tables and with matched pumps this is e0 = 0, vp = vcm and vi on the tuning curve at N fref. step_tb accepts a parameter file that tunes only some codes, as long as the one asked for is there.
 
