@@ -73,26 +73,31 @@ It prints the time from the enable write to lock, the state, the band and the LO
 
 ## Results
 
-Every figure is from the schematics with junction areas and estimated wire loads, and from the check run: `.ci/run` on a clean clone of commit 73934fd with an empty HOME, 17 minutes 11 seconds on 8 cores, SIGNOFF OPEN (every failed item is on the pending list). The earlier check runs of commits 7618ff6 and cf270ec printed the same transistor figures in 18 minutes 39 seconds and 24 minutes 7 seconds. The lock and cycles figures are the same to the printed digit as the development runs of the same decks named in doc/lock.md.
+Every figure is from the schematics with junction areas and estimated wire loads, and from the check run: `.ci/run` on a clean clone of commit a02870f with an empty HOME, 33 minutes 29 seconds on 8 cores. Its rows are the same as those of the commit after it, which changed only how the model bench prints a cold start that does not lock. The model rows show the worst corner and the range over the three.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner (largest DIV - REF over the last ten cycles, 4.80 GHz, from 300 ps and a 60 mV vi offset) | at most 100 ps | 16.85 ps | 20.15 ps | 14.32 ps | lock |
-| lock_vi_return (share of the 60 mV vi offset removed) | at least 50% | 72.5% | 75.0% | 71.8% | lock |
+| lock_typical, lock_every_corner (largest DIV - REF over the last ten cycles, 4.80 GHz, from 300 ps and a 60 mV vi offset) | at most 100 ps | 15.51 ps | 19.46 ps | 12.54 ps | lock |
+| lock_vi_return (share of the 60 mV vi offset removed) | at least 50% | 75.2% | 76.7% | 75.2% | lock |
 | high_cycle_count, low_cycle_count | 0 | 0, 0 | 0, 0 | 0, 0 | cycles |
-| high_correction, low_correction (loop's own, twin run's drift removed) | at least 10% | 59.3%, 38.2% | 23.3%, 15.5% | 86.3%, 54.3% | cycles |
-| power (whole analog deck, 4.80 GHz; row at tt) | at most 36 mW | 20.8 mW | (19.6 mW) | (21.7 mW) | cycles |
-| output_swing (4.80 GHz into 150 fF per side) | at least 0.8 Vppd | 1.28 | 1.35 | 1.16 | cycles |
-| high_mode_purity, low_mode_purity (unselected mode against the carrier) | at most -30 dBc | -85.8, -96.3 dBc | -74.1, -80.6 dBc | -83.3, -89.3 dBc | startup |
-| core_tail_headroom (smallest tail VDS - VDSAT) | at least 20 mV | 192 mV | 42.9 mV | 365 mV | startup |
-| silent_divider (fb edges with the tail off) | 0 | 0 | 0 | 0 | startup |
-| high_enable_settle, low_enable_settle (within 0.3% of settled after enable from rest, code 4) | at most 250 ns | 104.7, 94.2 ns | 96.7, 85.6 ns | 80.7, 72.5 ns | enable |
-| tank_mode_ratio, tank_wanted_gain, tank_unwanted_gain | at least 2.5, 2.0; at most 0.8 | 5.28, 2.54, 0.60 | 5.26, 2.08, 0.54 | 5.20, 2.80, 0.63 | tank |
-| pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | 4.91, 0.53 mV | 4.95, 0.45 mV | 5.38, 0.52 mV | cp_pulse |
-| logic_bench, logic_cases (controller RTL in the model on model/params_tt.txt) | 0 failed, at least 6 cases | 0 of 18 failed | | | logic |
-| logic_reset (outputs unknown after reset, Icarus) | 0 | 0 | | | logic |
+| high_correction, low_correction (loop's own, twin run's drift removed) | at least 10% | 66.0%, 40.3% | 43.9%, 27.0% | 83.8%, 49.3% | cycles |
+| power (whole analog deck, 4.80 GHz; row at tt) | at most 36 mW | 20.7 mW | | | cycles |
+| output_swing (4.80 GHz into 150 fF per side) | at least 0.8 Vppd | | | 1.16 (least) | cycles |
+| high_mode_purity, low_mode_purity | at most -30 dBc | | -74.1, -80.6 dBc (worst) | | startup |
+| core_tail_headroom | at least 20 mV | | 42.9 mV (least) | | startup |
+| high_enable_settle, low_enable_settle | at most 250 ns | 104.7, 94.2 ns (worst) | | | enable |
+| high/low_band_bottom, high/low_band_top | at most 4.62, 2.37; at least 4.83, 2.43 GHz | 4.294, 2.218; 5.085, 2.545 | 4.167, 2.132; 4.953, 2.454 | 4.461, 2.326; 5.259, 2.673 | model |
+| high_code_overlap, low_code_overlap | at least 0 MHz | 136.8, 55.1 | 111.4, 43.2 | 162.6, 73.2 | model |
+| high_bandwidth, low_bandwidth (worst serving code) | 2 to 6 MHz | 3.73, 3.69 | 3.24, 3.44 | 3.28, 3.76 | model |
+| high_phase_margin, low_phase_margin (least) | at least 50 deg | 62.2, 64.5 | 58.6, 61.3 | 65.9, 68.3 | model |
+| high/low_cold_start, high31_cold_start | at most 20 us | 14.43 us each | 14.43 us each | 14.43 us each | model |
+| high_jitter, low_jitter (estimate) | at most 1.5 ps | 1.334, 1.090 ps | | | model |
+| divider_range (periods off N = 32 at 1.05 times the search top) | 0 | 0 | 0 | 0 | model |
+| static_phase_error (16 mismatch samples) | at most 40 ps | | | 31.67 ps (worst of 48) | pump |
+| pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | | | 4.82, 0.52 mV (worst) | cp_pulse |
+| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0 of 18 failed, 0 unknown | | | logic |
 
-The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case.
+The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch) leaves cp_int unable to balance inside the lock window, so the cold start ends in CAL_FAIL (doc/model.md).
 
 The settle and spur benches ran in the earlier work on the oscillator before its enable repair; their figures are in the block notes with those runs and are not repeated here, because they are refitted before their rows leave `signoff/pending`. The lock transient of doc/lock_transient.png is the tt development run of the lock bench (scripts/plot_lock.py). The bench CPU times are in [doc/benches.md](doc/benches.md).
 
