@@ -600,7 +600,8 @@ def main():
         return 2
     runner = Runner(directory, header, netlist)
     failures = []
-    print(f"run: {run_label()}", flush=True)
+    label = run_label()
+    print(f"run: {label}", flush=True)
 
     # TUNING AND BAND ROWS
     try:
@@ -643,7 +644,7 @@ def main():
                   kvp_hz_per_v={mode: kvp[(mode, CHANNELS[mode][0][0])]["kvp"] for mode in CHANNELS},
                   startup_s={mode: extra[f"{mode}_startup_s"] for mode in CHANNELS}, **filter_values)
     params_path = Path(directory) / "model_params.txt"
-    params.write_params(params_path, values, tune, pumps["ip"], pumps["ii"], run_label(), runs=PARAMETER_RUNS)
+    params.write_params(params_path, values, tune, pumps["ip"], pumps["ii"], label, runs=PARAMETER_RUNS)
     values = params.read_params(params_path)
 
     # BLOCK FIGURES

@@ -1,7 +1,7 @@
 // Controller of the spectrumpair synthesizer: sequencer, band search, lock detection and registers.
 module spectrumpair_ctrl #(
-  parameter logic [1:0] TRIM_HIGH = 2'b01,  // cp_prop at 150 uA, loop near 3.5 MHz
-  parameter logic [1:0] TRIM_LOW  = 2'b10   // cp_prop at 230 uA, loop near 3.5 MHz
+  parameter logic [1:0] TRIM_HIGH = 2'b01,  // cp_prop at 155 uA (tt), loop near 3.5 MHz
+  parameter logic [1:0] TRIM_LOW  = 2'b10   // cp_prop at 243 uA (tt), loop near 3.5 MHz
 ) (
   input  logic       clk_ctl,
   input  logic       clk_cnt,

@@ -6,8 +6,6 @@ CONFIG=benches/crossings.toml
 OUT=${OUT:-build/crossings}
 CORNERS=${CORNERS:-"ss_m40c_1v71 ff_125c_1v71 ss_125c_1v71_rclow ff_m40c_1v89_rchigh"}
 BENCHES=${BENCHES:-"tank bias_start cp_current fe_out fe_pfd div_offset div_toggle div_ratio cp_pulse model"}
-TRIM_HIGH=1                     # cp_prop trim of each mode, as the controller sets it
-TRIM_LOW=2
 
 mkdir -p "$OUT"
 failed=0
@@ -32,28 +30,6 @@ for corner in $CORNERS; do
     cp "$out/spec/table.md" "$OUT/$bench.$corner.table.md"
   done
 
-  # LOOP AT THE CROSSING'S OWN GAINS
-  case " $BENCHES " in
-    *" model "*) ;;
-    *) continue ;;
-  esac
-  fitted="$OUT/sim/model.$corner/spec/model/$corner/model_params.txt"
-  if [ ! -s "$fitted" ]; then
-    echo "  no fitted parameters at $corner"
-    echo "$corner loop.run = failed" >> "$figures"
-    failed=1
-    continue
-  fi
-  for pair in "high $TRIM_HIGH" "low $TRIM_LOW"; do
-    set -- $pair
-    if ! python3 model/loop.py --params "$fitted" --trim "$2" > "$OUT/loop.$1.$corner.txt" 2>&1; then
-      echo "  model/loop.py failed at $corner, see $OUT/loop.$1.$corner.txt"
-      echo "$corner loop.run = failed" >> "$figures"
-      failed=1
-      continue
-    fi
-    grep "^$1_" "$OUT/loop.$1.$corner.txt" | sed "s/^/$corner loop_trim$2./" >> "$figures"
-  done
 done
 
 echo "figures in $OUT/figures.*.txt"

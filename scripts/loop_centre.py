@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from model import fit, loop, params  # noqa: E402
 
 CHANNELS = (("high", 32), ("high", 31), ("low", 16))
-TRIM = {"high": 1, "low": 2}    # TRIM_HIGH and TRIM_LOW of rtl/spectrumpair_ctrl.sv
+TRIM = loop.controller_trims()
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.M)
 
 # CELL CHANGE

@@ -157,7 +157,7 @@ The closed-loop cases are the logic bench's (benches/logic.py with the cases in 
 | Run | Figure | Result |
 |---|---|---|
 | `scripts/rtl_check.sh` | Verilator -Wall warnings | 0 |
-| `scripts/rtl_check.sh` | cells, of which flip-flops | 582, 143 |
+| `scripts/rtl_check.sh` | cells, of which flip-flops | 576, 144 (commit 8a558d5 and later, with TRIM_HIGH = 2'b01 and TRIM_LOW = 2'b10) |
 | `scripts/rtl_check.sh` | area (Yosys stat, tt library) | 6146 um2 |
 | `scripts/rtl_check.sh` | latches, unmapped cells | 0 |
 | logic_reset_tb | unknown outputs | 0 |

@@ -75,7 +75,7 @@ benches/crossings.toml holds four corners of kind models beside the signoff ones
 | ss_125c_1v71_rclow | ss | 125 C | 1.71 V | low |
 | ff_m40c_1v89_rchigh | ff | -40 C | 1.89 V | high |
 
-scripts/crossings.sh runs tank, bias_start, cp_current, fe_out, fe_pfd, div_offset, div_toggle, div_ratio, div_range, cp_pulse and the model bench once at each crossing, collects every printed figure in build/crossings/figures.CROSSING.txt, and evaluates model/loop.py on the model bench's fitted file with the trims above. It exits non-zero when any run fails. CORNERS and BENCHES in the environment narrow a run.
+scripts/crossings.sh runs tank, bias_start, cp_current, fe_out, fe_pfd, div_offset, div_toggle, div_ratio, cp_pulse and the model bench once at each crossing and collects every printed figure in build/crossings/figures.CROSSING.txt. The model bench prints the loop at the controller's trims itself. It exits non-zero when any run fails. CORNERS and BENCHES in the environment narrow a run.
 
 | Figure | ss_m40c_1v71 | ff_125c_1v71 | ss_125c_1v71_rclow | ff_m40c_1v89_rchigh |
 |---|---|---|---|---|

@@ -107,7 +107,7 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 
 ### Parameters at tt
 
-`model/params_tt.txt` is the parameter file that the model bench wrote at tt_27c_1v80 in `make model-fit` (its first line names the commit). `make model-fit` runs the bench at the three corners, replaces the file, plots its tuning curves into doc/tuning_tt.png (scripts/plot_tuning.py) and the noise budget's spectra into doc/phase_noise.png, and writes doc/model_fit.md from the three run folders. Each key's comment line names the deck of the run that measured it. The logic bench and the README's example run on this file.
+`model/params_tt.txt` is the parameter file that the model bench wrote at tt_27c_1v80 in `make model-fit` (its first line names the commit). `make model-fit` runs the bench at the three corners, replaces the file, plots its tuning curves into doc/tuning_tt.png (scripts/plot_tuning.py) and the noise budget's spectra into doc/phase_noise.png, and writes doc/model_fit.md from the three run folders. Each key's comment line names the deck of the run that measured it. The logic bench and the README's example run on this file. The present file and doc/model_fit.md come from `make model-fit` at commit af5a0c2 and name it af5a0c2-dirty. The bench took its label when it wrote the file, after the working tree had changed in documentation, signoff/pending and the model bench's cap, but in no bench, deck, model or cell. The bench now takes its label when the run starts.
 
 ## Model bench
 
