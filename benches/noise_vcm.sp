@@ -110,6 +110,5 @@ let zm = abs(z)/1e3
 let zp = 180*cph(z)/pi
 echo z_vp_3p5m_kohm = $&zm
 echo z_vp_3p5m_deg = $&zp
-rusage totcputime
 .endc
 .end
