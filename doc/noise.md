@@ -108,7 +108,7 @@ Both estimates meet the specification's 1.5 ps, and the stretch goal of 1.2 ps. 
 
 Before the filters, the same script without the pushes gave 5.97 ps at 4.80 GHz and 5.98 ps at 2.40 GHz (oscillator 5.94 and 5.95 ps, L(1 MHz) -72.9 and -78.9 dBc/Hz, of which control-node FM -72.9 and -78.9 dBc/Hz). The pushes raise the tail path by 3.07 in the high mode, so that estimate was low. The present script was not rerun on the old core.
 
-The largest source is now the filter resistor and vcm. The filter's Norton current is 14.9 pA/rtHz at 1 MHz against 1.29 pA/rtHz from R alone, so the noise of vcm over R sets the 0.61 ps. Computed from the spectra of this run, an RC of 200 kohm and 8 pF (corner 100 kHz) between vcm and the filter resistor would lower that part to 0.13 ps at 4.80 GHz, including the new resistor's own noise. The preset switch would keep the unfiltered vcm, and the mean proportional current (pump mismatch times the reset duty, about 0.2 uA) would shift vp by about 50 mV, which the integral path takes up. This is a change to loop_filter, which has not been made.
+The largest source is now the filter resistor and vcm. The filter's Norton current is 14.9 pA/rtHz at 1 MHz against 1.29 pA/rtHz from R alone, so the noise of vcm over R sets the 0.61 ps. Computed from the spectra of this run, an RC of 200 kohm and 8 pF (corner 100 kHz) between vcm and the filter resistor would lower that part to 0.13 ps at 4.80 GHz, including the new resistor's own noise. The preset switch would keep the unfiltered vcm, and the mean proportional current (pump mismatch times the reset duty, about 0.2 uA) would shift vp by about 50 mV, which the integral path takes up. This is a change to loop_filter, which has not been made. The split by device below shows where that noise comes from.
 
 ## Other corners
 
@@ -122,6 +122,55 @@ The script also ran at the two other corners with the same nominal file, on the 
 Before the filters, the script without the pushes gave 1.36 and 2.34 ps at ss_125c_1v71 and 8.75 and 9.73 ps at ff_m40c_1v89.
 
 At ss_125c_1v71 in the high mode the kick weights predict almost no tail shift, and the push is 74 times that prediction. This is why the script takes the tail path from the push itself and uses the kick weights for the tail only as a check.
+
+## Filter resistor and vcm by device
+
+`benches/noise_vcm.sp` (in benches/blocks.toml) holds vp at vcm and reads the noise current from vp through R into the bias cell, with each output of the bias cell loaded by a diode. ngspice's noise analysis gives every device's part, which the deck prints at 100 kHz, 1 MHz, 3 MHz and 10 MHz. It also prints the series impedance of R and vcm, with C2 taken out by a copy of the filter on an ideal vcm.
+
+At 1 MHz the beta multiplier's own noise, copied into the vcm branch by MV1, is 99.4% of the power. Most of it is the flicker of MN1 (W = 2 um, L = 1 um), which is 10.7 of MN1's 11.5 pA/rtHz. The vcm branch itself (MV1, R2 and MV2) and R each give about 1 pA/rtHz. The shares below weight each device's part of the filter current over frequency with the high-mode filter spectrum of the model run, so they add up to the filter's 66.3%.
+
+| Source | Current into vp at 1 MHz | Share of the high-mode jitter |
+|---|---|---|
+| MN1, core diode | 11.50 pA/rtHz | 36.8% |
+| MP2, core PMOS diode | 5.52 pA/rtHz | 10.6% |
+| MN2, core K = 4 device | 5.79 pA/rtHz | 9.8% |
+| MP1, core PMOS mirror | 3.65 pA/rtHz | 4.7% |
+| R1, core 5.5 kohm | 3.12 pA/rtHz | 3.6% |
+| MV1, vcm mirror | 0.96 pA/rtHz | 0.3% |
+| R2 and MV2, vcm load | 0.50 and 0.53 pA/rtHz | 0.2% |
+| filter R | 0.98 pA/rtHz | 0.4% |
+| total | 14.89 pA/rtHz | 66.3% |
+
+Runs: noise_vcm at commit 2d1927b (the same figures as at a725824), and the model bench at tt_27c_1v80 on commit 3e4bcdd (high_jitter_ps 1.334, low_jitter_ps 1.090, filter share 66.3% and 43.0%). The shares come from a scratch copy of the tt noise_vcm deck swept from 1 kHz to 100 MHz.
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| vcm (V) | 0.902 | 0.928 | 0.884 |
+| total at 100 kHz / 1 MHz / 3 MHz / 10 MHz (pA/rtHz) | 33.6 / 14.9 / 11.2 / 7.4 | 31.6 / 14.9 / 11.6 / 7.2 | 35.8 / 15.3 / 11.2 / 7.6 |
+| beta multiplier core at the same points | 33.5 / 14.8 / 11.1 / 7.2 | 31.5 / 14.8 / 11.5 / 7.1 | 35.7 / 15.2 / 11.1 / 7.5 |
+| vcm branch (MV1, R2, MV2) | 2.0 / 1.2 / 1.1 / 1.0 | 1.9 / 1.3 / 1.2 / 1.0 | 2.2 / 1.2 / 1.1 / 1.0 |
+| filter R | 0.98 / 0.98 / 0.98 / 1.03 | 1.03 / 1.04 / 1.04 / 1.11 | 0.94 / 0.94 / 0.94 / 0.97 |
+| MN1 alone at 1 MHz, of which flicker | 11.5, 10.7 | 11.0, 10.0 | 12.1, 11.5 |
+| R (kohm) | 10.00 | 11.97 | 8.36 |
+| R and vcm at 1 kHz (kohm) | 13.18 | 15.69 | 11.08 |
+| R and vcm at 3.5 MHz (kohm) | 13.08 - j0.57 | 15.48 - j0.85 | 11.03 - j0.38 |
+| vp node at 3.5 MHz, with C2 | 12.32 kohm, -19.9 deg | 14.01 kohm, -25.6 deg | 10.66 kohm, -15.1 deg |
+
+Run: `signoff sim benches/blocks.toml noise_vcm --corner CORNER`, commit 2d1927b, under 1 CPU-second a corner. vcm's noise is 15 times R's at 1 MHz at every corner. The vcm source resistance of about 3.2 kohm adds to R in the loop, and the model bench already fits R at 1 kHz with it (13.18 kohm at tt).
+
+### A low-pass on the gate of MV1
+
+Because the noise comes from the core and reaches vcm through the gate of MV1, we looked at an RC between p1 and that gate. No DC flows in it, so vp's DC shift from the mean proportional current stays that of the vcm source resistance (3.2 mV per uA at tt), and R at 1 kHz and at 3.5 MHz keeps its value. With R3 = 200 kohm (res_high_po_0p35, L = 220 um) and C2 = 8.8 pF to vdd (cap_mim_m3_1, two 50 x 50 um plates, 5000 um2, corner about 90 kHz), noise_vcm on a scratch netlist at tt gave the following.
+
+| Figure | Present cell | Gate low-pass |
+|---|---|---|
+| total at 100 kHz / 1 MHz / 3 MHz / 10 MHz (pA/rtHz) | 33.6 / 14.9 / 11.2 / 7.4 | 19.3 / 1.95 / 1.51 / 1.43 |
+| core at 1 MHz (pA/rtHz) | 14.8 | 0.97 |
+| R and vcm at 3.5 MHz (kohm) | 13.08 - j0.57 | 13.08 - j0.56 |
+
+Scaling the filter spectrum of the tt model run by the ratio of the two swept currents gives 0.80 ps in the high mode (filter part 1.09 to 0.19 ps, share 5.7%) and 0.83 ps in the low mode. This is a computed estimate, not a model bench run.
+
+The cell does not contain this filter yet, because it has no start-up that passes. C2 sits at vdd while en is low and must fall by 0.75 to 1.15 V, about 7 to 10 pC, when the cell starts. Two schemes with a 250 to 300 ns hold after en were tried and failed bias_start at ss_125c_1v71 (see the note "bias: vcm gate filter start-up"). The filter between vcm and the loop filter's resistor is worse. With 200 kohm and 8 pF the mean proportional current shifts vp by 200 mV per uA, the model bench's R at 1 kHz would read 213 kohm, and at 3.5 MHz the 8 pF adds -j5.7 kohm in series with R.
 
 ## Limits of the estimate
 
