@@ -29,7 +29,7 @@ clk_ctl, clk_cnt, out_of_window -> spectrumpair_ctrl (rtl/) -> band, mode, p, ex
 | cp_prop | up dn upb dnb vp ibias trim0 trim1 en vdd vss | proportional pump, reference 5/9 vdd over four copies of the filter resistor, 119 to 275 uA by trim (155 uA in the high mode, 243 uA in the low mode) |
 | cp_int | up dn upb dnb vi ibias en vdd vss | wide-swing integral pump, 60 uA |
 | loop_filter | vp vi vcm preset vdd vss | 10 kohm and 1.1 pF on vp, 20 pF on vi, preset switch |
-| bias | en ib_vco ib_divbuf ib_cmldiv ib_out ib_cpp ib_cpi vcm vdd vss | beta multiplier, 25 uA outputs, vcm 0.9 V |
+| bias | en ib_vco ib_divbuf ib_cmldiv ib_out ib_cpp ib_cpi vcm vdd vss | beta multiplier, 25 uA outputs, vcm 0.9 V with a low-pass on its mirror gate |
 
 Leaf cells are xschem schematics in `cells/`. `spice/vco.spice`, `spice/divider.spice` and `spice/synth.spice` are the hand-written levels above them, with the coil models of `spice/coils.spice` and estimated wire loads. Block notes: [doc/vco.md](doc/vco.md), [doc/divider.md](doc/divider.md), [doc/frontend.md](doc/frontend.md), [doc/pumps.md](doc/pumps.md), [doc/loop.md](doc/loop.md), [doc/lock.md](doc/lock.md), [doc/noise.md](doc/noise.md), [doc/controller.md](doc/controller.md), [doc/model.md](doc/model.md) with the fitted parameters in [doc/model_fit.md](doc/model_fit.md), and [doc/crossings.md](doc/crossings.md). The design review table is [doc/design_review.rst](doc/design_review.rst), and design failures are kept in `doc/failures/`.
 

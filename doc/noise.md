@@ -158,19 +158,56 @@ Runs: noise_vcm at commit 2d1927b (the same figures as at a725824), and the mode
 
 Run: `signoff sim benches/blocks.toml noise_vcm --corner CORNER`, commit 2d1927b, under 1 CPU-second a corner. vcm's noise is 15 times R's at 1 MHz at every corner. The vcm source resistance of about 3.2 kohm adds to R in the loop, and the model bench already fits R at 1 kHz with it (13.18 kohm at tt).
 
-### A low-pass on the gate of MV1
+### Low-pass on the gate of MV1
 
-Because the noise comes from the core and reaches vcm through the gate of MV1, we looked at an RC between p1 and that gate. No DC flows in it, so vp's DC shift from the mean proportional current stays that of the vcm source resistance (3.2 mV per uA at tt), and R at 1 kHz and at 3.5 MHz keeps its value. With R3 = 200 kohm (res_high_po_0p35, L = 220 um) and C2 = 8.8 pF to vdd (cap_mim_m3_1, two 50 x 50 um plates, 5000 um2, corner about 90 kHz), noise_vcm on a scratch netlist at tt gave the following.
+Because the noise comes from the core and reaches vcm through the gate of MV1, the bias cell now places an RC between p1 and that gate. R3 is 200 kohm (res_high_po_0p35, L = 220 um) and C2 is 8.8 pF to vdd (cap_mim_m3_1, two 50 x 50 um plates), a corner of about 90 kHz. C2 returns to vdd because MV1 is a PMOS, so a supply step does not move its VSG. No DC flows in R3, so the mean proportional current still shifts vp only through the vcm source resistance, 3.18 mV per uA at tt as before. R and vcm in series read 13.18 kohm at 1 kHz and 13.08 - j0.56 kohm at 3.5 MHz, against 13.08 - j0.57 kohm without the filter.
 
-| Figure | Present cell | Gate low-pass |
+The RC between vcm and the loop filter's resistor was not built. With 200 kohm and 8 pF the mean proportional current would shift vp by 200 mV per uA, the model bench would read R at 1 kHz as 213 kohm, and at 3.5 MHz the 8 pF would add -j5.7 kohm in series with R.
+
+C2 sits near vdd while en is low and must fall by about 1.2 V at enable, which p1 cannot supply without slowing every output. The cell therefore brings C2 up in two steps while MV1 runs from p1 through a transmission gate:
+
+- For about 120 ns after en rises, a diode of 12 mirror units on 1.9 kohm takes C2 to within about 50 mV of p1.
+- For about 200 ns after that, a replica of two mirror units (MR1 to MR5, fed from p1) sets C2 to the p1 level, and R3 is tied to p1.
+- MV1 then moves to C2 and the replica turns off.
+
+The replica's PMOS diode is 4% narrower than two mirror units, because its NMOS mirror and MR1 run at lower drain voltages than the core. At the end of the hold C2 is still 4 to 6 mV above p1, which R3 removes with a time constant of about 1.8 us. Every switch is a transmission gate. A PMOS alone with its body at vdd is nearly off at the p1 level (0.54 V), and in series with the gate it added 27.6 pA/rtHz at 100 kHz (see the note "bias: vcm gate filter start-up"). The gate switch that stays on (MG3 and MG4, W = 10 um) adds 0.24 pA/rtHz.
+
+| Figure | Before | After |
 |---|---|---|
-| total at 100 kHz / 1 MHz / 3 MHz / 10 MHz (pA/rtHz) | 33.6 / 14.9 / 11.2 / 7.4 | 19.3 / 1.95 / 1.51 / 1.43 |
-| core at 1 MHz (pA/rtHz) | 14.8 | 0.97 |
-| R and vcm at 3.5 MHz (kohm) | 13.08 - j0.57 | 13.08 - j0.56 |
+| noise into vp at 100 kHz / 1 MHz / 3 MHz / 10 MHz, tt (pA/rtHz) | 33.6 / 14.9 / 11.2 / 7.4 | 19.2 / 1.96 / 1.53 / 1.45 |
+| the same at ss_125c_1v71 | 31.6 / 14.9 / 11.6 / 7.2 | 15.0 / 1.89 / 1.62 / 1.54 |
+| the same at ff_m40c_1v89 | 35.8 / 15.3 / 11.2 / 7.6 | 24.1 / 2.18 / 1.50 / 1.39 |
+| core at 1 MHz, tt | 14.8 | 0.96 |
+| R3 at 1 MHz, tt | | 0.66 |
+| R and vcm at 3.5 MHz, tt (kohm) | 13.08 - j0.57 | 13.08 - j0.56 |
+| high_jitter_ps, tt | 1.334 | 0.797 |
+| low_jitter_ps, tt | 1.090 | 0.834 |
+| filter share of the high-mode jitter | 66.3% | 5.7% |
 
-Scaling the filter spectrum of the tt model run by the ratio of the two swept currents gives 0.80 ps in the high mode (filter part 1.09 to 0.19 ps, share 5.7%) and 0.83 ps in the low mode. This is a computed estimate, not a model bench run.
+Runs: noise_vcm at commits 2d1927b (before) and d92a64f (after), and the model bench at tt_27c_1v80 on commits 3e4bcdd (before, 11.3 CPU-minutes) and d92a64f (after, 14.2 CPU-minutes on a loaded machine). Every row of the model bench holds at tt in both runs, and the high-mode estimate now meets the 1.2 ps stretch goal. R at 1 kHz reads 13.18 kohm and the bandwidths 3.73 and 3.69 MHz in both runs.
 
-The cell does not contain this filter yet, because it has no start-up that passes. C2 sits at vdd while en is low and must fall by 0.75 to 1.15 V, about 7 to 10 pC, when the cell starts. Two schemes with a 250 to 300 ns hold after en were tried and failed bias_start at ss_125c_1v71 (see the note "bias: vcm gate filter start-up"). The filter between vcm and the loop filter's resistor is worse. With 200 kohm and 8 pF the mean proportional current shifts vp by 200 mV per uA, the model bench's R at 1 kHz would read 213 kohm, and at 3.5 MHz the 8 pF adds -j5.7 kohm in series with R.
+| Source (tt_27c_1v80) | High mode before | Share | High mode after | Share | Low mode after | Share |
+|---|---|---|---|---|---|---|
+| oscillator | 0.760 ps | 32.5% | 0.760 ps | 91.0% | 0.815 ps | 95.6% |
+| filter R and vcm | 1.087 ps | 66.3% | 0.190 ps | 5.7% | 0.136 ps | 2.7% |
+| pumps | 0.134 ps | 1.0% | 0.134 ps | 2.8% | 0.095 ps | 1.3% |
+| reference buffer and 50 ohm source | 0.047 ps | 0.1% | 0.047 ps | 0.4% | 0.047 ps | 0.3% |
+| divider and PFD | 0.032 ps | 0.1% | 0.032 ps | 0.2% | 0.033 ps | 0.2% |
+| total | 1.334 ps | | 0.797 ps | | 0.834 ps | |
+
+The oscillator is now the largest source in both modes.
+
+The start-up and the disabled pumps were run again on commit d92a64f, with `signoff sim benches/blocks.toml bias_start` (about 1 CPU-second) and `signoff sim signoff/spectrumpair.toml cp_pulse` (147, 155 and 178 CPU-seconds at tt, ss and ff). Both rows of cp_pulse hold at every corner.
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| bias_start, time to 90%, outputs / vcm (ns) | 55.8 / 64.6 | 87.6 / 93.3 | 22.5 / 39.9 |
+| bias_start, vcm at 1 us (V) | 0.896 | 0.924 | 0.876 |
+| bias_start, vdd current with en low (nA) | 0.74 | 14.3 | 0.19 |
+| cp_pulse, disabled, largest vp - vcm (mV) | 4.31 | 4.36 | 4.78 |
+| cp_pulse, disabled, largest vi - vcm (mV) | 0.42 | 0.91 | 0.27 |
+
+Before the filter these were 50 / 63, 82 / 92 and 22 / 39 ns, 0.902, 0.937 and 0.879 V, 0.054, 1.1 and 0.054 nA, and in cp_pulse 4.40 / 0.52, 4.49 / 0.45 and 4.82 / 0.51 mV (doc/pumps.md, commit a69d6ff). The outputs are 6 ns slower at tt and ss, because MR1 adds two mirror units to p1. vcm at 1 us is 3 to 13 mV below its settled value because of the replica's residual error, which also sets the larger vi deviation at ss. The added MIM is 6800 um2 (C2, and 1.8 pF each in C3 and C4 for the step timing).
 
 ## Limits of the estimate
 
