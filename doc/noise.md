@@ -164,7 +164,7 @@ Because the noise comes from the core and reaches vcm through the gate of MV1, t
 
 The RC between vcm and the loop filter's resistor was not built. With 200 kohm and 8 pF the mean proportional current would shift vp by 200 mV per uA, the model bench would read R at 1 kHz as 213 kohm, and at 3.5 MHz the 8 pF would add -j5.7 kohm in series with R.
 
-C2 sits near vdd while en is low and must fall by about 1.2 V at enable, which p1 cannot supply without slowing every output. The cell therefore brings C2 up in two steps while MV1 runs from p1 through a transmission gate:
+C2 sits near vdd while en is low and must fall by about 1.2 V at enable, which p1 cannot supply without slowing every output. The cell therefore charges C2 in two steps while MV1 runs from p1 through a transmission gate:
 
 - For about 120 ns after en rises, a diode of 12 mirror units on 1.9 kohm takes C2 to within about 50 mV of p1.
 - For about 200 ns after that, a replica of two mirror units (MR1 to MR5, fed from p1) sets C2 to the p1 level, and R3 is tied to p1.
