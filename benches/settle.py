@@ -13,26 +13,30 @@ ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from lock_settle import phase_errors, rising_edges, settled, tail_fit  # noqa: E402
+from loop import controller_trims, trim_scale  # noqa: E402
 from params import write_params  # noqa: E402
 
 FREF = 150e6
 PERIOD = 1 / FREF
 STEP_S = 300e-12
+SMALL_STEP_S = 20e-12
 PUMPS_AT = 2e-9
-STEP_CYCLE = 16
-SETTLE_CYCLES = 48
+LEAD_CYCLES = 32                # pump enable to the small step
+SMALL_CYCLES = 24               # small step to the large one
+SETTLE_CYCLES = 48              # after the large step
+BEFORE_LIMIT_S = 2e-12
 WINDOW_S = 100e-12
 KVP_STEP_V = 0.1
 # phase errors of the transfer run, ps, and reference cycles spent at each
 TRANSFER_LEVELS_PS = (0, -160, -80, -40, -20, -10, 10, 20, 40, 80, 160, 320)
-TRANSFER_CYCLES = 3
+TRANSFER_CYCLES = 2
 TRANSFER_LEAD = 9
 
-# n, mode bit, time step, length of a search run and of a fit run, and the Kvi and bank
-# step that guess the next vi and code of the search
+# n, mode bit, time step, length of every fit run, and the Kvi and bank step that guess
+# the next vi and code of the search
 MODES = {
-    "high": dict(n=32, high=1, step=4e-12, search=16e-9, fit=20e-9, kvi_guess=350e6, bank_step=0.017),
-    "low": dict(n=16, high=0, step=8e-12, search=20e-9, fit=26e-9, kvi_guess=130e6, bank_step=0.0125),
+    "high": dict(n=32, high=1, step=4e-12, length=16e-9, kvi_guess=350e6, bank_step=0.017),
+    "low": dict(n=16, high=0, step=8e-12, length=20e-9, kvi_guess=130e6, bank_step=0.0125),
 }
 KICK_S = 1.04e-9
 FIT_FROM = 5e-9
@@ -176,11 +180,11 @@ class Oscillator:
         self.runs = 0
         self.drift = 0.0
 
-    def run(self, code, vi, vp, length="fit", keep=False, measure=False):
-        """One transistor run with vi and vp held; length is "search" or "fit"."""
+    def run(self, code, vi, vp, searching=False, keep=False, measure=False):
+        """One transistor run with vi and vp held."""
         self.runs += 1
         name = f"fit_{self.mode}_{self.runs}"
-        stop = self.setting[length]
+        stop = self.setting["length"]
         bits = [(code >> bit) & 1 for bit in range(3)]
         text = render("settle_fit.sp", dict(self.context, high=self.setting["high"], b0=bits[0], b1=bits[1],
                                             b2=bits[2], vi=vi, vp=vp, measure=int(measure),
@@ -188,7 +192,7 @@ class Oscillator:
         figures = ngspice(name, text, expect=("vcm_v", "cvp_f", "cvi_f") if measure else ("vcm_v",))
         data = read_columns(f"{name}.txt", 6, rows=1000)
         figures["frequency"], remainder = frequency(data[:, 0], data[:, 1], FIT_FROM)
-        if length == "fit":
+        if not searching:
             self.drift = max(self.drift, abs(remainder))
         print(f"# {self.mode} code {code} vi {vi:.4f} V vp {vp:.4f} V: {figures['frequency'] / 1e9:.6f} GHz, "
               f"{remainder / 1e6:+.3f} MHz beyond the last reading")
@@ -201,7 +205,7 @@ class Oscillator:
         code = 4
         self.vcm = 0.9
         for _ in range(SEARCH_RUNS):
-            figures = self.run(code, self.vcm, self.vcm, length="search")[0]
+            figures = self.run(code, self.vcm, self.vcm, searching=True)[0]
             measured[code] = figures["frequency"]
             held[code] = self.vcm
             self.vcm = figures["vcm_v"]
@@ -288,9 +292,8 @@ class Oscillator:
 # SETTLING RUN
 def place_divider(osc, context, name):
     """Short pass with the pumps off: the phase offset that lines DIV up with REF, and the
-    time of the REF edge STEP_CYCLE cycles after PUMPS_AT."""
-    values = settle_values(osc, context, phase0=0.0, pumps_on=0, step_at=1.0, step_s=0.0,
-                           stop=PUMPS_AT + 1.5 * PERIOD, name=name)
+    time of the first REF edge after PUMPS_AT."""
+    values = settle_values(osc, context, phase0=0.0, pumps_on=0, stop=PUMPS_AT + 1.5 * PERIOD, name=name)
     ngspice(name, render("settle_loop.sp", values))
     data = read_columns(f"{name}.txt", 8, rows=100)
     time, ref, fb = data[:, 0], data[:, 1], data[:, 2]
@@ -305,43 +308,91 @@ def place_divider(osc, context, name):
     return float(-((osc.target * (ref_edge - fb_edge)) % n)), ref_edge
 
 
-def settle_values(osc, context, phase0, pumps_on, step_at, step_s, stop, name, vi_start=None):
+def settle_values(osc, context, phase0, pumps_on, stop, name, vi_start=None, small_at=1.0, step_at=1.0,
+                  small_s=0.0, step_s=0.0):
+    trim = osc.trim
     return dict(header=context["header"], netlist=context["netlist"], root=context["root"],
                 n=osc.setting["n"], f0=osc.target, kvp=osc.kvp, kvi=osc.kvi, vi0=osc.vi0, vp0=osc.vcm,
                 vi_start=osc.vi0 if vi_start is None else vi_start,
                 cvp=osc.cvp, cvi=osc.cvi, div_delay=osc.div_delay, phase0=phase0, pumps_at=PUMPS_AT,
-                pumps_on=pumps_on, step_at=step_at, step_s=step_s, step="1p", stop=stop,
-                tmax=context["tmax"], out=f"{name}.txt")
+                pumps_on=pumps_on, trim0=trim & 1, trim1=trim >> 1, small_at=small_at, small_s=small_s,
+                step_at=step_at, step_s=step_s, step="1p", stop=stop, tmax=context["tmax"], out=f"{name}.txt")
+
+
+def level(errors):
+    """Mean of the last two compared edges, one even and one odd, because the tspc_div2
+    on REF moves alternate edges by about 2 ps."""
+    errors = np.asarray(errors, float)
+    if len(errors) < 2 or not np.all(np.isfinite(errors[-2:])):
+        raise BenchError(f"{len(errors)} compared edges before a step, need two")
+    return float(errors[-2:].mean())
+
+
+def split_at_steps(ref_times, errors, small_at, step_at, small_s=SMALL_STEP_S, step_s=STEP_S):
+    """The compared edges before the small step, between the steps and after the large one,
+    each step checked against the jump it makes in DIV - REF."""
+    ref_times, errors = np.asarray(ref_times, float), np.asarray(errors, float)
+    windows = [ref_times < small_at, (ref_times >= small_at) & (ref_times < step_at), ref_times >= step_at]
+    lead, small, large = ((ref_times[keep], errors[keep]) for keep in windows)
+    if len(small[1]) < SMALL_CYCLES - 2 or len(large[1]) < SETTLE_CYCLES - 2:
+        raise BenchError(f"only {len(small[1])} and {len(large[1])} compared edges after the steps")
+    for before, after, size in ((lead[1], small[1], small_s), (small[1], large[1], step_s)):
+        jump = after[0] - level(before)
+        if abs(jump - size) > max(0.2 * size, 5e-12):
+            raise BenchError(f"a step moves DIV by {jump * 1e12:.1f} ps, not {size * 1e12:.0f} ps")
+    return lead, small, large
 
 
 def settling_run(osc, context, lock):
-    """The loop starts at its lock state from the transfer run, runs in lock from PUMPS_AT,
-    then DIV steps STEP_S late a quarter period before a REF edge."""
+    """The loop starts at its lock state from the transfer run with the pumps enabled at
+    PUMPS_AT. DIV steps SMALL_STEP_S late after LEAD_CYCLES and STEP_S late SMALL_CYCLES
+    later, each a quarter period before a REF edge."""
     mode = osc.mode
-    step_edge = osc.first_edge + STEP_CYCLE * PERIOD
-    step_at = step_edge - PERIOD / 4
+    small_edge = osc.first_edge + LEAD_CYCLES * PERIOD
+    step_edge = small_edge + SMALL_CYCLES * PERIOD
+    small_at, step_at = small_edge - PERIOD / 4, step_edge - PERIOD / 4
     name = f"settle_{mode}"
     values = settle_values(osc, context, phase0=osc.phase0 - osc.target * lock["error"], pumps_on=1,
-                           step_at=step_at, step_s=STEP_S, stop=step_edge + (SETTLE_CYCLES - 0.5) * PERIOD,
-                           name=name, vi_start=lock["vi"])
+                           stop=step_edge + (SETTLE_CYCLES - 0.5) * PERIOD, name=name, vi_start=lock["vi"],
+                           small_at=small_at, step_at=step_at, small_s=SMALL_STEP_S, step_s=STEP_S)
     ngspice(name, render("settle_loop.sp", values))
     data = read_columns(f"{name}.txt", 8, rows=1000)
     time, ref, fb, vi, vp, up, down, vcm = data.T
     vdd = context["vdd"]
     ref_times, errors = phase_errors(rising_edges(time, ref, vdd / 2), rising_edges(time, fb, vdd / 2), PERIOD)
-    before = errors[(ref_times < step_at) & (ref_times > step_at - 3 * PERIOD)]
-    stepped = ref_times >= step_at
-    ref_times, errors = ref_times[stepped], errors[stepped]
-    if len(before) == 0 or len(errors) < SETTLE_CYCLES - 2:
-        raise BenchError(f"{name}: only {len(errors)} compared edges after the step")
-    if abs(errors[0] - before[-1] - STEP_S) > 20e-12:
-        raise BenchError(f"{name}: the step moves DIV by {(errors[0] - before[-1]) * 1e12:.1f} ps, "
-                         f"not {STEP_S * 1e12:.0f} ps")
+    lead, small, large = split_at_steps(ref_times, errors, small_at, step_at)
     overlap = reset_overlap(time, up, down, vdd, time[-1] - 5 * PERIOD)
-    np.savetxt(f"{name}_phase.txt", np.column_stack([ref_times, errors]), header="ref_edge_s div_minus_ref_s")
+    for label, (times, window) in (("small", small), ("large", large)):
+        np.savetxt(f"{name}_{label}_phase.txt", np.column_stack([times, window]), header="ref_edge_s div_minus_ref_s")
     late = time > time[-1] - 10 * PERIOD
-    return dict(ref_times=ref_times, errors=errors, before=float(before[-1]), overlap=overlap,
-                vi_end=float(vi[late].mean()), vcm=float(vcm[late].mean()))
+    return dict(lead=lead, small=small, large=large, ref_times=large[0], errors=large[1],
+                small_before=level(lead[1]) - lock["error"], before=level(small[1]) - lock["error"],
+                overlap=overlap, vi_end=float(vi[late].mean()), vcm=float(vcm[late].mean()))
+
+
+def check_start(mode, distance, limit=BEFORE_LIMIT_S):
+    """A small step taken before the loop has settled would be judged against the wrong start."""
+    if not np.isfinite(distance) or abs(distance) > limit:
+        raise BenchError(f"{mode}: the loop was {distance * 1e12:+.2f} ps from its static error when the "
+                         f"small step came, more than {limit * 1e12:.0f} ps")
+
+
+def step_figures(times, errors, start):
+    """Time from the first edge after a step to the first crossing of start, the level
+    the loop held before the step, and the largest excursion beyond it after that crossing.
+    The crossing time is interpolated between edges. Without a crossing both are None."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    if len(errors) < 4 or len(times) != len(errors) or not np.all(np.isfinite(errors)):
+        raise BenchError(f"{len(errors)} finite edges after the step, need at least four")
+    offset = errors - start
+    if offset[0] <= 0:
+        raise BenchError(f"the first edge after the step is {offset[0] * 1e12:.1f} ps from the level before it")
+    crossed = np.flatnonzero(offset <= 0)
+    if not len(crossed):
+        return None, None
+    k = crossed[0]
+    crossing = times[k - 1] + (times[k] - times[k - 1]) * offset[k - 1] / (offset[k - 1] - offset[k])
+    return float(crossing - times[0]), float(offset[k:].min())
 
 
 def reset_overlap(time, up, down, vdd, start):
@@ -386,17 +437,16 @@ def cycle_charges(time, ref, fb, charge_p, charge_i, vdd, start):
 
 
 def transfer_table(rows, cycles=TRANSFER_CYCLES, spread_s=6e-12):
-    """Mean error and charges of the last cycles - 1 periods of every level; the first
-    period of a level is its settling time. Periods of one level must agree in error."""
+    """Mean error and charges over the periods of every level, one even and one odd.
+    Periods of one level must agree in error."""
     rows = np.asarray(rows, float)
     if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < cycles or len(rows) % cycles:
         raise BenchError(f"transfer run: {len(rows)} periods is not a whole number of levels")
     table = []
     for level in rows.reshape(-1, cycles, 3):
-        kept = level[1:]
-        if np.ptp(kept[:, 0]) > spread_s:
-            raise BenchError(f"transfer run: the error moves by {np.ptp(kept[:, 0]) * 1e12:.1f} ps within a level")
-        table.append(tuple(kept.mean(axis=0)))
+        if np.ptp(level[:, 0]) > spread_s:
+            raise BenchError(f"transfer run: the error moves by {np.ptp(level[:, 0]) * 1e12:.1f} ps within a level")
+        table.append(tuple(level.mean(axis=0)))
     table.sort()
     if np.any(np.diff([row[0] for row in table]) <= 0):
         raise BenchError("transfer run: two levels give the same phase error")
@@ -436,16 +486,17 @@ def zero_crossing(table):
 def lock_state(osc, table, r_ohm, span_s=20e-12):
     """From the transfer table: the static phase error at which cp_int nets no charge,
     cp_prop's net charge there, the vi that then holds the fitted oscillator on the channel
-    with vp off its rest level, and cp_int's charge slope near that error over its current."""
+    with vp off its rest level, and each pump's charge slope near that error (A)."""
     errors, charge_p, charge_i = np.array(table).T
     error = zero_crossing(list(zip(errors, charge_i)))
     prop = float(np.interp(error, errors, charge_p))
     near = np.abs(errors - error) <= span_s
     if near.sum() < 2:
         raise BenchError(f"fewer than two transfer levels within {span_s * 1e12:.0f} ps of the static error")
-    slope = np.polyfit(errors[near], charge_i[near], 1)[0]
+    slope_p = np.polyfit(errors[near], charge_p[near], 1)[0]
+    slope_i = np.polyfit(errors[near], charge_i[near], 1)[0]
     return dict(error=error, prop_charge=prop, vi=osc.vi0 - osc.kvp / osc.kvi * prop * FREF * r_ohm,
-                slope=float(slope))
+                slope=float(slope_i), slope_p=float(slope_p))
 
 
 def transfer(osc, context, vp, vi):
@@ -457,6 +508,7 @@ def transfer(osc, context, vp, vi):
     stop = first_edge + (len(TRANSFER_LEVELS_PS) * TRANSFER_CYCLES - 0.5) * PERIOD + 0.2e-9
     values = dict(header=context["header"], netlist=context["netlist"], root=context["root"],
                   n=osc.setting["n"], f0=osc.target, phase0=osc.phase0, div_delay=osc.div_delay, vp=vp, vi=vi,
+                  trim0=osc.trim & 1, trim1=osc.trim >> 1,
                   late=" ".join(f"{t:.6e} {level:.6g}" for t, level in late), step="1p", stop=stop,
                   tmax=context["tmax"], out=f"{name}.txt")
     ngspice(name, render("settle_transfer.sp", values))
@@ -502,6 +554,43 @@ def model_error_pct(model, run):
     return float(100 * np.sqrt(np.sum((model[:len(run)] - run) ** 2)) / norm)
 
 
+def file_tables(ip, qp, trim):
+    """cp_prop's table and excess charge at trim, as a file that holds one table at 2'b10.
+
+    The pump model scales that table and the excess charge by its own ratio for the trim,
+    so both are divided by the same ratio here and the model delivers what was measured."""
+    scale = trim_scale(trim)
+    return [(v, up / scale, down / scale) for v, up, down in ip], [(error, q / scale) for error, q in qp]
+
+
+STATIC_LINE = re.compile(r"static error (-?[\d.]+) ps")
+
+
+def run_step_tb(path, osc, step_s, count, out):
+    """step_tb from lock on the file at path; DIV - REF per edge from the step and the model's static error."""
+    if os.path.exists(out):
+        os.remove(out)
+    tstop_ns = (osc.startup + (count + 3) * PERIOD) * 1e9 + 50
+    command = ["vvp", "-n", "step_tb.vvp", f"+params={path}", f"+mode={osc.mode}", f"+n={osc.setting['n']}",
+               f"+code={osc.code}", f"+trim={osc.trim}", f"+step_ps={step_s * 1e12:.0f}", f"+tstop_ns={tstop_ns:.0f}",
+               f"+out={out}"]
+    simulated = subprocess.run(command, capture_output=True, text=True)
+    log = simulated.stdout + simulated.stderr
+    if simulated.returncode != 0:
+        raise BenchError(f"step_tb ({osc.mode}) failed: {log.strip()[-400:]}")
+    found = STATIC_LINE.search(log)
+    if not found:
+        raise BenchError(f"step_tb ({osc.mode}) printed no static error")
+    static = float(found.group(1)) * 1e-12
+    data = read_step_table(out)
+    if len(data) < count:
+        raise BenchError(f"step_tb ({osc.mode}) gives {len(data)} edges for the run's {count}")
+    if abs(data[0, 1] - static - step_s) > max(0.1 * step_s, 2e-12):
+        raise BenchError(f"step_tb ({osc.mode}) starts {(data[0, 1] - static) * 1e12:.1f} ps from its static "
+                         f"error, not at the {step_s * 1e12:.0f} ps step")
+    return data[:count, 0] - data[0, 0], data[:count, 1], static
+
+
 def model_step(oscillators, pumps, results):
     testbench = os.path.join(ROOT, "benches", "step_tb.sv")
     if not os.path.isfile(testbench):
@@ -513,51 +602,80 @@ def model_step(oscillators, pumps, results):
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
     tune = {(osc.mode, osc.code): sorted(osc.points) for osc in oscillators.values()}
-    errors = {}
+    figures = {}
     for mode, osc in oscillators.items():
+        run = results[mode]
         values = dict(fref_hz=FREF, vcm_v=pumps["vcm_v"], r_ohm=pumps["r_ohm"],
                       c2_f=pumps["c2_f"] + osc.cvp, cint_f=pumps["cint_f"] + osc.cvi,
-                      pfd_reset_s=results[mode]["overlap"], div_delay_s=osc.div_delay, window_s=WINDOW_S,
+                      pfd_reset_s=run["overlap"], div_delay_s=osc.div_delay, window_s=WINDOW_S,
                       kvp_hz_per_v={m: o.kvp for m, o in oscillators.items()},
                       startup_s={m: o.startup for m, o in oscillators.items()})
-        qp, qi = excess_charge(results[mode]["transfer"], values["pfd_reset_s"], pumps["ip"], pumps["ii"],
-                               osc.vcm, osc.vi0)
         path = f"model_params_{mode}.txt"
-        write_params(path, values, tune, pumps["ip"], pumps["ii"], "benches/settle.py", all_codes=False,
-                     charge=dict(qp=qp, qi=qi))
-        out = f"model_step_{mode}.txt"
-        if os.path.exists(out):
-            os.remove(out)
-        run = results[mode]
-        tstop_ns = (osc.startup + (len(run["errors"]) + 3) * PERIOD) * 1e9 + 50
-        command = ["vvp", "-n", "step_tb.vvp", f"+params={path}", f"+mode={mode}", f"+n={osc.setting['n']}",
-                   f"+code={osc.code}", f"+step_ps={STEP_S * 1e12:.0f}", f"+tstop_ns={tstop_ns:.0f}", f"+out={out}"]
-        simulated = subprocess.run(command, capture_output=True, text=True)
-        if simulated.returncode != 0:
-            raise BenchError(f"step_tb ({mode}) failed: {(simulated.stdout + simulated.stderr).strip()[-400:]}")
-        model = read_step_table(out)[:, 1]
-        if abs(model[0] - STEP_S) > 30e-12:
-            raise BenchError(f"step_tb ({mode}) starts at {model[0] * 1e12:.1f} ps, not at the step")
+        ip, qp = file_tables(pumps["ip"][osc.trim], run["charge"]["qp"][osc.trim], osc.trim)
+        write_params(path, values, tune, ip, pumps["ii"], "benches/settle.py", all_codes=False,
+                     charge=dict(qp=qp, qi=run["charge"]["qi"]))
+
+        # 300 PS STEP
         count = len(run["errors"])
-        errors[mode] = model_error_pct(model, run["errors"])
+        _, model, _ = run_step_tb(path, osc, STEP_S, count, f"model_step_{mode}.txt")
+        figures[mode] = model_error_pct(model, run["errors"])
         # the same with each response less its own mean over the last ten edges, for reading only
-        shifted = model[:count] - model[count - 10:count].mean()
-        errors[f"{mode}_without_offsets"] = model_error_pct(shifted, run["errors"] - run["errors"][-10:].mean())
-    return errors
+        shifted = model - model[-10:].mean()
+        figures[f"{mode}_without_offsets"] = model_error_pct(shifted, run["errors"] - run["errors"][-10:].mean())
+
+        # 20 PS STEP
+        times, errors = run["small"]
+        model_times, model, static = run_step_tb(path, osc, SMALL_STEP_S, len(errors), f"model_small_{mode}.txt")
+        figures[f"{mode}_small"] = model_error_pct(model, errors)
+        figures[f"{mode}_small_model_step"] = step_figures(model_times, model, static)
+    return figures
 
 
 # PUMPS AND FILTER
+def pump_table(label):
+    up = read_columns(f"pumps_{label}_up.txt", 2, rows=5)
+    down = read_columns(f"pumps_{label}_dn.txt", 2, rows=5)
+    if up.shape != down.shape or not np.allclose(up[:, 0], down[:, 0]) or np.any(up[:, 1] <= 0) \
+            or np.any(down[:, 1] <= 0):
+        raise BenchError(f"{label}: up and down sweeps disagree or a current is not positive")
+    return [(float(v), float(i_up), float(i_down)) for v, i_up, i_down in zip(up[:, 0], up[:, 1], down[:, 1])]
+
+
 def pumps_and_filter(context):
+    """Filter values, the cp_int table and a cp_prop table for every trim, keyed by trim."""
     figures = ngspice("pumps", render("settle_pumps.sp", dict(context, out="pumps")),
                       expect=("vcm_v", "r_ohm", "vcm_ohm", "c2_f", "cint_f"))
-    tables = {}
-    for label in ("ip", "ii"):
-        up = read_columns(f"pumps_{label}_up.txt", 2, rows=5)
-        down = read_columns(f"pumps_{label}_dn.txt", 2, rows=5)
-        if not np.allclose(up[:, 0], down[:, 0]) or np.any(up[:, 1] <= 0) or np.any(down[:, 1] <= 0):
-            raise BenchError(f"{label}: up and down sweeps disagree or a current is not positive")
-        tables[label] = [(float(v), float(i_up), float(i_down)) for v, i_up, i_down in zip(up[:, 0], up[:, 1], down[:, 1])]
-    return dict(figures, **tables)
+    return dict(figures, ii=pump_table("ii"), ip={trim: pump_table(f"ip{trim}") for trim in range(4)})
+
+
+def print_tail(mode, run):
+    errors, times = run["errors"], run["ref_times"]
+    tail = times >= times[0] + (times[-1] - times[0]) / 2
+    tau, final, rms = tail_fit(times[tail], errors[tail])
+    last, before = np.abs(errors[-10:]).mean(), np.abs(errors[-20:-10]).mean()
+    state = "still falling" if last < 0.9 * before else "no longer falling"
+    print(f"# {mode}: mean |error| {before * 1e12:.1f} ps, then {last * 1e12:.1f} ps over the last "
+          f"ten cycles ({state})")
+    # a tail that is already flat drives the fitted time constant to an end of its search range
+    if 11e-9 < tau < 19e-6:
+        print(f"{mode}_tail_tau_ns = {tau * 1e9:.1f}")
+        print(f"{mode}_converged_error_ps = {final * 1e12:.2f}")
+        print(f"# {mode}: second half of the record decays with {tau * 1e9:.0f} ns toward "
+              f"{final * 1e12:.1f} ps ({rms * 1e12:.1f} ps rms about the fit)")
+    else:
+        spread = np.ptp(errors[tail])
+        print(f"{mode}_tail_spread_ps = {spread * 1e12:.2f}")
+        print(f"# {mode}: no decaying tail in the second half of the record, which stays within "
+              f"{spread * 1e12:.1f} ps about {errors[tail].mean() * 1e12:.1f} ps")
+
+
+def print_step_figures(label, figures):
+    crossing, overshoot = figures
+    if crossing is None:
+        print(f"# {label}: no crossing of the level before the step within the window")
+        return
+    print(f"{label}_crossing_ns = {crossing * 1e9:.1f}")
+    print(f"{label}_overshoot_ps = {overshoot * 1e12:.2f}")
 
 
 def main():
@@ -567,78 +685,90 @@ def main():
     supply = os.environ.get("SIGNOFF_VDD")
     if not (folder and header and netlist and supply):
         raise SystemExit("settle: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    trims = controller_trims()
     os.chdir(folder)
     vdd = float(supply)
     context = dict(header=header, netlist=netlist, root=ROOT, vdd=vdd, tmax="20p")
+    stages = dict(fit=0.0, pumps=0.0, transfer=0.0, settle=0.0, model=0.0)
+
+    def stage(name, mark):
+        stages[name] += cpu_seconds() - mark
+        return cpu_seconds()
 
     try:
+        # FIT
+        mark = cpu_seconds()
         oscillators = {}
         results = {}
         for mode in MODES:
             osc = Oscillator(mode, context).fit()
+            osc.trim = trims[mode]
             oscillators[mode] = osc
             print(f"{mode}_code = {osc.code}")
+            print(f"{mode}_trim = {osc.trim}")
             print(f"{mode}_vi0_v = {osc.vi0:.4f}")
             print(f"{mode}_kvi_mhz_per_v = {osc.kvi / 1e6:.1f}")
             print(f"{mode}_kvp_mhz_per_v = {osc.kvp / 1e6:.1f}")
             print(f"{mode}_div_delay_ps = {osc.div_delay * 1e12:.1f}")
             print(f"{mode}_fit_drift_mhz = {osc.drift / 1e6:.3f}")
             print(f"{mode}_fit_runs = {osc.runs}")
-        fit_cpu = cpu_seconds()
+        mark = stage("fit", mark)
 
         pumps = pumps_and_filter(context)
+        mark = stage("pumps", mark)
         for mode, osc in oscillators.items():
+            # TRANSFER AND LOCK STATE
             osc.phase0, osc.first_edge = place_divider(osc, context, f"place_{mode}")
             table = transfer(osc, context, osc.vcm, osc.vi0)
             lock = lock_state(osc, table, pumps["r_ohm"])
+            ip_up = pump_current(pumps["ip"][osc.trim], osc.vcm)[0]
             ii_up = pump_current(pumps["ii"], osc.vi0)[0]
             print(f"{mode}_static_error_ps = {lock['error'] * 1e12:.2f}")
             print(f"{mode}_prop_charge_fc = {lock['prop_charge'] * 1e15:.2f}")
             print(f"{mode}_charge_gain = {lock['slope'] / ii_up:.3f}")
+            print(f"{mode}_prop_charge_gain = {lock['slope_p'] / ip_up:.3f}")
+            print(f"{mode}_prop_ua = {ip_up * 1e6:.1f}")
             print(f"{mode}_vi_start_v = {lock['vi']:.4f}")
+            mark = stage("transfer", mark)
+
+            # SETTLING RUN
             run = settling_run(osc, context, lock)
-            run["transfer"] = table
+            mark = stage("settle", mark)
+            qp, qi = excess_charge(table, run["overlap"], pumps["ip"][osc.trim], pumps["ii"], osc.vcm, osc.vi0)
+            run.update(transfer=table, charge=dict(qp={osc.trim: qp}, qi=qi), static_error=lock["error"],
+                       slope_p={osc.trim: lock["slope_p"]}, slope_i=lock["slope"])
             results[mode] = run
-            errors, times = run["errors"], run["ref_times"]
-            tail = times >= times[0] + (times[-1] - times[0]) / 2
-            tau, final, rms = tail_fit(times[tail], errors[tail])
-            last, before = np.abs(errors[-10:]).mean(), np.abs(errors[-20:-10]).mean()
-            print(f"{mode}_before_step_ps = {run['before'] * 1e12:.1f}")
+            errors = run["errors"]
+            print(f"{mode}_small_before_step_ps = {run['small_before'] * 1e12:.2f}")
+            check_start(mode, run["small_before"])
+            print(f"{mode}_before_step_ps = {run['before'] * 1e12:.2f}")
             print(f"{mode}_initial_ps = {errors[0] * 1e12:.1f}")
             print(f"{mode}_settled_ps = {settled(errors) * 1e12:.2f}")
             print(f"{mode}_reset_overlap_ps = {run['overlap'] * 1e12:.1f}")
             print(f"{mode}_vi_end_from_vi0_mv = {(run['vi_end'] - osc.vi0) * 1e3:.2f}")
-            state = "still falling" if last < 0.9 * before else "no longer falling"
-            print(f"# {mode}: mean |error| {before * 1e12:.1f} ps, then {last * 1e12:.1f} ps over the last "
-                  f"ten cycles ({state})")
-            # a tail that is already flat drives the fitted time constant to an end of its search range
-            if 11e-9 < tau < 19e-6:
-                print(f"{mode}_tail_tau_ns = {tau * 1e9:.1f}")
-                print(f"{mode}_converged_error_ps = {final * 1e12:.2f}")
-                print(f"# {mode}: second half of the record decays with {tau * 1e9:.0f} ns toward "
-                      f"{final * 1e12:.1f} ps ({rms * 1e12:.1f} ps rms about the fit)")
-            else:
-                spread = np.ptp(errors[tail])
-                print(f"{mode}_tail_spread_ps = {spread * 1e12:.2f}")
-                print(f"# {mode}: no decaying tail in the second half of the record, which stays within "
-                      f"{spread * 1e12:.1f} ps about {errors[tail].mean() * 1e12:.1f} ps")
-        loop_cpu = cpu_seconds() - fit_cpu
+            print_step_figures(f"{mode}_small", step_figures(*run["small"], level(run["lead"][1])))
+            print_tail(mode, run)
 
         print(f"r_with_vcm_kohm = {pumps['r_ohm'] / 1e3:.3f}")
         print(f"vcm_source_kohm = {pumps['vcm_ohm'] / 1e3:.3f}")
         print(f"c2_pf = {pumps['c2_f'] * 1e12:.4f}")
         print(f"cint_pf = {pumps['cint_f'] * 1e12:.3f}")
-        errors = model_step(oscillators, pumps, results)
+
+        # MODEL
+        figures = model_step(oscillators, pumps, results)
+        mark = stage("model", mark)
         for mode in oscillators:
-            print(f"{mode}_model_error_pct = {errors[mode]:.2f}")
-            print(f"{mode}_model_error_without_offsets_pct = {errors[mode + '_without_offsets']:.2f}")
+            print(f"{mode}_model_error_pct = {figures[mode]:.2f}")
+            print(f"{mode}_model_error_without_offsets_pct = {figures[mode + '_without_offsets']:.2f}")
+            print(f"{mode}_small_step_error_pct = {figures[mode + '_small']:.2f}")
+            print_step_figures(f"{mode}_small_model", figures[mode + "_small_model_step"])
     except BenchError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
     finally:
+        for name, seconds in stages.items():
+            print(f"{name}_cpu_s = {seconds:.1f}")
         print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"fit_cpu_s = {fit_cpu:.1f}")
-    print(f"loop_cpu_s = {loop_cpu:.1f}")
     return 0
 
 

@@ -5,7 +5,8 @@
 .include @root@/spice/behavioural.spice
 .param n=@n@ f0=@f0@ kvp=@kvp@ kvi=@kvi@ vi0=@vi0@ vp0=@vp0@ cvp=@cvp@ cvi=@cvi@ vi_start=@vi_start@
 .param div_delay=@div_delay@ phase0=@phase0@
-.param fref=150e6 ref_delay=1n pumps_at=@pumps_at@ pumps_on=@pumps_on@ step_at=@step_at@ step_s=@step_s@
+.param fref=150e6 ref_delay=1n pumps_at=@pumps_at@ pumps_on=@pumps_on@ trim0=@trim0@ trim1=@trim1@
+.param small_at=@small_at@ small_s=@small_s@ step_at=@step_at@ step_s=@step_s@
 
 vdd vdd 0 {vdd}
 
@@ -18,12 +19,12 @@ cpad ref_in 0 200f
 xref ref_in ref vdd 0 ref_buffer
 xdiv_ctl ref clk_ctl vdd vdd 0 tspc_div2
 
-* CONTROLS: trim 2'b10, preset released
+* CONTROLS: cp_prop at the controller's trim for the mode, preset released
 * The pumps are enabled just after the first REF and DIV edges have reset the
 * PFD. DIV and vi start at the lock state of the transfer run.
 ven en 0 {vdd}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 {vdd*trim0}
+vtrim1 trim1 0 {vdd*trim1}
 vpreset preset 0 0
 vpump en_pump 0 pwl(0 0 {pumps_at} 0 {pumps_at+100p} {vdd*pumps_on})
 
@@ -48,8 +49,9 @@ xload_out ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.
 vvp_rest vp_rest 0 {vp0}
 xosc vp vi vp_rest phase out_p out_n vdd 0 osc_behav f0={f0} kvp={kvp} kvi={kvi} vi0={vi0}
 + phase0={phase0} cvp={cvp} cvi={cvi}
-* The phase step moves DIV step_s later, ramped over 100 ps while DIV is low.
-bstep phase_div 0 V = v(phase) - {f0*step_s}*min(max((time - {step_at})/100p, 0), 1)
+* Each phase step moves DIV later (small_s, then step_s), ramped over 100 ps while DIV is low.
+bstep phase_div 0 V = v(phase) - {f0*small_s}*min(max((time - {small_at})/100p, 0), 1)
++ - {f0*step_s}*min(max((time - {step_at})/100p, 0), 1)
 xdiv phase_div fb_source vdd 0 div_behav n={n} delay={div_delay} fosc={f0}
 * output resistance of the divider's last flop
 rdiv fb_source fb 2k

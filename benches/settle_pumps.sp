@@ -2,7 +2,7 @@
 .option num_threads=1
 .include @header@
 .include @netlist@
-.param pu=0 pd=0
+.param pu=0 pd=0 t0=0 t1=1
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -10,8 +10,8 @@ vup up 0 {vdd*pu}
 vupb upb 0 {vdd*(1-pu)}
 vdn dn 0 {vdd*pd}
 vdnb dnb 0 {vdd*(1-pd)}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 {vdd*t0}
+vtrim1 trim1 0 {vdd*t1}
 
 * BIAS
 xbias en ib_vco ib_divbuf ib_cmldiv ib_out ib_cpp ib_cpi vcm vdd 0 bias
@@ -53,22 +53,66 @@ ac lin 1 1e6 1e6
 let cint_f = 1/(2*pi*1e6*abs(imag(v(fvi))))
 echo cint_f = $&cint_f
 
+* INTEGRAL PUMP
+alterparam pu=1
+alterparam pd=0
+reset
+dc vvi 0.5 1.3 0.1
+wrdata @out@_ii_up.txt i(vvi)
+alterparam pu=0
+alterparam pd=1
+reset
+dc vvi 0.5 1.3 0.1
+wrdata @out@_ii_dn.txt -i(vvi)
+
+* PROPORTIONAL PUMP AT EVERY TRIM
+alterparam t0=0
+alterparam t1=0
 alterparam pu=1
 alterparam pd=0
 reset
 dc vvp 0.6 1.2 0.1
-wrdata @out@_ip_up.txt i(vvp)
-reset
-dc vvi 0.5 1.3 0.1
-wrdata @out@_ii_up.txt i(vvi)
-
+wrdata @out@_ip0_up.txt i(vvp)
 alterparam pu=0
 alterparam pd=1
 reset
 dc vvp 0.6 1.2 0.1
-wrdata @out@_ip_dn.txt -i(vvp)
+wrdata @out@_ip0_dn.txt -i(vvp)
+alterparam t0=1
+alterparam t1=0
+alterparam pu=1
+alterparam pd=0
 reset
-dc vvi 0.5 1.3 0.1
-wrdata @out@_ii_dn.txt -i(vvi)
+dc vvp 0.6 1.2 0.1
+wrdata @out@_ip1_up.txt i(vvp)
+alterparam pu=0
+alterparam pd=1
+reset
+dc vvp 0.6 1.2 0.1
+wrdata @out@_ip1_dn.txt -i(vvp)
+alterparam t0=0
+alterparam t1=1
+alterparam pu=1
+alterparam pd=0
+reset
+dc vvp 0.6 1.2 0.1
+wrdata @out@_ip2_up.txt i(vvp)
+alterparam pu=0
+alterparam pd=1
+reset
+dc vvp 0.6 1.2 0.1
+wrdata @out@_ip2_dn.txt -i(vvp)
+alterparam t0=1
+alterparam t1=1
+alterparam pu=1
+alterparam pd=0
+reset
+dc vvp 0.6 1.2 0.1
+wrdata @out@_ip3_up.txt i(vvp)
+alterparam pu=0
+alterparam pd=1
+reset
+dc vvp 0.6 1.2 0.1
+wrdata @out@_ip3_dn.txt -i(vvp)
 .endc
 .end

@@ -4,7 +4,7 @@
 .include @netlist@
 .include @root@/spice/behavioural.spice
 .param n=@n@ f0=@f0@ phase0=@phase0@ div_delay=@div_delay@ vp_hold=@vp@ vi_hold=@vi@
-.param fref=150e6 ref_delay=1n
+.param fref=150e6 ref_delay=1n trim0=@trim0@ trim1=@trim1@
 
 vdd vdd 0 {vdd}
 
@@ -16,10 +16,10 @@ cpad ref_in 0 200f
 xref ref_in ref vdd 0 ref_buffer
 xdiv_ctl ref clk_ctl vdd vdd 0 tspc_div2
 
-* CONTROLS: trim 2'b10, pumps on from the operating point
+* CONTROLS: cp_prop at the mode's trim, pumps on from the operating point
 ven en 0 {vdd}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 {vdd*trim0}
+vtrim1 trim1 0 {vdd*trim1}
 
 * PHASE DETECTOR, WINDOW AND PUMPS
 xpfd ref fb up dn upb dnb vdd 0 pfd

@@ -6,6 +6,7 @@ module step_tb;
   // SETTINGS
   string out_path, mode_name;
   int n = 32, code = 3;
+  logic [1:0] trim = 2'b10;      // cp_prop trim in use
   real step_ps = 300, tstop_ns = 2000;
   logic mode;
 
@@ -22,7 +23,7 @@ module step_tb;
   pfd_model pfd (.ref_clk(ref_clk), .div_clk(fb), .up(up), .dn(dn), .error_s(error_s), .comparisons(comparisons));
 
   charge_pump_model #(.INTEGRAL(0)) cp_prop (
-    .up(up), .dn(dn), .en(en_pump), .trim(2'b10), .v_out(vp),
+    .up(up), .dn(dn), .en(en_pump), .trim(trim), .v_out(vp),
     .error_s(error_s), .comparisons(comparisons), .current(i_prop), .charge(q_prop));
 
   charge_pump_model #(.INTEGRAL(1)) cp_int (
@@ -67,12 +68,13 @@ module step_tb;
   endtask
 
   // STATIC ERROR
-  // Net charge of one comparison at trim 2'b10, as the PFD and pump models deliver it.
+  // Net charge of one comparison at the trim in use, as the PFD and pump models deliver it.
   function automatic real net_charge(input bit integral, input real error, input real v);
     real width = params.pfd_reset_s;
-    return params.pump_lookup(integral, 0, v) * ((error > 0 ? error : 0.0) + width)
-           - params.pump_lookup(integral, 1, v) * ((error < 0 ? -error : 0.0) + width)
-           + params.excess_charge(integral, error);
+    real scale = integral ? 1.0 : cp_prop.trim_scale(trim);
+    return scale * (params.pump_lookup(integral, 0, v) * ((error > 0 ? error : 0.0) + width)
+                    - params.pump_lookup(integral, 1, v) * ((error < 0 ? -error : 0.0) + width)
+                    + params.excess_charge(integral, error));
   endfunction
 
   function automatic real zero_charge_error(input real vi_at);
@@ -100,6 +102,7 @@ module step_tb;
 
   initial begin
     real vi_lock, vp_lock, error_lock, f_target, first_ref, period;
+    int trim_code = 2;
 
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "step_tb: +out=PATH is required");
     if (!$value$plusargs("mode=%s", mode_name)) mode_name = "high";
@@ -108,10 +111,13 @@ module step_tb;
     else $fatal(1, "step_tb: +mode must be high or low, not %s", mode_name);
     void'($value$plusargs("n=%d", n));
     void'($value$plusargs("code=%d", code));
+    void'($value$plusargs("trim=%d", trim_code));
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("tstop_ns=%f", tstop_ns));
     if (n < 16 || n > 63) $fatal(1, "step_tb: +n=%0d is outside 16 to 63", n);
     if (code < 0 || code > 7) $fatal(1, "step_tb: +code=%0d is outside 0 to 7", code);
+    if (trim_code < 0 || trim_code > 3) $fatal(1, "step_tb: +trim=%0d is outside 0 to 3", trim_code);
+    trim = 2'(trim_code);
     {ext, p} = n < 32 ? {1'b1, 5'(n - 16)} : {1'b0, 5'(n - 32)};
 
     wait (params.ready);
@@ -136,8 +142,8 @@ module step_tb;
     period = 1e12 / params.fref_hz;
     first_ref = (n - 0.5) * 1e12 / f_target + params.div_delay_s * 1e12 - step_ps - error_lock * 1e12;
     if (first_ref < 0) $fatal(1, "step_tb: +step_ps=%0.1f is too large", step_ps);
-    $display("step_tb: %s mode, N = %0d, code %0d, vi %0.6f V, vp %0.6f V, static error %0.2f ps, step %0.1f ps",
-             mode_name, n, code, vi_lock, vp_lock, error_lock * 1e12, step_ps);
+    $display("step_tb: %s mode, N = %0d, code %0d, trim %0d, vi %0.6f V, vp %0.6f V, static error %0.2f ps, step %0.1f ps",
+             mode_name, n, code, trim, vi_lock, vp_lock, error_lock * 1e12, step_ps);
 
     en = 1;
     en_vco = 1;

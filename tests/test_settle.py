@@ -175,7 +175,7 @@ class FakeOscillator(settle.Oscillator):
         self.table = table
         self.vcm = 0.9
 
-    def run(self, code, vi, vp, length="fit", keep=False, measure=False):
+    def run(self, code, vi, vp, searching=False, keep=False, measure=False):
         self.runs += 1
         return {"frequency": self.table[code], "vcm_v": 0.9}, None
 
@@ -219,7 +219,7 @@ class FakeTuning(settle.Oscillator):
         self.vcm = vcm
         self.code = 2
 
-    def run(self, code, vi, vp, length="fit", keep=False, measure=False):
+    def run(self, code, vi, vp, searching=False, keep=False, measure=False):
         self.runs += 1
         return {"frequency": self.curve(vi), "vcm_v": self.vcm}, None
 
@@ -289,26 +289,24 @@ def test_cycle_charges_without_div_fails():
         settle.cycle_charges(time, square(time, 1e-9), np.zeros_like(time), time, time, 1.8, 0)
 
 
-def test_transfer_table_keeps_the_settled_periods_of_each_level():
-    rows = [(99e-12, 9e-15, 9e-15), (20e-12, 2e-15, 1e-15), (22e-12, 4e-15, 3e-15),
-            (99e-12, 9e-15, 9e-15), (-10e-12, -1e-15, -2e-15), (-12e-12, -3e-15, -4e-15)]
-    table = settle.transfer_table(rows, cycles=3)
+def test_transfer_table_averages_the_periods_of_each_level():
+    rows = [(20e-12, 2e-15, 1e-15), (22e-12, 4e-15, 3e-15), (-10e-12, -1e-15, -2e-15), (-12e-12, -3e-15, -4e-15)]
+    table = settle.transfer_table(rows, cycles=2)
     assert table[0] == pytest.approx((-11e-12, -2e-15, -3e-15))
     assert table[1] == pytest.approx((21e-12, 3e-15, 2e-15))
 
 
 @pytest.mark.parametrize("case", ["spread", "partial", "repeated"])
 def test_bad_transfer_table_fails(case):
-    rows = [(0, 0, 0), (20e-12, 2e-15, 1e-15), (22e-12, 4e-15, 3e-15),
-            (0, 0, 0), (-10e-12, -1e-15, -2e-15), (-12e-12, -3e-15, -4e-15)]
+    rows = [(20e-12, 2e-15, 1e-15), (22e-12, 4e-15, 3e-15), (-10e-12, -1e-15, -2e-15), (-12e-12, -3e-15, -4e-15)]
     if case == "spread":
-        rows[2] = (30e-12, 4e-15, 3e-15)
+        rows[1] = (30e-12, 4e-15, 3e-15)
     elif case == "partial":
-        rows = rows[:5]
+        rows = rows[:3]
     else:
-        rows[4], rows[5] = rows[1], rows[2]
+        rows[2], rows[3] = rows[0], rows[1]
     with pytest.raises(settle.BenchError):
-        settle.transfer_table(rows, cycles=3)
+        settle.transfer_table(rows, cycles=2)
 
 
 def test_nominal_charge_follows_the_later_edge():
@@ -345,3 +343,136 @@ def test_lock_state_known_answer():
     # vp sits 15.6 mV low, so vi must rise by half of that
     assert lock["vi"] == pytest.approx(0.9 + 0.5 * 8e-15 * 150e6 * 13e3)
     assert lock["slope"] == pytest.approx(80e-6)
+    assert lock["slope_p"] == pytest.approx(400e-6)
+
+
+# STEPS IN ONE RUN
+def three_windows(lead=1e-12, small=20e-12, large=300e-12, counts=(40, 32, 48)):
+    total = sum(counts)
+    times = 10e-9 + PERIOD * np.arange(total)
+    errors = np.full(total, lead)
+    errors[counts[0]:] += small * np.exp(-np.arange(total - counts[0]) / 5)
+    errors[counts[0] + counts[1]:] += large * np.exp(-np.arange(counts[2]) / 8)
+    small_at = times[counts[0]] - PERIOD / 4
+    step_at = times[counts[0] + counts[1]] - PERIOD / 4
+    return times, errors, small_at, step_at
+
+
+def test_split_at_steps_known_answer():
+    times, errors, small_at, step_at = three_windows()
+    lead, small, large = settle.split_at_steps(times, errors, small_at, step_at)
+    assert [len(window[1]) for window in (lead, small, large)] == [40, 32, 48]
+    assert small[1][0] == pytest.approx(21e-12)
+    assert large[0][0] == pytest.approx(times[72])
+    assert large[1][0] == pytest.approx(301e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("sizes", [(300e-12, 20e-12), (40e-12, 300e-12), (20e-12, 150e-12), (-20e-12, 300e-12)])
+def test_split_at_steps_refuses_a_wrong_or_swapped_step(sizes):
+    times, errors, small_at, step_at = three_windows(small=sizes[0], large=sizes[1])
+    with pytest.raises(settle.BenchError):
+        settle.split_at_steps(times, errors, small_at, step_at)
+
+
+def test_split_at_steps_refuses_a_short_run():
+    times, errors, small_at, step_at = three_windows(counts=(40, 32, 20))
+    with pytest.raises(settle.BenchError):
+        settle.split_at_steps(times, errors, small_at, step_at)
+
+
+def test_level_averages_an_even_and_an_odd_edge():
+    assert settle.level([5e-12, -3e-12, -1e-12]) == pytest.approx(-2e-12)
+    with pytest.raises(settle.BenchError):
+        settle.level([1e-12])
+    with pytest.raises(settle.BenchError):
+        settle.level([1e-12, np.nan])
+
+
+@pytest.mark.parametrize("distance", [1.9e-12, -1.9e-12, 0.0])
+def test_a_settled_start_passes(distance):
+    settle.check_start("high", distance)
+
+
+@pytest.mark.parametrize("distance", [2.1e-12, -2.1e-12, np.nan])
+def test_an_unsettled_start_fails(distance):
+    with pytest.raises(settle.BenchError, match="small step"):
+        settle.check_start("low", distance)
+
+
+def test_step_figures_known_answer():
+    times = PERIOD * np.arange(8)
+    start = -1.5e-12
+    offsets = np.array([20, 10, -5, -8, -3, 0, -1, 0]) * 1e-12
+    crossing, overshoot = settle.step_figures(times + 3e-9, start + offsets, start)
+    assert crossing == pytest.approx(PERIOD * (1 + 10 / 15))
+    assert overshoot == pytest.approx(-8e-12)
+
+
+def test_step_figures_take_the_largest_overshoot_in_either_order():
+    times = PERIOD * np.arange(8)
+    early = np.array([20, 6, -9, -4, -2, -1, 0, 0]) * 1e-12
+    late = np.array([20, 6, -4, -2, -9, -1, 0, 0]) * 1e-12
+    assert settle.step_figures(times, early, 0.0)[1] == pytest.approx(-9e-12)
+    assert settle.step_figures(times, late, 0.0)[1] == pytest.approx(-9e-12)
+
+
+def test_step_figures_without_a_crossing():
+    times = PERIOD * np.arange(8)
+    assert settle.step_figures(times, 20e-12 * np.exp(-np.arange(8) / 3), 0.0) == (None, None)
+
+
+@pytest.mark.parametrize("case", ["sign", "nan", "short", "lengths"])
+def test_step_figures_refuse_bad_input(case):
+    times = PERIOD * np.arange(8)
+    errors = np.array([20, 10, -5, -8, -3, 0, -1, 0]) * 1e-12
+    if case == "sign":
+        errors = -errors
+    elif case == "nan":
+        errors[3] = np.nan
+    elif case == "short":
+        times, errors = times[:3], errors[:3]
+    else:
+        times = times[:-1]
+    with pytest.raises(settle.BenchError):
+        settle.step_figures(times, errors, 0.0)
+
+
+# PARAMETER FILE AT THE TRIM IN USE
+@pytest.mark.parametrize("trim, ratio", [(1, 0.639), (2, 1.0), (0, 0.490)])
+def test_file_tables_undo_the_model_trim_ratio(trim, ratio):
+    ip = [(0.8, 150e-6, 160e-6), (1.0, 140e-6, 170e-6)]
+    qp = [(-20e-12, -3e-15), (20e-12, 4e-15)]
+    table, charge = settle.file_tables(ip, qp, trim)
+    assert table[1] == (1.0, pytest.approx(140e-6 / ratio), pytest.approx(170e-6 / ratio))
+    assert charge[0] == (-20e-12, pytest.approx(-3e-15 / ratio))
+    assert ratio * table[0][1] == pytest.approx(150e-6)
+
+
+def test_step_tb_without_a_static_error_line_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    done = type("Done", (), dict(returncode=0, stdout="step_tb: high mode\n", stderr=""))()
+    monkeypatch.setattr(settle.subprocess, "run", lambda *args, **kwargs: done)
+    osc = type("Osc", (), dict(mode="high", setting=dict(n=32), code=2, trim=1, startup=20e-9))()
+    with pytest.raises(settle.BenchError, match="static error"):
+        settle.run_step_tb("params.txt", osc, 20e-12, 30, "out.txt")
+
+
+def test_step_tb_output_must_start_at_the_step(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    osc = type("Osc", (), dict(mode="high", setting=dict(n=32), code=2, trim=1, startup=20e-9))()
+    times = 1e-9 + PERIOD * np.arange(40)
+    response = 20e-12 * np.exp(-np.arange(40) / 5)
+
+    def fake_step_tb(errors):
+        def run(command, **kwargs):
+            write_table(tmp_path / "out.txt", zip(times, errors))
+            return type("Done", (), dict(returncode=0, stdout="static error -1.50 ps, step 20.0 ps\n", stderr=""))()
+        return run
+
+    monkeypatch.setattr(settle.subprocess, "run", fake_step_tb(-1.5e-12 + response))
+    model_times, model, static = settle.run_step_tb("params.txt", osc, 20e-12, 30, "out.txt")
+    assert static == pytest.approx(-1.5e-12)
+    assert len(model) == 30 and model_times[0] == 0.0
+    monkeypatch.setattr(settle.subprocess, "run", fake_step_tb(-1.5e-12 - response))
+    with pytest.raises(settle.BenchError, match="starts"):
+        settle.run_step_tb("params.txt", osc, 20e-12, 30, "out.txt")
