@@ -32,11 +32,11 @@ TRANSFER_LEVELS_PS = (0, -160, -80, -40, -20, -10, 10, 20, 40, 80, 160, 320)
 TRANSFER_CYCLES = 2
 TRANSFER_LEAD = 9
 
-# n, mode bit, time step, length of every fit run, and the Kvi and bank step that guess
-# the next vi and code of the search
+# n, mode bit, time step, length of a fit run and of the Kvp run that also times the
+# divider, and the Kvi and bank step that guess the next vi and code of the search
 MODES = {
-    "high": dict(n=32, high=1, step=4e-12, length=16e-9, kvi_guess=350e6, bank_step=0.017),
-    "low": dict(n=16, high=0, step=8e-12, length=20e-9, kvi_guess=130e6, bank_step=0.0125),
+    "high": dict(n=32, high=1, step=4e-12, length=16e-9, delay_length=20e-9, kvi_guess=350e6, bank_step=0.017),
+    "low": dict(n=16, high=0, step=8e-12, length=20e-9, delay_length=26e-9, kvi_guess=130e6, bank_step=0.0125),
 }
 KICK_S = 1.04e-9
 FIT_FROM = 5e-9
@@ -184,14 +184,18 @@ class Oscillator:
         """One transistor run with vi and vp held."""
         self.runs += 1
         name = f"fit_{self.mode}_{self.runs}"
-        stop = self.setting["length"]
+        # the divider needs two fb edges after the first quarter of the run, so the Kvp run
+        # is longer, and its frequency is read over the same length as every other run
+        length = self.setting["length"]
+        stop = self.setting["delay_length"] if keep else length
         bits = [(code >> bit) & 1 for bit in range(3)]
         text = render("settle_fit.sp", dict(self.context, high=self.setting["high"], b0=bits[0], b1=bits[1],
                                             b2=bits[2], vi=vi, vp=vp, measure=int(measure),
                                             step=self.setting["step"], stop=stop, out=f"{name}.txt"))
         figures = ngspice(name, text, expect=("vcm_v", "cvp_f", "cvi_f") if measure else ("vcm_v",))
         data = read_columns(f"{name}.txt", 6, rows=1000)
-        figures["frequency"], remainder = frequency(data[:, 0], data[:, 1], FIT_FROM)
+        same = data[:, 0] <= length
+        figures["frequency"], remainder = frequency(data[same, 0], data[same, 1], FIT_FROM)
         if not searching:
             self.drift = max(self.drift, abs(remainder))
         print(f"# {self.mode} code {code} vi {vi:.4f} V vp {vp:.4f} V: {figures['frequency'] / 1e9:.6f} GHz, "
@@ -690,14 +694,15 @@ def main():
     vdd = float(supply)
     context = dict(header=header, netlist=netlist, root=ROOT, vdd=vdd, tmax="20p")
     stages = dict(fit=0.0, pumps=0.0, transfer=0.0, settle=0.0, model=0.0)
+    current = ["fit", cpu_seconds()]
 
-    def stage(name, mark):
-        stages[name] += cpu_seconds() - mark
-        return cpu_seconds()
+    def stage(name):
+        now = cpu_seconds()
+        stages[current[0]] += now - current[1]
+        current[:] = [name, now]
 
     try:
         # FIT
-        mark = cpu_seconds()
         oscillators = {}
         results = {}
         for mode in MODES:
@@ -712,12 +717,11 @@ def main():
             print(f"{mode}_div_delay_ps = {osc.div_delay * 1e12:.1f}")
             print(f"{mode}_fit_drift_mhz = {osc.drift / 1e6:.3f}")
             print(f"{mode}_fit_runs = {osc.runs}")
-        mark = stage("fit", mark)
-
+        stage("pumps")
         pumps = pumps_and_filter(context)
-        mark = stage("pumps", mark)
         for mode, osc in oscillators.items():
             # TRANSFER AND LOCK STATE
+            stage("transfer")
             osc.phase0, osc.first_edge = place_divider(osc, context, f"place_{mode}")
             table = transfer(osc, context, osc.vcm, osc.vi0)
             lock = lock_state(osc, table, pumps["r_ohm"])
@@ -729,11 +733,10 @@ def main():
             print(f"{mode}_prop_charge_gain = {lock['slope_p'] / ip_up:.3f}")
             print(f"{mode}_prop_ua = {ip_up * 1e6:.1f}")
             print(f"{mode}_vi_start_v = {lock['vi']:.4f}")
-            mark = stage("transfer", mark)
 
             # SETTLING RUN
+            stage("settle")
             run = settling_run(osc, context, lock)
-            mark = stage("settle", mark)
             qp, qi = excess_charge(table, run["overlap"], pumps["ip"][osc.trim], pumps["ii"], osc.vcm, osc.vi0)
             run.update(transfer=table, charge=dict(qp={osc.trim: qp}, qi=qi), static_error=lock["error"],
                        slope_p={osc.trim: lock["slope_p"]}, slope_i=lock["slope"])
@@ -755,8 +758,8 @@ def main():
         print(f"cint_pf = {pumps['cint_f'] * 1e12:.3f}")
 
         # MODEL
+        stage("model")
         figures = model_step(oscillators, pumps, results)
-        mark = stage("model", mark)
         for mode in oscillators:
             print(f"{mode}_model_error_pct = {figures[mode]:.2f}")
             print(f"{mode}_model_error_without_offsets_pct = {figures[mode + '_without_offsets']:.2f}")
@@ -766,6 +769,7 @@ def main():
         print(f"settle: {error}", file=sys.stderr)
         return 1
     finally:
+        stage("model")
         for name, seconds in stages.items():
             print(f"{name}_cpu_s = {seconds:.1f}")
         print(f"cpu_s = {cpu_seconds():.1f}")

@@ -221,3 +221,36 @@ def test_garbled_charge_table_fails(step_tb, tmp_path):
     result, out = run_step(step_tb, path, "high")
     assert result.returncode != 0
     assert "unknown line" in result.stdout + result.stderr
+
+
+# TRIM IN USE
+def test_trim_scales_the_proportional_first_correction(step_tb):
+    # At trim 2'b01 cp_prop runs at 0.639 of the file's table, so only the vp term of the first correction shrinks.
+    values = params.read_params(NOMINAL)
+    p = loop_parameters("high")
+    tau = p.r * p.c2
+    t1 = 1 / p.f_ref - values["div_delay_s"] - STEP_S / 2
+    prop = p.kvp * p.ip * STEP_S / p.c2 * tau * (1 - np.exp(-t1 / tau))
+    integral = p.kvi * p.ii * STEP_S / p.c_int * t1
+    expected = STEP_S - (0.639 * prop + integral) / (p.n * p.f_ref)
+    result, out = run_step(step_tb, NOMINAL, "high", extra=("+trim=1",))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "trim 1" in result.stdout
+    model = read_errors(out)[1]
+    assert model[1] == pytest.approx(expected, abs=10e-15)
+
+
+def test_table_over_the_trim_ratio_gives_the_nominal_response(step_tb, tmp_path):
+    scaled = scaled_file(tmp_path, "ip_over_ratio", lambda line: scale_words(line, "ip", 1 / 0.639, [2, 3]))
+    result, out = run_step(step_tb, scaled, "high", extra=("+trim=1",))
+    assert result.returncode == 0, result.stdout + result.stderr
+    nominal_result, nominal_out = run_step(step_tb, NOMINAL, "high")
+    assert nominal_result.returncode == 0
+    trimmed, nominal = read_errors(out)[1], read_errors(nominal_out)[1]
+    assert np.max(np.abs(trimmed - nominal)) < 0.02e-12
+
+
+def test_trim_outside_its_range_fails(step_tb):
+    result, out = run_step(step_tb, NOMINAL, "high", extra=("+trim=4",))
+    assert result.returncode != 0
+    assert "trim" in result.stdout + result.stderr
