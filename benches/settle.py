@@ -595,6 +595,17 @@ def run_step_tb(path, osc, step_s, count, out):
     return data[:count, 0] - data[0, 0], data[:count, 1], static
 
 
+def alternation(errors, count=10):
+    """Amplitude a of the a (-1)^k part of the last count edges, k counted from the first
+    edge, as the tspc_div2 load on REF moves alternate REF edges."""
+    errors = np.asarray(errors, float)
+    if len(errors) < count or count < 2 or count % 2 or not np.all(np.isfinite(errors)):
+        raise BenchError(f"{len(errors)} finite edges, need at least {count} to read the alternation")
+    signs = (-1.0) ** np.arange(len(errors))
+    tail = errors[-count:]
+    return float(np.mean(signs[-count:] * (tail - tail.mean())))
+
+
 def model_step(oscillators, pumps, results):
     testbench = os.path.join(ROOT, "benches", "step_tb.sv")
     if not os.path.isfile(testbench):
@@ -631,6 +642,11 @@ def model_step(oscillators, pumps, results):
         times, errors = run["small"]
         model_times, model, static = run_step_tb(path, osc, SMALL_STEP_S, len(errors), f"model_small_{mode}.txt")
         figures[f"{mode}_small"] = model_error_pct(model, errors)
+        # the run less its alternate-edge part, which the model's ideal reference does not have, for reading only
+        swing = alternation(errors)
+        figures[f"{mode}_alternation"] = swing
+        figures[f"{mode}_small_without_alternation"] = model_error_pct(
+            model, errors - swing * (-1.0) ** np.arange(len(errors)))
         figures[f"{mode}_small_model_step"] = step_figures(model_times, model, static)
     return figures
 
@@ -764,6 +780,9 @@ def main():
             print(f"{mode}_model_error_pct = {figures[mode]:.2f}")
             print(f"{mode}_model_error_without_offsets_pct = {figures[mode + '_without_offsets']:.2f}")
             print(f"{mode}_small_step_error_pct = {figures[mode + '_small']:.2f}")
+            print(f"{mode}_ref_alternation_ps = {figures[mode + '_alternation'] * 1e12:.2f}")
+            print(f"{mode}_small_step_error_without_alternation_pct = "
+                  f"{figures[mode + '_small_without_alternation']:.2f}")
             print_step_figures(f"{mode}_small_model", figures[mode + "_small_model_step"])
     except BenchError as error:
         print(f"settle: {error}", file=sys.stderr)

@@ -476,3 +476,17 @@ def test_step_tb_output_must_start_at_the_step(tmp_path, monkeypatch):
     monkeypatch.setattr(settle.subprocess, "run", fake_step_tb(-1.5e-12 - response))
     with pytest.raises(settle.BenchError, match="starts"):
         settle.run_step_tb("params.txt", osc, 20e-12, 30, "out.txt")
+
+
+@pytest.mark.parametrize("amplitude", [1.8e-12, -1.8e-12])
+def test_alternation_known_answer(amplitude):
+    k = np.arange(24)
+    errors = -2e-12 + 20e-12 * np.exp(-k / 2) + amplitude * (-1.0) ** k
+    assert settle.alternation(errors) == pytest.approx(amplitude, abs=0.01e-12)
+    assert settle.alternation(np.full(24, 3e-12)) == 0.0
+
+
+@pytest.mark.parametrize("errors", [np.zeros(8), np.array([0.0] * 12 + [np.nan] * 2)])
+def test_alternation_refuses_short_or_broken_input(errors):
+    with pytest.raises(settle.BenchError):
+        settle.alternation(errors)
