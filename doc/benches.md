@@ -8,6 +8,7 @@ signoff gives every bench run one core and starts the runs in the order of the r
 |---|---|---|---|
 | lock | whole transistor deck from the operating point with a preset code and vi, calibration on fb, then 0.8 us from a 300 ps phase error and a 60 mV vi offset (doc/lock.md) | lock_typical, lock_every_corner, lock_vi_return | 3 |
 | cycles | whole transistor deck, in each mode one calibration, a twin run with the pumps off and the pumped run, ten reference cycles from 200 ps off (doc/lock.md) | power, output_swing, counts, corrections | 3 |
+| settle | in each mode a transistor fit of the oscillator and divider, the PFD and pumps' charge against phase error, and one settling run on the transistor front end, pumps and filter with the fitted stand-ins, a 20 ps and then a 300 ps phase step, each compared with step_tb (doc/loop.md, doc/model.md) | high_settling, low_settling, high_model_agreement, low_model_agreement, high_small_step_agreement, low_small_step_agreement | 3 |
 | startup | oscillator, bias, cml_out and divider, both modes at codes 0 and 7, purity over 50 to 80 ns; headroom at the operating point; divider with the tail off (doc/vco.md) | mode purity, core_tail_headroom, silent_divider | 3 |
 | enable | the same deck at code 4, enabled from rest, 300 ns a mode (doc/vco.md) | high_enable_settle, low_enable_settle | 3 |
 | tank | linear tank with the coupling pair in both states, codes 0 and 7, coil Q 10 and 12 | tank_mode_ratio, tank_wanted_gain, tank_unwanted_gain | 3 |
@@ -30,6 +31,9 @@ CPU minutes on one core for one corner. The development runs are `signoff sim si
 | cycles | tt_27c_1v80 | 10.6 (commit fb9d834) | 10.0 | 14.1 | 11 | 28 |
 | cycles | ss_125c_1v71 | 10.1 (commit fb9d834) | 9.8 | 12.8 | 11 | 28 |
 | cycles | ff_m40c_1v89 | 10.3 (commit fb9d834) | 10.6 | 14.1 | 11 | 28 |
+| settle | tt_27c_1v80 | 4.9 (commit aeb9222) | | | 8 | 12 |
+| settle | ss_125c_1v71 | 5.9 (commit aeb9222) | | | 8 | 12 |
+| settle | ff_m40c_1v89 | 5.3 (commit aeb9222) | | | 8 | 12 |
 | startup | tt_27c_1v80 | 4.1 (commit 5d18d27) | 4.1 | 5.1 | 8 | 13 |
 | startup | ss_125c_1v71 | 4.0 (commit 5d18d27) | 4.2 | 4.8 | 8 | 13 |
 | startup | ff_m40c_1v89 | 3.9 (commit 5d18d27) | 4.5 | 6.3 | 8 | 13 |
@@ -58,4 +62,6 @@ The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 C
 
 The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with one to three other simulations on the machine. Its cap of 1 minute is about twice the slowest sample (27.1 s). With it the caps allow at most 49 minutes for the rows and 2 for the faults (ci_budget.py, bound 51 minutes).
 
-The model bench is in signoff/ with a cap of 18 minutes. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The model fault reruns the bench at the three corners on two cores, so it takes at most 36 minutes under the caps. With the model bench the caps allow at most 60 minutes for the rows and 36 for the faults (ci_budget.py, bound 96 minutes). The settle and spur benches stay in benches/blocks.toml, and their CPU was measured on the earlier oscillator.
+The model bench is in signoff/ with a cap of 18 minutes. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The model fault reruns the bench at the three corners on two cores, so it takes at most 36 minutes under the caps. With the model bench the caps allow at most 60 minutes for the rows and 36 for the faults (ci_budget.py, bound 96 minutes). The spur bench stays in benches/blocks.toml, and its CPU was measured on the earlier oscillator.
+
+The settle bench is in signoff/ with a cap of 12 minutes, about twice its slowest run. Its development runs (commit aeb9222) ran two at a time with the load average at 5 to 7 on the 8 cores. The fit takes 128 to 181 s of each, the transfer runs 42 to 46 s, the two settling runs 120 to 136 s, the pump sweeps 5 to 8 s and Icarus under 1 s (doc/model.md, section "Results"). Its cap adds 12 minutes to the bound of the rows, and ci_budget.py was not rerun for it.

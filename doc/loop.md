@@ -141,13 +141,13 @@ The table is the worse sign of each vi error with the 300 ps step, from `python3
 
 ## Settling run at each corner
 
-The settle bench closes the loop with the transistor front end, pumps, filter and bias, and puts fitted behavioural stand-ins in place of the oscillator and divider only. Both stand-ins are fitted at the corner by the bench's own short transistor runs. The same phase step is then applied to the SystemVerilog model, and the two responses are compared. `benches/settle.py` runs all of it as one command bench (`signoff sim signoff/spectrumpair.toml settle --corner CORNER`).
+The settle bench closes the loop with the transistor front end, pumps, filter and bias, and puts fitted behavioural stand-ins in place of the oscillator and divider only. Both stand-ins are fitted at the corner by the bench's own short transistor runs. cp_prop runs at the controller's trim of each mode (TRIM_HIGH = 2'b01, TRIM_LOW = 2'b10) in every run. The same two phase steps, 20 ps and 300 ps, are then applied to the SystemVerilog model, and the responses are compared step by step. `benches/settle.py` runs all of it as one command bench (`signoff sim signoff/spectrumpair.toml settle --corner CORNER`).
 
 ### Fit
 
-Every fit run is spice/vco.spice with its real loads: cml_out into 150 fF a side, the divider programmed to N = 32 or 16 with 15 fF and a tspc_div2 on fb, and the bias cell for every current. The core is on from its operating point and kicked at 1 ns. vi and vp are held by sources, because tied to vcm the varactors' rectified current moves vcm and the carrier by several MHz (doc/failures/settle-fit-inputs-at-vcm.md). The time step is 4 ps in the high mode and 8 ps in the low mode.
+Every fit run is spice/vco.spice with its real loads: cml_out into 150 fF a side, the divider programmed to N = 32 or 16 with 15 fF and a tspc_div2 on fb, and the bias cell for every current. The core is on from its operating point and kicked at 1 ns. vi and vp are held by sources, because tied to vcm the varactors' rectified current moves vcm and the carrier by several MHz (doc/failures/settle-fit-inputs-at-vcm.md). The time step is 4 ps in the high mode and 8 ps in the low mode. Every run lasts 16 ns in the high mode and 20 ns in the low mode, except the Kvp run, which lasts 20 or 26 ns so that the divider delay has two fb edges after its first quarter. Its frequency is read over the first 16 or 20 ns like every other run. Read from the 20 and 26 ns runs of commit 3e4bcdd at tt_27c_1v80, the shorter record moves every frequency by 0.08 to 0.22 MHz in the same direction, Kvp by 0.2% and vi0 by less than 0.5 mV.
 
-- Frequency: the rising zero crossings of tank A from 5 ns to the end of the run, in groups of four cycles. The varactor bias is still settling at the end of a 16 to 26 ns run, so an exponential is fitted to the group frequencies and its limit taken. At tt_27c_1v80 (high mode, code 2, vi = vp = vcm) a 120 ns run settles at 4.8121 GHz, and the limit from its first 16 ns is 4.8100 GHz.
+- Frequency: the rising zero crossings of tank A from 5 ns to the end of the run, in groups of four cycles. The varactor bias is still settling at the end of a run, so an exponential is fitted to the group frequencies and its limit taken. At tt_27c_1v80 (high mode, code 2, vi = vp = vcm) a 120 ns run settles at 4.8121 GHz, and the limit from its first 16 ns is 4.8100 GHz.
 - Band code: the code nearest the channel with vi and vp at vcm, as the band search finds it. The search starts at code 4 and guesses each next code from the bank step. The first run holds 0.9 V, because vcm is read from its operating point.
 - Tuning: points on that code until two of them bracket the channel within 80 mV. vi0 and Kvi come from that pair by linear interpolation, as the model reads its table.
 - Kvp: vp 0.1 V above vcm at the bracketing point nearest vi0.
@@ -156,66 +156,58 @@ Every fit run is spice/vco.spice with its real loads: cml_out into 150 fF a side
 
 ### Run
 
-benches/settle_loop.sp holds ref_buffer (50 ohm source, 200 ps edges, 200 fF of pad), pfd, phase_window clocked by a tspc_div2, cp_prop at trim 2'b10, cp_int, loop_filter and bias, with the wire estimates of spice/synth.spice. div_behav drives fb through 2 kohm into the PFD, the wire and a tspc_div2, which gives an edge of about 120 ps (10 to 90%) against about 105 ps from the transistor divider in the fit runs. osc_behav reads vp against the level at which it was fitted rather than against vcm, as the transistor varactors do.
+benches/settle_loop.sp holds ref_buffer (50 ohm source, 200 ps edges, 200 fF of pad), pfd, phase_window clocked by a tspc_div2, cp_prop at the mode's trim, cp_int, loop_filter and bias, with the wire estimates of spice/synth.spice. div_behav drives fb through 2 kohm into the PFD, the wire and a tspc_div2, which gives an edge of about 120 ps (10 to 90%) against about 105 ps from the transistor divider in the fit runs. osc_behav reads vp against the level at which it was fitted rather than against vcm, as the transistor varactors do.
 
 1. A short pass with the pumps off places DIV on REF.
-2. The pumps are enabled at 2 ns, once the first REF and DIV edges have reset the PFD. The loop then runs in lock for 16 reference cycles (doc/failures/settle-step-at-pump-enable.md).
-3. DIV is moved 300 ps later, ramped over 100 ps while it is low, a quarter period before a REF edge.
-4. The run continues for 48 reference cycles after the step.
+2. The loop starts at the lock state of the transfer run (doc/model.md, section "Transfer run"). The pumps are enabled at 2 ns, once the first REF and DIV edges have reset the PFD, and the loop then runs for 32 reference cycles while cp_prop's enable transient dies out (doc/failures/settle-step-at-pump-enable.md).
+3. DIV is moved 20 ps later, ramped over 100 ps while it is low, a quarter period before a REF edge.
+4. After 24 more reference cycles DIV is moved 300 ps later in the same way.
+5. The run continues for 48 reference cycles after the large step.
 
-The time step is held to 20 ps. Rerun with 10 ps at tt_27c_1v80 in the high mode, no edge error moved by more than 1.6 ps and settled_ps read 16.96 ps against 16.82 ps. `settled_ps` is the largest |DIV - REF| at vdd/2 over the last ten cycles, from the edge and pairing functions of benches/lock_settle.py. The bench also prints the error before the step, the first error after it, the reset overlap, where vi ended against vi0, and whether the error was still falling over the last ten cycles.
+The loop must be within 2 ps of the transfer run's static error when the small step comes, or the bench stops with an error. The distance is the mean of the last two compared edges before the step, one even and one odd, less the static error, and it is printed as `MODE_small_before_step_ps`. A trial with a lead of 100 cycles at tt_27c_1v80 showed the loop inside 2 ps after about 20 cycles in both modes and inside 1 ps after about 23. In the runs at the three corners it came inside 2 ps after 11 to 27 cycles, so 32 cycles leave little room at ss_125c_1v71. The large step is taken the same way, and its distance is printed as `MODE_before_step_ps` but not judged.
+
+For the small step the bench prints the time from the first REF edge after the step to the first crossing of the level before it (`MODE_small_crossing_ns`, interpolated between edges) and the largest excursion beyond that level after the crossing (`MODE_small_overshoot_ps`), from the run and from step_tb (`MODE_small_model_crossing_ns`, `MODE_small_model_overshoot_ps`).
+
+The time step is held to 20 ps. Rerun with 10 ps at tt_27c_1v80 in the high mode, no edge error moved by more than 1.6 ps and settled_ps read 16.96 ps against 16.82 ps. `settled_ps` is the largest |DIV - REF| at vdd/2 over the last ten cycles, from the edge and pairing functions of benches/lock_settle.py. The bench also prints the first error after the large step, the reset overlap, where vi ended against vi0, and whether the error was still falling over the last ten cycles.
 
 ### Model comparison
 
-The bench writes one parameter file per mode through model/params.py, with only the measured code of each mode tuned, and runs benches/step_tb.sv on it with the same code, N and 300 ps step.
+The bench writes one parameter file per mode through model/params.py, with only the measured code of each mode tuned, and runs benches/step_tb.sv on it twice, with the same code, N and trim (`+trim`) and each of the two steps. step_tb starts every step from its own lock state.
 
 | Parameter | Taken from |
 |---|---|
 | tune | the fitted vi points on the code in use, both modes |
 | kvp_hz_per_v, div_delay_s | the fit |
 | startup_s | the fit's Kvp run, kick to 90% of the final swing (step_tb uses it only to place its first edge) |
-| ip, ii | the pumps on the bias cell with their outputs held, vp 0.6 to 1.2 V and vi 0.5 to 1.3 V, trim 2'b10 |
+| ip, ii | the pumps on the bias cell with their outputs held, vp 0.6 to 1.2 V and vi 0.5 to 1.3 V, cp_prop at every trim |
 | r_ohm | Re Z(vp) at 100 kHz with the filter on the bias cell's vcm, so vcm's own source resistance is included |
 | c2_f, cint_f | C2 at 1 GHz and C_I at 1 MHz from the same ac, plus the varactor capacitance of the fit |
 | pfd_reset_s | the shorter of UP and DN over the last five cycles of the run |
 | window_s | 100 ps, the design value (not used by step_tb) |
 
-The error is 100 sqrt(sum (e_model - e_run)^2) / sqrt(sum e_run^2), with e = DIV - REF at every reference edge from the step to the end of the run, the edges paired by index from the step. The bench also prints the same figure with each response less its own mean over its last ten edges, which separates the static offset from the dynamics. It is for reading only.
+The present file format holds one cp_prop table, at trim 2'b10, and the pump model scales that table and the qp excess by a fixed ratio for the trim in use (0.639 at 2'b01). The bench keeps its cp_prop tables, qp and the charge slopes keyed by trim, and writes the table of the trim in use divided by that ratio, so the model delivers the measured current.
+
+The error is 100 sqrt(sum (e_model - e_run)^2) / sqrt(sum e_run^2), with e = DIV - REF at every reference edge from the step, the edges paired by index from the step. For the 300 ps step the edges run to the end of the record (`MODE_model_error_pct`), and for the 20 ps step up to the large step (`MODE_small_step_error_pct`). Two more figures are for reading only:
+
+- `MODE_model_error_without_offsets_pct` takes each response of the large step less its own mean over its last ten edges, which separates the static offset from the dynamics.
+- `MODE_small_step_error_without_alternation_pct` takes the small-step run less its alternate-edge part a (-1)^k, with a (`MODE_ref_alternation_ps`) read over its last ten edges. The tspc_div2 that makes clk_ctl loads REF, so alternate REF edges at the PFD move by a few ps, and step_tb's ideal reference has no such part.
 
 ### Results
 
-The first version of the bench placed the step before the loop had reached its static offset and compared it with a model that had no charge-transfer term, which left the model 20 to 38% away from the run. The bench now measures the PFD and pumps' charge against phase error at the corner and starts the step from the measured lock state (doc/model.md, section "Agreement with the transistor loop"). The figures below are from one `signoff sim signoff/spectrumpair.toml settle --corner CORNER` run per corner on the schematics, with the cp_prop and cp_int cells of the longer enable switch.
+The first version of the bench placed the step before the loop had reached its static offset and compared it with a model that had no charge-transfer term, which left the model 20 to 38% away from the run. The bench now measures the PFD and pumps' charge against phase error at the corner and starts the loop from the measured lock state. The figures of the present bench, one run per corner at commit aeb9222, are in doc/model.md, section "Results".
 
-| Corner | high settled_ps | low settled_ps | high model error (%) | low model error (%) | CPU of the bench (s) |
+| Corner | R with vcm (kohm) | vcm source (kohm) | C2 (pF) | C_I (pF) | Reset overlap, high / low (ps) |
 |---|---|---|---|---|---|
-| tt_27c_1v80 | 12.2 | 10.6 | 8.46 | 5.01 | 340 |
-| ss_125c_1v71 | 20.7 | 13.3 | 8.12 | 7.24 | 445 |
-| ff_m40c_1v89 | 11.2 | 5.4 | 9.17 | 6.64 | 463 |
-
-The settling rows (at most 100 ps) and the model agreement rows (at most 20%) are met in both modes at every corner. The CPU time is ngspice's and Icarus' on one core with the other cores busy.
-
-The first version's runs (tail readings and filter values below) are kept because they show the filter and vcm at each corner.
-
-The bench reads the tails as follows:
-
-- tt_27c_1v80: high within 9.1 ps about 14.0 ps over the second half of the record, with no decaying tail. Low decays with 80 ns toward 9.7 ps.
-- ss_125c_1v71: high within 23.4 ps about 22.4 ps, with the mean |error| rising from 19.3 to 22.4 ps over the last two sets of ten cycles as it returns from its undershoot. Low within 15.5 ps about 21.5 ps, mean |error| falling from 25.1 to 18.8 ps.
-- ff_m40c_1v89: high decays with 32 ns toward 10.7 ps, low with 39 ns toward 6.7 ps.
-
-| Corner | R with vcm (kohm) | vcm source (kohm) | C2 (pF) | C_I (pF) | Reset overlap, high / low (ps) | CPU of the bench (s) |
-|---|---|---|---|---|---|---|
-| tt_27c_1v80 | 13.18 | 3.18 | 1.103 | 20.03 | 95.9 / 93.6 | 322 |
-| ss_125c_1v71 | 15.68 | 3.71 | 1.240 | 22.48 | 105.9 / 99.1 | 411 |
-| ff_m40c_1v89 | 11.09 | 2.73 | 0.974 | 17.71 | 72.0 / 69.3 | 414 |
-
-The CPU time is ngspice's and Icarus' on one core, with the other seven cores busy, and 60 to 70% of it is the fit.
+| tt_27c_1v80 | 13.18 | 3.18 | 1.103 | 20.03 | 74.3 / 77.0 |
+| ss_125c_1v71 | 15.68 | 3.71 | 1.240 | 22.48 | 83.1 / 89.5 |
+| ff_m40c_1v89 | 11.09 | 2.73 | 0.974 | 17.71 | 66.8 / 66.6 |
 
 ### Findings
 
 - vcm is not a stiff node for the proportional path. The bias cell's vcm has a source resistance of 2.7 to 3.7 kohm up to a few MHz, where its 2.5 pF of MIM starts to take over, and that resistance adds to R. The proportional gain is therefore 32% (tt) above what R = 10 kohm gives, and loop numbers computed from the filter's R alone are too low in bandwidth. The model file takes the effective R for that reason.
-- The first model did not agree with the transistors within 20%, because the transistor PFD and pumps hold a static offset of +9 to +20 ps and their net charge rises 2.6 to 3.1 times faster than the DC pump current within about 20 ps of that offset. The model now takes both from the bench's transfer run. Note that model/loop.py and the model bench's bandwidth still use the DC pump currents, so the small-signal gain near lock is higher than they assume.
-- In the low mode at ss_125c_1v71 the fastest code (0) reads 2.349 GHz with vi and vp at vcm, and lock needs vi = 1.354 V, above the 0.5 to 1.3 V over which cp_int is specified. The loop still settles there (21.6 ps), but the low band has no margin at its top at this corner.
-- cp_prop's enable transient moves the phase error to +68 ps and back within about 100 ns (doc/failures/settle-step-at-pump-enable.md).
+- The transistor PFD and pumps hold a static offset of -5.6 to +8.8 ps, and their net charge rises 2.9 to 3.6 times faster than the DC pump current within about 20 ps of that offset. The model takes both from the bench's transfer run. Note that model/loop.py and the model bench's bandwidth still use the DC pump currents, so the small-signal gain near lock is higher than they assume.
+- On a 20 ps step the transistor loop overshoots further than the model (doc/model.md, section "Results"), and its alternate REF edges sit 1.8 to 1.9 ps either side of their mean, which step_tb's ideal reference does not have.
+- cp_prop's enable transient moves the loop up to 21 ps from its static error (the mean of an even and an odd edge), and the loop is back within 2 ps 11 to 27 cycles after the enable (doc/failures/settle-step-at-pump-enable.md). After 32 cycles it is within 0.4 to 0.9 ps at every corner.
 
 ### What was not run
 

@@ -200,80 +200,93 @@ The model agreement rows of the settle bench use
 
     model_error_pct = 100 sqrt(sum_k (e_model(k) - e_run(k))^2) / sqrt(sum_k e_run(k)^2)
 
-over the reference edges k from the step to the end of the run, where e is DIV minus REF at the PFD inputs and the two runs are paired edge by edge from the step.
+over the reference edges k from the step to the end of its window, where e is DIV minus REF at the PFD inputs and the two runs are paired edge by edge from the step. The window of the 300 ps step runs to the end of the record, and that of the 20 ps step to the 300 ps step. The small-step agreement rows use the same definition.
 
 ## Agreement with the transistor loop
 
-The settle bench (benches/settle.py) applies the same 300 ps step to the transistor front end, pumps, filter and bias around a behavioural oscillator and divider fitted at the corner, and to step_tb. The loop note describes the fit and the settling run in its section "Settling run at each corner". Every line of the parameter file that step_tb reads is measured by the bench at the corner.
+The settle bench (benches/settle.py) applies two phase steps to the transistor front end, pumps, filter and bias around a behavioural oscillator and divider fitted at the corner, and the same steps to step_tb. In one transient per mode DIV steps 20 ps late once the loop has settled after the pump enable, and 300 ps late 24 cycles later. cp_prop runs at the controller's trim of the mode in every run of the bench, 2'b01 in the high mode and 2'b10 in the low mode. The loop note describes the fit and the settling run in its section "Settling run at each corner". Every line of the parameter file that step_tb reads is measured by the bench at the corner.
+
+The small step is the one that shows the gain of the PFD and pumps near lock, because it stays within about 20 ps of the static error. The 300 ps step spends most of its first cycles where the charge follows the DC current.
 
 | Lines | Measured by |
 |---|---|
 | tune, kvp_hz_per_v, div_delay_s | the oscillator fit runs on the code in use |
 | r_ohm | Re Z(vp) at 100 kHz with the filter on the bias cell's vcm, so vcm's own source resistance (2.7 to 3.7 kohm) is included |
 | c2_f, cint_f | the same ac run, plus the varactor capacitance of the fit |
-| ip, ii | both pumps on the bias cell with their outputs held, DC |
+| ip, ii | both pumps on the bias cell with their outputs held, DC, cp_prop at every trim |
 | pfd_reset_s | the shorter of UP and DN over the last five cycles of the settling run |
 | qp, qi | the transfer run below, less what the ideal PFD and the ip and ii currents give at the held outputs |
 
 ### Transfer run
 
-benches/settle_transfer.sp holds ref_buffer (50 ohm source, 200 ps edges), pfd, phase_window, cp_prop at trim 2'b10 and cp_int on the bias cell, with the settling run's divider model, 2 kohm source and tspc_div2 load on fb. vp is held at vcm and vi at the fitted vi0 by sources, which read the charge. The pumps are on from the operating point. After nine reference cycles, in which the ref_buffer coupling capacitor settles, DIV steps through twelve offsets from -160 to +320 ps, three reference cycles each. The first cycle of each offset is dropped and the other two (one even, one odd, because the tspc_div2 on REF moves alternate edges by about 2 ps) are averaged. The charge is the source current integrated over the period centred on the REF edge, so leakage is included. The error is DIV minus REF at vdd/2 at the PFD inputs, as in the settling run.
+benches/settle_transfer.sp holds ref_buffer (50 ohm source, 200 ps edges), pfd, phase_window, cp_prop at the mode's trim and cp_int on the bias cell, with the settling run's divider model, 2 kohm source and tspc_div2 load on fb. vp is held at vcm and vi at the fitted vi0 by sources, which read the charge. The pumps are on from the operating point. After nine reference cycles, in which the ref_buffer coupling capacitor settles, DIV steps through twelve offsets from -160 to +320 ps, two reference cycles each. The two cycles (one even, one odd, because the tspc_div2 on REF moves alternate edges by about 2 ps) are averaged. A third cycle was dropped as settling time before commit 3a7f7a1. In the runs of commit 3e4bcdd at tt_27c_1v80 the first and third cycles of every offset agreed within 0.5 ps and 0.5 fC, and within 0.1 ps from the second offset on, so it was not needed. The charge is the source current integrated over the period centred on the REF edge, so leakage is included. The error is DIV minus REF at vdd/2 at the PFD inputs, as in the settling run.
 
 | DIV minus REF (ps) | cp_prop charge (fC) | cp_int charge (fC) |
 |---|---|---|
-| -148.6 | -75.09 | -12.645 |
-| -28.2 | -37.50 | -6.298 |
-| -8.0 | -26.29 | -4.168 |
-| 2.2 | -17.91 | -2.417 |
-| 11.2 | -8.19 | -0.436 |
-| 22.2 | 0.52 | 1.125 |
-| 32.0 | 10.27 | 2.776 |
-| 92.0 | 39.07 | 7.775 |
-| 332.0 | 118.71 | 22.116 |
+| -148.8 | -33.18 | -11.776 |
+| -28.3 | -11.91 | -4.343 |
+| -8.0 | -2.91 | -1.250 |
+| 2.2 | 2.41 | 0.861 |
+| 11.0 | 7.98 | 2.744 |
+| 22.2 | 13.14 | 4.460 |
+| 32.0 | 17.76 | 5.991 |
+| 92.0 | 32.48 | 10.930 |
+| 332.0 | 74.04 | 25.264 |
 
-The rows above are the high mode at tt_27c_1v80 (settle bench run, nine of the twelve offsets). Three effects that the current tables miss stand out:
+The rows above are the high mode at tt_27c_1v80, cp_prop at 2'b01 (settle bench, commit aeb9222, nine of the twelve offsets). Three effects that the current tables miss stand out:
 
-- cp_int nets no charge at +9 to +20 ps rather than at zero. REF reaches UP about 204 ps after its edge and DIV reaches DN about 178 ps after its own in the settling run at tt_27c_1v80.
-- Within 20 ps of that point the charge rises 2.6 to 3.1 times faster than the pump current times the error. Beyond about 150 ps the slope returns to the DC current. The loop's small-signal gain near lock is therefore much higher than Ip R and Ii suggest. This is what made the transistor loop ring more than the model before the tables were added.
-- At the static error cp_prop still delivers -2.6 to -12.9 fC per comparison. vp then sits R fref Q below its rest level in lock (30 mV at ss_125c_1v71 in the low mode), and vi rises by Kvp / Kvi of that to hold the channel.
+- cp_int nets no charge at -5.6 to +8.8 ps over the three corners rather than at zero.
+- Within 20 ps of that point the charge of each pump rises 2.9 to 3.6 times faster than its current times the error. Beyond about 150 ps the slope returns to the DC current. The loop's small-signal gain near lock is therefore much higher than Ip R and Ii suggest.
+- At the static error cp_prop delivers -3.4 to +0.7 fC per comparison, so vp sits within 6 mV of its rest level in lock.
 
-The bench prints `static_error_ps` (where cp_int nets no charge), `prop_charge_fc` (cp_prop at that error), `charge_gain` (cp_int's slope within 20 ps of it over Ii at vi0) and `vi_start_v` for each mode. The settling run starts from that lock state, with DIV late by the static error and vi at vi_start_v, and step_tb computes the same state from the tables.
+The bench prints `static_error_ps` (where cp_int nets no charge), `prop_charge_fc` (cp_prop at that error), `charge_gain` (cp_int's slope within 20 ps of it over Ii at vi0), `prop_charge_gain` (the same for cp_prop over its current at vcm and the trim in use, `prop_ua`) and `vi_start_v` for each mode. The settling run starts from that lock state, with DIV late by the static error and vi at vi_start_v, and step_tb computes the same state from the tables.
 
 ### Results
 
-One `signoff sim signoff/spectrumpair.toml settle --corner CORNER` run per corner on the schematics, all three with the same cell netlists. The settling figures are from the settling run with the behavioural oscillator and divider, and the model error is step_tb against that run over the 48 reference cycles after the step. The rows allow at most 20%.
+One `signoff sim signoff/spectrumpair.toml settle --corner CORNER` run per corner on the schematics at commit aeb9222, all three with the same cell netlists. The settling figures are from the settling run with the behavioural oscillator and divider. The model errors are step_tb against that run, over the 24 reference cycles after the 20 ps step and the 48 after the 300 ps step. The distances before the steps are from the static error of the transfer run.
 
-| Corner | Mode | Code | Static error (ps) | cp_prop charge (fC) | Charge gain | Error before the step (ps) | settled_ps | Model error (%) | Without offsets (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_27c_1v80 | high | 2 | 14.3 | -5.8 | 2.91 | 0.0 | 12.2 | 8.46 | 8.81 |
-| tt_27c_1v80 | low | 0 | 15.8 | -4.5 | 2.95 | 11.1 | 10.6 | 5.01 | 4.98 |
-| ss_125c_1v71 | high | 1 | 19.9 | -6.8 | 3.06 | 8.3 | 20.7 | 8.12 | 8.68 |
-| ss_125c_1v71 | low | 0 | 13.6 | -12.9 | 2.62 | 16.2 | 13.3 | 7.24 | 7.48 |
-| ff_m40c_1v89 | high | 4 | 12.4 | -2.6 | 2.69 | 5.4 | 11.2 | 9.17 | 9.68 |
-| ff_m40c_1v89 | low | 3 | 8.9 | -7.6 | 2.62 | 3.2 | 5.4 | 6.64 | 6.95 |
+| Corner | Mode | Code | Trim | cp_prop (uA) | Static error (ps) | Charge gain, cp_int / cp_prop | Before the small step (ps) | Before the large step (ps) | settled_ps | Model error (%) | Without offsets (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | high | 2 | 2'b01 | 159.3 | -1.97 | 3.583 / 3.583 | -0.36 | -0.06 | 12.76 | 6.59 | 6.44 |
+| tt_27c_1v80 | low | 2 | 2'b10 | 245.1 | 3.20 | 3.366 / 3.350 | -0.67 | -0.53 | 6.56 | 6.64 | 6.72 |
+| ss_125c_1v71 | high | 1 | 2'b01 | 124.7 | 3.04 | 3.118 / 3.158 | -0.46 | -0.42 | 8.82 | 7.35 | 7.23 |
+| ss_125c_1v71 | low | 0 | 2'b10 | 193.0 | 8.80 | 3.143 / 3.180 | -0.42 | -0.48 | 5.49 | 7.91 | 7.95 |
+| ff_m40c_1v89 | high | 4 | 2'b01 | 204.6 | -5.59 | 3.176 / 2.868 | -0.86 | -1.19 | 15.59 | 5.18 | 4.73 |
+| ff_m40c_1v89 | low | 6 | 2'b10 | 313.4 | -4.45 | 3.238 / 3.204 | -0.63 | -0.86 | 13.94 | 6.21 | 5.94 |
 
-Both agreement rows are met at every corner. Before the charge tables the same bench read 27.6 / 23.6% (tt), 37.6 / 29.8% (ss) and 23.2 / 19.96% (ff), high / low.
+The settling rows (at most 100 ps) and the model agreement rows on the 300 ps step (at most 20%) are met in both modes at every corner.
 
-Neither response reaches its static error within the record. The step leaves vi above its lock value, and the integral path takes that back slowly. Over the last ten cycles the transistor error averages 3.3 to 17.5 ps and the model's 4.3 to 17.6 ps, against static errors of 8.9 to 19.9 ps. The static phase error row itself belongs to the pump bench.
+| Corner | Mode | Small-step error (%) | Without alternation (%) | Alternation (ps) | Crossing, run / model (ns) | Overshoot, run / model (ps) |
+|---|---|---|---|---|---|---|
+| tt_27c_1v80 | high | 28.16 | 12.24 | 1.79 | 41.0 / 38.3 | -7.12 / -4.32 |
+| tt_27c_1v80 | low | 27.26 | 14.56 | 1.83 | 41.7 / 39.6 | -7.19 / -3.96 |
+| ss_125c_1v71 | high | 25.89 | 10.56 | 1.91 | 44.4 / 45.6 | -7.83 / -5.08 |
+| ss_125c_1v71 | low | 21.58 | 12.69 | 1.92 | 43.4 / 44.2 | -8.87 / -5.13 |
+| ff_m40c_1v89 | high | 23.49 | 10.14 | 1.67 | 43.2 / 44.1 | -4.59 / -2.41 |
+| ff_m40c_1v89 | low | 26.29 | 13.35 | 1.65 | 41.4 / 39.6 | -5.03 / -2.26 |
 
-Two differences remain, and neither is a model parameter:
+The small-step agreement rows (at most 20%) are missed in both modes at every corner, by 1.6 to 8.2 points. Two parts make up the difference:
 
-- The transistor loop is 2.6 to 14.3 ps away from its static error when the step comes (compare the two columns above), because cp_prop's enable transient (about -35 mV on vp over the first four comparisons at tt_27c_1v80) is not fully gone after 16 cycles. The model starts at its lock state. In the high mode at tt_27c_1v80 the first error after the step is 304 ps against the model's 314 ps.
-- The tspc_div2 that makes clk_ctl loads the REF net, so alternate REF edges at the PFD move by about 2 ps. This alone is 2.0 to 2.3% of the figure at tt_27c_1v80.
+- The alternate REF edges. The tspc_div2 that makes clk_ctl loads REF, so the run's edges sit 1.7 to 1.9 ps either side of their mean, and step_tb's reference has no such part. On a 20 ps step this is a large share of the run's own size, and without it the error falls to 10.1 to 14.6%. On the 300 ps step the same part is about 2%.
+- The deeper overshoot. The run overshoots by 4.6 to 8.9 ps and the model by 2.3 to 5.1 ps. Both cross their starting level at the same time within 3 ns (38 to 46 ns after the step). The model takes the excess charge from the transfer table, whose offsets near lock are about 10 ps apart, and delivers it as one packet at the end of each comparison, so it carries the excess gain near lock only in part. Which of the two limits it more was not run.
 
-| Corner | R with vcm (kohm) | CPU of the bench (s) | of which the fit (s) |
-|---|---|---|---|
-| tt_27c_1v80 | 13.18 | 340 | 166 |
-| ss_125c_1v71 | 15.68 | 445 | 229 |
-| ff_m40c_1v89 | 11.09 | 463 | 285 |
+Neither part is a parameter of the file, so the two rows stay in `signoff/pending` with these figures. The run's overshoot is the figure that shows the excess gain near lock, and it is the one to compare once the front end is repaired.
 
-The CPU time is ngspice's and Icarus' on one core while other benches ran on the remaining cores, and it depends on that load. Earlier runs of the same bench with less load took 230, 240 and 326 s. Each transfer run takes 20 to 55 s.
+The bench's CPU by stage, from `cpu_s` and the stage figures of the same runs:
+
+| Corner | Fit (s) | Pump sweeps (s) | Transfer runs (s) | Settling runs (s) | Icarus (s) | Bench (s) |
+|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 128.1 | 5.6 | 41.6 | 119.8 | 0.5 | 295.6 |
+| ss_125c_1v71 | 180.5 | 5.0 | 45.7 | 125.1 | 0.6 | 356.9 |
+| ff_m40c_1v89 | 130.5 | 8.0 | 44.6 | 136.3 | 0.6 | 320.1 |
+
+The runs were made two at a time with the machine's load average at 5 to 7. The fit takes 41 to 51% of the bench. Against the bench of commit 3e4bcdd, each fit run is 16 ns (high mode) or 20 ns (low mode) instead of 20 or 26 ns, and each transfer offset lasts two cycles instead of three. That pays for most of the settling runs, which grew from 64 to 104 reference cycles a mode. The same bench before these changes took 284 s at tt_27c_1v80 on an idle machine.
 
 ### What was not run
 
 - The crossings of the specification's ranges and mismatch samples were not run on the settle bench.
-- Only N = 32 and N = 16 at trim 2'b10 were run. The model scales the excess charge by the trim like the pump current, which no run checks.
-- In the low mode at ss_125c_1v71 the lock point (vi0 1.354 V, and 1.371 V once cp_prop's charge is counted) lies above the 0.5 to 1.3 V over which cp_int is specified. The ii table holds its 1.3 V values there, and the transfer run's excess charge carries the difference at the held vi.
+- Only N = 32 and N = 16 were run, each at its controller trim (2'b01 high, 2'b10 low). The other trims are swept in the pump tables but not run in the loop.
+- The parameter file holds one cp_prop table, so the bench writes the table of the trim in use divided by the pump model's trim ratio. The per-trim file format has not been run by this bench.
 
 ## Logic bench
 

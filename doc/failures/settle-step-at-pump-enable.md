@@ -5,3 +5,5 @@ The first settling run enabled the pumps just before the first compared REF edge
 The pumps are now enabled 2 ns into the run, after the first REF and DIV edges have reset the PFD, with DIV on REF. The step is applied 16 reference cycles later, when the error is back within 7 to 36 ps over the three corners.
 
 The enable transient itself remains in cp_prop. The controller's lock wait after CLOSE must cover it.
+
+The settle bench now waits 32 cycles after the enable before its first step, which is 20 ps, and stops with an error if the loop is then more than 2 ps from the static error of its transfer run.
