@@ -234,23 +234,23 @@ C {devices/lab_pin.sym} 2020 590 0 0 {name=l166 lab=vdd}
 C {devices/lab_pin.sym} 1980 560 0 0 {name=l167 lab=dnb}
 C {devices/lab_pin.sym} 2020 560 0 0 {name=l168 lab=vdd}
 T {dummy PMOS gates slow dn and dnb toward the up edges, 6 um centres the pump offset over vi} 1840 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MPD1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MPD1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l169 lab=vdd}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l170 lab=rst_mid}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l171 lab=rst_nor}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 820 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 820 0 0 {name=MND1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 790 0 0 {name=l173 lab=rst_mid}
 C {devices/lab_pin.sym} 420 850 0 0 {name=l174 lab=vss}
 C {devices/lab_pin.sym} 380 820 0 0 {name=l175 lab=rst_nor}
 C {devices/lab_pin.sym} 420 820 0 0 {name=l176 lab=vss}
 T {reset delay, holds both pulses until the pump gates reach the rails} 440 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MPD2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MPD2 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 620 730 0 0 {name=l178 lab=rst}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l179 lab=rst_mid}
 C {devices/lab_pin.sym} 620 700 0 0 {name=l180 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 820 0 0 {name=MND2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 820 0 0 {name=MND2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 790 0 0 {name=l181 lab=rst}
 C {devices/lab_pin.sym} 620 850 0 0 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 580 820 0 0 {name=l183 lab=rst_mid}
