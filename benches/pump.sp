@@ -94,7 +94,7 @@ set wr_vecnames
 * measured cycles, because clk_ctl makes alternate cycles differ, and each
 * block's offset is measured at the PFD inputs, because the REF path delay
 * still falls by several ps over the first ten cycles. The second block steps
-* to zero charge at an assumed slope of 1 Ii per ps (4 to 20 ps). The first
+* to zero charge at an assumed slope of 3 Ii per ps (4 to 20 ps). The first
 * two blocks are read while vp and vcm still settle from the enable (a time
 * constant of about four cycles), which shifts their charge by up to 0.9 fC a
 * cycle, so they give only the slope (held within 0.5 to 6 Ii per ps) for the
@@ -116,7 +116,7 @@ let short_step = 4p
 let measured = 2
 let q_close = 0.2f
 let x_close = 1.5p
-let block_slope = 2 * 60u
+let block_slope = 2 * 180u
 let step_min = 4p
 let step_max = 20p
 let slope_low = 2 * 30u
