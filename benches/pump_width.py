@@ -46,6 +46,8 @@ def width(time, volts, start, stop, level):
     t = time[inside]
     rise = np.flatnonzero(~high[:-1] & high[1:])
     fall = np.flatnonzero(high[:-1] & ~high[1:])
+    if len(rise) == 0 and len(fall) == 0 and not high.any():
+        return 0.0
     if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
         raise BenchError(f"no single pulse between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
     v = volts[inside]
@@ -76,6 +78,7 @@ def measure(waves, vdd, pulses=None):
         side, nominal = item
         start, stop = cycle(k)
         measured = width(time, waves[f"v({side})"], start, stop, vdd / 2)
+        peak = float(waves[f"v({side})"][(time >= start) & (time < stop)].max())
         for pump, q in charges.items():
             if nominal == LONG_PS:
                 middle = START_S + k * PERIOD + PULSE_AT_S + nominal * 1e-12 / 2
@@ -83,16 +86,21 @@ def measure(waves, vdd, pulses=None):
                 steady[pump][side] = abs(float(np.mean(current[(time > middle - 200e-12) & (time < middle + 200e-12)])))
             else:
                 net = np.diff(np.interp((start, stop), time, q))[0] - base[pump]
-                result[pump][side].append((measured, abs(float(net))))
+                result[pump][side].append((measured, abs(float(net)), peak))
     return result, steady
 
 
 def slopes(points, current):
-    """Incremental slope dQ/dw between neighbouring widths, over the steady current."""
-    w, q = np.array(points).T
-    if np.any(np.diff(w) <= 0):
+    """Incremental slope dQ/dw between neighbouring widths, over the steady current. A runt
+    that never reaches vdd/2 has no width, so no slope is taken to it."""
+    w, q = np.array(points)[:, :2].T
+    full = w > 0
+    if full.sum() < 2 or np.any(np.diff(w[full]) <= 0):
         raise BenchError("pulse widths do not grow with the drive")
-    return (np.diff(q) / np.diff(w)) / current
+    ratio = np.full(len(w) - 1, np.nan)
+    pairs = full[:-1] & full[1:]
+    ratio[pairs] = np.diff(q)[pairs] / np.diff(w)[pairs] / current
+    return ratio
 
 
 def figures(result, steady, cases):
@@ -103,12 +111,14 @@ def figures(result, steady, cases):
             name = f"{pump}_{tag}_{side}"
             out.append((f"{name}_steady_ua", current * 1e6))
             points = result[pump][side]
-            for (w, q), nominal in zip(points, WIDTHS_PS):
-                out += [(f"{name}_w{nominal}_width_ps", w * 1e12), (f"{name}_w{nominal}_charge_fc", q * 1e15)]
+            for (w, q, peak), nominal in zip(points, WIDTHS_PS):
+                out += [(f"{name}_w{nominal}_width_ps", w * 1e12), (f"{name}_w{nominal}_charge_fc", q * 1e15),
+                        (f"{name}_w{nominal}_peak_v", peak)]
             ratio = slopes(points, current)
             for r, nominal in zip(ratio, WIDTHS_PS[1:]):
-                out.append((f"{name}_w{nominal}_slope_ratio", r))
-            out.append((f"{name}_slope_ratio_most", float(ratio.max())))
+                if np.isfinite(r):
+                    out.append((f"{name}_w{nominal}_slope_ratio", r))
+            out.append((f"{name}_slope_ratio_most", float(np.nanmax(ratio))))
     return out
 
 

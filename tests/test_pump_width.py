@@ -88,3 +88,18 @@ def test_short_run_fails():
     keep = data["time"] < pw.START_S + 10 * pw.PERIOD
     with pytest.raises(pw.BenchError):
         pw.measure({name: column[keep] for name, column in data.items()}, VDD)
+
+
+def test_runt_has_no_width_or_slope():
+    data = waves()
+    plan = pw.plan()
+    first = plan.index(("up", pw.WIDTHS_PS[0]))
+    start = pw.START_S + first * pw.PERIOD + pw.PULSE_AT_S - 0.5e-9
+    inside = (data["time"] >= start) & (data["time"] < start + pw.PERIOD)
+    data["v(up)"][inside] *= 0.3
+    result, steady = pw.measure(data, VDD)
+    out = dict(pw.figures(result, steady, [("prop", "trim10")]))
+    assert out["prop_trim10_up_w40_width_ps"] == 0
+    assert out["prop_trim10_up_w40_peak_v"] == pytest.approx(0.3 * VDD, rel=1e-3)
+    assert "prop_trim10_up_w60_slope_ratio" not in out
+    assert out["prop_trim10_up_w80_slope_ratio"] == pytest.approx(1.0, abs=0.01)
