@@ -34,7 +34,17 @@ The up switches of both pumps are PMOS, so up and upb see about 70 fF of gate ag
 | vi = 0.5, 0.9, 1.3 V, without the dummy gates | 27.6, 15.3, 5.4 | 32.2, 20.0, 11.0 | 39.6, 26.2, 16.2 |
 | vi = 0.5, 0.9, 1.3 V, with the dummy gates | 15.6, 1.4, -9.8 | 17.7, 5.6, -4.2 | 12.6, -2.4, -13.7 |
 
-Run: the pump bench at each corner with `--samples 0`, schematic, from a scratch configuration that differs from signoff/spectrumpair.toml only in the cell netlists. With the dummy gates, fe_pfd at tt_27c_1v80 gives a reset overlap of 90.3 ps, UP-DN of +25.7 ps at an offset of +2.6 ps, an edge skew of at most 11.7 ps and no window at offset -100 ps. The Results table below predates the dummy gates, and the ss and ff columns of fe_pfd have not been rerun.
+Run: the pump bench at each corner with `--samples 0`, schematic, from a scratch configuration that differs from signoff/spectrumpair.toml only in the cell netlists. The Results table below predates the dummy gates. With them fe_pfd gives the following (commit 037ab8f, 28 to 30 CPU-seconds a corner).
+
+| Figure (fe_pfd, with the dummy gates) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| reset overlap, ps | 90.3 | 113.0 | 68.9 |
+| UP-DN at offset +2.6, +1.8, +3.1 ps, ps | 25.7 | 15.5 | 30.5 |
+| up/upb and dn/dnb edge skew, worst, ps | 11.7 | 10.5 | 14.9 |
+| window raised at offset 0, +40, -40 ps | no, no, no | no, no, no | no, no, no |
+| window raised at offset +100, -100 ps | no, no | no, no | yes, no |
+| window raised at offset +250, -250 ps | yes, yes | yes, yes | yes, yes |
+| pfd supply, uA | 79.0 | 77.6 | 80.1 |
 
 ## phase_window
 
@@ -113,4 +123,4 @@ We ran both benches once at two crossings that the ranges allow, with `--at temp
 - UP-DN at zero offset is +3, -8 and +8 ps at tt, ss and ff. The ref input comes from ref_buffer with slower edges than the bench's div source, and the hold node discharges faster from the steeper edge. The loop value depends on the divider's real edges.
 - The window threshold lies between 100 and 150 ps at tt_27c_1v80, between 150 and 200 ps at ss_125c_1v71, and between 40 and 100 ps at ff_m40c_1v89. A pulse just at the threshold gives a runt on the latch input, which the latch resolves either way.
 - The reset overlap is 124 ps at ss_125c_1v71, inside the 170 ps that the static phase error budget assumes.
-- fe_pfd loads each output with 15 fF of pump gates. With the real gates in their place (pfet_01v8_lvt W = 20 um on up and upb, nfet_01v8 W = 5 um on dn and dnb) a trial copy at tt_27c_1v80 gives an up pulse of only 43 ps at vdd/2 at zero offset that never reaches 80 percent of the supply. The up stages must be sized for that load before the bench takes it, and the dummy gates rebalanced.
+- fe_pfd loads each output with 15 fF of pump gates. benches/fe_widths.sp loads the PFD with the real cp_prop and cp_int (outputs held at 0.9 V, trim 2'b10) and the phase window, takes REF from ref_buffer and DIV from the settle bench's divider model behind 2 kohm, and steps DIV from -40 to +40 ps in 5 ps steps. At tt_27c_1v80 (commit b6cc54b, 30 CPU-seconds) no level is full swing. UP peaks at 1.44 to 1.77 V and DN at 1.34 to 1.78 V, upb falls only to 0.49 V and dnb to 0.72 V at their worst levels, and UP-DN grows 1.47 times as fast as the offset within 20 ps. These runt pulses make the PFD and pumps deliver about 3.3 times their DC current per picosecond near lock. A reset delay cures that, but it raises the static phase error past its row, so it is not in the schematic. The failure note on the PFD and pumps delivering three times their current near lock gives the runs.

@@ -124,6 +124,19 @@ Run: `signoff sim signoff/spectrumpair.toml cp_pulse --corner CORNER`, commit a6
 
 The disabled case runs up at 150 MHz and down at 140 MHz, both 1 ns wide, with en low and the preset released. Its deviations are taken from 20 ns after the preset release, so the release step itself is left out. Most of the vp figure is the edge feedthrough of the up and down switches, which R and C2 filter back to vcm within each cycle.
 
+### Charge against pulse width (pump_width)
+
+benches/pump_width.sp drives both pumps through copies of the PFD's last stages and dummy gates from ideal 40 ps edges, with vp held at 0.9 V and vi at 0.5, 0.9 and 1.3 V. Up and down pulses of 40 to 400 ps are sent one at a time, one per reference cycle, and a 2 ns pulse of each gives the steady current. benches/pump_width.py prints each pulse's width at vdd/2, its peak and net charge, and the slope dQ/dw between neighbouring widths over the steady current.
+
+| Figure (pump_width, tt_27c_1v80) | cp_prop 2'b10 | cp_prop 2'b01 | cp_int 0.5 V | cp_int 0.9 V | cp_int 1.3 V |
+|---|---|---|---|---|---|
+| steady current, up / down (uA) | 244.7 / 241.9 | 158.4 / 149.0 | 56.2 / 57.9 | 58.2 / 58.5 | 58.5 / 58.5 |
+| charge of a 100 ps drive, up / down (fC) | 24.1 / 17.1 | 16.6 / 9.6 | 5.3 / 5.0 | 5.8 / 4.2 | 6.0 / 4.2 |
+| largest dQ/dw over the steady current, up / down | 1.04 / 1.83 | 1.09 / 2.03 | 1.03 / 1.66 | 1.00 / 1.85 | 0.99 / 1.90 |
+| dQ/dw over the steady current from 200 ps, up / down | 1.00 / 0.98 | 1.01 / 1.01 | 1.00 / 0.95 | 1.00 / 1.00 | 0.99 / 1.00 |
+
+Run: `signoff sim benches/blocks.toml pump_width --corner tt_27c_1v80`, commit b6cc54b, 18 CPU-seconds. The 100 ps drive gives about 79 ps on up and 85 ps on dn at vdd/2, with peaks of 1.78 and 1.82 V. The down slope peaks between 60 and 100 ps of drive, where the dn pulse is still growing in height. A 40 ps drive leaves a runt of 0.38 V on up and 0.55 V on dn.
+
 ### Start-up (bias_start)
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
@@ -280,4 +293,4 @@ In the low mode at ss_125c_1v71, code 0 reaches only 2.390 GHz at vi = 1.3 V, so
 - With en low and the preset open, up and down pulses still move vi by about 0.8 mV/us at tt, through the follower offset and the switch-node capacitance. The sequencer holds the preset closed whenever the pumps are off, so this case does not arise in operation.
 - The switch gates are estimated at about 70 fF on up and upb, and 12 fF on dn and dnb, for both pumps together. The PFD must drive that with matched edges.
 - The static phase error row is met at all three corners, but with at most 8 ps of its 40 ps to spare (31.90 ps, ff_m40c_1v89 sample 9). The error is mostly systematic and largest at low vi, and mismatch adds 6 to 12 ps (one standard deviation). The PFD's four output stages are sized alike, but up and upb carry about 70 fF of PMOS switch gates and dn and dnb about 12 fF. At the zero-charge offset (ss_125c_1v71, vi = 0.5 V, no mismatch) up is high for 120.6 ps and dn for 118.1 ps at vdd/2, but upb is low for 174.0 ps and dnb for 102.8 ps. The up switch and its park twin in cp_int are then both on for about 50 ps a cycle, against about 15 ps on the down side, so DIV must lag REF by about 30 ps before cp_int delivers no net charge. Sizing the up and upb stages for their load, or loading dn and dnb to match, should remove most of it. These figures come from a copy of the pump deck with mismatch off, the first vi point only and the cp_prop netlist that preceded its own reference node, which gives 32.5 ps. With REF also driven by a copy of the DIV driver it gives 29.2 ps, so the different REF and DIV edges account for about 3 ps.
-- Near lock the integral path delivers 1 to 7 times Ii per picosecond of phase error, not Ii. A loop model fitted to the static currents misses that, and it moves the zero and the phase margin. The same incremental charge of cp_prop has not been measured.
+- Near lock both paths deliver about 3.3 times their DC current per picosecond of phase error (transfer runs of the whole front end, 3.14 to 3.33 over the three corners, both trims of cp_prop and cp_int). A loop model fitted to the static currents misses that, and it moves the zero and the phase margin. Most of it is the PFD, whose pulses are runts near lock. A reset delay in the PFD brings the slope to 1.11 to 1.22 times the DC current, but the static phase error then exceeds 40 ps in some samples (45.1 ps at tt sample 2 with a 190 ps overlap, 41.35 ps at ff sample 6 with 157 ps), because the excess slope had been dividing the mismatch charge by about three. The pump mismatch must come down before the delay can go in. The failure note on the PFD and pumps delivering three times their current near lock gives the runs.

@@ -1,0 +1,57 @@
+# frontend: PFD and pumps deliver three times their current near lock
+
+Near lock the PFD and both pumps deliver about 3.3 times their DC current per picosecond of phase error. The loop then runs near 15 MHz with 29 degrees of margin, where the loop equation with DC currents gives 3.7 MHz and 62 degrees. Beyond about 150 ps the slope returns to the DC current.
+
+## Transfer runs
+
+We ran the front end as the settle bench's transfer run does, with REF through ref_buffer from 50 ohm and 200 fF, DIV from the settle bench's divider model behind 2 kohm, both pumps into held outputs (vp = vi = 0.9 V) and the phase window on the PFD. DIV was stepped from -60 to +45 ps in 5 ps steps plus four far levels, two cycles a level with the second read. The slope is a straight line over the levels within 20 ps of the offset where cp_int nets no charge, divided by the cp_current DC current of the same corner (Ip 155.1 and 242.5 uA, Ii 58.5 uA at tt). The deck was a scratch copy, 73 to 91 CPU-seconds a corner for both trims.
+
+| Charge slope over DC current | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| cp_prop, trim 2'b10, present PFD | 3.27 | 3.26 | 3.14 |
+| cp_prop, trim 2'b01, present PFD | 3.31 | 3.33 | 3.25 |
+| cp_int, present PFD | 3.30 | 3.21 | 3.20 |
+| cp_prop, trim 2'b10, reset delay of 190 ps overlap | 1.15 | 1.13 | 1.18 |
+| cp_prop, trim 2'b01, reset delay of 190 ps overlap | 1.21 | 1.19 | 1.22 |
+| cp_int, reset delay of 190 ps overlap | 1.15 | 1.11 | 1.17 |
+
+## Cause
+
+The reset loop is faster than the output chain. At zero offset the hold nodes are restored about 120 ps after they fall, while up only starts to rise 110 ps after its hold node falls and rises for about 70 ps into its 70 fF of switch gates. No output reaches the rail near lock. The fe_widths bench gives these widths at vdd/2 (tt_27c_1v80, commit b6cc54b, 30 CPU-seconds):
+
+| Offset at the pins (ps) | -13.3 | -3.7 | 6.7 | 16.2 | 26.7 | 46.7 |
+|---|---|---|---|---|---|---|
+| UP width (ps) | 73.1 | 76.7 | 88.5 | 99.6 | 107 | 128 |
+| DN width (ps) | 101 | 89.6 | 84.4 | 82.1 | 76.2 | 72.3 |
+| UP peak (V) | 1.45 | 1.46 | 1.55 | 1.65 | 1.67 | 1.76 |
+| DN peak (V) | 1.63 | 1.53 | 1.43 | 1.46 | 1.38 | 1.36 |
+
+Over -40 to +40 ps UP never rises above 1.77 V, DN never above 1.78 V, upb never falls below 0.49 V at its worst level and dnb below 0.72 V, so none of the 17 levels is full swing. UP minus DN grows 1.47 times as fast as the offset within 20 ps.
+
+The pump_width bench drives each pump through copies of the PFD's last stages (with the dummy gates) from ideal 40 ps edges, with the outputs held (tt_27c_1v80, commit b6cc54b, 18 CPU-seconds). The charge follows the width at the DC current once the gate passes about 1.8 V, and rises faster while the pulse is still growing in height:
+
+| Drive (ps) | 60 | 80 | 100 | 120 | 150 | 200 |
+|---|---|---|---|---|---|---|
+| cp_prop 2'b10 up: width (ps), charge (fC) | 20, 11.3 | 54, 18.4 | 79, 24.1 | 100, 29.5 | 130, 37.2 | 180, 49.9 |
+| cp_prop 2'b10 down: width (ps), charge (fC) | 32, 0.3 | 62, 6.7 | 85, 17.1 | 106, 24.6 | 136, 33.6 | 186, 46.1 |
+| dQ/dw over the DC current, cp_prop up / down | 0.85 / 0.87 | 0.96 / 1.83 | 1.02 / 1.48 | 1.03 / 1.23 | 1.04 / 1.04 | 1.01 / 1.00 |
+| dQ/dw over the DC current, cp_int at 0.9 V up / down | 0.75 / 0.94 | 0.92 / 1.85 | 0.97 / 1.46 | 1.00 / 1.23 | 1.00 / 1.07 | 1.00 / 1.01 |
+
+A 40 ps drive gives a runt that peaks at 0.38 V on up and 0.55 V on dn. cp_prop at 2'b01 and cp_int at 0.5 and 1.3 V follow the same pattern, with down slopes of up to 2.0 and 1.9.
+
+The width change alone predicts about 1.7 times the DC current near lock (UP grows by 0.85 ps and DN shrinks by 0.62 ps per ps of offset, at pump slopes near 1.0 for up and 1.4 for down). The rest comes from pulse height. In the PFD both pulses are runts near lock, and the later pulse gains height as well as width. The pump switch carries current only as far as its gate is driven, so the charge grows with the height as well. A pulse that reaches the rail carries only its width.
+
+## Repair tried
+
+Two inverters between the reset NOR and the arm discharge gates keep both hold nodes low until the outputs reach the rails. With MPD1/MND1 at 1.0/0.42 um and MPD2/MND2 at 2.0/1.0 um (L = 0.15 um) the overlap is 190 ps at tt in fe_pfd, every level of fe_widths is full swing (peaks 1.84 to 1.88 V), UP minus DN grows 1.06 times the offset, and the charge slope falls to 1.11 to 1.22 times the DC current (table above). The PFD draws 93.5 uA against 79.0 uA.
+
+The pump bench then failed static_phase_error. Its search assumes 3 Ii per ps, which no longer converges, so these runs used a copy that assumes 1 Ii per ps and takes the secant of blocks 3 and 4 only above 0.5 Ii per ps. With this delay tt sample 2 gave -45.1 ps. Shorter delays trade the two figures:
+
+| Reset delay (MPD1/MND1, MPD2/MND2, um) | fe_pfd overlap at tt (ps) | Slope over DC current at ff, cp_prop 2'b10 / 2'b01 / cp_int | Worst static phase error (ps) |
+|---|---|---|---|
+| none (present) | 90.3 | 3.14 / 3.25 / 3.20 | 31.67 (check run of a02870f) |
+| 4.0/2.0, 8.0/4.0 | 157.4 | 1.34 / 1.43 / 1.33 | 39.22 at ss (all 16 samples), 41.35 at ff sample 6 (run stopped there) |
+| 2.0/1.0, 4.0/2.0 | | 1.33 / 1.42 / 1.32 | 32.75 at tt, 42.29 at ss sample 2, 40.85 at ff sample 6 (one sample at tt and one at ss did not converge) |
+| 1.0/0.42, 2.0/1.0 | 189.7 | 1.18 / 1.22 / 1.17 | 45.1 at tt sample 2 (four samples run) |
+
+The static error is the mismatch charge per cycle divided by the charge slope. The excess slope had divided the mismatch by about three, so the row was met only because of the fault. With the slope at its DC value the same samples lie near the limit even with a 157 ps overlap. For that reason the reset delay is not in the schematic. The repair needs the pump mismatch reduced first (cp_int and cp_prop up against down), and then the reset delay of the first row above, or output stages that reach the rail within the present overlap.
