@@ -59,3 +59,5 @@ The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 C
 The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with one to three other simulations on the machine. Its cap of 1 minute is about twice the slowest sample (27.1 s). With it the caps allow at most 49 minutes for the rows and 2 for the faults (ci_budget.py, bound 51 minutes).
 
 The model bench is in signoff/ with a cap of 18 minutes. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The model fault reruns the bench at the three corners on two cores, so it takes at most 36 minutes under the caps. With the model bench the caps allow at most 60 minutes for the rows and 36 for the faults (ci_budget.py, bound 96 minutes). The settle and spur benches stay in benches/blocks.toml, and their CPU was measured on the earlier oscillator.
+
+Of the block benches, fe_widths took 30 CPU-seconds and pump_width 18 at tt_27c_1v80 (commit b6cc54b).

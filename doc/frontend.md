@@ -123,4 +123,4 @@ We ran both benches once at two crossings that the ranges allow, with `--at temp
 - UP-DN at zero offset is +3, -8 and +8 ps at tt, ss and ff. The ref input comes from ref_buffer with slower edges than the bench's div source, and the hold node discharges faster from the steeper edge. The loop value depends on the divider's real edges.
 - The window threshold lies between 100 and 150 ps at tt_27c_1v80, between 150 and 200 ps at ss_125c_1v71, and between 40 and 100 ps at ff_m40c_1v89. A pulse just at the threshold gives a runt on the latch input, which the latch resolves either way.
 - The reset overlap is 124 ps at ss_125c_1v71, inside the 170 ps that the static phase error budget assumes.
-- fe_pfd loads each output with 15 fF of pump gates. benches/fe_widths.sp loads the PFD with the real cp_prop and cp_int (outputs held at 0.9 V, trim 2'b10) and the phase window, takes REF from ref_buffer and DIV from the settle bench's divider model behind 2 kohm, and steps DIV from -40 to +40 ps in 5 ps steps. At tt_27c_1v80 (commit b6cc54b, 30 CPU-seconds) no level is full swing. UP peaks at 1.44 to 1.77 V and DN at 1.34 to 1.78 V, upb falls only to 0.49 V and dnb to 0.72 V at their worst levels, and UP-DN grows 1.47 times as fast as the offset within 20 ps. These runt pulses make the PFD and pumps deliver about 3.3 times their DC current per picosecond near lock. A reset delay cures that, but it raises the static phase error past its row, so it is not in the schematic. The failure note on the PFD and pumps delivering three times their current near lock gives the runs.
+- fe_pfd loads each output with 15 fF of pump gates. benches/fe_widths.sp loads the PFD with the real cp_prop and cp_int (outputs held at 0.9 V, trim 2'b10) and the phase window, takes REF from ref_buffer and DIV from the settle bench's divider model behind 2 kohm, and steps DIV from -40 to +40 ps in 5 ps steps. At tt_27c_1v80 (commit b6cc54b, 30 CPU-seconds) no level is full swing. UP peaks at 1.44 to 1.77 V and DN at 1.34 to 1.78 V, upb falls only to 0.49 V and dnb to 0.72 V at their worst levels, and UP-DN grows 1.47 times as fast as the offset within 20 ps. At ss_125c_1v71 and ff_m40c_1v89 (31 to 35 CPU-seconds) that slope is 1.58 and 1.42, and no level is full swing either (UP peaks as low as 1.25 and 1.52 V, DN as low as 1.31 and 1.23 V). These runt pulses make the PFD and pumps deliver about 3.3 times their DC current per picosecond near lock. A reset delay cures that, but it raises the static phase error past its row, so it is not in the schematic. The failure note on the PFD and pumps delivering three times their current near lock gives the runs.
