@@ -65,3 +65,5 @@ The pump bench runs 16 samples at each corner, each as its own run under the cap
 The model bench is in signoff/ with a cap of 18 minutes. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The model fault reruns the bench at the three corners on two cores, so it takes at most 36 minutes under the caps. With the model bench the caps allow at most 60 minutes for the rows and 36 for the faults (ci_budget.py, bound 96 minutes). The spur bench stays in benches/blocks.toml, and its CPU was measured on the earlier oscillator.
 
 The settle bench is in signoff/ with a cap of 12 minutes, about twice its slowest run. Its development runs (commit aeb9222) ran two at a time with the load average at 5 to 7 on the 8 cores. The fit takes 128 to 181 s of each, the transfer runs 42 to 46 s, the two settling runs 120 to 136 s, the pump sweeps 5 to 8 s and Icarus under 1 s (doc/model.md, section "Results"). Its cap adds 12 minutes to the bound of the rows, and ci_budget.py was not rerun for it.
+
+Of the block benches, fe_widths took 30 CPU-seconds and pump_width 18 at tt_27c_1v80 (commit b6cc54b).
