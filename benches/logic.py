@@ -171,8 +171,10 @@ def write_case_params(source, scale, path):
     tune = {(mode, code): [(vi, f * scale[mode]) for vi, f in points]
             for (mode, code), points in values["tune"].items()}
     label = ", ".join(f"{mode} tuning x {factor:g}" for mode, factor in scale.items() if factor != 1.0)
+    slopes = {key: values[key] for key in ("slope_p", "slope_i", "static_error_s")}
     params.write_params(path, values, tune, values["ip"], values["ii"],
-                        f"benches/logic.py from {source}" + (f" ({label})" if label else ""))
+                        f"benches/logic.py from {source}" + (f" ({label})" if label else ""),
+                        charge=values["charge"], slopes=slopes)
 
 
 # TESTBENCH OUTPUT

@@ -17,32 +17,18 @@ module charge_pump_model #(
 
   model_params #(.ALL_CODES(0)) params();
 
-  real scale;
-
-  // cp_prop current over its current at 2'b10 (cp_current, tt_27c_1v80)
-  function automatic real trim_scale(input logic [1:0] code);
-    case (code)
-      2'b00:   trim_scale = 0.490;
-      2'b01:   trim_scale = 0.639;
-      2'b10:   trim_scale = 1.0;
-      default: trim_scale = 1.132;
-    endcase
-  endfunction
-
   always @(up, dn, en, trim, v_out, params.ready) begin
-    if (!params.ready || en !== 1'b1 || ^{up, dn} === 1'bx) begin
+    if (!params.ready || en !== 1'b1 || ^{up, dn} === 1'bx || ^trim === 1'bx)
       current = 0;
-    end else begin
-      scale = INTEGRAL ? 1.0 : trim_scale(trim);
-      current = scale * ((up ? params.pump_lookup(INTEGRAL, 0, v_out) : 0.0)
-                         - (dn ? params.pump_lookup(INTEGRAL, 1, v_out) : 0.0));
-    end
+    else
+      current = (up ? params.pump_lookup(INTEGRAL, 0, v_out, trim) : 0.0)
+                - (dn ? params.pump_lookup(INTEGRAL, 1, v_out, trim) : 0.0);
   end
 
-  // The measured charge that the tables miss arrives as one packet at the end of each comparison.
+  // The charge that the tables miss arrives as one packet at the end of each comparison.
   always @(comparisons) begin
     if (params.ready && en === 1'b1)
-      charge += (INTEGRAL ? 1.0 : trim_scale(trim)) * params.excess_charge(INTEGRAL, error_s);
+      charge += params.excess_charge(INTEGRAL, error_s, trim);
   end
 
 endmodule

@@ -126,22 +126,6 @@ def peaking_db(p):
 
 
 # FITTED VALUES
-TRIM_NOMINAL = 2                # the parameter file's ip lines are at trim 2'b10
-
-
-# cp_current at tt_27c_1v80, vp = 0.9 V: 118.8, 155.1, 242.5 and 274.5 uA; the ratios
-# hold within 1% at every corner and crossing. The low codes run above their finger
-# count because the common source and sink switches drop less there.
-TRIM_SCALE = (0.490, 0.639, 1.0, 1.132)
-
-
-def trim_scale(trim):
-    """cp_prop current at trim over its current at 2'b10."""
-    if trim not in (0, 1, 2, 3):
-        raise ValueError(f"trim must be 0 to 3, got {trim!r}")
-    return TRIM_SCALE[trim]
-
-
 def controller_trims(path=Path(__file__).resolve().parents[1] / "rtl" / "spectrumpair_ctrl.sv"):
     """cp_prop trim of each mode, as the controller's TRIM_HIGH and TRIM_LOW set it."""
     text = Path(path).read_text()
@@ -154,24 +138,35 @@ def controller_trims(path=Path(__file__).resolve().parents[1] / "rtl" / "spectru
     return trims
 
 
-def lock_point(values, mode, n, code, kvp=None, trim=TRIM_NOMINAL):
+def lock_point(values, mode, n, code, kvp=None, trim=None):
     """Lock vi and loop parameters of one code from a fitted parameter set.
 
-    Kvi is the slope of the tuning segment that holds the lock vi, Ip the mean of up and down
-    at vcm scaled to trim, and Ii the mean at the lock vi. kvp overrides the file's per-mode value.
+    Kvi is the slope of the tuning segment that holds the lock vi. Ip and Ii are the pumps'
+    measured charge slopes near the static error, cp_prop's at trim (the controller's trim
+    of the mode by default), because the loop in lock runs on those and not on the DC
+    currents. kvp overrides the file's per-mode value.
     """
+    trim = controller_trims()[mode] if trim is None else trim
+    if trim not in (0, 1, 2, 3):
+        raise ValueError(f"trim must be 0 to 3, got {trim!r}")
     f_ref = values["fref_hz"]
     vi = fit.lock_vi(values["tune"][(mode, code)], n * f_ref)
     return vi, LoopParameters(
         n=n,
         kvp=float(values["kvp_hz_per_v"][mode] if kvp is None else kvp),
         kvi=fit.local_slope(values["tune"][(mode, code)], vi),
-        ip=fit.pump_current(values["ip"], values["vcm_v"]) * trim_scale(trim),
-        ii=fit.pump_current(values["ii"], vi),
+        ip=params.prop_slope(values, trim),
+        ii=params.int_slope(values),
         r=values["r_ohm"], c2=values["c2_f"], c_int=values["cint_f"], f_ref=f_ref)
 
 
-def serving_points(values, mode, n, trim=TRIM_NOMINAL):
+def dc_currents(values, trim, vi):
+    """Mean of up and down of cp_prop at vcm and trim, and of cp_int at vi (A)."""
+    return (fit.pump_current(params.prop_table(values, trim), values["vcm_v"]),
+            fit.pump_current(values["ii"], vi))
+
+
+def serving_points(values, mode, n, trim=None):
     """(code, vi, LoopParameters) at the lock point of every code that reaches N f_ref."""
     codes = fit.serving_codes(values["tune"], mode, n * values["fref_hz"])
     if not codes:
@@ -291,7 +286,7 @@ def main(argv=None):
                         help="also print the model's lock run figures (300 ps step, vi 60 mV off)")
     parser.add_argument("--params", help="fitted parameter file: print every serving code's lock point "
                                          "with the file's per-mode Kvp, in place of the planned values")
-    parser.add_argument("--trim", type=int, default=TRIM_NOMINAL, help="cp_prop trim code with --params")
+    parser.add_argument("--trim", type=int, help="cp_prop trim code with --params, in place of the controller's")
     args = parser.parse_args(argv)
 
     if args.params:

@@ -13,8 +13,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from loop import LoopParameters, bandwidth, closed_loop, controller_trims, open_loop, trim_scale  # noqa: E402
-from params import read_params  # noqa: E402
+from loop import LoopParameters, bandwidth, closed_loop, controller_trims, open_loop  # noqa: E402
+from params import int_slope, prop_slope, read_params  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (10e3, 40e6)
@@ -64,11 +64,6 @@ class LockPoint:
     loop: LoopParameters
 
 
-def _pump_current(table, voltage):
-    v_out, up, down = (np.array(column) for column in zip(*table))
-    return float(np.interp(voltage, v_out, (up + down) / 2))
-
-
 def lock_point(params, mode, n):
     """Code the band search settles on (nearest at vi = vcm), vi at N f_ref, and the loop there."""
     target = n * params["fref_hz"]
@@ -90,10 +85,14 @@ def lock_point(params, mode, n):
     vi_lock = float(np.interp(target, frequency, vi))
     segment = min(max(np.searchsorted(vi, vi_lock) - 1, 0), len(vi) - 2)
     kvi = float((frequency[segment + 1] - frequency[segment]) / (vi[segment + 1] - vi[segment]))
-    loop = LoopParameters(
-        n=n, kvp=params["kvp_hz_per_v"][mode], kvi=kvi,
-        ip=_pump_current(params["ip"], vcm) * trim_scale(controller_trims()[mode]), ii=_pump_current(params["ii"], vi_lock),
-        r=params["r_ohm"], c2=params["c2_f"], c_int=params["cint_f"], f_ref=params["fref_hz"])
+    # The pumps enter as their measured charge slopes near the static error, cp_prop's
+    # at the controller's trim of the mode.
+    try:
+        ip, ii = prop_slope(params, controller_trims()[mode]), int_slope(params)
+    except ValueError as error:
+        raise BudgetError(f"{mode} mode: {error}") from None
+    loop = LoopParameters(n=n, kvp=params["kvp_hz_per_v"][mode], kvi=kvi, ip=ip, ii=ii,
+                          r=params["r_ohm"], c2=params["c2_f"], c_int=params["cint_f"], f_ref=params["fref_hz"])
     return LockPoint(mode, n, code, vi_lock, kvi, target, loop)
 
 

@@ -184,12 +184,16 @@ def test_dead_integral_pump_leaves_type1_error():
 
 # FITTED VALUES
 def planned_values(slope=300e6, ip=320e-6, kvp=150e6):
+    """The planned loop as a parameter set: DC tables at trims 1 and 2, and slopes equal to
+    the planned currents at both trims, so either trim gives the planned loop."""
     tune = {(mode, code): [(vi, scale * (4.80e9 + (3 - code) * 100e6 + slope * (vi - 0.9)))
                            for vi in (0.5, 0.7, 0.9, 1.1, 1.3)]
             for mode, scale in (("high", 1.0), ("low", 0.5)) for code in range(8)}
     return dict(fref_hz=150e6, vcm_v=0.9, r_ohm=10e3, c2_f=1.45e-12, cint_f=20e-12,
                 kvp_hz_per_v={"high": kvp, "low": kvp / 2}, tune=tune,
-                ip=[(0.5, ip, ip), (1.3, ip, ip)], ii=[(0.5, 60e-6, 60e-6), (1.3, 60e-6, 60e-6)])
+                ip={1: [(0.5, 200e-6, 200e-6), (1.3, 200e-6, 200e-6)], 2: [(0.5, ip, ip), (1.3, ip, ip)]},
+                ii=[(0.5, 60e-6, 60e-6), (1.3, 60e-6, 60e-6)],
+                slope_p={1: ip, 2: ip}, slope_i=60e-6, static_error_s=None)
 
 
 def test_lock_point_reproduces_the_planned_loop():
@@ -207,14 +211,31 @@ def test_lock_point_uses_the_local_slope_and_the_lock_vi():
     vi, p = loop.lock_point(values, "high", 32, 2)
     assert vi == pytest.approx(0.95)
     assert p.kvi == pytest.approx(400e6)
-    values["ii"] = [(0.5, 50e-6, 50e-6), (1.3, 70e-6, 70e-6)]
-    assert loop.lock_point(values, "high", 32, 2)[1].ii == pytest.approx(61.25e-6)
 
 
-@pytest.mark.parametrize("trim, scale", [(0, 0.490), (1, 0.639), (2, 1.0), (3, 1.132)])
-def test_trim_scales_ip(trim, scale):
-    _, p = loop.lock_point(planned_values(), "high", 32, 3, trim=trim)
-    assert p.ip == pytest.approx(320e-6 * scale)
+def test_lock_point_takes_the_charge_slopes_not_the_currents():
+    values = planned_values()
+    values["slope_p"] = {1: 700e-6, 2: 1100e-6}
+    values["slope_i"] = 210e-6
+    for trim, slope in ((1, 700e-6), (2, 1100e-6)):
+        _, p = loop.lock_point(values, "high", 32, 3, trim=trim)
+        assert p.ip == pytest.approx(slope)
+        assert p.ii == pytest.approx(210e-6)
+    # the controller's trims by default: 2'b01 in the high mode, 2'b10 in the low mode
+    assert loop.lock_point(values, "high", 32, 3)[1].ip == pytest.approx(700e-6)
+    assert loop.lock_point(values, "low", 16, 3)[1].ip == pytest.approx(1100e-6)
+    assert loop.dc_currents(values, 1, 0.9) == (pytest.approx(200e-6), pytest.approx(60e-6))
+
+
+def test_a_trim_or_slope_missing_from_the_file_fails():
+    values = planned_values()
+    with pytest.raises(ValueError, match="slope_p at trim 3"):
+        loop.lock_point(values, "high", 32, 3, trim=3)
+    with pytest.raises(ValueError, match="ip lines at trim 0"):
+        loop.dc_currents(values, 0, 0.9)
+    values["slope_i"] = None
+    with pytest.raises(ValueError, match="slope_i"):
+        loop.lock_point(values, "high", 32, 3)
 
 
 def test_kvp_override_and_bad_trim():
@@ -240,7 +261,8 @@ def test_command_line_reads_a_parameter_file(tmp_path):
     path = tmp_path / "model_params.txt"
     params.write_params(path, dict(scalars, kvp_hz_per_v=values["kvp_hz_per_v"],
                                    startup_s={"high": 2e-8, "low": 2e-8}),
-                        values["tune"], values["ip"], values["ii"], "test")
+                        values["tune"], values["ip"], values["ii"], "test",
+                        slopes=dict(slope_p=values["slope_p"], slope_i=values["slope_i"]))
     result = subprocess.run([sys.executable, str(ROOT / "model" / "loop.py"), "--params", str(path)],
                             capture_output=True, text=True, check=True)
     lines = result.stdout.splitlines()

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 NOMINAL = ROOT / "tests" / "cases" / "model_params_nominal.txt"
 STEP_S = 20e-12
 TSTOP_NS = 1500
-WHOLE_LIMIT_PCT = 12.0          # nominal reads 9.5%
-TAIL_LIMIT_PCT = 10.0           # nominal reads 4.6%
+WHOLE_LIMIT_PCT = 12.0          # nominal reads 11.5%
+TAIL_LIMIT_PCT = 10.0           # nominal reads 2.6%
 TAIL_FROM_S = 150e-9
 
 spec = importlib.util.spec_from_file_location("loop", ROOT / "model" / "loop.py")
@@ -67,12 +67,9 @@ def loop_parameters(mode):
     else:
         raise AssertionError("the nominal curve does not reach the channel")
 
-    def current(table, v):
-        return float(np.mean([np.interp(v, [row[0] for row in table], [row[column] for row in table])
-                              for column in (1, 2)]))
-
+    # step_tb runs cp_prop at trim 2'b10, and the loop runs on the charge slopes
     return loop.LoopParameters(n=n, kvp=values["kvp_hz_per_v"][mode], kvi=kvi,
-                               ip=current(values["ip"], values["vcm_v"]), ii=current(values["ii"], vi),
+                               ip=params.prop_slope(values, 2), ii=params.int_slope(values),
                                r=values["r_ohm"], c2=values["c2_f"], c_int=values["cint_f"], f_ref=values["fref_hz"])
 
 
@@ -100,7 +97,7 @@ def test_step_agrees_with_loop_model(step_tb, mode):
 
     # the proportional path's first corrections, the undershoot of the integral path, and its decay
     at = {round(time * 1e9): k for k, time in enumerate(t)}
-    assert model[at[7]] == pytest.approx(18.94e-12, abs=0.1e-12)
+    assert model[at[7]] == pytest.approx(18.70e-12, abs=0.1e-12)
     assert model[at[67]] == pytest.approx(reference[at[67]], abs=0.8e-12)
     for ns in (133, 267, 533, 1000):
         assert model[at[ns]] < 0
@@ -119,7 +116,7 @@ def test_first_correction_known_answer(step_tb, mode):
     cycles = (p.kvp * p.ip * STEP_S / p.c2 * tau * (1 - np.exp(-t1 / tau)) + p.kvi * p.ii * STEP_S / p.c_int * t1)
     expected = STEP_S - cycles / (p.n * p.f_ref)
     t, model, reference = agreement(step_tb, NOMINAL, mode)
-    assert STEP_S - expected == pytest.approx(1.037e-12, abs=0.01e-12)
+    assert STEP_S - expected == pytest.approx(1.296e-12, abs=0.01e-12)
     assert model[1] == pytest.approx(expected, abs=10e-15)
 
 
@@ -143,8 +140,9 @@ def scale_words(line, key, factor, columns):
 @pytest.mark.parametrize("name, edit", [
     ("kvp_double", lambda line: scale_words(line, "kvp_hz_per_v", 2, [2])),
     ("kvp_half", lambda line: scale_words(line, "kvp_hz_per_v", 0.5, [2])),
-    ("ii_double", lambda line: scale_words(line, "ii", 2, [2, 3])),
-    ("ii_half", lambda line: scale_words(line, "ii", 0.5, [2, 3])),
+    ("slope_i_double", lambda line: scale_words(line, "slope_i", 2, [1])),
+    ("slope_i_half", lambda line: scale_words(line, "slope_i", 0.5, [1])),
+    ("slope_p_double", lambda line: scale_words(line, "slope_p", 2, [2])),
     ("r_double", lambda line: scale_words(line, "r_ohm", 2, [1])),
     ("cint_double", lambda line: scale_words(line, "cint_f", 2, [1])),
 ])
@@ -184,7 +182,7 @@ def test_missing_key_fails(step_tb, tmp_path):
 # CHARGE TABLES
 def with_tables(tmp_path, name, qp=(), qi=(), edit=lambda line: line):
     path = scaled_file(tmp_path, name, edit)
-    rows = [f"qp {error:g} {charge:g}" for error, charge in qp] + [f"qi {error:g} {charge:g}" for error, charge in qi]
+    rows = [f"qp 2 {error:g} {charge:g}" for error, charge in qp] + [f"qi {error:g} {charge:g}" for error, charge in qi]
     path.write_text(path.read_text() + "\n".join(rows) + "\n")
     return path
 
@@ -193,8 +191,9 @@ def with_tables(tmp_path, name, qp=(), qi=(), edit=lambda line: line):
 def test_integral_excess_sets_the_static_error(step_tb, tmp_path, charge, expected_ps):
     # cp_int nets Ii e plus the constant excess, so lock sits at e = -charge / Ii (60 uA).
     # vp relaxes toward vcm before the first comparison, which moves the first edge by 0.4 ps at 10 ps.
+    # cp_prop's slope of 1.25 times its current slows the integral tail, so the run is 6 us long.
     path = with_tables(tmp_path, f"qi_{charge:g}", qi=[(-1e-9, charge), (1e-9, charge)])
-    result, out = run_step(step_tb, path, "high", step_s=300e-12, tstop_ns=3000)
+    result, out = run_step(step_tb, path, "high", step_s=300e-12, tstop_ns=6000)
     assert result.returncode == 0, result.stdout + result.stderr
     t, model = read_errors(out)
     assert model[0] == pytest.approx(300e-12 + expected_ps * 1e-12, abs=1e-12)
@@ -202,9 +201,15 @@ def test_integral_excess_sets_the_static_error(step_tb, tmp_path, charge, expect
 
 
 def test_proportional_excess_acts_as_pump_gain(step_tb, tmp_path):
-    # An excess of half of Ip times the error behaves as an Ip 1.5 times larger.
+    # An excess of half of Ip times the error behaves as an Ip 1.5 times larger. The qp
+    # table replaces the slope, and in the larger file the slope equals the current.
     gain = with_tables(tmp_path, "qp_gain", qp=[(-1e-9, -160e-6 * 1e-9), (1e-9, 160e-6 * 1e-9)])
-    larger = scaled_file(tmp_path, "ip_larger", lambda line: scale_words(line, "ip", 1.5, [2, 3]))
+
+    def larger_pump(line):
+        line = scale_words(line, "ip", 1.5, [3, 4])
+        return "slope_p 2 480e-6" if line.startswith("slope_p 2") else line
+
+    larger = scaled_file(tmp_path, "ip_larger", larger_pump)
     runs = {}
     for name, path in (("gain", gain), ("larger", larger), ("nominal", NOMINAL)):
         result, out = run_step(step_tb, path, "high", step_s=300e-12, tstop_ns=600)

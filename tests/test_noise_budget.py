@@ -205,8 +205,16 @@ def test_lock_point_from_nominal_file():
     vi = sorted(points)
     assert np.interp(lock.vi, vi, [points[v] for v in vi]) == pytest.approx(4.8e9, rel=1e-9)
     assert lock.loop.kvp == pytest.approx(210e6)
-    assert lock.loop.ip == pytest.approx(320e-6 * 0.639)   # cp_prop at the controller's high-mode trim 2'b01
+    assert lock.loop.ip == pytest.approx(256e-6)   # slope_p at the controller's high-mode trim 2'b01
+    assert lock.loop.ii == pytest.approx(75e-6)
     assert lock.loop.n == 32
+
+
+def test_lock_point_without_the_trim_fails():
+    params = nb.read_params(NOMINAL)
+    del params["slope_p"][1]
+    with pytest.raises(nb.BudgetError, match="slope_p at trim 1"):
+        nb.lock_point(params, "high", 32)
 
 
 def test_lock_point_takes_nearest_code_in_either_order():

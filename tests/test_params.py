@@ -10,7 +10,7 @@ def full_set():
     values = dict(SCALARS, kvp_hz_per_v={"high": 2.1e8, "low": 1.05e8}, startup_s={"high": 2e-8, "low": 2.5e-8})
     tune = {(mode, code): [(0.5, 5.0e9 - code * 1e8), (1.3, 4.7e9 - code * 1e8)]
             for mode in params.MODES for code in range(8)}
-    return values, tune, [(0.9, 320e-6, 318e-6)], [(0.5, 60e-6, 61e-6), (1.3, 59e-6, 60e-6)]
+    return values, tune, {2: [(0.9, 320e-6, 318e-6)]}, [(0.5, 60e-6, 61e-6), (1.3, 59e-6, 60e-6)]
 
 
 def test_round_trip(tmp_path):
@@ -59,20 +59,22 @@ def test_charge_tables_are_optional(tmp_path):
     values, tune, ip, ii = full_set()
     path = tmp_path / "p.txt"
     params.write_params(path, values, tune, ip, ii, "test")
-    assert params.read_params(path)["charge"] == {"qp": [], "qi": []}
+    assert params.read_params(path)["charge"] == {"qp": {}, "qi": []}
 
 
 def test_charge_tables_round_trip_sorted(tmp_path):
     values, tune, ip, ii = full_set()
     path = tmp_path / "p.txt"
-    charge = {"qp": [(2e-11, 1.5e-15), (-1e-11, -4e-15)], "qi": [(1e-11, 2e-16), (-1e-11, -1e-15)]}
+    charge = {"qp": {1: [(2e-11, 1.5e-15), (-1e-11, -4e-15)], 2: [(0.0, 1e-15)]},
+              "qi": [(1e-11, 2e-16), (-1e-11, -1e-15)]}
     params.write_params(path, values, tune, ip, ii, "test", charge=charge)
     back = params.read_params(path)["charge"]
-    assert back["qp"] == [(-1e-11, -4e-15), (2e-11, 1.5e-15)]
+    assert back["qp"] == {1: [(-1e-11, -4e-15), (2e-11, 1.5e-15)], 2: [(0.0, 1e-15)]}
     assert back["qi"] == [(-1e-11, -1e-15), (1e-11, 2e-16)]
 
 
-@pytest.mark.parametrize("line, message", [("qi 1e-11", "unknown line"), ("qp 1e-11 x", "not a number"),
+@pytest.mark.parametrize("line, message", [("qi 1e-11", "unknown line"), ("qp 2 1e-11 x", "not a number"),
+                                           ("qp 1e-11 1e-16", "unknown line"), ("qp 4 1e-11 1e-16", "trim must be"),
                                            ("qi 1e-11 1e-16\nqi 1e-11 2e-16", "repeated error")])
 def test_garbled_charge_table_fails(tmp_path, line, message):
     values, tune, ip, ii = full_set()
@@ -94,3 +96,80 @@ def test_runs_named_per_key(tmp_path):
     del runs["startup_s"]
     with pytest.raises(ValueError, match="no run named for startup_s"):
         params.write_params(tmp_path / "q.txt", values, tune, ip, ii, "test", runs=runs)
+
+
+# PUMPS PER TRIM AND CHARGE SLOPES
+SLOPES = dict(slope_p={1: 560e-6, 2: 850e-6}, slope_i=205e-6, static_error_s=14.5e-12)
+
+
+def two_trims():
+    values, tune, _, ii = full_set()
+    ip = {2: [(0.5, 250e-6, 232e-6), (1.3, 233e-6, 241e-6)], 1: [(0.5, 160e-6, 150e-6), (1.3, 150e-6, 156e-6)]}
+    return values, tune, ip, ii
+
+
+def test_trims_and_slopes_round_trip(tmp_path):
+    values, tune, ip, ii = two_trims()
+    path = tmp_path / "p.txt"
+    params.write_params(path, values, tune, ip, ii, "test", slopes=SLOPES)
+    text = path.read_text()
+    assert "ip 1 0.5 0.00016 0.00015\n" in text
+    assert "slope_p 2 0.00085\nslope_i 0.000205\nstatic_error_s 1.45e-11\n" in text
+    back = params.read_params(path)
+    assert back["ip"][1] == [(0.5, 160e-6, 150e-6), (1.3, 150e-6, 156e-6)]
+    assert back["ip"][2][0] == (0.5, 250e-6, 232e-6)
+    assert params.prop_table(back, 1) is back["ip"][1]
+    assert params.prop_slope(back, 1) == pytest.approx(560e-6)
+    assert params.prop_slope(back, 2) == pytest.approx(850e-6)
+    assert params.int_slope(back) == pytest.approx(205e-6)
+    assert back["static_error_s"] == pytest.approx(14.5e-12)
+
+
+def test_a_trim_that_a_consumer_asks_for_must_be_in_the_file(tmp_path):
+    values, tune, ip, ii = two_trims()
+    path = tmp_path / "p.txt"
+    params.write_params(path, values, tune, {2: ip[2]}, ii, "test", slopes=dict(slope_p={2: 850e-6}))
+    back = params.read_params(path)
+    with pytest.raises(ValueError, match="no ip lines at trim 1"):
+        params.prop_table(back, 1)
+    with pytest.raises(ValueError, match="no slope_p at trim 1"):
+        params.prop_slope(back, 1)
+    with pytest.raises(ValueError, match="no slope_i"):
+        params.int_slope(back)
+    assert back["static_error_s"] is None
+
+
+def test_a_bare_list_of_rows_is_trim_two(tmp_path):
+    values, tune, _, ii = full_set()
+    path = tmp_path / "p.txt"
+    params.write_params(path, values, tune, [(0.9, 320e-6, 318e-6)], ii, "test",
+                        charge={"qp": [(0.0, 1e-15)], "qi": []})
+    back = params.read_params(path)
+    assert set(back["ip"]) == {2}
+    assert set(back["charge"]["qp"]) == {2}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("ip 0.9 3e-4 3e-4", "unknown line"),                 # the old form without a trim
+    ("ip 5 0.9 3e-4 3e-4", "trim must be"),
+    ("ip 2 0.9 3e-4", "unknown line"),
+    ("slope_p 850e-6", "unknown line"),
+    ("slope_p 2 -850e-6", "must be positive"),
+    ("slope_p 2 850e-6\nslope_p 2 900e-6", "repeated slope_p"),
+    ("slope_i 2e-4\nslope_i 2e-4", "repeated"),
+    ("slope_i fast", "not a number"),
+    ("static_error_s", "unknown line"),
+])
+def test_garbled_pump_lines_fail(tmp_path, line, message):
+    values, tune, ip, ii = full_set()
+    path = tmp_path / "p.txt"
+    params.write_params(path, values, tune, ip, ii, "test")
+    with pytest.raises(ValueError, match=message):
+        params.read_text(path.read_text() + line + "\n")
+
+
+def test_slopes_need_their_runs_named(tmp_path):
+    values, tune, ip, ii = two_trims()
+    runs = {key: "deck" for key in list(params.SCALARS) + list(params.MODE_VALUES) + ["ip", "ii", "tune"]}
+    with pytest.raises(ValueError, match="slope_p, slope_i, static_error_s"):
+        params.write_params(tmp_path / "p.txt", values, tune, ip, ii, "test", runs=runs, slopes=SLOPES)
