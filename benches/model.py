@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(1, str(ROOT / "benches"))
+import charge_transfer  # noqa: E402
 import div_range_count  # noqa: E402
 import fit  # noqa: E402
 import loop  # noqa: E402
@@ -91,6 +92,19 @@ DIVIDER_COLUMNS = ("v(in_p)-v(in_n) v(fb) v(xdiv.xcore.ck_p)-v(xdiv.xcore.ck_n) 
 
 
 TRIM = loop.controller_trims()
+TRIMS = sorted(set(TRIM.values()))
+
+# TRANSFER RUNS
+# One a trim, vp and vi held at vcm. DIV is a square wave with 50 ps edges through the
+# divider model's 2 kohm, whose rising edges are placed against the REF edge at the PFD
+# pin that the PFD run measured, 5 ps apart from -30 to +50 ps. The fb node adds
+# about 50 ps to the source's edge.
+TRANSFER_LEVELS = tuple((-30 + 5 * index) * 1e-12 for index in range(17))
+TRANSFER_EDGE = 50e-12
+TRANSFER_LAG = 50e-12
+TRANSFER_STEP = "1p"
+TRANSFER_TMAX = "20p"
+REF_START = 1e-9                # first REF edge of the source in model_pfd.sp and charge_transfer.sp
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
@@ -393,20 +407,35 @@ def measure_divider_range(runner, search_hz, swing, level):
                 **{f"divider_range_{name}": value for name, value in counted.items()})
 
 
+def prop_sweeps(trims):
+    lines = []
+    for trim in trims:
+        for pulse, label in ((("1", "0"), "up"), (("0", "1"), "dn")):
+            lines += [f"alterparam trim0 = {trim & 1}", f"alterparam trim1 = {trim >> 1}",
+                      f"alterparam pu = {pulse[0]}", f"alterparam pd = {pulse[1]}", "reset",
+                      "dc vvp 0.5 1.3 0.2", f"wrdata ip_{label}_trim{trim}.txt i(vvp)", "destroy all"]
+    # cp_int's sweeps follow at 2'b10, as before the trims were swept
+    return "\n".join(lines + ["alterparam trim0 = 0", "alterparam trim1 = 1"])
+
+
+def pump_table(runner, label):
+    """label names the output files with {side} for up and dn."""
+    up = runner.table(label.format(side="up") + ".txt")
+    down = runner.table(label.format(side="dn") + ".txt")
+    if not np.allclose(up[:, 0], down[:, 0]):
+        raise BenchError(f"{label}: up and down sweeps differ in voltage")
+    try:
+        return fit.pump_table(up[:, 0], up[:, 1], down[:, 1], least=5)
+    except ValueError as error:
+        raise BenchError(f"{label}: {error}") from None
+
+
 def measure_pumps(runner):
-    deck = runner.deck("model_pumps.sp", "model_pumps")
-    outputs = ["ip_up.txt", "ip_dn.txt", "ii_up.txt", "ii_dn.txt", "z_vp.txt", "z_vi.txt"]
-    runner.run(deck, outputs)
-    tables = {}
-    for label in ("ip", "ii"):
-        up = runner.table(f"{label}_up.txt")
-        down = runner.table(f"{label}_dn.txt")
-        if not np.allclose(up[:, 0], down[:, 0]):
-            raise BenchError(f"{label}: up and down sweeps differ in voltage")
-        try:
-            tables[label] = fit.pump_table(up[:, 0], up[:, 1], down[:, 1], least=5)
-        except ValueError as error:
-            raise BenchError(f"{label}: {error}") from None
+    deck = runner.deck("model_pumps.sp", "model_pumps", prop_sweeps=prop_sweeps(TRIMS))
+    outputs = [f"ip_{side}_trim{trim}.txt" for trim in TRIMS for side in ("up", "dn")]
+    runner.run(deck, outputs + ["ii_up.txt", "ii_dn.txt", "z_vp.txt", "z_vi.txt"])
+    tables = dict(ip={trim: pump_table(runner, "ip_{side}_trim" + str(trim)) for trim in TRIMS},
+                  ii=pump_table(runner, "ii_{side}"))
 
     def impedance(name, frequency):
         data = runner.table(name)
@@ -440,6 +469,7 @@ def measure_pfd(runner):
         return t, up, down, float(np.mean(fb_edges - ref_edges)), bool(np.max(window[late]) > half)
 
     t, up, down, offset, raised = read("pfd_zero.txt")
+    ref_pin = ref_pin_delay(runner.table("pfd_zero.txt", PFD_STOP), half)
     if raised:
         raise BenchError(f"lock window raised at {offset * 1e12:.1f} ps")
     # The overlap still moves by about 5 ps a cycle at ss_125c_1v71, while the pumps behind
@@ -459,7 +489,70 @@ def measure_pfd(runner):
             raise BenchError(f"lock window with DIV {side} raised at {min(outside) * 1e12:.1f} ps "
                              f"but not at {max(inside) * 1e12:.1f} ps")
         edges[side] = (max(inside) + min(outside)) / 2
-    return float(np.mean(widths)), float(np.ptp(widths)), edges
+    return float(np.mean(widths)), float(np.ptp(widths)), edges, ref_pin
+
+
+def ref_pin_delay(data, half):
+    """REF at the PFD pin after the source's edge, modulo one period, from PFD_READ on."""
+    t, ref = data[:, 0], data[:, 1]
+    late = t >= PFD_READ
+    edges = fit.crossings(t[late], ref[late], half)
+    if len(edges) < 1:
+        raise BenchError("model_pfd: no REF edge at the PFD pin")
+    return float(np.mean((edges - REF_START) % (1 / FREF)))
+
+
+def transfer_div(first_edge):
+    edges = charge_transfer.div_edges(TRANSFER_LEVELS, first_edge)
+    points = charge_transfer.pulse_train(edges, TRANSFER_EDGE, TRANSFER_LAG)
+    text = " ".join(f"{time:.6e} {{vdd*{level:g}}}" for time, level in points)
+    return f"vdiv div_source 0 pwl({text})\nrdiv div_source fb 2k"
+
+
+def measure_transfer(runner, vcm, ref_pin):
+    """Charge per comparison against DIV minus REF at each controller trim, from the front end
+    and both pumps on transistors: static error, cp_prop's charge there and both slopes."""
+    first_edge = REF_START + charge_transfer.LEAD * charge_transfer.PERIOD + ref_pin
+    stop = first_edge + (len(TRANSFER_LEVELS) * charge_transfer.CYCLES - 0.5) * charge_transfer.PERIOD + 0.2e-9
+    results = {}
+    for trim in TRIMS:
+        name = f"model_transfer_trim{trim}"
+        deck = runner.deck("charge_transfer.sp", name, trim0=str(trim & 1), trim1=str(trim >> 1),
+                           vp=f"{vcm:.6g}", vi=f"{vcm:.6g}", div=transfer_div(first_edge), step=TRANSFER_STEP,
+                           stop=f"{stop:.9g}", tmax=TRANSFER_TMAX, out=f"{name}.txt")
+        runner.run(deck, [f"{name}.txt"])
+        try:
+            table = charge_transfer.read_run(runner.directory / f"{name}.txt", runner.vdd,
+                                             first_edge - charge_transfer.PERIOD / 4)
+            results[trim] = dict(charge_transfer.summary(table), table=table)
+        except charge_transfer.TransferError as error:
+            raise BenchError(f"{name}: {error}") from None
+    return results
+
+
+def slope_figures(pumps, transfer, vcm):
+    """Slopes and their ratios to the DC current at the held outputs, the worst ratio, and the
+    values for the parameter file. cp_int is read in every run: the file takes the mean and
+    the ratio the larger."""
+    figures = []
+    ii = fit.pump_current(pumps["ii"], vcm)
+    ratios = []
+    for trim, result in sorted(transfer.items()):
+        ip = fit.pump_current(pumps["ip"][trim], vcm)
+        ratios.append(result["slope_p"] / ip)
+        figures += [(f"ip_trim{trim}_ua", ip * 1e6), (f"slope_prop_trim{trim}_ua", result["slope_p"] * 1e6),
+                    (f"slope_ratio_prop_trim{trim}", result["slope_p"] / ip),
+                    (f"slope_int_trim{trim}_ua", result["slope_i"] * 1e6),
+                    (f"static_error_trim{trim}_ps", result["static_error_s"] * 1e12),
+                    (f"prop_charge_trim{trim}_fc", result["prop_charge_c"] * 1e15)]
+    slope_i = float(np.mean([result["slope_i"] for result in transfer.values()]))
+    static = float(np.mean([result["static_error_s"] for result in transfer.values()]))
+    ratio_i = max(result["slope_i"] for result in transfer.values()) / ii
+    figures += [("ii_vcm_ua", ii * 1e6), ("slope_int_ua", slope_i * 1e6), ("slope_ratio_int", ratio_i),
+                ("static_error_ps", static * 1e12), ("charge_slope_ratio", max(ratios + [ratio_i]))]
+    slopes = dict(slope_p={trim: result["slope_p"] for trim, result in transfer.items()},
+                  slope_i=slope_i, static_error_s=static)
+    return figures, slopes
 
 
 # FITTED FILE AND LOOP FIGURES
@@ -572,8 +665,12 @@ PARAMETER_RUNS = {
     "window_s": "model_pfd, mean offset at which the window trips on either side",
     "kvp_hz_per_v": "model_gain_high and model_gain_low, vp stepped 0.1 V either way at the first channel's code, settled values extrapolated",
     "startup_s": "model_start_high and model_start_low, enable from rest at code 4 to full swing",
-    "ip": "model_pumps, cp_prop up and down current against output voltage",
+    "ip": "model_pumps, cp_prop up and down current against output voltage at each controller trim",
     "ii": "model_pumps, cp_int up and down current against output voltage",
+    "slope_p": "model_transfer_trimN, cp_prop's charge per comparison against DIV minus REF, "
+               "least-squares slope within 20 ps of the static error",
+    "slope_i": "model_transfer_trimN, the same for cp_int, mean over the runs",
+    "static_error_s": "model_transfer_trimN, DIV minus REF at which cp_int nets no charge, mean over the runs",
     "tune": "model_ramp_high and model_ramp_low, vi ramped at every code, read cycle by cycle with vi delayed by the carrier's lag",
 }
 
@@ -629,10 +726,20 @@ def main():
         extra.update(measure_startup(runner, vcm))
         divider = measure_divider_range(runner, search_hz, ramp["search_swing_v"], ramp["search_mid_v"])
         pumps, filter_values = measure_pumps(runner)
-        reset_overlap, reset_spread, window_edges = measure_pfd(runner)
+        reset_overlap, reset_spread, window_edges, ref_pin = measure_pfd(runner)
     except (BenchError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+
+    # A transfer run without a static error in its range (a pump far off balance) leaves
+    # the file without slopes. The loop rows and the cold starts then fail on their own.
+    pump_figures = [(f"ip_trim{trim}_ua", fit.pump_current(pumps["ip"][trim], vcm) * 1e6) for trim in TRIMS]
+    slopes = {}
+    try:
+        transfer = measure_transfer(runner, vcm, ref_pin)
+        pump_figures, slopes = slope_figures(pumps, transfer, vcm)
+    except (BenchError, ValueError) as error:
+        failures.append(str(error))
     for entry in lock.values():
         entry["kvp"] = kvp[(entry["mode"], entry["n"])]["kvp"]
     for name, value in divider.items():
@@ -644,15 +751,17 @@ def main():
                   kvp_hz_per_v={mode: kvp[(mode, CHANNELS[mode][0][0])]["kvp"] for mode in CHANNELS},
                   startup_s={mode: extra[f"{mode}_startup_s"] for mode in CHANNELS}, **filter_values)
     params_path = Path(directory) / "model_params.txt"
-    params.write_params(params_path, values, tune, pumps["ip"], pumps["ii"], label, runs=PARAMETER_RUNS)
+    params.write_params(params_path, values, tune, pumps["ip"], pumps["ii"], label, runs=PARAMETER_RUNS,
+                        slopes=slopes)
     values = params.read_params(params_path)
 
     # BLOCK FIGURES
     emit("r_kohm", values["r_ohm"] / 1e3)
     emit("c2_pf", values["c2_f"] * 1e12)
     emit("cint_pf", values["cint_f"] * 1e12)
-    emit("ip_vcm_ua", fit.pump_current(values["ip"], vcm) * 1e6)
-    emit("ii_vcm_ua", fit.pump_current(values["ii"], vcm) * 1e6)
+    for name, value in pump_figures:
+        emit(name, value)
+    emit("ref_pin_ps", ref_pin * 1e12)
     emit("pfd_reset_ps", reset_overlap * 1e12)
     emit("pfd_reset_spread_ps", reset_spread * 1e12)
     for side, edge in window_edges.items():

@@ -6,7 +6,7 @@
 .include @netlist@
 .include @root@/spice/coils.spice
 .include @root@/spice/vco.spice
-.param pu=0 pd=0 ac_vp=0 ac_vi=0
+.param pu=0 pd=0 ac_vp=0 ac_vi=0 trim0=0 trim1=1
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -25,12 +25,14 @@ xload_fdivbuf fb_divbuf fb_divbuf 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=
 xload_fcmldiv fb_cmldiv fb_cmldiv 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_fout fb_out fb_out 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PUMPS WITH HELD OUTPUTS, cp_prop at trim 2'b10
+* PUMPS WITH HELD OUTPUTS
+vtrim0 trim0 0 {vdd*trim0}
+vtrim1 trim1 0 {vdd*trim1}
 vup up 0 {vdd*pu}
 vupb upb 0 {vdd*(1-pu)}
 vdn dn 0 {vdd*pd}
 vdnb dnb 0 {vdd*(1-pd)}
-xprop up dn upb dnb vp_held ib_cpp zero vdd en vdd 0 cp_prop
+xprop up dn upb dnb vp_held ib_cpp trim0 trim1 en vdd 0 cp_prop
 xint up dn upb dnb vi_held ib_cpi en vdd 0 cp_int
 vvp vp_held 0 0.9
 vvi vi_held 0 0.9
@@ -55,19 +57,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* PROPORTIONAL PUMP
-alterparam pu = 1
-alterparam pd = 0
-reset
-dc vvp 0.5 1.3 0.2
-wrdata ip_up.txt i(vvp)
-destroy all
-alterparam pu = 0
-alterparam pd = 1
-reset
-dc vvp 0.5 1.3 0.2
-wrdata ip_dn.txt i(vvp)
-destroy all
+* PROPORTIONAL PUMP AT EACH TRIM
+@prop_sweeps@
 
 * INTEGRAL PUMP
 alterparam pu = 1

@@ -58,14 +58,20 @@ def bias_figure(folder, corner):
 
 
 def corner_points(values, blocks, mode, n):
-    """Loop parameters at every serving code; blocks replace the tt file's R, C, pumps and Kvp."""
+    """Loop parameters at every serving code; blocks replace the tt file's R, C, pumps and Kvp.
+
+    The pumps enter as the tt file's charge slopes. At another corner each slope is scaled
+    by that corner's DC current over tt's (cp_prop at 2'b10, cp_int at 0.9 V), which takes
+    the slope over DC current as it is at tt, because no transfer run was made there.
+    """
     ii_tt = fit.pump_current(values["ii"], 0.9)
+    ip_tt = fit.pump_current(params.prop_table(values, 2), 0.9)
     points = []
     for code, vi, p in loop.serving_points(values, mode, n, trim=TRIM[mode]):
         if blocks is not None:
             p = p.replace(r=blocks["r"], c2=blocks["c2"], c_int=blocks["c_int"],
-                          ip=blocks["ip"] * IP_CHANGE * loop.trim_scale(TRIM[mode]),
-                          ii=blocks["ii"] * p.ii / ii_tt, kvp=blocks["kvp"][mode])
+                          ip=p.ip * blocks["ip"] * IP_CHANGE / ip_tt,
+                          ii=p.ii * blocks["ii"] / ii_tt, kvp=blocks["kvp"][mode])
         points.append((code, p))
     return points
 

@@ -46,17 +46,34 @@ def one(run, name):
 TRIMS = loop.controller_trims()
 
 
-def lock_rows(run, trim=None):
+def lock_rows(run):
     rows = []
     for mode, n in CHANNELS:
         for code in fit.serving_codes(run["values"]["tune"], mode, n * run["values"]["fref_hz"]):
             kvp = one(run, f"{mode}_n{n}_code{code}_kvp_mhz_per_v") * 1e6
-            vi, p = loop.lock_point(run["values"], mode, n, code, kvp=kvp, trim=TRIMS[mode] if trim is None else trim)
+            vi, p = loop.lock_point(run["values"], mode, n, code, kvp=kvp, trim=TRIMS[mode])
             average = fit.average_slope(run["values"]["tune"][(mode, code)])
             rows.append(dict(mode=mode, n=n, code=code, vi=vi, p=p, ratio=p.kvi / average,
                              fc=loop.crossover(p) / 1e6, bw=loop.bandwidth(p) / 1e6,
                              pm=loop.phase_margin(p)))
     return rows
+
+
+def pump_rows(row):
+    rows = []
+    for trim in sorted(set(TRIMS.values())):
+        code = f"trim 2'b{trim:02b}"
+        rows += [
+            row(f"Ip at vcm, {code} (uA)",
+                lambda run, trim=trim: fit.pump_current(params.prop_table(run["values"], trim), run["values"]["vcm_v"]) * 1e6, 1),
+            row(f"cp_prop charge slope, {code} (uA)", lambda run, trim=trim: params.prop_slope(run["values"], trim) * 1e6, 1),
+            row(f"cp_prop slope over Ip, {code}", lambda run, trim=trim: one(run, f"slope_ratio_prop_trim{trim}"), 2),
+        ]
+    return rows + [
+        row("cp_int charge slope (uA)", lambda run: params.int_slope(run["values"]) * 1e6, 1),
+        row("cp_int slope over Ii at vcm", lambda run: one(run, "slope_ratio_int"), 2),
+        row("static error of the transfer runs (ps)", lambda run: one(run, "static_error_ps"), 1),
+    ]
 
 
 def table(header, rows):
@@ -96,8 +113,11 @@ def write(runs, output):
     text.append(
         "R and C_I are read from the filter's small-signal impedance with the idle pumps, the oscillator and the "
         "wire loads on vp and vi. C2' is the capacitance on vp at 10 MHz, near the ripple pole, so it holds the "
-        "proportional varactors as the loop sees them. Ip is the mean of up and down at vcm (trim 2'b10), and Ii "
-        "the mean at vi. Kvp is read at the lock point of the code that the band search picks for 4.80 and "
+        "proportional varactors as the loop sees them. Ip is the mean of up and down at vcm at each of the "
+        "controller's trims, and Ii the mean at vi. The charge slopes come from one transfer run a trim, in which "
+        "the front end and both pumps run on transistors with vp and vi held at vcm and DIV stepped 5 ps at a "
+        "time through -30 to +50 ps against REF. Each slope is the least-squares fit of the net charge per "
+        "comparison within 20 ps of the static error, where cp_int nets no charge. Kvp is read at the lock point of the code that the band search picks for 4.80 and "
         "2.40 GHz (and 4.65 GHz), with vp stepped to vcm minus and plus 0.1 V. Each level is held 20 ns and "
         "its settled frequency is extrapolated from an exponential, because the varactor gates follow a vp step "
         "with a time constant near 15 ns. Each channel's other codes share that channel's Kvp, because they "
@@ -120,7 +140,7 @@ def write(runs, output):
         row("R (kohm)", lambda run: run["values"]["r_ohm"] / 1e3, 2),
         row("C2' (pF)", lambda run: run["values"]["c2_f"] * 1e12),
         row("C_I (pF)", lambda run: run["values"]["cint_f"] * 1e12, 2),
-        row("Ip at vcm (uA)", lambda run: fit.pump_current(run["values"]["ip"], run["values"]["vcm_v"]) * 1e6, 1),
+        *pump_rows(row),
         row("Ii at vi 0.5 V (uA)", lambda run: fit.pump_current(run["values"]["ii"], 0.5) * 1e6, 1),
         row("Ii at vi 0.9 V (uA)", lambda run: fit.pump_current(run["values"]["ii"], 0.9) * 1e6, 1),
         row("Ii at vi 1.3 V (uA)", lambda run: fit.pump_current(run["values"]["ii"], 1.3) * 1e6, 1),
@@ -173,7 +193,8 @@ def write(runs, output):
     text += ["", "## Loop at every serving code", ""]
     text.append(
         "Each code whose range holds the channel is evaluated at its own lock point with `model/loop.py`: its "
-        "Kvp, the local Kvi (the slope of the 0.05 V segment that holds the lock vi), Ip at vcm, Ii at the lock vi and the corner's "
+        "Kvp, the local Kvi (the slope of the 0.05 V segment that holds the lock vi), the two charge slopes in "
+        "place of Ip and Ii, and the corner's "
         f"R, C2' and C_I, with cp_prop at the controller's trim (2'b{TRIMS['high']:02b} in the high mode, "
         f"2'b{TRIMS['low']:02b} in the low mode). The specification's limits are 2 to 6 MHz and at least "
         "50 degrees.")
@@ -191,26 +212,6 @@ def write(runs, output):
     text.append(table(["Corner", "GHz", "Code", "vi (V)", "Kvp (MHz/V)", "Kvi (MHz/V)", "Kvi over average",
                        "Crossover (MHz)", "Bandwidth (MHz)", "Margin (deg)"], rows))
 
-    text += ["", "## Bandwidth against the cp_prop trim", ""]
-    text.append(
-        "The same lock points with cp_prop at each trim code, which sets "
-        + ", ".join(f"{scale:g}" for scale in loop.TRIM_SCALE)
-        + " times its current at 2'b10 for 00 to 11. "
-        "Each cell gives the lowest and highest bandwidth over the serving codes, in MHz, and the lowest margin.")
-    text.append("")
-    rows = []
-    for run in runs:
-        for mode, n in CHANNELS:
-            cells = []
-            for trim in range(4):
-                entries = [e for e in lock_rows(run, trim) if e["mode"] == mode and e["n"] == n]
-                if not entries:
-                    cells.append("no code")
-                    continue
-                cells.append(f"{min(e['bw'] for e in entries):.2f} to {max(e['bw'] for e in entries):.2f}, "
-                             f"{min(e['pm'] for e in entries):.0f} deg")
-            rows.append([run["corner"], f"{n * 0.15:.2f}"] + cells)
-    text.append(table(["Corner", "GHz", "trim 00", "trim 01", "trim 10", "trim 11"], rows))
     text.append("")
     Path(output).write_text("\n".join(text))
 

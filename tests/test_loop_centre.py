@@ -53,3 +53,20 @@ def test_summary_spans_the_codes_in_either_order(order):
     assert high == pytest.approx(loop.bandwidth(fast) / 1e6)
     assert high > 1.5 * low
     assert margin == pytest.approx(min(loop.phase_margin(slow), loop.phase_margin(fast)))
+
+
+def test_corner_points_scale_the_slopes_by_the_corner_currents(tmp_path):
+    from model import params
+    values = params.read_params(ROOT / "tests" / "cases" / "model_params_nominal.txt")
+    tt = centre.corner_points(values, None, "high", 32)
+    assert [p.ip for _, p in tt] == pytest.approx([256e-6] * len(tt))   # slope_p at 2'b01
+    assert [p.ii for _, p in tt] == pytest.approx([75e-6] * len(tt))
+    blocks = dict(r=12e3, c2=1.6e-12, c_int=22e-12, ip=480e-6 / centre.IP_CHANGE, ii=30e-6,
+                  kvp={"high": 200e6, "low": 70e6})
+    scaled = centre.corner_points(values, blocks, "high", 32)
+    # 480 uA against the file's 320 uA at 2'b10, 30 uA against its 60 uA at 0.9 V
+    assert [p.ip for _, p in scaled] == pytest.approx([256e-6 * 1.5] * len(tt))
+    assert [p.ii for _, p in scaled] == pytest.approx([75e-6 * 0.5] * len(tt))
+    del values["ip"][2]
+    with pytest.raises(ValueError, match="trim 2"):
+        centre.corner_points(values, blocks, "high", 32)

@@ -38,9 +38,13 @@ Oscillator. Once the tank swings, its frequency is
 
 where m is the mode that has built up. The tuning table is interpolated linearly and extended past its ends by its end segments. The selected mode builds up startup_s[m] after en and en_vco are both high, with lo low and the phase at zero. After a mode write with the tank running, the newly selected mode takes over startup_s later (the mode write at tt in the design review's finding F10 changed over within 70 ns). With en or en_vco low the tank stops at once and lo stays low. The wrong mode builds up only when a testbench forces `oscillator.built_mode`, which stands for a tank driven from outside its selection.
 
-Charge pumps. The current into the node is `s (UP I_up(v) - DN I_dn(v))`, with I_up and I_dn interpolated over the output voltage v from the ip or ii lines and held at their end values outside them. For cp_prop s is 0.490, 0.639, 1 and 1.132 for trim 2'b00 to 2'b11, the ratios of its current to the current at 2'b10 (cp_current at tt, within 1% at every corner), and for cp_int s = 1. Both give no current when en or en_pump is low.
+Charge pumps. The current into the node is `UP I_up(v) - DN I_dn(v)`, with I_up and I_dn interpolated over the output voltage v from the ip lines of the trim in use (cp_prop) or the ii lines (cp_int), and held at their end values outside them. A trim that the file does not hold stops the simulation. Both give no current when en or en_pump is low.
 
-At the end of every comparison each pump also delivers `s q(e)` as one packet, where e is DIV minus REF of that comparison and q is read from the qp or qi table (linear, held at the end values outside it). The table holds what the transistor PFD and pumps deliver per comparison beyond the ideal PFD and the current tables: the delay difference of the REF and DIV paths, the extra gain near zero error, and switching charge. A file without the tables gives no packets.
+At the end of every comparison each pump also delivers one packet q(e), where e is DIV minus REF of that comparison. With a qp table for the trim in use (or a qi table) q is read from it, linear and held at its end values outside it. The table holds what the transistor PFD and pumps deliver per comparison beyond the ideal PFD and the current tables: the delay difference of the REF and DIV paths, the extra gain near zero error, and switching charge. Without a table
+
+    q(e) = (slope - I_dc) clamp(e, -20 ps, +20 ps)
+
+where slope is the file's slope_p at the trim in use (or slope_i) and I_dc the mean of up and down at vcm, where the transfer run held the pumps. The net charge near lock then grows with the measured slope, and beyond 20 ps it returns to the DC current, as the transfer runs show. A pump with neither a table nor a slope stops the simulation at its first comparison.
 
 Filter. With the net currents I_p and I_i,
 
@@ -98,10 +102,12 @@ Every model file uses `timescale 1ps/1fs`. The parameter file is plain text with
 | `c2_f` | C2 plus the proportional varactors on vp |
 | `pfd_reset_s`, `div_delay_s`, `window_s` | UP and DN overlap at zero error, LO edge to fb edge, lock window |
 | `kvp_hz_per_v MODE V`, `startup_s MODE V` | per mode (high or low) |
-| `ip VP I_UP I_DN` | cp_prop at trim 2'b10, one or more lines over vp |
+| `ip TRIM VP I_UP I_DN` | cp_prop at trim TRIM (0 to 3), one or more lines over vp, for every trim that the bench measured |
 | `ii VI I_UP I_DN` | cp_int, one or more lines over vi |
+| `slope_p TRIM A`, `slope_i A` | incremental charge slope of cp_prop at TRIM and of cp_int, C per s of phase error, within 20 ps of the static error |
+| `static_error_s S` | optional: DIV minus REF at which cp_int nets no charge in the transfer runs |
 | `tune MODE CODE VI FREQ_HZ` | settled frequency with vp at vcm, at least two vi points for every mode and code |
-| `qp E Q`, `qi E Q` | optional: excess charge per comparison of cp_prop or cp_int at trim 2'b10, C, against DIV minus REF at the PFD inputs, s |
+| `qp TRIM E Q`, `qi E Q` | optional: excess charge per comparison of cp_prop at TRIM or of cp_int, C, against DIV minus REF at the PFD inputs, s |
 
 A missing file, an unknown line or a missing key stops the simulation through `$fatal`. The power-on reset must fall after time zero (start rst_n high and pull it low at 1 ps), because a variable initialised low at time zero gives the asynchronous resets no edge (doc/failures/model-reset-edge.md).
 
@@ -119,8 +125,9 @@ The `model` bench (benches/model.py, in signoff/) measures every leaf cell on tr
 | model_gain_high, model_gain_low | vp stepped 0.1 V either way at each channel's anchor code | kvp_hz_per_v |
 | model_start_high, model_start_low | enable from rest at code 4 with vi at vcm | startup_s |
 | model_divider | the whole divider at N = 32, driven at 1.05 times the search top | divider_range_errors, div_delay_s |
-| model_pumps | DC sweeps of both pumps, small-signal impedance of vp and vi | ip, ii, r_ohm, c2_f, cint_f |
-| model_pfd | PFD with both pumps as load, zero offset and a bisection of the window | pfd_reset_s, window_s |
+| model_pumps | DC sweeps of both pumps, cp_prop at each controller trim, small-signal impedance of vp and vi | ip, ii, r_ohm, c2_f, cint_f |
+| model_pfd | PFD with both pumps as load, zero offset and a bisection of the window | pfd_reset_s, window_s, the REF edge at the PFD pin |
+| model_transfer_trimN | front end and both pumps at each controller trim, DIV stepped through 17 offsets | slope_p, slope_i, static_error_s, charge_slope_ratio |
 | logic_tb (Icarus) | cold start with band search, controller RTL in the block models | high_lock_us, low_lock_us, high31_lock_us |
 | model/noise_budget.py | at tt_27c_1v80 only (doc/noise.md) | high_jitter_ps, low_jitter_ps |
 
@@ -153,7 +160,7 @@ The divider is driven by a sine with the tank's swing and mid level at the searc
 
 ### Loop rows
 
-For every code whose range holds a channel, model/loop.py takes the lock vi, the local Kvi (slope of the 0.05 V segment that holds it), the channel's Kvp, Ip at vcm scaled to the controller's trim of the mode (read from TRIM_HIGH and TRIM_LOW in rtl/spectrumpair_ctrl.sv), Ii at the lock vi and the corner's R, C2' and C_I. The bench prints bandwidth, crossover and margin for each code, and under the row names the bandwidth nearest either limit of 2 to 6 MHz (by ratio) and the least margin of each mode. The cold starts run logic_tb on the run's own file at N = 32, 16 and 31 (project row high31_cold_start). doc/model_fit.md has every fitted value, the loop at every serving code and the CPU of each stage at the three corners.
+For every code whose range holds a channel, model/loop.py takes the lock vi, the local Kvi (slope of the 0.05 V segment that holds it), the channel's Kvp, slope_p at the controller's trim of the mode (read from TRIM_HIGH and TRIM_LOW in rtl/spectrumpair_ctrl.sv) in place of Ip, slope_i in place of Ii, and the corner's R, C2' and C_I. The loop in lock runs on these slopes, not on the DC currents. The bench prints bandwidth, crossover and margin for each code, and under the row names the bandwidth nearest either limit of 2 to 6 MHz (by ratio) and the least margin of each mode. The cold starts run logic_tb on the run's own file at N = 32, 16 and 31 (project row high31_cold_start). doc/model_fit.md has every fitted value, the loop at every serving code and the CPU of each stage at the three corners.
 
 A fault in a copy (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) leaves Ii at 31.8 uA on average, so bandwidth and margin still pass (5.57 MHz and 60.7 degrees at trim 2'b00 in a development run), but the model then needs DIV far late for cp_int to balance, the lock window never stays clear and the cold start ends in CAL_FAIL with reason no_lock, printed as a lock time of 30 us. The fault names high_cold_start.
 
