@@ -1,4 +1,4 @@
-* Net pump charge per reference cycle against the phase error at the PFD inputs
+* Net pump charge per reference cycle against DIV minus REF at the PFD inputs
 .option num_threads=1 method=trap
 .include @header@
 .include @netlist@

@@ -279,7 +279,7 @@ The CPU time is ngspice's and Icarus' on one core while other benches ran on the
 ### What was not run
 
 - The crossings of the specification's ranges and mismatch samples were not run on the settle bench.
-- Only N = 32 and N = 16 at trim 2'b10 were run. The model scales the excess charge by the trim like the pump current, which no run checks.
+- Only N = 32 and N = 16 at trim 2'b10 were run. The qp table that this bench writes is for 2'b10 only, so a model run at another trim falls back on that trim's slope_p.
 - In the low mode at ss_125c_1v71 the lock point (vi0 1.354 V, and 1.371 V once cp_prop's charge is counted) lies above the 0.5 to 1.3 V over which cp_int is specified. The ii table holds its 1.3 V values there, and the transfer run's excess charge carries the difference at the held vi.
 
 ## Logic bench
