@@ -15,6 +15,10 @@ class TransferError(ValueError):
     pass
 
 
+class NoBalance(TransferError):
+    """cp_int nets charge of one sign at every level."""
+
+
 # DIV SOURCES
 def staircase(levels_ps, first_edge, cycles=CYCLES, ramp=100e-12):
     """PWL pairs (s, ps) that hold each level for cycles reference periods from first_edge,
@@ -105,6 +109,8 @@ def zero_crossing(table):
     """Phase error at which a pump's net charge changes sign, by linear interpolation."""
     errors, charges = np.array([(row[0], row[1]) for row in table]).T
     change = np.flatnonzero(np.sign(charges[:-1]) != np.sign(charges[1:]))
+    if len(change) == 0:
+        raise NoBalance(f"the net charge keeps one sign from {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps")
     if len(change) != 1:
         raise TransferError(f"the net charge changes sign {len(change)} times over the transfer run")
     k = change[0]
@@ -130,3 +136,14 @@ def summary(table, span=SPAN_S):
     return dict(static_error_s=static, prop_charge_c=float(np.interp(static, errors, charge_p)),
                 slope_p=charge_slope(errors, charge_p, static, span),
                 slope_i=charge_slope(errors, charge_i, static, span))
+
+
+def summary_off_balance(table, span=SPAN_S):
+    """Slopes of a run without a static error, about the level where cp_int nets least
+    charge, moved inward by span so that the fit has levels on both sides."""
+    errors, charge_p, charge_i = np.array(table).T
+    nearest = errors[np.argmin(np.abs(charge_i))]
+    centre = float(np.clip(nearest, errors[0] + span, errors[-1] - span))
+    return dict(static_error_s=None, centre_s=centre, prop_charge_c=float(np.interp(centre, errors, charge_p)),
+                slope_p=charge_slope(errors, charge_p, centre, span),
+                slope_i=charge_slope(errors, charge_i, centre, span))

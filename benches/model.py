@@ -524,7 +524,13 @@ def measure_transfer(runner, vcm, ref_pin):
         try:
             table = charge_transfer.read_run(runner.directory / f"{name}.txt", runner.vdd,
                                              first_edge - charge_transfer.PERIOD / 4)
-            results[trim] = dict(charge_transfer.summary(table), table=table)
+            try:
+                results[trim] = dict(charge_transfer.summary(table), table=table)
+            except charge_transfer.NoBalance as error:
+                results[trim] = dict(charge_transfer.summary_off_balance(table), table=table)
+                print(f"model bench: {name}: cp_int does not balance, {error}; slopes read about "
+                      f"{results[trim]['centre_s'] * 1e12:.1f} ps, and no static error or "
+                      "charge_slope_ratio is printed", file=sys.stderr)
         except charge_transfer.TransferError as error:
             raise BenchError(f"{name}: {error}") from None
     return results
@@ -533,7 +539,12 @@ def measure_transfer(runner, vcm, ref_pin):
 def slope_figures(pumps, transfer, vcm):
     """Slopes and their ratios to the DC current at the held outputs, the worst ratio, and the
     values for the parameter file. cp_int is read in every run: the file takes the mean and
-    the ratio the larger."""
+    the ratio the larger.
+
+    A run in which cp_int never balances (a pump far off, as in the cp_int_sink_one_unit
+    fault) is a measured miss rather than a failed run: its slopes still go into the file,
+    so the cold starts judge the model, but the static error and charge_slope_ratio are
+    left out, and their row fails as not measured."""
     figures = []
     ii = fit.pump_current(pumps["ii"], vcm)
     ratios = []
@@ -543,15 +554,17 @@ def slope_figures(pumps, transfer, vcm):
         figures += [(f"ip_trim{trim}_ua", ip * 1e6), (f"slope_prop_trim{trim}_ua", result["slope_p"] * 1e6),
                     (f"slope_ratio_prop_trim{trim}", result["slope_p"] / ip),
                     (f"slope_int_trim{trim}_ua", result["slope_i"] * 1e6),
-                    (f"static_error_trim{trim}_ps", result["static_error_s"] * 1e12),
                     (f"prop_charge_trim{trim}_fc", result["prop_charge_c"] * 1e15)]
+        if result["static_error_s"] is not None:
+            figures.append((f"static_error_trim{trim}_ps", result["static_error_s"] * 1e12))
     slope_i = float(np.mean([result["slope_i"] for result in transfer.values()]))
-    static = float(np.mean([result["static_error_s"] for result in transfer.values()]))
     ratio_i = max(result["slope_i"] for result in transfer.values()) / ii
-    figures += [("ii_vcm_ua", ii * 1e6), ("slope_int_ua", slope_i * 1e6), ("slope_ratio_int", ratio_i),
-                ("static_error_ps", static * 1e12), ("charge_slope_ratio", max(ratios + [ratio_i]))]
-    slopes = dict(slope_p={trim: result["slope_p"] for trim, result in transfer.items()},
-                  slope_i=slope_i, static_error_s=static)
+    figures += [("ii_vcm_ua", ii * 1e6), ("slope_int_ua", slope_i * 1e6), ("slope_ratio_int", ratio_i)]
+    slopes = dict(slope_p={trim: result["slope_p"] for trim, result in transfer.items()}, slope_i=slope_i)
+    if all(result["static_error_s"] is not None for result in transfer.values()):
+        static = float(np.mean([result["static_error_s"] for result in transfer.values()]))
+        figures += [("static_error_ps", static * 1e12), ("charge_slope_ratio", max(ratios + [ratio_i]))]
+        slopes["static_error_s"] = static
     return figures, slopes
 
 

@@ -73,7 +73,7 @@ def test_too_few_levels_near_the_static_error_fail():
 
 
 def test_no_or_several_sign_changes_fail():
-    with pytest.raises(ct.TransferError, match="0 times"):
+    with pytest.raises(ct.NoBalance, match="one sign"):
         ct.summary(linear_table(static=200e-12))
     table = linear_table()
     table[2] = (table[2][0], table[2][1], 1e-15)
@@ -153,3 +153,15 @@ def test_levels_that_do_not_fill_their_cycles_fail():
     rows = rows[:3] + [(0, 0, 0), (21e-12, 1e-15, 1e-15), (21e-12, 1e-15, 1e-15)]
     with pytest.raises(ct.TransferError, match="same phase error"):
         ct.transfer_table(rows, cycles=3)
+
+
+def test_a_run_without_balance_reads_its_slopes_inside_the_range():
+    table = linear_table(static=-200e-12)
+    with pytest.raises(ct.NoBalance):
+        ct.summary(table)
+    result = ct.summary_off_balance(table)
+    assert result["static_error_s"] is None
+    assert result["centre_s"] == pytest.approx(-10e-12)
+    assert result["slope_p"] == pytest.approx(800e-6)
+    assert result["slope_i"] == pytest.approx(200e-6)
+    assert ct.summary_off_balance(linear_table(static=300e-12))["centre_s"] == pytest.approx(30e-12)
