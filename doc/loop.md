@@ -48,6 +48,8 @@ The table gives the closed-loop bandwidth over every code that serves the channe
 
 Over the three corners the loop stays within 3.17 to 3.88 MHz with at least 58 degrees, and over the crossings within 2.90 to 3.77 MHz with at least 56 degrees. The geometric centre of all of it is 3.35 MHz, a factor 1.7 inside either limit of 2 to 6 MHz. The tt point sits slightly above 3.5 MHz because ss and the cold crossing fall below it.
 
+The table above was made from the DC pump currents, before scripts/loop_centre.py took the charge slopes. Near lock the present front end and pumps deliver 3.2 to 3.6 times the DC charge per picosecond (model bench transfer runs, doc/model_fit.md), and the same loop then reads 8.8 to 12.5 MHz with 38 to 50 degrees. The trims are to be centred again once the front end is repaired and the slopes fall toward the DC currents.
+
 The spread that remains is a factor 1.34, and the trim change does not narrow it. It comes from three sources:
 
 - Ip R follows the supply through the 5/9 vdd reference (-9% to +7% over the crossings).

@@ -113,7 +113,7 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 
 ### Parameters at tt
 
-`model/params_tt.txt` is the parameter file that the model bench wrote at tt_27c_1v80 in `make model-fit` (its first line names the commit). `make model-fit` runs the bench at the three corners, replaces the file, plots its tuning curves into doc/tuning_tt.png (scripts/plot_tuning.py) and the noise budget's spectra into doc/phase_noise.png, and writes doc/model_fit.md from the three run folders. Each key's comment line names the deck of the run that measured it. The logic bench and the README's example run on this file. The present file and doc/model_fit.md come from `make model-fit` at commit af5a0c2 and name it af5a0c2-dirty. The bench took its label when it wrote the file, after the working tree had changed in documentation, signoff/pending and the model bench's cap, but in no bench, deck, model or cell. The bench now takes its label when the run starts.
+`model/params_tt.txt` is the parameter file that the model bench wrote at tt_27c_1v80 in `make model-fit` (its first line names the commit). `make model-fit` runs the bench at the three corners, replaces the file, plots its tuning curves into doc/tuning_tt.png (scripts/plot_tuning.py) and the noise budget's spectra into doc/phase_noise.png, and writes doc/model_fit.md from the three run folders. Each key's comment line names the deck of the run that measured it. The logic bench and the README's example run on this file. The present file is the tt file of the model bench at commit 8f56373, copied as `make model-fit` copies it, and doc/model_fit.md comes from the three runs named in the section on charge transfer runs. The tuning curves equal those of the earlier file, so doc/tuning_tt.png stands, and doc/phase_noise.png was not redrawn.
 
 ## Model bench
 
@@ -158,6 +158,22 @@ Kvp comes from one transient a mode at the anchor code of each channel, the serv
 
 The divider is driven by a sine with the tank's swing and mid level at the search top (high mode, code 0, vi = vcm, the highest frequency the band search visits), at 1.05 times that frequency, through 50 ohm and the tank's wire. Every fb period must hold exactly 32 input cycles (project row divider_range, design review F4), and the mean delay from an input edge to the fb edge it causes is div_delay_s. At ss_125c_1v71 the converter takes 158 ps against 196 ps between the latch's edges at that drive, so the edge chain allows a stage 0.9 of its input spacing.
 
+### Charge transfer runs
+
+The loop in lock runs on the charge that the PFD and pumps deliver per picosecond of error near the static error, not on the DC currents, so the bench measures that slope on transistors. benches/charge_transfer.sp holds the front end of the settle bench's transfer run: REF through a 50 ohm source, the 200 fF pad and ref_buffer, pfd, phase_window clocked by a tspc_div2, and both pumps on the bias cell. cp_prop's trim bits and the DIV source are parameters of the deck. vp and vi are held at vcm by sources, which read the charge. The reading is in benches/charge_transfer.py, which the settle bench can share.
+
+One run is made at each trim that the controller uses (TRIM_HIGH and TRIM_LOW, read from the RTL). DIV is a piecewise-linear square wave with 50 ps edges, driven through the divider model's 2 kohm output resistance into the wire, the PFD and a tspc_div2. No oscillator fit is needed. Its rising edges are placed against the REF edge at the PFD pin that the PFD run reads (280 ps after the source edge at tt), with 50 ps allowed for the fb node. After nine reference cycles, in which the ref_buffer coupling capacitor settles, DIV steps through 17 offsets from -30 to +50 ps, 5 ps apart, three cycles each. The first cycle of each offset is dropped and the other two are averaged. A run is 398 ns long and takes 31 to 34 CPU-seconds.
+
+The static error is where cp_int nets no charge. Each slope is the least-squares fit of a pump's net charge per comparison against DIV minus REF over the offsets within 20 ps of it, with at least two offsets on either side. The bench prints each slope over the pump's DC current at vcm, and `charge_slope_ratio`, the worst of cp_prop at each trim and cp_int. cp_int is read in every run. The file takes the mean of its slopes, and the ratio the larger. When cp_int nets charge of one sign at every offset (a pump far off balance, as in the cp_int_sink_one_unit fault), the bench reads the slopes 20 ps inside the end nearest balance and writes them, so the cold starts still judge the model. It then prints no static error and no charge_slope_ratio, and that row fails as not measured.
+
+| Corner | Ip at 2'b01 (uA) | slope (uA) | ratio | Ip at 2'b10 (uA) | slope (uA) | ratio | Ii at vcm (uA) | slope (uA) | ratio | Static error (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 155.0 | 558.9 | 3.60 | 242.5 | 836.7 | 3.45 | 58.5 | 203.6 | 3.49 | 0.7 |
+| ss_125c_1v71 | 122.0 | 403.7 | 3.31 | 191.4 | 619.6 | 3.24 | 62.2 | 198.9 | 3.20 | 7.7 |
+| ff_m40c_1v89 | 196.9 | 636.1 | 3.23 | 308.0 | 1015.8 | 3.30 | 56.7 | 192.3 | 3.40 | -3.4 |
+
+The figures are from the model bench (`signoff sim signoff/spectrumpair.toml model --corner CORNER`) at commit 8f56373 for tt and ss and 4c6b013 for ff, which differ only in how a run without balance is read. charge_slope_ratio reads 3.60, 3.31 and 3.40. With these slopes the loop reads 10.8 to 11.2 MHz with at least 39.0 degrees at tt, 8.8 to 9.1 MHz with 38.1 degrees at ss and 11.1 to 12.5 MHz with 46.6 degrees at ff (doc/model_fit.md), outside the 2 to 6 MHz and 50 degree rows until the front end is repaired. The jitter estimate at tt reads 0.670 ps (high) and 0.616 ps (low) on these slopes, against 1.334 and 1.090 ps from the DC currents, because the wider loop suppresses more of the oscillator's noise. The slopes agree with the settle bench's transfer run at tt (0.92 fC/ps for cp_prop at 2'b10 and 177 uA for cp_int in the high mode). The static error is smaller here because vi is held at vcm and DIV has sharper edges than the settling run's divider model.
+
 ### Loop rows
 
 For every code whose range holds a channel, model/loop.py takes the lock vi, the local Kvi (slope of the 0.05 V segment that holds it), the channel's Kvp, slope_p at the controller's trim of the mode (read from TRIM_HIGH and TRIM_LOW in rtl/spectrumpair_ctrl.sv) in place of Ip, slope_i in place of Ii, and the corner's R, C2' and C_I. The loop in lock runs on these slopes, not on the DC currents. The bench prints bandwidth, crossover and margin for each code, and under the row names the bandwidth nearest either limit of 2 to 6 MHz (by ratio) and the least margin of each mode. The cold starts run logic_tb on the run's own file at N = 32, 16 and 31 (project row high31_cold_start). doc/model_fit.md has every fitted value, the loop at every serving code and the CPU of each stage at the three corners.
@@ -181,27 +197,27 @@ step_tb runs the loop models without the controller. The tank swings from time z
 
 ## Agreement with the loop equation
 
-tests/test_model_step.py runs step_tb on the nominal file with a 20 ps step (N = 32 at code 3, N = 16 at code 3) and compares it with `phase_step_error` of model/loop.py for the same loop values, with Kvi the local slope at the lock point.
+tests/test_model_step.py runs step_tb on the nominal file with a 20 ps step (N = 32 at code 3, N = 16 at code 3) and compares it with `phase_step_error` of model/loop.py for the same loop values, with Kvi the local slope at the lock point. The nominal file gives each pump a charge slope 1.25 times its DC current, so the step stays inside the 20 ps over which the model applies the slope, and loop.py runs on the slopes.
 
 | Time after the step (ns) | step_tb, high (ps) | loop.py (ps) |
 |---|---|---|
 | 0 | 20.000 | 20.000 |
-| 6.7 | 18.960 | 19.848 |
-| 33.3 | 11.164 | 12.937 |
-| 66.7 | 3.439 | 3.954 |
-| 133.3 | -0.964 | -1.251 |
-| 266.7 | -1.013 | -1.011 |
-| 533.3 | -0.692 | -0.692 |
-| 1000 | -0.360 | -0.360 |
+| 6.7 | 18.704 | 19.810 |
+| 33.3 | 9.305 | 11.315 |
+| 66.7 | 1.260 | 1.465 |
+| 133.3 | -1.220 | -1.505 |
+| 266.7 | -0.771 | -0.765 |
+| 533.3 | -0.535 | -0.536 |
+| 1000 | -0.281 | -0.281 |
 
-The low mode agrees to 2 fs with the high mode at every time shown. Over the whole 1.5 us the model error defined below is 9.5% in both modes, and 4.6% after 150 ns. The difference in the first cycles is expected. The model corrects at each reference edge, and loop.py treats the PFD as continuous with half a period of delay. The first correction is checked against its closed form instead: a pulse of net width e0 moves vp by Ip e0 / C2 and vi by Ii e0 / C_I, acting for one period less the divider delay and half the pulse. That gives 1.037 ps in both modes, and step_tb reads it within 4 fs.
+The low mode agrees to 1 fs with the high mode at every time shown. Over the whole 1.5 us the model error defined below is 11.5% in both modes, and 2.6% after 150 ns. The difference in the first cycles is expected. The model corrects at each reference edge, and loop.py treats the PFD as continuous with half a period of delay. The first correction is checked against its closed form instead: a pulse of net width e0 moves vp by Ip e0 / C2 and vi by Ii e0 / C_I (with the slopes for Ip and Ii), acting for one period less the divider delay and half the pulse. That gives 1.296 ps in both modes, and step_tb reads it within 1 fs.
 
-The test's limits are 12% over the whole run and 10% after 150 ns. Doubling or halving Kvp, Ii, R or C_I in the parameter file gives at least 38% after 150 ns, and a step of the wrong sign gives more than 150%.
+The test's limits are 12% over the whole run and 10% after 150 ns. Doubling or halving Kvp or slope_i, or doubling slope_p, R or C_I in the parameter file gives at least 35% after 150 ns, and a step of the wrong sign gives more than 150%.
 
 The charge tables have known answers of their own in the same test file:
 
-- A constant qi of +0.6 fC makes cp_int net zero at e = -0.6 fC / 60 uA = -10 ps. step_tb starts at 290 ps for a 300 ps step and ends at -10 ps. +1.2 fC gives -20 ps and -0.6 fC gives +10 ps.
-- A qp table of 160 uA times e behaves as ip lines 1.5 times larger (within 3% over 600 ns), and the nominal file differs from both by more than 10%.
+- A constant qi of +0.6 fC makes cp_int net zero at e = -0.6 fC / 60 uA = -10 ps, because a table replaces the slope. step_tb starts at 290 ps for a 300 ps step and ends at -10 ps after 6 us. +1.2 fC gives -20 ps and -0.6 fC gives +10 ps.
+- A qp table of 160 uA times e behaves as ip lines 1.5 times larger with slope_p equal to the larger current (within 3% over 600 ns), and the nominal file differs from both by more than 10%.
 
 The model agreement rows of the settle bench use
 

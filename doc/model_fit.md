@@ -4,28 +4,30 @@ The model bench (`benches/model.py`) measures the leaf cells on transistors at e
 
 | Corner | Commit | Run folder | CPU of the run (s) |
 |---|---|---|---|
-| tt_27c_1v80 | af5a0c2-dirty | `build/model/tt_27c_1v80/spec/model/tt_27c_1v80` | 642 |
-| ss_125c_1v71 | af5a0c2-dirty | `build/model/ss_125c_1v71/spec/model/ss_125c_1v71` | 370 |
-| ff_m40c_1v89 | af5a0c2-dirty | `build/model/ff_m40c_1v89/spec/model/ff_m40c_1v89` | 405 |
+| tt_27c_1v80 | 8f56373 | `build/hmb/model_tt/spec/model/tt_27c_1v80` | 766 |
+| ss_125c_1v71 | 8f56373 | `build/hmb/model_ss/spec/model/ss_125c_1v71` | 474 |
+| ff_m40c_1v89 | 4c6b013 | `build/hmb/model_ff/spec/model/ff_m40c_1v89` | 495 |
 
 CPU seconds of each stage on one core (ngspice and Icarus; the whole run adds the Python of the bench):
 
 | Stage | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| model_ramp_high | 130 | 124 | 135 |
-| model_ramp_low | 65 | 63 | 67 |
-| model_gain_high | 38 | 36 | 39 |
-| model_gain_low | 12 | 12 | 13 |
-| model_start_high | 14 | 13 | 17 |
-| model_start_low | 8 | 7 | 8 |
-| model_divider | 44 | 37 | 40 |
-| model_pumps | 12 | 5 | 12 |
-| model_pfd | 63 | 61 | 64 |
-| noise_cpu | 251 | not run | not run |
+| model_ramp_high | 133 | 125 | 140 |
+| model_ramp_low | 84 | 83 | 70 |
+| model_gain_high | 53 | 50 | 47 |
+| model_gain_low | 15 | 16 | 16 |
+| model_start_high | 16 | 15 | 20 |
+| model_start_low | 8 | 8 | 8 |
+| model_divider | 37 | 38 | 39 |
+| model_pumps | 13 | 8 | 16 |
+| model_pfd | 59 | 60 | 60 |
+| model_transfer_trim1 | 33 | 31 | 34 |
+| model_transfer_trim2 | 34 | 31 | 36 |
+| noise_cpu | 275 | not run | not run |
 
 ## Blocks
 
-R and C_I are read from the filter's small-signal impedance with the idle pumps, the oscillator and the wire loads on vp and vi. C2' is the capacitance on vp at 10 MHz, near the ripple pole, so it holds the proportional varactors as the loop sees them. Ip is the mean of up and down at vcm (trim 2'b10), and Ii the mean at vi. Kvp is read at the lock point of the code that the band search picks for 4.80 and 2.40 GHz (and 4.65 GHz), with vp stepped to vcm minus and plus 0.1 V. Each level is held 20 ns and its settled frequency is extrapolated from an exponential, because the varactor gates follow a vp step with a time constant near 15 ns. Each channel's other codes share that channel's Kvp, because they lock at the same frequency with the same vp varactor bias. The divider delay runs from an input edge to the fb edge that it causes, with the divider driven at 1.05 times the band search's highest frequency.
+R and C_I are read from the filter's small-signal impedance with the idle pumps, the oscillator and the wire loads on vp and vi. C2' is the capacitance on vp at 10 MHz, near the ripple pole, so it holds the proportional varactors as the loop sees them. Ip is the mean of up and down at vcm at each of the controller's trims, and Ii the mean at vi. The charge slopes come from one transfer run a trim, in which the front end and both pumps run on transistors with vp and vi held at vcm and DIV stepped 5 ps at a time through -30 to +50 ps against REF. Each slope is the least-squares fit of the net charge per comparison within 20 ps of the static error, where cp_int nets no charge. Kvp is read at the lock point of the code that the band search picks for 4.80 and 2.40 GHz (and 4.65 GHz), with vp stepped to vcm minus and plus 0.1 V. Each level is held 20 ns and its settled frequency is extrapolated from an exponential, because the varactor gates follow a vp step with a time constant near 15 ns. Each channel's other codes share that channel's Kvp, because they lock at the same frequency with the same vp varactor bias. The divider delay runs from an input edge to the fb edge that it causes, with the divider driven at 1.05 times the band search's highest frequency.
 
 | Parameter | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -33,7 +35,15 @@ R and C_I are read from the filter's small-signal impedance with the idle pumps,
 | R (kohm) | 13.18 | 15.69 | 11.09 |
 | C2' (pF) | 1.562 | 1.708 | 1.313 |
 | C_I (pF) | 20.98 | 23.49 | 18.63 |
-| Ip at vcm (uA) | 242.5 | 191.4 | 308.0 |
+| Ip at vcm, trim 2'b01 (uA) | 155.0 | 122.0 | 196.9 |
+| cp_prop charge slope, trim 2'b01 (uA) | 558.9 | 403.7 | 636.1 |
+| cp_prop slope over Ip, trim 2'b01 | 3.60 | 3.31 | 3.23 |
+| Ip at vcm, trim 2'b10 (uA) | 242.5 | 191.4 | 308.0 |
+| cp_prop charge slope, trim 2'b10 (uA) | 836.7 | 619.6 | 1015.8 |
+| cp_prop slope over Ip, trim 2'b10 | 3.45 | 3.24 | 3.30 |
+| cp_int charge slope (uA) | 203.6 | 198.9 | 192.3 |
+| cp_int slope over Ii at vcm | 3.49 | 3.20 | 3.40 |
+| static error of the transfer runs (ps) | 0.7 | 7.7 | -3.4 |
 | Ii at vi 0.5 V (uA) | 56.7 | 60.2 | 54.5 |
 | Ii at vi 0.9 V (uA) | 58.5 | 62.2 | 56.7 |
 | Ii at vi 1.3 V (uA) | 58.8 | 62.6 | 57.1 |
@@ -85,50 +95,34 @@ Each mode is read from one transient with the oscillator on from its operating p
 
 ## Loop at every serving code
 
-Each code whose range holds the channel is evaluated at its own lock point with `model/loop.py`: its Kvp, the local Kvi (the slope of the 0.05 V segment that holds the lock vi), Ip at vcm, Ii at the lock vi and the corner's R, C2' and C_I, with cp_prop at the controller's trim (2'b01 in the high mode, 2'b10 in the low mode). The specification's limits are 2 to 6 MHz and at least 50 degrees.
+Each code whose range holds the channel is evaluated at its own lock point with `model/loop.py`: its Kvp, the local Kvi (the slope of the 0.05 V segment that holds the lock vi), the two charge slopes in place of Ip and Ii, and the corner's R, C2' and C_I, with cp_prop at the controller's trim (2'b01 in the high mode, 2'b10 in the low mode). The specification's limits are 2 to 6 MHz and at least 50 degrees.
 
 | Corner | GHz | Code | vi (V) | Kvp (MHz/V) | Kvi (MHz/V) | Kvi over average | Crossover (MHz) | Bandwidth (MHz) | Margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27c_1v80 | 4.80 | 0 | 0.503 | 223 | 292 | 0.82 | 2.27 | 3.62 | 64.2 |
-| tt_27c_1v80 | 4.80 | 1 | 0.766 | 223 | 371 | 1.09 | 2.30 | 3.73 | 62.2 |
-| tt_27c_1v80 | 4.80 | 2 | 0.992 | 223 | 340 | 1.07 | 2.29 | 3.69 | 62.8 |
-| tt_27c_1v80 | 4.80 | 3 | 1.264 | 223 | 257 | 0.83 | 2.26 | 3.59 | 64.8 |
-| tt_27c_1v80 | 4.65 | 2 | 0.525 | 205 | 254 | 0.80 | 2.16 | 3.40 | 65.1 |
-| tt_27c_1v80 | 4.65 | 3 | 0.799 | 205 | 343 | 1.11 | 2.19 | 3.52 | 62.6 |
-| tt_27c_1v80 | 4.65 | 4 | 1.015 | 205 | 298 | 1.05 | 2.18 | 3.47 | 63.7 |
-| tt_27c_1v80 | 2.40 | 1 | 0.517 | 73 | 96 | 0.73 | 2.29 | 3.59 | 66.4 |
-| tt_27c_1v80 | 2.40 | 2 | 0.808 | 73 | 128 | 1.03 | 2.31 | 3.68 | 64.8 |
-| tt_27c_1v80 | 2.40 | 3 | 1.069 | 73 | 134 | 1.10 | 2.31 | 3.69 | 64.5 |
-| ss_125c_1v71 | 4.80 | 0 | 0.850 | 212 | 365 | 1.13 | 2.07 | 3.44 | 58.6 |
-| ss_125c_1v71 | 4.80 | 1 | 1.115 | 212 | 318 | 1.03 | 2.05 | 3.38 | 59.9 |
-| ss_125c_1v71 | 4.65 | 1 | 0.676 | 202 | 293 | 0.95 | 2.01 | 3.30 | 60.4 |
-| ss_125c_1v71 | 4.65 | 2 | 0.924 | 202 | 334 | 1.16 | 2.03 | 3.36 | 59.1 |
-| ss_125c_1v71 | 4.65 | 3 | 1.214 | 202 | 249 | 0.88 | 1.99 | 3.24 | 61.7 |
-| ss_125c_1v71 | 2.40 | 0 | 0.897 | 71 | 130 | 1.07 | 2.11 | 3.46 | 61.3 |
-| ss_125c_1v71 | 2.40 | 1 | 1.207 | 71 | 123 | 1.05 | 2.10 | 3.44 | 61.6 |
-| ff_m40c_1v89 | 4.80 | 2 | 0.503 | 212 | 346 | 1.00 | 2.34 | 3.55 | 66.9 |
-| ff_m40c_1v89 | 4.80 | 3 | 0.726 | 212 | 378 | 1.11 | 2.36 | 3.60 | 65.9 |
-| ff_m40c_1v89 | 4.80 | 4 | 0.918 | 212 | 320 | 1.01 | 2.34 | 3.53 | 67.2 |
-| ff_m40c_1v89 | 4.80 | 5 | 1.142 | 212 | 288 | 0.92 | 2.33 | 3.49 | 67.9 |
-| ff_m40c_1v89 | 4.65 | 5 | 0.693 | 194 | 346 | 1.10 | 2.24 | 3.39 | 66.2 |
-| ff_m40c_1v89 | 4.65 | 6 | 0.889 | 194 | 301 | 1.04 | 2.23 | 3.34 | 67.3 |
-| ff_m40c_1v89 | 4.65 | 7 | 1.114 | 194 | 262 | 0.91 | 2.21 | 3.28 | 68.4 |
-| ff_m40c_1v89 | 2.40 | 5 | 0.651 | 73 | 133 | 0.97 | 2.49 | 3.75 | 68.5 |
-| ff_m40c_1v89 | 2.40 | 6 | 0.871 | 73 | 127 | 0.98 | 2.49 | 3.74 | 68.7 |
-| ff_m40c_1v89 | 2.40 | 7 | 1.078 | 73 | 135 | 1.06 | 2.49 | 3.76 | 68.3 |
-
-## Bandwidth against the cp_prop trim
-
-The same lock points with cp_prop at each trim code, which sets 0.49, 0.639, 1, 1.132 times its current at 2'b10 for 00 to 11. Each cell gives the lowest and highest bandwidth over the serving codes, in MHz, and the lowest margin.
-
-| Corner | GHz | trim 00 | trim 01 | trim 10 | trim 11 |
-|---|---|---|---|---|---|
-| tt_27c_1v80 | 4.80 | 2.76 to 2.93, 61 deg | 3.59 to 3.73, 62 deg | 5.62 to 5.71, 59 deg | 6.31 to 6.38, 57 deg |
-| tt_27c_1v80 | 4.65 | 2.62 to 2.78, 61 deg | 3.40 to 3.52, 63 deg | 5.35 to 5.43, 60 deg | 6.01 to 6.08, 58 deg |
-| tt_27c_1v80 | 2.40 | 1.81 to 1.98, 58 deg | 2.27 to 2.42, 63 deg | 3.59 to 3.69, 64 deg | 4.10 to 4.19, 64 deg |
-| ss_125c_1v71 | 4.80 | 2.69 to 2.75, 57 deg | 3.38 to 3.44, 59 deg | 5.02 to 5.06, 55 deg | 5.56 to 5.59, 54 deg |
-| ss_125c_1v71 | 4.65 | 2.55 to 2.68, 58 deg | 3.24 to 3.36, 59 deg | 4.89 to 4.96, 56 deg | 5.43 to 5.49, 54 deg |
-| ss_125c_1v71 | 2.40 | 1.88 to 1.91, 55 deg | 2.29 to 2.32, 60 deg | 3.44 to 3.46, 61 deg | 3.87 to 3.89, 60 deg |
-| ff_m40c_1v89 | 4.80 | 2.71 to 2.84, 63 deg | 3.49 to 3.60, 66 deg | 5.69 to 5.77, 64 deg | 6.51 to 6.58, 62 deg |
-| ff_m40c_1v89 | 4.65 | 2.56 to 2.69, 63 deg | 3.28 to 3.39, 66 deg | 5.35 to 5.43, 65 deg | 6.14 to 6.20, 63 deg |
-| ff_m40c_1v89 | 2.40 | 1.98 to 2.01, 61 deg | 2.42 to 2.45, 66 deg | 3.74 to 3.76, 68 deg | 4.29 to 4.31, 68 deg |
+| tt_27c_1v80 | 4.80 | 0 | 0.503 | 223 | 292 | 0.82 | 6.49 | 11.15 | 39.9 |
+| tt_27c_1v80 | 4.80 | 1 | 0.766 | 223 | 371 | 1.09 | 6.53 | 11.23 | 39.0 |
+| tt_27c_1v80 | 4.80 | 2 | 0.992 | 223 | 340 | 1.07 | 6.52 | 11.20 | 39.3 |
+| tt_27c_1v80 | 4.80 | 3 | 1.264 | 223 | 257 | 0.83 | 6.47 | 11.12 | 40.2 |
+| tt_27c_1v80 | 4.65 | 2 | 0.525 | 205 | 254 | 0.80 | 6.24 | 10.75 | 41.3 |
+| tt_27c_1v80 | 4.65 | 3 | 0.799 | 205 | 343 | 1.11 | 6.30 | 10.85 | 40.2 |
+| tt_27c_1v80 | 4.65 | 4 | 1.015 | 205 | 298 | 1.05 | 6.27 | 10.80 | 40.8 |
+| tt_27c_1v80 | 2.40 | 1 | 0.517 | 73 | 96 | 0.73 | 6.35 | 10.91 | 41.4 |
+| tt_27c_1v80 | 2.40 | 2 | 0.808 | 73 | 128 | 1.03 | 6.38 | 10.98 | 40.6 |
+| tt_27c_1v80 | 2.40 | 3 | 1.069 | 73 | 134 | 1.10 | 6.39 | 10.99 | 40.5 |
+| ss_125c_1v71 | 4.80 | 0 | 0.850 | 212 | 365 | 1.13 | 5.31 | 9.02 | 38.1 |
+| ss_125c_1v71 | 4.80 | 1 | 1.115 | 212 | 318 | 1.03 | 5.28 | 8.97 | 38.8 |
+| ss_125c_1v71 | 4.65 | 1 | 0.676 | 202 | 293 | 0.95 | 5.20 | 8.85 | 39.3 |
+| ss_125c_1v71 | 4.65 | 2 | 0.924 | 202 | 334 | 1.16 | 5.23 | 8.90 | 38.7 |
+| ss_125c_1v71 | 4.65 | 3 | 1.214 | 202 | 249 | 0.88 | 5.17 | 8.80 | 39.9 |
+| ss_125c_1v71 | 2.40 | 0 | 0.897 | 71 | 130 | 1.07 | 5.35 | 9.07 | 39.0 |
+| ss_125c_1v71 | 2.40 | 1 | 1.207 | 71 | 123 | 1.05 | 5.34 | 9.06 | 39.2 |
+| ff_m40c_1v89 | 4.80 | 2 | 0.503 | 212 | 346 | 1.00 | 6.59 | 11.69 | 47.8 |
+| ff_m40c_1v89 | 4.80 | 3 | 0.726 | 212 | 378 | 1.11 | 6.61 | 11.73 | 47.5 |
+| ff_m40c_1v89 | 4.80 | 4 | 0.918 | 212 | 320 | 1.01 | 6.58 | 11.66 | 48.1 |
+| ff_m40c_1v89 | 4.80 | 5 | 1.142 | 212 | 288 | 0.92 | 6.56 | 11.62 | 48.5 |
+| ff_m40c_1v89 | 4.65 | 5 | 0.693 | 194 | 346 | 1.10 | 6.34 | 11.25 | 48.7 |
+| ff_m40c_1v89 | 4.65 | 6 | 0.889 | 194 | 301 | 1.04 | 6.31 | 11.20 | 49.3 |
+| ff_m40c_1v89 | 4.65 | 7 | 1.114 | 194 | 262 | 0.91 | 6.29 | 11.14 | 49.8 |
+| ff_m40c_1v89 | 2.40 | 5 | 0.651 | 73 | 133 | 0.97 | 7.06 | 12.48 | 46.6 |
+| ff_m40c_1v89 | 2.40 | 6 | 0.871 | 73 | 127 | 0.98 | 7.05 | 12.47 | 46.7 |
+| ff_m40c_1v89 | 2.40 | 7 | 1.078 | 73 | 135 | 1.06 | 7.06 | 12.48 | 46.6 |
