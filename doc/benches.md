@@ -46,9 +46,9 @@ CPU minutes on one core for one corner. The development runs are `signoff sim si
 | pump, a sample | tt_27c_1v80 | 0.37 mean, 0.45 largest (commit 38223cc) | | | | 1 |
 | pump, a sample | ss_125c_1v71 | 0.38 mean, 0.44 largest (commit 38223cc) | | | | 1 |
 | pump, a sample | ff_m40c_1v89 | 0.41 mean, 0.45 largest (commit 38223cc) | | | | 1 |
-| model | tt_27c_1v80 | 10.7 (commit af5a0c2) | | | 12 | 18 |
-| model | ss_125c_1v71 | 6.2 (commit af5a0c2) | | | 6 | 18 |
-| model | ff_m40c_1v89 | 6.8 (commit af5a0c2) | | | 6 | 18 |
+| model | tt_27c_1v80 | 12.8 (commit 8f56373) | 10.7 (commit af5a0c2) | | 12 | 18 |
+| model | ss_125c_1v71 | 7.9 (commit 8f56373) | 6.2 (commit af5a0c2) | | 6 | 18 |
+| model | ff_m40c_1v89 | 8.3 (commit 4c6b013) | 6.8 (commit af5a0c2) | | 6 | 18 |
 
 The tank and cp_pulse decks did not change after commit 74e6546. The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 3.8 minutes over its budget of 3. The cycles bench stays within its 11 minutes in the development runs and the first check run, and took 12.8 to 14.1 minutes in the slower second one.
 
@@ -58,4 +58,4 @@ The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 C
 
 The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with one to three other simulations on the machine. Its cap of 1 minute is about twice the slowest sample (27.1 s). With it the caps allow at most 49 minutes for the rows and 2 for the faults (ci_budget.py, bound 51 minutes).
 
-The model bench is in signoff/ with a cap of 18 minutes. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The model fault reruns the bench at the three corners on two cores, so it takes at most 36 minutes under the caps. With the model bench the caps allow at most 60 minutes for the rows and 36 for the faults (ci_budget.py, bound 96 minutes). The settle and spur benches stay in benches/blocks.toml, and their CPU was measured on the earlier oscillator.
+The model bench is in signoff/ with a cap of 18 minutes. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The charge transfer runs, one at each controller trim, add 62 to 70 CPU-seconds a corner (31 to 36 s a run), and the pump sweeps at the second trim a few seconds. With them the bench took 12.8 CPU-minutes at tt (4.6 of them the noise budget, commit 8f56373), 7.9 at ss (8f56373) and 8.3 at ff (4c6b013), with three to six other simulations on the machine, so ss and ff now run about 2 minutes over their budgets and every corner stays well inside the cap. The model fault reruns the bench at the three corners on two cores, so it takes at most 36 minutes under the caps. With the model bench the caps allow at most 60 minutes for the rows and 36 for the faults (ci_budget.py, bound 96 minutes). The settle and spur benches stay in benches/blocks.toml, and their CPU was measured on the earlier oscillator.
