@@ -46,9 +46,9 @@ CPU minutes on one core for one corner. The development runs are `signoff sim si
 | pump, a sample | tt_27c_1v80 | 0.37 mean, 0.45 largest (commit 38223cc) | | | | 1 |
 | pump, a sample | ss_125c_1v71 | 0.38 mean, 0.44 largest (commit 38223cc) | | | | 1 |
 | pump, a sample | ff_m40c_1v89 | 0.41 mean, 0.45 largest (commit 38223cc) | | | | 1 |
-| model | tt_27c_1v80 | 12.8 (commit 8f56373) | 10.7 (commit af5a0c2) | | 12 | 18 |
-| model | ss_125c_1v71 | 7.9 (commit 8f56373) | 6.2 (commit af5a0c2) | | 6 | 18 |
-| model | ff_m40c_1v89 | 8.3 (commit 4c6b013) | 6.8 (commit af5a0c2) | | 6 | 18 |
+| model | tt_27c_1v80 | 12.8 (commit 8f56373) | | | 12 | 18 |
+| model | ss_125c_1v71 | 7.9 (commit 8f56373) | | | 6 | 18 |
+| model | ff_m40c_1v89 | 8.3 (commit 4c6b013) | | | 6 | 18 |
 
 The tank and cp_pulse decks did not change after commit 74e6546. The enable bench runs 300 ns a mode so that it can read a settling time up to the row's 250 ns with a 50 ns settled stretch after it, which puts it 1.5 to 3.8 minutes over its budget of 3. The cycles bench stays within its 11 minutes in the development runs and the first check run, and took 12.8 to 14.1 minutes in the slower second one.
 
