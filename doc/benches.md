@@ -14,7 +14,7 @@ signoff gives every bench run one core and starts the runs in the order of the r
 | cp_pulse | pumps and filter, one pulse each way, and both pumps disabled (doc/pumps.md) | pumps_off_vp, pumps_off_vi | 3 |
 | pump | PFD, both pumps, filter and phase window with vi held at 0.5, 0.9 and 1.3 V, searching the offset of zero cp_int charge, 16 mismatch samples (doc/pumps.md) | static_phase_error | 3 |
 | logic | the controller RTL in the real-number model on model/params_tt.txt, 18 cases, and the Icarus reset test (doc/model.md) | logic_bench, logic_cases, logic_reset | one, no corners |
-| model | every leaf cell: a tuning ramp a mode, Kvp, start-up, divider, pumps, filter and PFD; the fitted file, the loop at every serving code, cold starts in Icarus and at tt the noise budget (doc/model.md) | band, overlap, bandwidth, margin, cold start and jitter rows, divider_range, high31_cold_start | 3 |
+| model | every leaf cell: a tuning ramp a mode, Kvp, start-up, divider, pumps at each controller trim, filter, PFD and a charge transfer run a trim; the fitted file, the loop at every serving code, cold starts in Icarus and at tt the noise budget (doc/model.md) | band, overlap, bandwidth, margin, cold start and jitter rows, divider_range, high31_cold_start, charge_slope_ratio | 3 |
 
 The swapped-varactor fault reruns the tank bench, the shortest one that shows it, the watchdog fault of the controller reruns the logic bench, and the cp_int sink fault reruns the model bench.
 
