@@ -137,13 +137,3 @@ def summary(table, span=SPAN_S):
                 slope_p=charge_slope(errors, charge_p, static, span),
                 slope_i=charge_slope(errors, charge_i, static, span))
 
-
-def summary_off_balance(table, span=SPAN_S):
-    """Slopes of a run without a static error, about the level where cp_int nets least
-    charge, moved inward by span so that the fit has levels on both sides."""
-    errors, charge_p, charge_i = np.array(table).T
-    nearest = errors[np.argmin(np.abs(charge_i))]
-    centre = float(np.clip(nearest, errors[0] + span, errors[-1] - span))
-    return dict(static_error_s=None, centre_s=centre, prop_charge_c=float(np.interp(centre, errors, charge_p)),
-                slope_p=charge_slope(errors, charge_p, centre, span),
-                slope_i=charge_slope(errors, charge_i, centre, span))

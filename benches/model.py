@@ -527,10 +527,10 @@ def measure_transfer(runner, vcm, ref_pin):
             try:
                 results[trim] = dict(charge_transfer.summary(table), table=table)
             except charge_transfer.NoBalance as error:
-                results[trim] = dict(charge_transfer.summary_off_balance(table), table=table)
-                print(f"model bench: {name}: cp_int does not balance, {error}; slopes read about "
-                      f"{results[trim]['centre_s'] * 1e12:.1f} ps, and no static error or "
-                      "charge_slope_ratio is printed", file=sys.stderr)
+                results[trim] = None
+                print(f"model bench: {name}: cp_int does not balance, {error}; the file takes the DC "
+                      "currents at vcm as its slopes, and no static error or charge_slope_ratio is printed",
+                      file=sys.stderr)
         except charge_transfer.TransferError as error:
             raise BenchError(f"{name}: {error}") from None
     return results
@@ -541,31 +541,35 @@ def slope_figures(pumps, transfer, vcm):
     values for the parameter file. cp_int is read in every run: the file takes the mean and
     the ratio the larger.
 
-    A run in which cp_int never balances (a pump far off, as in the cp_int_sink_one_unit
-    fault) is a measured miss rather than a failed run: its slopes still go into the file,
-    so the cold starts judge the model, but the static error and charge_slope_ratio are
-    left out, and their row fails as not measured."""
+    A run in which cp_int never balances (None, a pump far off as in the cp_int_sink_one_unit
+    fault) is a measured miss rather than a failed run. The file then takes the DC currents
+    at vcm as its slopes, so the cold starts still judge the model, and the static error and
+    charge_slope_ratio are left out, so their row fails as not measured."""
     figures = []
     ii = fit.pump_current(pumps["ii"], vcm)
+    ip = {trim: fit.pump_current(pumps["ip"][trim], vcm) for trim in transfer}
     ratios = []
     for trim, result in sorted(transfer.items()):
-        ip = fit.pump_current(pumps["ip"][trim], vcm)
-        ratios.append(result["slope_p"] / ip)
-        figures += [(f"ip_trim{trim}_ua", ip * 1e6), (f"slope_prop_trim{trim}_ua", result["slope_p"] * 1e6),
-                    (f"slope_ratio_prop_trim{trim}", result["slope_p"] / ip),
+        figures.append((f"ip_trim{trim}_ua", ip[trim] * 1e6))
+        if result is None:
+            continue
+        ratios.append(result["slope_p"] / ip[trim])
+        figures += [(f"slope_prop_trim{trim}_ua", result["slope_p"] * 1e6),
+                    (f"slope_ratio_prop_trim{trim}", result["slope_p"] / ip[trim]),
                     (f"slope_int_trim{trim}_ua", result["slope_i"] * 1e6),
+                    (f"static_error_trim{trim}_ps", result["static_error_s"] * 1e12),
                     (f"prop_charge_trim{trim}_fc", result["prop_charge_c"] * 1e15)]
-        if result["static_error_s"] is not None:
-            figures.append((f"static_error_trim{trim}_ps", result["static_error_s"] * 1e12))
+    figures.append(("ii_vcm_ua", ii * 1e6))
+    if any(result is None for result in transfer.values()):
+        return figures, dict(slope_p=ip, slope_i=ii), False
     slope_i = float(np.mean([result["slope_i"] for result in transfer.values()]))
     ratio_i = max(result["slope_i"] for result in transfer.values()) / ii
-    figures += [("ii_vcm_ua", ii * 1e6), ("slope_int_ua", slope_i * 1e6), ("slope_ratio_int", ratio_i)]
-    slopes = dict(slope_p={trim: result["slope_p"] for trim, result in transfer.items()}, slope_i=slope_i)
-    if all(result["static_error_s"] is not None for result in transfer.values()):
-        static = float(np.mean([result["static_error_s"] for result in transfer.values()]))
-        figures += [("static_error_ps", static * 1e12), ("charge_slope_ratio", max(ratios + [ratio_i]))]
-        slopes["static_error_s"] = static
-    return figures, slopes
+    static = float(np.mean([result["static_error_s"] for result in transfer.values()]))
+    figures += [("slope_int_ua", slope_i * 1e6), ("slope_ratio_int", ratio_i), ("static_error_ps", static * 1e12),
+                ("charge_slope_ratio", max(ratios + [ratio_i]))]
+    slopes = dict(slope_p={trim: result["slope_p"] for trim, result in transfer.items()}, slope_i=slope_i,
+                  static_error_s=static)
+    return figures, slopes, True
 
 
 # FITTED FILE AND LOOP FIGURES
@@ -688,6 +692,9 @@ PARAMETER_RUNS = {
 }
 
 
+UNBALANCED_RUN = "model_pumps, the DC current at vcm, because cp_int did not balance in the transfer runs"
+
+
 def run_label():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     return f"benches/model.py at {corner} (commit {logic.revision()})"
@@ -747,10 +754,12 @@ def main():
     # A transfer run without a static error in its range (a pump far off balance) leaves
     # the file without slopes. The loop rows and the cold starts then fail on their own.
     pump_figures = [(f"ip_trim{trim}_ua", fit.pump_current(pumps["ip"][trim], vcm) * 1e6) for trim in TRIMS]
-    slopes = {}
+    slopes, runs = {}, PARAMETER_RUNS
     try:
         transfer = measure_transfer(runner, vcm, ref_pin)
-        pump_figures, slopes = slope_figures(pumps, transfer, vcm)
+        pump_figures, slopes, balanced = slope_figures(pumps, transfer, vcm)
+        if not balanced:
+            runs = dict(PARAMETER_RUNS, slope_p=UNBALANCED_RUN, slope_i=UNBALANCED_RUN)
     except (BenchError, ValueError) as error:
         failures.append(str(error))
     for entry in lock.values():
@@ -764,8 +773,7 @@ def main():
                   kvp_hz_per_v={mode: kvp[(mode, CHANNELS[mode][0][0])]["kvp"] for mode in CHANNELS},
                   startup_s={mode: extra[f"{mode}_startup_s"] for mode in CHANNELS}, **filter_values)
     params_path = Path(directory) / "model_params.txt"
-    params.write_params(params_path, values, tune, pumps["ip"], pumps["ii"], label, runs=PARAMETER_RUNS,
-                        slopes=slopes)
+    params.write_params(params_path, values, tune, pumps["ip"], pumps["ii"], label, runs=runs, slopes=slopes)
     values = params.read_params(params_path)
 
     # BLOCK FIGURES

@@ -154,14 +154,3 @@ def test_levels_that_do_not_fill_their_cycles_fail():
     with pytest.raises(ct.TransferError, match="same phase error"):
         ct.transfer_table(rows, cycles=3)
 
-
-def test_a_run_without_balance_reads_its_slopes_inside_the_range():
-    table = linear_table(static=-200e-12)
-    with pytest.raises(ct.NoBalance):
-        ct.summary(table)
-    result = ct.summary_off_balance(table)
-    assert result["static_error_s"] is None
-    assert result["centre_s"] == pytest.approx(-10e-12)
-    assert result["slope_p"] == pytest.approx(800e-6)
-    assert result["slope_i"] == pytest.approx(200e-6)
-    assert ct.summary_off_balance(linear_table(static=300e-12))["centre_s"] == pytest.approx(30e-12)

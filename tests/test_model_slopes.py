@@ -17,7 +17,8 @@ def run(slope_p, slope_i, static=10e-12):
 
 
 def figures_of(transfer):
-    figures, slopes = model_bench.slope_figures(PUMPS, transfer, 0.9)
+    figures, slopes, balanced = model_bench.slope_figures(PUMPS, transfer, 0.9)
+    assert balanced == all(result is not None for result in transfer.values())
     return dict(figures), slopes
 
 
@@ -46,10 +47,11 @@ def test_worst_ratio_in_either_order(order):
     assert figures["charge_slope_ratio"] == pytest.approx(1.4)
 
 
-def test_a_run_without_balance_leaves_out_the_row():
-    transfer = {1: run(310e-6, 66e-6), 2: dict(run(360e-6, 72e-6), static_error_s=None)}
+def test_a_run_without_balance_leaves_out_the_row_and_writes_the_currents():
+    transfer = {1: run(310e-6, 66e-6), 2: None}
     figures, slopes = figures_of(transfer)
     assert "charge_slope_ratio" not in figures
     assert "static_error_ps" not in figures
-    assert "static_error_s" not in slopes
-    assert slopes["slope_p"] == {1: 310e-6, 2: 360e-6}
+    assert "slope_int_ua" not in figures
+    assert figures["slope_ratio_prop_trim1"] == pytest.approx(2.0)
+    assert slopes == dict(slope_p={1: pytest.approx(155e-6), 2: pytest.approx(240e-6)}, slope_i=pytest.approx(60e-6))

@@ -164,7 +164,7 @@ The loop in lock runs on the charge that the PFD and pumps deliver per picosecon
 
 One run is made at each trim that the controller uses (TRIM_HIGH and TRIM_LOW, read from the RTL). DIV is a piecewise-linear square wave with 50 ps edges, driven through the divider model's 2 kohm output resistance into the wire, the PFD and a tspc_div2. No oscillator fit is needed. Its rising edges are placed against the REF edge at the PFD pin that the PFD run reads (280 ps after the source edge at tt), with 50 ps allowed for the fb node. After nine reference cycles, in which the ref_buffer coupling capacitor settles, DIV steps through 17 offsets from -30 to +50 ps, 5 ps apart, three cycles each. The first cycle of each offset is dropped and the other two are averaged. A run is 398 ns long and takes 31 to 34 CPU-seconds.
 
-The static error is where cp_int nets no charge. Each slope is the least-squares fit of a pump's net charge per comparison against DIV minus REF over the offsets within 20 ps of it, with at least two offsets on either side. The bench prints each slope over the pump's DC current at vcm, and `charge_slope_ratio`, the worst of cp_prop at each trim and cp_int. cp_int is read in every run. The file takes the mean of its slopes, and the ratio the larger. When cp_int nets charge of one sign at every offset (a pump far off balance, as in the cp_int_sink_one_unit fault), the bench reads the slopes 20 ps inside the end nearest balance and writes them, so the cold starts still judge the model. It then prints no static error and no charge_slope_ratio, and that row fails as not measured.
+The static error is where cp_int nets no charge. Each slope is the least-squares fit of a pump's net charge per comparison against DIV minus REF over the offsets within 20 ps of it, with at least two offsets on either side. The bench prints each slope over the pump's DC current at vcm, and `charge_slope_ratio`, the worst of cp_prop at each trim and cp_int. cp_int is read in every run. The file takes the mean of its slopes, and the ratio the larger. When cp_int nets charge of one sign at every offset (a pump far off balance, as in the cp_int_sink_one_unit fault), the bench writes the DC currents at vcm as the slopes and says so in the file, so the cold starts still judge the model as before. It then prints no static error and no charge_slope_ratio, and that row fails as not measured.
 
 | Corner | Ip at 2'b01 (uA) | slope (uA) | ratio | Ip at 2'b10 (uA) | slope (uA) | ratio | Ii at vcm (uA) | slope (uA) | ratio | Static error (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
