@@ -13,7 +13,7 @@ ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from lock_settle import phase_errors, rising_edges, settled, tail_fit  # noqa: E402
-from loop import controller_trims, trim_scale  # noqa: E402
+from loop import controller_trims  # noqa: E402
 from params import write_params  # noqa: E402
 
 FREF = 150e6
@@ -558,15 +558,6 @@ def model_error_pct(model, run):
     return float(100 * np.sqrt(np.sum((model[:len(run)] - run) ** 2)) / norm)
 
 
-def file_tables(ip, qp, trim):
-    """cp_prop's table and excess charge at trim, as a file that holds one table at 2'b10.
-
-    The pump model scales that table and the excess charge by its own ratio for the trim,
-    so both are divided by the same ratio here and the model delivers what was measured."""
-    scale = trim_scale(trim)
-    return [(v, up / scale, down / scale) for v, up, down in ip], [(error, q / scale) for error, q in qp]
-
-
 STATIC_LINE = re.compile(r"static error (-?[\d.]+) ps")
 
 
@@ -626,9 +617,9 @@ def model_step(oscillators, pumps, results):
                       kvp_hz_per_v={m: o.kvp for m, o in oscillators.items()},
                       startup_s={m: o.startup for m, o in oscillators.items()})
         path = f"model_params_{mode}.txt"
-        ip, qp = file_tables(pumps["ip"][osc.trim], run["charge"]["qp"][osc.trim], osc.trim)
-        write_params(path, values, tune, ip, pumps["ii"], "benches/settle.py", all_codes=False,
-                     charge=dict(qp=qp, qi=run["charge"]["qi"]))
+        write_params(path, values, tune, pumps["ip"], pumps["ii"], "benches/settle.py", all_codes=False,
+                     charge=dict(qp=run["charge"]["qp"], qi=run["charge"]["qi"]),
+                     slopes=dict(slope_p=run["slope_p"], slope_i=run["slope_i"], static_error_s=run["static_error"]))
 
         # 300 PS STEP
         count = len(run["errors"])

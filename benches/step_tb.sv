@@ -71,10 +71,9 @@ module step_tb;
   // Net charge of one comparison at the trim in use, as the PFD and pump models deliver it.
   function automatic real net_charge(input bit integral, input real error, input real v);
     real width = params.pfd_reset_s;
-    real scale = integral ? 1.0 : cp_prop.trim_scale(trim);
-    return scale * (params.pump_lookup(integral, 0, v) * ((error > 0 ? error : 0.0) + width)
-                    - params.pump_lookup(integral, 1, v) * ((error < 0 ? -error : 0.0) + width)
-                    + params.excess_charge(integral, error));
+    return params.pump_lookup(integral, 0, v, trim) * ((error > 0 ? error : 0.0) + width)
+           - params.pump_lookup(integral, 1, v, trim) * ((error < 0 ? -error : 0.0) + width)
+           + params.excess_charge(integral, error, trim);
   endfunction
 
   function automatic real zero_charge_error(input real vi_at);

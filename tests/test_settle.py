@@ -437,17 +437,6 @@ def test_step_figures_refuse_bad_input(case):
         settle.step_figures(times, errors, 0.0)
 
 
-# PARAMETER FILE AT THE TRIM IN USE
-@pytest.mark.parametrize("trim, ratio", [(1, 0.639), (2, 1.0), (0, 0.490)])
-def test_file_tables_undo_the_model_trim_ratio(trim, ratio):
-    ip = [(0.8, 150e-6, 160e-6), (1.0, 140e-6, 170e-6)]
-    qp = [(-20e-12, -3e-15), (20e-12, 4e-15)]
-    table, charge = settle.file_tables(ip, qp, trim)
-    assert table[1] == (1.0, pytest.approx(140e-6 / ratio), pytest.approx(170e-6 / ratio))
-    assert charge[0] == (-20e-12, pytest.approx(-3e-15 / ratio))
-    assert ratio * table[0][1] == pytest.approx(150e-6)
-
-
 def test_step_tb_without_a_static_error_line_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     done = type("Done", (), dict(returncode=0, stdout="step_tb: high mode\n", stderr=""))()
