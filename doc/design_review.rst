@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, by working concrete cases through it. A second reading of the plan and the specification added C1 to C3. The first transistor loop was then read as a whole (netlists, decks, scripts and the waveforms of one full run), which gave F1 to F10, and the blocks' own benches added C4 and N1 to N5. The controller work that went past CI's time was read against the budgets and signoff's scheduling (F11, F12), and the plan that splits it into steps was read again by counting every run it starts (S1 to S5). Each case below held for the design it was found in. The last column names the run that covers it now, or says that nothing covers it yet.
+The plan was reviewed against the requirements before design work, by working concrete cases through it. A second reading of the plan and the specification added C1 to C3. The first transistor loop was then read as a whole (netlists, decks, scripts and the waveforms of one full run), which gave F1 to F10, and the blocks' own benches added C4 and N1 to N5. The controller work that went past CI's time was read against the budgets and signoff's scheduling (F11, F12), and the plan that splits it into steps was read again by counting every run it starts (S1 to S5). The controller, the fitted model and the corners were then read against their runs, which gave G1 to G6; G1 was checked on transistors. Each case below held for the design it was found in. The last column names the run that covers it now, or says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +188,33 @@ The plan was reviewed against the requirements before design work, by working co
      - Dummy pfet_01v8_lvt gates (6/0.35 um) on dn and dnb. Upsizing the up stages instead sharpened their edges and raised the offset to 41.6 ps, so the up stages' real load is still open (43 ps runt at zero offset with gate loads).
      - pump bench, row static_phase_error: 31.5, 29.2 and 32.2 ps worst of 16 samples at tt, ss and ff after the fix (check run of commit 689dbfd), against 62.1, 46.5 and 62.3 ps before.
 
+   * - G1
+     - Near lock the PFD and pumps deliver 3.2 to 3.6 times their DC charge per ps of phase error, so the chip's small-signal loop runs near 11 MHz with about 40 degrees while the rows built on the DC currents read 3.7 MHz and 62 degrees. A 20 ps step on the settle deck crosses zero 33 ns after the step and overshoots.
+     - blocker
+     - Cause found: near lock both PFD outputs are runts, because the reset loop restores the hold nodes before the output stages reach the rails into about 70 fF of switch gates, so the later pulse gains height as well as width. Two inverters in the reset path bring the slope to 1.11 to 1.22 times DC, but without the excess gain the pump mismatch raises the static phase error past 40 ps, so the delay is not in the schematic yet. The loop rows and the jitter estimate are now judged on the measured slopes, and charge_slope_ratio holds the slope to 1.3.
+     - model bench rows charge_slope_ratio, high/low_bandwidth and high/low_phase_margin on the slopes of one transfer run a controller trim at every corner (pending with their figures); settle bench 20 ps step, rows high/low_small_step_agreement (pending); fe_widths and pump_width block benches (doc/failures/frontend-small-signal-gain.md).
+   * - G2
+     - The lock and cycles benches run a band code and a cp_prop trim that the controller does not set.
+     - major
+     - Not fixed yet: the benches take the controller's search rule and trims in the next step.
+     - pending row lock_trim.
+   * - G3
+     - CHECK passes an end code that the integral path cannot pull in, and names wrong_mode for an N that the selected mode cannot reach.
+     - major
+     - Not fixed yet.
+     - nothing yet.
+   * - G4
+     - The model applies the mean of the window's two trip points on both sides, and the fitted files carry no charge tables.
+     - major
+     - Not fixed yet.
+     - nothing yet.
+   * - G5
+     - lock_vi_return divides by the distance from the calibration's vi, not from the lock point.
+     - minor
+     - Not fixed yet.
+     - nothing yet.
+   * - G6
+     - cp_prop's trim law was written twice, in model/loop.py and the SV pump model, from one tt run.
+     - minor
+     - The model bench measures cp_prop's DC table and charge slope at each trim that the controller sets, at every corner, into the parameter file (ip TRIM, slope_p TRIM, slope_i), and loop.py, the noise budget and the SV pump model read them from there. The ratio tables are gone.
+     - model bench at the three corners (doc/model_fit.md); unit tests of the parameter reader and of step_tb at trims 1 and 2.
