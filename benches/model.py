@@ -651,14 +651,16 @@ def cold_start(directory, params_path):
     return figures
 
 
-def noise_budget(directory, params_path):
+def noise_budget(directory, params_path, locked=True):
     script = ROOT / "model" / "noise_budget.py"
     if not script.is_file():
         raise BenchError("model/noise_budget.py is missing")
     out = Path(directory) / "noise"
     out.mkdir(exist_ok=True)
-    result = subprocess.run([sys.executable, str(script), "--params", str(params_path), "--out", str(out)],
-                            capture_output=True, text=True, cwd=ROOT)
+    command = [sys.executable, str(script), "--params", str(params_path), "--out", str(out)]
+    if not locked:
+        command.append("--no-lock")
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     (Path(directory) / "noise_budget.log").write_text(result.stdout + result.stderr)
     figures = [(name, float(value)) for name, value in FIGURE.findall(result.stdout)]
     if result.returncode != 0:
@@ -754,7 +756,7 @@ def main():
     # A transfer run without a static error in its range (a pump far off balance) leaves
     # the file without slopes. The loop rows and the cold starts then fail on their own.
     pump_figures = [(f"ip_trim{trim}_ua", fit.pump_current(pumps["ip"][trim], vcm) * 1e6) for trim in TRIMS]
-    slopes, runs = {}, PARAMETER_RUNS
+    slopes, runs, balanced = {}, PARAMETER_RUNS, False
     try:
         transfer = measure_transfer(runner, vcm, ref_pin)
         pump_figures, slopes, balanced = slope_figures(pumps, transfer, vcm)
@@ -813,9 +815,12 @@ def main():
     steps = [cold_start] + ([noise_budget] if corner == NOISE_CORNER else [])
     if corner != NOISE_CORNER:
         print(f"model bench: noise budget not run at {corner}, the jitter rows hold at {NOISE_CORNER}")
+    # Pumps that never balance leave the loop without a lock point, and the budget says so.
     for step in steps:
         try:
-            for name, value in step(directory, params_path):
+            figures = (noise_budget(directory, params_path, locked=balanced) if step is noise_budget
+                       else step(directory, params_path))
+            for name, value in figures:
                 if step is noise_budget and name in own:
                     print(f"model bench: noise budget's {name} = {value:.6g} not passed on", file=sys.stderr)
                     continue

@@ -427,6 +427,12 @@ def shaping(lock, f):
     }
 
 
+def unlocked_shaping(f):
+    """Transfers of a loop that cannot lock: the oscillator's own phase noise reaches the output whole."""
+    ones, zeros = np.ones_like(np.asarray(f, dtype=float)), np.zeros_like(np.asarray(f, dtype=float))
+    return {"vco": ones, "ref": zeros, "prop_current": zeros, "int_current": zeros}
+
+
 # RUNS
 class Corner:
     def __init__(self, out):
@@ -863,7 +869,7 @@ def run_loop(corner, lock, params):
     return spectra, abs(logged_value(log, "ref_slew"))
 
 
-def budget_mode(corner, params, mode):
+def budget_mode(corner, params, mode, locked=True):
     lock = lock_point(params, mode, DIVIDE[mode])
     f = np.logspace(math.log10(PLOT_HZ[0]), math.log10(PLOT_HZ[1]), 801)
     f = np.unique(np.r_[f, BAND_HZ[0], BAND_HZ[1]])
@@ -892,7 +898,8 @@ def budget_mode(corner, params, mode):
     tank_coefficient = float(np.mean(np.einsum("ix,ij,jx->x", port, conductance, port)))
     s_tank = phase_from_coefficient(tank_coefficient, f)
 
-    shape = shaping(lock, f)
+    # With no lock point the oscillator runs free and no other source reaches the output.
+    shape = shaping(lock, f) if locked else unlocked_shaping(f)
     carrier = lock.target_hz
     s_fm = interp_loglog(f, *fm) / f ** 2
     s_vco = s_devices + s_tank + s_fm
@@ -969,6 +976,8 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="fitted model_params.txt")
     parser.add_argument("--out", required=True, help="folder for decks, logs and spectra")
     parser.add_argument("--modes", default="high,low", help="comma-separated modes to run")
+    parser.add_argument("--no-lock", action="store_true",
+                        help="the fitted pumps never balance, so the loop has no lock point")
     args = parser.parse_args(argv)
 
     try:
@@ -979,8 +988,11 @@ def main(argv=None):
             raise BudgetError(f"unknown mode list {args.modes!r}")
         print("note: jitter and phase noise are estimates from the impulse sensitivity and .noise; "
               "ngspice devices are silent in transient")
+        if args.no_lock:
+            print("note: cp_int never nets zero charge in the fitted transfer runs, so the loop has no lock "
+                  "point and the jitter is the free-running oscillator's")
         for mode in modes:
-            figures, details = budget_mode(corner, params, mode)
+            figures, details = budget_mode(corner, params, mode, locked=not args.no_lock)
             write_spectra(Path(args.out) / f"noise_spectra_{mode}.txt", details)
             for name, value in figures.items():
                 print(f"{mode}_{name} = {value:.6g}")

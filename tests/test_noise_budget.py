@@ -51,6 +51,18 @@ def test_oscillator_noise_high_passed_by_known_loop():
     assert nb.integrated_jitter_s(f, shaped, 4.8e9) == pytest.approx(expected, rel=1e-4)
 
 
+def test_unlocked_loop_passes_oscillator_noise_whole():
+    # a / f^2 integrated from 10 kHz to 40 MHz with no loop: sqrt(a (1/f1 - 1/f2)) / (2 pi f0)
+    a = 1e3
+    f = np.logspace(math.log10(nb.BAND_HZ[0]), math.log10(nb.BAND_HZ[1]), 20001)
+    shape = nb.unlocked_shaping(f)
+    expected = math.sqrt(a * (1 / f[0] - 1 / f[-1])) / (2 * math.pi * 4.8e9)
+    assert nb.integrated_jitter_s(f, a / f ** 2 * shape["vco"], 4.8e9) == pytest.approx(expected, rel=1e-4)
+    locked = nb.integrated_jitter_s(f, a / f ** 2 * nb.shaping(type1_lock(), f)["vco"], 4.8e9)
+    assert expected > 10 * locked
+    assert not np.any(shape["prop_current"]) and not np.any(shape["int_current"]) and not np.any(shape["ref"])
+
+
 def test_pump_current_in_band_is_divided_by_detector_gain():
     lock = type1_lock()
     transfer = nb.shaping(lock, np.array([1e3]))["prop_current"][0]

@@ -97,7 +97,7 @@ Every figure is from the schematics with junction areas and estimated wire loads
 | pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | | | 4.82, 0.52 mV (worst) | cp_pulse |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0 of 18 failed, 0 unknown | | | logic |
 
-The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch) leaves cp_int unable to balance inside the lock window, so the cold start ends in CAL_FAIL (doc/model.md).
+The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch) leaves cp_int unable to balance, so the loop has no lock point: the cold starts end in CAL_FAIL and the jitter row reads the free-running oscillator's figure (doc/model.md).
 
 The spur bench ran in the earlier work on the oscillator before its enable repair. Its figures are in the block notes with those runs and are not repeated here, because it is refitted before its rows leave `signoff/pending`. The settle bench's development runs are in doc/model.md, section "Results". The lock transient of doc/lock_transient.png is the tt development run of the lock bench (scripts/plot_lock.py). The bench CPU times are in [doc/benches.md](doc/benches.md).
 

@@ -17,7 +17,7 @@ signoff gives every bench run one core and starts the runs in the order of the r
 | logic | the controller RTL in the real-number model on model/params_tt.txt, 18 cases, and the Icarus reset test (doc/model.md) | logic_bench, logic_cases, logic_reset | one, no corners |
 | model | every leaf cell: a tuning ramp a mode, Kvp, start-up, divider, pumps at each controller trim, filter, PFD and a charge transfer run a trim; the fitted file, the loop at every serving code, cold starts in Icarus and at tt the noise budget (doc/model.md) | band, overlap, bandwidth, margin, cold start and jitter rows, divider_range, high31_cold_start, charge_slope_ratio | 3 |
 
-The swapped-varactor fault reruns the tank bench, the shortest one that shows it, the watchdog fault of the controller reruns the logic bench, and the cp_int sink fault reruns the model bench.
+The swapped-varactor fault reruns the tank bench, the shortest one that shows it, the watchdog fault of the controller reruns the logic bench, and the cp_int sink fault reruns the model bench at tt_27c_1v80 only, because it names high_jitter (a loop whose integral pump never balances has no lock point, and the noise budget then gives the free-running oscillator's jitter). It named high_cold_start before, which reran the model bench at the three corners in two waves on two cores.
 
 ## CPU table
 
@@ -62,8 +62,8 @@ The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 C
 
 The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with one to three other simulations on the machine. Its cap of 1 minute is about twice the slowest sample (27.1 s). With it the caps allow at most 49 minutes for the rows and 2 for the faults (ci_budget.py, bound 51 minutes).
 
-The model bench is in signoff/ with a cap of 18 minutes. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The charge transfer runs, one at each controller trim, add 62 to 70 CPU-seconds a corner (31 to 36 s a run), and the pump sweeps at the second trim a few seconds. With them the bench took 12.8 CPU-minutes at tt (4.6 of them the noise budget, commit 8f56373), 7.9 at ss (8f56373) and 8.3 at ff (4c6b013), with three to six other simulations on the machine, so ss and ff now run about 2 minutes over their budgets and every corner stays well inside the cap. The model fault reruns the bench at the three corners on two cores, so it takes at most 36 minutes under the caps. With the model bench the caps allow at most 60 minutes for the rows and 36 for the faults (ci_budget.py, bound 96 minutes). The spur bench stays in benches/blocks.toml, and its CPU was measured on the earlier oscillator.
+The model bench is in signoff/ with a cap of 28 minutes, about twice its slowest run below. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The charge transfer runs, one at each controller trim, add 62 to 70 CPU-seconds a corner (31 to 36 s a run), and the pump sweeps at the second trim a few seconds. With them the bench took 12.8 CPU-minutes at tt (4.6 of them the noise budget, commit 8f56373), 7.9 at ss (8f56373) and 8.3 at ff (4c6b013), with three to six other simulations on the machine, so ss and ff now run about 2 minutes over their budgets. With the vcm gate filter in the bias cell, the run at tt of commit 569cc87 took 15.0 CPU-minutes (5.4 of them the noise budget) with five to seven other simulations on the machine. The model fault now reruns the bench once, at tt_27c_1v80, so it takes at most 28 minutes under the caps. The spur bench stays in benches/blocks.toml, and its CPU was measured on the earlier oscillator.
 
-The settle bench is in signoff/ with a cap of 12 minutes, about twice its slowest run. Its development runs (commit aeb9222) ran two at a time with the load average at 5 to 7 on the 8 cores. The fit takes 128 to 181 s of each, the transfer runs 42 to 46 s, the two settling runs 120 to 136 s, the pump sweeps 5 to 8 s and Icarus under 1 s (doc/model.md, section "Results"). Its cap adds 12 minutes to the bound of the rows, and ci_budget.py was not rerun for it.
+The settle bench is in signoff/ with a cap of 12 minutes, about twice its slowest run. Its development runs (commit aeb9222) ran two at a time with the load average at 5 to 7 on the 8 cores. The fit takes 128 to 181 s of each, the transfer runs 42 to 46 s, the two settling runs 120 to 136 s, the pump sweeps 5 to 8 s and Icarus under 1 s (doc/model.md, section "Results"). Its run at tt of commit 569cc87 took 343 CPU-seconds (fit 134, transfer 50, settling runs 151). With the settle bench and the model cap of 28 minutes the caps allow at most 68 minutes for the rows and 28 for the faults (ci_budget.py, bound 96 minutes).
 
 Of the block benches, fe_widths took 30 CPU-seconds and pump_width 18 at tt_27c_1v80 (commit b6cc54b).

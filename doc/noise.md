@@ -8,7 +8,7 @@ It prints `high_jitter_ps` (4.80 GHz, N = 32) and `low_jitter_ps` (2.40 GHz, N =
 
 ## Lock point
 
-Each mode is evaluated where its loop would lock. The bank code is the one whose tuning curve comes nearest to N f_ref at vi = vcm, as the band search would choose it, and vi is where that curve reaches N f_ref. vp sits at vcm. The loop is `LoopParameters` from model/loop.py with the mode's Kvp, the local Kvi of the tuning segment at that vi, Ip at vcm scaled to the controller's cp_prop trim of the mode (model/loop.py reads TRIM_HIGH and TRIM_LOW from the RTL), Ii at that vi, and R, C2', C_I and f_ref from the parameter file. The pump noise itself is read with cp_prop at trim 2'b10, the largest of the two trims, so it is an upper bound in both modes.
+Each mode is evaluated where its loop would lock. The bank code is the one whose tuning curve comes nearest to N f_ref at vi = vcm, as the band search would choose it, and vi is where that curve reaches N f_ref. vp sits at vcm. The loop is `LoopParameters` from model/loop.py with the mode's Kvp, the local Kvi of the tuning segment at that vi, cp_prop's measured charge slope near lock at the controller's trim of the mode (slope_p, with the trim read from TRIM_HIGH and TRIM_LOW in the RTL) in place of Ip, cp_int's (slope_i) in place of Ii, and R, C2', C_I and f_ref from the parameter file. When cp_int nets charge of one sign over the whole transfer run, the loop has no lock point. The model bench then passes `--no-lock`, and the budget gives the free-running oscillator's phase noise to the output whole, with no other source, so the jitter rows read the jitter of an unlocked oscillator. The pump noise itself is read with cp_prop at trim 2'b10, the largest of the two trims, so it is an upper bound in both modes.
 
 ## Oscillator
 
@@ -196,6 +196,8 @@ Runs: noise_vcm at commits 2d1927b (before) and d92a64f (after), and the model b
 | total | 1.334 ps | | 0.797 ps | | 0.834 ps | |
 
 The oscillator is now the largest source in both modes.
+
+These runs shaped the noise with the DC pump currents. The model bench now shapes it with the charge slopes measured near lock, which are 3.2 to 3.6 times the DC currents until the front end is repaired (design review G1), so the loop is near 11 MHz and suppresses more of the oscillator's noise. With the filter and the slopes, the model bench at tt_27c_1v80 of commit 569cc87 gives 0.485 ps in the high mode and 0.534 ps in the low mode. These figures belong to a loop that misses its bandwidth and margin rows, and they will rise when the front end is repaired and the loop returns near 3.5 MHz.
 
 The start-up and the disabled pumps were run again on commit d92a64f, with `signoff sim benches/blocks.toml bias_start` (about 1 CPU-second) and `signoff sim signoff/spectrumpair.toml cp_pulse` (147, 155 and 178 CPU-seconds at tt, ss and ff). Both rows of cp_pulse hold at every corner.
 
