@@ -60,10 +60,10 @@ The static error is the mismatch charge per cycle divided by the charge slope. T
 
 We put the reset delay of the last row back (MPD1/MND1 1.0/0.42 um, MPD2/MND2 2.0/1.0 um) after the pump search had been made to converge at 1 Ii per ps, and re-centred the offset. The search itself had two faults in this regime:
 
-- The deck read each block's charge with the integ measure of meas, which differed from the post script's trapezoid by up to 1 fC a window. Trapezoidal integration makes the current of the held vi source ring by about 7.5 uA from one 100 ps step to the next between edges, and the two integrals treat that ringing differently. At tt with the dummy gates at 6 um, block 3 at vi = 0.9 V read -0.93 fC in the deck against +0.05 fC in the post script, and the deck sent block 4 20 ps the wrong way. Both now read the running trapezoidal integral at the window edges.
-- The search could stop after block 3, which left the post script a slope to an early block only. An early block is off by up to 0.9 fC a cycle, which is 15 ps at 1 Ii per ps. Block 4 is now always run, at least 2 ps from block 3.
+- The deck read each block's charge with the integ measure of meas, which differed from the post script's trapezoid by up to 1 fC a window. Trapezoidal integration makes the current of the held vi source ring by about 7.5 uA from one 100 ps step to the next between edges, and the two integrals treat that ringing differently. At tt with the dummy gates at 6 um, block 3 at vi = 0.9 V read -0.93 fC in the deck against +0.05 fC in the post script, and the deck sent block 4 20 ps the wrong way. In the fixed search both read the running trapezoidal integral at the window edges.
+- The search could stop after block 3, which left the post script a slope to an early block only. An early block is off by up to 0.9 fC a cycle, which is 15 ps at 1 Ii per ps. The fixed search always runs block 4, at least 2 ps from block 3.
 
-With those fixes every vi point of every sample below converged, the step from the last block to zero was at most 2.7 ps, and run_s was 29 to 46 s a sample with four to six simulations on the machine.
+The fixed search (commits 4dabe29 to db41c52, kept in the history by a merge that took none of their files) is not in benches/pump.sp yet. It costs about 39 CPU-seconds a sample against about 30, because every vi point runs block 4, and it serves only once the reset delay is in. With those fixes every vi point of every sample below converged, the step from the last block to zero was at most 2.7 ps, and run_s was 29 to 46 s a sample with four to six simulations on the machine.
 
 Zero-charge offset without mismatch (pump, `--samples 0`, schematic, DIV minus REF in ps at vi = 0.5, 0.9 and 1.3 V):
 
