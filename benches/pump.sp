@@ -116,7 +116,8 @@ let short_step = 4p
 let measured = 2
 let q_close = 0.2f
 let x_close = 1.5p
-let block_slope = 2 * 180u
+let partner_step = 2p
+let block_slope = 2 * 60u
 let step_min = 4p
 let step_max = 20p
 let slope_low = 2 * 30u
@@ -151,8 +152,6 @@ foreach point 1 2 3
   let small_step = 0
   let x_first = 0
   let q_first = 0
-  let x_second = 0
-  let q_second = 0
   let slope_early = block_slope
   let slope_settled = 0
 
@@ -202,18 +201,23 @@ foreach point 1 2 3
     * charge and offset of the block
     let x_previous = x_block
     let q_previous = q_block
-    let q_block = 1
+    let q_start = 1
+    let q_stop = 1
     let ref_1 = 0
     let ref_2 = 0
     let fb_1 = 1
     let fb_2 = 1
-    meas tran q_block integ i(vhold) from=$&window_start to=$&window_stop
+    let charge = integ(i(vhold))
+    meas tran q_start find charge at=$&window_start
+    meas tran q_stop find charge at=$&window_stop
+    unlet charge
+    let q_block = q_stop - q_start
     meas tran ref_1 when v(ref)=$&half rise=1 td=$&window_start
     meas tran ref_2 when v(ref)=$&half rise=2 td=$&window_start
     meas tran fb_1 when v(fb)=$&half rise=1 td=$&window_start
     meas tran fb_2 when v(fb)=$&half rise=2 td=$&window_start
     let x_block = (fb_1 - ref_1 + fb_2 - ref_2) / 2
-    let measured_all = (q_block ne 1) * (ref_2 gt ref_1) * (ref_1 gt 0) * (fb_2 gt fb_1) * (abs(x_block) lt 0.25 * period)
+    let measured_all = (q_start ne 1) * (q_stop ne 1) * (ref_2 gt ref_1) * (ref_1 gt 0) * (fb_2 gt fb_1) * (abs(x_block) lt 0.25 * period)
     if measured_all = 0
       echo "pump: charge or offset of block $block at vi point $point not measured"
       quit 1
@@ -225,10 +229,6 @@ foreach point 1 2 3
       let delay_start = shift - x_block
       let x_first = x_block
       let q_first = q_block
-    end
-    if $block = 2
-      let x_second = x_block
-      let q_second = q_block
     end
 
     * next offset
@@ -279,21 +279,17 @@ foreach point 1 2 3
         let target = x_block - secant_max
       end
     end
-    let small_step = abs(target - x_block) lt short_step
-    let x_far = x_first
-    let q_far = q_first
-    if abs(x_second - x_block) > abs(x_first - x_block)
-      let x_far = x_second
-      let q_far = q_second
-    end
-    let slope_far = (q_block - q_far) / (x_block - x_far)
-    if $block > 3
-      if slope_settled > 0
-        let slope_far = slope_settled
+    if $block = 3
+      if abs(target - x_block) < partner_step
+        let target = x_block + partner_step
+        if q_block > 0
+          let target = x_block - partner_step
+        end
       end
     end
-    let near_zero = (slope_far gt 0) * (abs(q_block) lt x_close * slope_far)
-    let converged = ($block gt 2) * ((abs(q_block) lt q_close) + near_zero)
+    let small_step = abs(target - x_block) lt short_step
+    let near_zero = (slope_settled gt 0) * (abs(q_block) lt x_close * slope_settled)
+    let converged = ($block gt 3) * ((abs(q_block) lt q_close) + near_zero)
     if converged
       break
     end

@@ -7,8 +7,6 @@ import numpy as np
 
 from lock_settle import read_table, rising_edges, run_context
 
-trapezoid = getattr(np, "trapezoid", None) or np.trapz
-
 PERIOD = 1 / 150e6
 VI_POINTS = (0.5, 0.9, 1.3)
 BLOCKS = (3, 5)  # fewest and most blocks at one vi
@@ -57,30 +55,44 @@ def block_point(time, ref, fb, current, vdd, start, stop):
         if abs(nearest - edge) > PERIOD / 4:
             raise ValueError(f"no DIV edge within a quarter period of REF at {edge:.4g} s")
         offsets.append(nearest - edge)
-    span = (time > start) & (time < stop)
-    window_time = np.concatenate([[start], time[span], [stop]])
-    charge = trapezoid(np.interp(window_time, time, current), window_time)
+
+    # Trapezoidal integration rings the held source's current by several uA from
+    # one step to the next, so the window edges interpolate the running charge,
+    # not the current, to stay with the deck's figure.
+    running = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    charge = np.interp(stop, time, running) - np.interp(start, time, running)
     return float(np.mean(offsets)), float(charge / cycles)
 
 
 def zero_offset(offsets, charges, reach=5e-12, early=EARLY_BLOCKS):
     """Offset at zero charge from the last block, which the search places near
     zero and settles longest. The slope is taken to the settled block of least
-    charge at least SETTLED_SPACING away, else to the early block of least
-    charge at least PARTNER_SPACING away, else fitted to all blocks."""
+    charge at least SETTLED_SPACING away, else fitted to the settled blocks if
+    they span that much, else taken to the early block of least charge at least
+    PARTNER_SPACING away, else fitted to all blocks."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if len(offsets) < 2 or np.ptp(offsets) == 0:
         raise ValueError("need two or more blocks at different offsets")
     distance = np.abs(offsets[:-1] - offsets[-1])
     index = np.arange(len(offsets) - 1)
+    settled = index[index >= early]
+    settled_apart = settled[distance[settled] >= SETTLED_SPACING]
+    early_apart = np.flatnonzero((index < early) & (distance >= PARTNER_SPACING))
+
+    def secant(apart):
+        partner = apart[np.argmin(np.abs(charges[apart]))]
+        return (charges[-1] - charges[partner]) / (offsets[-1] - offsets[partner])
+
+    # A last block between two settled blocks under 2 ps apart is less than
+    # SETTLED_SPACING from both, so the line through all settled blocks is used.
     slope = 0.0
-    for apart in (np.flatnonzero((index >= early) & (distance >= SETTLED_SPACING)),
-                  np.flatnonzero((index < early) & (distance >= PARTNER_SPACING))):
-        if len(apart):
-            partner = apart[np.argmin(np.abs(charges[apart]))]
-            slope = (charges[-1] - charges[partner]) / (offsets[-1] - offsets[partner])
-            break
+    if len(settled_apart):
+        slope = secant(settled_apart)
+    elif len(settled) and np.ptp(offsets[early:]) >= SETTLED_SPACING:
+        slope = np.polyfit(offsets[early:], charges[early:], 1)[0]
+    elif len(early_apart):
+        slope = secant(early_apart)
     if slope <= 0:
         slope = np.polyfit(offsets, charges, 1)[0]
     if slope <= 0:

@@ -222,3 +222,39 @@ def test_missing_run_log_fails(tmp_path):
     os.remove(tmp_path / "run.log")
     with pytest.raises(OSError):
         po.main([str(tmp_path)])
+
+
+def test_ringing_current_keeps_the_block_charge():
+    # 3 uA plus 7 uA of ringing that changes sign at every step, with the
+    # window edges halfway through 100 ps steps
+    edges = 1e-9 + np.arange(4) * PERIOD
+    fine = np.concatenate([edge + np.arange(-200e-12, 200e-12, 2e-12) for edge in edges])
+    time = np.union1d(np.arange(0, 4 * PERIOD, 100e-12), fine)
+    current = np.full_like(time, 3e-6) + 7e-6 * (-1.0) ** np.arange(len(time))
+    ref = ramp_edges(time, edges, rise=40e-12)
+    fb = ramp_edges(time, edges + 5e-12, high=0.5e-9, rise=40e-12)
+    start = 1e-9 + 0.25 * PERIOD + 50e-12
+    offset, charge = po.block_point(time, ref, fb, current, 1.8, start, start + 2 * PERIOD)
+    assert offset == pytest.approx(5e-12, abs=0.1e-12)
+    assert charge == pytest.approx(3e-6 * PERIOD, abs=0.01e-15)
+
+
+def test_zero_offset_uses_the_settled_pair_of_the_search():
+    # the early blocks read 0.4 fC high, the deck stops once a block is near zero
+    # with a settled partner 2 ps away, at a slope of 1 Ii per ps
+    line = lambda x: 0.06e-3 * (x + 6e-12)
+    offsets = np.array([-15e-12, -5e-12, -5.4e-12, -7.4e-12])
+    charges = np.array([line(x) for x in offsets]) + np.array([0.4e-15, 0.4e-15, 0, 0])
+    offset, slope = po.zero_offset(offsets, charges)
+    assert slope == pytest.approx(0.06e-3, rel=1e-6)
+    assert offset == pytest.approx(-6e-12, abs=0.001e-12)
+    # a last block splitting a settled pair 1.5 ps apart takes the line through the three
+    offsets = np.array([-15e-12, -5e-12, -5.4e-12, -6.9e-12, -6.2e-12])
+    charges = np.array([line(x) for x in offsets]) + np.array([0.4e-15, 0.4e-15, 0, 0, 0])
+    assert po.zero_offset(offsets, charges) == pytest.approx((-6e-12, 0.06e-3), rel=1e-6)
+    # settled blocks whose charge falls with lag are refused
+    with pytest.raises(ValueError, match="does not rise"):
+        po.zero_offset(offsets, -charges)
+    # a settled pair that is nowhere near zero charge is refused
+    with pytest.raises(ValueError, match="converge"):
+        po.zero_offset(offsets, charges + 0.6e-15)
