@@ -94,15 +94,21 @@ set wr_vecnames
 * measured cycles, because clk_ctl makes alternate cycles differ, and each
 * block's offset is measured at the PFD inputs, because the REF path delay
 * still falls by several ps over the first ten cycles. The second block steps
-* to zero charge at an assumed slope of 3 Ii per ps (4 to 20 ps). The first
-* two blocks are read while vp and vcm still settle from the enable (a time
-* constant of about four cycles), which shifts their charge by up to 0.9 fC a
-* cycle, so they give only the slope (held within 0.5 to 6 Ii per ps) for the
-* steps to blocks 3 and 4. Block 3 waits eight cycles. Block 5 takes the
-* secant of blocks 3 and 4. Blocks 4 and 5 wait eight cycles, or four after a
-* step under 4 ps. The search stops after the third block once a block carries less
-* than 0.1 fC a cycle, or lies within 1.5 ps of zero at the slope to an earlier
-* settled block (block 3 alone uses the farther of blocks 1 and 2).
+* to zero charge at an assumed slope of 1 Ii per ps (4 to 20 ps), the slope of
+* a PFD whose pulses reach the rails. The first two blocks are read while vp
+* and vcm still settle from the enable (a time constant of about four cycles),
+* which shifts their charge by up to 0.9 fC a cycle, or 15 ps at this slope, so
+* they give only the slope (held within 0.5 to 6 Ii per ps) for the steps to
+* blocks 3 and 4. Block 3 waits eight cycles, and block 4 is placed at least
+* 2 ps from it so that the post script always has a settled pair. Block 5
+* takes the secant of blocks 3 and 4. Blocks 4 and 5 wait eight cycles, or
+* four after a step under 4 ps. The search ends after block 5, or after
+* block 4 if that block carries less than 0.1 fC a cycle or lies within 1.5 ps
+* of zero at the settled slope.
+* Block charge is the running trapezoidal integral of i(vhold) read at the
+* window edges, as in the post script. The integ measure of meas differed from
+* it by up to 1 fC a window, because trapezoidal integration makes the held
+* source's current ring by several uA from one step to the next.
 let period = 1/150e6
 let supply = @vdd[dc]
 let half = supply / 2
