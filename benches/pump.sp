@@ -103,8 +103,9 @@ set wr_vecnames
 * 2 ps from it so that the post script always has a settled pair. Block 5
 * takes the secant of blocks 3 and 4. Blocks 4 and 5 wait eight cycles, or
 * four after a step under 4 ps. The search ends after block 5, or after
-* block 4 if that block carries less than 0.1 fC a cycle or lies within 1.5 ps
-* of zero at the settled slope.
+* block 4 if that block carries less than 0.1 fC a cycle, lies within 1.5 ps
+* of zero at the settled slope, or lies under 4 ps from block 3 on the other
+* side of zero.
 * Block charge is the running trapezoidal integral of i(vhold) read at the
 * window edges, as in the post script. The integ measure of meas differed from
 * it by up to 1 fC a window, because trapezoidal integration makes the held
@@ -295,7 +296,8 @@ foreach point 1 2 3
     end
     let small_step = abs(target - x_block) lt short_step
     let near_zero = (slope_settled gt 0) * (abs(q_block) lt x_close * slope_settled)
-    let converged = ($block gt 3) * ((abs(q_block) lt q_close) + near_zero)
+    let bracketed = ((q_block * q_previous) lt 0) * (abs(x_block - x_previous) lt short_step)
+    let converged = ($block gt 3) * ((abs(q_block) lt q_close) + near_zero + bracketed)
     if converged
       break
     end

@@ -207,54 +207,33 @@ C {devices/lab_pin.sym} 20 670 0 0 {name=l145 lab=vdd}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l146 lab=rst_p}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l147 lab=hold_ref}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l148 lab=vdd}
-T {reset NOR on the dynamic nodes} 40 690 0 0 0.2 0.2 {}
+T {reset NOR on the dynamic nodes, shortest loop} 40 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MPG2 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 790 0 0 {name=l149 lab=rst_p}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l150 lab=rst_nor}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l150 lab=rst}
 C {devices/lab_pin.sym} -20 820 0 0 {name=l151 lab=hold_div}
 C {devices/lab_pin.sym} 20 820 0 0 {name=l152 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MNG1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 910 0 0 {name=l153 lab=rst_nor}
+C {devices/lab_pin.sym} 20 910 0 0 {name=l153 lab=rst}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l154 lab=vss}
 C {devices/lab_pin.sym} -20 940 0 0 {name=l155 lab=hold_ref}
 C {devices/lab_pin.sym} 20 940 0 0 {name=l156 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 940 0 0 {name=MNG2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 910 0 0 {name=l157 lab=rst_nor}
+C {devices/lab_pin.sym} 220 910 0 0 {name=l157 lab=rst}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 180 940 0 0 {name=l159 lab=hold_div}
 C {devices/lab_pin.sym} 220 940 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 560 0 0 {name=MPLD L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 560 0 0 {name=MPLD L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 530 0 0 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 1820 590 0 0 {name=l162 lab=vdd}
 C {devices/lab_pin.sym} 1780 560 0 0 {name=l163 lab=dn}
 C {devices/lab_pin.sym} 1820 560 0 0 {name=l164 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 560 0 0 {name=MPLB L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 560 0 0 {name=MPLB L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 530 0 0 {name=l165 lab=vdd}
 C {devices/lab_pin.sym} 2020 590 0 0 {name=l166 lab=vdd}
 C {devices/lab_pin.sym} 1980 560 0 0 {name=l167 lab=dnb}
 C {devices/lab_pin.sym} 2020 560 0 0 {name=l168 lab=vdd}
 T {dummy PMOS gates slow dn and dnb toward the up edges, 6 um centres the pump offset over vi} 1840 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MPD1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 670 0 0 {name=l169 lab=vdd}
-C {devices/lab_pin.sym} 420 730 0 0 {name=l170 lab=rst_mid}
-C {devices/lab_pin.sym} 380 700 0 0 {name=l171 lab=rst_nor}
-C {devices/lab_pin.sym} 420 700 0 0 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 820 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 790 0 0 {name=l173 lab=rst_mid}
-C {devices/lab_pin.sym} 420 850 0 0 {name=l174 lab=vss}
-C {devices/lab_pin.sym} 380 820 0 0 {name=l175 lab=rst_nor}
-C {devices/lab_pin.sym} 420 820 0 0 {name=l176 lab=vss}
-T {reset delay, holds both pulses until the pump gates reach the rails} 440 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MPD2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 670 0 0 {name=l177 lab=vdd}
-C {devices/lab_pin.sym} 620 730 0 0 {name=l178 lab=rst}
-C {devices/lab_pin.sym} 580 700 0 0 {name=l179 lab=rst_mid}
-C {devices/lab_pin.sym} 620 700 0 0 {name=l180 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 820 0 0 {name=MND2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 790 0 0 {name=l181 lab=rst}
-C {devices/lab_pin.sym} 620 850 0 0 {name=l182 lab=vss}
-C {devices/lab_pin.sym} 580 820 0 0 {name=l183 lab=rst_mid}
-C {devices/lab_pin.sym} 620 820 0 0 {name=l184 lab=vss}
 C {devices/ipin.sym} -400 40 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -400 80 0 0 {name=p2 lab=div}
 C {devices/opin.sym} -400 120 0 0 {name=p3 lab=up}

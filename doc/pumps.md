@@ -191,12 +191,13 @@ The deck runs one transient for each vi (0.5, 0.9 and 1.3 V) from its own operat
 
 - The pumps are enabled 1.5 reference cycles in, between edges, as in CLOSE.
 - At the first vi, DIV is moved after three cycles so that it arrives 10 ps after REF at the PFD inputs. The second vi starts 14 ps below the first one's zero, and the third continues the step from the first to the second at 0.75 of its size.
-- Each block measures two cycles and the mean offset of their two edge pairs. Block 1 is at the guess. Block 2 steps to zero charge at an assumed slope of 3 times Ii per ps, by 4 to 20 ps.
-- Blocks 1 and 2 are read while vp and vcm still settle from the enable, so they only give a slope (their secant, held within 0.5 to 6 times Ii per ps). Block 3 steps to zero at that slope from block 2, and block 4 from block 3, each by at most 20 ps.
+- Each block measures two cycles and the mean offset of their two edge pairs. Block 1 is at the guess. Block 2 steps to zero charge at an assumed slope of 1 times Ii per ps, by 4 to 20 ps.
+- Blocks 1 and 2 are read while vp and vcm still settle from the enable, so they only give a slope (their secant, held within 0.5 to 6 times Ii per ps). Block 3 steps to zero at that slope from block 2, and block 4 from block 3, each by at most 20 ps. Block 4 is placed at least 2 ps from block 3, so that two settled blocks always bracket the zero or lie close to it.
 - Block 5 takes the secant of blocks 3 and 4, at most 40 ps a step.
 - Block 3 waits eight cycles. A later block waits eight cycles, or four when its step is under 4 ps.
-- The search ends after block 3 once a block carries less than 0.1 fC a cycle, or lies within 1.5 ps of zero at the slope to the previous settled block (for block 3, the farther of blocks 1 and 2). A charge or edge measure that fails ends the run with an error.
-- benches/pump_offset.py takes the zero-charge offset from the last block. The slope is taken to the block of least charge among blocks 3 onwards at least 1 ps away, else among blocks 1 and 2 at least 3 ps away, or fitted to all blocks if that slope is not positive. It prints the signed offset at each vi, the step from the last block to zero (extrapolated), the worst magnitude as phase_error_ps and ngspice's elapsed time as run_s. It refuses a step of more than 5 ps, so a search that did not converge fails the run.
+- The search ends after block 4 if that block carries less than 0.1 fC a cycle, lies within 1.5 ps of zero at the slope of blocks 3 and 4, or lies under 4 ps from block 3 on the other side of zero, and otherwise after block 5. A charge or edge measure that fails ends the run with an error.
+- A block's charge is the running trapezoidal integral of the vhold current, read at the window edges, in the deck and in benches/pump_offset.py alike. Trapezoidal integration makes that current ring by about 7.5 uA from one 100 ps step to the next between edges, and the integ measure of meas then differs from the trapezoid by up to 1 fC a window.
+- benches/pump_offset.py takes the zero-charge offset from the last block. The slope is taken to the block of least charge among blocks 3 onwards at least 1 ps away, else fitted to blocks 3 onwards if they span 1 ps, else taken to the block of least charge among blocks 1 and 2 at least 3 ps away, or fitted to all blocks if that slope is not positive. It prints the signed offset at each vi, the step from the last block to zero (extrapolated), the worst magnitude as phase_error_ps and ngspice's elapsed time as run_s. It refuses a step of more than 5 ps, so a search that did not converge fails the run.
 
 Four properties of the path set this procedure:
 
@@ -293,4 +294,4 @@ In the low mode at ss_125c_1v71, code 0 reaches only 2.390 GHz at vi = 1.3 V, so
 - With en low and the preset open, up and down pulses still move vi by about 0.8 mV/us at tt, through the follower offset and the switch-node capacitance. The sequencer holds the preset closed whenever the pumps are off, so this case does not arise in operation.
 - The switch gates are estimated at about 70 fF on up and upb, and 12 fF on dn and dnb, for both pumps together. The PFD must drive that with matched edges.
 - The static phase error row is met at all three corners, but with at most 8 ps of its 40 ps to spare (31.90 ps, ff_m40c_1v89 sample 9). The error is mostly systematic and largest at low vi, and mismatch adds 6 to 12 ps (one standard deviation). The PFD's four output stages are sized alike, but up and upb carry about 70 fF of PMOS switch gates and dn and dnb about 12 fF. At the zero-charge offset (ss_125c_1v71, vi = 0.5 V, no mismatch) up is high for 120.6 ps and dn for 118.1 ps at vdd/2, but upb is low for 174.0 ps and dnb for 102.8 ps. The up switch and its park twin in cp_int are then both on for about 50 ps a cycle, against about 15 ps on the down side, so DIV must lag REF by about 30 ps before cp_int delivers no net charge. Sizing the up and upb stages for their load, or loading dn and dnb to match, should remove most of it. These figures come from a copy of the pump deck with mismatch off, the first vi point only and the cp_prop netlist that preceded its own reference node, which gives 32.5 ps. With REF also driven by a copy of the DIV driver it gives 29.2 ps, so the different REF and DIV edges account for about 3 ps.
-- Near lock both paths deliver about 3.3 times their DC current per picosecond of phase error (transfer runs of the whole front end, 3.14 to 3.33 over the three corners, both trims of cp_prop and cp_int). A loop model fitted to the static currents misses that, and it moves the zero and the phase margin. Most of it is the PFD, whose pulses are runts near lock. A reset delay in the PFD brings the slope to 1.11 to 1.22 times the DC current, but the static phase error then exceeds 40 ps in some samples (45.1 ps at tt sample 2 with a 190 ps overlap, 41.35 ps at ff sample 6 with 157 ps), because the excess slope had been dividing the mismatch charge by about three. The pump mismatch must come down before the delay can go in. The failure note on the PFD and pumps delivering three times their current near lock gives the runs.
+- Near lock both paths deliver about 3.3 times their DC current per picosecond of phase error (transfer runs of the whole front end, 3.14 to 3.33 over the three corners, both trims of cp_prop and cp_int). A loop model fitted to the static currents misses that, and it moves the zero and the phase margin. Most of it is the PFD, whose pulses are runts near lock. A reset delay in the PFD brings the slope to 1.11 to 1.22 times the DC current, but the static phase error then exceeds 40 ps in some samples (with a 190 ps overlap 41.77 ps at tt, 55.81 ps at ss and 46.93 ps at ff, search of commit 4dabe29), because the excess slope had been dividing the mismatch charge by about three. Re-centring the offset and doubling the PFD's last stages did not bring ss sample 2 in (52.34 ps). The pump mismatch must come down before the delay can go in. The failure note on the PFD and pumps delivering three times their current near lock gives the runs.

@@ -55,3 +55,37 @@ The pump bench then failed static_phase_error. Its search assumes 3 Ii per ps, w
 | 1.0/0.42, 2.0/1.0 | 189.7 | 1.18 / 1.22 / 1.17 | 45.1 at tt sample 2 (four samples run) |
 
 The static error is the mismatch charge per cycle divided by the charge slope. The excess slope had divided the mismatch by about three, so the row was met only because of the fault. With the slope at its DC value the same samples lie near the limit even with a 157 ps overlap. For that reason the reset delay is not in the schematic. The repair needs the pump mismatch reduced first (cp_int and cp_prop up against down), and then the reset delay of the first row above, or output stages that reach the rail within the present overlap.
+
+## Second attempt
+
+We put the reset delay of the last row back (MPD1/MND1 1.0/0.42 um, MPD2/MND2 2.0/1.0 um) after the pump search had been made to converge at 1 Ii per ps, and re-centred the offset. The search itself had two faults in this regime:
+
+- The deck read each block's charge with the integ measure of meas, which differed from the post script's trapezoid by up to 1 fC a window. Trapezoidal integration makes the current of the held vi source ring by about 7.5 uA from one 100 ps step to the next between edges, and the two integrals treat that ringing differently. At tt with the dummy gates at 6 um, block 3 at vi = 0.9 V read -0.93 fC in the deck against +0.05 fC in the post script, and the deck sent block 4 20 ps the wrong way. Both now read the running trapezoidal integral at the window edges.
+- The search could stop after block 3, which left the post script a slope to an early block only. An early block is off by up to 0.9 fC a cycle, which is 15 ps at 1 Ii per ps. Block 4 is now always run, at least 2 ps from block 3.
+
+With those fixes every vi point of every sample below converged, the step from the last block to zero was at most 2.7 ps, and run_s was 29 to 46 s a sample with four to six simulations on the machine.
+
+Zero-charge offset without mismatch (pump, `--samples 0`, schematic, DIV minus REF in ps at vi = 0.5, 0.9 and 1.3 V):
+
+| PFD | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| reset delay, dummy gates 6 um | -0.7, -6.2, -6.3 | -13.2, -15.9, -11.9 | 7.7, -0.7, -2.2 |
+| reset delay, dummy gates 3 um | | | 9.7, 3.3, -0.5 |
+| reset delay, dummy gates 2 um (commit 4dabe29) | 3.2, -1.0, -0.4 | -7.0, -9.6, -5.5 | 10.5, 4.7, 0.9 |
+| the same, last four stages of each side doubled, dummy gates 28 um | 9.4, -0.5, -6.1 | -5.8, -10.7, -13.8 | 14.0, 0.4, -7.1 |
+| the same, dummy gates 2 um, MNRR 1.7 um | 8.2, 5.5, -0.6 | -3.0, -7.2, -9.3 | 9.6, 5.6, -0.2 |
+
+The ff figures of the first row come from the search before the charge fix. Doubling the last stages means MPOR/MPOD 12 um, MNOR/MNOD 6 um, MPCR/MPCD 10.8 um and MNCR/MNCD 7.6 um. Wider dummy gates then spread the offset over vi, because they slow the edges that the NMOS switch sees at its source voltage. A narrower arm discharge device on the REF side (MNRR) ends UP later without touching the edges, and 1.7 um against 4 um centred the offset within 9.6 ps at every corner and vi.
+
+Over 16 mismatch samples (pump, `--samples 16 -j 2`) the row still fails:
+
+| PFD | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| reset delay, dummy gates 2 um (commit 4dabe29), worst | 41.77 (sample 2, 0.5 V) | 55.81 (sample 2, 0.5 V) | 46.93 (sample 6, 0.5 V) |
+| the same, standard deviation at 0.5, 0.9, 1.3 V | 18.8, 12.5, 13.9 | 17.8, 14.3, 13.9 | 20.9, 11.0, 12.8 |
+| doubled last stages, MNRR 1.7 um, worst | 30.26 (sample 2, 0.5 V) | 52.34 (sample 2, 0.5 V) | not run |
+| the same, standard deviation at 0.5, 0.9, 1.3 V | 15.4, 10.4, 11.5 | 16.0, 12.9, 12.1 | |
+
+Sample 2 lies 38 to 49 ps below the centre at tt and ss with either PFD, so re-centring cannot bring it in, and the larger output stages take only about a sixth off the spread. In charge the spread is roughly what it was with the runt pulses (a standard deviation of about 5 ps at about 3.3 Ii per ps then, 11 to 21 ps at 1.1 to 1.2 Ii per ps now), although the overlap is twice as long, so most of it does not scale with the overlap and most likely comes from the pumps. The reset delay stays out of the schematic until that mismatch is reduced.
+
+Copies of a sample's run folder run by hand do not draw the same mismatch as the signoff run of that sample (tt sample 2 of commit 4dabe29 gave -7.4 ps at 0.5 V from a copy against -41.77 ps from signoff), so only signoff runs are quoted here.
