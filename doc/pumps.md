@@ -258,6 +258,23 @@ Sample 13 no longer stops short of zero. At tt and vi = 0.5 V its blocks 1 and 2
 
 Against commit bd08104 the figures agree within 0.5 ps at tt and ff, except ff sample 13 at vi = 0.5 V (29.69 against 31.58 ps, where bd08104 needed five blocks). At ss they move by up to 2.4 ps. There bd08104 took its slope from a block read before vp settled and extrapolated up to 4 ps. In ss sample 8 at vi = 0.9 V, for example, its blocks 4 and 5 read -0.008 fC at 5.55 ps and +0.062 fC at 5.86 ps, which puts the zero near 5.6 ps, yet it gave 3.43 ps. The present search gives 5.82 ps there.
 
+### Results of the search at 1 Ii per ps
+
+The search above assumes 1 Ii per ps at block 2 and always runs block 4, which a PFD whose pulses reach the rails needs (the failure note on the PFD and pumps delivering three times their current near lock). On the present PFD it gives these figures:
+
+| Figure (pump, 16 mismatch samples, commit db41c52) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| phase_error_ps, worst sample | 30.71 (sample 9) | 28.46 (sample 9) | 31.84 (sample 9) |
+| offset at vi = 0.5 V, range (ps) | 9.12 to 30.71 | 10.42 to 28.46 | 7.30 to 31.84 |
+| offset at vi = 0.9 V, range (ps) | -4.49 to 9.27 | -2.05 to 14.36 | -6.96 to 3.71 |
+| offset at vi = 1.3 V, range (ps) | -18.33 to -0.75 | -13.65 to 5.22 | -21.24 to -6.38 |
+| offset of sample 13 at 0.5, 0.9 and 1.3 V (ps) | 27.05, 4.20, -6.46 | 23.95, 8.94, -1.04 | 29.08, 0.49, -10.40 |
+| largest step from the last block to zero (ps) | 2.04 | 2.50 | 2.00 |
+| vi points that needed 5 blocks, of 48 | 0 | 0 | 0 |
+| run_s, mean and largest (s) | 39.2, 50.9 | 37.1, 50.7 | 42.3, 49.1 |
+
+Run: `signoff sim signoff/spectrumpair.toml pump --corner CORNER --samples 16 -j 2`, schematic, tt and ss side by side and then ff, while the machine carried a load of about 12 on its 8 cores, so run_s overstates the CPU. Against commit 38223cc the worst samples move by at most 1.2 ps and sample 13 by at most 0.6 ps. Copies of tt samples 1 and 9 run under /usr/bin/time at that load took 39.1 and 39.3 CPU-seconds with this deck and 28.5 and 32.6 s with the deck of commit 3e4bcdd. The difference is block 4, which every vi point now runs.
+
 ## Reference spur (spur bench)
 
 benches/spur.sp holds two benches in one netlist, and each is held still while the other runs. The first is spice/vco.spice with cml_out into 150 fF per side, the divider with a tspc_div2 on fb, and its own bias cell. The second is the PFD and pump path of the pump bench, with vp and vi free and a 0 V source in series with the cp_int output to carry its current. The deck runs the high mode (N = 32) and then the low mode (N = 16), both at code 0.
