@@ -75,7 +75,7 @@ Zero-charge offset without mismatch (pump, `--samples 0`, schematic, DIV minus R
 | the same, last four stages of each side doubled, dummy gates 28 um | 9.4, -0.5, -6.1 | -5.8, -10.7, -13.8 | 14.0, 0.4, -7.1 |
 | the same, dummy gates 2 um, MNRR 1.7 um | 8.2, 5.5, -0.6 | -3.0, -7.2, -9.3 | 9.6, 5.6, -0.2 |
 
-The ff figures of the first row come from the search before the charge fix. Doubling the last stages means MPOR/MPOD 12 um, MNOR/MNOD 6 um, MPCR/MPCD 10.8 um and MNCR/MNCD 7.6 um. Wider dummy gates then spread the offset over vi, because they slow the edges that the NMOS switch sees at its source voltage. A narrower arm discharge device on the REF side (MNRR) ends UP later without touching the edges, and 1.7 um against 4 um centred the offset within 9.6 ps at every corner and vi.
+The ff figures of the first row come from the search before the charge fix. The last two rows, and the second PFD of the table below, were run from schematic edits on commit 5545a80 that were not committed. Doubling the last stages means MPOR/MPOD 12 um, MNOR/MNOD 6 um, MPCR/MPCD 10.8 um and MNCR/MNCD 7.6 um. Wider dummy gates then spread the offset over vi, because they slow the edges that the NMOS switch sees at its source voltage. A narrower arm discharge device on the REF side (MNRR) ends UP later without touching the edges, and 1.7 um against 4 um centred the offset within 9.6 ps at every corner and vi.
 
 Over 16 mismatch samples (pump, `--samples 16 -j 2`) the row still fails:
 
