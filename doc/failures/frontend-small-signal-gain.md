@@ -86,6 +86,6 @@ Over 16 mismatch samples (pump, `--samples 16 -j 2`) the row still fails:
 | doubled last stages, MNRR 1.7 um, worst | 30.26 (sample 2, 0.5 V) | 52.34 (sample 2, 0.5 V) | not run |
 | the same, standard deviation at 0.5, 0.9, 1.3 V | 15.4, 10.4, 11.5 | 16.0, 12.9, 12.1 | |
 
-Sample 2 lies 38 to 49 ps below the centre at tt and ss with either PFD, so re-centring cannot bring it in, and the larger output stages take only about a sixth off the spread. In charge the spread is roughly what it was with the runt pulses (a standard deviation of about 5 ps at about 3.3 Ii per ps then, 11 to 21 ps at 1.1 to 1.2 Ii per ps now), although the overlap is twice as long, so most of it does not scale with the overlap and most likely comes from the pumps. The reset delay stays out of the schematic until that mismatch is reduced.
+Sample 2 lies 38 to 49 ps below the centre at tt and ss with either PFD, so re-centring cannot bring it in, and the larger output stages take only a tenth to a sixth off the spread. In charge the spread is roughly what it is with the runt pulses. The present PFD gives a standard deviation of 2.7 to 7.3 ps over vi and corner at about 3.3 Ii per ps (pump, 16 samples, commit db41c52), and the reset delay 11 to 21 ps at 1.1 to 1.2 Ii per ps, although its overlap is twice as long. Most of the spread therefore does not scale with the overlap, and it most likely comes from the pumps. The reset delay stays out of the schematic until that mismatch is reduced.
 
 Copies of a sample's run folder run by hand do not draw the same mismatch as the signoff run of that sample (tt sample 2 of commit 4dabe29 gave -7.4 ps at 0.5 V from a copy against -41.77 ps from signoff), so only signoff runs are quoted here.
