@@ -69,15 +69,15 @@ def cycle_charges(time, ref, fb, charge_p, charge_i, vdd, start):
     return np.array(rows)
 
 
-def transfer_table(rows, cycles=CYCLES, spread_s=6e-12):
-    """Mean error and charges of the last cycles - 1 periods of every level; the first
-    period of a level is its settling time. Periods of one level must agree in error."""
+def transfer_table(rows, cycles=CYCLES, spread_s=6e-12, settled_from=1):
+    """Mean error and charges of every level over its periods from settled_from on; the
+    periods before are its settling time. Periods of one level must agree in error."""
     rows = np.asarray(rows, float)
     if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < cycles or len(rows) % cycles:
         raise TransferError(f"transfer run: {len(rows)} periods is not a whole number of levels")
     table = []
     for level in rows.reshape(-1, cycles, 3):
-        kept = level[1:]
+        kept = level[settled_from:]
         if np.ptp(kept[:, 0]) > spread_s:
             raise TransferError(f"transfer run: the error moves by {np.ptp(kept[:, 0]) * 1e12:.1f} ps within a level")
         table.append(tuple(kept.mean(axis=0)))

@@ -14,17 +14,17 @@ class BenchError(Exception):
     pass
 
 
-def read_waves(path):
-    """wrdata output with vector names: one time column and the six node voltages."""
+def read_waves(path, columns=COLUMNS):
+    """wrdata output with vector names: time and the named vectors, in that order."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             data = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: {error}") from None
-    if header != list(COLUMNS) or data.shape[1] != len(COLUMNS) or len(data) < 100:
-        raise BenchError(f"{path}: expected columns {' '.join(COLUMNS)} and at least 100 rows")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    if header != list(columns) or data.shape[1] != len(columns) or len(data) < 100:
+        raise BenchError(f"{path}: expected columns {' '.join(columns)} and at least 100 rows")
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 def crossings(time, volts, level, rising=True):

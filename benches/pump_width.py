@@ -4,6 +4,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fe_widths import BenchError, read_waves as read_columns  # noqa: E402
+
 PERIOD = 1 / 150e6
 START_S = 3 * PERIOD
 PULSE_AT_S = 1e-9
@@ -14,26 +17,11 @@ COLUMNS = ("time", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "i(vvp)", "i(vvi)")
 RUNS = (("pump_width_1.txt", "10", "0p5"), ("pump_width_2.txt", "01", "0p9"), ("pump_width_3.txt", "10", "1p3"))
 
 
-class BenchError(Exception):
-    pass
-
 
 def plan(widths=WIDTHS_PS):
     """Pulse of each reference cycle from START_S: up pulses, one empty cycle, down pulses,
     then one long pulse of each for the steady current."""
     return [("up", w) for w in widths] + [None] + [("dn", w) for w in widths] + [("up", LONG_PS), ("dn", LONG_PS)]
-
-
-def read_waves(path):
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if header != list(COLUMNS) or data.shape[1] != len(COLUMNS) or len(data) < 100:
-        raise BenchError(f"{path}: expected columns {' '.join(COLUMNS)} and at least 100 rows")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
 def charge(time, current):
@@ -128,7 +116,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         out = []
         for path, trim, vi in RUNS:
-            result, steady = measure(read_waves(os.path.join(folder, path)), vdd)
+            result, steady = measure(read_columns(os.path.join(folder, path), COLUMNS), vdd)
             cases = [("prop", f"trim{trim}")] + [("int", f"vi{vi}")]
             if path == "pump_width_3.txt":
                 cases = cases[1:]

@@ -13,6 +13,7 @@ ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from lock_settle import phase_errors, rising_edges, settled, tail_fit  # noqa: E402
+from charge_transfer import TransferError, cycle_charges, staircase, transfer_table, zero_crossing  # noqa: E402
 from loop import controller_trims  # noqa: E402
 from params import write_params  # noqa: E402
 
@@ -414,49 +415,6 @@ def reset_overlap(time, up, down, vdd, start):
 
 
 # PUMP CHARGE AGAINST PHASE ERROR
-def staircase(levels_ps, first_edge, cycles=TRANSFER_CYCLES, ramp=100e-12):
-    """PWL pairs (s, ps) that hold each level for cycles reference periods from first_edge,
-    each change ramped while DIV is low, a quarter period before a REF edge."""
-    points = [(0.0, levels_ps[0])]
-    for index, level in enumerate(levels_ps[1:], 1):
-        start = first_edge + index * cycles * PERIOD - PERIOD / 4
-        points += [(start, points[-1][1]), (start + ramp, level)]
-    return points
-
-
-def cycle_charges(time, ref, fb, charge_p, charge_i, vdd, start):
-    """Phase error and net charge of each pump over every reference period from start,
-    the period centred on its REF edge."""
-    ref_edges = rising_edges(time, ref, vdd / 2)
-    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges + PERIOD / 2 <= time[-1])]
-    edge_times, errors = phase_errors(ref_edges, rising_edges(time, fb, vdd / 2), PERIOD)
-    if len(errors) != len(ref_edges) or len(errors) == 0:
-        raise BenchError("a REF edge of the transfer run has no DIV edge within half a period")
-    rows = []
-    for edge, error in zip(edge_times, errors):
-        ends = (edge - PERIOD / 2, edge + PERIOD / 2)
-        delivered = [np.diff(np.interp(ends, time, charge))[0] for charge in (charge_p, charge_i)]
-        rows.append((error, *delivered))
-    return np.array(rows)
-
-
-def transfer_table(rows, cycles=TRANSFER_CYCLES, spread_s=6e-12):
-    """Mean error and charges over the periods of every level, one even and one odd.
-    Periods of one level must agree in error."""
-    rows = np.asarray(rows, float)
-    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < cycles or len(rows) % cycles:
-        raise BenchError(f"transfer run: {len(rows)} periods is not a whole number of levels")
-    table = []
-    for level in rows.reshape(-1, cycles, 3):
-        if np.ptp(level[:, 0]) > spread_s:
-            raise BenchError(f"transfer run: the error moves by {np.ptp(level[:, 0]) * 1e12:.1f} ps within a level")
-        table.append(tuple(level.mean(axis=0)))
-    table.sort()
-    if np.any(np.diff([row[0] for row in table]) <= 0):
-        raise BenchError("transfer run: two levels give the same phase error")
-    return table
-
-
 def nominal_charge(error, overlap, up, down):
     """Net charge of the model's PFD and pumps for one comparison: UP from REF, DN from
     DIV, both cleared overlap after the later edge."""
@@ -475,16 +433,6 @@ def excess_charge(table, overlap, ip, ii, vp, vi):
     qp = [(error, q - nominal_charge(error, overlap, up_p, down_p)) for error, q, _ in table]
     qi = [(error, q - nominal_charge(error, overlap, up_i, down_i)) for error, _, q in table]
     return qp, qi
-
-
-def zero_crossing(table):
-    """Phase error at which a pump's net charge changes sign, by linear interpolation."""
-    errors, charges = np.array([(row[0], row[1]) for row in table]).T
-    change = np.flatnonzero(np.sign(charges[:-1]) != np.sign(charges[1:]))
-    if len(change) != 1:
-        raise BenchError(f"the net charge changes sign {len(change)} times over the transfer run")
-    k = change[0]
-    return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))
 
 
 def lock_state(osc, table, r_ohm, span_s=20e-12):
@@ -508,7 +456,7 @@ def transfer(osc, context, vp, vi):
     name = f"transfer_{osc.mode}"
     # the reference buffer's coupling capacitor is still settling over the first cycles
     first_edge = osc.first_edge + TRANSFER_LEAD * PERIOD
-    late = staircase(TRANSFER_LEVELS_PS, first_edge)
+    late = staircase(TRANSFER_LEVELS_PS, first_edge, cycles=TRANSFER_CYCLES)
     stop = first_edge + (len(TRANSFER_LEVELS_PS) * TRANSFER_CYCLES - 0.5) * PERIOD + 0.2e-9
     values = dict(header=context["header"], netlist=context["netlist"], root=context["root"],
                   n=osc.setting["n"], f0=osc.target, phase0=osc.phase0, div_delay=osc.div_delay, vp=vp, vi=vi,
@@ -521,7 +469,8 @@ def transfer(osc, context, vp, vi):
     charge_p = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current_p[1:] + current_p[:-1]) / 2)])
     charge_i = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current_i[1:] + current_i[:-1]) / 2)])
     rows = cycle_charges(time, ref, fb, charge_p, charge_i, context["vdd"], first_edge - PERIOD / 4)
-    return transfer_table(rows)
+    # both periods of a level are kept, one even and one odd, because clk_ctl makes them differ
+    return transfer_table(rows, cycles=TRANSFER_CYCLES, settled_from=0)
 
 
 # MODEL
@@ -775,7 +724,7 @@ def main():
             print(f"{mode}_small_step_error_without_alternation_pct = "
                   f"{figures[mode + '_small_without_alternation']:.2f}")
             print_step_figures(f"{mode}_small_model", figures[mode + "_small_model_step"])
-    except BenchError as error:
+    except (BenchError, TransferError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
     finally:

@@ -154,3 +154,11 @@ def test_levels_that_do_not_fill_their_cycles_fail():
     with pytest.raises(ct.TransferError, match="same phase error"):
         ct.transfer_table(rows, cycles=3)
 
+
+
+def test_settled_from_zero_keeps_every_period_of_a_level():
+    rows = [(20e-12, 2e-15, 1e-15), (22e-12, 4e-15, 3e-15), (-10e-12, -1e-15, -2e-15), (-12e-12, -3e-15, -4e-15)]
+    every = ct.transfer_table(rows, cycles=2, settled_from=0)
+    last = ct.transfer_table(rows, cycles=2)
+    assert every[1] == pytest.approx((21e-12, 3e-15, 2e-15))
+    assert last[1] == pytest.approx((22e-12, 4e-15, 3e-15))

@@ -80,7 +80,7 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "pump_width_1.txt"
     path.write_text("time v(up) v(dn)\n0 0 0\n")
     with pytest.raises(pw.BenchError):
-        pw.read_waves(str(path))
+        pw.read_columns(str(path), pw.COLUMNS)
 
 
 def test_short_run_fails():

@@ -285,13 +285,13 @@ def test_cycle_charges_known_answer(late):
 
 def test_cycle_charges_without_div_fails():
     time = np.arange(0, 4 * PERIOD, 1e-12)
-    with pytest.raises(settle.BenchError):
+    with pytest.raises(settle.TransferError):
         settle.cycle_charges(time, square(time, 1e-9), np.zeros_like(time), time, time, 1.8, 0)
 
 
 def test_transfer_table_averages_the_periods_of_each_level():
     rows = [(20e-12, 2e-15, 1e-15), (22e-12, 4e-15, 3e-15), (-10e-12, -1e-15, -2e-15), (-12e-12, -3e-15, -4e-15)]
-    table = settle.transfer_table(rows, cycles=2)
+    table = settle.transfer_table(rows, cycles=2, settled_from=0)
     assert table[0] == pytest.approx((-11e-12, -2e-15, -3e-15))
     assert table[1] == pytest.approx((21e-12, 3e-15, 2e-15))
 
@@ -305,8 +305,8 @@ def test_bad_transfer_table_fails(case):
         rows = rows[:3]
     else:
         rows[2], rows[3] = rows[0], rows[1]
-    with pytest.raises(settle.BenchError):
-        settle.transfer_table(rows, cycles=2)
+    with pytest.raises(settle.TransferError):
+        settle.transfer_table(rows, cycles=2, settled_from=0)
 
 
 def test_nominal_charge_follows_the_later_edge():
@@ -327,9 +327,9 @@ def test_excess_charge_is_measured_less_nominal():
 def test_zero_crossing_known_answer_and_failures():
     assert settle.zero_crossing([(-20e-12, -3e-15), (0, -1e-15), (20e-12, 1e-15)]) == pytest.approx(10e-12)
     assert settle.zero_crossing([(-20e-12, 3e-15), (20e-12, -1e-15)]) == pytest.approx(10e-12)
-    with pytest.raises(settle.BenchError):
+    with pytest.raises(settle.TransferError):
         settle.zero_crossing([(-20e-12, 1e-15), (20e-12, 3e-15)])
-    with pytest.raises(settle.BenchError):
+    with pytest.raises(settle.TransferError):
         settle.zero_crossing([(-20e-12, -1e-15), (0, 1e-15), (20e-12, -1e-15)])
 
 
