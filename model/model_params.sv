@@ -264,8 +264,8 @@ module model_params #(
     return -1;
   endfunction
 
-  // Pump tables hold their end values outside the fitted range. step_tb calls this
-  // without a trim and runs cp_prop at 2'b10.
+  // Pump tables hold their end values outside the fitted range. A call without a trim
+  // reads cp_prop at 2'b10.
   function automatic real pump_lookup(input bit integral, input bit down, input real v, input int trim = 2);
     int count = integral ? ii_count : ip_count[trim];
     real x0, x1, y0, y1;
