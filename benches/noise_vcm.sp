@@ -61,12 +61,10 @@ foreach freq 100k 1meg 3meg 10meg
   let mp2 = onoise.m.xbias.xmp2.msky130_fd_pr__pfet_01v8*1e12
   let mp2_flicker = onoise.m.xbias.xmp2.msky130_fd_pr__pfet_01v8.1overf*1e12
   let r1 = sqrt(onoise_r.xbias.xr1.x0.rbody^2 + onoise_r.xbias.xr1.x0.rhead^2)*1e12
-  let r3 = sqrt(onoise_r.xbias.xr3.x0.rbody^2 + onoise_r.xbias.xr3.x0.rhead^2)*1e12
-  let gate_switch = sqrt(onoise.m.xbias.xmg3.msky130_fd_pr__nfet_01v8^2 + onoise.m.xbias.xmg4.msky130_fd_pr__pfet_01v8^2)*1e12
   let core = sqrt(mn1^2 + mn2^2 + mp1^2 + mp2^2 + r1^2)
   let branch = sqrt(mv1^2 + r2^2 + mv2^2)
   let vcm_part = sqrt(total^2 - r_filter^2)
-  let other = sqrt(abs(total^2 - r_filter^2 - core^2 - branch^2 - r3^2 - gate_switch^2))
+  let other = sqrt(abs(total^2 - r_filter^2 - core^2 - branch^2))
   echo total_pa_$freq = $&total
   echo r_filter_pa_$freq = $&r_filter
   echo vcm_pa_$freq = $&vcm_part
@@ -84,8 +82,6 @@ foreach freq 100k 1meg 3meg 10meg
   echo mv1_flicker_pa_$freq = $&mv1_flicker
   echo r2_pa_$freq = $&r2
   echo mv2_pa_$freq = $&mv2
-  echo r3_pa_$freq = $&r3
-  echo gate_switch_pa_$freq = $&gate_switch
   echo other_pa_$freq = $&other
   destroy all
 end

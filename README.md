@@ -2,7 +2,7 @@
 
 spectrumpair is a dual-band LO synthesizer IP for SKY130 at 1.8 V. One integer-N charge-pump PLL with a proportional and an integral path locks a single LC oscillator whose tank has two resonant modes. From a 150 MHz reference it makes 2.40 GHz (N = 16) in the low mode and 4.65 or 4.80 GHz (N = 31, 32) in the high mode, as a differential CML clock into the mixer load.
 
-Status: the whole loop is built on transistors and locks at every corner, started from the operating point with a preset code and a phase error. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic yet, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. A low-pass on the gate that copies the bias core into vcm removes most of the filter's noise. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench is built but stays outside signoff/ (in benches/blocks.toml) until the next step. The loop rows on the slopes, charge_slope_ratio, the spur rows, the small-step agreement rows, the model at the crossings, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons.
+Status: the whole loop is built on transistors and locks at every corner, started from the operating point with a preset code and a phase error. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic yet, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench is built but stays outside signoff/ (in benches/blocks.toml) until the next step. The loop rows on the slopes, charge_slope_ratio, the spur rows, the small-step agreement rows, the model at the crossings, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons.
 
 ```
 ref_in -> ref_buffer -> pfd -+-> cp_prop -> vp (R || C2) ---+
@@ -29,7 +29,7 @@ clk_ctl, clk_cnt, out_of_window -> spectrumpair_ctrl (rtl/) -> band, mode, p, ex
 | cp_prop | up dn upb dnb vp ibias trim0 trim1 en vdd vss | proportional pump, reference 5/9 vdd over four copies of the filter resistor, 119 to 275 uA by trim (155 uA in the high mode, 243 uA in the low mode) |
 | cp_int | up dn upb dnb vi ibias en vdd vss | wide-swing integral pump, 60 uA |
 | loop_filter | vp vi vcm preset vdd vss | 10 kohm and 1.1 pF on vp, 20 pF on vi, preset switch |
-| bias | en ib_vco ib_divbuf ib_cmldiv ib_out ib_cpp ib_cpi vcm vdd vss | beta multiplier, 25 uA outputs, vcm 0.9 V with a low-pass on its mirror gate |
+| bias | en ib_vco ib_divbuf ib_cmldiv ib_out ib_cpp ib_cpi vcm vdd vss | beta multiplier, 25 uA outputs, vcm 0.9 V |
 
 Leaf cells are xschem schematics in `cells/`. `spice/vco.spice`, `spice/divider.spice` and `spice/synth.spice` are the hand-written levels above them, with the coil models of `spice/coils.spice` and estimated wire loads. Block notes: [doc/vco.md](doc/vco.md), [doc/divider.md](doc/divider.md), [doc/frontend.md](doc/frontend.md), [doc/pumps.md](doc/pumps.md), [doc/loop.md](doc/loop.md), [doc/lock.md](doc/lock.md), [doc/noise.md](doc/noise.md), [doc/controller.md](doc/controller.md), [doc/model.md](doc/model.md) with the fitted parameters in [doc/model_fit.md](doc/model_fit.md), and [doc/crossings.md](doc/crossings.md). The design review table is [doc/design_review.rst](doc/design_review.rst), and design failures are kept in `doc/failures/`.
 

@@ -160,6 +160,8 @@ Run: `signoff sim benches/blocks.toml noise_vcm --corner CORNER`, commit 2d1927b
 
 ### Low-pass on the gate of MV1
 
+This filter is not in the bias cell. With it, the whole-loop lock and cycles decks found no operating point at ff_m40c_1v89 in the check run of commit b2ca733 (doc/failures/bias-vcm-gate-filter-operating-point.md), so cells/bias.sch is back to its earlier state. The design and runs below are kept for the next attempt.
+
 Because the noise comes from the core and reaches vcm through the gate of MV1, the bias cell now places an RC between p1 and that gate. R3 is 200 kohm (res_high_po_0p35, L = 220 um) and C2 is 8.8 pF to vdd (cap_mim_m3_1, two 50 x 50 um plates), a corner of about 90 kHz. C2 returns to vdd because MV1 is a PMOS, so a supply step does not move its VSG. No DC flows in R3, so the mean proportional current still shifts vp only through the vcm source resistance, 3.18 mV per uA at tt as before. R and vcm in series read 13.18 kohm at 1 kHz and 13.08 - j0.56 kohm at 3.5 MHz, against 13.08 - j0.57 kohm without the filter.
 
 The RC between vcm and the loop filter's resistor was not built. With 200 kohm and 8 pF the mean proportional current would shift vp by 200 mV per uA, the model bench would read R at 1 kHz as 213 kohm, and at 3.5 MHz the 8 pF would add -j5.7 kohm in series with R.
@@ -197,7 +199,7 @@ Runs: noise_vcm at commits 2d1927b (before) and d92a64f (after), and the model b
 
 The oscillator is now the largest source in both modes.
 
-These runs shaped the noise with the DC pump currents. The model bench now shapes it with the charge slopes measured near lock, which are 3.2 to 3.6 times the DC currents until the front end is repaired (design review G1), so the loop is near 11 MHz and suppresses more of the oscillator's noise. With the filter and the slopes, the model bench at tt_27c_1v80 of commit 569cc87 gives 0.485 ps in the high mode and 0.534 ps in the low mode. These figures belong to a loop that misses its bandwidth and margin rows, and they will rise when the front end is repaired and the loop returns near 3.5 MHz.
+These runs shaped the noise with the DC pump currents. The model bench now shapes it with the charge slopes measured near lock, which are 3.2 to 3.6 times the DC currents until the front end is repaired (design review G1), so the loop is near 11 MHz and suppresses more of the oscillator's noise. With the slopes and without the filter, the model bench at tt_27c_1v80 gives 0.670 ps in the high mode and 0.616 ps in the low mode (commit 8f56373). With the filter and the slopes it gave 0.485 and 0.534 ps (commit 569cc87). These figures belong to a loop that misses its bandwidth and margin rows, and they will rise when the front end is repaired and the loop returns near 3.5 MHz.
 
 The start-up and the disabled pumps were run again on commit d92a64f, with `signoff sim benches/blocks.toml bias_start` (about 1 CPU-second) and `signoff sim signoff/spectrumpair.toml cp_pulse` (147, 155 and 178 CPU-seconds at tt, ss and ff). Both rows of cp_pulse hold at every corner.
 

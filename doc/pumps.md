@@ -62,7 +62,7 @@ R is res_high_po_1p41, L = 42.22 um, from vp to vcm. C2 is one cap_mim_m3_1 of 2
 
 The core is a beta multiplier with K = 4 (nfet_01v8, L = 1 um) and a 5.5 kohm res_high_po_0p69 in the source of the wide device. Over the three signoff corners its current stays within 23.6 to 26.5 uA, but only because process and temperature cancel there. The crossings below show the spread. The start-up device pulls the PMOS gate low while the NMOS gate is still low. A weak PMOS (L = 20 um, about 1 uA) holds the start-up gate high until the core's NMOS gate releases it. en low pulls the PMOS gate to vdd and the NMOS gate to vss, and turns the start-up path off.
 
-Each output is a copy of the 25 uA PMOS unit (pfet_01v8, W = 5 um, L = 1 um, 2 in parallel). vcm is 100 uA into a 2.65 kohm res_high_po_0p69 on top of a wide NMOS diode in weak inversion, decoupled by 2.5 pF of MIM. The IR drop rises with temperature and the kit's resistor corner, while the diode's VGS falls, so vcm holds 0.88 to 0.94 V. With 100 uA in the vcm branch its source resistance is about 3 kohm, which is enough for the small filter current in lock. The gate of MV1 is fed from p1 through a 200 kohm and 8.8 pF low-pass, which keeps the core's flicker out of vcm. A two-step precharge of that capacitor runs for about 320 ns after en rises, while MV1 runs from p1 (doc/noise.md, section "Low-pass on the gate of MV1").
+Each output is a copy of the 25 uA PMOS unit (pfet_01v8, W = 5 um, L = 1 um, 2 in parallel). vcm is 100 uA into a 2.65 kohm res_high_po_0p69 on top of a wide NMOS diode in weak inversion, decoupled by 2.5 pF of MIM. The IR drop rises with temperature and the kit's resistor corner, while the diode's VGS falls, so vcm holds 0.88 to 0.94 V. With 100 uA in the vcm branch its source resistance is about 3 kohm, which is enough for the small filter current in lock.
 
 ## Ports
 
@@ -141,13 +141,13 @@ Run: `signoff sim benches/blocks.toml pump_width --corner tt_27c_1v80`, commit b
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| each output at 1 us (uA) | 24.64 | 26.44 | 23.81 |
-| vcm at 1 us (V) | 0.896 | 0.924 | 0.876 |
-| time to 90%, outputs / vcm (ns) | 56 / 65 | 88 / 93 | 23 / 40 |
-| vdd current on, with 150 uA into the loads (uA) | 295 | 315 | 282 |
-| vdd current with en low (uA) | 7.4e-04 | 0.0143 | 1.9e-04 |
+| each output at 1 us (uA) | 24.64 | 26.51 | 23.57 |
+| vcm at 1 us (V) | 0.902 | 0.937 | 0.879 |
+| time to 90%, outputs / vcm (ns) | 50 / 63 | 82 / 92 | 22 / 39 |
+| vdd current on, with 150 uA into the loads (uA) | 295 | 317 | 284 |
+| vdd current with en low (uA) | 5.4e-05 | 0.0011 | 5.4e-05 |
 
-Run: `signoff sim benches/blocks.toml bias_start --corner CORNER`, commit d92a64f. Each output drives an NMOS diode (5 units of 1.5/1 um, as in the pumps) and en rises at 10 ns. Times are from the en edge. vcm at 1 us is still 3 to 13 mV below its settled value while R3 removes the precharge's residual error. Before the vcm gate filter (commit a69d6ff) the outputs and vcm reached 90% in 50 / 63, 82 / 92 and 22 / 39 ns, and vcm read 0.902, 0.937 and 0.879 V at 1 us.
+Each output drives an NMOS diode (5 units of 1.5/1 um, as in the pumps) and en rises at 10 ns. Times are from the en edge.
 
 ### Crossings
 
@@ -178,7 +178,7 @@ At ff and 125 C the lvt switches leak enough, with the output held for a static 
 
 | Cell | MOS instances | MOS devices with mult | Resistors | MIM instances |
 |---|---|---|---|---|
-| bias | 48 | 120 | 6 | 4 |
+| bias | 20 | 65 | 2 | 1 |
 | cp_prop | 45 | 173 | 8 | 3 |
 | cp_int | 27 | 61 | 0 | 2 |
 | loop_filter | 4 | 4 | 1 | 2 |
