@@ -73,7 +73,7 @@ It prints the time from the enable write to lock, the state, the band and the LO
 
 ## Results
 
-Every figure is from the schematics with junction areas and estimated wire loads, and from the check run: `.ci/run` on a clean clone of commit a02870f with an empty HOME, 33 minutes 29 seconds on 8 cores. Its rows are the same as those of the commit after it, which changed only how the model bench prints a cold start that does not lock. The model rows show the worst corner and the range over the three.
+Every figure is from the schematics with junction areas and estimated wire loads. The model, settle and pump rows are from the check run of commit b2ca733 (`.ci/run` on a clean clone with an empty HOME, with other simulations on the machine), whose cells differ from the present ones only in a vcm filter of the bias cell that has since been taken out (doc/failures/bias-vcm-gate-filter-operating-point.md). The other transistor rows are from the check run of commit a02870f (33 minutes 29 seconds on 8 cores), on the same cells as now. The model rows show the worst corner and the range over the three.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
@@ -88,12 +88,16 @@ Every figure is from the schematics with junction areas and estimated wire loads
 | high_enable_settle, low_enable_settle | at most 250 ns | 104.7, 94.2 ns (worst) | | | enable |
 | high/low_band_bottom, high/low_band_top | at most 4.62, 2.37; at least 4.83, 2.43 GHz | 4.294, 2.218; 5.085, 2.545 | 4.167, 2.132; 4.953, 2.454 | 4.461, 2.326; 5.259, 2.673 | model |
 | high_code_overlap, low_code_overlap | at least 0 MHz | 136.8, 55.1 | 111.4, 43.2 | 162.6, 73.2 | model |
-| high_bandwidth, low_bandwidth (worst serving code) | 2 to 6 MHz | 3.73, 3.69 | 3.24, 3.44 | 3.28, 3.76 | model |
-| high_phase_margin, low_phase_margin (least) | at least 50 deg | 62.2, 64.5 | 58.6, 61.3 | 65.9, 68.3 | model |
+| high_bandwidth, low_bandwidth (worst serving code, on the measured charge slopes; pending) | 2 to 6 MHz | 11.23, 10.99 | 9.02, 9.07 | 11.73, 12.48 | model |
+| high_phase_margin, low_phase_margin (least, on the slopes; pending) | at least 50 deg | 39.0, 40.5 | 38.1, 39.0 | 47.5, 46.6 | model |
+| charge_slope_ratio (near-lock charge slope over DC current, worst pump and trim; pending) | at most 1.3 | 3.60 | 3.31 | 3.40 | model |
 | high/low_cold_start, high31_cold_start | at most 20 us | 14.43 us each | 14.43 us each | 14.43 us each | model |
-| high_jitter, low_jitter (estimate) | at most 1.5 ps | 1.334, 1.090 ps | | | model |
+| high_jitter, low_jitter (estimate, shaped by the loop on the slopes) | at most 1.5 ps | 0.670, 0.616 ps (model bench, commit 8f56373) | | | model |
 | divider_range (periods off N = 32 at 1.05 times the search top) | 0 | 0 | 0 | 0 | model |
-| static_phase_error (16 mismatch samples) | at most 40 ps | | | 31.67 ps (worst of 48) | pump |
+| static_phase_error (16 mismatch samples) | at most 40 ps | | | 31.98 ps (worst of 48) | pump |
+| high_settling, low_settling (300 ps step) | at most 100 ps | 12.78, 6.57 | 8.85, 5.46 | 15.60, 13.95 | settle |
+| high/low_model_agreement (300 ps step) | at most 20% | 6.56, 6.61 | 7.32, 7.88 | 5.16, 6.19 | settle |
+| high/low_small_step_agreement (20 ps step; pending) | at most 20% | 28.15, 27.26 | 25.89, 21.58 | 23.49, 26.29 | settle |
 | pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | | | 4.82, 0.52 mV (worst) | cp_pulse |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0 of 18 failed, 0 unknown | | | logic |
 
