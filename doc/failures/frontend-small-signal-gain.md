@@ -108,17 +108,17 @@ The runs of this section used scratch copies of commit d58437c with the PFD of c
 | cp_int: park follower only | 9.12 | -0.02 | -1.76 |
 | cp_int: replica amplifier only | 8.15 | -0.96 | -2.79 |
 
-cp_int carries about 90% of the sample's offset and the PFD about 10%. Within cp_int the sources, the sinks and the switches each matter, and the follower and amplifier do not. Deliberate offsets at tt without mismatch (base cp_int) give the sensitivities: 1.2 uA (2%) more source current moves the zero by -10.6, -6.2 and -6.8 ps, 1.2 uA more sink current by +13.3, +6.2 and +7.3 ps, and 5 mV on the follower by -0.8, -1.45 and -1.4 ps. 1% of source or sink mismatch therefore costs 3 to 7 ps, which is a current mismatch flowing for about 300 to 500 ps a cycle, longer than the 190 ps overlap because the switch node charges through the slow up and upb edges. The kit's threshold coefficients are 10.9 mV um for pfet_01v8_lvt, 5.86 for pfet_01v8, 5.46 for nfet_01v8_lvt and 3.36 for nfet_01v8, so the lvt sources (20 um2 against a 10 um2 replica) were the worst devices of the cell.
+cp_int carries about 90% of the sample's offset and the PFD about 10%. Within cp_int the sources, the sinks and the switches each matter, and the follower and amplifier do not. Deliberate offsets at tt without mismatch (base cp_int) give the sensitivities: 1.2 uA (2%) more source current moves the zero by -10.6, -6.2 and -6.8 ps, 1.2 uA more sink current by +13.3, +6.2 and +7.3 ps, and 5 mV on the follower by -0.8, -1.45 and -1.4 ps. 1% of source or sink mismatch therefore costs 3 to 7 ps, which is a current mismatch flowing for about 350 to 750 ps a cycle, longer than the 190 ps overlap; these runs do not separate how much of that falls in the switch transitions. The kit's threshold coefficients are 10.9 mV um for pfet_01v8_lvt, 5.86 for pfet_01v8, 5.46 for nfet_01v8_lvt and 3.36 for nfet_01v8, so the lvt sources (20 um2 against a 10 um2 replica) were the worst devices of the cell.
 
 **Variants over 16 samples** (pump, `--samples 16 -j 3`; worst magnitude in ps; "no conv." counts the samples whose search ended more than 5 ps from zero, which fail the row):
 
 | cp_int variant | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| E: sink units L = 2, W = 3 um (4x area), sources and replica pfet_01v8_lvt L = 1, W = 10 um (4x) | 32.38 (sample 2), all converged | no conv. 2 (sample 2 about -48 from its blocks) | not run |
+| E: sink units L = 2, W = 3 um (4x area), sources and replica pfet_01v8_lvt L = 1, W = 10 um (4x) | 32.38 (sample 2), all converged | 29.92 over 14, no conv. 2 (sample 2 about -48 from its blocks) | not run |
 | A: as E with the sources and replica pfet_01v8 (nominal VT) | not run | 27.10 over 13, no conv. 3 | not run |
-| B: as A with the up switches at W = 8 um | not run | 36.15 over 10 (a systematic +9 ps at 1.3 V), runs stopped | not run |
-| A2: as A with the replica amplifier's load pfet_01v8 | not run | no conv. 16: the replica loop fails at vi = 1.3 V (15 fC a cycle at every offset) | no conv. 6 |
-| A4: as A with the replica amplifier's tail at 30 uA | 38.84 over 9, no conv. 7 | 27.96 over 8, no conv. 8 | 51.73 over 11, no conv. 5 |
+| B: as A with the up switches at W = 8 um | not run | 36.15 over 10 (5 to 9 ps more than A at 1.3 V in the same samples), no conv. 6 | not run |
+| A2: as A with the replica amplifier's load pfet_01v8 | not run | no conv. 16: the replica loop fails at vi = 1.3 V (15 fC a cycle at every offset) | stopped after the ss result |
+| A4: as A with the replica amplifier's tail at 30 uA | 38.84 over 9, no conv. 7 | 27.96 over 7, no conv. 9 | 51.73 over 11, no conv. 5 |
 
 Variant A halves the sample 2 offset at ss (-24.8, -25.4 and -16.9 ps against about -48 with E), because nominal-VT sources have about half the lvt mismatch per area. It brings two new faults. Its sources' gate vbp sits near 0.67 V at ss while the amplifier's lvt mirror sits near 1.2 V, so the replica settles about 20 mV from vi. Its larger gate capacitance takes a larger kick when the source switch closes at enable, and the replica node then settles with a time constant of about 50 ns. The blocks of the search still move by up to 0.4 fC a cycle after 130 ns (ss sample 5 read -0.55 fC at first and -0.92 fC 60 ns later at one offset), so the search does not converge on some samples. A faster amplifier (A4) made both the convergence and the centre at 0.5 V worse.
 
