@@ -191,7 +191,7 @@ The plan was reviewed against the requirements before design work, by working co
    * - G1
      - Near lock the PFD and pumps deliver 3.2 to 3.6 times their DC charge per ps of phase error, so the chip's small-signal loop runs near 11 MHz with about 40 degrees while the rows built on the DC currents read 3.7 MHz and 62 degrees. A 20 ps step on the settle deck crosses zero 33 ns after the step and overshoots.
      - blocker
-     - Cause found: near lock both PFD outputs are runts, because the reset loop restores the hold nodes before the output stages reach the rails into about 70 fF of switch gates, so the later pulse gains height as well as width. Two inverters in the reset path bring the slope to 1.11 to 1.22 times DC, but without the excess gain the pump mismatch raises the static phase error past 40 ps, so the delay is not in the schematic yet. The loop rows and the jitter estimate are now judged on the measured slopes, and charge_slope_ratio holds the slope to 1.3.
+     - Cause found: near lock both PFD outputs are runts, because the reset loop restores the hold nodes before the output stages reach the rails into about 70 fF of switch gates, so the later pulse gains height as well as width. Two inverters in the reset path bring the slope to 1.11 to 1.22 times DC, but without the excess gain the pump mismatch raises the static phase error past 40 ps (41.8, 55.8 and 46.9 ps at tt, ss and ff). Three attempts are recorded: shorter delays, larger PFD output stages with a re-centred offset and a pump search that converges at the DC slope, and cp_int's sources and sinks at four times their area, after an attribution per device showed that cp_int's sources, sinks and switches carry about 90% of the worst sample's offset. No attempt passed at all three corners, so the delay is not in the schematic. The loop rows and the jitter estimate are now judged on the measured slopes, and charge_slope_ratio holds the slope to 1.3.
      - model bench rows charge_slope_ratio, high/low_bandwidth and high/low_phase_margin on the slopes of one transfer run a controller trim at every corner (pending with their figures); settle bench 20 ps step, rows high/low_small_step_agreement (pending); fe_widths and pump_width block benches (doc/failures/frontend-small-signal-gain.md).
    * - G2
      - The lock and cycles benches run a band code and a cp_prop trim that the controller does not set.

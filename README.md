@@ -2,7 +2,7 @@
 
 spectrumpair is a dual-band LO synthesizer IP for SKY130 at 1.8 V. One integer-N charge-pump PLL with a proportional and an integral path locks a single LC oscillator whose tank has two resonant modes. From a 150 MHz reference it makes 2.40 GHz (N = 16) in the low mode and 4.65 or 4.80 GHz (N = 31, 32) in the high mode, as a differential CML clock into the mixer load.
 
-Status: the whole loop is built on transistors and locks at every corner, started from the operating point with a preset code and a phase error. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic yet, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench is built but stays outside signoff/ (in benches/blocks.toml) until the next step. The loop rows on the slopes, charge_slope_ratio, the spur rows, the small-step agreement rows, the model at the crossings, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons.
+Status: the whole loop is built on transistors and locks at every corner, started from the operating point with a preset code and a phase error. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. Three attempts to bring that mismatch down are recorded in the failure note; most of it comes from cp_int's sources, sinks and switches. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench is built but stays outside signoff/ (in benches/blocks.toml) until the next step. The loop rows on the slopes, charge_slope_ratio, the spur rows, the small-step agreement rows, the model at the crossings, the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons.
 
 ```
 ref_in -> ref_buffer -> pfd -+-> cp_prop -> vp (R || C2) ---+
@@ -73,7 +73,7 @@ It prints the time from the enable write to lock, the state, the band and the LO
 
 ## Results
 
-Every figure is from the schematics with junction areas and estimated wire loads. The model, settle and pump rows are from the check run of commit b2ca733 (`.ci/run` on a clean clone with an empty HOME, with other simulations on the machine), whose cells differ from the present ones only in a vcm filter of the bias cell that has since been taken out (doc/failures/bias-vcm-gate-filter-operating-point.md). The other transistor rows are from the check run of commit a02870f (33 minutes 29 seconds on 8 cores), on the same cells as now. The model rows show the worst corner and the range over the three.
+Every figure is from the schematics with junction areas and estimated wire loads, from the check run of commit d58437c (`.ci/run` on a clean clone with an empty HOME, 37 minutes 29 seconds on 8 cores with up to six other simulations on the machine at low priority), on the same cells as now. The model rows show the worst corner and the range over the three.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
@@ -92,12 +92,12 @@ Every figure is from the schematics with junction areas and estimated wire loads
 | high_phase_margin, low_phase_margin (least, on the slopes; pending) | at least 50 deg | 39.0, 40.5 | 38.1, 39.0 | 47.5, 46.6 | model |
 | charge_slope_ratio (near-lock charge slope over DC current, worst pump and trim; pending) | at most 1.3 | 3.60 | 3.31 | 3.40 | model |
 | high/low_cold_start, high31_cold_start | at most 20 us | 14.43 us each | 14.43 us each | 14.43 us each | model |
-| high_jitter, low_jitter (estimate, shaped by the loop on the slopes) | at most 1.5 ps | 0.670, 0.616 ps (model bench, commit 8f56373) | | | model |
+| high_jitter, low_jitter (estimate, shaped by the loop on the slopes) | at most 1.5 ps | 0.670, 0.616 ps | | | model |
 | divider_range (periods off N = 32 at 1.05 times the search top) | 0 | 0 | 0 | 0 | model |
-| static_phase_error (16 mismatch samples) | at most 40 ps | | | 31.98 ps (worst of 48) | pump |
-| high_settling, low_settling (300 ps step) | at most 100 ps | 12.78, 6.57 | 8.85, 5.46 | 15.60, 13.95 | settle |
-| high/low_model_agreement (300 ps step) | at most 20% | 6.56, 6.61 | 7.32, 7.88 | 5.16, 6.19 | settle |
-| high/low_small_step_agreement (20 ps step; pending) | at most 20% | 28.15, 27.26 | 25.89, 21.58 | 23.49, 26.29 | settle |
+| static_phase_error (16 mismatch samples) | at most 40 ps | 30.50 ps | 28.34 ps | 31.67 ps (worst of 48) | pump |
+| high_settling, low_settling (300 ps step) | at most 100 ps | 12.76, 6.56 | 8.82, 5.49 | 15.59, 13.94 | settle |
+| high/low_model_agreement (300 ps step) | at most 20% | 6.59, 6.64 | 7.35, 7.91 | 5.18, 6.21 | settle |
+| high/low_small_step_agreement (20 ps step; pending) | at most 20% | 28.16, 27.26 | 25.89, 21.58 | 23.49, 26.29 | settle |
 | pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | | | 4.82, 0.52 mV (worst) | cp_pulse |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0 of 18 failed, 0 unknown | | | logic |
 

@@ -58,6 +58,8 @@ The tank and cp_pulse decks did not change after commit 74e6546. The enable benc
 
 The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 CPU-minutes in all, the second 24 minutes 7 seconds (both SIGNOFF OPEN: every failed item is on the pending list; the fault check 7 and 12 seconds). A third check run, of commit 31ddeda, which only raised the caps to the values above, printed the same figures in 21 minutes 52 seconds, with lock runs of 19.6 to 20.7 minutes and cycles runs of 12.4 to 12.8. A fourth, of commit e27e60e, which counts the cycles bench's DIV edges by phase and makes the measurement scripts fail without the corner's supply, printed the same figures in 21 minutes 4 seconds. A fifth, of commit 73934fd, which adds the logic bench and the controller fault, printed the same transistor figures in 17 minutes 11 seconds, with the logic bench at 0.93 minutes and the two faults checked in 55 seconds. The caps allow at most 46 minutes for the rows and 2 for the faults (ci_budget.py, bound 48 minutes).
 
+A check run of commit d58437c (`.ci/run` on a clean clone with an empty HOME, with up to six other simulations at low priority on the machine) took 37 minutes 29 seconds of wall time and 175 CPU-minutes: the rows 1478 s and the three faults 701 s, of which the model fault's rerun at tt_27c_1v80 was the longest. Read as the time from each run's deck to its last output, the lock runs took 17.8, 15.7 and 17.8 minutes at tt, ss and ff, the cycles runs 10.3, 8.4 and 10.1, enable 4.3, 4.1 and 4.4, startup 3.9, 3.8 and 4.3, cp_pulse 1.8 each, tank 0.1 each and the pump samples at most 39 s. The model bench printed cpu_s of 665, 405 and 437 s and the settle bench 273, 292 and 286 s.
+
 ## Outside signoff/
 
 The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with one to three other simulations on the machine. Its cap of 1 minute is about twice the slowest sample (27.1 s). With it the caps allow at most 49 minutes for the rows and 2 for the faults (ci_budget.py, bound 51 minutes).
