@@ -25,12 +25,13 @@ lock: netlists
 	signoff sim $(CONFIG) lock --corner tt_27c_1v80
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN) doc/lock_transient.png
 
-# fitted model at the three corners: tt parameter file, tuning curves, doc/model_fit.md (outside CI)
+# fitted model at the three corners: tt and ss parameter files, tuning curves, doc/model_fit.md (outside CI)
 MODEL_CORNERS := tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89
 MODEL_RUNS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner))
 model-fit: netlists
 	for corner in $(MODEL_CORNERS); do signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner & done; wait
 	cp build/model/tt_27c_1v80/spec/model/tt_27c_1v80/model_params.txt model/params_tt.txt
+	cp build/model/ss_125c_1v71/spec/model/ss_125c_1v71/model_params.txt model/params_ss.txt
 	$(PYTHON) scripts/plot_tuning.py model/params_tt.txt doc/tuning_tt.png
 	$(PYTHON) scripts/plot_phase_noise.py build/model/tt_27c_1v80/spec/model/tt_27c_1v80/noise doc/phase_noise.png tt_27c_1v80
 	$(PYTHON) scripts/model_table.py $(MODEL_RUNS)
