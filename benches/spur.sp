@@ -1,62 +1,23 @@
-Reference spur: oscillator gains, then PFD and pumps in lock, in each mode
+Reference spur: PFD and pumps in lock at the controller's trims, in each mode
 .option num_threads=1
-.include $ROOT/spice/coils.spice
-.include $ROOT/spice/vco.spice
-.include $ROOT/spice/divider.spice
-.param fref=150e6 ref_at=1n div_shift=130p ref_on=0 vi_start=0.9
-.param high=1 vco_on=1 vi_osc=0.9 dvp=0
+.param fref=150e6 ref_at=1n div_shift=130p vi_start=0.9 bit0=0 bit1=1
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vrst rst_n 0 {vdd}
-
-* The netlist holds two benches that never run together: the oscillator with
-* its loads, and the PFD and pump path. Each is held still while the other runs.
-
-* OSCILLATOR: own bias, vp at vcm plus dvp, vi from a source
-xbias_osc en ib_vco ib_divbuf ib_cmldiv ib_out ob_cpp ob_cpi vcm_osc vdd 0 bias
-xload_cpp ob_cpp ob_cpp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xload_cpi ob_cpi ob_cpi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-vvp_osc vp_osc vcm_osc {dvp}
-vvi_osc vi_osc 0 {vi_osc}
-vmode mode 0 {vdd*high}
-vext ext 0 {vdd*(1-high)}
-vprog prog 0 0
-vvco_en en_vco 0 {vdd*vco_on}
-xvco a_p a_n b_p b_n vp_osc vi_osc prog prog prog mode en_vco ib_vco vdd 0 vco
-xout a_p a_n lo_p lo_n ib_out vdd 0 cml_out
-cmixer_p lo_p 0 150f
-cmixer_n lo_n 0 150f
-xdivider a_p a_n fb_osc prog prog prog prog prog ext ib_divbuf ib_cmldiv vdd 0 divider
-xdiv_cnt_osc fb_osc clk_cnt_osc rst_n vdd 0 tspc_div2
-cpfd_osc fb_osc 0 5f
-cw_fb_osc fb_osc 0 10f
-cw_ap a_p 0 15f
-cw_an a_n 0 15f
-cw_cnt_osc clk_cnt_osc 0 15f
-cw_ib_vco ib_vco 0 10f
-cw_ib_divbuf ib_divbuf 0 10f
-cw_ib_cmldiv ib_cmldiv 0 10f
-cw_ib_out ib_out 0 10f
-
-* A 20 ps current pulse in the selected mode's pattern gives the coils their
-* initial currents (tank B against tank A in the high mode, with it in the low).
-ikick_ap 0 a_p pwl(0 0 5n 0 5.01n {3m*vco_on} 5.03n {3m*vco_on} 5.04n 0)
-ikick_an a_n 0 pwl(0 0 5n 0 5.01n {3m*vco_on} 5.03n {3m*vco_on} 5.04n 0)
-ikick_bp b_p 0 pwl(0 0 5n 0 5.01n {0.5m*vco_on*(2*high-1)} 5.03n {0.5m*vco_on*(2*high-1)} 5.04n 0)
-ikick_bn 0 b_n pwl(0 0 5n 0 5.01n {0.5m*vco_on*(2*high-1)} 5.03n {0.5m*vco_on*(2*high-1)} 5.04n 0)
 
 * REFERENCE: 50 ohm source, 200 ps edges, pad at the pin
-vref ref_src ref_start pulse(0 {vdd*ref_on} {ref_at} 200p 200p {0.5/fref-200p} {1/fref})
-vref_start ref_start 0 pwl(0 {vdd*ref_on/2} 0.4n {vdd*ref_on/2} 0.6n 0)
+* The source starts at mid-supply, so the coupling capacitor of ref_buffer starts
+* near its settled charge.
+vref ref_src ref_start pulse(0 {vdd} {ref_at} 200p 200p {0.5/fref-200p} {1/fref})
+vref_start ref_start 0 pwl(0 {vdd/2} 0.4n {vdd/2} 0.6n 0)
 rref ref_src ref_in 50
 cpad ref_in 0 200f
 xref ref_in ref vdd 0 ref_buffer
-xdiv_ctl ref clk_ctl rst_n vdd 0 tspc_div2
+xdiv_ctl ref clk_ctl vdd vdd 0 tspc_div2
 
 * FEEDBACK: copy of the fb output of cml_div23, its mod_out inverter (3/1.5 um)
 * driven by the stacked flop stage (pull-up 1 um, two 0.84 um in series)
-vdiv div_src 0 pulse({vdd*ref_on} 0 {ref_at+div_shift} 60p 60p {0.5/fref-60p} {1/fref})
+vdiv div_src 0 pulse({vdd} 0 {ref_at+div_shift} 60p 60p {0.5/fref-60p} {1/fref})
 xdp1 div_mid div_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdn1 div_mid div_src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdp2 div_qb div_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,7 +25,7 @@ xdn2 div_qb div_mid div_stack 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.
 xdn3 div_stack div_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdp3 fb div_qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdn4 fb div_qb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdiv_cnt fb clk_cnt rst_n vdd 0 tspc_div2
+xdiv_cnt fb clk_cnt vdd vdd 0 tspc_div2
 
 * PHASE DETECTOR AND WINDOW
 xpfd ref fb up dn upb dnb vdd 0 pfd
@@ -72,9 +33,9 @@ xwindow up dn clk_ctl out_of_window vdd 0 phase_window
 
 * PUMPS AND FILTER
 * vp and vi are free. vmeas carries the cp_int output current.
-vtrim1 trim1 0 {vdd}
-vtrim0 trim0 0 0
-ven_pump en_pump 0 pwl(0 0 {ref_at+1.5/fref} 0 {ref_at+1.5/fref+100p} {vdd*ref_on})
+vtrim1 trim1 0 {vdd*bit1}
+vtrim0 trim0 0 {vdd*bit0}
+ven_pump en_pump 0 pwl(0 0 {ref_at+1.5/fref} 0 {ref_at+1.5/fref+100p} {vdd})
 vpreset preset 0 0
 xprop up dn upb dnb vp ib_cpp trim0 trim1 en_pump vdd 0 cp_prop
 xint up dn upb dnb vi_pump ib_cpi en_pump vdd 0 cp_int
@@ -82,12 +43,12 @@ vmeas vi_pump vi 0
 xfilter vp vi vcm preset vdd 0 loop_filter
 .ic v(vi)={vi_start}
 
-* BIAS OF THE PUMP PATH, OTHER OUTPUTS INTO DIODE LOADS
-xbias en pb_vco pb_divbuf pb_cmldiv pb_out ib_cpp ib_cpi vcm vdd 0 bias
-xl1 pb_vco pb_vco 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xl2 pb_divbuf pb_divbuf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xl3 pb_cmldiv pb_cmldiv 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xl4 pb_out pb_out 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* BIAS, OTHER OUTPUTS INTO DIODE LOADS
+xbias en ib_vco ib_divbuf ib_cmldiv ib_out ib_cpp ib_cpi vcm vdd 0 bias
+xl1 ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl2 ib_divbuf ib_divbuf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl3 ib_cmldiv ib_cmldiv 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl4 ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 mult=5 m=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * CONTROLLER INPUTS AND VARACTOR ESTIMATES
 cctl clk_ctl 0 5f
@@ -108,10 +69,10 @@ cw_vi vi 0 15f
 cw_vcm vcm 0 20f
 cw_ctl clk_ctl 0 10f
 cw_cnt clk_cnt 0 10f
-cw_pb_vco pb_vco 0 10f
-cw_pb_divbuf pb_divbuf 0 10f
-cw_pb_cmldiv pb_cmldiv 0 10f
-cw_pb_out pb_out 0 10f
+cw_ib_vco ib_vco 0 10f
+cw_ib_divbuf ib_divbuf 0 10f
+cw_ib_cmldiv ib_cmldiv 0 10f
+cw_ib_out ib_out 0 10f
 cw_ib_cpp ib_cpp 0 10f
 cw_ib_cpi ib_cpi 0 10f
 
@@ -120,75 +81,33 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-echo "run mode vi_v dvp_v" > spur_osc.txt
-echo "mode vi_v start_s stop_s" > spur_lock.txt
+* LOCK POINTS
+* The fitted model gives each mode's lock vi, and the controller's RTL its trim.
+* spur_measure.py prints vi, trim1 and trim0 for the high and then the low mode,
+* and nothing when the parameter file is missing or garbled.
+set lock = ( `python3 $ROOT/benches/spur_measure.py --lock $ROOT/model/params_ss.txt` )
+if $#lock <> 6
+  echo "spur: no lock points from model/params_ss.txt"
+  quit 1
+end
+echo "mode trim vi_v start_s stop_s" > spur_lock.txt
 
 foreach mode 1 0
-  alterparam high = $mode
-  alterparam ref_on = 0
-  alterparam vco_on = 1
-  let divide = 16 + 16 * $mode
-  let span = 1.5 * divide
-  set span_value = $&span
-  let target = divide * 150e6
-  set target_value = $&target
-
-  * OSCILLATOR GAINS
-  * Two runs at vi 0.8 and 1.0 V place the lock value, then two at that vi with
-  * vp 50 mV either side of vcm. The core is on from its operating point, so
-  * the frequency settles within 3 ns of the kick and is read from 10 to 20 ns.
-  let step = 4p * (2 - $mode)
-  foreach run 1 2 3 4
-    let vi_run = 0.6 + 0.2 * $run
-    let dvp_run = 0
-    if $run > 2
-      let vi_run = $vi_lock_value
-      let dvp_run = 0.1 * $run - 0.35
-    end
-    alterparam vi_osc = $&vi_run
-    alterparam dvp = $&dvp_run
-    reset
-    tran $&step 21n 0 $&step
-    let vd = v(a_p) - v(a_n)
-    let t_first = 0
-    let t_last = 0
-    meas tran t_first when vd=0 rise=1 td=10n
-    meas tran t_last when vd=0 rise=$span_value td=10n
-    if t_last <= t_first
-      echo "spur: no oscillation in run $run of mode $mode"
-      quit 1
-    end
-    let f_run = ($span_value - 1) / (t_last - t_first)
-    if $run = 1
-      set f_low_value = $&f_run
-    end
-    if $run = 2
-      let vi_lock = 0.8 + 0.2 * ($target_value - $f_low_value) / (f_run - $f_low_value)
-      if vi_lock > 1.3
-        let vi_lock = 1.3
-      end
-      if vi_lock < 0.5
-        let vi_lock = 0.5
-      end
-      set vi_lock_value = $&vi_lock
-    end
-    wrdata spur_osc_$mode$run vd
-    echo "$run $mode $&vi_run $&dvp_run" >> spur_osc.txt
-    destroy all
+  if $mode = 1
+    set vi_lock = $lock[1]
+    set trim_one = $lock[2]
+    set trim_zero = $lock[3]
+  else
+    set vi_lock = $lock[4]
+    set trim_one = $lock[5]
+    set trim_zero = $lock[6]
   end
-
-  * PFD AND PUMPS IN LOCK
-  * DIV is aligned 10 ps after REF at the PFD inputs after three cycles. Two
-  * blocks of two cycles and one secant step then find the offset at which
-  * cp_int delivers no net charge, as in the pump bench. The ripple is read
-  * over four cycles after the secant step has settled for eight cycles.
-  alterparam ref_on = 1
-  alterparam vco_on = 0
-  alterparam vi_start = $vi_lock_value
-  alterparam vi_osc = 0.9
-  alterparam dvp = 0
+  alterparam vi_start = $vi_lock
+  alterparam bit1 = $trim_one
+  alterparam bit0 = $trim_zero
   alterparam div_shift = 130p
   reset
+  let trim = 2 * $trim_one + $trim_zero
   let period = 1/150e6
   let ref_at = 1n
   let supply = @vdd[dc]
@@ -197,6 +116,8 @@ foreach mode 1 0
   let tstop = ref_at + 23.5 * period
   let shift = 130p
 
+  * ALIGN
+  * DIV is aligned 10 ps after REF at the PFD inputs after three cycles.
   let pause_at = ref_at + 3.25 * period
   stop when time = $&pause_at
   tran 2p $&tstop 0 10p
@@ -210,6 +131,11 @@ foreach mode 1 0
   end
   let shift = shift + 10p - (fb_edge - ref_edge)
 
+  * ZERO-CHARGE SEARCH
+  * Two blocks of two cycles and one secant step find the offset at which cp_int
+  * delivers no net charge, as in the pump bench. DIV last moves at the end of
+  * block 2 (cycle 10.25), and the ripple window of block 3 starts eight cycles
+  * later (cycle 18.25) and holds four cycles.
   let q_block = 0
   let q_first = 0
   let shift_first = 0
@@ -251,11 +177,14 @@ foreach mode 1 0
       quit 1
     end
   end
-  echo "$mode $vi_lock_value $&window_start $&window_stop" >> spur_lock.txt
+
+  * RIPPLE RECORD
+  echo "$mode $&trim $vi_lock $&window_start $&window_stop" >> spur_lock.txt
   delete all
   resume
   wrdata spur_lock_$mode v(ref) v(fb) i(vmeas) v(vp) v(vi)
   destroy all
 end
+rusage totalcputime
 .endc
 .end

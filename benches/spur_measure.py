@@ -1,19 +1,69 @@
 #!/usr/bin/env python3
 import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from lock_settle import read_table, rising_edges, run_context
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT / "model"))
+from lock_settle import read_table, rising_edges, run_context  # noqa: E402
+from loop import controller_trims  # noqa: E402
+from noise_budget import lock_point  # noqa: E402
+import params  # noqa: E402
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 FREF = 150e6
 PERIOD = 1 / FREF
+PARAMS = ROOT / "model" / "params_ss.txt"
 MODES = {1: "high", 0: "low"}
-COUNT_FROM = 10e-9  # s, oscillator settled after the kick
+DIVIDE = {"high": 32, "low": 16}
+VI_TOLERANCE = 2e-6             # V, the deck echoes vi to six decimals
+VI_DRIFT_MAX = 0.1e-3           # V over the ripple window
 
 
+# LOCK POINTS
+def lock_points(path):
+    """Code, vi, Kvp, local Kvi and cp_prop trim of each mode at its lock point.
+
+    The code is the one the band search settles on with vi at vcm, and vi is where that
+    code's fitted curve reaches N f_ref."""
+    values = params.read_params(path)
+    trims = controller_trims()
+    points = {}
+    for name, divide in DIVIDE.items():
+        try:
+            point = lock_point(values, name, divide)
+        except RuntimeError as error:
+            raise ValueError(f"{path}: {error}") from None
+        points[name] = dict(code=point.code, vi=point.vi, kvp=point.loop.kvp, kvi=point.kvi, trim=trims[name])
+    return points
+
+
+def deck_words(path):
+    """vi, trim1 and trim0 of the high and then the low mode, as the deck reads them."""
+    points = lock_points(path)
+    words = []
+    for name in ("high", "low"):
+        point = points[name]
+        words += [f"{point['vi']:.6f}", str(point["trim"] >> 1), str(point["trim"] & 1)]
+    return " ".join(words)
+
+
+def check_corner(path, corner):
+    """The fitted file must come from the corner that the bench runs at."""
+    generator, fitted, commit = params.fitted_run(path)
+    if fitted != corner:
+        raise ValueError(f"{path} was fitted at {fitted} ({generator}, commit {commit}), and this run is at {corner}")
+    return f"{generator} at {fitted} (commit {commit})"
+
+
+# TABLES AND WAVEFORMS
 def read_rows(path, header):
     """A table that the deck echoes: a fixed header line and numeric rows."""
     with open(path) as handle:
@@ -30,46 +80,40 @@ def read_rows(path, header):
     return table
 
 
-def frequency(time, volts, start=COUNT_FROM):
-    """Mean frequency from the rising zero crossings after start."""
-    crossings = rising_edges(time, volts, 0.0)
-    crossings = crossings[crossings >= start]
-    if len(crossings) < 10:
-        raise ValueError(f"only {len(crossings)} oscillator cycles after {start:.3g} s")
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+def window_fit(time, volts, start, stop, frequency_hz=FREF, points=4000, orders=20):
+    """Least-squares fit over a whole number of cycles of frequency_hz / 2: offset, slope
+    and the harmonics of frequency_hz / 2. Returns the slope (V/s) and the complex
+    amplitudes (peak) at frequency_hz and at half of it.
 
-
-def gains(runs):
-    """Kvi from the two runs at vp = vcm, Kvp from the two at the same vi with
-    vp either side of vcm. runs holds (vi, dvp, frequency) rows of one mode."""
-    runs = np.asarray(runs, dtype=float)
-    centred = runs[runs[:, 1] == 0]
-    if len(centred) != 2 or centred[0, 0] == centred[1, 0]:
-        raise ValueError("need two runs at vp = vcm and different vi")
-    kvi = (centred[1, 2] - centred[0, 2]) / (centred[1, 0] - centred[0, 0])
-    moved = runs[runs[:, 1] != 0]
-    if len(moved) != 2 or moved[0, 0] != moved[1, 0] or moved[0, 1] == moved[1, 1]:
-        raise ValueError("need two runs at one vi with vp on either side")
-    kvp = (moved[1, 2] - moved[0, 2]) / (moved[1, 1] - moved[0, 1])
-    return float(kvp), float(kvi), float(moved[:, 2].mean())
-
-
-def harmonic(time, volts, start, stop, frequency_hz=FREF, points=4000, orders=10):
-    """Complex amplitude (peak) of the component at frequency_hz over the window,
-    fitted together with a straight line and the next harmonics, so that a drift
-    does not leak into it."""
+    clk_ctl toggles on every other REF edge, so alternate cycles differ, and the half-rate
+    terms keep that alternation out of the slope and the fundamental. The slope in turn
+    absorbs a drift that would otherwise leak into both."""
     if start < time[0] or stop > time[-1] or stop <= start:
         raise ValueError(f"window {start:.4g} to {stop:.4g} s is not inside the run")
-    cycles = (stop - start) * frequency_hz
+    base = frequency_hz / 2
+    cycles = (stop - start) * base
     if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
-        raise ValueError(f"window holds {cycles:.4f} cycles, not a whole number")
+        raise ValueError(f"window holds {2 * cycles:.4f} cycles, not a whole even number")
     grid = start + (stop - start) * (np.arange(points) + 0.5) / points
     columns = [np.ones(points), grid - (start + stop) / 2]
     for order in range(1, orders + 1):
-        angle = 2 * np.pi * order * frequency_hz * grid
+        angle = 2 * np.pi * order * base * grid
         columns += [np.cos(angle), np.sin(angle)]
     fit = np.linalg.lstsq(np.column_stack(columns), np.interp(grid, time, volts), rcond=None)[0]
-    return complex(fit[2], -fit[3])
+    return float(fit[1]), complex(fit[4], -fit[5]), complex(fit[2], -fit[3])
+
+
+def harmonic(time, volts, start, stop, frequency_hz=FREF):
+    return window_fit(time, volts, start, stop, frequency_hz)[1]
+
+
+def half_harmonic(time, volts, start, stop, frequency_hz=FREF):
+    return window_fit(time, volts, start, stop, frequency_hz)[2]
+
+
+def drift(time, volts, start, stop):
+    """Change of the fitted straight line over the window (V)."""
+    return window_fit(time, volts, start, stop)[0] * (stop - start)
 
 
 def spur_dbc(kvp, kvi, vp1, vi1, fref=FREF):
@@ -81,7 +125,7 @@ def spur_dbc(kvp, kvi, vp1, vi1, fref=FREF):
 
 
 def lock_ripple(data, vdd, start, stop):
-    """Vp1 and Vi1, the cp_int charge per cycle and the mean DIV-minus-REF offset over the window."""
+    """Ripple at f_ref and f_ref / 2 on vp and vi, vi drift, the cp_int charge per cycle and the mean DIV-minus-REF offset over the window."""
     time, ref, fb, current, vp, vi = data.T
     ref_edges = rising_edges(time, ref, vdd / 2)
     fb_edges = rising_edges(time, fb, vdd / 2)
@@ -95,45 +139,89 @@ def lock_ripple(data, vdd, start, stop):
     span = (time > start) & (time < stop)
     window_time = np.concatenate([[start], time[span], [stop]])
     charge = trapezoid(np.interp(window_time, time, current), window_time) / cycles
-    return (harmonic(time, vp, start, stop), harmonic(time, vi, start, stop), float(charge), float(np.mean(offsets)))
+    vi_slope, vi1, vi_half = window_fit(time, vi, start, stop)
+    _, vp1, vp_half = window_fit(time, vp, start, stop)
+    return dict(vp1=vp1, vi1=vi1, vp_half=vp_half, vi_half=vi_half, vi_drift=vi_slope * (stop - start),
+                charge=float(charge), offset=float(np.mean(offsets)))
 
 
-def measure(folder, vdd):
-    """Gains, ripple and spur of each mode."""
-    osc = read_rows(os.path.join(folder, "spur_osc.txt"), ["run", "mode", "vi_v", "dvp_v"])
-    lock = read_rows(os.path.join(folder, "spur_lock.txt"), ["mode", "vi_v", "start_s", "stop_s"])
+def run_seconds(path):
+    """ngspice's elapsed time at the end of the deck (rusage totalcputime)."""
+    with open(path, errors="replace") as handle:
+        found = re.findall(r"^Total elapsed time \(seconds\) = *(\S+)", handle.read(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one elapsed time, found {len(found)}")
+    return float(found[0])
+
+
+# MEASUREMENT
+def measure(folder, vdd, params_path, corner):
+    """Lock point, ripple and spur of each mode, and the fitted run that gave the gains."""
+    source = check_corner(params_path, corner)
+    points = lock_points(params_path)
+    lock = read_rows(os.path.join(folder, "spur_lock.txt"), ["mode", "trim", "vi_v", "start_s", "stop_s"])
     results = {}
     for mode, name in MODES.items():
-        runs = []
-        for run, row_mode, vi, dvp in osc[osc[:, 1] == mode]:
-            path = os.path.join(folder, f"spur_osc_{mode}{int(run)}")
-            time, volts = read_table(path, ("time", "vd")).T
-            runs.append((vi, round(dvp, 6), frequency(time, volts)))
-        kvp, kvi, f_lock = gains(runs)
         rows = lock[lock[:, 0] == mode]
         if len(rows) != 1:
             raise ValueError(f"{name} mode has {len(rows)} lock windows, expected 1")
-        _, vi_lock, start, stop = rows[0]
+        _, trim, vi_start, start, stop = rows[0]
+        point = points[name]
+        if trim != point["trim"] or abs(vi_start - point["vi"]) > VI_TOLERANCE:
+            raise ValueError(f"{name} mode ran at trim {trim:g} and vi {vi_start:.6f} V, "
+                             f"not at trim {point['trim']} and vi {point['vi']:.6f} V of {params_path}")
         data = read_table(os.path.join(folder, f"spur_lock_{mode}"), ("time", "ref", "fb", "current", "vp", "vi"))
-        vp1, vi1, charge, offset = lock_ripple(data, vdd, start, stop)
-        results[name] = {
-            "kvp": kvp, "kvi": kvi, "f_lock": f_lock, "vi_lock": vi_lock, "vp1": vp1, "vi1": vi1,
-            "charge": charge, "offset": offset, "spur": spur_dbc(kvp, kvi, vp1, vi1)}
-    return results
+        ripple = lock_ripple(data, vdd, start, stop)
+        if abs(ripple["vi_drift"]) > VI_DRIFT_MAX:
+            raise ValueError(f"{name} mode: vi moves {ripple['vi_drift'] * 1e3:+.3f} mV over the ripple window, "
+                             f"more than {VI_DRIFT_MAX * 1e3:.2f} mV, so the loop is not in lock there")
+        results[name] = dict(point, **ripple, spur=spur_dbc(point["kvp"], point["kvi"], ripple["vp1"], ripple["vi1"]),
+                             half_spur=spur_dbc(point["kvp"], point["kvi"], ripple["vp_half"], ripple["vi_half"], FREF / 2))
+    return results, source
+
+
+def revision():
+    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return found.stdout.strip() if found.returncode == 0 and found.stdout.strip() else "no git revision"
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--lock"]:
+        try:
+            print(deck_words(argv[1] if len(argv) > 1 else PARAMS))
+        except (OSError, ValueError) as error:
+            print(f"spur: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     folder, vdd = run_context(argv)
-    for name, result in measure(folder, vdd).items():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SystemExit("no corner: SIGNOFF_CORNER is not set")
+    try:
+        results, source = measure(folder, vdd, PARAMS, corner)
+        seconds = run_seconds(os.path.join(folder, "run.log"))
+    except (OSError, ValueError) as error:
+        print(f"spur: {error}", file=sys.stderr)
+        return 1
+
+    print(f"run: benches/spur.sp at {corner} (commit {revision()}), gains from "
+          f"{PARAMS.relative_to(ROOT)} by {source}")
+    for name, result in results.items():
+        print(f"{name}_code = {result['code']}")
+        print(f"{name}_trim = {result['trim']}")
         print(f"{name}_kvp_mhz_per_v = {result['kvp'] / 1e6:.1f}")
         print(f"{name}_kvi_mhz_per_v = {result['kvi'] / 1e6:.1f}")
-        print(f"{name}_vi_lock_v = {result['vi_lock']:.3f}")
-        print(f"{name}_lock_frequency_ghz = {result['f_lock'] / 1e9:.4f}")
+        print(f"{name}_vi_lock_v = {result['vi']:.4f}")
         print(f"{name}_offset_ps = {result['offset'] * 1e12:.2f}")
         print(f"{name}_residual_charge_fc = {result['charge'] * 1e15:.3f}")
+        print(f"{name}_vi_drift_mv = {result['vi_drift'] * 1e3:.4f}")
         print(f"{name}_vp1_mv = {abs(result['vp1']) * 1e3:.3f}")
         print(f"{name}_vi1_mv = {abs(result['vi1']) * 1e3:.4f}")
         print(f"{name}_spur_dbc = {result['spur']:.1f}")
+        print(f"{name}_half_rate_spur_dbc = {result['half_spur']:.1f}")
+    print(f"run_s = {seconds:.1f}")
     return 0
 
 
