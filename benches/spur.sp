@@ -113,7 +113,7 @@ foreach mode 1 0
   let supply = @vdd[dc]
   let half = supply / 2
   let div_high = 0.5 * period - 60p
-  let tstop = ref_at + 23.5 * period
+  let tstop = ref_at + 35.5 * period
   let shift = 130p
 
   * ALIGN
@@ -132,18 +132,22 @@ foreach mode 1 0
   let shift = shift + 10p - (fb_edge - ref_edge)
 
   * ZERO-CHARGE SEARCH
-  * Two blocks of two cycles and one secant step find the offset at which cp_int
-  * delivers no net charge, as in the pump bench. DIV last moves at the end of
-  * block 2 (cycle 10.25), and the ripple window of block 3 starts eight cycles
-  * later (cycle 18.25) and holds four cycles.
+  * Blocks 1 and 2 (two cycles each, at cycles 6 and 9) give the slope of the
+  * cp_int charge against the offset, as in the pump bench, and block 3 (four
+  * cycles from cycle 19) takes their secant step. The zero-charge offset still
+  * moves by about 1 ps after that, as vp and vcm settle from the enable, so block 4
+  * steps once more at the same slope. DIV last moves at the end of block 3
+  * (cycle 22.25), and the ripple window of block 4 starts eight cycles later
+  * (cycle 30.25) and holds four cycles.
   let q_block = 0
   let q_first = 0
-  let shift_first = 0
+  let shift_first = shift
+  let slope = 0
   let first = 6
-  foreach block 1 2 3
+  let cycles = 2
+  foreach block 1 2 3 4
     if $block = 2
-      let shift_first = shift
-      let q_first = q_block
+      let q_first = q_block / cycles
       let shift = shift + 10p
       if q_first > 0
         let shift = shift - 20p
@@ -151,22 +155,23 @@ foreach mode 1 0
       let first = 9
     end
     if $block = 3
-      let shift = shift_first - q_first * (shift - shift_first) / (q_block - q_first)
-      if shift > shift_first + 200p
-        let shift = shift_first + 200p
-      end
-      if shift < shift_first - 200p
-        let shift = shift_first - 200p
-      end
+      let slope = (q_block / cycles - q_first) / (shift - shift_first)
+      let shift = shift - q_block / cycles / slope
       let first = 19
+      let cycles = 4
+    end
+    if $block = 4
+      let shift = shift - q_block / cycles / slope
+      let first = 31
+    end
+    if abs(shift - shift_first) > 200p
+      echo "spur: the zero-charge search of mode $mode left the 200 ps around its first block"
+      quit 1
     end
     let div_at = ref_at + shift
     alter @vdiv[pulse] = [ $&supply 0 $&div_at 60p 60p $&div_high $&period ]
     let window_start = ref_at + (first - 0.75) * period
-    let window_stop = ref_at + (first + 2 - 0.75) * period
-    if $block = 3
-      let window_stop = ref_at + (first + 4 - 0.75) * period
-    end
+    let window_stop = ref_at + (first + cycles - 0.75) * period
     delete all
     stop when time = $&window_stop
     resume

@@ -24,7 +24,9 @@ PARAMS = ROOT / "model" / "params_ss.txt"
 MODES = {1: "high", 0: "low"}
 DIVIDE = {"high": 32, "low": 16}
 VI_TOLERANCE = 2e-6             # V, the deck echoes vi to six decimals
-VI_DRIFT_MAX = 0.1e-3           # V over the ripple window
+# vi may move at most 0.03 mV over the four-cycle ripple window, which is 0.18 fC a
+# cycle into C_I, or about 0.9 ps from the zero-charge offset at the cp_int slope near lock.
+VI_DRIFT_MAX = 0.03e-3
 
 
 # LOCK POINTS

@@ -139,7 +139,7 @@ RIPPLE = {"high": ((1e-3, 0.4), (0.1e-3, -1.0)), "low": ((2e-3, -0.3), (0.2e-3, 
 ELAPSED = "Total elapsed time (seconds) = 71.25 \n"
 
 
-def write_folder(folder, drift_v_per_s=1e3, lock_vi=None, trims=None):
+def write_folder(folder, drift_v_per_s=0.5e3, lock_vi=None, trims=None):
     """The deck's outputs for both modes at the lock points of write_params, with known ripple."""
     lock_vi = lock_vi or LOCK_VI
     trims = trims or TRIM
@@ -177,7 +177,7 @@ def test_known_spur_in_each_mode(tmp_path):
     for name in ("high", "low"):
         assert results[name]["spur"] == pytest.approx(expected_spur(name), abs=0.05)
         assert abs(results[name]["vp1"]) == pytest.approx(RIPPLE[name][0][0], rel=0.01)
-        assert results[name]["vi_drift"] == pytest.approx(1e3 * 4 * PERIOD, rel=0.02)
+        assert results[name]["vi_drift"] == pytest.approx(0.5e3 * 4 * PERIOD, rel=0.02)
         assert results[name]["code"] == LOCK_CODE[name]
     assert results["high"]["offset"] == pytest.approx(12e-12, abs=1e-12)
     # 207.2 and 141.8 kHz of peak deviation. Doubling the vi path alone moves them by +0.45 and -0.88 dB.
@@ -253,7 +253,7 @@ def test_a_deck_off_the_lock_point_or_trim_fails(tmp_path):
 
 def test_vi_still_moving_fails(tmp_path):
     write_params(tmp_path / "params.txt")
-    for slope in (5e3, -5e3):
+    for slope in (1.5e3, -1.5e3):
         write_folder(tmp_path, drift_v_per_s=slope)
         with pytest.raises(ValueError, match="not in lock"):
             sm.measure(str(tmp_path), 1.71, tmp_path / "params.txt", CORNER)
