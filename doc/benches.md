@@ -14,6 +14,7 @@ signoff gives every bench run one core and starts the runs in the order of the r
 | tank | linear tank with the coupling pair in both states, codes 0 and 7, coil Q 10 and 12 | tank_mode_ratio, tank_wanted_gain, tank_unwanted_gain | 3 |
 | cp_pulse | pumps and filter, one pulse each way, and both pumps disabled (doc/pumps.md) | pumps_off_vp, pumps_off_vi | 3 |
 | pump | PFD, both pumps, filter and phase window with vi held at 0.5, 0.9 and 1.3 V, searching the offset of zero cp_int charge, 16 mismatch samples (doc/pumps.md) | static_phase_error | 3 |
+| spur | PFD, both pumps, filter and phase window with vp and vi free, in each mode at the lock point of the model fitted at ss_125c_1v71 and the controller's trim, ripple on vp and vi over four cycles with the fitted gains (Charge pumps, loop filter and bias, section "Reference spur (spur bench)") | high_ref_spur, low_ref_spur | ss_125c_1v71 only |
 | logic | the controller RTL in the real-number model on model/params_tt.txt, 18 cases, and the Icarus reset test (doc/model.md) | logic_bench, logic_cases, logic_reset | one, no corners |
 | model | every leaf cell: a tuning ramp a mode, Kvp, start-up, divider, pumps at each controller trim, filter, PFD and a charge transfer run a trim; the fitted file, the loop at every serving code, cold starts in Icarus and at tt the noise budget (doc/model.md) | band, overlap, bandwidth, margin, cold start and jitter rows, divider_range, high31_cold_start, charge_slope_ratio | 3 |
 
@@ -50,6 +51,7 @@ CPU minutes on one core for one corner. The development runs are `signoff sim si
 | pump, a sample | tt_27c_1v80 | 0.37 mean, 0.45 largest (commit 38223cc) | | | | 1 |
 | pump, a sample | ss_125c_1v71 | 0.38 mean, 0.44 largest (commit 38223cc) | | | | 1 |
 | pump, a sample | ff_m40c_1v89 | 0.41 mean, 0.45 largest (commit 38223cc) | | | | 1 |
+| spur | ss_125c_1v71 | 1.06 (commit 89dcdc8) | | | 3 | 2.5 |
 | model | tt_27c_1v80 | 12.8 (commit 8f56373) | | | 12 | 18 |
 | model | ss_125c_1v71 | 7.9 (commit 8f56373) | | | 6 | 18 |
 | model | ff_m40c_1v89 | 8.3 (commit 4c6b013) | | | 6 | 18 |
@@ -66,6 +68,6 @@ The pump bench runs 16 samples at each corner, each as its own run under the cap
 
 The model bench is in signoff/ with a cap of 28 minutes, about twice its slowest run below. In `make model-fit` at commit af5a0c2, with the three corners side by side and up to four other simulations on the machine, it took 10.7 CPU-minutes at tt_27c_1v80 (of which 4.2 for the noise budget), 6.2 at ss_125c_1v71 and 6.8 at ff_m40c_1v89. The budgets are 12, 6 and 6, so ss and ff run over theirs by up to 0.8 minutes. The tuning ramps take about half of each run and the PFD bisection a sixth (doc/model_fit.md gives every stage). The charge transfer runs, one at each controller trim, add 62 to 70 CPU-seconds a corner (31 to 36 s a run), and the pump sweeps at the second trim a few seconds. With them the bench took 12.8 CPU-minutes at tt (4.6 of them the noise budget, commit 8f56373), 7.9 at ss (8f56373) and 8.3 at ff (4c6b013), with three to six other simulations on the machine, so ss and ff now run about 2 minutes over their budgets. With the vcm gate filter in the bias cell, the run at tt of commit 569cc87 took 15.0 CPU-minutes (5.4 of them the noise budget) with five to seven other simulations on the machine. The model fault now reruns the bench once, at tt_27c_1v80, so it takes at most 28 minutes under the caps. The spur bench stays in benches/blocks.toml, and its CPU was measured on the earlier oscillator.
 
-The settle bench is in signoff/ with a cap of 12 minutes, about twice its slowest run. Its development runs (commit aeb9222) ran two at a time with the load average at 5 to 7 on the 8 cores. The fit takes 128 to 181 s of each, the transfer runs 42 to 46 s, the two settling runs 120 to 136 s, the pump sweeps 5 to 8 s and Icarus under 1 s (doc/model.md, section "Results"). Its run at tt of commit 569cc87 took 343 CPU-seconds (fit 134, transfer 50, settling runs 151). With the settle bench and the model cap of 28 minutes the caps allow at most 68 minutes for the rows and 28 for the faults (ci_budget.py, bound 96 minutes).
+The settle bench is in signoff/ with a cap of 12 minutes, about twice its slowest run. Its development runs (commit aeb9222) ran two at a time with the load average at 5 to 7 on the 8 cores. The fit takes 128 to 181 s of each, the transfer runs 42 to 46 s, the two settling runs 120 to 136 s, the pump sweeps 5 to 8 s and Icarus under 1 s (doc/model.md, section "Results"). Its run at tt of commit 569cc87 took 343 CPU-seconds (fit 134, transfer 50, settling runs 151). With the settle bench and the model cap of 28 minutes the caps allow at most 68 minutes for the rows and 28 for the faults (ci_budget.py, bound 96 minutes). The spur bench's cap of 2.5 minutes leaves that bound at 96 minutes.
 
 Of the block benches, fe_widths took 30 CPU-seconds and pump_width 18 at tt_27c_1v80 (commit b6cc54b).

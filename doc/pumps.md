@@ -172,7 +172,7 @@ At ff and 125 C the lvt switches leak enough, with the output held for a static 
 | cp_current | 3 to 4 s |
 | cp_pulse | 93 to 100 s |
 | pump | 22 to 25 s a mismatch sample on average, up to 27 s where a vi point needs four or five blocks |
-| spur | 7.4 min (ss_125c_1v71 only) |
+| spur | 62 s (ss_125c_1v71 only) |
 
 ### Device count
 
@@ -259,34 +259,46 @@ Against commit bd08104 the figures agree within 0.5 ps at tt and ff, except ff s
 
 ## Reference spur (spur bench)
 
-benches/spur.sp holds two benches in one netlist, and each is held still while the other runs. The first is spice/vco.spice with cml_out into 150 fF per side, the divider with a tspc_div2 on fb, and its own bias cell. The second is the PFD and pump path of the pump bench, with vp and vi free and a 0 V source in series with the cp_int output to carry its current. The deck runs the high mode (N = 32) and then the low mode (N = 16), both at code 0.
+benches/spur.sp is the PFD and pump path of the pump bench with vp and vi free on the loop filter and a 0 V source in series with the cp_int output to carry its current. No oscillator runs in it. The oscillator gains come from the model that the model bench fits at ss_125c_1v71, which `make model-fit` copies to model/params_ss.txt. The deck runs the high mode (N = 32) and then the low mode (N = 16), each from its own operating point.
 
-- Oscillator gains. The core is on from its operating point, and a 20 ps current kick in the selected mode's pattern starts it. The frequency settles within 3 ns and is read from 10 to 20 ns. Runs at vi = 0.8 and 1.0 V with vp at vcm give Kvi and, by interpolation, the vi at which the carrier is N times 150 MHz (held within 0.5 to 1.3 V). Two runs at that vi with vp 50 mV either side of vcm give Kvp.
-- Lock. vi starts at that lock value and vp at vcm. DIV is aligned and moved as in the first three blocks of the pump bench until cp_int delivers almost no net charge, and the ripple is read over four whole cycles after eight cycles of settling.
-- benches/spur_measure.py reads the frequencies from the zero crossings of v(a_p) - v(a_n), and Vp1 and Vi1 as complex 150 MHz amplitudes fitted together with a straight line and the next harmonics, so that a drift of vi does not leak into them. The spur is 20 log10(|Kvp Vp1 + Kvi Vi1| / (2 f_ref)) with each mode's own gains.
+- Lock point. The code is the one that the band search settles on, the code whose fitted curve at vi = vcm lies nearest N times 150 MHz. vi starts where that code's curve reaches N times 150 MHz. Kvp is the mode's fitted value, and Kvi is the slope of the curve's segment at that vi. benches/spur_measure.py computes them with the noise budget's lock point, and the deck reads vi from it when it starts.
+- Trim. cp_prop runs at the controller's trim of the mode (TRIM_HIGH, 2'b01, and TRIM_LOW, 2'b10), read from the RTL.
+- Lock. DIV is aligned 10 ps after REF at the PFD inputs after three cycles. Blocks 1 and 2 (two cycles each, at cycles 6 and 9) give the slope of the cp_int charge against the offset, block 3 (four cycles from cycle 19) takes their secant step, and block 4 steps once more at the same slope, because the zero-charge offset still moves by about 1 ps while vp and vcm settle from the enable. DIV last moves at cycle 22.25, and the ripple window is block 4 itself, eight cycles later (cycles 30.25 to 34.25).
+- Ripple. vp and vi are fitted over the window with an offset, a slope and the harmonics of 75 MHz. The half-rate terms keep the alternation of clk_ctl out of the 150 MHz amplitudes Vp1 and Vi1, and the slope keeps the drift out. The spur is 20 log10(|Kvp Vp1 + Kvi Vi1| / (2 f_ref)).
 
-The gains come from runs that start at each vp and vi, so they include the slow settling of the AC-coupled varactor gates. At 150 MHz the gate follows vp only through its coupling capacitor, which should give a gain about a fifth lower. We did not measure the gain at 150 MHz, so the spur figures lean high by up to about 2 dB.
+The post script refuses a parameter file whose first line names another corner than the run's, and fails on a missing or garbled file, a missing value or a missing waveform. It also fails if the deck ran at another vi or trim than the file and the RTL give, or if vi moves by more than 0.03 mV over the window. That bound is 0.18 fC a cycle into C_I, about 0.9 ps from the zero-charge offset at the cp_int slope near lock.
 
-| Figure (spur, ss_125c_1v71) | High mode, code 0 | Low mode, code 0 |
+| Figure (spur, ss_125c_1v71) | High mode | Low mode |
 |---|---|---|
-| Kvp (MHz/V) | 212.8 | 68.1 |
-| Kvi, vi 0.8 to 1.0 V (MHz/V) | 373.8 | 120.2 |
-| vi at lock (V) | 0.802 | 1.300, held at the limit |
-| carrier at that vi (GHz) | 4.7999 | 2.3902 |
-| offset at the PFD inputs (ps) | 22.43 | 12.13 |
-| cp_int charge left over the ripple window (fC a cycle) | -0.069 | 0.215 |
-| Vp1 (mV) | 0.438 | 2.333 |
-| Vi1 (mV) | 0.0029 | 0.0058 |
-| reference spur (dBc) | -70.1 | -65.5 |
+| code | 0 | 0 |
+| cp_prop trim | 2'b01 | 2'b10 |
+| Kvp (MHz/V) | 212.5 | 71.3 |
+| Kvi, local (MHz/V) | 365.0 | 130.1 |
+| vi at lock (V) | 0.8503 | 0.8971 |
+| offset at the PFD inputs (ps) | 6.20 | 5.68 |
+| cp_int charge left over the window (fC a cycle) | 0.010 | 0.062 |
+| vi drift over the window (mV) | 0.0015 | 0.0105 |
+| Vp1 (mV) | 0.552 | 0.102 |
+| Vi1 (mV) | 0.0003 | 0.0009 |
+| reference spur (dBc) | -68.2 | -92.4 |
+| spur at 75 MHz offset (dBc, no row) | -60.3 | -66.4 |
 
-Run: `signoff sim signoff/spectrumpair.toml spur --corner ss_125c_1v71`, schematic, no mismatch, 7.4 minutes of CPU. The ripple window starts eight cycles after the last DIV step, and the cp_int charge left in it is worth about 0.3 ps of offset in the high mode and 0.9 ps in the low mode, at the charge slope of the pump bench.
+| Run | Commit | Corner | CPU |
+|---|---|---|---|
+| `signoff sim signoff/spectrumpair.toml spur --corner ss_125c_1v71` | 89dcdc8 | ss_125c_1v71 | 1.06 min (ngspice 61.3 s) |
+| `signoff sim signoff/spectrumpair.toml model --corner ss_125c_1v71 --out build/model/ss_125c_1v71`, which wrote model/params_ss.txt | d9bfc9f | ss_125c_1v71 | 7.0 min |
 
-Vp1 is set by the net charge of cp_prop at the offset that cp_int chooses, because the two pumps balance at different offsets. At vi = 1.3 V cp_int balances about 10 ps earlier than at 0.8 V, and Vp1 is about five times larger there.
+Both runs are on the schematic with no mismatch. Only the ss leg of `make model-fit` was run, so model/params_tt.txt and the plots were not refitted. Both rows are met, by 28 dB in the high mode.
 
-In the low mode at ss_125c_1v71, code 0 reaches only 2.390 GHz at vi = 1.3 V, so the low-mode gains and the lock run use vi = 1.3 V, 10 MHz short of 2.40 GHz. This run does not judge the band rows, but the low band does not reach 2.40 GHz here.
+Vp1 sets the spur, and the vi path adds under 2% of the deviation in either mode. Vp1 comes from the net charge of cp_prop at the offset where cp_int balances, because the two pumps balance at different offsets. It is therefore sensitive to how close the search gets. The three-block search of commit 565550e (same bench and corner, 0.77 CPU-minutes) stopped 1.2 to 1.3 ps short, with 0.26 and 0.33 fC a cycle left, and gave Vp1 of 0.649 and 0.054 mV (-66.7 and -96.6 dBc). At the 0.05 and 0.31 ps that the present search leaves, the high-mode figure holds within about 0.1 dB and the low-mode one within a few dB. In the low mode cp_prop nearly balances at the cp_int zero, which is why its figure is so low.
+
+Kvp is the settled gain of the model bench's vp steps. At 150 MHz the varactor gates follow vp only through their coupling capacitors, which the earlier work on this bench put at about a fifth less gain. We did not measure the gain at 150 MHz, so the figures lean high by up to about 2 dB.
+
+The front-end repair planned for step 4a, a reset delay in the PFD, is not in the schematic. It was backed out after three recorded attempts, because the pump mismatch then took the static phase error past 40 ps (failure note "frontend: PFD and pumps deliver three times their current near lock"). The spur is therefore measured on the present front end, and there is no figure for the repaired one. The bench must be rerun when the reset delay goes in, because a longer overlap changes the pulses that both pumps deliver in lock.
 
 ## Open points
 
+- The tspc_div2 that makes clk_ctl toggles on every other REF edge, so alternate reference cycles differ by about 1.7 fC of cp_int charge in lock (+0.84 and -0.82 fC, spur bench, ss_125c_1v71, high mode). That puts 0.64 mV (high) and 0.97 mV (low) of 75 MHz ripple on vp, more than Vp1, and sidebands 75 MHz from the carrier at -60.3 and -66.4 dBc. They stand above the reference spur, but no row covers them.
 - The beta multiplier current is flat over the three signoff corners only because process and temperature cancel there. At the crossings it runs from 14.7 uA (ff, -40 C, 1.89 V, R and C high) to 43.4 uA (ss, 125 C, 1.71 V, R and C low). cp_prop no longer follows it, but Ii does (35 to 102 uA), and with it the integral zero. Relative to tt, Ii / (Ip R C_I) runs from 0.59 (ss_m40c_1v71) to 2.10 (ss_125c_1v71_rclow) over the corners and crossings, though only 1.00 to 1.05 at the signoff corners. A cp_int reference of the cp_prop kind would make it follow 1/RC instead, about 0.75 to 1.35 everywhere. It was not built.
 - vcm has a source resistance of about 3 kohm. When the preset closes onto a discharged C_I, vi settles with a time constant of about 120 ns at ss_125c_1v71, so by that time constant a preset from 0 V leaves about 15 mV after the 0.5 us PRESET state.
 - With en low the replica loop and both followers stay biased (167 uA for both pumps with their ibias, against 579 uA running). The cells draw no current only when the bias cell is off.
