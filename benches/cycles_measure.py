@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from div_range_count import input_phase
-from lock_settle import (RUN_COLUMNS, VI_TOLERANCE, loop_run, phase_errors, read_table, rising_edges,
-                         run_context)
+from lock_settle import (RUN_COLUMNS, VI_TOLERANCE, check_settings, loop_run, phase_errors, read_table,
+                         rising_edges, run_context, run_readings, search_path)
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -107,7 +107,13 @@ def main(argv=None):
         result = measure(read_run(os.path.join(folder, f"cycles_run_m{mode}.txt")),
                          read_run(os.path.join(folder, f"cycles_twin_m{mode}.txt")), divide, start["close_s"], vdd,
                          twin_start["vi_measured_v"])
-        print(f"{name}_band_code = {int(start['code'])}")
+        search = [row for row in run_readings(folder, f"cycles_cal_m{mode}") if int(row["stage"]) == 0]
+        code, trim = check_settings(start, search, mode, divide * 150e6)
+        if int(twin_start["code"]) != code or int(twin_start["trim"]) != trim:
+            raise ValueError(f"the {name}-mode twin runs code {int(twin_start['code'])} at trim {int(twin_start['trim'])}")
+        print(f"{name}_band_code = {code}")
+        print(f"{name}_search_path = {search_path(search)}")
+        print(f"{name}_cp_prop_trim = {trim}")
         print(f"{name}_vi_lock_v = {start['vi_lock_v']:.4f}")
         print(f"{name}_vi_start_v = {start['vi_measured_v']:.4f}")
         print(f"{name}_start_frequency_error_mhz = {(start['f_start_hz'] - divide * 150e6) / 1e6:.2f}")

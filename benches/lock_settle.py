@@ -5,6 +5,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+from loop import controller_trims  # noqa: E402
+
 PERIOD = 1 / 150e6
 RUN_COLUMNS = ("time", "ref", "fb", "vi", "vp", "tank", "lo", "supply")
 
@@ -128,7 +131,7 @@ def read_records(path, names):
     return records
 
 
-RUNS_COLUMNS = ("name", "mode", "code", "vi_lock_v", "vi_set_v", "vi_measured_v", "f_start_hz", "f_start_tank_hz",
+RUNS_COLUMNS = ("name", "mode", "code", "trim", "vi_lock_v", "vi_set_v", "vi_measured_v", "f_start_hz", "f_start_tank_hz",
                 "ref_buffer_s", "div_next_s", "ref_start_s", "close_s")
 READINGS_COLUMNS = ("name", "mode", "stage", "end_s", "code", "vi_set_v", "vi_v", "f_fb_hz", "f_tank_hz")
 VI_TOLERANCE = 5e-3
@@ -164,6 +167,86 @@ def readings(rows, code, spacing=10e-3):
     return kept
 
 
+def search_code(rows, target):
+    """Band code that the controller's search gives on the bench's own search readings.
+
+    rows are the stage-0 readings in order. Each is counted as the controller counts a
+    128-cycle window (nearest whole count of 128 f / target). The path must be the rule's:
+    code 4, then 2 or 6, then one step, then the nearer of the third step's code and its
+    neighbour, a tie keeping the third step's code.
+    """
+    expected, best = 4, None
+    for step, row in enumerate(rows):
+        code = int(row["code"])
+        if code != expected:
+            raise ValueError(f"search reading {step + 1} is on code {code}, the rule gives {expected}")
+        count = int(np.floor(128 * row["f_fb_hz"] / target + 0.5))
+        fast, distance = count > 128, abs(count - 128)
+        if step == 0:
+            expected = 6 if fast else 2
+        elif step == 1:
+            expected = code + 1 if fast else code - 1
+        elif step == 2:
+            best = (code, distance)
+            expected = (code + 1 if code != 7 else code) if fast else code - 1
+        else:
+            if len(rows) != 4:
+                raise ValueError(f"{len(rows)} search readings, the rule takes 4")
+            return best[0] if distance >= best[1] else code
+    raise ValueError(f"{len(rows)} search readings, the rule takes 4")
+
+
+def search_path(rows):
+    """The codes that the search read, as one decimal number (4, 2, 1, 0 gives 4210)."""
+    return int("".join(str(int(row["code"])) for row in rows))
+
+
+def check_settings(run, rows, mode, target):
+    """The run's code must be the search rule's, and its cp_prop trim the controller's for the mode."""
+    code = search_code(rows, target)
+    if int(run["code"]) != code:
+        raise ValueError(f"{run['name']} ran code {int(run['code'])}, the search rule gives {code}")
+    trim = controller_trims()["high" if mode == 1 else "low"]
+    if int(run["trim"]) != trim:
+        raise ValueError(f"{run['name']} ran cp_prop at trim {int(run['trim'])}, the controller sets {trim}")
+    return code, trim
+
+
+def two_cycle_blocks(time, vi, vp, fb_edges, start, divide, period=PERIOD):
+    """Mean vi and vp over successive two-cycle blocks from start, with the carrier from the fb edges."""
+    rows = []
+    begin = start
+    while begin + 2 * period <= time[-1]:
+        inside = (time >= begin) & (time < begin + 2 * period)
+        edges = fb_edges[(fb_edges >= begin) & (fb_edges < begin + 3 * period)]
+        if len(edges) >= 3 and np.any(inside):
+            rows.append((begin + period, vi[inside].mean(), vp[inside].mean(), 2 * divide / (edges[2] - edges[0])))
+        begin += 2 * period
+    return np.array(rows).reshape(-1, 4)
+
+
+def tail_lock_point(blocks, vcm, vi_calibrated, kvi, target):
+    """Lock value of vi from the pumped tail, without the calibration's pumps-off assumption.
+
+    In lock cp_prop's net charge holds vp at vcm + dvp. Near lock vp - vcm - dvp follows the
+    integral path's rate, tau_z dvi/dt, so dvp is the intercept of vp - vcm on dvi/dt. The
+    carrier is f_cal(vi) + Kvp (vp - vcm), which gives Kvp on the same blocks. The lock value
+    is then vi_cal - Kvp dvp / Kvi.
+    """
+    times, vi, vp, carrier = np.asarray(blocks, float).T
+    if len(times) < 8 or not np.all(np.isfinite(blocks)):
+        raise ValueError(f"need at least eight finite tail blocks, got {len(times)}")
+    rate = np.gradient(vi, times)
+    if np.ptp(rate) <= 0 or np.ptp(vp) <= 0:
+        raise ValueError("vi's rate or vp does not move over the tail, so the lock point is not defined")
+    (dvp, tau_z), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(rate), rate]), vp - vcm, rcond=None)
+    residual = carrier - target - kvi * (vi - vi_calibrated)
+    (_, kvp), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(vp), vp - vcm]), residual, rcond=None)
+    if not (kvp > 0 and tau_z > 0):
+        raise ValueError(f"tail gives Kvp {kvp / 1e6:.1f} MHz/V and tau_z {tau_z * 1e9:.1f} ns, both must be positive")
+    return float(vi_calibrated - kvp * dvp / kvi), float(dvp), float(kvp), float(tau_z)
+
+
 def in_window_tail(errors, window=WINDOW):
     """Compared cycles at the end of the record whose |DIV - REF| stays inside the lock window."""
     inside = np.abs(np.asarray(errors, float)) < window
@@ -177,12 +260,23 @@ def main(argv=None):
     target = 32 * 150e6
     start = loop_run(folder, "lock_run")
     calibration = run_readings(folder, "lock_run")
+    search = [row for row in calibration if int(row["stage"]) == 0]
+    code, trim = check_settings(start, search, 1, target)
     data = read_table(os.path.join(folder, "lock_run.txt"), RUN_COLUMNS)
-    time, ref, div, vi = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    time, ref, div, vi, vp = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
 
-    # LOCK VALUE FROM EVERY READING ON THE CODE
-    vi_lock, slope, outside = lock_value(readings(calibration, start["code"]), target)
+    # CALIBRATED LOCK VALUE FROM EVERY READING ON THE CODE
+    vi_calibrated, slope, outside = lock_value(readings(calibration, start["code"]), target)
     vi_start = start["vi_measured_v"]
+
+    # LOCK VALUE FROM THE PUMPED TAIL
+    # vp sits at vcm through R while the pumps are off, so the cycles before CLOSE give vcm.
+    before = (time < start["close_s"]) & (time >= start["close_s"] - 5 * PERIOD)
+    vcm = float(vp[before].mean())
+    div_edges = rising_edges(time, div, vdd / 2)
+    tail_from = start["close_s"] + (time[-1] - start["close_s"]) / 2
+    blocks = two_cycle_blocks(time, vi, vp, div_edges, tail_from, 32)
+    vi_lock, vp_shift, kvp, tau_z = tail_lock_point(blocks, vcm, vi_calibrated, slope, target)
 
     # PHASE ERROR AND VI
     ref_times, errors = phase_errors(rising_edges(time, ref, vdd / 2), rising_edges(time, div, vdd / 2), PERIOD)
@@ -199,7 +293,6 @@ def main(argv=None):
     tau, final, rms = tail_fit(ref_times[tail], errors[tail])
 
     # CALIBRATION BESIDE THE FIRST REFERENCE CYCLES
-    div_edges = rising_edges(time, div, vdd / 2)
     print("calibration readings: stage, code, vi (V), fb (GHz), tank (GHz)")
     for row in calibration:
         print(f"  {int(row['stage'])} {int(row['code'])} {row['vi_v']:.4f} {row['f_fb_hz'] / 1e9:.5f} {row['f_tank_hz'] / 1e9:.5f}")
@@ -212,8 +305,15 @@ def main(argv=None):
     print(f"the lock run {'had' if tail_cycles >= LOCK_CYCLES else 'had not'} settled: "
           f"{tail_cycles} compared cycles inside 100 ps at the end")
 
-    print(f"band_code = {int(start['code'])}")
-    print(f"vi_lock_calibrated_v = {start['vi_lock_v']:.4f}")
+    print(f"band_code = {code}")
+    print(f"search_path = {search_path(search)}")
+    print(f"cp_prop_trim = {trim}")
+    print(f"vi_lock_deck_v = {start['vi_lock_v']:.4f}")
+    print(f"vi_lock_calibrated_v = {vi_calibrated:.4f}")
+    print(f"vcm_v = {vcm:.4f}")
+    print(f"lock_vp_shift_mv = {vp_shift * 1e3:.2f}")
+    print(f"kvp_tail_mhz_per_v = {kvp / 1e6:.1f}")
+    print(f"tau_z_ns = {tau_z * 1e9:.1f}")
     print(f"vi_lock_v = {vi_lock:.4f}")
     print(f"vi_lock_extrapolated = {int(outside)}")
     print(f"kvi_mhz_per_v = {slope / 1e6:.1f}")

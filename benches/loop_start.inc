@@ -9,9 +9,10 @@
 * which travels with the passive corner. The values are the lock points of the
 * model bench, except the low mode at tt and ff, which the resized secondary
 * moved up by two and three codes (2.48 GHz on code 0 at tt and 2.50 GHz on
-* code 3 at ff, vi 0.88 and 0.93 V). The calibration moves
-* the code where they miss. A run that reuses a calibration starts here too and
-* moves to its code and vi at 0.1 ns.
+* code 3 at ff, vi 0.88 and 0.93 V). The operating point is solved there,
+* where it is known to converge. A calibration then moves to code 4 with vi at
+* vcm at 0.1 ns and runs the controller's band search, and a run that reuses a
+* calibration moves to its code and vi at 0.1 ns.
 .param slow={coil_q < 10.5} fast={coil_q > 11.5}
 .param code={high ? (slow ? 1 : (fast ? 4 : 2)) : (slow ? 0 : (fast ? 6 : 2))}
 .param vi_start={high ? (slow ? 1.06 : (fast ? 0.86 : 0.94)) : (slow ? 0.91 : (fast ? 0.88 : 0.84))}
@@ -24,7 +25,8 @@ vref ref_src 0 pulse(0 {vdd} 0 200p 200p {0.5/fref-200p} {1/fref})
 rref ref_src ref_in 50
 cpad ref_in 0 200f
 
-* CONTROL LEVELS: high or low mode, N = 32 with ext low, N = 16 with ext high, Ip trim 2'b10 (243 uA)
+* CONTROL LEVELS: high or low mode, N = 32 with ext low, N = 16 with ext high
+* cp_prop runs at the controller's trim of the mode: 2'b01 high, 2'b10 low.
 * The code, the pump enable and the vi start gate are 4-point PWL sources, so
 * that the run can move them with alter while it is stopped.
 vband0 band0 0 pwl(0 {vdd*bit0} 1n {vdd*bit0} 2n {vdd*bit0} 1 {vdd*bit0})
@@ -35,7 +37,8 @@ vpreset preset 0 0
 vmode mode 0 {vdd*high}
 vext ext 0 {vdd*(1-high)}
 vprog prog 0 0
-vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 {vdd*high}
+vtrim1 trim1 0 {vdd*(1-high)}
 vrst rst_n 0 {vdd}
 
 * ENABLES: bias and oscillator on from the operating point, as at the end of START
@@ -43,7 +46,7 @@ ven en 0 {vdd}
 ven_vco en_vco 0 {vdd}
 
 xsynth ref_in lo_p lo_n clk_ctl clk_cnt out_of_window
-+ band0 band1 band2 mode prog prog prog prog prog ext prog trim1
++ band0 band1 band2 mode prog prog prog prog prog ext trim0 trim1
 + en en_vco en_pump preset rst_n vdd 0 synth
 
 * MIXER LOAD AND CONTROLLER INPUTS
@@ -77,7 +80,7 @@ ikick_bn 0 xsynth.b_n pwl(0 0 {kick_at} 0 {kick_at+10p} {0.5m*(2*high-1)} {kick_
 * SAVED NODES
 .save v(xsynth.a_p) v(xsynth.a_n) v(xsynth.vi) v(xsynth.vp) v(xsynth.ref) v(xsynth.fb)
 .save v(lo_p) v(lo_n) v(vdd) i(vdd) v(band0) v(band1) v(band2) v(start_level)
-.save v(xsynth.xvco.xcore.bias_f) v(xsynth.ib_vco)
+.save v(xsynth.xvco.xcore.bias_f) v(xsynth.ib_vco) v(xsynth.vcm) v(trim0) v(trim1)
 
 .control
 set num_threads=1
@@ -106,7 +109,7 @@ set cal_vi = 0
 set cal_mode = -1
 set vi_shifts = ( 3e-3 -3e-3 6e-3 )
 echo "name mode stage end_s code vi_set_v vi_v f_fb_hz f_tank_hz" > loop_readings.txt
-echo "name mode code vi_lock_v vi_set_v vi_measured_v f_start_hz f_start_tank_hz ref_buffer_s div_next_s ref_start_s close_s" > loop_runs.txt
+echo "name mode code trim vi_lock_v vi_set_v vi_measured_v f_start_hz f_start_tank_hz ref_buffer_s div_next_s ref_start_s close_s" > loop_runs.txt
 set run = 0
 repeat $#run_names
   let next = $run + 1
@@ -185,6 +188,8 @@ repeat $#run_names
   end
 
   let half = level / 2
+  let vcm_level = v(xsynth.vcm)[0]
+  let trim = 2 * floor(v(trim1)[0] / level + 0.5) + floor(v(trim0)[0] / level + 0.5)
   let stage = -3
   let first_stop = 1n + $first_settle + $window
   if $kind_value eq 2
@@ -198,7 +203,11 @@ repeat $#run_names
   let offset = $offset_value
   let late = $late_value
   let after = $after_value
-  let code_steps = 0
+  let search_step = 0
+  let best_code = -1
+  let best_distance = 0
+  let best_vi = 0
+  let best_f = 0
   let vi_readings = 0
   let vi_last = 0
   let f_last = 0
@@ -270,31 +279,55 @@ repeat $#run_names
         let settle = ceil((ready - period / 2 - 0.3n) / period) * period + period / 2 + 0.3n - now
       else
         if stage eq 0
-          * CODE: move by one where the nominal Kvi puts the lock value outside 0.55 to 1.25 V
-          let estimate = vi_mean + (target - f_fb) / kvi_guess
+          * BAND SEARCH: the controller's rule on 128-cycle counts at vi = vcm
+          * Code 4, then 2 or 6, then one step, then the nearer of the third
+          * step's code and its neighbour by count, a tie keeping the third.
+          let count = floor(128 * f_fb / target + 0.5)
+          let fast = count gt 128
+          let distance = abs(count - 128)
           let code_from = code
-          if code_steps < 3
-            if estimate > 1.25
-              if code > 0
-                let code = code - 1
-              end
-            end
-            if estimate < 0.55
+          let search_done = 0
+          if search_step eq 0
+            let code = 2 + 4 * fast
+          end
+          if search_step eq 1
+            let code = code - 1 + 2 * fast
+          end
+          if search_step eq 2
+            let best_code = code
+            let best_distance = distance
+            let best_vi = vi_mean
+            let best_f = f_fb
+            if fast > 0.5
               if code < 7
                 let code = code + 1
               end
+            else
+              let code = code - 1
             end
           end
-          if code eq code_from
+          if search_step eq 3
+            let search_done = 1
+            if distance >= best_distance
+              let code = best_code
+            end
+          end
+          let search_step = search_step + 1
+          if search_done > 0.5
             let stage = 1
             let vi_last = vi_mean
             let f_last = f_fb
-            * the second reading at least 30 mV from the first, inside 0.5 to 1.3 V
+            if code ne code_from
+              let vi_last = best_vi
+              let f_last = best_f
+            end
+            * the first vi reading at least 30 mV from vcm, inside 0.5 to 1.3 V
+            let estimate = vi_last + (target - f_last) / kvi_guess
             let vi_next = estimate
-            if abs(estimate - vi_mean) < 0.03
-              let vi_next = vi_mean + 0.03
-              if estimate < vi_mean
-                let vi_next = vi_mean - 0.03
+            if abs(estimate - vi_last) < 0.03
+              let vi_next = vi_last + 0.03
+              if estimate < vi_last
+                let vi_next = vi_last - 0.03
               end
             end
             if vi_next < 0.5
@@ -304,7 +337,6 @@ repeat $#run_names
               let vi_next = 1.3
             end
           else
-            let code_steps = code_steps + 1
             let settle = $code_settle + $window
           end
         else
@@ -380,7 +412,7 @@ repeat $#run_names
               let close_high = close + 100p
               let pump_level = level * pumps
               alter @vpump[pwl] = [ 0 0 $&close 0 $&close_high $&pump_level 1 $&pump_level ]
-              echo "$name_value $mode_value $&code $&vi_lock $&vi_next $&vi_mean $&f_fb $&f_tank $&ref_buffer $&div_next $&ref_start $&close" >> loop_runs.txt
+              echo "$name_value $mode_value $&code $&trim $&vi_lock $&vi_next $&vi_mean $&f_fb $&f_tank $&ref_buffer $&div_next $&ref_start $&close" >> loop_runs.txt
               let stage = 4
               let settle = close - now + after
             end
@@ -390,8 +422,11 @@ repeat $#run_names
     end
 
     if stage eq -3
+      * a calibration starts the search at code 4 with vi at vcm, before the kick
       let stage = 0
       let settle = first_stop - now
+      let code = 4
+      let vi_next = vcm_level
     end
 
     * GATE LEVEL AND CODE FOR THE NEXT READING

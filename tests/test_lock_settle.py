@@ -124,7 +124,7 @@ def test_read_table_refuses_garbled_files(tmp_path):
         ls.read_table(path, ls.RUN_COLUMNS)
 
 
-ROW = "lock_run 1 3 0.825 0.765 0.766 4.777e9 4.7772e9 2.1e-10 5.1e-7 5.08e-7 5.2e-7"
+ROW = "lock_run 1 3 1 0.825 0.765 0.766 4.777e9 4.7772e9 2.1e-10 5.1e-7 5.08e-7 5.2e-7"
 READINGS = """name mode stage end_s code vi_set_v vi_v f_fb_hz f_tank_hz
 lock_run 1 0 5.15e-8 4 0.86 0.8598 4.70e9 4.70e9
 lock_run 1 0 8.4e-8 3 0.86 0.8601 4.83e9 4.83e9
@@ -198,3 +198,100 @@ def test_run_context_fails_without_the_supply(monkeypatch, tmp_path):
         ls.run_context([str(tmp_path)])
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     assert ls.run_context([str(tmp_path)]) == (str(tmp_path), 1.71)
+
+
+TARGET = 32 * 150e6
+
+
+def search_rows(path):
+    """(code, count) pairs as stage-0 readings, with the frequency that gives each count."""
+    return [{"name": "lock_run", "stage": 0, "code": code, "f_fb_hz": count * TARGET / 128} for code, count in path]
+
+
+def test_search_follows_the_rule_to_the_nearer_neighbour():
+    # slow at 4, 2 and 1, then 129 counts on code 0 is nearer than 126 on code 1
+    assert ls.search_code(search_rows([(4, 110), (2, 120), (1, 126), (0, 129)]), TARGET) == 0
+    # fast at 4 and 6, slow at 7: the neighbour is 6 again
+    assert ls.search_code(search_rows([(4, 140), (6, 131), (7, 125), (6, 131)]), TARGET) == 7
+    assert ls.search_path(search_rows([(4, 110), (2, 120), (1, 126), (0, 129)])) == 4210
+
+
+def test_search_tie_keeps_the_third_code_and_a_nearer_fourth_wins():
+    assert ls.search_code(search_rows([(4, 110), (2, 120), (1, 126), (0, 130)]), TARGET) == 1
+    assert ls.search_code(search_rows([(4, 110), (2, 120), (1, 126), (0, 127)]), TARGET) == 0
+    assert ls.search_code(search_rows([(4, 110), (2, 120), (1, 127), (0, 130)]), TARGET) == 1
+
+
+def test_search_at_the_top_code_stays_there():
+    assert ls.search_code(search_rows([(4, 140), (6, 135), (7, 131), (7, 131)]), TARGET) == 7
+
+
+def test_search_refuses_a_path_off_the_rule_or_too_short():
+    with pytest.raises(ValueError):
+        ls.search_code(search_rows([(4, 110), (6, 120), (5, 126), (4, 129)]), TARGET)
+    with pytest.raises(ValueError):
+        ls.search_code(search_rows([(4, 110), (2, 120), (1, 126)]), TARGET)
+    with pytest.raises(ValueError):
+        ls.search_code(search_rows([(4, 110), (2, 120), (1, 126), (0, 129), (0, 128)]), TARGET)
+
+
+def test_settings_check_code_and_the_controller_trim():
+    rows = search_rows([(4, 110), (2, 120), (1, 126), (0, 129)])
+    assert ls.check_settings({"name": "lock_run", "code": 0, "trim": 1}, rows, 1, TARGET) == (0, 1)
+    with pytest.raises(ValueError):
+        ls.check_settings({"name": "lock_run", "code": 1, "trim": 1}, rows, 1, TARGET)
+    with pytest.raises(ValueError):
+        ls.check_settings({"name": "lock_run", "code": 0, "trim": 2}, rows, 1, TARGET)
+    low = [dict(row, f_fb_hz=row["f_fb_hz"] / 2) for row in rows]
+    assert ls.check_settings({"name": "cycles_run_m0", "code": 0, "trim": 2}, low, 0, TARGET / 2) == (0, 2)
+
+
+def tail_blocks(vi_lock, vp_shift, kvp, kvi=360e6, vcm=0.9, tau=0.7e-6, tau_z=1.4e-6, offset=-0.015):
+    times = np.arange(0.4e-6, 0.8e-6, 2 * PERIOD)
+    vi = vi_lock + offset * np.exp(-times / tau)
+    rate = -offset / tau * np.exp(-times / tau)
+    vp = vcm + vp_shift + tau_z * rate
+    vi_calibrated = vi_lock + kvp * vp_shift / kvi
+    carrier = TARGET + kvi * (vi - vi_calibrated) + kvp * (vp - vcm)
+    return np.column_stack([times, vi, vp, carrier]), vcm, vi_calibrated, kvi
+
+
+@pytest.mark.parametrize("shift", [-0.014, 0.009])
+def test_tail_lock_point_recovers_vp_shift_kvp_and_the_lock_value(shift):
+    blocks, vcm, calibrated, kvi = tail_blocks(0.995, shift, 230e6)
+    vi_lock, vp_shift, kvp, tau_z = ls.tail_lock_point(blocks, vcm, calibrated, kvi, TARGET)
+    assert vi_lock == pytest.approx(0.995, abs=2e-4)
+    assert vp_shift == pytest.approx(shift, abs=2e-4)
+    assert kvp == pytest.approx(230e6, rel=0.02)
+    assert tau_z == pytest.approx(1.4e-6, rel=0.05)
+
+
+def test_tail_lock_point_refuses_a_dead_or_garbled_tail():
+    blocks, vcm, calibrated, kvi = tail_blocks(0.995, -0.014, 230e6)
+    still = blocks.copy()
+    still[:, 1] = 0.99
+    still[:, 2] = vcm
+    with pytest.raises(ValueError):
+        ls.tail_lock_point(still, vcm, calibrated, kvi, TARGET)
+    broken = blocks.copy()
+    broken[3, 2] = np.nan
+    with pytest.raises(ValueError):
+        ls.tail_lock_point(broken, vcm, calibrated, kvi, TARGET)
+    with pytest.raises(ValueError):
+        ls.tail_lock_point(blocks[:5], vcm, calibrated, kvi, TARGET)
+    wrong_way = blocks.copy()
+    wrong_way[:, 3] = TARGET + kvi * (blocks[:, 1] - calibrated) - 230e6 * (blocks[:, 2] - vcm)
+    with pytest.raises(ValueError):
+        ls.tail_lock_point(wrong_way, vcm, calibrated, kvi, TARGET)
+
+
+def test_two_cycle_blocks_read_means_and_the_carrier():
+    t = np.arange(0, 40 * PERIOD, 5e-12)
+    vi = 0.9 + 1e4 * t
+    vp = np.full_like(t, 0.88)
+    edges = np.arange(0.5 * PERIOD, 40 * PERIOD, PERIOD * 1.001)
+    blocks = ls.two_cycle_blocks(t, vi, vp, edges, 0.0, 32)
+    assert len(blocks) == 19
+    assert blocks[0, 1] == pytest.approx(0.9 + 1e4 * PERIOD, abs=1e-6)
+    assert blocks[0, 2] == pytest.approx(0.88)
+    assert blocks[0, 3] == pytest.approx(32 / (PERIOD * 1.001), rel=1e-6)

@@ -26,10 +26,12 @@ Each run is one transient that stops for every reading. A reading takes the carr
 
 | Step | Time | What the run does |
 |---|---|---|
-| first reading | 16 to 36.5 ns high, 31 to 51.5 ns low | On the table's code and vi. Where the nominal Kvi (350 MHz/V high, 130 MHz/V low) puts the lock value outside 0.55 to 1.25 V, the code moves by one and the reading is repeated 12 ns later, at most three times. |
-| vi readings | 32.5 ns each high, 36.5 ns low | The gate moves vi to the estimate, at least 30 mV from the first reading and inside 0.5 to 1.3 V, waits 12 ns (16 ns in the low mode) and reads. Each further reading takes the secant of the last two, until a reading is within 500 ppm of N fref or after three readings. The lock value is the secant's. |
+| band search | 16 to 36.5 ns high, 31 to 51.5 ns low, then 32.5 ns a step | The operating point is solved at the table's code and vi, and the run moves to code 4 with vi at vcm before the kick, as the controller starts. Four readings follow the controller's search: code 4, then 2 or 6, then one step, then the nearer of the third step's code and its neighbour, a tie keeping the third step's code. Each reading is counted as a 128-cycle window, 128 f / (N fref) rounded to the nearest count. |
+| vi readings | 32.5 ns each high, 36.5 ns low | On the search's code, the gate moves vi to the estimate from that code's reading at vcm with the nominal Kvi (350 MHz/V high, 130 MHz/V low), at least 30 mV from vcm and inside 0.5 to 1.3 V, waits 12 ns (16 ns in the low mode) and reads. Each further reading takes the secant of the last two, until a reading is within 500 ppm of N fref or after three readings. The lock value is the secant's. |
 | start | 41.5 to 48 ns | The gate moves vi to the lock value plus the run's offset, holds it 16 ns and opens over 3 ns, which sends most of its channel charge back to the level. The carrier and vi are read once more, and the run stops while REF is low. |
 | CLOSE | 3 to 10 ns later | REF was moved at the stop so that DIV lags it by the run's offset at the next DIV edge. The pumps are enabled 2 ns before a REF edge. |
+
+cp_prop runs at the controller's trim of each mode, 2'b01 in the high mode and 2'b10 in the low mode, in every run. The deck reads the trim back from its own control levels and writes it beside the code.
 
 The low mode keeps the longer settling because with the high mode's times its transient crawled after the stop of the second reading at 69 ns, at all three corners (doc/failures/cycles-low-mode-stall.md). The first reading comes while the carrier still settles (about 1 MHz in the first 40 ns from the operating point, 0.3 MHz after that), which moves the secant's slope a little but not the lock value, because the last reading lies within 500 ppm of the channel. The lock bench calibrates in its own transient and goes on to CLOSE. The cycles bench runs the calibration alone once a mode. The twin and the pumped run then each start from the calibration's operating point, move to the calibrated code and vi 0.15 ns into the transient, before the kick, open the gate 12 ns after the kick, read and close, so the two runs are identical up to CLOSE.
 
@@ -43,6 +45,8 @@ Every run fails with its own message, rather than giving a figure, when:
 - vi does not tune the carrier (a secant slope of zero or less), or the lock value lies outside 0.5 to 1.3 V;
 - a cycles run has no calibration of its mode before it.
 
+The scripts also rebuild the search from the search readings and fail when the path or the code that a run used is not the rule's, or when its cp_prop trim is not the controller's TRIM_HIGH or TRIM_LOW (read from the RTL).
+
 The scripts check again that each run started within 5 mV of its set vi, and the cycles script that the twin's vi stays within 5 mV of its start over the ten cycles. Every edge threshold is vdd/2 of the corner, in the deck and in the scripts. The time step is 4 ps in the high mode and 8 ps in the low mode, 50 steps a cycle.
 
 ## Lock bench
@@ -51,18 +55,23 @@ benches/lock.sp has one run in the high mode (N = 32) with vi 60 mV below its ca
 
 | Figure | Meaning |
 |---|---|
-| band_code | code that the calibration kept |
-| vi_lock_calibrated_v | lock value of vi from the deck's secant |
-| vi_lock_v | lock value from every reading on that code, the start reading included, by the two that bracket 4.80 GHz |
+| band_code, search_path | code that the band search chose, and the codes it read in order (4210 is 4, 2, 1, 0) |
+| cp_prop_trim | cp_prop trim of the run, 1 for 2'b01 |
+| vi_lock_deck_v | lock value of vi from the deck's secant |
+| vi_lock_calibrated_v | lock value from every reading on that code, the start reading included, by the two that bracket 4.80 GHz (pumps off, vp at vcm) |
 | kvi_mhz_per_v | slope of that bracketing pair |
+| vcm_v, lock_vp_shift_mv, kvp_tail_mhz_per_v, tau_z_ns | vp before CLOSE, and from the pumped tail the steady shift of vp, Kvp and the integral path's time constant (below) |
+| vi_lock_v | lock value of vi with the pumps on: vi_lock_calibrated_v - Kvp lock_vp_shift / Kvi |
 | vi_start_miss_mv | measured start vi less its set value (gate charge) |
 | vi_offset_mv | measured start vi less vi_lock_v |
 | start_frequency_error_mhz | carrier at the start reading less 4.80 GHz |
 | first_error_ps | DIV - REF at the first compared edge after CLOSE |
 | settled_ps | largest DIV - REF over the last ten reference cycles (lock_typical, lock_every_corner) |
 | settled_cycles, settled | compared cycles inside 100 ps at the end of the run, and whether they are at least 64 |
-| vi_return_pct | share of the start offset of vi removed by the end of the run (lock_vi_return) |
+| vi_return_pct | share of the start offset of vi from vi_lock_v removed by the end of the run (lock_vi_return) |
 | tail_tau_ns, converged_error_ps, tail_fit_rms_ps | exponential fitted to the phase error over the second half of the pumped record |
+
+The calibration reads vi's lock value with the pumps off and vp at vcm. In lock, cp_prop's net charge per cycle holds vp away from vcm, so vi settles where its varactor makes up Kvp times that shift (design review G5). The script reads that shift from the second half of the pumped record, in two-cycle blocks. Near lock vp - vcm is the steady shift plus tau_z dvi/dt, where tau_z = R C_I Ip / Ii, because the same small phase error drives both pumps. The intercept of vp - vcm against dvi/dt is the steady shift. The carrier of each block, less N fref and less Kvi (vi - vi_calibrated), is Kvp (vp - vcm), which gives Kvp. The lock value is vi_calibrated - Kvp shift / Kvi. The script fails when either fit gives a Kvp or tau_z of zero or less, or when vi's rate or vp does not move over the tail.
 
 ## Cycles bench
 
