@@ -196,8 +196,8 @@ The plan was reviewed against the requirements before design work, by working co
    * - G2
      - The lock and cycles benches run a band code and a cp_prop trim that the controller does not set.
      - major
-     - Not fixed yet: the benches take the controller's search rule and trims in the next step.
-     - pending row lock_trim.
+     - The lock and cycles benches run the controller's band search on their own readings at vi = vcm (code 4, then 2 or 6, then one step, then the nearer neighbour by count, a tie keeping the third step's code) and run cp_prop at the controller's trim of each mode. The post scripts rebuild the search from the readings and fail when the code or the trim is not the controller's.
+     - lock and cycles benches at every corner, which print band_code, search_path and cp_prop_trim (doc/lock.md, section "Results"); unit tests of the search rule, its tie and its refusals.
    * - G3
      - CHECK passes an end code that the integral path cannot pull in, and names wrong_mode for an N that the selected mode cannot reach.
      - major
@@ -211,8 +211,8 @@ The plan was reviewed against the requirements before design work, by working co
    * - G5
      - lock_vi_return divides by the distance from the calibration's vi, not from the lock point.
      - minor
-     - Not fixed yet.
-     - nothing yet.
+     - The lock value comes from the pumped tail: the steady vp shift is the intercept of vp - vcm on dvi/dt, Kvp comes from the carrier of the same blocks, and vi's lock value is the calibrated one less Kvp times the shift over Kvi. On the check run of commit d58437c (code 1 and trim 2'b10 at ss) the same reading gives shifts of -14.0, -14.4 and -14.1 mV, lock values 8.3 to 10.7 mV above the calibrated ones and returns of 64.5 to 66.0% in place of 75.2 to 76.7%, as the finding expected.
+     - lock bench, row lock_vi_return at every corner, with lock_vp_shift_mv and kvp_tail_mhz_per_v printed; unit tests of the tail reading with a known shift of either sign.
    * - G6
      - cp_prop's trim law was written twice, in model/loop.py and the SV pump model, from one tt run.
      - minor
