@@ -247,6 +247,13 @@ def tail_lock_point(blocks, vcm, vi_calibrated, kvi, target):
     return float(vi_calibrated - kvp * dvp / kvi), float(dvp), float(kvp), float(tau_z)
 
 
+def return_share(start, end, lock):
+    """Share of the distance from start to lock that vi covered by the end, in percent."""
+    if abs(lock - start) < 1e-3:
+        raise ValueError(f"vi started {abs(lock - start) * 1e3:.2f} mV from its lock value, too close to share")
+    return 100 * (end - start) / (lock - start)
+
+
 def in_window_tail(errors, window=WINDOW):
     """Compared cycles at the end of the record whose |DIV - REF| stays inside the lock window."""
     inside = np.abs(np.asarray(errors, float)) < window
@@ -284,7 +291,17 @@ def main(argv=None):
     if np.count_nonzero(pumped) < 20:
         raise SystemExit("fewer than 20 compared edges after the pumps start")
     vi_end = float(vi[time > time[-1] - 10 * PERIOD].mean())
-    returned = 100 * (vi_end - vi_start) / (vi_lock - vi_start)
+    # The smaller share is the figure, so a tail without a working integral path cannot
+    # raise it (a dead cp_int leaves vp shifted and puts the tail's lock value at the start).
+    shares = {}
+    for label, lock in (("tail", vi_lock), ("calibrated", vi_calibrated)):
+        try:
+            shares[label] = return_share(vi_start, vi_end, lock)
+        except ValueError as error:
+            print(f"vi_return from the {label} lock value: {error}")
+    if not shares:
+        raise SystemExit("neither lock value lies far enough from the start to give a return")
+    returned = min(shares.values())
     tail_cycles = in_window_tail(errors[pumped])
 
     # SETTLING TAIL: the second half of the pumped record
@@ -322,6 +339,8 @@ def main(argv=None):
     print(f"vi_offset_mv = {(vi_start - vi_lock) * 1e3:.1f}")
     print(f"start_frequency_error_mhz = {(start['f_start_hz'] - target) / 1e6:.2f}")
     print(f"vi_end_v = {vi_end:.4f}")
+    for label, share in shares.items():
+        print(f"vi_return_{label}_pct = {share:.2f}")
     print(f"vi_return_pct = {returned:.2f}")
     print(f"first_error_ps = {errors[pumped][0] * 1e12:.2f}")
     print(f"settled_ps = {settled(errors) * 1e12:.2f}")

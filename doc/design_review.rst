@@ -211,7 +211,7 @@ The plan was reviewed against the requirements before design work, by working co
    * - G5
      - lock_vi_return divides by the distance from the calibration's vi, not from the lock point.
      - minor
-     - The lock value comes from the pumped tail: the steady vp shift is the intercept of vp - vcm on dvi/dt, Kvp comes from the carrier of the same blocks, and vi's lock value is the calibrated one less Kvp times the shift over Kvi. On the check run of commit d58437c (code 1 and trim 2'b10 at ss) the same reading gives shifts of -14.0, -14.4 and -14.1 mV, lock values 8.3 to 10.7 mV above the calibrated ones and returns of 64.5 to 66.0% in place of 75.2 to 76.7%, as the finding expected.
+     - The lock value comes from the pumped tail: the steady vp shift is the intercept of vp - vcm on dvi/dt, Kvp comes from the carrier of the same blocks, and vi's lock value is the calibrated one less Kvp times the shift over Kvi. The row takes the smaller of the returns to that value and to the calibrated one, because with a dead integral path the tail's value lands at the start. On the check run of commit d58437c (code 1 and trim 2'b10 at ss) the same reading gives shifts of -14.0, -14.4 and -14.1 mV, lock values 8.3 to 10.7 mV above the calibrated ones and returns of 64.5 to 66.0% in place of 75.2 to 76.7%, as the finding expected.
      - lock bench, row lock_vi_return at every corner, with lock_vp_shift_mv and kvp_tail_mhz_per_v printed; unit tests of the tail reading with a known shift of either sign.
    * - G6
      - cp_prop's trim law was written twice, in model/loop.py and the SV pump model, from one tt run.

@@ -295,3 +295,11 @@ def test_two_cycle_blocks_read_means_and_the_carrier():
     assert blocks[0, 1] == pytest.approx(0.9 + 1e4 * PERIOD, abs=1e-6)
     assert blocks[0, 2] == pytest.approx(0.88)
     assert blocks[0, 3] == pytest.approx(32 / (PERIOD * 1.001), rel=1e-6)
+
+
+def test_return_share_is_signed_and_refuses_a_start_at_lock():
+    assert ls.return_share(0.79, 0.84, 0.85) == pytest.approx(100 * 0.05 / 0.06)
+    assert ls.return_share(0.91, 0.86, 0.85) == pytest.approx(100 * 0.05 / 0.06)
+    assert ls.return_share(0.79, 0.78, 0.85) < 0
+    with pytest.raises(ValueError):
+        ls.return_share(0.7169, 0.7232, 0.7171)

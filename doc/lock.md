@@ -68,10 +68,13 @@ benches/lock.sp has one run in the high mode (N = 32) with vi 60 mV below its ca
 | first_error_ps | DIV - REF at the first compared edge after CLOSE |
 | settled_ps | largest DIV - REF over the last ten reference cycles (lock_typical, lock_every_corner) |
 | settled_cycles, settled | compared cycles inside 100 ps at the end of the run, and whether they are at least 64 |
-| vi_return_pct | share of the start offset of vi from vi_lock_v removed by the end of the run (lock_vi_return) |
+| vi_return_tail_pct, vi_return_calibrated_pct | share of the distance from the start vi to vi_lock_v, and to vi_lock_calibrated_v, that vi covered by the end of the run |
+| vi_return_pct | the smaller of the two (lock_vi_return) |
 | tail_tau_ns, converged_error_ps, tail_fit_rms_ps | exponential fitted to the phase error over the second half of the pumped record |
 
 The calibration reads vi's lock value with the pumps off and vp at vcm. In lock, cp_prop's net charge per cycle holds vp away from vcm, so vi settles where its varactor makes up Kvp times that shift (design review G5). The script reads that shift from the second half of the pumped record, in two-cycle blocks. Near lock vp - vcm is the steady shift plus tau_z dvi/dt, where tau_z = R C_I Ip / Ii, because the same small phase error drives both pumps. The intercept of vp - vcm against dvi/dt is the steady shift. The carrier of each block, less N fref and less Kvi (vi - vi_calibrated), is Kvp (vp - vcm), which gives Kvp. The lock value is vi_calibrated - Kvp shift / Kvi. The script fails when either fit gives a Kvp or tau_z of zero or less, or when vi's rate or vp does not move over the tail.
+
+This reading assumes that the integral path works. With cp_int dead, vp holds the whole frequency error, the intercept is that standing shift and the tail's lock value lands at the start (below), which would make any small movement of vi look like a full return. lock_vi_return therefore takes the smaller of the two shares, the one to the tail's lock value and the one to the calibrated value. A share is not formed when its lock value lies within 1 mV of the start.
 
 ## Cycles bench
 
