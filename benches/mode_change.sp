@@ -3,11 +3,15 @@
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/vco.spice
 .include $ROOT/spice/divider.spice
-.param first=0 t_write=60n
+.param first=0 t_write=250n
 
 * The bias is at its operating point from the start, as after the controller's
 * BIAS state. en_vco rises at t = 0 with the core at rest, in the first mode.
 * The mode bit and the divider's ext change together at t_write, as a CTRL write would.
+* The write comes after the core's enable hold (hold_b low, about 150 ns after
+* en_vco at ss_125c_1v71). Inside the hold the bias diode still drives the tail
+* gates and would charge the newly selected coupling tail, which a write in
+* operation leaves to the tail bias filter.
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vvco_en vco_en 0 pwl(0 0 100p {vdd})
@@ -40,14 +44,14 @@ set num_threads=1
 
 * Both runs hold the high mode for part of the time, so both step at 3.8 ps, 50 a
 * cycle at 5.26 GHz. No kick: the first mode starts on its own about 22 ns after
-* en_vco and is at full swing before the write.
+* en_vco. The run ends 81 ns after the write.
 foreach m 0 1
   alterparam first = $m
   reset
-  tran 3.8p 141n 0 3.8p
+  tran 3.8p 331n 0 3.8p
   rusage time
   let vd = v(a_p) - v(a_n)
-  wrdata mode_change_from_m{$m}.txt vd v(mode)
+  wrdata mode_change_from_m{$m}.txt vd v(mode) v(xvco.xcore.bias_n) v(xvco.xcore.hold_b)
   destroy all
 end
 .endc

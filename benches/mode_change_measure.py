@@ -7,14 +7,21 @@ import numpy as np
 from enable_settle import analysis_seconds
 from lock_settle import rising_edges
 from lock_settle import run_context
-from startup_spectrum import START_VPPD, purity, read_columns, spectrum, window_swing
+from startup_spectrum import START_VPPD, band_peak, purity, read_columns, spectrum, window_swing
 
 # first mode in the file name: (direction, first mode, new mode)
 DIRECTIONS = {0: ("low_to_high", "low", "high"), 1: ("high_to_low", "high", "low")}
 WANTED_GHZ = {"high": 4.8, "low": 2.4}
+CARRIER_RANGE = 0.15     # the start-up bench's carrier search
+
+# The start-up bench's reading leaves out the carrier's harmonics, and the old high mode can sit
+# within a few bins of twice the low carrier. The bound reads the same bands with the harmonics
+# kept, so it holds the old mode wherever it sits, and the suppression is taken from it.
+OLD_BANDS = {"high": (1.0e9, 0.85 * 4.8e9), "low": (3.2e9, 6.5e9)}
 READ_DELAY = 50e-9       # read window, from the write
 READ_SPAN = 30e-9
 BEFORE_SPAN = 20e-9      # first mode, read just ahead of the write
+HOLD_LIMIT = 0.1         # hold_b at the write, fraction of vdd
 RUNS = 2
 
 
@@ -33,10 +40,13 @@ def line_dbv(amplitude):
     return 20 * np.log10(amplitude)
 
 
-def read_direction(time, volts, mode, vdd, first_high):
-    """Levels of both modes after the write, and of the first mode just before it."""
+def read_direction(time, volts, mode, bias, hold, vdd, first_high):
+    """Levels of both modes after the write, of the first mode just before it, and the tail bias."""
     name, first, new = DIRECTIONS[int(first_high)]
     written = write_time(time, mode, vdd, rising=not first_high)
+    held = np.interp(written, time, hold)
+    if held > HOLD_LIMIT * vdd:
+        raise ValueError(f"{name}: hold_b is {held:.3f} V at the write, which falls inside the enable hold")
 
     before = (written - BEFORE_SPAN, written)
     if before[0] < time[0]:
@@ -57,7 +67,18 @@ def read_direction(time, volts, mode, vdd, first_high):
                          f"after the run's end at {time[-1] * 1e9:.1f} ns")
     freq, amplitude = spectrum(time, volts, window=window)
     carrier, old, _ = purity(freq, amplitude, WANTED_GHZ[new])
+    bound = band_peak(freq, amplitude, *OLD_BANDS[new])
     first_swing, last_swing = window_swing(time, volts, window=window)
+    reading = (time >= window[0]) & (time <= window[1])
+    ahead = (time >= written - BEFORE_SPAN) & (time <= written)
+
+    # Established: the strongest line of both modes' bands is the new carrier, clear of the
+    # edges of its search band, and the tank swings.
+    strongest = band_peak(freq, amplitude, OLD_BANDS["high"][0], OLD_BANDS["low"][1])
+    margin = 2 * (freq[1] - freq[0])
+    wanted = WANTED_GHZ[new] * 1e9
+    inside = (1 - CARRIER_RANGE) * wanted + margin < strongest[0] < (1 + CARRIER_RANGE) * wanted - margin
+    established = inside and np.ptp(volts[reading]) >= START_VPPD
 
     return name, {
         "write_ns": written * 1e9,
@@ -69,8 +90,16 @@ def read_direction(time, volts, mode, vdd, first_high):
         "new_dbv": line_dbv(carrier[1]),
         "old_ghz": old[0] / 1e9,
         "old_dbv": line_dbv(old[1]),
-        "suppression_db": line_dbv(carrier[1]) - line_dbv(old[1]),
+        "old_bound_ghz": bound[0] / 1e9,
+        "old_bound_dbv": line_dbv(bound[1]),
+        "suppression_db": line_dbv(carrier[1]) - line_dbv(bound[1]),
+        "strongest_ghz": strongest[0] / 1e9,
+        "strongest_dbv": line_dbv(strongest[1]),
+        "established": int(established),
+        "new_vppd": np.ptp(volts[reading]),
         "swing_change_pct": 100 * (last_swing / first_swing - 1),
+        "tail_bias_before_v": bias[ahead].mean(),
+        "tail_bias_read_v": bias[reading].mean(),
     }
 
 
@@ -79,8 +108,9 @@ def main(argv=None):
 
     suppression = []
     for first_high in (0, 1):
-        data = read_columns(os.path.join(folder, f"mode_change_from_m{first_high}.txt"), 4)
-        name, figures = read_direction(data[:, 0], data[:, 1], data[:, 3], vdd, first_high)
+        data = read_columns(os.path.join(folder, f"mode_change_from_m{first_high}.txt"), 8)
+        name, figures = read_direction(data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], vdd,
+                                       first_high)
         for key, value in figures.items():
             print(f"{name}_{key} = {value:.4f}")
         suppression.append(figures["suppression_db"])
