@@ -25,6 +25,7 @@ REASONS = {"none": 0, "no_oscillation": 1, "wrong_mode": 2, "too_fast": 3, "too_
            "no_lock": 5, "n_refused": 6}
 FLAGS = ("lock", "lol", "cal_done", "cal_fail")
 ASSERTIONS = ("mode", "ratio", "window")
+TANK_MODES = {"low": 0, "high": 1, "none": 2}
 
 
 class CaseError(ValueError):
@@ -115,6 +116,17 @@ def parse_case(text, where="case"):
                 raise CaseError(f"{at}: expect band takes one or more codes: {line.strip()!r}")
             codes = {_integer(word, at, 0, 7) for word in args[1:]}
             ops.append((number, "expect", "band_in", sum(1 << code for code in codes), 0))
+        elif verb == "expect" and args[:1] == ["lo_ratio"]:
+            # N and a tolerance in percent, carried in hundredths
+            if len(args) != 3:
+                raise CaseError(f"{at}: expect lo_ratio takes N and PERCENT: {line.strip()!r}")
+            try:
+                percent = float(args[2])
+            except ValueError:
+                raise CaseError(f"{at}: not a percentage: {args[2]!r}") from None
+            if not 0 < percent <= 20:
+                raise CaseError(f"{at}: tolerance {percent}% is outside 0 to 20%")
+            ops.append((number, "expect", "lo_ratio", _integer(args[1], at, 16, 63), round(percent * 100)))
         elif verb == "expect":
             need(2)
             what = args[0]
@@ -128,6 +140,8 @@ def parse_case(text, where="case"):
                 value = _integer(args[1], at, 0, 63)
             elif what == "cnt_edges":
                 value = _integer(args[1], at, 0, 255)
+            elif what == "built_mode":
+                value = _named(args[1], TANK_MODES, at)
             elif what == "lock_within":
                 what, value = "lock_within_ns", _nanoseconds(args[1], at)
             else:
@@ -147,8 +161,11 @@ def parse_case(text, where="case"):
                 ops.append((number, "tank", args[0], 0, 0))
             elif len(args) == 2 and args[0] == "mode" and args[1] in ("high", "low"):
                 ops.append((number, "tank", "mode", int(args[1] == "high"), 0))
+            elif len(args) == 3 and args[0] == "switch" and args[1] in ("high", "low"):
+                ops.append((number, "tank", "switch", int(args[1] == "high"), _integer(args[2], at, 16, 63)))
             else:
-                raise CaseError(f"{at}: tank takes silent, release or mode high|low: {line.strip()!r}")
+                raise CaseError(f"{at}: tank takes silent, release, mode high|low or switch high|low N: "
+                                f"{line.strip()!r}")
         elif verb == "assertion":
             need(1)
             if args[0] not in ASSERTIONS:

@@ -5,6 +5,7 @@ module logic_tb;
 
   localparam real READ_TIMEOUT_PS = 1e6;
   localparam real STOP_PS = 200e6;
+  localparam int RATIO_CYCLES = 16;
 
   model_params params();
 
@@ -43,6 +44,27 @@ module logic_tb;
 
   always @(posedge dut.clk_cnt) cnt_edges++;
   always @(posedge lock) if (lock_rise < 0) lock_rise = $realtime;
+
+  int lo_edges = 0;
+  always @(posedge lo) lo_edges++;
+
+  // MODE SWITCH WITH THE CORE RUNNING
+  // The controller turns the core off for every mode write, so a switch forces what the
+  // write would drive with the core left on: the mode, its trim and the divider program.
+  logic switch_mode = 0, switch_ext = 0;
+  logic [1:0] switch_trim = 0;
+  logic [4:0] switch_p = 0;
+
+  task automatic switch_tank(input int high, input int n);
+    switch_mode = high[0];
+    switch_trim = high ? dut.ctrl.TRIM_HIGH : dut.ctrl.TRIM_LOW;
+    switch_ext = n < 32;
+    switch_p = n < 32 ? 5'(n - 16) : 5'(n - 32);
+    force dut.ctrl.mode = switch_mode;
+    force dut.ctrl.trim = switch_trim;
+    force dut.ctrl.ext = switch_ext;
+    force dut.ctrl.p = switch_p;
+  endtask
 
   // REGISTER PORT
   task automatic write_register(input int address, input int value);
@@ -85,7 +107,7 @@ module logic_tb;
     end
   endtask
 
-  task automatic expect_value(input int line, input string what, input int expected);
+  task automatic expect_value(input int line, input string what, input int expected, input int tolerance);
     logic [7:0] value;
     if (what == "lock") check(line, what, expected, {7'd0, lock});
     else if (what == "lol") check(line, what, expected, {7'd0, lol});
@@ -115,6 +137,9 @@ module logic_tb;
       check(line, what, expected, value);
     end
     else if (what == "cnt_edges") check(line, what, expected, cnt_edges > 255 ? 8'd255 : 8'(cnt_edges));
+    else if (what == "built_mode")   // 0 low, 1 high, 2 silent
+      check(line, what, expected, dut.oscillator.built_up !== 1'b1 ? 8'd2 : {7'd0, dut.oscillator.built_mode});
+    else if (what == "lo_ratio") expect_ratio(line, expected, tolerance * 1e-4);
     else if (what == "lock_within_ns") begin
       if (lock_rise >= mark_time && lock_rise - mark_time <= expected * 1e3) begin
         $display("result %0d pass lock %0.4f us after the mark", line, (lock_rise - mark_time) * 1e-6);
@@ -128,6 +153,29 @@ module logic_tb;
       end
     end
     else $fatal(1, "logic_tb: line %0d: unknown expectation %s", line, what);
+  endtask
+
+  // LO edges per reference edge over RATIO_CYCLES reference cycles, within a fraction of N.
+  task automatic expect_ratio(input int line, input int expected, input real tolerance);
+    int first;
+    real ratio = -1;
+    fork
+      begin
+        @(posedge ref_in);
+        first = lo_edges;
+        repeat (RATIO_CYCLES) @(posedge ref_in);
+        ratio = real'(lo_edges - first) / RATIO_CYCLES;
+      end
+      #(READ_TIMEOUT_PS);
+    join_any
+    disable fork;
+    if (ratio >= 0 && ratio <= expected * (1 + tolerance) && ratio >= expected * (1 - tolerance)) begin
+      $display("result %0d pass lo_ratio %0.3f, N = %0d within %0.2f%%", line, ratio, expected, 100 * tolerance);
+    end else begin
+      misses++;
+      $display("result %0d fail lo_ratio: expected %0d within %0.2f%%, got %0.3f (t = %0.3f us)", line, expected,
+               100 * tolerance, ratio, $realtime * 1e-6);
+    end
   endtask
 
   // Wait for a condition or the timeout; the expectations that follow judge the result.
@@ -182,7 +230,7 @@ module logic_tb;
       if (verb == "write") write_register(a, b);
       else if (verb == "run") #(a * 1e3);
       else if (verb == "until") wait_until(line, what, a, b);
-      else if (verb == "expect") expect_value(line, what, a);
+      else if (verb == "expect") expect_value(line, what, a, b);
       else if (verb == "mark") begin
         mark_time = $realtime;
         lock_rise = -1;
@@ -193,9 +241,14 @@ module logic_tb;
       else if (verb == "ref" && what == "skew") ref_skew_ps = a;
       else if (verb == "tank" && what == "silent") force dut.oscillator.built_up = 0;
       else if (verb == "tank" && what == "mode") force dut.oscillator.built_mode = a;
+      else if (verb == "tank" && what == "switch") switch_tank(a, b);
       else if (verb == "tank" && what == "release") begin
         release dut.oscillator.built_up;
         release dut.oscillator.built_mode;
+        release dut.ctrl.mode;
+        release dut.ctrl.trim;
+        release dut.ctrl.ext;
+        release dut.ctrl.p;
       end
       else if (verb == "assertion" && what == "mode") expect_assertion[0] = 1;
       else if (verb == "assertion" && what == "ratio") expect_assertion[1] = 1;

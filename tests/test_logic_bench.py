@@ -64,6 +64,13 @@ def test_good_case_parses():
     ("expect colour 1", "unknown expectation"),
     ("ref pause", "ref takes"),
     ("tank mode middle", "tank takes"),
+    ("tank switch low", "tank takes"),
+    ("tank switch low 8", "outside 16 to 63"),
+    ("expect built_mode middle", "expected one of"),
+    ("expect lo_ratio 16", "takes N and PERCENT"),
+    ("expect lo_ratio 16 0", "outside 0 to 20%"),
+    ("expect lo_ratio 16 five", "not a percentage"),
+    ("expect lo_ratio 64 5", "outside 16 to 63"),
     ("assertion purity", "unknown assertion"),
     ("tune_scale 3", "outside 0.5 to 2"),
 ])
@@ -142,16 +149,17 @@ def test_case_runner_in_a_relative_folder(monkeypatch, tmp_path):
 
 # ASSERTIONS
 # A stand-in controller that raises lock after reset and never clears it, with the pumps
-# off, so the oscillator runs free at code 3 (4.79 GHz against 4.80 GHz).
+# off, so the oscillator runs free at code 3 (4.79 GHz against 4.80 GHz). Its outputs are
+# variables with the real controller's trim parameters, because logic_tb forces them for a switch.
 HELD_LOCK_CTRL = """\
-module spectrumpair_ctrl (
+module spectrumpair_ctrl #(parameter logic [1:0] TRIM_HIGH = 2'b01, parameter logic [1:0] TRIM_LOW = 2'b10) (
   input logic clk_ctl, input logic clk_cnt, input logic rst_n,
   input logic [3:0] addr, input logic [7:0] wdata, input logic write, output logic [7:0] rdata,
   input logic out_of_window,
   output logic [2:0] band, output logic mode, output logic [4:0] p, output logic ext,
   output logic [1:0] trim, output logic en, output logic en_vco, output logic en_pump,
   output logic preset, output logic lock, output logic lol);
-  assign {band, mode, p, ext, trim} = {3'd3, 1'b1, 5'd0, 1'b0, 2'b10};
+  always_comb {band, mode, p, ext, trim} = {3'd3, 1'b1, 5'd0, 1'b0, 2'b10};
   assign {en, en_vco, en_pump, preset, lol, rdata} = {1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 8'd0};
   always_ff @(posedge clk_ctl or negedge rst_n)
     if (!rst_n) lock <= 1'b0;
@@ -184,6 +192,42 @@ def test_assertions_catch_a_held_lock(tmp_path, window_s, fired):
     assert f"ASSERTION {fired}:" in result.stdout
     assert ("0", "fail", f"assertion {fired} fired 1 times") in results
     assert misses == 1
+
+
+def test_switch_and_its_expectations_parse():
+    ops = logic.parse_case("tank switch low 16\nexpect built_mode none\nexpect lo_ratio 16 2.5\n")[2]
+    assert ops == [(1, "tank", "switch", 0, 16), (2, "expect", "built_mode", 2, 0),
+                   (3, "expect", "lo_ratio", 16, 250)]
+
+
+# A switch from the high to the low mode in lock, read 20 ns after the switch (before the low
+# mode's startup_s), 40 ns after it and once lock is back.
+SWITCH_CASE = """\
+write NDIV 32
+write CTRL 0x03
+until lock 1 30
+tank switch low 16
+run 0.02
+expect built_mode {early}
+run 0.02
+expect built_mode {late}
+expect lo_ratio {ratio} 5
+until lock 1 20
+expect lo_ratio {locked} 1
+"""
+
+
+@pytest.mark.parametrize("early, late, ratio, locked, misses", [
+    ("high", "low", 16, 16, 0),
+    ("low", "high", 32, 32, 4),
+    ("none", "low", 32, 17, 3),
+])
+def test_switch_judged_by_the_testbench(tmp_path, early, late, ratio, locked, misses):
+    binary = logic.compile_case_runner(tmp_path)
+    text = SWITCH_CASE.format(early=early, late=late, ratio=ratio, locked=locked)
+    output = logic.run_case(binary, ROOT / logic.PARAMETERS, logic.parse_case(text)[2], tmp_path, "switch")
+    assert logic.parse_case_output(output)[0] == misses
+    assert "assertion_failures = 0" in output.splitlines()
 
 
 def test_band_list_is_a_mask():
