@@ -116,15 +116,37 @@ At the ss, -40 C, 1.71 V crossing the core starts late (15.2 uA of bias), and th
 
 ### Mode write while oscillating
 
-With the core left enabled, a write to mode must hand the tank over to the newly selected mode. The case is the start-up deck at code 2 without the kick, with the mode bit (and the divider's ext) changed at 60 ns while the first mode runs, and the spectrum read from 110 to 140 ns, 50 to 80 ns after the write. The old mode's level is the largest line in its search band, so it is an upper bound.
+The controller turns the core off in PRESET for every mode write, so in operation the new mode always builds up from rest. This section covers the other case, a write with the core left enabled (design review finding F10).
 
-| Corner | Low to high: new carrier | old mode | High to low: new carrier | old mode |
-|---|---|---|---|---|
-| tt_27c_1v80 | -0.3 dBV | -114.5 dBV | +1.1 dBV | -74.0 dBV |
-| ss_125c_1v71 | -1.8 dBV at 4.73 GHz | -94.4 dBV | +0.7 dBV at 2.30 GHz | -99.4 dBV |
-| ff_m40c_1v89 | -0.7 dBV at 5.03 GHz | -84.1 dBV | +0.1 dBV at 2.43 GHz | -93.0 dBV |
+`benches/mode_change.sp` is the start-up deck at code 2 (band1 high) without the kick, with vi = vp = vcm. en_vco rises at t = 0 in the first mode, and at 250 ns the mode bit and the divider's ext change together in 100 ps. The write comes after the core's enable hold, which ends about 70 ns after en_vco at ff_m40c_1v89 and about 150 ns after it at ss_125c_1v71. Inside the hold the bias diode still drives the tail gates, which would hide the effect below. Each direction is one run to 331 ns with 3.8 ps steps.
 
-The tt row was read 70 ns after the write, with the core as it was before the reference ladder change ("Design review of the architecture", section "Review of the first loop", F10). The ss and ff rows are from a scratch copy of the start-up deck with the present core, not kept. The newly selected mode is established and the old one is at least 74 dB down in every case, so the sequencer may keep the core enabled across a mode write.
+`benches/mode_change_measure.py` finds the write on the mode bit and fails the run if hold_b is still above a tenth of vdd there, if the first mode is not the one running in the 20 ns before it, or if the run ends before the read window. It reads the spectrum of v(a_p) - v(a_n) from 50 to 80 ns after the write with the start-up bench's method, and prints the levels as the line's peak amplitude in dBV:
+
+- the new carrier, the largest line within 15% of 4.8 or 2.4 GHz,
+- the old mode, the largest line in the start-up bench's band for the unselected mode, with the carrier's harmonics kept in (an upper bound, because the high mode can sit within two bins of twice the low carrier),
+- the strongest line from 1.0 to 6.5 GHz, and the tank swing,
+- the tail bias (bias_n) over the 20 ns before the write and over the read window.
+
+The new mode counts as established when the strongest line is its carrier, at least two bins inside the carrier band, and the tank swings at least 0.1 Vppd.
+
+| Corner | Write | Before the write | New mode | Old mode, bound | Suppression | Established | Tail bias |
+|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | low to high | 2.45 GHz, -1.4 dBV | 5.00 GHz, -15.1 dBV, 0.36 Vppd | -116.4 dBV | 101.3 dB | yes | 0.824 to 0.717 V |
+| tt_27c_1v80 | high to low | 4.80 GHz, -1.3 dBV | 2.57 GHz, -5.9 dBV, 1.15 Vppd | -77.1 dBV | 71.1 dB | yes | 0.824 to 0.770 V |
+| ss_125c_1v71 | low to high | 2.35 GHz, -0.7 dBV | 4.80 GHz, -11.4 dBV, 0.56 Vppd | -105.7 dBV | 94.3 dB | yes | 0.825 to 0.724 V |
+| ss_125c_1v71 | high to low | 4.70 GHz, -2.7 dBV | 2.40 GHz, -2.7 dBV, 1.52 Vppd | -74.8 dBV | 72.0 dB | yes | 0.824 to 0.775 V |
+| ff_m40c_1v89 | low to high | 2.55 GHz, -1.1 dBV | none, -248.6 dBV, tank silent | -257.1 dBV | 8.5 dB, both at the numerical floor | no | 0.824 to 0.694 V |
+| ff_m40c_1v89 | high to low | 5.00 GHz, 0.0 dBV | strongest line 2.83 GHz, -8.9 dBV, 0.73 Vppd | -74.4 dBV | 19.3 dB as read, 65.5 dB to the 2.83 GHz line | no | 0.824 to 0.763 V |
+
+Runs: `signoff sim benches/blocks.toml mode_change --corner CORNER`, schematic, bench of commit d0a3174. The CPU (ngspice's analysis time for both runs, on one core with five to seven other simulations on the 8-core machine) was 359.5 s at tt_27c_1v80, 341.0 s at ss_125c_1v71 and 356.2 s at ff_m40c_1v89. The first mode is read over 20 ns (50 MHz bins), the rest over 30 ns (33 MHz bins). A line between two bins reads up to 1.4 dB low.
+
+The old mode is at least 65 dB down wherever the tank runs, so it never holds against the new one. The new mode is established at tt and ss in both directions, and not at ff_m40c_1v89. At tt and ss a write to high leaves it at a third to a fifth of the first mode's amplitude, and the low mode at tt runs at 2.57 GHz, near the top of the low band. At ff_m40c_1v89 a write to high stops the tank, and a write to low leaves the low mode at 2.83 GHz, outside its carrier band, at 0.73 Vppd. In the ff high-to-low run the script's new carrier is the edge of the carrier band (-55.2 dBV at 2.73 GHz), so the table gives the strongest line and both suppressions.
+
+The cause is the tail bias. The newly selected coupling tail (M10 or M11) has its gate at 0 V until the write connects it to bias_n. Once the enable hold has ended, bias_n is fed only through the 4.0 Mohm tail bias filter, so the gate charge comes out of the filter's 4.4 pF and the tail bias falls by 50 to 130 mV. The filter recharges it with a time constant of about 18 us, far beyond these runs. The low-to-high write pulls bias_n down further than the high-to-low write at every corner. Development runs of the same deck that ended at 400 ns, and so differed only in the simulator's time steps, read 0.80 Vppd at ss (low to high) and 2.75 GHz at ff (high to low). The figures after a write therefore move by that much from run to run, and the conclusions do not.
+
+The design review's case wrote the mode at 60 ns, inside the hold. Development runs of this deck with that timing (commit 8a0a718) came close to the review's ss figures, but at ff_m40c_1v89, where the hold ends shortly after such a write, the new mode already came up at 40 to 50% of the swing of a start from rest, at 5.30 and 2.83 GHz. The earlier ss and ff rows of this note came from a scratch copy with that timing, so they stood for a write inside the hold only.
+
+The core must therefore be turned off for every mode write, as the controller does. The model's oscillator hands over to the new mode startup_s after a write with the core running (logic bench case mode_switch_running), and does not model the lower swing or the stop at ff, which the controller never meets.
 
 ## Enable
 
