@@ -61,7 +61,7 @@ Reset leaves the controller in OFF with everything off and preset high. Writing 
 
 CLOSE is the first cycle of TRACK. It releases preset and enables both pumps, and it carries state code 6 like the rest of TRACK. The outputs are registered from the next state, so they change on the same clock edge as the state.
 
-The oscillator is off in PRESET, also when PRESET is entered by a restart from a running loop. The new mode therefore always builds up from rest, as in the start-up bench. A mode change with the core left running has been checked only at tt_27c_1v80 (Design review, section "Review of the first loop", F10), so we do not rely on it.
+The oscillator is off in PRESET, also when PRESET is entered by a restart from a running loop. The new mode therefore always builds up from rest, as in the start-up bench. The core must stay off for this. A mode write with the core left running lowers the core's tail bias once its enable hold has ended, and at ff_m40c_1v89 the tank then stops (note "Dual-resonant oscillator", section "Mode write while oscillating").
 
 ## Band search
 

@@ -36,7 +36,7 @@ Oscillator. Once the tank swings, its frequency is
 
     f = interp(tune[m][band], vi) + kvp[m] (vp - vcm)
 
-where m is the mode that has built up. The tuning table is interpolated linearly and extended past its ends by its end segments. The selected mode builds up startup_s[m] after en and en_vco are both high, with lo low and the phase at zero. After a mode write with the tank running, the newly selected mode takes over startup_s later (the mode write at tt in the design review's finding F10 changed over within 70 ns). With en or en_vco low the tank stops at once and lo stays low. The wrong mode builds up only when a testbench forces `oscillator.built_mode`, which stands for a tank driven from outside its selection.
+where m is the mode that has built up. The tuning table is interpolated linearly and extended past its ends by its end segments. The selected mode builds up startup_s[m] after en and en_vco are both high, with lo low and the phase at zero. After a mode write with the tank running, the newly selected mode takes over startup_s later, and the logic bench's mode_switch_running case checks it. The transistor core does not hand over that cleanly once its enable hold has ended: the new mode comes up at reduced swing, and at ff_m40c_1v89 the tank can stop (note "Dual-resonant oscillator", section "Mode write while oscillating"). The controller turns the core off for every mode write, so the model leaves this out. With en or en_vco low the tank stops at once and lo stays low. The wrong mode builds up only when a testbench forces `oscillator.built_mode`, which stands for a tank driven from outside its selection.
 
 Charge pumps. The current into the node is `UP I_up(v) - DN I_dn(v)`, with I_up and I_dn interpolated over the output voltage v from the ip lines of the trim in use (cp_prop) or the ii lines (cp_int), and held at their end values outside them. A trim that the file does not hold stops the simulation. Both give no current when en or en_pump is low.
 
@@ -333,6 +333,9 @@ One command a line, `#` starts a comment. Times are in microseconds.
 | `expect lock_within US` | lock rose within US of the mark |
 | `ref stop\|start`, `ref skew PS` | stop or restart the reference on its grid, or move its next rising edge |
 | `tank silent\|release`, `tank mode high\|low` | force the tank silent or into one mode, then release it |
+| `tank switch high\|low N` | force the controller's mode, trim and divider registers to that mode and N without a restart, as a mode write with the core left running; `tank release` lets them go |
+| `expect built_mode high\|low\|none` | the mode that has built up in the oscillator model, none for a silent tank |
+| `expect lo_ratio N PERCENT` | LO edges per reference edge over the next 16 reference cycles, within PERCENT of N |
 | `assertion mode\|ratio\|window` | this assertion must fire in the case |
 
 State names are OFF, BIAS, PRESET, START, SEARCH, CHECK, TRACK and CAL_FAIL. Reason names are none, no_oscillation, wrong_mode, too_fast, too_slow, no_lock and n_refused. A register read gives up after 1 us (the reference may be stopped) and then counts as a miss.
@@ -353,6 +356,7 @@ State names are OFF, BIAS, PRESET, START, SEARCH, CHECK, TRACK and CAL_FAIL. Rea
 | silent_tank | tank forced silent | CAL_FAIL, no_oscillation, no clk_cnt edge |
 | tank_stops_locked | tank forced silent in lock | lock low and lol high within 0.1 us, no clk_cnt edge, lock stays low |
 | wrong_mode | tank forced into the high mode, low mode selected | CAL_FAIL, wrong_mode, and the mode assertion fires |
+| mode_switch_running | tank switched to the low mode at N = 16 in lock, then back to the high mode at N = 32 | old mode still built 20 ns after each switch and the new one 40 ns after it, LO within 5% of the new N at once and within 1% in lock again, lol set, no assertion |
 
 The boundary cases sit 1% past the midpoint, just over one count of the 128-cycle window (0.78%). A first version at 0.3% read 130 counts at code 0 and 126 at code 1, an equal distance from 128, and the search kept code 1. The count cannot resolve that, so the case was moved out to 1%. The loop still locked on code 1 at 0.3%.
 
@@ -369,3 +373,5 @@ The tune_scale factors are worked out from model/params_tt.txt at vcm, so each c
 | unknown_outputs | 0 |
 
 Every case passed. Lock comes 14.43 us after the mark in every cold start of the bench, because the sequencer's times are fixed in clk_ctl cycles. The mark comes one clk_ctl cycle (13.3 ns) before the enable write completes. The cold starts kept codes 1, 3 and 3 for 4.80, 4.65 and 2.40 GHz. The whole bench took 49 s of CPU.
+
+With mode_switch_running added, the same command at commit d52374a ran 19 cases with no failure and no unknown output, in 60 s of CPU. In that case lo averages 15.69 times the reference over the 16 reference cycles from 40 ns after the switch to the low mode, and 32.88 times after the switch back, before the loop pulls it onto N.
