@@ -125,8 +125,8 @@ The plan was reviewed against the requirements before design work, by working co
    * - F10
      - A mode write while the oscillator runs could leave the old mode established.
      - none
-     - None needed. 50 to 80 ns after the write the new mode is established and the old one is at least 74 dB down at tt, ss_125c_1v71 and ff_m40c_1v89.
-     - start-up deck variant at code 2 (doc/vco.md), run before the bias filters went in; with them a mode write while en stays high would leave the tail current low while the filter recharges, so the controller's drop of en_vco in PRESET is now required. The model's oscillator hands over startup_s after a mode write, and its mode assertion fires in the logic bench's wrong_mode case.
+     - The old mode never holds, but with the bias filters a write after the enable hold lowers the tail bias by 50 to 130 mV, so the new mode comes up weak and at ff_m40c_1v89 the tank can stop. The controller's drop of en_vco in PRESET is required for every mode write.
+     - mode_change block bench (benches/blocks.toml), code 2, write 250 ns after en_vco, commit d0a3174, at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89: the old mode at least 65 dB down wherever the tank runs, the new mode established at tt and ss, not at ff (a write to high stops the tank, a write to low leaves the low mode at 2.83 GHz). Note "Dual-resonant oscillator", section "Mode write while oscillating". Logic bench case mode_switch_running (commit d52374a) for the model's hand-over after startup_s; the mode assertion fires in wrong_mode.
    * - F11
      - The benches' CPU added up to about 9 CPU-hours, the lock rows stood last, and patience = 2 doubled every time-out, so three check runs went past CI's 120 minutes and none landed.
      - blocking
