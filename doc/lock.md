@@ -86,6 +86,24 @@ The count error is the largest difference from N of the oscillator cycles betwee
 
 ## Results
 
+### At the controller's code and trim
+
+Since commit 63664bf both benches run the controller's band search and trims. The development runs below are `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER` at that commit (the lock runs at ss and ff) and at the commit that takes the smaller return (the lock figures were read again from the same run folders by the new script), with six to ten other simulations on the machine. The check run of the README gives every corner.
+
+| Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| lock: search path, band code, cp_prop trim | | 4210, 0, 2'b01 | 4234, 4, 2'b01 |
+| lock: calibrated vi, vi from the pumped tail | | 0.8455, 0.8426 V | 0.9131, 0.9160 V |
+| lock: steady vp shift, Kvp from the tail | | +4.39 mV, 247 MHz/V | -4.97 mV, 232 MHz/V |
+| lock: settled_ps, compared cycles inside 100 ps | | 19.12 ps, 92 | 10.60 ps, 91 |
+| lock: return to the tail's and the calibrated value, vi_return_pct | | 95.0, 90.0, 90.0% | 81.3, 85.3, 81.3% |
+| cycles high: search path, code, trim | 4212, 1, 2'b01 | 4210, 0, 2'b01 | 4234, 4, 2'b01 |
+| cycles low: search path, code, trim | 4232, 3, 2'b10 | 4210, 0, 2'b10 | 4656, 6, 2'b10 |
+| cycles: correction high, low | 68.2, 38.0% | 56.5, 27.3% | 83.6, 50.0% |
+| cycles: count errors, power, swing | 0 and 0, 20.54 mW, 1.280 Vppd | 0 and 0, 19.46 mW, 1.356 Vppd | 0 and 0, 21.31 mW, 1.156 Vppd |
+
+At ss the search ends on code 0 (129 counts against 126 on code 1), where the table had code 1. At tt the high mode reads 127 counts on code 2 and 129 on code 1, and the tie keeps code 1, where the table had code 2. Both are the cases of design review G2. The high mode now runs cp_prop at 2'b01 (155 uA at tt against 243 uA before). The tables below are the earlier loop, on the table's code and trim 2'b10.
+
 Every figure below is from the schematics with junction areas and estimated wire loads, run with `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER --out build/sim/BENCH.CORNER` in clones of this repository at the commit named. CPU is the user time of that command (`/usr/bin/time -v`), on a machine that ran four to six other simulations at the same time. The lock runs at tt and ff were made at commit d6daaa8, the one at ss at fb9d834. Commit fb9d834 changed the low mode's settling times and added progress lines to the log, and it runs the high-mode calibration and lock run exactly as d6daaa8 does.
 
 ### Lock bench
