@@ -176,17 +176,22 @@ Every row stays met. The corrections at ff_m40c_1v89 moved towards their 10% lim
 
 ## Dead integral path
 
-tests/faults/dead_integral_path.patch is a deliberate test bug: it ties cp_int's bias input to vss in spice/synth.spice, so the integral pump carries no current. Applied to a copy of the tree at commit 5497187, the lock bench at tt_27c_1v80 (`signoff sim signoff/spectrumpair.toml lock --corner tt_27c_1v80`, 18.8 CPU-minutes) gave:
+tests/faults/dead_integral_path.patch is a deliberate test bug: it ties cp_int's bias input to vss in spice/synth.spice, so the integral pump carries no current. We applied it to a copy of the tree at commit 63664bf, where the bench runs the controller's code and trim, and ran the lock bench at tt_27c_1v80 (`signoff sim signoff/spectrumpair.toml lock --corner tt_27c_1v80`, 21.8 minutes of wall time with seven to nine other simulations on the machine). Both folders were read again with the script of the next commit, which takes the smaller return. Beside it is the healthy run of the same commit and corner.
 
 | Figure | Healthy loop | Integral path dead |
 |---|---|---|
-| settled_ps | 16.85 ps | 62.86 ps |
-| error the tail converges to | 4.0 ps | 62.8 ps |
-| tail time constant | 619 ns | 107 ns |
-| vi at the start, at the end | 0.9293 to 0.9705 V | 0.9293 to 0.9346 V |
-| vi_return_pct | 72.5% | 9.35% |
+| search path, band code, cp_prop trim | 4212, 1, 2'b01 | 4212, 1, 2'b01 |
+| settled_ps, compared cycles inside 100 ps at the end | 14.21 ps, 96 | 125.76 ps, 0 |
+| error the tail converges to, tail time constant | 8.3 ps, 278 ns | 125.2 ps, 186 ns |
+| vi at the start and at the end | 0.7160 to 0.7569 V | 0.7169 to 0.7232 V |
+| steady vp shift read from the tail | +6.6 mV | +74.2 mV |
+| lock value from the tail, calibrated | 0.7623, 0.7662 V | 0.7171, 0.7660 V |
+| return to the tail's value, to the calibrated value | 88.3%, 81.4% | not formed (0.2 mV from the start), 12.9% |
+| vi_return_pct | 81.4% | 12.9% |
 
-The proportional path alone still pulls the phase inside 100 ps, because it holds the 20 MHz that vi leaves uncorrected with a standing phase offset of about 63 ps. So lock_typical alone would pass this slip, and lock_vi_return is the row that catches it (9.35% against at least 50%). The 5 mV that vi moves without its pump is the start gate's charge and the node's leakage. This run stays outside CI and is not a [[fault]]: a fault reruns its bench at every corner, and the lock bench is the longest one.
+With the controller's trim 2'b01 the proportional path alone no longer pulls the phase inside 100 ps: it holds the 19 MHz that vi leaves uncorrected with a standing offset of about 125 ps, so lock_typical and lock_every_corner miss as well as lock_vi_return. The tail reading puts the lock value at the start, because vp carries the whole frequency error (74 mV). That is why lock_vi_return takes the smaller of the two returns. The 6 mV that vi moves without its pump is the start gate's charge and the node's leakage. This run stays outside CI and is not a [[fault]]: a fault reruns its bench at every corner, and the lock bench is the longest one.
+
+The same patch at commit 5497187, with code 2 and trim 2'b10, left 62.86 ps and a return of 9.35% (against 16.85 ps and 72.5% healthy), so there only lock_vi_return caught it.
 
 ## Not run
 
