@@ -88,15 +88,15 @@ The count error is the largest difference from N of the oscillator cycles betwee
 
 ### At the controller's code and trim
 
-Since commit 63664bf both benches run the controller's band search and trims. The development runs below are `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER` at that commit (the lock runs at ss and ff) and at the commit that takes the smaller return (the lock figures were read again from the same run folders by the new script), with six to ten other simulations on the machine. The check run of the README gives every corner.
+Since commit 63664bf both benches run the controller's band search and trims. The development runs below are `signoff sim signoff/spectrumpair.toml BENCH --corner CORNER` at that commit and at the commit that takes the smaller return (the lock figures were read again from the same run folders by the new script), with six to ten other simulations on the machine. The check run of the README gives every corner.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| lock: search path, band code, cp_prop trim | | 4210, 0, 2'b01 | 4234, 4, 2'b01 |
-| lock: calibrated vi, vi from the pumped tail | | 0.8455, 0.8426 V | 0.9131, 0.9160 V |
-| lock: steady vp shift, Kvp from the tail | | +4.39 mV, 247 MHz/V | -4.97 mV, 232 MHz/V |
-| lock: settled_ps, compared cycles inside 100 ps | | 19.12 ps, 92 | 10.60 ps, 91 |
-| lock: return to the tail's and the calibrated value, vi_return_pct | | 95.0, 90.0, 90.0% | 81.3, 85.3, 81.3% |
+| lock: search path, band code, cp_prop trim | 4212, 1, 2'b01 | 4210, 0, 2'b01 | 4234, 4, 2'b01 |
+| lock: calibrated vi, vi from the pumped tail | 0.7662, 0.7623 V | 0.8455, 0.8426 V | 0.9131, 0.9160 V |
+| lock: steady vp shift, Kvp from the tail | +6.61 mV, 234 MHz/V | +4.39 mV, 247 MHz/V | -4.97 mV, 232 MHz/V |
+| lock: settled_ps, compared cycles inside 100 ps | 14.21 ps, 96 | 19.12 ps, 92 | 10.60 ps, 91 |
+| lock: return to the tail's and the calibrated value, vi_return_pct | 88.3, 81.4, 81.4% | 95.0, 90.0, 90.0% | 81.3, 85.3, 81.3% |
 | cycles high: search path, code, trim | 4212, 1, 2'b01 | 4210, 0, 2'b01 | 4234, 4, 2'b01 |
 | cycles low: search path, code, trim | 4232, 3, 2'b10 | 4210, 0, 2'b10 | 4656, 6, 2'b10 |
 | cycles: correction high, low | 68.2, 38.0% | 56.5, 27.3% | 83.6, 50.0% |
