@@ -32,6 +32,7 @@ model-fit: netlists
 	for corner in $(MODEL_CORNERS); do signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner & done; wait
 	cp build/model/tt_27c_1v80/spec/model/tt_27c_1v80/model_params.txt model/params_tt.txt
 	cp build/model/ss_125c_1v71/spec/model/ss_125c_1v71/model_params.txt model/params_ss.txt
+	$(PYTHON) benches/spur_measure.py --write-lock model/params_ss.txt benches/spur_lock_ss.inc
 	$(PYTHON) scripts/plot_tuning.py model/params_tt.txt doc/tuning_tt.png
 	$(PYTHON) scripts/plot_phase_noise.py build/model/tt_27c_1v80/spec/model/tt_27c_1v80/noise doc/phase_noise.png tt_27c_1v80
 	$(PYTHON) scripts/model_table.py $(MODEL_RUNS)

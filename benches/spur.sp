@@ -76,6 +76,8 @@ cw_ib_out ib_out 0 10f
 cw_ib_cpp ib_cpp 0 10f
 cw_ib_cpi ib_cpi 0 10f
 
+.include $ROOT/benches/spur_lock_ss.inc
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -83,11 +85,10 @@ set wr_vecnames
 
 * LOCK POINTS
 * The fitted model gives each mode's lock vi, and the controller's RTL its trim.
-* spur_measure.py prints vi, trim1 and trim0 for the high and then the low mode,
-* and nothing when the parameter file is missing or garbled.
-set lock = ( `python3 $ROOT/benches/spur_measure.py --lock $ROOT/model/params_ss.txt` )
+* benches/spur_lock_ss.inc sets them, generated from model/params_ss.txt, and
+* the post script fails when they differ from what that file and the RTL give.
 if $#lock <> 6
-  echo "spur: no lock points from model/params_ss.txt"
+  echo "spur: no lock points in benches/spur_lock_ss.inc"
   quit 1
 end
 echo "mode trim vi_v start_s stop_s" > spur_lock.txt
