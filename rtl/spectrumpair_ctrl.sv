@@ -37,10 +37,21 @@ module spectrumpair_ctrl #(
 
   // COUNT LIMITS
   localparam logic [9:0] TARGET         = 10'd128;
-  localparam logic [9:0] TOLERANCE      = 10'd3;
   localparam logic [9:0] NO_COUNT_MAX   = 10'd31;
   localparam logic [9:0] WRONG_LOW_MAX  = 10'd90;   // 128 / sqrt(2)
   localparam logic [9:0] WRONG_HIGH_MIN = 10'd181;  // 128 * sqrt(2)
+
+  // END-CODE TOLERANCE AND N BY MODE
+  // An end code is kept only if cp_int can still pull it onto the channel within vi 0.5 to 1.3 V.
+  // A count can read up to one low, so each tolerance is one count under the least reach of code 7
+  // downward and code 0 upward in the fitted tuning curves at tt, ss and ff (scripts/check_reach.py).
+  // The N limits are the channels that the mode's band reaches at any of those corners.
+  localparam logic [9:0] TOLERANCE_HIGH = 10'd2;    // 3.1 counts of reach
+  localparam logic [9:0] TOLERANCE_LOW  = 10'd1;    // 2.3 counts of reach
+  localparam logic [5:0] N_HIGH_MIN     = 6'd28;
+  localparam logic [5:0] N_HIGH_MAX     = 6'd35;
+  localparam logic [5:0] N_LOW_MIN      = 6'd16;
+  localparam logic [5:0] N_LOW_MAX      = 6'd17;
 
   typedef enum logic [2:0] {
     OFF      = 3'd0,
@@ -54,13 +65,14 @@ module spectrumpair_ctrl #(
   } state_t;
 
   typedef enum logic [2:0] {
-    REASON_NONE      = 3'd0,
-    REASON_NO_OSC    = 3'd1,
-    REASON_WRONG     = 3'd2,
-    REASON_FAST      = 3'd3,
-    REASON_SLOW      = 3'd4,
-    REASON_NO_LOCK   = 3'd5,
-    REASON_N_REFUSED = 3'd6
+    REASON_NONE          = 3'd0,
+    REASON_NO_OSC        = 3'd1,
+    REASON_WRONG         = 3'd2,
+    REASON_FAST          = 3'd3,
+    REASON_SLOW          = 3'd4,
+    REASON_NO_LOCK       = 3'd5,
+    REASON_N_REFUSED     = 3'd6,
+    REASON_N_UNREACHABLE = 3'd7
   } reason_t;
 
   // RESETS
@@ -148,6 +160,8 @@ module spectrumpair_ctrl #(
   logic [9:0] count;
   logic [9:0] distance;
   logic       fast;
+  logic [9:0] tolerance;
+  logic       n_reachable;
   logic       counting;
   logic       window_start;
   logic       window_end;
@@ -161,15 +175,18 @@ module spectrumpair_ctrl #(
   assign count        = count_now - count_start;
   assign fast         = count > TARGET;
   assign distance     = fast ? count - TARGET : TARGET - count;
+  assign tolerance    = mode ? TOLERANCE_HIGH : TOLERANCE_LOW;
+  assign n_reachable  = mode ? n_value >= N_HIGH_MIN && n_value <= N_HIGH_MAX
+                           : n_value >= N_LOW_MIN && n_value <= N_LOW_MAX;
 
   always_comb
     if (count <= NO_COUNT_MAX)
       check_reason = REASON_NO_OSC;
     else if (count <= WRONG_LOW_MAX || count >= WRONG_HIGH_MIN)
       check_reason = REASON_WRONG;
-    else if (band == 3'd7 && count > TARGET + TOLERANCE)
+    else if (band == 3'd7 && count > TARGET + tolerance)
       check_reason = REASON_FAST;
-    else if (band == 3'd0 && count < TARGET - TOLERANCE)
+    else if (band == 3'd0 && count < TARGET - tolerance)
       check_reason = REASON_SLOW;
     else
       check_reason = REASON_NONE;
@@ -210,7 +227,8 @@ module spectrumpair_ctrl #(
     case (state)
       OFF:      state_next = BIAS;
       BIAS:     if (timer == BIAS_CYCLES - 1'b1) state_next = PRESET;
-      PRESET:   if (timer == PRESET_CYCLES - 1'b1) state_next = START;
+      PRESET:   if (timer == PRESET_CYCLES - 1'b1 && n_reachable) state_next = START;
+                else if (timer == PRESET_CYCLES - 1'b1) state_next = CAL_FAIL;
       START:    if (timer == START_CYCLES - 1'b1) state_next = SEARCH;
       SEARCH:   if (window_end && step == 2'd3) state_next = CHECK;
       CHECK:    if (window_end && check_reason == REASON_NONE) state_next = TRACK;
@@ -270,7 +288,9 @@ module spectrumpair_ctrl #(
         step <= '0;
 
       // fail reason
-      if (state == CHECK && state_next == CAL_FAIL)
+      if (state == PRESET && state_next == CAL_FAIL)
+        reason <= REASON_N_UNREACHABLE;
+      else if (state == CHECK && state_next == CAL_FAIL)
         reason <= check_reason;
       else if (state == TRACK && state_next == CAL_FAIL)
         reason <= REASON_NO_LOCK;
