@@ -22,7 +22,7 @@ RESET_TB = ROOT / "benches" / "logic_reset_tb.sv"
 REGISTERS = {"CTRL": 0, "NDIV": 1, "STATUS": 2, "BAND": 3}
 STATES = {"OFF": 0, "BIAS": 1, "PRESET": 2, "START": 3, "SEARCH": 4, "CHECK": 5, "TRACK": 6, "CAL_FAIL": 7}
 REASONS = {"none": 0, "no_oscillation": 1, "wrong_mode": 2, "too_fast": 3, "too_slow": 4,
-           "no_lock": 5, "n_refused": 6}
+           "no_lock": 5, "n_refused": 6, "n_unreachable": 7}
 FLAGS = ("lock", "lol", "cal_done", "cal_fail")
 ASSERTIONS = ("mode", "ratio", "window")
 TANK_MODES = {"low": 0, "high": 1, "none": 2}
@@ -140,6 +140,8 @@ def parse_case(text, where="case"):
                 value = _integer(args[1], at, 0, 63)
             elif what == "cnt_edges":
                 value = _integer(args[1], at, 0, 255)
+            elif what == "check_count":
+                value = _integer(args[1], at, 0, 1023)
             elif what == "built_mode":
                 value = _named(args[1], TANK_MODES, at)
             elif what == "lock_within":

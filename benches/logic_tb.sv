@@ -48,6 +48,11 @@ module logic_tb;
   int lo_edges = 0;
   always @(posedge lo) lo_edges++;
 
+  // count of the last CHECK window, -1 before the first
+  int check_count = -1;
+  always @(posedge clk_ctl)
+    if (dut.ctrl.state == 3'd5 && dut.ctrl.window_end) check_count = dut.ctrl.count;
+
   // MODE SWITCH WITH THE CORE RUNNING
   // The controller turns the core off for every mode write, so a switch forces what the
   // write would drive with the core left on: the mode, its trim and the divider program.
@@ -137,6 +142,15 @@ module logic_tb;
       check(line, what, expected, value);
     end
     else if (what == "cnt_edges") check(line, what, expected, cnt_edges > 255 ? 8'd255 : 8'(cnt_edges));
+    else if (what == "check_count") begin
+      if (check_count == expected) begin
+        $display("result %0d pass check_count = %0d", line, expected);
+      end else begin
+        misses++;
+        $display("result %0d fail check_count: expected %0d, got %0d (t = %0.3f us)", line, expected, check_count,
+                 $realtime * 1e-6);
+      end
+    end
     else if (what == "built_mode")   // 0 low, 1 high, 2 silent
       check(line, what, expected, dut.oscillator.built_up !== 1'b1 ? 8'd2 : {7'd0, dut.oscillator.built_mode});
     else if (what == "lo_ratio") expect_ratio(line, expected, tolerance * 1e-4);

@@ -62,6 +62,7 @@ def test_good_case_parses():
     ("expect band 8", "outside 0 to 7"),
     ("expect band", "one or more codes"),
     ("expect colour 1", "unknown expectation"),
+    ("expect check_count many", "not an integer"),
     ("ref pause", "ref takes"),
     ("tank mode middle", "tank takes"),
     ("tank switch low", "tank takes"),
@@ -150,7 +151,8 @@ def test_case_runner_in_a_relative_folder(monkeypatch, tmp_path):
 # ASSERTIONS
 # A stand-in controller that raises lock after reset and never clears it, with the pumps
 # off, so the oscillator runs free at code 3 (4.79 GHz against 4.80 GHz). Its outputs are
-# variables with the real controller's trim parameters, because logic_tb forces them for a switch.
+# variables with the real controller's trim parameters, because logic_tb forces them for a switch,
+# and it carries the state, window end and count that logic_tb reads for the CHECK count.
 HELD_LOCK_CTRL = """\
 module spectrumpair_ctrl #(parameter logic [1:0] TRIM_HIGH = 2'b01, parameter logic [1:0] TRIM_LOW = 2'b10) (
   input logic clk_ctl, input logic clk_cnt, input logic rst_n,
@@ -159,6 +161,9 @@ module spectrumpair_ctrl #(parameter logic [1:0] TRIM_HIGH = 2'b01, parameter lo
   output logic [2:0] band, output logic mode, output logic [4:0] p, output logic ext,
   output logic [1:0] trim, output logic en, output logic en_vco, output logic en_pump,
   output logic preset, output logic lock, output logic lol);
+  logic [2:0] state = 3'd6;
+  logic window_end = 1'b0;
+  logic [9:0] count = 10'd0;
   always_comb {band, mode, p, ext, trim} = {3'd3, 1'b1, 5'd0, 1'b0, 2'b10};
   assign {en, en_vco, en_pump, preset, lol, rdata} = {1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 8'd0};
   always_ff @(posedge clk_ctl or negedge rst_n)
@@ -244,4 +249,32 @@ def test_band_list_judged_by_the_testbench(tmp_path, codes, misses):
     binary = logic.compile_case_runner(tmp_path)
     ops = logic.parse_case(f"run 0.5\nexpect band {codes}\n")[2]
     output = logic.run_case(binary, ROOT / logic.PARAMETERS, ops, tmp_path, "band")
+    assert logic.parse_case_output(output)[0] == misses
+
+
+def test_check_count_and_new_reason_parse():
+    ops = logic.parse_case("expect check_count 130\nexpect reason n_unreachable\n")[2]
+    assert ops == [(1, "expect", "check_count", 130, 0), (2, "expect", "reason", 7, 0)]
+    with pytest.raises(logic.CaseError, match="outside 0 to 1023"):
+        logic.parse_case("expect check_count 1024\n")
+
+
+# With the tank silent, CHECK counts no edge at all; before any CHECK there is no count.
+SILENT_CHECK = """\
+tank silent
+write NDIV 32
+write CTRL 0x03
+until state CAL_FAIL 30
+expect check_count {count}
+"""
+
+
+@pytest.mark.parametrize("text, misses", [
+    (SILENT_CHECK.format(count=0), 0),
+    (SILENT_CHECK.format(count=1), 1),
+    ("run 0.5\nexpect check_count 0\n", 1),
+])
+def test_check_count_judged_by_the_testbench(tmp_path, text, misses):
+    binary = logic.compile_case_runner(tmp_path)
+    output = logic.run_case(binary, ROOT / logic.PARAMETERS, logic.parse_case(text)[2], tmp_path, "count")
     assert logic.parse_case_output(output)[0] == misses
