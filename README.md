@@ -40,7 +40,7 @@ The controller (`rtl/`, SystemVerilog, synthesised to sky130_fd_sc_hd by `make r
 | Address | Register | Bits |
 |---|---|---|
 | 0 | CTRL | 0 enable, 1 mode (1 high), 2 restart (self-clearing) |
-| 1 | NDIV | 5:0 N, 16 to 63, reset 32; a write outside the range is refused with fail reason 6 |
+| 1 | NDIV | 5:0 N, 16 to 63, reset 32; a write outside the range is refused with fail reason 6, and an N outside the selected mode's range (16 to 17 low, 28 to 35 high) ends in CAL_FAIL with reason 7 |
 | 2 | STATUS (read) | 0 lock, 1 lol (write 1 to clear), 2 cal_done, 3 cal_fail, 6:4 state |
 | 3 | BAND (read) | 2:0 band, 5:3 fail reason |
 
@@ -51,7 +51,7 @@ The controller (`rtl/`, SystemVerilog, synthesised to sky130_fd_sc_hd by `make r
 | 2 | PRESET | 0.51 us | vi to vcm, pumps off |
 | 3 | START | 0.31 us | oscillator on in the selected mode, code 4 |
 | 4 | SEARCH | 7.79 us | three binary steps and the neighbour, each 15 cycles to settle and a 128-cycle count |
-| 5 | CHECK | 1.95 us | one more count: no oscillation, wrong mode or out of range end in CAL_FAIL |
+| 5 | CHECK | 1.95 us | one more count: no oscillation, wrong mode or out of range (code 7 or 0 more than 2 counts off in the high mode, 1 in the low mode) end in CAL_FAIL |
 | 6 | TRACK | 2.85 us to lock | preset released and pumps on; lock after 64 in-window cycles, an out-of-window cycle clears it at once and sets lol |
 | 7 | CAL_FAIL | | reason in BAND |
 

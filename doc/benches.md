@@ -15,7 +15,7 @@ signoff gives every bench run one core and starts the runs in the order of the r
 | cp_pulse | pumps and filter, one pulse each way, and both pumps disabled (doc/pumps.md) | pumps_off_vp, pumps_off_vi | 3 |
 | pump | PFD, both pumps, filter and phase window with vi held at 0.5, 0.9 and 1.3 V, searching the offset of zero cp_int charge, 16 mismatch samples (doc/pumps.md) | static_phase_error | 3 |
 | spur | PFD, both pumps, filter and phase window with vp and vi free, in each mode at the lock point of the model fitted at ss_125c_1v71 and the controller's trim, ripple on vp and vi over four cycles with the fitted gains (Charge pumps, loop filter and bias, section "Reference spur (spur bench)") | high_ref_spur, low_ref_spur | ss_125c_1v71 only |
-| logic | the controller RTL in the real-number model on model/params_tt.txt, 18 cases, and the Icarus reset test (doc/model.md) | logic_bench, logic_cases, logic_reset | one, no corners |
+| logic | the controller RTL in the real-number model on model/params_tt.txt, 23 cases, and the Icarus reset test (doc/model.md) | logic_bench, logic_cases, logic_reset | one, no corners |
 | model | every leaf cell: a tuning ramp a mode, Kvp, start-up, divider, pumps at each controller trim, filter, PFD and a charge transfer run a trim; the fitted file, the loop at every serving code, cold starts in Icarus and at tt the noise budget (doc/model.md) | band, overlap, bandwidth, margin, cold start and jitter rows, divider_range, high31_cold_start, charge_slope_ratio | 3 |
 
 The swapped-varactor fault reruns the tank bench, the shortest one that shows it, the watchdog fault of the controller reruns the logic bench, and the cp_int sink fault reruns the model bench at tt_27c_1v80 only, because it names high_jitter (a loop whose integral pump never balances has no lock point, and the noise budget then gives the free-running oscillator's jitter). It named high_cold_start before, which reran the model bench at the three corners in two waves on two cores.

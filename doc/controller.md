@@ -42,7 +42,7 @@ The two tspc_div2 cells that make clk_ctl and clk_cnt take rst_n itself at the t
 | 2 | STATUS | 0 lock, 1 lol (write 1 to clear), 2 cal_done, 3 cal_fail, 6:4 state | read, bit 1 write | 0 |
 | 3 | BAND | 2:0 band, 5:3 fail reason | read | band 4, reason 0 |
 
-Addresses 4 to 15 read as 0 and ignore writes. A write to NDIV is checked on all eight bits of wdata, so a value above 63 is refused and never wrapped into range. A refused write leaves N unchanged, starts nothing and sets fail reason 6. cal_done is high in TRACK and cal_fail in CAL_FAIL.
+Addresses 4 to 15 read as 0 and ignore writes. A write to NDIV is checked on all eight bits of wdata, so a value above 63 is refused and never wrapped into range. A refused write leaves N unchanged, starts nothing and sets fail reason 6. An accepted N is held against the selected mode only when PRESET ends (section "N and mode"). cal_done is high in TRACK and cal_fail in CAL_FAIL.
 
 ## Sequence
 
@@ -59,7 +59,7 @@ Reset leaves the controller in OFF with everything off and preset high. Writing 
 | 6 | TRACK | until lock | 2.85 us to lock | 1 | 1 | 1 | 0 | chosen code |
 | 7 | CAL_FAIL | | | 1 | 0 | 0 | 1 | held for read-back |
 
-CLOSE is the first cycle of TRACK. It releases preset and enables both pumps, and it carries state code 6 like the rest of TRACK. The outputs are registered from the next state, so they change on the same clock edge as the state.
+PRESET goes to CAL_FAIL instead of START when N lies outside the selected mode's range (reason 7). CLOSE is the first cycle of TRACK. It releases preset and enables both pumps, and it carries state code 6 like the rest of TRACK. The outputs are registered from the next state, so they change on the same clock edge as the state.
 
 The oscillator is off in PRESET, also when PRESET is entered by a restart from a running loop. The new mode therefore always builds up from rest, as in the start-up bench. The core must stay off for this. A mode write with the core left running lowers the core's tail bias once its enable hold has ended, and at ff_m40c_1v89 the tank then stops (note "Dual-resonant oscillator", section "Mode write while oscillating").
 
@@ -78,19 +78,56 @@ The search only moves toward higher frequency after a slow count, so it never vi
 
 ## Mode and range check
 
-CHECK counts the chosen code once more and decides in this order.
+The channel is checked twice. N is held against the selected mode before the oscillator starts, and the chosen code is counted once more after the search.
 
-| Reason | Meaning | Count in CHECK |
+| Reason | Meaning | Set |
 |---|---|---|
-| 0 | none, go to TRACK | any count not caught below |
-| 1 | no oscillation | 31 or less |
-| 2 | wrong mode | 32 to 90, or 181 and above |
-| 3 | out of range, too fast at code 7 | above 131 at code 7 |
-| 4 | out of range, too slow at code 0 | below 125 at code 0 |
-| 5 | no lock within 5 us of TRACK | (set in TRACK) |
-| 6 | N refused | (set by a refused NDIV write) |
+| 0 | none, go to TRACK | CHECK, any count not caught below |
+| 1 | no oscillation | CHECK, count of 31 or less |
+| 2 | wrong mode | CHECK, count of 32 to 90, or 181 and above |
+| 3 | out of range, too fast at code 7 | CHECK, count above 128 + T at code 7 |
+| 4 | out of range, too slow at code 0 | CHECK, count below 128 - T at code 0 |
+| 5 | no lock within 5 us of TRACK | TRACK |
+| 6 | N refused | NDIV write outside 16 to 63 |
+| 7 | N outside the selected mode's range | end of PRESET |
 
-The wrong-mode limits sit at 128 / sqrt(2) and 128 sqrt(2), halfway in ratio between the wanted mode (128) and the other mode (64 or 256). Reasons 1 to 5 end in CAL_FAIL, where the oscillator and pumps are off and the band and reason stay readable until the next restart or the next start from OFF. The reason is cleared when enable starts the sequence from OFF and on every accepted restart.
+CHECK decides in the order of the table. T is 2 in the high mode and 1 in the low mode (TOLERANCE_HIGH and TOLERANCE_LOW), so code 7 fails above 130 or 129 counts and code 0 below 126 or 127. The wrong-mode limits sit at 128 / sqrt(2) and 128 sqrt(2), halfway in ratio between the wanted mode (128) and the other mode (64 or 256). Reasons 1 to 5 and 7 end in CAL_FAIL, where the oscillator and pumps are off and the band and reason stay readable until the next restart or the next start from OFF. The reason is cleared when enable starts the sequence from OFF and on every accepted restart.
+
+### N and mode
+
+When PRESET ends, N is compared with the range of the selected mode. An N outside it goes to CAL_FAIL with reason 7, and the oscillator is never enabled. Without this check an N meant for the other mode would start the oscillator, and CHECK would count about 64 (N = 32 in the low mode) and report a wrong mode, although the tank runs in the selected one.
+
+| Mode | N | Band over codes 0 to 7 and vi 0.5 to 1.3 V |
+|---|---|---|
+| low | 16 to 17 | 2.132 GHz (ss_125c_1v71) to 2.673 GHz (ff_m40c_1v89) |
+| high | 28 to 35 | 4.167 GHz (ss_125c_1v71) to 5.259 GHz (ff_m40c_1v89) |
+
+The ranges (N_LOW_MIN to N_LOW_MAX, N_HIGH_MIN to N_HIGH_MAX) hold every N whose channel lies in the band at one or more of the three fitted corners below. An N in range that a given part cannot reach still runs the search and ends in too_fast or too_slow, as a short bank does.
+
+Mode and N are separate registers, so a change between the modes takes two writes. Each write restarts from PRESET, and N is checked only when PRESET ends, 0.51 us after the last write. Two writes within that time are therefore taken together in either order. With a longer gap the first write can end in CAL_FAIL with reason 7, and the second write then restarts the sequence from there.
+
+### End-code tolerance
+
+At code 0 or 7 the search has no code left beyond, so CHECK must make sure that cp_int can still pull the oscillator onto the channel within its working range (vi 0.5 to 1.3 V, preset to vcm). A fast count at code 7 needs vi to fall, and a slow count at code 0 needs it to rise. A count of c can come from a frequency of almost c + 1 counts, because the window starts anywhere in a clk_cnt period. T is therefore the smallest reach in counts, over code 7 downward and code 0 upward at every fitted corner, less one count and rounded down. A code that counts c at vcm reaches the channel downward if c f(0.5 V) / f(vcm) is at most 128, so the reach is 128 (f(vcm) / f(0.5 V) - 1) downward and 128 (1 - f(vcm) / f(1.3 V)) upward.
+
+| Corner | Mode | Code | f at vcm (GHz) | vi to 0.5 V | vi to 1.3 V | Counts down | Counts up |
+|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | high | 0 | 4.9393 | -2.84% | +2.95% | 3.74 | 3.67 |
+| tt_27c_1v80 | high | 7 | 4.3991 | -2.40% | +2.28% | 3.15 | 2.86 |
+| tt_27c_1v80 | low | 0 | 2.4851 | -2.05% | +2.43% | 2.67 | 3.03 |
+| tt_27c_1v80 | low | 7 | 2.2576 | -1.75% | +1.96% | 2.29 | 2.46 |
+| ss_125c_1v71 | high | 0 | 4.8317 | -2.83% | +2.50% | 3.72 | 3.13 |
+| ss_125c_1v71 | high | 7 | 4.2700 | -2.41% | +1.97% | 3.16 | 2.47 |
+| ss_125c_1v71 | low | 0 | 2.4053 | -2.00% | +2.04% | 2.61 | 2.56 |
+| ss_125c_1v71 | low | 7 | 2.1697 | -1.74% | +1.64% | 2.26 | 2.06 |
+| ff_m40c_1v89 | high | 0 | 5.0995 | -3.01% | +3.12% | 3.97 | 3.87 |
+| ff_m40c_1v89 | high | 7 | 4.5805 | -2.60% | +2.43% | 3.42 | 3.03 |
+| ff_m40c_1v89 | low | 0 | 2.5988 | -2.30% | +2.85% | 3.02 | 3.54 |
+| ff_m40c_1v89 | low | 7 | 2.3731 | -1.97% | +2.32% | 2.57 | 2.90 |
+
+The least reach is 3.13 counts in the high mode (code 0 upward at ss_125c_1v71) and 2.26 counts in the low mode (code 7 downward at ss_125c_1v71), which gives T = 2 and T = 1. The table comes from `python3 scripts/check_reach.py FILES`, which also prints the N ranges above and the values in the RTL beside them. The tt and ss rows are read from model/params_tt.txt and model/params_ss.txt (model bench at commits 8f56373 and d9bfc9f). The ff rows are read from the parameter file of `signoff sim signoff/spectrumpair.toml model --corner ff_m40c_1v89` at commit ee09f61 (8.9 CPU-minutes), which is not kept in model/. Its tuning curves give the same code ranges as the ff column of the note "Fitted model parameters". Only its tuning curves are used here.
+
+Note that T follows the worst corner, so a typical part can fail where its own curves would still pull it in (code 0 of the low mode reaches 3.03 counts at tt). We accept that, because a flagged CAL_FAIL is better than a lock outside cp_int's range. On the controller of commit ee09f61, with a tolerance of 3 counts in both modes, the logic bench cases end_code7_low_fast and end_code0_low_slow both entered TRACK and locked in the model, the first at a vi of about 0.44 V by the tt curve extended below 0.5 V. A wider vi range would need cp_int to hold its matching beyond 0.5 to 1.3 V (note "Design review", finding R9), so the range stays.
 
 ## Lock detection
 
@@ -152,18 +189,19 @@ The specification's limit is 20 us. Lock is reached at 14.40 us only if the loop
 
 The reset test is benches/logic_reset_tb.sv in Icarus. It holds the register inputs and out_of_window at X until reset is released, runs both clocks, and checks every output bit with === before the first clock edge, during reset, after release and while reading every address. It prints `unknown_outputs = N` and exits non-zero when N is not 0. The first check comes before any clock edge because a flop without reset that is clocked during reset can load a known value through the case default of an unknown address, and rdata would then pass.
 
-The closed-loop cases are the logic bench's (benches/logic.py with the cases in tests/cases/logic). It runs the controller inside the real-number model on model/params_tt.txt, the tt_27c_1v80 values of the present oscillator from the model bench (doc/model.md, section "Parameters at tt"). The logic bench is in signoff/ (rows logic_bench, logic_cases and logic_reset), and its planted fault is tests/faults/watchdog_lock_clear.patch, which must fail logic_bench. The figures below are from the development runs of commit c739dc5 (`make rtl`, and `signoff sim signoff/spectrumpair.toml logic`, 49 s of CPU) and of the check run named in the README.
+The closed-loop cases are the logic bench's (benches/logic.py with the cases in tests/cases/logic). It runs the controller inside the real-number model on model/params_tt.txt, the tt_27c_1v80 values of the present oscillator from the model bench (doc/model.md, section "Parameters at tt"). The logic bench is in signoff/ (rows logic_bench, logic_cases and logic_reset), and its planted fault is tests/faults/watchdog_lock_clear.patch, which must fail logic_bench. The figures below are from the development runs of commit 20b06c1 (`make rtl`, and `signoff sim signoff/spectrumpair.toml logic --corner tt_27c_1v80`, 65 s of CPU) and of the check run named in the README.
 
 | Run | Figure | Result |
 |---|---|---|
 | `scripts/rtl_check.sh` | Verilator -Wall warnings | 0 |
-| `scripts/rtl_check.sh` | cells, of which flip-flops | 576, 144 (commit 8a558d5 and later, with TRIM_HIGH = 2'b01 and TRIM_LOW = 2'b10) |
-| `scripts/rtl_check.sh` | area (Yosys stat, tt library) | 6146 um2 |
+| `scripts/rtl_check.sh` | cells, of which flip-flops | 608, 144 |
+| `scripts/rtl_check.sh` | area (Yosys stat, tt library) | 6350 um2 |
 | `scripts/rtl_check.sh` | latches, unmapped cells | 0 |
 | logic_reset_tb | unknown outputs | 0 |
 | logic_reset_tb, resets of band and rdata removed in a scratch copy (earlier RTL, not rerun) | unknown outputs | 11 |
-| logic bench, 18 cases | failed cases | 0 |
-| logic bench, cold_start_high_32, cold_start_high_31, cold_start_low_16 | mark before the enable write to lock | 14.427 us in each, bands 1, 3 and 3 |
+| logic bench, 23 cases | failed cases | 0 |
+| logic bench, cold_start_high_32, cold_start_high_31, cold_start_low_16 | mark before the enable write to lock | 14.427 us in each, bands 1, 3 and 2 |
+| logic bench, end_code7_low_fast and end_code0_low_slow | CHECK count, reason | 130, too_fast and 126, too_slow |
 | logic bench with tests/faults/watchdog_lock_clear.patch on a copy | failed cases | 2 (reference_stop: lock stays high with the reference stopped, and the window assertion fires) |
 
 The cold start runs end with lock set by the controller, which needs 64 in-window cycles, so the loop had settled into the window. The OpenROAD flow has not been run on this RTL yet. Its constraints must treat clk_ctl and clk_cnt as asynchronous clock groups and limit the delay of the gray count bits as described above.

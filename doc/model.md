@@ -330,6 +330,7 @@ One command a line, `#` starts a comment. Times are in microseconds.
 | `expect lock\|lol\|cal_done\|cal_fail 0\|1` | lock and lol are read at the pins, the others through the register port |
 | `expect state NAME`, `expect reason NAME`, `expect band C [C ...]`, `expect ndiv N` | read through the register port; a list of codes accepts any of them |
 | `expect cnt_edges N` | clk_cnt edges since the mark |
+| `expect check_count N` | the count of the last CHECK window, read inside the controller |
 | `expect lock_within US` | lock rose within US of the mark |
 | `ref stop\|start`, `ref skew PS` | stop or restart the reference on its grid, or move its next rising edge |
 | `tank silent\|release`, `tank mode high\|low` | force the tank silent or into one mode, then release it |
@@ -338,7 +339,7 @@ One command a line, `#` starts a comment. Times are in microseconds.
 | `expect lo_ratio N PERCENT` | LO edges per reference edge over the next 16 reference cycles, within PERCENT of N |
 | `assertion mode\|ratio\|window` | this assertion must fire in the case |
 
-State names are OFF, BIAS, PRESET, START, SEARCH, CHECK, TRACK and CAL_FAIL. Reason names are none, no_oscillation, wrong_mode, too_fast, too_slow, no_lock and n_refused. A register read gives up after 1 us (the reference may be stopped) and then counts as a miss.
+State names are OFF, BIAS, PRESET, START, SEARCH, CHECK, TRACK and CAL_FAIL. Reason names are none, no_oscillation, wrong_mode, too_fast, too_slow, no_lock, n_refused and n_unreachable. A register read gives up after 1 us (the reference may be stopped) and then counts as a miss.
 
 ### Cases
 
@@ -351,6 +352,8 @@ State names are OFF, BIAS, PRESET, START, SEARCH, CHECK, TRACK and CAL_FAIL. Rea
 | out_of_window | one reference edge 300 ps late | lock low and lol high within 40 ns, lock again |
 | n_refused | N = 64, then 15, in lock | N stays 32, reason n_refused, lock held |
 | bank_short_slow, bank_short_fast | tuning scaled so that code 0 is 5% slow, or code 7 5% fast | CAL_FAIL, too_slow at code 0 or too_fast at code 7, no lock |
+| end_code7_low_fast, end_code0_low_slow | low mode scaled so that code 7 counts 130, or code 0 counts 126 | CAL_FAIL, too_fast or too_slow, no lock |
+| n_unreachable_low, n_unreachable_high | N = 32 in the low mode, N = 63 in the high mode | CAL_FAIL, n_unreachable, no clk_cnt edge and no mode built up; the low case then locks after a write of N = 16 |
 | boundary_code0, boundary_code7 | 4.80 GHz 1% past the midpoint of codes 1 and 0, or 6 and 7 | lock at code 0 or 7 |
 | restart_bit | restart bit written in lock | restart from PRESET, lock at code 1 or 2, no lol |
 | silent_tank | tank forced silent | CAL_FAIL, no_oscillation, no clk_cnt edge |
@@ -360,18 +363,18 @@ State names are OFF, BIAS, PRESET, START, SEARCH, CHECK, TRACK and CAL_FAIL. Rea
 
 The boundary cases sit 1% past the midpoint, just over one count of the 128-cycle window (0.78%). A first version at 0.3% read 130 counts at code 0 and 126 at code 1, an equal distance from 128, and the search kept code 1. The count cannot resolve that, so the case was moved out to 1%. The loop still locked on code 1 at 0.3%.
 
-The tune_scale factors are worked out from model/params_tt.txt at vcm, so each comment holds for that file (the bank short by 5% scales the high mode by 0.92261 or 1.14584, the boundary cases by 0.97049 and 1.09362, the near ones by 0.97726 and 1.08594). A channel that falls between two codes reads within one or two counts of 128 at both, and the rounding of the count decides between them. At a cold start to 4.80 GHz, codes 1 and 2 run 1.07% above and 0.65% below the channel and count 129 and 127, an equal distance, so the search keeps code 1. Either code reaches the channel with vi inside its range, so the cold start, restart and mode change cases accept both codes around the channel. The boundary and bank cases still ask for one code.
+The tune_scale factors are worked out from model/params_tt.txt at vcm, so each comment holds for that file (the bank short by 5% scales the high mode by 0.92261 or 1.14584, the boundary cases by 0.97049 and 1.09362, the near ones by 0.97726 and 1.08594, and the end-code cases scale the low mode by 1.08427 and 0.95445). The count of a frequency between two counts reads either, by the phase of clk_cnt at the window's start, so the end-code cases check the count that they read. A channel that falls between two codes reads within one or two counts of 128 at both, and the rounding of the count decides between them. At a cold start to 4.80 GHz, codes 1 and 2 run 1.07% above and 0.65% below the channel and count 129 and 127, an equal distance, so the search keeps code 1. Either code reaches the channel with vi inside its range, so the cold start, restart and mode change cases accept both codes around the channel. The boundary and bank cases still ask for one code.
 
 ### Results
 
-`signoff sim signoff/spectrumpair.toml logic` at commit c739dc5, on model/params_tt.txt (the bench has no corners, so it runs once at tt_27c_1v80):
+`signoff sim signoff/spectrumpair.toml logic --corner tt_27c_1v80` at commit 20b06c1, on model/params_tt.txt (the bench has no corners, so it runs once at tt_27c_1v80):
 
 | Figure | Value |
 |---|---|
-| cases | 18 |
+| cases | 23 |
 | failures | 0 |
 | unknown_outputs | 0 |
 
-Every case passed. Lock comes 14.43 us after the mark in every cold start of the bench, because the sequencer's times are fixed in clk_ctl cycles. The mark comes one clk_ctl cycle (13.3 ns) before the enable write completes. The cold starts kept codes 1, 3 and 3 for 4.80, 4.65 and 2.40 GHz. The whole bench took 49 s of CPU.
+Every case passed. Lock comes 14.43 us after the mark in every cold start of the bench, because the sequencer's times are fixed in clk_ctl cycles. The mark comes one clk_ctl cycle (13.3 ns) before the enable write completes. The cold starts kept codes 1, 3 and 2 for 4.80, 4.65 and 2.40 GHz. The whole bench took 65 s of CPU.
 
-With mode_switch_running added, the same command at commit d52374a ran 19 cases with no failure and no unknown output, in 60 s of CPU. In that case lo averages 15.69 times the reference over the 16 reference cycles from 40 ns after the switch to the low mode, and 32.88 times after the switch back, before the loop pulls it onto N.
+At commit d52374a, where mode_switch_running was added, the same command ran 19 cases with no failure and no unknown output, in 60 s of CPU. In that case lo averages 15.69 times the reference over the 16 reference cycles from 40 ns after the switch to the low mode, and 32.88 times after the switch back, before the loop pulls it onto N.
