@@ -201,8 +201,8 @@ The plan was reviewed against the requirements before design work, by working co
    * - G3
      - CHECK passes an end code that the integral path cannot pull in, and names wrong_mode for an N that the selected mode cannot reach.
      - major
-     - Not fixed yet.
-     - nothing yet.
+     - CHECK's tolerance at codes 0 and 7 is set per mode from the integral path's reach over vi 0.5 to 1.3 V in the fitted tuning curves at tt, ss and ff: 3.13 counts in the high mode and 2.26 in the low mode (code 0 upward and code 7 downward, both at ss_125c_1v71), less one count for the reading, gives 2 and 1 counts. The vi range stays, because cp_int's matching holds only over it (R9). An N outside the band that the selected mode reaches at any fitted corner (16 to 17 low, 28 to 35 high) ends PRESET in CAL_FAIL with the new reason 7 (n_unreachable), before the oscillator starts. A refused write was not taken, because mode and N are separate registers and a change between the modes would refuse its own first write. wrong_mode stays for a tank in the other mode.
+     - scripts/check_reach.py on model/params_tt.txt, model/params_ss.txt and the ff parameter file of the model bench at commit ee09f61, with unit tests (note "Controller", section "End-code tolerance"). Logic bench at commit 20b06c1, 23 cases with no failure: end_code7_low_fast (count 130, too_fast), end_code0_low_slow (count 126, too_slow), n_unreachable_low (N = 32, then lock at N = 16) and n_unreachable_high (N = 63). On the controller of commit ee09f61 the two end-code cases lock and the two N cases are still searching at 5 us.
    * - G4
      - The model applies the mean of the window's two trip points on both sides, and the fitted files carry no charge tables.
      - major
