@@ -6,8 +6,8 @@ signoff gives every bench run one core and starts the runs in the order of the r
 
 | Bench | What it runs | Rows | Corners |
 |---|---|---|---|
-| lock | whole transistor deck from the operating point with a preset code and vi, calibration on fb, then 0.8 us from a 300 ps phase error and a 60 mV vi offset (doc/lock.md) | lock_typical, lock_every_corner, lock_vi_return | 3 |
-| cycles | whole transistor deck, in each mode one calibration, a twin run with the pumps off and the pumped run, ten reference cycles from 200 ps off (doc/lock.md) | power, output_swing, counts, corrections | 3 |
+| lock | whole transistor deck from the operating point, the controller's band search at vi = vcm and a vi calibration on fb, cp_prop at the controller's trim, then 0.8 us from a 300 ps phase error and a 60 mV vi offset (doc/lock.md) | lock_typical, lock_every_corner, lock_vi_return | 3 |
+| cycles | whole transistor deck, in each mode one calibration with the controller's band search and trim, a twin run with the pumps off and the pumped run, ten reference cycles from 200 ps off (doc/lock.md) | power, output_swing, counts, corrections | 3 |
 | settle | in each mode a transistor fit of the oscillator and divider, the PFD and pumps' charge against phase error, and one settling run on the transistor front end, pumps and filter with the fitted stand-ins, a 20 ps and then a 300 ps phase step, each compared with step_tb (doc/loop.md, doc/model.md) | high_settling, low_settling, high_model_agreement, low_model_agreement, high_small_step_agreement, low_small_step_agreement | 3 |
 | startup | oscillator, bias, cml_out and divider, both modes at codes 0 and 7, purity over 50 to 80 ns; headroom at the operating point; divider with the tail off (doc/vco.md) | mode purity, core_tail_headroom, silent_divider | 3 |
 | enable | the same deck at code 4, enabled from rest, 300 ns a mode (doc/vco.md) | high_enable_settle, low_enable_settle | 3 |
@@ -61,6 +61,8 @@ The tank and cp_pulse decks did not change after commit 74e6546. The enable benc
 The first check run took 18 minutes 39 seconds of wall time on 8 cores and 116 CPU-minutes in all, the second 24 minutes 7 seconds (both SIGNOFF OPEN: every failed item is on the pending list; the fault check 7 and 12 seconds). A third check run, of commit 31ddeda, which only raised the caps to the values above, printed the same figures in 21 minutes 52 seconds, with lock runs of 19.6 to 20.7 minutes and cycles runs of 12.4 to 12.8. A fourth, of commit e27e60e, which counts the cycles bench's DIV edges by phase and makes the measurement scripts fail without the corner's supply, printed the same figures in 21 minutes 4 seconds. A fifth, of commit 73934fd, which adds the logic bench and the controller fault, printed the same transistor figures in 17 minutes 11 seconds, with the logic bench at 0.93 minutes and the two faults checked in 55 seconds. The caps allow at most 46 minutes for the rows and 2 for the faults (ci_budget.py, bound 48 minutes).
 
 A check run of commit d58437c (`.ci/run` on a clean clone with an empty HOME, with up to six other simulations at low priority on the machine) took 37 minutes 29 seconds of wall time and 175 CPU-minutes: the rows 1478 s and the three faults 701 s, of which the model fault's rerun at tt_27c_1v80 was the longest. Read as the time from each run's deck to its last output, the lock runs took 17.8, 15.7 and 17.8 minutes at tt, ss and ff, the cycles runs 10.3, 8.4 and 10.1, enable 4.3, 4.1 and 4.4, startup 3.9, 3.8 and 4.3, cp_pulse 1.8 each, tank 0.1 each and the pump samples at most 39 s. The model bench printed cpu_s of 665, 405 and 437 s and the settle bench 273, 292 and 286 s.
+
+The check run of commit abd983f, the first with the band search and the controller's trims in the lock and cycles benches, ran with three other simulations on the machine at low priority and took 51 minutes 55 seconds (rows 2280 s, faults 742 s). Its lock runs took 28.7 to 31.2 minutes of wall time and its cycles runs 21.1 to 25.0, against 15.7 to 17.8 and 8.4 to 10.3 in the check run of d58437c, while the model bench's own CPU count rose only from 665 to 768 s at tt. A lock run at tt of commit e5d5d50 under `/usr/bin/time` then took 1144 CPU-seconds (19.1 minutes, 98% of a core, with two to four other simulations on the machine), so the search adds about 1.5 CPU-minutes to the lock run and the rest of that wall time was the machine's load. Its spur run gave no value, because the deck lost its script path to ngspice's lowercasing (doc/failures/spur-deck-lowercased-path.md).
 
 ## Outside signoff/
 
