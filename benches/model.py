@@ -63,6 +63,13 @@ GAIN_GROUP = 4                  # cycles a frequency reading
 GAIN_TAUS = tuple(index * 1e-9 for index in range(3, 61))
 SWITCH_WAIT = 18e-9             # after the code step to the next channel
 SETTLE_TOLERANCE = 5e-4
+# Where the bias cell gives 15 or 41 uA (the crossings) the swing after the start settles
+# with 20 to 50 ns, so the carrier still creeps through the vp steps. The run is then
+# repeated once, with the hold and the code step's wait lengthened by the creep's own
+# decay, read from the first run, until the window step would be a quarter of the tolerance.
+HOLD_LIMIT = 300e-9
+HOLD_TAUS = tuple(index * 1e-9 for index in range(2, 201))
+HOLD_MARGIN = 4
 
 STARTUP_STOP = 50e-9
 PFD_STOP = 22.5e-9
@@ -314,10 +321,14 @@ def lock_points(curves, vcm):
     return points, anchors, failures
 
 
-def gain_schedule(mode, anchors):
-    """Sources, stop, the vp = vcm window and the (channel, vp shift, read window) readings."""
+def gain_schedule(mode, anchors, hold=None):
+    """Sources, stop, the vp = vcm windows and the (channel, vp shift, read window) readings.
+    hold is the time of the first vp step; a longer one stretches the code step's wait alike."""
     channels = [n for n, _ in CHANNELS[mode]]
-    time = GAIN_SETTLE[mode][-1][1]
+    first = GAIN_SETTLE[mode][-1][1]
+    time = first if hold is None else hold
+    windows = GAIN_SETTLE[mode] if time == first else tuple((start + time - first, stop + time - first)
+                                                            for start, stop in GAIN_SETTLE[mode])
     code, vi = anchors[(mode, channels[0])]
     codes, vis, vps = [(0.0, code)], [(0.0, vi)], [(0.0, 0.0)]
     readings = []
@@ -326,37 +337,82 @@ def gain_schedule(mode, anchors):
             code, vi = anchors[(mode, n)]
             codes.append((time, code))
             vis += [(time, vis[-1][1]), (time + EDGE, vi)]
-            time += SWITCH_WAIT
+            time += SWITCH_WAIT * windows[-1][1] / first
         for shift in (-VP_SHIFT, VP_SHIFT):
             vps += [(time, vps[-1][1]), (time + EDGE, shift)]
             readings.append((n, shift, (time, time + GAIN_STEP)))
             time += GAIN_STEP
-    return sources(codes, vis, vps), time, readings
+    return sources(codes, vis, vps), time, windows, readings
+
+
+def level_limit(times, values, step):
+    """Settled frequency of one vp level and its time constant. A level that moved less than
+    the tolerance over its whole record settled within GAIN_SKIP, and has no exponential
+    left to fit, so its last quarter is taken with a time constant of 0."""
+    try:
+        return fit.settling_limit(times, values, step, GAIN_TAUS)
+    except ValueError:
+        if len(values) < 4 or np.ptp(values) > SETTLE_TOLERANCE * np.mean(values):
+            raise
+        return float(np.mean(values[-max(2, len(values) // 4):])), 0.0
+
+
+def read_gain_run(t, tank, windows, readings):
+    """Carrier at vp = vcm, each level's settled frequency and the time constants."""
+    frequency, _ = fit.settled_frequency(t, tank, windows, SETTLE_TOLERANCE)
+    edges = fit.crossings(t, tank)
+    read, taus = {}, []
+    for n, shift, (step, end) in readings:
+        chosen = edges[(edges >= step + GAIN_SKIP) & (edges < end)]
+        groups = chosen[::GAIN_GROUP]
+        if len(groups) < 5:
+            raise ValueError(f"{len(groups)} readings of the level at {step * 1e9:.1f} ns")
+        limit, tau = level_limit((groups[1:] + groups[:-1]) / 2, GAIN_GROUP / np.diff(groups), step)
+        read[(n, shift)] = limit
+        taus.append(tau)
+    return frequency, read, taus
+
+
+def longer_hold(t, tank, windows, hold):
+    """Hold for the repeat: the creep's decay fitted from the first window to the first vp step,
+    and the time it needs to bring the last window step to a quarter of the tolerance; at least
+    twice the hold, at most HOLD_LIMIT."""
+    edges = fit.crossings(t, tank)
+    chosen = edges[(edges >= windows[0][0]) & (edges < hold)]
+    groups = chosen[::GAIN_GROUP]
+    try:
+        _, tau = fit.settling_limit((groups[1:] + groups[:-1]) / 2, GAIN_GROUP / np.diff(groups), windows[0][0],
+                                    HOLD_TAUS)
+        steps = [fit.window_frequency(edges, start, stop) for start, stop in windows[-2:]]
+        moved = abs(steps[1] - steps[0]) / steps[0]
+        extra = tau * np.log(max(moved * HOLD_MARGIN / SETTLE_TOLERANCE, 1.0))
+    except ValueError:
+        extra = HOLD_LIMIT
+    return float(min(HOLD_LIMIT, hold + max(hold, np.ceil(extra / 5e-9) * 5e-9)))
 
 
 def measure_gains(runner, tune, anchors):
     """Kvp of every channel, read at the serving code whose lock vi lies nearest vcm."""
     kvp, figures = {}, {}
     for mode, channels in CHANNELS.items():
-        fill, stop, readings = gain_schedule(mode, anchors)
-        name = f"model_gain_{mode}"
-        data = oscillator_run(runner, name, mode, fill, stop)
-        t, tank = data[:, 0], data[:, 1]
-        try:
-            frequency, _ = fit.settled_frequency(t, tank, GAIN_SETTLE[mode], SETTLE_TOLERANCE)
-            edges = fit.crossings(t, tank)
-            read, taus = {}, []
-            for n, shift, (step, end) in readings:
-                chosen = edges[(edges >= step + GAIN_SKIP) & (edges < end)]
-                groups = chosen[::GAIN_GROUP]
-                limit, tau = fit.settling_limit((groups[1:] + groups[:-1]) / 2, GAIN_GROUP / np.diff(groups),
-                                                step, GAIN_TAUS)
-                read[(n, shift)] = limit
-                taus.append(tau)
-        except ValueError as error:
-            raise BenchError(f"{name}: {error}") from None
+        hold, name = GAIN_SETTLE[mode][-1][1], f"model_gain_{mode}"
+        while True:
+            fill, stop, windows, readings = gain_schedule(mode, anchors, hold)
+            data = oscillator_run(runner, name, mode, fill, stop)
+            t, tank = data[:, 0], data[:, 1]
+            try:
+                frequency, read, taus = read_gain_run(t, tank, windows, readings)
+                break
+            except ValueError as error:
+                if hold != GAIN_SETTLE[mode][-1][1]:
+                    raise BenchError(f"{name}: {error}") from None
+                hold = longer_hold(t, tank, windows, hold)
+                print(f"model bench: {name}: {error}; repeated with the vp steps from {hold * 1e9:.0f} ns",
+                      file=sys.stderr)
+                name = f"model_gain_{mode}_long"
         check_mode(name, mode, frequency)
         figures[f"{mode}_kvp_tau_ns"] = max(taus) * 1e9
+        figures[f"{mode}_kvp_hold_ns"] = hold * 1e9
         for n, _ in channels:
             kvp[(mode, n)] = dict(code=anchors[(mode, n)][0], vi=anchors[(mode, n)][1],
                                   kvp=fit.gain(read[(n, -VP_SHIFT)], read[(n, VP_SHIFT)], 2 * VP_SHIFT))
@@ -796,6 +852,7 @@ def main():
         emit(f"{mode}_startup_ns", extra[f"{mode}_startup_s"] * 1e9)
         emit(f"{mode}_startup_end_ghz", extra[f"{mode}_startup_end_hz"] / 1e9)
         emit(f"{mode}_kvp_tau_ns", extra[f"{mode}_kvp_tau_ns"])
+        emit(f"{mode}_kvp_hold_ns", extra[f"{mode}_kvp_hold_ns"])
 
     # LOOP AT EVERY SERVING CODE
     try:
