@@ -9,7 +9,7 @@ LOCK_RUN := build/signoff/spectrumpair.sim.lock/spec/lock/tt_27c_1v80
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/net/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists lock model-fit test unit rtl signoff crossings model-crossings clean
+.PHONY: all netlists lock model-fit test unit rtl signoff crossings model-crossings drift clean
 
 all: netlists lock
 
@@ -50,6 +50,15 @@ crossings: netlists
 # the model bench alone at the crossings, bandwidth and margin at the controller's trims (outside CI)
 model-crossings: netlists
 	BENCHES=model scripts/crossings.sh
+
+# cold start at one end of a die's temperature and supply range, then the other end with the band kept (outside CI)
+DRIFT_PAIRS := model/params_ff_m40c_1v89.txt,model/params_ff_125c_1v71.txt model/params_ss.txt,model/params_ss_m40c_1v71.txt
+drift:
+	@status=0; for pair in $(DRIFT_PAIRS); do \
+	  first=$${pair%,*}; other=$${pair#*,}; \
+	  $(PYTHON) scripts/drift.py $$first $$other || status=1; \
+	  $(PYTHON) scripts/drift.py $$other $$first || status=1; \
+	done; exit $$status
 
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
