@@ -32,6 +32,7 @@ model-fit: netlists
 	for corner in $(MODEL_CORNERS); do signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner & done; wait
 	cp build/model/tt_27c_1v80/spec/model/tt_27c_1v80/model_params.txt model/params_tt.txt
 	cp build/model/ss_125c_1v71/spec/model/ss_125c_1v71/model_params.txt model/params_ss.txt
+	cp build/model/ff_m40c_1v89/spec/model/ff_m40c_1v89/model_params.txt model/params_ff_m40c_1v89.txt
 	$(PYTHON) scripts/plot_tuning.py model/params_tt.txt doc/tuning_tt.png
 	$(PYTHON) scripts/plot_phase_noise.py build/model/tt_27c_1v80/spec/model/tt_27c_1v80/noise doc/phase_noise.png tt_27c_1v80
 	$(PYTHON) scripts/model_table.py $(MODEL_RUNS)
@@ -48,11 +49,13 @@ crossings: netlists
 	scripts/crossings.sh
 
 # the model bench alone at the crossings, bandwidth and margin at the controller's trims (outside CI)
+MODEL_CROSSINGS_OUT := build/crossings/model
 model-crossings: netlists
-	BENCHES=model scripts/crossings.sh
+	BENCHES=model OUT=$(MODEL_CROSSINGS_OUT) scripts/crossings.sh
+	cp $(MODEL_CROSSINGS_OUT)/sim/model.ff_125c_1v71/spec/model/ff_125c_1v71/model_params.txt model/params_ff_125c_1v71.txt
 
-# cold start at one end of a die's temperature and supply range, then the other end with the band kept (outside CI)
-DRIFT_PAIRS := model/params_ff_m40c_1v89.txt,model/params_ff_125c_1v71.txt model/params_ss.txt,model/params_ss_m40c_1v71.txt
+# cold start at one end of the temperature and supply range, then the other end with the band kept (outside CI)
+DRIFT_PAIRS := model/params_ff_m40c_1v89.txt,model/params_ff_125c_1v71.txt model/params_ss.txt,model/params_ff_m40c_1v89.txt
 drift:
 	@status=0; for pair in $(DRIFT_PAIRS); do \
 	  first=$${pair%,*}; other=$${pair#*,}; \
