@@ -156,6 +156,8 @@ Each cell is the ramp's reading less the settled frequency, in percent of it. Th
 
 Kvp comes from one transient a mode at the anchor code of each channel, the serving code whose lock vi lies nearest vcm (the band search picks it). vp steps to vcm minus and plus 0.1 V and each level is held 20 ns. The varactor gates follow a vp step with a time constant of 9 to 15 ns (printed as kvp_tau_ns), so the settled frequency of each level is taken from an exponential fitted to four-cycle readings. At tt in the high mode this gives 223.1 MHz/V, against 225.4 MHz/V read after holding each level 100 ns. In the high mode the N = 31 anchor follows in the same transient, 18 ns after its code step.
 
+The steps start 30 ns (high) or 40 ns (low) after the oscillator starts from its operating point, once two successive windows before them agree within 0.05%. Where the bias cell gives 15 or 41 uA (the crossings of doc/crossings.md) the swing takes 10 to 50 ns to settle after the start, so the carrier still creeps at that time and the check fails. The bench then repeats the run once. The hold of the repeat comes from the creep itself: an exponential fitted to the readings before the steps gives its time constant, and the hold is lengthened until the window step would be a quarter of the tolerance (at least twice the hold, at most 300 ns). The code step's wait before the second channel is lengthened in the same ratio. The repeat must pass the same check, or the bench stops. A level that jumped within the 2 ns skip and then moved less than 0.05% over its record has no exponential left to fit. It is read as the mean of its last quarter and printed with a time constant of 0. The hold that each mode used is printed as kvp_hold_ns.
+
 The divider is driven by a sine with the tank's swing and mid level at the search top (high mode, code 0, vi = vcm, the highest frequency the band search visits), at 1.05 times that frequency, through 50 ohm and the tank's wire. Every fb period must hold exactly 32 input cycles (project row divider_range, design review F4), and the mean delay from an input edge to the fb edge it causes is div_delay_s. At ss_125c_1v71 the converter takes 158 ps against 196 ps between the latch's edges at that drive, so the edge chain allows a stage 0.9 of its input spacing.
 
 ### Charge transfer runs
