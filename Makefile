@@ -56,11 +56,14 @@ model-crossings: netlists
 
 # cold start at one end of the temperature and supply range, then the other end with the band kept (outside CI)
 DRIFT_PAIRS := model/params_ff_m40c_1v89.txt,model/params_ff_125c_1v71.txt model/params_ss.txt,model/params_ff_m40c_1v89.txt
+DRIFT_RAMP := --steps 40 --interval-ns 500
 drift:
 	@status=0; for pair in $(DRIFT_PAIRS); do \
 	  first=$${pair%,*}; other=$${pair#*,}; \
-	  $(PYTHON) scripts/drift.py $$first $$other || status=1; \
-	  $(PYTHON) scripts/drift.py $$other $$first || status=1; \
+	  for ramp in "" "$(DRIFT_RAMP)"; do \
+	    $(PYTHON) scripts/drift.py $$first $$other $$ramp || status=1; \
+	    $(PYTHON) scripts/drift.py $$other $$first $$ramp || status=1; \
+	  done; \
 	done; exit $$status
 
 signoff: netlists

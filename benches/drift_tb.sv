@@ -88,7 +88,7 @@ module drift_tb;
   // RUN
   initial begin
     string after;
-    int n, high;
+    int n, high, steps, interval_ns;
     real enabled, locked_at;
     logic [7:0] status, band_register;
     logic [2:0] band_before;
@@ -97,6 +97,10 @@ module drift_tb;
     if (!$value$plusargs("after=%s", after)) $fatal(1, "drift_tb: +after=PATH is required");
     if (!$value$plusargs("ndiv=%d", n)) $fatal(1, "drift_tb: +ndiv=N is required");
     if (!$value$plusargs("high=%d", high)) $fatal(1, "drift_tb: +high=0|1 is required");
+    if (!$value$plusargs("steps=%d", steps)) steps = 1;
+    if (!$value$plusargs("interval_ns=%d", interval_ns)) interval_ns = 0;
+    if (steps > 1 && (interval_ns <= 0 || after.len() < 5 || after.substr(after.len() - 4, after.len() - 1) != ".txt"))
+      $fatal(1, "drift_tb: +steps needs +interval_ns and an +after file ending in .txt");
 
     // Power-on reset as a pulse, so the asynchronous resets see a falling edge.
     #1;
@@ -135,8 +139,17 @@ module drift_tb;
     $display("lock_before = %0d", lock);
 
     // SWITCH
-    load_everywhere(after);
+    // With +steps=K the loop passes through K files, after_01.txt to after_K.txt beside the
+    // named one, one every +interval_ns, so that it sees a ramp rather than a step.
     watching = 1;
+    if (steps <= 1) begin
+      load_everywhere(after);
+    end else begin
+      for (int k = 1; k <= steps; k++) begin
+        load_everywhere($sformatf("%s_%02d.txt", after.substr(0, after.len() - 5), k));
+        #(interval_ns * 1e3);
+      end
+    end
     #(HOLD_PS);
     watching = 0;
 

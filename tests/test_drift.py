@@ -2,6 +2,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,8 +49,10 @@ def runs(tmp_path_factory):
     faster = folder / "faster.txt"
     logic.write_case_params(NOMINAL, {"high": SCALE, "low": 1.0}, faster)
     binary = drift.compile_testbench(folder)
-    return {order: drift.drift(first, after, "high32", folder, binary)
+    runs = {order: drift.drift(first, after, "high32", folder, binary)
             for order, (first, after) in {"up": (NOMINAL, faster), "down": (faster, NOMINAL)}.items()}
+    runs["ramp"] = drift.drift(NOMINAL, faster, "high32", folder, binary, steps=16, interval_ns=500)
+    return runs
 
 
 def lock_vi(band, scale):
@@ -67,6 +70,48 @@ def test_vi_moves_to_the_new_lock_point(runs, order, before, after):
     judged = drift.verdict(values)
     assert judged["relocked"] and judged["band_kept"] and judged["in_range"]
     assert values["assertion_failures"] == 0
+
+
+def test_a_ramp_ends_where_the_step_does_and_keeps_lock(runs):
+    assert runs["ramp"]["vi_after_v"] == pytest.approx(runs["up"]["vi_after_v"], abs=2e-3)
+    assert drift.verdict(runs["ramp"])["held"]
+
+
+# RAMP FILES
+def test_blend_is_linear_in_every_value(tmp_path):
+    faster = tmp_path / "faster.txt"
+    logic.write_case_params(NOMINAL, {"high": 1.02, "low": 0.98}, faster)
+    values, tune, ip, ii, _ = drift.blend(NOMINAL, faster, 0.25)
+    nominal = params.read_params(NOMINAL)
+    for (mode, code), points in tune.items():
+        scale = 1 + 0.25 * (0.02 if mode == "high" else -0.02)
+        for (vi, f), (vi_nominal, f_nominal) in zip(points, nominal["tune"][(mode, code)]):
+            assert vi == vi_nominal
+            assert f == pytest.approx(f_nominal * scale, rel=1e-9)
+    assert values["vcm_v"] == pytest.approx(nominal["vcm_v"])
+    assert np.allclose(ii, nominal["ii"], rtol=1e-12, atol=0)
+
+
+def test_blend_moves_a_scalar_from_the_first_file(tmp_path):
+    other = tmp_path / "other.txt"
+    other.write_text(NOMINAL.read_text().replace("\nvcm_v ", "\nvcm_v 1.0 #"))
+    low = params.read_params(NOMINAL)["vcm_v"]
+    for share in (0.25, 0.75):
+        values = drift.blend(NOMINAL, other, share)[0]
+        assert values["vcm_v"] == pytest.approx(low + share * (1.0 - low))
+
+
+def test_blend_refuses_files_with_other_codes(tmp_path):
+    other = tmp_path / "other.txt"
+    other.write_text("\n".join(line for line in NOMINAL.read_text().splitlines()
+                               if not line.startswith("tune high 7 ")) + "\n")
+    with pytest.raises((drift.DriftError, ValueError)):
+        drift.blend(NOMINAL, other, 0.5)
+
+
+def test_a_ramp_without_an_interval_is_refused(tmp_path, capsys):
+    assert drift.main([str(NOMINAL), str(NOMINAL), "--steps", "4", "--interval-ns", "0", "--out", str(tmp_path)]) == 2
+    assert "--interval-ns" in capsys.readouterr().err
 
 
 # OUTPUT
