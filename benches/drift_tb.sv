@@ -73,8 +73,9 @@ module drift_tb;
   endtask
 
   // OBSERVATION AFTER THE SWITCH
+  localparam real VI_LOW = 0.5, VI_HIGH = 1.3;   // cp_int's working range
   bit watching = 0;
-  real vi_low = 10, vi_high = -10, unlocked_ps = 0;
+  real vi_low = 10, vi_high = -10, unlocked_ps = 0, switched = 0, range_left_ps = -1;
 
   initial forever begin
     #(SAMPLE_PS);
@@ -82,6 +83,7 @@ module drift_tb;
       if (dut.vi < vi_low) vi_low = dut.vi;
       if (dut.vi > vi_high) vi_high = dut.vi;
       if (lock !== 1'b1) unlocked_ps += SAMPLE_PS;
+      if (range_left_ps < 0 && (dut.vi < VI_LOW || dut.vi > VI_HIGH)) range_left_ps = $realtime - switched;
     end
   end
 
@@ -142,6 +144,7 @@ module drift_tb;
     // With +steps=K the loop passes through K files, after_01.txt to after_K.txt beside the
     // named one, one every +interval_ns, so that it sees a ramp rather than a step.
     watching = 1;
+    switched = $realtime;
     if (steps <= 1) begin
       load_everywhere(after);
     end else begin
@@ -162,6 +165,7 @@ module drift_tb;
     $display("lock_after = %0d", lock);
     $display("lol = %0d", status[1]);
     $display("unlocked_ns = %0.1f", unlocked_ps * 1e-3);
+    $display("range_left_ns = %0.1f", range_left_ps * 1e-3);
     $display("state = %0d", status[6:4]);
     $display("assertion_failures = %0d", dut.assertion_failures);
     $display("done");

@@ -16,8 +16,8 @@ CHANNELS = {"high32": (1, 32), "high31": (1, 31), "low16": (0, 16)}
 VI_RANGE = (0.5, 1.3)
 FIGURE = re.compile(r"^([a-z_]+) = ([-+]?[0-9.]+)$")
 COLD = ("cold_lock_us", "band_before", "vi_before_v", "lock_before")
-AFTER = ("band_after", "vi_after_v", "vi_low_v", "vi_high_v", "lock_after", "lol", "unlocked_ns", "state",
-         "assertion_failures")
+AFTER = ("band_after", "vi_after_v", "vi_low_v", "vi_high_v", "lock_after", "lol", "unlocked_ns", "range_left_ns",
+         "state", "assertion_failures")
 
 
 class DriftError(Exception):
@@ -167,6 +167,10 @@ def main(argv=None):
                 print(f"{channel}_{name} = {value:g}")
             for name, value in judged.items():
                 print(f"{channel}_{name} = {int(value)}")
+            # Share of the ramp at which vi first left its working range, -1 if it never did.
+            if args.steps > 1 and values.get("cold_lock") == 1:
+                left = values["range_left_ns"]
+                print(f"{channel}_range_left_share = {left / (args.steps * args.interval_ns) if left >= 0 else -1:g}")
             misses += not (judged["relocked"] and judged["in_range"] and judged["band_kept"])
     except DriftError as error:
         print(f"drift: {error}", file=sys.stderr)

@@ -34,6 +34,7 @@ vi_high_v = 1.11469
 lock_after = 1
 lol = 0
 unlocked_ns = 0.0
+range_left_ns = -1.0
 state = 6
 assertion_failures = 0
 done
@@ -75,6 +76,21 @@ def test_vi_moves_to_the_new_lock_point(runs, order, before, after):
 def test_a_ramp_ends_where_the_step_does_and_keeps_lock(runs):
     assert runs["ramp"]["vi_after_v"] == pytest.approx(runs["up"]["vi_after_v"], abs=2e-3)
     assert drift.verdict(runs["ramp"])["held"]
+
+
+def test_a_ramp_past_the_range_reads_where_vi_left_it(tmp_path, capsys):
+    much_faster = tmp_path / "much_faster.txt"
+    logic.write_case_params(NOMINAL, {"high": 1.06, "low": 1.0}, much_faster)
+    binary = drift.compile_testbench(tmp_path)
+    steps, interval_ns = 60, 200
+    values = drift.drift(NOMINAL, much_faster, "high32", tmp_path, binary, steps=steps, interval_ns=interval_ns)
+    band = int(values["band_before"])
+    # vi reaches 0.5 V where the faster curve gives 4.80 GHz there
+    bottom = fit.frequency_at(params.read_params(NOMINAL)["tune"][("high", band)], 0.5)
+    crossing = (4.80e9 / bottom - 1) / 0.06
+    assert 0.1 < crossing < 0.9
+    assert not drift.verdict(values)["in_range"]
+    assert values["range_left_ns"] / (steps * interval_ns) == pytest.approx(crossing, abs=0.06)
 
 
 # RAMP FILES
