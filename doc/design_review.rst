@@ -61,7 +61,7 @@ The plan was reviewed against the requirements before design work, by working co
      - After the search at high supply the supply falls. The varactors sit on the tank's DC level, which follows vdd, so vi must move out of the pump's range.
      - major
      - The varactor gates are AC coupled to the tank and biased from references made of the bias current and an nfet diode, so they follow neither vdd nor the tank.
-     - fixed in vco_core. The run that keeps the code found at one extreme and locks at the other is not built yet (pending, supply_drift_run).
+     - fixed in vco_core. make drift (scripts/drift.py on the fitted model, commit 6a84aa1) keeps the code found at one end of the ff part's temperature and supply range and carries the loop to the other: vi leaves 0.5 to 1.3 V about halfway in the high mode and at 38% in the low mode, which loses lock (pending, supply_drift_band; Loop gain, divider range and crossings, section "Temperature and supply drift").
    * - C2
      - pfd and the pumps have no enable, so cp_prop pulls the oscillator during the search and a wrong code can count right.
      - major
@@ -96,7 +96,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The divider's range was not held against the highest frequency the band search visits (5.3 GHz at ff).
      - major
      - The div_range bench measures the search top at the corner and drives the divider at 1.05 times it. Its count places each fb edge by its phase in the input cycle, because the fb period alternates by 2.5 ps with the load of clk_cnt's divider and a whole-edge count read 31 and 33 for a correct 32.
-     - model bench, project row divider_range: the model_divider deck drives the divider at 1.05 times the search top that the corner's tuning ramp reads (5.19, 5.07 and 5.35 GHz at tt, ss and ff), 0 wrong periods at the three corners (make model-fit, commit af5a0c2, doc/model_fit.md). The divider also failed at ss, -40 C, 1.71 V with the bias cell's 15 uA and the earlier oscillator (crossings, pending).
+     - model bench, project row divider_range: the model_divider deck drives the divider at 1.05 times the search top that the corner's tuning ramp reads (5.19, 5.07 and 5.35 GHz at tt, ss and ff), 0 wrong periods at the three corners (make model-fit, commit af5a0c2, doc/model_fit.md). At ss, -40 C, 1.71 V with the bias cell's 15 uA the divider gives no fb edge at 5.49 GHz in the model bench (commit 11db478; pending, crossing_divider_cold).
    * - F5
      - The tails' headroom was not reread after they grew, and at ss, -40 C, 1.71 V they can leave saturation.
      - minor
@@ -106,7 +106,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The bias current spreads from 15 to 41 uA at the crossings, and Ip and the bandwidth with it.
      - major
      - cp_prop makes its own current from 5/9 vdd over four copies of the filter resistor, so Ip follows neither the bias cell nor the resistor corner (Ip R 2.22 to 2.59 V at trim 2'b10 over the corners and crossings, 2.43 V at tt).
-     - cp_current block bench at the corners and crossings (doc/pumps.md); model/loop.py at the controller's trims (2.90 to 3.88 MHz, at least 56 deg, doc/loop.md). cp_int and the divider still follow the bias cell (crossings, pending).
+     - cp_current block bench at the corners and crossings (doc/pumps.md); model/loop.py at the controller's trims (2.90 to 3.88 MHz, at least 56 deg, doc/loop.md). cp_int and the divider still follow the bias cell (pending, crossing_divider_cold).
    * - F7
      - The design review table gave the R1 ratio as at least 5.5, and the lock and cycles decks repeated the same start-up steps with thresholds at 0.9 V.
      - minor
@@ -121,7 +121,7 @@ The plan was reviewed against the requirements before design work, by working co
      - Kvp is about 210 MHz/V against 150 planned, so the bandwidth was 5.3 MHz at tt and over 6 MHz at ss.
      - major
      - Ip R held by cp_prop's own reference. cp_prop's trim steps serve the mode, and the controller sets 2'b01 (155 uA at tt) in the high mode and 2'b10 (243 uA) in the low mode, which centres both modes near 3.5 MHz.
-     - model bench rows high_bandwidth, low_bandwidth, high_phase_margin and low_phase_margin, fitted at each corner (make model-fit, commit af5a0c2, doc/model_fit.md): 3.24 to 3.76 MHz and at least 58.6 deg over every serving code at the three corners. At the crossings only scripts/loop_centre.py's estimate stands (2.90 to 3.88 MHz, at least 56 deg, doc/loop.md), because the model bench did not finish there (crossings, pending), and the lock and cycles benches still run trim 2'b10 (lock_trim, pending).
+     - model bench rows high_bandwidth, low_bandwidth, high_phase_margin and low_phase_margin, fitted at each corner (make model-fit, commit af5a0c2, doc/model_fit.md): 3.24 to 3.76 MHz and at least 58.6 deg over every serving code at the three corners. At three crossings the model bench now finishes and gives 8.98 to 12.64 MHz with 32.4 to 49.2 deg on the measured charge slopes (commit dd43dae; pending, crossing_loop), and at ss, -40 C, 1.71 V it stops at the divider, and the lock and cycles benches still run trim 2'b10 (lock_trim, pending).
    * - F10
      - A mode write while the oscillator runs could leave the old mode established.
      - none
