@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 450 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l15 lab=dn}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNU L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 270 0 0 {name=l17 lab=sink}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l17 lab=sink_up}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l18 lab=up_only}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l19 lab=up}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l20 lab=vss}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 420 450 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 380 420 0 0 {name=l23 lab=dn_n}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MND L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l25 lab=sink}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l25 lab=sink_dn}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l26 lab=dn_only}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l27 lab=dn}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l28 lab=vss}
@@ -47,36 +47,62 @@ C {devices/lab_pin.sym} 620 390 0 0 {name=l29 lab=dn_only}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 580 420 0 0 {name=l31 lab=up_n}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 150 0 0 {name=R1 L=10.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 150 0 0 {name=R1 L=7.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 120 0 0 {name=l33 lab=ramp}
-C {devices/lab_pin.sym} 400 180 0 0 {name=l34 lab=sink}
+C {devices/lab_pin.sym} 400 180 0 0 {name=l34 lab=sink_up}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l35 lab=vss}
-T {about 11 k, window time constant with C1} 430 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 150 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 120 0 0 {name=l36 lab=ramp}
-C {devices/lab_pin.sym} 600 180 0 0 {name=l37 lab=vss}
-T {window time constant} 630 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPRL L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {UP-only discharge, about 7.7 k} 300 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 150 0 0 {name=R2 L=9.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 120 0 0 {name=l186 lab=ramp}
+C {devices/lab_pin.sym} 520 180 0 0 {name=l187 lab=sink_dn}
+C {devices/lab_pin.sym} 500 150 0 0 {name=l188 lab=vss}
+T {DN-only discharge, about 9.7 k: DN reaches the window sooner than UP for the same offset} 440 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 150 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 120 0 0 {name=l36 lab=ramp}
+C {devices/lab_pin.sym} 700 180 0 0 {name=l37 lab=vss}
+T {window time constant with R1 or R2} 730 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPRL L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l39 lab=low_p}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l40 lab=up}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l41 lab=vdd}
-T {slow restore while up equals dn, stretches the set pulse} 440 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -180 0 0 {name=MPRL2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {slow restore while up equals dn, stretches the set pulse, L = 1.0 each} 440 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -180 0 0 {name=MPRL2 L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -210 0 0 {name=l42 lab=low_p}
 C {devices/lab_pin.sym} 420 -150 0 0 {name=l43 lab=ramp}
 C {devices/lab_pin.sym} 380 -180 0 0 {name=l44 lab=dn}
 C {devices/lab_pin.sym} 420 -180 0 0 {name=l45 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPRH L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPRH L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l47 lab=high_p}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l48 lab=up_n}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l49 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -180 0 0 {name=MPRH2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -180 0 0 {name=MPRH2 L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -210 0 0 {name=l50 lab=high_p}
 C {devices/lab_pin.sym} 620 -150 0 0 {name=l51 lab=ramp}
 C {devices/lab_pin.sym} 580 -180 0 0 {name=l52 lab=dn_n}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l53 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MPRLb L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -330 0 0 {name=l189 lab=vdd}
+C {devices/lab_pin.sym} 820 -270 0 0 {name=l190 lab=low_pb}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l191 lab=dn}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l192 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -180 0 0 {name=MPRL2b L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -210 0 0 {name=l193 lab=low_pb}
+C {devices/lab_pin.sym} 820 -150 0 0 {name=l194 lab=ramp}
+C {devices/lab_pin.sym} 780 -180 0 0 {name=l195 lab=up}
+C {devices/lab_pin.sym} 820 -180 0 0 {name=l196 lab=vdd}
+T {each restore stack and its mirror, so that neither edge order leaves a charged middle node on the ramp} 400 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MPRHb L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -330 0 0 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l198 lab=high_pb}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l199 lab=dn_n}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l200 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -180 0 0 {name=MPRH2b L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -210 0 0 {name=l201 lab=high_pb}
+C {devices/lab_pin.sym} 1020 -150 0 0 {name=l202 lab=ramp}
+C {devices/lab_pin.sym} 980 -180 0 0 {name=l203 lab=up_n}
+C {devices/lab_pin.sym} 1020 -180 0 0 {name=l204 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPT1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l55 lab=late}
