@@ -68,7 +68,7 @@ destroy all
 foreach sign 1 -1
   set low = 30e-12
   set high = 270e-12
-  foreach trial 1 2 3 4
+  foreach trial @trials@
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     let offset = $sign * $middle

@@ -13,7 +13,8 @@ ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, BENCHES)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from lock_settle import phase_errors, rising_edges, settled, tail_fit  # noqa: E402
-from charge_transfer import TransferError, cycle_charges, staircase, transfer_table, zero_crossing  # noqa: E402
+from charge_transfer import (TransferError, cycle_charges, excess_charge, staircase, transfer_table,  # noqa: E402
+                             up_down_current, zero_crossing)
 from loop import controller_trims  # noqa: E402
 from params import write_params  # noqa: E402
 
@@ -414,27 +415,6 @@ def reset_overlap(time, up, down, vdd, start):
     return float(min(widths))
 
 
-# PUMP CHARGE AGAINST PHASE ERROR
-def nominal_charge(error, overlap, up, down):
-    """Net charge of the model's PFD and pumps for one comparison: UP from REF, DN from
-    DIV, both cleared overlap after the later edge."""
-    return up * (max(error, 0.0) + overlap) - down * (max(-error, 0.0) + overlap)
-
-
-def pump_current(table, volts):
-    v, up, down = np.array(table).T
-    return float(np.interp(volts, v, up)), float(np.interp(volts, v, down))
-
-
-def excess_charge(table, overlap, ip, ii, vp, vi):
-    """Measured charge less the model's nominal charge, per pump, at the held outputs."""
-    up_p, down_p = pump_current(ip, vp)
-    up_i, down_i = pump_current(ii, vi)
-    qp = [(error, q - nominal_charge(error, overlap, up_p, down_p)) for error, q, _ in table]
-    qi = [(error, q - nominal_charge(error, overlap, up_i, down_i)) for error, _, q in table]
-    return qp, qi
-
-
 def lock_state(osc, table, r_ohm, span_s=20e-12):
     """From the transfer table: the static phase error at which cp_int nets no charge,
     cp_prop's net charge there, the vi that then holds the fitted oscillator on the channel
@@ -562,7 +542,8 @@ def model_step(oscillators, pumps, results):
         run = results[mode]
         values = dict(fref_hz=FREF, vcm_v=pumps["vcm_v"], r_ohm=pumps["r_ohm"],
                       c2_f=pumps["c2_f"] + osc.cvp, cint_f=pumps["cint_f"] + osc.cvi,
-                      pfd_reset_s=run["overlap"], div_delay_s=osc.div_delay, window_s=WINDOW_S,
+                      pfd_reset_s=run["overlap"], div_delay_s=osc.div_delay,
+                      window_late_s=WINDOW_S, window_early_s=WINDOW_S,
                       kvp_hz_per_v={m: o.kvp for m, o in oscillators.items()},
                       startup_s={m: o.startup for m, o in oscillators.items()})
         path = f"model_params_{mode}.txt"
@@ -681,8 +662,8 @@ def main():
             osc.phase0, osc.first_edge = place_divider(osc, context, f"place_{mode}")
             table = transfer(osc, context, osc.vcm, osc.vi0)
             lock = lock_state(osc, table, pumps["r_ohm"])
-            ip_up = pump_current(pumps["ip"][osc.trim], osc.vcm)[0]
-            ii_up = pump_current(pumps["ii"], osc.vi0)[0]
+            ip_up = up_down_current(pumps["ip"][osc.trim], osc.vcm)[0]
+            ii_up = up_down_current(pumps["ii"], osc.vi0)[0]
             print(f"{mode}_static_error_ps = {lock['error'] * 1e12:.2f}")
             print(f"{mode}_prop_charge_fc = {lock['prop_charge'] * 1e15:.2f}")
             print(f"{mode}_charge_gain = {lock['slope'] / ii_up:.3f}")

@@ -9,7 +9,8 @@ module model_params #(
   localparam int MAX_PUMP = 64;
 
   // SCALARS
-  real fref_hz, vcm_v, r_ohm, c2_f, cint_f, pfd_reset_s, div_delay_s, window_s;
+  real fref_hz, vcm_v, r_ohm, c2_f, cint_f, pfd_reset_s, div_delay_s;
+  real window_late_s, window_early_s;  // DIV after REF, DIV before REF
   real kvp_hz_per_v [0:1];        // index 1 = high mode, 0 = low mode
   real startup_s [0:1];
 
@@ -102,7 +103,8 @@ module model_params #(
       else if (count == 2 && key == "cint_f" && is_number(w1)) begin cint_f = number(w1); seen_scalars |= 16; end
       else if (count == 2 && key == "pfd_reset_s" && is_number(w1)) begin pfd_reset_s = number(w1); seen_scalars |= 32; end
       else if (count == 2 && key == "div_delay_s" && is_number(w1)) begin div_delay_s = number(w1); seen_scalars |= 64; end
-      else if (count == 2 && key == "window_s" && is_number(w1)) begin window_s = number(w1); seen_scalars |= 128; end
+      else if (count == 2 && key == "window_late_s" && is_number(w1)) begin window_late_s = number(w1); seen_scalars |= 128; end
+      else if (count == 2 && key == "window_early_s" && is_number(w1)) begin window_early_s = number(w1); seen_scalars |= 256; end
       else if (count == 3 && key == "kvp_hz_per_v" && mode_index(w1) >= 0 && is_number(w2)) begin
         kvp_hz_per_v[mode_index(w1)] = number(w2);
         seen_kvp[mode_index(w1)] = 1;
@@ -168,7 +170,7 @@ module model_params #(
     $fclose(fd);
 
     // MISSING KEYS
-    if (seen_scalars != 255) $fatal(1, "%s: missing scalar keys (mask %0d of 255)", path, seen_scalars);
+    if (seen_scalars != 511) $fatal(1, "%s: missing scalar keys (mask %0d of 511)", path, seen_scalars);
     for (int m = 0; m < 2; m++) begin
       if (!seen_kvp[m]) $fatal(1, "%s: missing kvp_hz_per_v %s", path, mode_name(m));
       if (!seen_startup[m]) $fatal(1, "%s: missing startup_s %s", path, mode_name(m));
@@ -222,8 +224,8 @@ module model_params #(
     if (!$value$plusargs("params=%s", path)) $fatal(1, "model_params: +params=PATH is required");
     parse_file();
     sort_tables();
-    if (fref_hz <= 0 || r_ohm <= 0 || c2_f <= 0 || cint_f <= 0 || window_s <= 0)
-      $fatal(1, "%s: fref_hz, r_ohm, c2_f, cint_f and window_s must be positive", path);
+    if (fref_hz <= 0 || r_ohm <= 0 || c2_f <= 0 || cint_f <= 0 || window_late_s <= 0 || window_early_s <= 0)
+      $fatal(1, "%s: fref_hz, r_ohm, c2_f, cint_f, window_late_s and window_early_s must be positive", path);
     ready = 1;
   end
 

@@ -13,7 +13,8 @@ SCALARS = {
     "cint_f": "integral capacitor",
     "pfd_reset_s": "UP and DN overlap at zero phase error",
     "div_delay_s": "oscillator edge to fb edge",
-    "window_s": "phase-error window of the lock detector",
+    "window_late_s": "lock window edge with DIV after REF",
+    "window_early_s": "lock window edge with DIV before REF",
 }
 
 # PER MODE
@@ -79,7 +80,7 @@ def write_params(path, values, tune, ip, ii, source, all_codes=True, charge=None
     if runs is not None:
         keys = list(SCALARS) + list(MODE_VALUES) + ["ip", "ii"]
         keys += [key for key in ("slope_p", "slope_i", "static_error_s") if slopes.get(key) is not None]
-        keys += ["tune"]
+        keys += ["tune"] + [key for key in CHARGE_TABLES if (charge or {}).get(key)]
         unnamed = [key for key in keys if not runs.get(key)]
         if unnamed:
             raise ValueError(f"{path}: no run named for {', '.join(unnamed)}")
@@ -177,6 +178,9 @@ def read_text(text, where="params", all_codes=True):
         missing.append("ip and ii")
     if missing:
         raise ValueError(f"{where}: missing {', '.join(missing)}")
+    for name in ("window_late_s", "window_early_s"):
+        if values[name] <= 0:
+            raise ValueError(f"{where}: {name} must be positive, not {values[name]:g}")
     if len(slope_i) > 1 or len(static_error) > 1:
         raise ValueError(f"{where}: repeated slope_i or static_error_s")
     for amps in list(slope_p.values()) + slope_i:

@@ -168,8 +168,8 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("window_s, fired", [("100e-12", "window"), ("1e-6", "ratio")])
-def test_assertions_catch_a_held_lock(tmp_path, window_s, fired):
+@pytest.mark.parametrize("window, fired", [("100e-12", "window"), ("1e-6", "ratio")])
+def test_assertions_catch_a_held_lock(tmp_path, window, fired):
     stub = tmp_path / "held_lock_ctrl.sv"
     stub.write_text(HELD_LOCK_CTRL)
     models = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
@@ -182,7 +182,9 @@ def test_assertions_catch_a_held_lock(tmp_path, window_s, fired):
     # a window of 1 us never opens, so only the edge count can see the free-running oscillator
     nominal = (ROOT / "tests" / "cases" / "model_params_nominal.txt").read_text()
     params_path = tmp_path / "params.txt"
-    params_path.write_text(nominal.replace("window_s 100e-12", f"window_s {window_s}"))
+    for side in ("late", "early"):
+        nominal = nominal.replace(f"window_{side}_s 100e-12", f"window_{side}_s {window}")
+    params_path.write_text(nominal)
     ops = tmp_path / "case.ops"
     logic.write_ops(logic.parse_case("run 3\nexpect lock 1\n")[2], ops)
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={params_path}", f"+ops={ops}"],

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import params
+from model import fit, params
 
 ROOT = Path(__file__).resolve().parents[1]
 NOMINAL = ROOT / "tests" / "cases" / "model_params_nominal.txt"
@@ -172,8 +172,9 @@ def test_garbled_params_fails(step_tb, tmp_path):
     assert "unknown line" in result.stdout + result.stderr
 
 
-def test_missing_key_fails(step_tb, tmp_path):
-    path = scaled_file(tmp_path, "no_window", lambda line: "" if line.startswith("window_s") else line)
+@pytest.mark.parametrize("key", ["window_late_s", "window_early_s"])
+def test_missing_key_fails(step_tb, tmp_path, key):
+    path = scaled_file(tmp_path, f"no_{key}", lambda line: "" if line.startswith(key) else line)
     result, out = run_step(step_tb, path, "high")
     assert result.returncode != 0
     assert "missing" in result.stdout + result.stderr
@@ -226,6 +227,63 @@ def test_garbled_charge_table_fails(step_tb, tmp_path):
     result, out = run_step(step_tb, path, "high")
     assert result.returncode != 0
     assert "unknown line" in result.stdout + result.stderr
+
+
+# LOCK AT THE TRANSISTORS' STATIC ERROR
+# The model bench writes qp and qi from its transfer runs. The model must then lock where
+# cp_int's measured charge crosses zero, within 0.5 ps of the file's static_error_s.
+LOCK_TOLERANCE_S = 0.5e-12
+
+model_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(model_spec)
+model_spec.loader.exec_module(model_bench)
+
+
+def settled_error(binary, path, mode="high", n=None, code=None, trim=None):
+    extra = [f"+n={n}", f"+code={code}"] if n else []
+    extra += [f"+trim={trim}"] if trim is not None else []
+    result, out = run_step(binary, path, mode, step_s=300e-12, tstop_ns=6000, extra=extra)
+    assert result.returncode == 0, result.stdout + result.stderr
+    t, model = read_errors(out)
+    assert t[-1] > 5.9e-6
+    # settled: the last 40 comparisons agree within 0.1 ps
+    assert np.ptp(model[-40:]) < 0.1e-12
+    return float(np.mean(model[-40:]))
+
+
+@pytest.mark.parametrize("static_s", [12e-12, -8e-12])
+def test_model_locks_at_the_static_error_of_its_charge_tables(step_tb, tmp_path, static_s):
+    values = params.read_params(NOMINAL)
+    pumps = dict(ip=values["ip"], ii=values["ii"])
+    levels = np.arange(-30, 51, 5) * 1e-12
+    table = [(e, -2e-15 + 1.3 * 320e-6 * (e - static_s), 1.3 * 60e-6 * (e - static_s)) for e in levels]
+    transfer = {trim: dict(table=table) for trim in (1, 2)}
+    tables = model_bench.charge_tables(pumps, transfer, values["pfd_reset_s"], values["vcm_v"])
+    rows = [f"qp {trim} {error:g} {charge:g}" for trim, rows in tables["qp"].items() for error, charge in rows]
+    rows += [f"qi {error:g} {charge:g}" for error, charge in tables["qi"]]
+    rows.append(f"static_error_s {static_s:g}")
+    text = "\n".join(line for line in NOMINAL.read_text().splitlines() if not line.startswith("static_error_s"))
+    path = tmp_path / f"tables_{static_s:g}.txt"
+    path.write_text(text + "\n" + "\n".join(rows) + "\n")
+
+    error = settled_error(step_tb, path)
+    assert error == pytest.approx(params.read_params(path)["static_error_s"], abs=LOCK_TOLERANCE_S)
+    # without the tables the same pumps lock near zero
+    assert abs(settled_error(step_tb, NOMINAL)) < 1e-12
+
+
+@pytest.mark.parametrize("name", ["params_tt.txt", "params_ss.txt"])
+def test_fitted_model_locks_at_its_static_error(step_tb, name):
+    path = ROOT / "model" / name
+    values = params.read_params(path)
+    assert values["charge"]["qi"] and all(values["charge"]["qp"].get(trim) for trim in values["slope_p"])
+    # the high channel at the code whose lock vi lies nearest vcm, at the controller's trim
+    target = 32 * values["fref_hz"]
+    codes = fit.serving_codes(values["tune"], "high", target)
+    code = min(codes, key=lambda code: abs(fit.lock_vi(values["tune"][("high", code)], target) - values["vcm_v"]))
+    trim = loop.controller_trims()["high"]
+    error = settled_error(step_tb, path, n=32, code=code, trim=trim)
+    assert error == pytest.approx(values["static_error_s"], abs=LOCK_TOLERANCE_S)
 
 
 # TRIM IN USE

@@ -3,7 +3,8 @@ import pytest
 from model import params
 
 SCALARS = dict(fref_hz=150e6, vcm_v=0.9, r_ohm=1e4, c2_f=1.45e-12, cint_f=20e-12,
-               pfd_reset_s=100e-12, div_delay_s=150e-12, window_s=100e-12)
+               pfd_reset_s=100e-12, div_delay_s=150e-12, window_late_s=100e-12,
+               window_early_s=100e-12)
 
 
 def full_set():
@@ -40,6 +41,34 @@ def test_garbled_line_fails():
         params.read_text("r_ohm ten\n")
     with pytest.raises(ValueError, match="missing"):
         params.read_text("r_ohm 1e4\n")
+
+
+# WINDOW EDGES
+def test_window_edges_round_trip_apart(tmp_path):
+    values, tune, ip, ii = full_set()
+    values.update(window_late_s=130e-12, window_early_s=90e-12)
+    path = tmp_path / "p.txt"
+    params.write_params(path, values, tune, ip, ii, "test")
+    back = params.read_params(path)
+    assert (back["window_late_s"], back["window_early_s"]) == (pytest.approx(130e-12), pytest.approx(90e-12))
+    assert "window_s" not in back
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("window_late_s 1e-10\n", ""), "missing window_late_s"),
+    (lambda text: text.replace("window_early_s 1e-10", "window_early_s 90ps"), "not a number"),
+    (lambda text: text.replace("window_early_s 1e-10", "window_early_s 1e-10 2e-10"), "unknown line"),
+    (lambda text: text.replace("window_late_s 1e-10", "window_s 1e-10"), "unknown line"),
+    (lambda text: text.replace("window_late_s 1e-10", "window_late_s 0"), "must be positive"),
+])
+def test_missing_or_garbled_window_edge_fails(tmp_path, edit, message):
+    values, tune, ip, ii = full_set()
+    path = tmp_path / "p.txt"
+    params.write_params(path, values, tune, ip, ii, "test")
+    text = path.read_text()
+    assert edit(text) != text
+    with pytest.raises(ValueError, match=message):
+        params.read_text(edit(text))
 
 
 def test_partial_codes_allowed_only_when_asked(tmp_path):

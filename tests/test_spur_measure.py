@@ -23,7 +23,7 @@ def write_params(path, corner=CORNER):
     """Straight tuning curves on which the band search picks code 3 (high) and 5 (low),
     each 10 MHz from its channel at vi = vcm."""
     values = dict(fref_hz=150e6, vcm_v=0.9, r_ohm=13e3, c2_f=1.5e-12, cint_f=21e-12, pfd_reset_s=90e-12,
-                  div_delay_s=320e-12, window_s=110e-12, kvp_hz_per_v=dict(KVP),
+                  div_delay_s=320e-12, window_late_s=110e-12, window_early_s=110e-12, kvp_hz_per_v=dict(KVP),
                   startup_s={"high": 30e-9, "low": 30e-9})
     tune = {}
     for mode, target, step, below in (("high", 4.8e9, 100e6, -10e6), ("low", 2.4e9, 50e6, 10e6)):
