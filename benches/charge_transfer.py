@@ -137,3 +137,36 @@ def summary(table, span=SPAN_S):
                 slope_p=charge_slope(errors, charge_p, static, span),
                 slope_i=charge_slope(errors, charge_i, static, span))
 
+
+
+# CHARGE THE MODEL MISSES
+def nominal_charge(error, overlap, up, down):
+    """Net charge of the model's PFD and pumps for one comparison: UP from REF, DN from
+    DIV, both cleared overlap after the later edge."""
+    return up * (max(error, 0.0) + overlap) - down * (max(-error, 0.0) + overlap)
+
+
+def up_down_current(table, volts):
+    v, up, down = np.array(table).T
+    return float(np.interp(volts, v, up)), float(np.interp(volts, v, down))
+
+
+def excess_charge(table, overlap, ip, ii, vp, vi):
+    """Measured charge less the model's nominal charge, per pump, at the held outputs:
+    the qp and qi tables of the parameter file."""
+    up_p, down_p = up_down_current(ip, vp)
+    up_i, down_i = up_down_current(ii, vi)
+    qp = [(error, q - nominal_charge(error, overlap, up_p, down_p)) for error, q, _ in table]
+    qi = [(error, q - nominal_charge(error, overlap, up_i, down_i)) for error, _, q in table]
+    return qp, qi
+
+
+def mean_table(tables):
+    """Row by row mean of tables taken at the same levels, as (error, charge) pairs."""
+    tables = [np.asarray(table, float) for table in tables]
+    if not tables or any(table.ndim != 2 or table.shape != tables[0].shape for table in tables):
+        raise TransferError("the charge tables to average differ in their levels")
+    mean = np.mean(tables, axis=0)
+    if np.any(np.ptp([table[:, 0] for table in tables], axis=0) > 6e-12):
+        raise TransferError("the charge tables to average place a level more than 6 ps apart")
+    return [tuple(row) for row in mean]

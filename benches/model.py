@@ -68,7 +68,7 @@ STARTUP_STOP = 50e-9
 PFD_STOP = 22.5e-9
 PFD_SPREAD = 15e-12
 PFD_READ = 16e-9                # after clk_ctl has cleared the window latch once
-PFD_TRIALS = 4                  # bisection of 30 to 270 ps on each side
+PFD_TRIALS = 6                  # bisection of 30 to 270 ps on each side, to 3.75 ps
 DIVIDER_MARGIN = 1.05           # divider driven this far above the search's highest frequency
 DIVIDER_PERIODS = 13
 DIVIDER_SHARE = 0.9             # the converter takes 158 ps against 196 ps between latch edges at ss_125c_1v71
@@ -454,8 +454,9 @@ def measure_pumps(runner):
 
 def measure_pfd(runner):
     """Reset overlap at zero offset, and the offset at which the lock window trips on either side."""
-    deck = runner.deck("model_pfd.sp", "model_pfd")
-    trials = [f"pfd_{sign}_{trial}.txt" for sign in (1, -1) for trial in range(1, PFD_TRIALS + 1)]
+    numbers = [str(trial) for trial in range(1, PFD_TRIALS + 1)]
+    deck = runner.deck("model_pfd.sp", "model_pfd", trials=" ".join(numbers))
+    trials = [f"pfd_{sign}_{trial}.txt" for sign in (1, -1) for trial in numbers]
     runner.run(deck, ["pfd_zero.txt"] + trials)
     half = runner.vdd / 2
 
@@ -500,6 +501,13 @@ def ref_pin_delay(data, half):
     if len(edges) < 1:
         raise BenchError("model_pfd: no REF edge at the PFD pin")
     return float(np.mean((edges - REF_START) % (1 / FREF)))
+
+
+def window_asymmetry_pct(late, early):
+    """Difference of the two window edges over their mean, in percent."""
+    if not (late > 0 and early > 0 and np.isfinite(late) and np.isfinite(early)):
+        raise BenchError(f"window edges {late * 1e12:g} and {early * 1e12:g} ps are not both positive")
+    return 100 * abs(late - early) / ((late + early) / 2)
 
 
 def transfer_div(first_edge):
@@ -570,6 +578,21 @@ def slope_figures(pumps, transfer, vcm):
     slopes = dict(slope_p={trim: result["slope_p"] for trim, result in transfer.items()}, slope_i=slope_i,
                   static_error_s=static)
     return figures, slopes, True
+
+
+def charge_tables(pumps, transfer, overlap, vcm):
+    """qp at each trim and qi for the parameter file: each transfer run's charge less what the
+    model's PFD (overlap) and pump tables give at vcm, where the runs held vp and vi. cp_int
+    is read in every run, and qi is their mean level by level."""
+    qp, qi = {}, []
+    for trim, result in sorted(transfer.items()):
+        qp[trim], qi_run = charge_transfer.excess_charge(result["table"], overlap, pumps["ip"][trim],
+                                                         pumps["ii"], vcm, vcm)
+        qi.append(qi_run)
+    try:
+        return dict(qp=qp, qi=charge_transfer.mean_table(qi))
+    except charge_transfer.TransferError as error:
+        raise BenchError(f"charge tables: {error}") from None
 
 
 # FITTED FILE AND LOOP FIGURES
@@ -681,7 +704,8 @@ PARAMETER_RUNS = {
     "cint_f": "model_pumps, vi node capacitance at 1 MHz",
     "pfd_reset_s": "model_pfd, UP and DN overlap at zero offset",
     "div_delay_s": "model_divider, input edge to fb edge at 1.05 times the search's highest frequency",
-    "window_s": "model_pfd, mean offset at which the window trips on either side",
+    "window_late_s": "model_pfd, midpoint of the bisection's last offsets either side of the trip with DIV after REF",
+    "window_early_s": "model_pfd, the same with DIV before REF",
     "kvp_hz_per_v": "model_gain_high and model_gain_low, vp stepped 0.1 V either way at the first channel's code, settled values extrapolated",
     "startup_s": "model_start_high and model_start_low, enable from rest at code 4 to full swing",
     "ip": "model_pumps, cp_prop up and down current against output voltage at each controller trim",
@@ -690,6 +714,9 @@ PARAMETER_RUNS = {
                "least-squares slope within 20 ps of the static error",
     "slope_i": "model_transfer_trimN, the same for cp_int, mean over the runs",
     "static_error_s": "model_transfer_trimN, DIV minus REF at which cp_int nets no charge, mean over the runs",
+    "qp": "model_transfer_trimN, cp_prop's charge per comparison at each level less the ip table's at vcm "
+          "over the UP or DN width plus pfd_reset_s",
+    "qi": "model_transfer_trimN, the same for cp_int against the ii table at vcm, mean over the runs",
     "tune": "model_ramp_high and model_ramp_low, vi ramped at every code, read cycle by cycle with vi delayed by the carrier's lag",
 }
 
@@ -756,11 +783,13 @@ def main():
     # A transfer run without a static error in its range (a pump far off balance) leaves
     # the file without slopes. The loop rows and the cold starts then fail on their own.
     pump_figures = [(f"ip_trim{trim}_ua", fit.pump_current(pumps["ip"][trim], vcm) * 1e6) for trim in TRIMS]
-    slopes, runs, balanced = {}, PARAMETER_RUNS, False
+    slopes, charge, runs, balanced = {}, {}, PARAMETER_RUNS, False
     try:
         transfer = measure_transfer(runner, vcm, ref_pin)
         pump_figures, slopes, balanced = slope_figures(pumps, transfer, vcm)
-        if not balanced:
+        if balanced:
+            charge = charge_tables(pumps, transfer, reset_overlap, vcm)
+        else:
             runs = dict(PARAMETER_RUNS, slope_p=UNBALANCED_RUN, slope_i=UNBALANCED_RUN)
     except (BenchError, ValueError) as error:
         failures.append(str(error))
@@ -771,11 +800,12 @@ def main():
 
     # PARAMETER FILE
     values = dict(fref_hz=FREF, vcm_v=vcm, pfd_reset_s=reset_overlap, div_delay_s=divider["divider_delay_ps"] * 1e-12,
-                  window_s=float(np.mean(list(window_edges.values()))),
+                  window_late_s=window_edges["late"], window_early_s=window_edges["early"],
                   kvp_hz_per_v={mode: kvp[(mode, CHANNELS[mode][0][0])]["kvp"] for mode in CHANNELS},
                   startup_s={mode: extra[f"{mode}_startup_s"] for mode in CHANNELS}, **filter_values)
     params_path = Path(directory) / "model_params.txt"
-    params.write_params(params_path, values, tune, pumps["ip"], pumps["ii"], label, runs=runs, slopes=slopes)
+    params.write_params(params_path, values, tune, pumps["ip"], pumps["ii"], label, runs=runs, slopes=slopes,
+                        charge=charge)
     values = params.read_params(params_path)
 
     # BLOCK FIGURES
@@ -789,6 +819,7 @@ def main():
     emit("pfd_reset_spread_ps", reset_spread * 1e12)
     for side, edge in window_edges.items():
         emit(f"window_{side}_ps", edge * 1e12)
+    emit("window_asymmetry_pct", window_asymmetry_pct(window_edges["late"], window_edges["early"]))
     for (mode, n), point in kvp.items():
         emit(f"{mode}_n{n}_kvp_mhz_per_v", point["kvp"] / 1e6)
         emit(f"{mode}_n{n}_kvp_code", point["code"])

@@ -162,3 +162,34 @@ def test_settled_from_zero_keeps_every_period_of_a_level():
     last = ct.transfer_table(rows, cycles=2)
     assert every[1] == pytest.approx((21e-12, 3e-15, 2e-15))
     assert last[1] == pytest.approx((22e-12, 4e-15, 3e-15))
+
+
+# CHARGE THE MODEL MISSES
+def test_nominal_charge_follows_the_later_edge():
+    assert ct.nominal_charge(50e-12, 100e-12, 300e-6, 320e-6) == pytest.approx(13e-15)
+    assert ct.nominal_charge(-50e-12, 100e-12, 300e-6, 320e-6) == pytest.approx(-18e-15)
+
+
+def test_excess_charge_is_measured_less_nominal():
+    ip = [(0.8, 300e-6, 320e-6), (1.0, 320e-6, 300e-6)]
+    ii = [(0.5, 60e-6, 60e-6), (1.3, 62e-6, 58e-6)]
+    table = [(50e-12, 40e-15, 5e-15)]
+    qp, qi = ct.excess_charge(table, 100e-12, ip, ii, 0.9, 0.9)
+    # 310 uA both ways at vp 0.9 V, 61 and 59 uA at vi 0.9 V
+    assert qp[0] == (50e-12, pytest.approx(40e-15 - 310e-6 * 50e-12))
+    assert qi[0] == (50e-12, pytest.approx(5e-15 - (61e-6 * 150e-12 - 59e-6 * 100e-12)))
+
+
+def test_mean_table_averages_row_by_row():
+    first = [(-10e-12, -2e-15), (10e-12, 4e-15)]
+    second = [(-12e-12, -4e-15), (12e-12, 2e-15)]
+    assert ct.mean_table([first, second]) == [(pytest.approx(-11e-12), pytest.approx(-3e-15)),
+                                              (pytest.approx(11e-12), pytest.approx(3e-15))]
+    assert ct.mean_table([second, first]) == ct.mean_table([first, second])
+
+
+@pytest.mark.parametrize("tables", [[], [[(0.0, 1e-15)], [(0.0, 1e-15), (5e-12, 2e-15)]],
+                                    [[(0.0, 1e-15)], [(10e-12, 1e-15)]]])
+def test_mean_table_refuses_tables_that_differ(tables):
+    with pytest.raises(ct.TransferError):
+        ct.mean_table(tables)

@@ -309,21 +309,6 @@ def test_bad_transfer_table_fails(case):
         settle.transfer_table(rows, cycles=2, settled_from=0)
 
 
-def test_nominal_charge_follows_the_later_edge():
-    assert settle.nominal_charge(50e-12, 100e-12, 300e-6, 320e-6) == pytest.approx(13e-15)
-    assert settle.nominal_charge(-50e-12, 100e-12, 300e-6, 320e-6) == pytest.approx(-18e-15)
-
-
-def test_excess_charge_is_measured_less_nominal():
-    ip = [(0.8, 300e-6, 320e-6), (1.0, 320e-6, 300e-6)]
-    ii = [(0.5, 60e-6, 60e-6), (1.3, 62e-6, 58e-6)]
-    table = [(50e-12, 40e-15, 5e-15)]
-    qp, qi = settle.excess_charge(table, 100e-12, ip, ii, 0.9, 0.9)
-    # 310 uA both ways at vp 0.9 V, 61 and 59 uA at vi 0.9 V
-    assert qp[0] == (50e-12, pytest.approx(40e-15 - 310e-6 * 50e-12))
-    assert qi[0] == (50e-12, pytest.approx(5e-15 - (61e-6 * 150e-12 - 59e-6 * 100e-12)))
-
-
 def test_zero_crossing_known_answer_and_failures():
     assert settle.zero_crossing([(-20e-12, -3e-15), (0, -1e-15), (20e-12, 1e-15)]) == pytest.approx(10e-12)
     assert settle.zero_crossing([(-20e-12, 3e-15), (20e-12, -1e-15)]) == pytest.approx(10e-12)
