@@ -37,8 +37,8 @@ def step_tb(tmp_path_factory):
     return binary
 
 
-def run_step(binary, params_path, mode, step_s=STEP_S, tstop_ns=TSTOP_NS, extra=()):
-    n, code = CHANNELS[mode]
+def run_step(binary, params_path, mode, step_s=STEP_S, tstop_ns=TSTOP_NS, extra=(), channel=None):
+    n, code = channel or CHANNELS[mode]
     out = Path(binary).parent / f"step_{mode}_{abs(hash((str(params_path), step_s)))}.txt"
     command = ["vvp", "-n", str(binary), f"+params={params_path}", f"+mode={mode}", f"+n={n}", f"+code={code}",
                f"+step_ps={step_s * 1e12:g}", f"+tstop_ns={tstop_ns}", f"+out={out}", *extra]
@@ -239,10 +239,10 @@ model_bench = importlib.util.module_from_spec(model_spec)
 model_spec.loader.exec_module(model_bench)
 
 
-def settled_error(binary, path, mode="high", n=None, code=None, trim=None):
-    extra = [f"+n={n}", f"+code={code}"] if n else []
-    extra += [f"+trim={trim}"] if trim is not None else []
-    result, out = run_step(binary, path, mode, step_s=300e-12, tstop_ns=6000, extra=extra)
+def settled_error(binary, path, mode="high", channel=None, trim=None):
+    extra = [f"+trim={trim}"] if trim is not None else []
+    result, out = run_step(binary, path, mode, step_s=300e-12, tstop_ns=6000, extra=extra, channel=channel)
+    assert f"code {(channel or CHANNELS[mode])[1]}," in result.stdout
     assert result.returncode == 0, result.stdout + result.stderr
     t, model = read_errors(out)
     assert t[-1] > 5.9e-6
@@ -282,7 +282,7 @@ def test_fitted_model_locks_at_its_static_error(step_tb, name):
     codes = fit.serving_codes(values["tune"], "high", target)
     code = min(codes, key=lambda code: abs(fit.lock_vi(values["tune"][("high", code)], target) - values["vcm_v"]))
     trim = loop.controller_trims()["high"]
-    error = settled_error(step_tb, path, n=32, code=code, trim=trim)
+    error = settled_error(step_tb, path, channel=(32, code), trim=trim)
     assert error == pytest.approx(values["static_error_s"], abs=LOCK_TOLERANCE_S)
 
 
