@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import fit, loop, params  # noqa: E402
@@ -74,6 +76,27 @@ def pump_rows(row):
         row("cp_int slope over Ii at vcm", lambda run: one(run, "slope_ratio_int"), 2),
         row("static error of the transfer runs (ps)", lambda run: one(run, "static_error_ps"), 1),
     ]
+
+
+CHARGE_OFFSETS = tuple(offset * 1e-12 for offset in (-30, -20, -10, 0, 10, 20, 30, 50))
+
+
+def charge_keys():
+    return [("qp", trim) for trim in sorted(set(TRIMS.values()))] + [("qi", None)]
+
+
+def charge_labels():
+    return [f"qp 2'b{trim:02b}" if key == "qp" else "qi" for key, trim in charge_keys()]
+
+
+def charge_cell(run, key, error):
+    """A charge table read at error as the model reads it: linear, held at its ends."""
+    tables = run["values"]["charge"]
+    rows = tables["qi"] if key[0] == "qi" else tables["qp"].get(key[1], [])
+    if not rows:
+        return "none"
+    errors, charges = zip(*sorted(rows))
+    return f"{float(np.interp(error, errors, charges)) * 1e15:.2f}"
 
 
 def table(header, rows):
@@ -147,15 +170,28 @@ def write(runs, output):
         row("Kvp, high mode (MHz/V)", lambda run: run["values"]["kvp_hz_per_v"]["high"] / 1e6, 1),
         row("Kvp, low mode (MHz/V)", lambda run: run["values"]["kvp_hz_per_v"]["low"] / 1e6, 1),
         row("PFD reset overlap (ps)", lambda run: run["values"]["pfd_reset_s"] * 1e12, 1),
-        row("lock window, mean of both sides (ps)", lambda run: run["values"]["window_s"] * 1e12, 1),
         row("PFD overlap spread over three cycles (ps)", lambda run: one(run, "pfd_reset_spread_ps"), 1),
-        row("lock window, DIV late (ps)", lambda run: one(run, "window_late_ps"), 1),
-        row("lock window, DIV early (ps)", lambda run: one(run, "window_early_ps"), 1),
+        row("lock window, DIV late (ps)", lambda run: run["values"]["window_late_s"] * 1e12, 1),
+        row("lock window, DIV early (ps)", lambda run: run["values"]["window_early_s"] * 1e12, 1),
+        row("lock window asymmetry (%)", lambda run: one(run, "window_asymmetry_pct"), 1),
         row("divider delay (ps)", lambda run: one(run, "divider_delay_ps"), 1),
         row("start-up, high mode (ns)", lambda run: run["values"]["startup_s"]["high"] * 1e9, 1),
         row("start-up, low mode (ns)", lambda run: run["values"]["startup_s"]["low"] * 1e9, 1),
     ]
     text.append(table(["Parameter"] + corners, blocks))
+
+    text += ["", "## Charge tables", ""]
+    text.append(
+        "qp and qi hold the charge per comparison that the transfer runs measure beyond what the model's PFD "
+        "(pfd_reset_s) and pump tables give at vcm, where the runs held vp and vi. qp is one table a trim, and qi "
+        "is the mean of the runs level by level. The model's cp_int nets no charge where the transfer runs' "
+        "cp_int does, so the model locks at the static error of the transfer runs. The table gives the files' "
+        "values at round offsets, interpolated as the model reads them.")
+    text.append("")
+    header = ["DIV minus REF (ps)"] + [f"{label}, {run['corner']} (fC)" for run in runs for label in charge_labels()]
+    rows = [[f"{error * 1e12:+.0f}"] + [charge_cell(run, key, error) for run in runs for key in charge_keys()]
+            for error in CHARGE_OFFSETS]
+    text.append(table(header, rows))
 
     text += ["", "## Tuning", ""]
     text.append(
