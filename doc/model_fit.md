@@ -4,26 +4,26 @@ The model bench (`benches/model.py`) measures the leaf cells on transistors at e
 
 | Corner | Commit | Run folder | CPU of the run (s) |
 |---|---|---|---|
-| tt_27c_1v80 | 8f56373 | `build/hmb/model_tt/spec/model/tt_27c_1v80` | 766 |
-| ss_125c_1v71 | 8f56373 | `build/hmb/model_ss/spec/model/ss_125c_1v71` | 474 |
-| ff_m40c_1v89 | 4c6b013 | `build/hmb/model_ff/spec/model/ff_m40c_1v89` | 495 |
+| tt_27c_1v80 | 31e715f | `build/model_tt_27c_1v80/spec/model/tt_27c_1v80` | 728 |
+| ss_125c_1v71 | 31e715f | `build/model_ss_125c_1v71/spec/model/ss_125c_1v71` | 468 |
+| ff_m40c_1v89 | 31e715f | `build/model_ff_m40c_1v89/spec/model/ff_m40c_1v89` | 511 |
 
 CPU seconds of each stage on one core (ngspice and Icarus; the whole run adds the Python of the bench):
 
 | Stage | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| model_ramp_high | 133 | 125 | 140 |
-| model_ramp_low | 84 | 83 | 70 |
-| model_gain_high | 53 | 50 | 47 |
-| model_gain_low | 15 | 16 | 16 |
-| model_start_high | 16 | 15 | 20 |
+| model_ramp_high | 124 | 127 | 136 |
+| model_ramp_low | 68 | 67 | 73 |
+| model_gain_high | 45 | 40 | 46 |
+| model_gain_low | 13 | 13 | 14 |
+| model_start_high | 14 | 14 | 15 |
 | model_start_low | 8 | 8 | 8 |
-| model_divider | 37 | 38 | 39 |
-| model_pumps | 13 | 8 | 16 |
-| model_pfd | 59 | 60 | 60 |
-| model_transfer_trim1 | 33 | 31 | 34 |
-| model_transfer_trim2 | 34 | 31 | 36 |
-| noise_cpu | 275 | not run | not run |
+| model_divider | 35 | 33 | 37 |
+| model_pumps | 13 | 7 | 16 |
+| model_pfd | 78 | 83 | 85 |
+| model_transfer_trim1 | 32 | 34 | 36 |
+| model_transfer_trim2 | 32 | 34 | 35 |
+| noise_cpu | 259 | not run | not run |
 
 ## Blocks
 
@@ -36,27 +36,42 @@ R and C_I are read from the filter's small-signal impedance with the idle pumps,
 | C2' (pF) | 1.562 | 1.708 | 1.313 |
 | C_I (pF) | 20.98 | 23.49 | 18.63 |
 | Ip at vcm, trim 2'b01 (uA) | 155.0 | 122.0 | 196.9 |
-| cp_prop charge slope, trim 2'b01 (uA) | 558.9 | 403.7 | 636.1 |
-| cp_prop slope over Ip, trim 2'b01 | 3.60 | 3.31 | 3.23 |
+| cp_prop charge slope, trim 2'b01 (uA) | 519.4 | 378.6 | 585.0 |
+| cp_prop slope over Ip, trim 2'b01 | 3.35 | 3.10 | 2.97 |
 | Ip at vcm, trim 2'b10 (uA) | 242.5 | 191.4 | 308.0 |
-| cp_prop charge slope, trim 2'b10 (uA) | 836.7 | 619.6 | 1015.8 |
-| cp_prop slope over Ip, trim 2'b10 | 3.45 | 3.24 | 3.30 |
-| cp_int charge slope (uA) | 203.6 | 198.9 | 192.3 |
-| cp_int slope over Ii at vcm | 3.49 | 3.20 | 3.40 |
-| static error of the transfer runs (ps) | 0.7 | 7.7 | -3.4 |
+| cp_prop charge slope, trim 2'b10 (uA) | 786.8 | 607.2 | 972.9 |
+| cp_prop slope over Ip, trim 2'b10 | 3.24 | 3.17 | 3.16 |
+| cp_int charge slope (uA) | 194.9 | 196.9 | 180.4 |
+| cp_int slope over Ii at vcm | 3.33 | 3.17 | 3.19 |
+| static error of the transfer runs (ps) | -1.1 | 5.4 | -4.8 |
 | Ii at vi 0.5 V (uA) | 56.7 | 60.2 | 54.5 |
 | Ii at vi 0.9 V (uA) | 58.5 | 62.2 | 56.7 |
 | Ii at vi 1.3 V (uA) | 58.8 | 62.6 | 57.1 |
 | Kvp, high mode (MHz/V) | 223.1 | 212.5 | 211.7 |
 | Kvp, low mode (MHz/V) | 73.1 | 71.3 | 73.2 |
-| PFD reset overlap (ps) | 84.0 | 95.5 | 64.2 |
-| lock window, mean of both sides (ps) | 112.5 | 142.5 | 82.5 |
-| PFD overlap spread over three cycles (ps) | 5.3 | 10.2 | 5.1 |
-| lock window, DIV late (ps) | 133.6 | 176.6 | 90.2 |
-| lock window, DIV early (ps) | 91.4 | 108.4 | 74.8 |
+| PFD reset overlap (ps) | 81.5 | 92.7 | 61.7 |
+| PFD overlap spread over three cycles (ps) | 5.5 | 11.2 | 5.1 |
+| lock window, DIV late (ps) | 113.0 | 126.0 | 80.9 |
+| lock window, DIV early (ps) | 108.3 | 110.3 | 80.4 |
+| lock window asymmetry (%) | 4.2 | 13.2 | 0.6 |
 | divider delay (ps) | 323.6 | 393.0 | 261.0 |
 | start-up, high mode (ns) | 29.2 | 34.2 | 25.1 |
 | start-up, low mode (ns) | 30.9 | 33.2 | 28.0 |
+
+## Charge tables
+
+qp and qi hold the charge per comparison that the transfer runs measure beyond what the model's PFD (pfd_reset_s) and pump tables give at vcm, where the runs held vp and vi. qp is one table a trim, and qi is the mean of the runs level by level. The model's cp_int nets no charge where the transfer runs' cp_int does, so the model locks at the static error of the transfer runs. The table gives the files' values at round offsets, interpolated as the model reads them.
+
+| DIV minus REF (ps) | qp 2'b01, tt_27c_1v80 (fC) | qp 2'b10, tt_27c_1v80 (fC) | qi, tt_27c_1v80 (fC) | qp 2'b01, ss_125c_1v71 (fC) | qp 2'b10, ss_125c_1v71 (fC) | qi, ss_125c_1v71 (fC) | qp 2'b01, ff_m40c_1v89 (fC) | qp 2'b10, ff_m40c_1v89 (fC) | qi, ff_m40c_1v89 (fC) |
+|---|---|---|---|---|---|---|---|---|---|
+| -30 | -7.93 | -14.97 | -2.79 | -6.82 | -13.91 | -3.83 | -8.57 | -15.43 | -2.13 |
+| -20 | -5.31 | -11.69 | -2.03 | -4.87 | -11.37 | -3.15 | -4.60 | -11.34 | -1.32 |
+| -10 | -2.46 | -7.95 | -1.13 | -2.86 | -8.48 | -2.27 | -0.88 | -6.07 | -0.21 |
+| +0 | 0.98 | -2.95 | 0.22 | -0.60 | -5.08 | -1.09 | 1.65 | 0.17 | 0.94 |
+| +10 | 5.61 | 4.35 | 1.98 | 2.05 | -0.70 | 0.34 | 6.17 | 7.14 | 2.23 |
+| +20 | 8.57 | 9.32 | 3.01 | 4.66 | 3.67 | 1.71 | 11.06 | 14.19 | 3.22 |
+| +30 | 10.73 | 13.19 | 3.78 | 7.39 | 8.10 | 2.97 | 13.15 | 17.63 | 3.67 |
+| +50 | 11.51 | 14.65 | 4.05 | 8.43 | 9.82 | 3.43 | 13.96 | 18.72 | 3.78 |
 
 ## Tuning
 
@@ -99,30 +114,30 @@ Each code whose range holds the channel is evaluated at its own lock point with 
 
 | Corner | GHz | Code | vi (V) | Kvp (MHz/V) | Kvi (MHz/V) | Kvi over average | Crossover (MHz) | Bandwidth (MHz) | Margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27c_1v80 | 4.80 | 0 | 0.503 | 223 | 292 | 0.82 | 6.49 | 11.15 | 39.9 |
-| tt_27c_1v80 | 4.80 | 1 | 0.766 | 223 | 371 | 1.09 | 6.53 | 11.23 | 39.0 |
-| tt_27c_1v80 | 4.80 | 2 | 0.992 | 223 | 340 | 1.07 | 6.52 | 11.20 | 39.3 |
-| tt_27c_1v80 | 4.80 | 3 | 1.264 | 223 | 257 | 0.83 | 6.47 | 11.12 | 40.2 |
-| tt_27c_1v80 | 4.65 | 2 | 0.525 | 205 | 254 | 0.80 | 6.24 | 10.75 | 41.3 |
-| tt_27c_1v80 | 4.65 | 3 | 0.799 | 205 | 343 | 1.11 | 6.30 | 10.85 | 40.2 |
-| tt_27c_1v80 | 4.65 | 4 | 1.015 | 205 | 298 | 1.05 | 6.27 | 10.80 | 40.8 |
-| tt_27c_1v80 | 2.40 | 1 | 0.517 | 73 | 96 | 0.73 | 6.35 | 10.91 | 41.4 |
-| tt_27c_1v80 | 2.40 | 2 | 0.808 | 73 | 128 | 1.03 | 6.38 | 10.98 | 40.6 |
-| tt_27c_1v80 | 2.40 | 3 | 1.069 | 73 | 134 | 1.10 | 6.39 | 10.99 | 40.5 |
-| ss_125c_1v71 | 4.80 | 0 | 0.850 | 212 | 365 | 1.13 | 5.31 | 9.02 | 38.1 |
-| ss_125c_1v71 | 4.80 | 1 | 1.115 | 212 | 318 | 1.03 | 5.28 | 8.97 | 38.8 |
-| ss_125c_1v71 | 4.65 | 1 | 0.676 | 202 | 293 | 0.95 | 5.20 | 8.85 | 39.3 |
-| ss_125c_1v71 | 4.65 | 2 | 0.924 | 202 | 334 | 1.16 | 5.23 | 8.90 | 38.7 |
-| ss_125c_1v71 | 4.65 | 3 | 1.214 | 202 | 249 | 0.88 | 5.17 | 8.80 | 39.9 |
-| ss_125c_1v71 | 2.40 | 0 | 0.897 | 71 | 130 | 1.07 | 5.35 | 9.07 | 39.0 |
-| ss_125c_1v71 | 2.40 | 1 | 1.207 | 71 | 123 | 1.05 | 5.34 | 9.06 | 39.2 |
-| ff_m40c_1v89 | 4.80 | 2 | 0.503 | 212 | 346 | 1.00 | 6.59 | 11.69 | 47.8 |
-| ff_m40c_1v89 | 4.80 | 3 | 0.726 | 212 | 378 | 1.11 | 6.61 | 11.73 | 47.5 |
-| ff_m40c_1v89 | 4.80 | 4 | 0.918 | 212 | 320 | 1.01 | 6.58 | 11.66 | 48.1 |
-| ff_m40c_1v89 | 4.80 | 5 | 1.142 | 212 | 288 | 0.92 | 6.56 | 11.62 | 48.5 |
-| ff_m40c_1v89 | 4.65 | 5 | 0.693 | 194 | 346 | 1.10 | 6.34 | 11.25 | 48.7 |
-| ff_m40c_1v89 | 4.65 | 6 | 0.889 | 194 | 301 | 1.04 | 6.31 | 11.20 | 49.3 |
-| ff_m40c_1v89 | 4.65 | 7 | 1.114 | 194 | 262 | 0.91 | 6.29 | 11.14 | 49.8 |
-| ff_m40c_1v89 | 2.40 | 5 | 0.651 | 73 | 133 | 0.97 | 7.06 | 12.48 | 46.6 |
-| ff_m40c_1v89 | 2.40 | 6 | 0.871 | 73 | 127 | 0.98 | 7.05 | 12.47 | 46.7 |
-| ff_m40c_1v89 | 2.40 | 7 | 1.078 | 73 | 135 | 1.06 | 7.06 | 12.48 | 46.6 |
+| tt_27c_1v80 | 4.80 | 0 | 0.503 | 223 | 292 | 0.82 | 6.16 | 10.63 | 41.5 |
+| tt_27c_1v80 | 4.80 | 1 | 0.766 | 223 | 371 | 1.09 | 6.21 | 10.71 | 40.6 |
+| tt_27c_1v80 | 4.80 | 2 | 0.992 | 223 | 340 | 1.07 | 6.19 | 10.68 | 41.0 |
+| tt_27c_1v80 | 4.80 | 3 | 1.264 | 223 | 257 | 0.83 | 6.14 | 10.59 | 41.9 |
+| tt_27c_1v80 | 4.65 | 2 | 0.525 | 205 | 254 | 0.80 | 5.93 | 10.24 | 42.9 |
+| tt_27c_1v80 | 4.65 | 3 | 0.799 | 205 | 343 | 1.11 | 5.98 | 10.34 | 41.8 |
+| tt_27c_1v80 | 4.65 | 4 | 1.015 | 205 | 298 | 1.05 | 5.95 | 10.28 | 42.4 |
+| tt_27c_1v80 | 2.40 | 1 | 0.517 | 73 | 96 | 0.73 | 6.07 | 10.47 | 42.8 |
+| tt_27c_1v80 | 2.40 | 2 | 0.808 | 73 | 128 | 1.03 | 6.11 | 10.54 | 42.1 |
+| tt_27c_1v80 | 2.40 | 3 | 1.069 | 73 | 134 | 1.10 | 6.12 | 10.55 | 41.9 |
+| ss_125c_1v71 | 4.80 | 0 | 0.850 | 212 | 365 | 1.13 | 5.09 | 8.68 | 39.2 |
+| ss_125c_1v71 | 4.80 | 1 | 1.115 | 212 | 318 | 1.03 | 5.06 | 8.62 | 39.9 |
+| ss_125c_1v71 | 4.65 | 1 | 0.676 | 202 | 293 | 0.95 | 4.99 | 8.50 | 40.5 |
+| ss_125c_1v71 | 4.65 | 2 | 0.924 | 202 | 334 | 1.16 | 5.01 | 8.55 | 39.8 |
+| ss_125c_1v71 | 4.65 | 3 | 1.214 | 202 | 249 | 0.88 | 4.96 | 8.45 | 41.2 |
+| ss_125c_1v71 | 2.40 | 0 | 0.897 | 71 | 130 | 1.07 | 5.27 | 8.96 | 39.4 |
+| ss_125c_1v71 | 2.40 | 1 | 1.207 | 71 | 123 | 1.05 | 5.27 | 8.94 | 39.6 |
+| ff_m40c_1v89 | 4.80 | 2 | 0.503 | 212 | 346 | 1.00 | 6.17 | 10.95 | 49.7 |
+| ff_m40c_1v89 | 4.80 | 3 | 0.726 | 212 | 378 | 1.11 | 6.19 | 10.99 | 49.3 |
+| ff_m40c_1v89 | 4.80 | 4 | 0.918 | 212 | 320 | 1.01 | 6.15 | 10.92 | 50.0 |
+| ff_m40c_1v89 | 4.80 | 5 | 1.142 | 212 | 288 | 0.92 | 6.14 | 10.88 | 50.4 |
+| ff_m40c_1v89 | 4.65 | 5 | 0.693 | 194 | 346 | 1.10 | 5.93 | 10.53 | 50.5 |
+| ff_m40c_1v89 | 4.65 | 6 | 0.889 | 194 | 301 | 1.04 | 5.90 | 10.47 | 51.1 |
+| ff_m40c_1v89 | 4.65 | 7 | 1.114 | 194 | 262 | 0.91 | 5.88 | 10.41 | 51.7 |
+| ff_m40c_1v89 | 2.40 | 5 | 0.651 | 73 | 133 | 0.97 | 6.82 | 12.07 | 47.7 |
+| ff_m40c_1v89 | 2.40 | 6 | 0.871 | 73 | 127 | 0.98 | 6.82 | 12.06 | 47.8 |
+| ff_m40c_1v89 | 2.40 | 7 | 1.078 | 73 | 135 | 1.06 | 6.82 | 12.08 | 47.7 |
