@@ -25,7 +25,7 @@ clk_ctl, clk_cnt, out_of_window -> spectrumpair_ctrl (rtl/) -> band, mode, p, ex
 | cml_out | in_p in_n lo_p lo_n ibias vdd vss | output buffer into 150 fF per side |
 | ref_buffer | in out vdd vss | self-biased receiver |
 | pfd | ref div up dn upb dnb vdd vss | TSPC tri-state PFD, about 90 ps reset overlap at tt, dummy gates balance dn and dnb against up and upb |
-| phase_window | up dn clk out_of_window vdd vss | UP xor DN against a 100 ps window |
+| phase_window | up dn clk out_of_window vdd vss | UP-only and DN-only pulses against a window of about 110 ps on either side |
 | cp_prop | up dn upb dnb vp ibias trim0 trim1 en vdd vss | proportional pump, reference 5/9 vdd over four copies of the filter resistor, 119 to 275 uA by trim (155 uA in the high mode, 243 uA in the low mode) |
 | cp_int | up dn upb dnb vi ibias en vdd vss | wide-swing integral pump, 60 uA |
 | loop_filter | vp vi vcm preset vdd vss | 10 kohm and 1.1 pF on vp, 20 pF on vi, preset switch |

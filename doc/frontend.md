@@ -48,13 +48,47 @@ Run: the pump bench at each corner with `--samples 0`, schematic, from a scratch
 
 ## phase_window
 
-Two series NMOS pairs discharge a 20 fF MIM ramp through an 11 kohm res_high_po_0p35, one pair while up is high and dn is low and the other while dn is high and up is low. Two weak PMOS pairs restore the ramp whenever up equals dn. The reset overlap therefore leaves the ramp alone, and only the phase error discharges it. An inverter on the ramp sets a NOR latch, which drives out_of_window.
+Two series NMOS pairs discharge a 20 fF MIM ramp, one pair while up is high and dn is low and the other while dn is high and up is low. Each pair reaches the ramp through its own res_high_po_0p35, R1 (L = 7.3 um, about 7.7 kohm) for UP alone and R2 (L = 9.25 um, about 9.7 kohm) for DN alone. Weak PMOS stacks restore the ramp whenever up equals dn. The reset overlap therefore leaves the ramp alone, and only the phase error discharges it. An inverter on the ramp sets a NOR latch, which drives out_of_window.
 
 The slow restore keeps the ramp below the threshold for a few hundred picoseconds after the pulse ends. Without it the set pulse was a runt and the latch never set.
 
 A TSPC flip-flop samples out_of_window on every rising edge of clk. On the following falling edge of clk a short pulse (three inverter delays) clears the latch, but only if the flip-flop saw it high. out_of_window therefore rises within the offending reference cycle, stays high through at least one rising edge of clk, and falls 260 to 430 ps after the first falling edge of clk that follows such a rising edge. The controller has half a clk period of hold margin. An out-of-window pulse that arrives during the clear pulse itself can be lost, and a phase error that persists sets the latch again one reference cycle later.
 
-The threshold comes from the RC product, so it moves with the kit's resistor and capacitor corners. We set it just above 100 ps at tt_27c_1v80.
+### Centring
+
+The window is judged by its two trip offsets at the PFD pins, DIV late (UP alone) and DIV early (DN alone), which the model bench reads with the PFD and both pumps as load (note "Model", section "Lock window"). The first cell tripped at 133.6 ps late and 91.4 ps early at tt_27c_1v80 and at 176.6 and 108.4 ps at ss_125c_1v71. Two causes were found, and each has its own fix.
+
+- Each restore pair was one stack of two PMOS, gated by up and dn (or up_n and dn_n) in a fixed order. During a pulse of one sign the stack's middle node stays joined to the ramp through the lower device and feeds it charge, and during a pulse of the other sign it is cut off. With ideal and equal pulses (60 ps edges, 85 ps overlap) the cell alone tripped at about 135 ps late and 115 ps early at tt. Each stack now has a mirror with the gates in the other order (MPRLb and MPRL2b, MPRHb and MPRH2b), all four devices of a kind at L = 1.0 um, so the pair restores about as fast as the single stack at L = 0.5 um did. The same ideal pulses then trip at 140 ps on both sides.
+- In its real loads the PFD's DN output reaches the window sooner after DIV than UP does after REF (about 190 against 205 ps at tt, 240 against 262 ps at ss, at vdd/2), so a DN-only pulse is 10 to 25 ps wider than an UP-only pulse at the same offset. R2 is about 27% longer than R1 to make up for it, and the two together set the centre.
+
+The ideal-pulse figures are from a development deck that was not kept. The trips below are the model bench's.
+
+| Trip offset at the PFD pins, model bench | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| first cell, DIV late / early (ps) | 133.6 / 91.4 | 176.6 / 108.4 | 90.2 / 74.8 |
+| first cell, asymmetry (%) | 37.5 | 47.9 | 18.7 |
+| recentred, DIV late / early (ps) | 113.0 / 108.3 | 126.0 / 110.3 | 80.9 / 80.4 |
+| recentred, asymmetry (%) | 4.2 | 13.2 | 0.6 |
+| recentred, mean of the two (ps) | 110.6 | 118.1 | 80.6 |
+
+The first cell's trips are from the model bench at commit 8f56373 (tt, ss) and 4c6b013 (ff), whose four-step bisection read each side to 15 ps. The recentred ones are from the model bench at commit 31e715f, six steps and 3.75 ps, where the asymmetry is the project row window_balance (at most 20%). The asymmetry is 100 |late - early| over the mean of the two.
+
+The fe_pfd block bench (15 fF of pump gates on each PFD output in place of the pumps) gives the following for the recentred cell at commit 31e715f, 25 to 30 CPU-seconds a corner. With these loads UP is 16 to 30 ps wider than DN at zero offset, so its cases sit that much toward the late side of the model bench's trips, and the nominal 100 ps cases reach the pins at about +110 and -90 ps.
+
+| Figure (fe_pfd, recentred window) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| reset overlap, ps | 87.8 | 109.5 | 66.9 |
+| window raised at offset 0, +40, -40 ps | no, no, no | yes (start-up, below), no, no | no, no, no |
+| window raised at offset +100, -100 ps | yes, no | no, no | yes, no |
+| window raised at offset +150, +200 ps | yes, yes | yes, yes | yes, yes |
+| window raised at offset +250, -250 ps | yes, yes | yes, yes | yes, yes |
+| phase_window supply, uA | 11.0 | 11.0 | 11.3 |
+
+The "yes" at zero offset at ss_125c_1v71 is the latch's start-up state, not a trip. The operating point leaves the latch set and the ramp at 0 V. The restore stacks charge the ramp at about 0.17 V/ns at ss, so at the first falling edge of clk (8 ns) it is still below the threshold and the latch sets again, and the flag is first cleared at 21.7 ns, inside the reading of the zero case (from 14.1 ns). The first cell restored a little faster and cleared at 8 ns. In the zero-offset cycles that follow the ramp falls only to 1.11 V at ss (1.21 V with the first cell), well above the trip. In the loop the flag is only read in TRACK, microseconds after the window is powered.
+
+The mean of the two trips stays near the 112.5 ps that the first cell had at tt. It still follows the kit's resistor and capacitor corners, so it is wider at ss and narrower at ff. The mirrored stacks add one PMOS gate (0.42 by 1.0 um) to each of up, dn, up_n and dn_n, and the longer restore devices double the gate area of the first ones, about 5 fF more on each of up and dn against the roughly 80 fF of pump gates there. Through the PFD's runt pulses near lock that load moved the static error of the model bench's transfer runs by 1.4 to 2.3 ps and their charge slopes by 4 to 8% (note "Model", section "Charge transfer runs"). The pump, settle, lock, cycles and spur benches have not been run on the recentred cell.
+
+In the transistor decks (lock and cycles through spice/synth.spice, settle, pump, spur, and the model bench's PFD and transfer decks) out_of_window ends in a 5 fF load that stands for the controller's input, and no transistor row reads it. The trip points reach the project only through the model bench's window edges, which the model's window and lock logic use, and the window_balance row.
 
 ## cml_out
 
@@ -62,7 +96,7 @@ An nfet_01v8_lvt pair (32/0.15, 8 fingers) switches a tail of 160 unit nfet_01v8
 
 ## Results
 
-The PFD and window figures come from benches/fe_pfd.sp. That bench trims the feedback edge so that the offset is zero at the PFD pins, and then runs 39 reference cycles. It prints the offset it actually reached at the pins, because the reference buffer delay still drifts by a few picoseconds. The window rows name the nominal offset. The offset reached at the pins is about 10 ps more positive, for example +110 and -90 ps in the two 100 ps cases. The output buffer figures come from benches/fe_out.sp.
+The PFD and window figures come from benches/fe_pfd.sp. That bench trims the feedback edge so that the offset is zero at the PFD pins, and then runs 39 reference cycles. It prints the offset it actually reached at the pins, because the reference buffer delay still drifts by a few picoseconds. The window rows name the nominal offset. The offset reached at the pins is about 10 ps more positive, for example +110 and -90 ps in the two 100 ps cases. The output buffer figures come from benches/fe_out.sp. The window rows and the phase_window supply below are from the first window cell, and the recentred cell's are in the section on phase_window.
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -98,7 +132,7 @@ The bench CPU time is about 25 s a corner for fe_pfd and about 1 s for fe_out.
 |---|---|---|
 | ref_buffer | 4 | 1 res_high_po_0p35, 1 cap_mim_m3_1 |
 | pfd | 40 | |
-| phase_window | 45 | 1 res_high_po_0p35, 1 cap_mim_m3_1 |
+| phase_window | 49 | 2 res_high_po_0p35, 1 cap_mim_m3_1 |
 | cml_out | 4 instances (tail mult = 160) | 4 res_high_po_5p73 |
 
 ## Crossings
@@ -121,6 +155,7 @@ We ran both benches once at two crossings that the ranges allow, with `--at temp
 
 - The slope of UP-DN over the input offset is 1.26 to 1.33 within 40 ps of zero and 1.04 to 1.07 beyond. The response has no dead zone and is monotonic, but it is not one straight line. Two effects add up. The NOR reset trips about 7 ps later when both hold nodes fall together than when one is already low, and the later of two 100 ps pulses loses some width in the output inverters. An earlier sizing with 166 ps of overlap gave 1.18. We kept the 100 ps overlap and left the slope open.
 - UP-DN at zero offset is +3, -8 and +8 ps at tt, ss and ff. The ref input comes from ref_buffer with slower edges than the bench's div source, and the hold node discharges faster from the steeper edge. The loop value depends on the divider's real edges.
-- The window threshold lies between 100 and 150 ps at tt_27c_1v80, between 150 and 200 ps at ss_125c_1v71, and between 40 and 100 ps at ff_m40c_1v89. A pulse just at the threshold gives a runt on the latch input, which the latch resolves either way.
+- The window's trips follow the kit's resistor and capacitor corners, from about 80 ps at ff_m40c_1v89 to 110 to 126 ps at ss_125c_1v71 (section "phase_window"). A pulse just at the threshold gives a runt on the latch input, which the latch resolves either way.
+- The recentred window restores its ramp more slowly after power-up than the first cell, so in fe_pfd at ss_125c_1v71 the start-up flag lasts until the second falling edge of clk (section "phase_window"). The Results table above is from the first cell.
 - The reset overlap is 124 ps at ss_125c_1v71, inside the 170 ps that the static phase error budget assumes.
 - fe_pfd loads each output with 15 fF of pump gates. benches/fe_widths.sp loads the PFD with the real cp_prop and cp_int (outputs held at 0.9 V, trim 2'b10) and the phase window, takes REF from ref_buffer and DIV from the settle bench's divider model behind 2 kohm, and steps DIV from -40 to +40 ps in 5 ps steps. At tt_27c_1v80 (commit b6cc54b, 30 CPU-seconds) no level is full swing. UP peaks at 1.44 to 1.77 V and DN at 1.34 to 1.78 V, upb falls only to 0.49 V and dnb to 0.72 V at their worst levels, and UP-DN grows 1.47 times as fast as the offset within 20 ps. At ss_125c_1v71 and ff_m40c_1v89 (31 to 35 CPU-seconds) that slope is 1.58 and 1.42, and no level is full swing either (UP peaks as low as 1.25 and 1.52 V, DN as low as 1.31 and 1.23 V). These runt pulses make the PFD and pumps deliver about 3.3 times their DC current per picosecond near lock. A reset delay cures that, but it raises the static phase error past its row, so it is not in the schematic. The failure note on the PFD and pumps delivering three times their current near lock gives the runs.

@@ -185,7 +185,7 @@ The bench writes one parameter file per mode through model/params.py, with only 
 | r_ohm | Re Z(vp) at 100 kHz with the filter on the bias cell's vcm, so vcm's own source resistance is included |
 | c2_f, cint_f | C2 at 1 GHz and C_I at 1 MHz from the same ac, plus the varactor capacitance of the fit |
 | pfd_reset_s | the shorter of UP and DN over the last five cycles of the run |
-| window_s | 100 ps, the design value (not used by step_tb) |
+| window_late_s, window_early_s | 100 ps each, the design value (step_tb does not use them) |
 
 The present file format holds one cp_prop table, at trim 2'b10, and the pump model scales that table and the qp excess by a fixed ratio for the trim in use (0.639 at 2'b01). The bench keeps its cp_prop tables, qp and the charge slopes keyed by trim, and writes the table of the trim in use divided by that ratio, so the model delivers the measured current.
 

@@ -12,7 +12,7 @@ The model is the controller RTL (`rtl/`) wrapped in real-number SystemVerilog mo
 | pfd_model | model/pfd_model.sv | tri-state PFD, reset overlap pfd_reset_s, error of each comparison |
 | charge_pump_model | model/charge_pump_model.sv | cp_prop (INTEGRAL = 0) with trim, or cp_int (INTEGRAL = 1), with the measured excess charge |
 | loop_filter_model | model/loop_filter_model.sv | R to vcm with C2 on vp, C_I on vi, preset switch on vi, charge packets |
-| phase_window_model | model/phase_window_model.sv | UP xor DN against window_s, out_of_window held until clk_ctl samples it |
+| phase_window_model | model/phase_window_model.sv | UP-only pulse against window_late_s, DN-only pulse against window_early_s, out_of_window held until clk_ctl samples it |
 | div2_model | model/div2_model.sv | divide-by-2 for clk_ctl and clk_cnt, held low by rst_n |
 | model_params | model/model_params.sv | parameter file reader and table lookups, one instance in each block |
 
@@ -54,7 +54,7 @@ and preset holds vi at vcm. Both nodes stop at the rails (0 and 1.8 V). A charge
 
 PFD. REF sets UP and DIV sets DN. When both are high they are cleared pfd_reset_s later, and an edge that arrives during that reset is lost. Without charge tables the net pump charge for a phase error e is therefore I e, whatever the overlap, as long as the up and down currents match.
 
-Phase window. An UP xor DN pulse longer than window_s raises out_of_window. The flag is cleared after the next rising edge of clk_ctl, at which the controller samples it. A flag raised exactly at that edge is kept for the following one, and a pulse that is still high at the edge (UP stays high when the tank dies) raises it again.
+Phase window. An UP-only pulse (DIV after REF) longer than window_late_s, or a DN-only pulse (DIV before REF) longer than window_early_s, raises out_of_window. Both edges are the transistor window's trip offsets at the PFD inputs, so the model keeps lock over the same range of phase error as the chip on either side. The flag is cleared after the next rising edge of clk_ctl, at which the controller samples it. A flag raised exactly at that edge is kept for the following one, and a pulse that is still high at the edge (UP stays high when the tank dies) raises it again.
 
 Divider. fb rises div_delay_s after every Nth rising LO edge and falls after N/2 edges. N is loaded at the end of each period (and on the first edge) from ext and p: N = 16 + p[3:0] with ext high, N = 32 + p with ext low.
 
@@ -83,7 +83,7 @@ The assertions are immediate assertions in procedural blocks. Each counts into `
 | ratio_failures | in lock the output is N times the reference | from the first reference edge in lock, the LO edges counted differ from N times the reference edges by at most one, or lock falls within three clk_ctl periods of the miscount. A phase error outside the window stops the count until lock rises again |
 | window_failures | lock only while the phase error stays inside the window | after an out-of-window pulse, lock falls within three clk_ctl periods, or within eight when the reference has stopped and only the clk_cnt watchdog can see it |
 
-Each assertion is seen to fire. The wrong_mode case of the logic bench forces the tank into the unselected mode. tests/test_logic_bench.py replaces the controller with a stand-in that raises lock after reset and never clears it, with the pumps off so that the oscillator runs free at 4.79 GHz against 4.80 GHz. With the 100 ps window the window assertion fires. With a 1 us window, which never opens, the ratio assertion fires instead.
+Each assertion is seen to fire. The wrong_mode case of the logic bench forces the tank into the unselected mode. tests/test_logic_bench.py replaces the controller with a stand-in that raises lock after reset and never clears it, with the pumps off so that the oscillator runs free at 4.79 GHz against 4.80 GHz. With 100 ps on both sides the window assertion fires. With 1 us on both sides, which never opens, the ratio assertion fires instead. tests/test_phase_window_model.py drives the window model alone with UP-only and DN-only pulses 5 ps either side of each edge, with the late edge wider than the early one and the other way round, and with a missing, garbled or negative edge, which must stop the simulation.
 
 ## Running the model
 
@@ -100,7 +100,8 @@ Every model file uses `timescale 1ps/1fs`. The parameter file is plain text with
 |---|---|
 | `fref_hz`, `vcm_v`, `r_ohm`, `cint_f` | reference, filter common mode, R, C_I |
 | `c2_f` | C2 plus the proportional varactors on vp |
-| `pfd_reset_s`, `div_delay_s`, `window_s` | UP and DN overlap at zero error, LO edge to fb edge, lock window |
+| `pfd_reset_s`, `div_delay_s` | UP and DN overlap at zero error, LO edge to fb edge |
+| `window_late_s`, `window_early_s` | lock window edge with DIV after REF and with DIV before REF, both positive |
 | `kvp_hz_per_v MODE V`, `startup_s MODE V` | per mode (high or low) |
 | `ip TRIM VP I_UP I_DN` | cp_prop at trim TRIM (0 to 3), one or more lines over vp, for every trim that the bench measured |
 | `ii VI I_UP I_DN` | cp_int, one or more lines over vi |
@@ -113,7 +114,7 @@ A missing file, an unknown line or a missing key stops the simulation through `$
 
 ### Parameters at tt
 
-`model/params_tt.txt` is the parameter file that the model bench wrote at tt_27c_1v80 in `make model-fit` (its first line names the commit). `make model-fit` runs the bench at the three corners, replaces the file, plots its tuning curves into doc/tuning_tt.png (scripts/plot_tuning.py) and the noise budget's spectra into doc/phase_noise.png, and writes doc/model_fit.md from the three run folders. Each key's comment line names the deck of the run that measured it. The logic bench and the README's example run on this file. The present file is the tt file of the model bench at commit 8f56373, copied as `make model-fit` copies it, and doc/model_fit.md comes from the three runs named in the section on charge transfer runs. The tuning curves equal those of the earlier file, so doc/tuning_tt.png stands, and doc/phase_noise.png was not redrawn.
+`model/params_tt.txt` is the parameter file that the model bench wrote at tt_27c_1v80 in `make model-fit` (its first line names the commit). `make model-fit` runs the bench at the three corners, replaces the file, plots its tuning curves into doc/tuning_tt.png (scripts/plot_tuning.py) and the noise budget's spectra into doc/phase_noise.png, and writes doc/model_fit.md from the three run folders. Each key's comment line names the deck of the run that measured it. The logic bench and the README's example run on this file. The present tt and ss files are those of the model bench at commit 31e715f, run one corner at a time with `signoff sim signoff/spectrumpair.toml model --corner CORNER --out build/model_CORNER` and copied as `make model-fit` copies them. The two plots and doc/model_fit.md were made from the same three runs as the Makefile makes them. The runs took 12.1 CPU-minutes at tt (4.3 of them the noise budget), 7.8 at ss and 8.5 at ff.
 
 ## Model bench
 
@@ -126,8 +127,8 @@ The `model` bench (benches/model.py, in signoff/) measures every leaf cell on tr
 | model_start_high, model_start_low | enable from rest at code 4 with vi at vcm | startup_s |
 | model_divider | the whole divider at N = 32, driven at 1.05 times the search top | divider_range_errors, div_delay_s |
 | model_pumps | DC sweeps of both pumps, cp_prop at each controller trim, small-signal impedance of vp and vi | ip, ii, r_ohm, c2_f, cint_f |
-| model_pfd | PFD with both pumps as load, zero offset and a bisection of the window | pfd_reset_s, window_s, the REF edge at the PFD pin |
-| model_transfer_trimN | front end and both pumps at each controller trim, DIV stepped through 17 offsets | slope_p, slope_i, static_error_s, charge_slope_ratio |
+| model_pfd | PFD with both pumps as load, zero offset and a bisection of the window on either side | pfd_reset_s, window_late_s, window_early_s, window_asymmetry_pct, the REF edge at the PFD pin |
+| model_transfer_trimN | front end and both pumps at each controller trim, DIV stepped through 17 offsets | slope_p, slope_i, static_error_s, qp, qi, charge_slope_ratio |
 | logic_tb (Icarus) | cold start with band search, controller RTL in the block models | high_lock_us, low_lock_us, high31_lock_us |
 | model/noise_budget.py | at tt_27c_1v80 only (doc/noise.md) | high_jitter_ps, low_jitter_ps |
 
@@ -158,6 +159,14 @@ Kvp comes from one transient a mode at the anchor code of each channel, the serv
 
 The divider is driven by a sine with the tank's swing and mid level at the search top (high mode, code 0, vi = vcm, the highest frequency the band search visits), at 1.05 times that frequency, through 50 ohm and the tank's wire. Every fb period must hold exactly 32 input cycles (project row divider_range, design review F4), and the mean delay from an input edge to the fb edge it causes is div_delay_s. At ss_125c_1v71 the converter takes 158 ps against 196 ps between the latch's edges at that drive, so the edge chain allows a stage 0.9 of its input spacing.
 
+### Lock window
+
+model_pfd runs the PFD with both pumps as load, REF from the 50 ohm source through ref_buffer and DIV through 500 ohm, and the phase_window cell clocked by a tspc_div2 on REF as clk_ctl is. DIV is first trimmed to zero offset at the PFD pins. For each side a bisection over 30 to 270 ps holds one offset on every cycle for 22.5 ns and reads out_of_window from 16 ns, after clk_ctl has cleared the latch once. Six trials a side leave 3.75 ps between the last offset inside and the first one outside, and the edge is their midpoint, measured at the pins. The late edge (DIV after REF, UP alone) goes to window_late_s and the early edge to window_early_s. The bench prints both and
+
+    window_asymmetry_pct = 100 |late - early| / ((late + early) / 2)
+
+which the project row window_balance holds to at most 20% at every corner. Until the window cell was recentred it read 37.5% at tt_27c_1v80 and 47.9% at ss_125c_1v71 (133.6 and 91.4 ps, 176.6 and 108.4 ps, model bench at 8f56373), and the file carried only their mean, which the model applied on both sides. The chip then kept lock with DIV up to 176 ps late at ss while the model had dropped it at 142.5 ps. With the recentred cell (note "Reference buffer, PFD, phase window and output buffer", section "phase_window") it reads 4.2, 13.2 and 0.6% at tt, ss and ff (model bench at 31e715f), and each side of the model's window sits at its own trip.
+
 ### Charge transfer runs
 
 The loop in lock runs on the charge that the PFD and pumps deliver per picosecond of error near the static error, not on the DC currents, so the bench measures that slope on transistors. benches/charge_transfer.sp holds the front end of the settle bench's transfer run: REF through a 50 ohm source, the 200 fF pad and ref_buffer, pfd, phase_window clocked by a tspc_div2, and both pumps on the bias cell. cp_prop's trim bits and the DIV source are parameters of the deck. vp and vi are held at vcm by sources, which read the charge. The reading is in benches/charge_transfer.py, which the settle bench can share.
@@ -166,13 +175,28 @@ One run is made at each trim that the controller uses (TRIM_HIGH and TRIM_LOW, r
 
 The static error is where cp_int nets no charge. Each slope is the least-squares fit of a pump's net charge per comparison against DIV minus REF over the offsets within 20 ps of it, with at least two offsets on either side. The bench prints each slope over the pump's DC current at vcm, and `charge_slope_ratio`, the worst of cp_prop at each trim and cp_int. cp_int is read in every run. The file takes the mean of its slopes, and the ratio the larger. When cp_int nets charge of one sign at every offset (a pump far off balance, as in the cp_int_sink_one_unit fault), the bench writes the DC currents at vcm as the slopes and says so in the file, so the cold starts still judge the model as before. It then prints no static error and no charge_slope_ratio, and that row fails as not measured.
 
+The same runs give the charge tables of the file. At every offset qp (at the run's trim) is cp_prop's measured charge less what the model's PFD and the ip table at vcm give for that error, UP for max(e, 0) + pfd_reset_s and DN for max(-e, 0) + pfd_reset_s. qi is the same for cp_int against the ii table, and because cp_int is read in every run, qi is their mean offset by offset. benches/charge_transfer.py holds this subtraction, and the settle bench uses it for its own file. With the tables the model's cp_int nets no charge where the transistors' does, so the model locks at the static error of the transfer runs, not at zero. A run without balance writes no tables, as it writes no slopes.
+
+tests/test_model_step.py shows it with step_tb after a 300 ps step and 6 us of settling. Tables built by the bench's own code from transfer tables whose static error is +12 or -8 ps settle within 0.5 ps of it, while the nominal file without tables settles within 1 ps of zero. The fitted tt and ss files settle within 0.5 ps of their own static_error_s in the high mode at the controller's trim.
+
+| File | Mode, code, trim | static_error_s (ps) | step_tb settled (ps) |
+|---|---|---|---|
+| tt_27c_1v80 | high, 2, 2'b01 | -1.103 | -1.109 |
+| tt_27c_1v80 | low, 2, 2'b10 | -1.103 | -1.102 |
+| ss_125c_1v71 | high, 0, 2'b01 | 5.355 | 5.368 |
+| ss_125c_1v71 | low, 0, 2'b10 | 5.355 | 5.359 |
+| ff_m40c_1v89 | high, 4, 2'b01 | -4.821 | -4.817 |
+| ff_m40c_1v89 | low, 6, 2'b10 | -4.821 | -4.821 |
+
+The files are those of the model bench at commit 31e715f (the ff file stays in its run folder), each run through step_tb from a 300 ps step for 6 us at the code whose lock vi lies nearest vcm. The settled value is the mean of the last 40 comparisons, which agree within 2 fs. The first files carried no tables, so the model locked near 0 ps where the transistors sit at 7.7 ps at ss.
+
 | Corner | Ip at 2'b01 (uA) | slope (uA) | ratio | Ip at 2'b10 (uA) | slope (uA) | ratio | Ii at vcm (uA) | slope (uA) | ratio | Static error (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27c_1v80 | 155.0 | 558.9 | 3.60 | 242.5 | 836.7 | 3.45 | 58.5 | 203.6 | 3.49 | 0.7 |
-| ss_125c_1v71 | 122.0 | 403.7 | 3.31 | 191.4 | 619.6 | 3.24 | 62.2 | 198.9 | 3.20 | 7.7 |
-| ff_m40c_1v89 | 196.9 | 636.1 | 3.23 | 308.0 | 1015.8 | 3.30 | 56.7 | 192.3 | 3.40 | -3.4 |
+| tt_27c_1v80 | 155.0 | 519.4 | 3.35 | 242.5 | 786.8 | 3.24 | 58.5 | 194.9 | 3.33 | -1.1 |
+| ss_125c_1v71 | 122.0 | 378.6 | 3.10 | 191.4 | 607.2 | 3.17 | 62.2 | 196.9 | 3.17 | 5.4 |
+| ff_m40c_1v89 | 196.9 | 585.0 | 2.97 | 308.0 | 972.9 | 3.16 | 56.7 | 180.4 | 3.19 | -4.8 |
 
-The figures are from the model bench (`signoff sim signoff/spectrumpair.toml model --corner CORNER`) at commit 8f56373 for tt and ss and 4c6b013 for ff, which differ only in how a run without balance is read. charge_slope_ratio reads 3.60, 3.31 and 3.40. With these slopes the loop reads 10.8 to 11.2 MHz with at least 39.0 degrees at tt, 8.8 to 9.1 MHz with 38.1 degrees at ss and 11.1 to 12.5 MHz with 46.6 degrees at ff (doc/model_fit.md), outside the 2 to 6 MHz and 50 degree rows until the front end is repaired. The jitter estimate at tt reads 0.670 ps (high) and 0.616 ps (low) on these slopes, against 1.334 and 1.090 ps from the DC currents, because the wider loop suppresses more of the oscillator's noise. The slopes agree with the settle bench's transfer run at tt (0.92 fC/ps for cp_prop at 2'b10 and 177 uA for cp_int in the high mode). The static error is smaller here because vi is held at vcm and DIV has sharper edges than the settling run's divider model.
+The figures are from the model bench (`signoff sim signoff/spectrumpair.toml model --corner CORNER`) at commit 31e715f, with the recentred window cell, whose extra gate load on up and dn moved the static error by 1.4 to 2.3 ps and the slopes by 4 to 8% from the runs of commit 8f56373. charge_slope_ratio reads 3.35, 3.17 and 3.19. With these slopes the loop reads 10.2 to 10.7 MHz with at least 40.6 degrees at tt, 8.5 to 9.0 MHz with 39.2 degrees at ss and 10.4 to 12.1 MHz with 47.7 degrees at ff (note "Fitted model parameters"), outside the 2 to 6 MHz and 50 degree rows until the front end is repaired. The jitter estimate at tt reads 0.691 ps (high) and 0.629 ps (low) on these slopes. The slopes agree with the settle bench's transfer run at tt (0.92 fC/ps for cp_prop at 2'b10 and 177 uA for cp_int in the high mode). The static error is smaller here because vi is held at vcm and DIV has sharper edges than the settling run's divider model.
 
 ### Loop rows
 
