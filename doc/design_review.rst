@@ -207,7 +207,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The model applies the mean of the window's two trip points on both sides, and the fitted files carry no charge tables.
      - major
      - The parameter file carries window_late_s and window_early_s, the trip offsets that the model bench bisects on either side to 3.75 ps, and phase_window_model times an UP-only pulse against the first and a DN-only pulse against the second. The model bench writes qp at each controller trim and qi from its transfer runs, so the model locks at the transistors' static error (within 0.015 ps in step_tb at the three corners). phase_window is recentred with mirrored restore stacks and its own discharge resistor for each sign. Its trips move from 133.6 / 91.4 ps (tt) and 176.6 / 108.4 ps (ss) to 113.0 / 108.3, 126.0 / 110.3 and 80.9 / 80.4 ps at tt, ss and ff. The lock logic's 64-cycle count is unchanged. No transistor row reads out_of_window, which ends in a 5 fF load in the transistor decks.
-     - model bench at the three corners, commit 31e715f, project row window_balance (window_asymmetry_pct 4.2, 13.2 and 0.6% against at most 20%); fe_pfd block bench at the three corners; logic bench on the new file (19 cases, commit a7895ef); pump bench at ss_125c_1v71 (static phase error at most 22.4 ps over 16 samples), spur bench at ss_125c_1v71 and settle bench at tt_27c_1v80 on the recentred cell; tests/test_phase_window_model.py, tests/test_params.py, tests/test_model_slopes.py and tests/test_model_step.py (each side its own edge in either order, missing or garbled edges, the tables' known answers, the model's lock at the static error of synthetic and fitted tables).
+     - model bench at the three corners, commit 31e715f, project row window_balance (window_asymmetry_pct 4.2, 13.2 and 0.6% against at most 20%); fe_pfd block bench at the three corners; logic bench on the new file (19 cases, commit a7895ef); pump bench at ss_125c_1v71 (static phase error at most 22.4 ps over 16 samples), spur bench at ss_125c_1v71, settle bench and lock bench (12.53 ps) at tt_27c_1v80 on the recentred cell; tests/test_phase_window_model.py, tests/test_params.py, tests/test_model_slopes.py and tests/test_model_step.py (each side its own edge in either order, missing or garbled edges, the tables' known answers, the model's lock at the static error of synthetic and fitted tables).
    * - G5
      - lock_vi_return divides by the distance from the calibration's vi, not from the lock point.
      - minor

@@ -86,7 +86,7 @@ The fe_pfd block bench (15 fF of pump gates on each PFD output in place of the p
 
 The "yes" at zero offset at ss_125c_1v71 is the latch's start-up state, not a trip. The operating point leaves the latch set and the ramp at 0 V. The restore stacks charge the ramp at about 0.17 V/ns at ss, so at the first falling edge of clk (8 ns) it is still below the threshold and the latch sets again, and the flag is first cleared at 21.7 ns, inside the reading of the zero case (from 14.1 ns). The first cell restored a little faster and cleared at 8 ns. In the zero-offset cycles that follow the ramp falls only to 1.11 V at ss (1.21 V with the first cell), well above the trip. In the loop the flag is only read in TRACK, microseconds after the window is powered.
 
-The mean of the two trips stays near the 112.5 ps that the first cell had at tt. It still follows the kit's resistor and capacitor corners, so it is wider at ss and narrower at ff. The mirrored stacks add one PMOS gate (0.42 by 1.0 um) to each of up, dn, up_n and dn_n, and the longer restore devices double the gate area of the first ones, about 5 fF more on each of up and dn against the roughly 80 fF of pump gates there. Through the PFD's runt pulses near lock that load moved the static error of the model bench's transfer runs by 1.4 to 2.3 ps and their charge slopes by 4 to 8% (note "Model", section "Charge transfer runs"). On the recentred cell at commit a7895ef the pump bench at ss_125c_1v71 gives a static phase error of at most 22.4 ps over its 16 samples (limit 40 ps), the spur bench at ss_125c_1v71 gives -68.0 and -99.7 dBc, and the settle bench at tt_27c_1v80 settles to 15.4 and 8.8 ps with model agreement of 6.4 and 6.8% (its small-step rows stay pending at 25.8 and 29.5%). The pump bench at tt and ff, the settle and spur benches at the other corners, and the lock and cycles benches have not been run on it.
+The mean of the two trips stays near the 112.5 ps that the first cell had at tt. It still follows the kit's resistor and capacitor corners, so it is wider at ss and narrower at ff. The mirrored stacks add one PMOS gate (0.42 by 1.0 um) to each of up, dn, up_n and dn_n, and the longer restore devices double the gate area of the first ones, about 5 fF more on each of up and dn against the roughly 80 fF of pump gates there. Through the PFD's runt pulses near lock that load moved the static error of the model bench's transfer runs by 1.4 to 2.3 ps and their charge slopes by 4 to 8% (note "Model", section "Charge transfer runs"). On the recentred cell at commit a7895ef the pump bench at ss_125c_1v71 gives a static phase error of at most 22.4 ps over its 16 samples (limit 40 ps), the spur bench at ss_125c_1v71 gives -68.0 and -99.7 dBc, and the settle bench at tt_27c_1v80 settles to 15.4 and 8.8 ps with model agreement of 6.4 and 6.8% (its small-step rows stay pending at 25.8 and 29.5%). The lock bench at tt_27c_1v80 (band code 1, cp_prop at 2'b01) settles to 12.53 ps with 82.4% of the vi offset returned. The pump bench at tt and ff, the settle and spur benches at the other corners, the lock bench at ss and ff, and the cycles bench have not been run on it.
 
 In the transistor decks (lock and cycles through spice/synth.spice, settle, pump, spur, and the model bench's PFD and transfer decks) out_of_window ends in a 5 fF load that stands for the controller's input, and no transistor row reads it. The trip points reach the project only through the model bench's window edges, which the model's window and lock logic use, and the window_balance row.
 
