@@ -11,7 +11,7 @@ reach = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(reach)
 
 SCALARS = dict(fref_hz=150e6, vcm_v=0.9, r_ohm=1e4, c2_f=1.45e-12, cint_f=20e-12,
-               pfd_reset_s=100e-12, div_delay_s=150e-12, window_s=100e-12)
+               pfd_reset_s=100e-12, div_delay_s=150e-12, window_late_s=100e-12, window_early_s=100e-12)
 
 
 # Every code steps 2.5%. Below and above vcm the curves bend differently, so a swapped
