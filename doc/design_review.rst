@@ -124,7 +124,7 @@ The plan was reviewed against the requirements before design work, by working co
      - model bench rows high_bandwidth, low_bandwidth, high_phase_margin and low_phase_margin, fitted at each corner (make model-fit, commit af5a0c2, doc/model_fit.md): 3.24 to 3.76 MHz and at least 58.6 deg over every serving code at the three corners. At three crossings the model bench now finishes and gives 8.98 to 12.64 MHz with 32.4 to 49.2 deg on the measured charge slopes (commit dd43dae; pending, crossing_loop), and at ss, -40 C, 1.71 V it stops at the divider, and the lock and cycles benches still run trim 2'b10 (lock_trim, pending).
    * - F10
      - A mode write while the oscillator runs could leave the old mode established.
-     - none
+     - minor
      - The old mode never holds, but with the bias filters a write after the enable hold lowers the tail bias by 50 to 130 mV, so the new mode comes up weak and at ff_m40c_1v89 the tank can stop. The controller's drop of en_vco in PRESET is required for every mode write.
      - mode_change block bench (benches/blocks.toml), code 2, write 250 ns after en_vco, commit d0a3174, at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89: the old mode at least 65 dB down wherever the tank runs, the new mode established at tt and ss, not at ff (a write to high stops the tank, a write to low leaves the low mode at 2.83 GHz). Note "Dual-resonant oscillator", section "Mode write while oscillating". Logic bench case mode_switch_running (commit d52374a) for the model's hand-over after startup_s; the mode assertion fires in wrong_mode.
    * - F11
