@@ -206,4 +206,4 @@ The band code that the search picks at one end of the ff part's range does not s
 
 Between the two ends of the ff part's range the carrier at a fixed code and vi falls by 4.9 to 5.7% in the high mode and by 6.3 to 7.5% in the low mode from -40 C and 1.89 V to 125 C and 1.71 V (read from the two fitted files at the codes and vi above). vi from 0.5 to 1.3 V spans about 5% of the carrier in the high mode and about 4% in the low mode, and the search leaves vi near the middle, so the drift uses up one side of the range about halfway in the high mode and earlier in the low mode. A part that calibrates at one end therefore needs a new band search when vi nears either end of its range, or a tuning range that covers the drift too. The controller has neither, so this stands in signoff/pending as supply_drift_band.
 
-The two ff files were fitted again with the model bench at commit b9cf22d, after the window edges replaced window_s in the parameter file (the older files no longer read). `make drift` on them (ss file of 31e715f) misses in the same way: vi leaves 0.5 to 1.3 V in every run, on the ramp 37.6 to 38.2% of the way in the low mode and 47.9 to 70.2% in the high mode.
+The two ff files were fitted again with the model bench at commit b9cf22d, after the window edges replaced window_s in the parameter file (the older files no longer read). `make drift` on them (ss file of 31e715f) misses in the same way: vi leaves 0.5 to 1.3 V in every run, and on the ramp of the ff pair 37.6 to 38.2% of the way in the low mode and 47.9 to 70.2% in the high mode.
