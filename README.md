@@ -73,33 +73,35 @@ It prints the time from the enable write to lock, the state, the band and the LO
 
 ## Results
 
-Every figure is from the schematics with junction areas and estimated wire loads, from the check run of commit d58437c (`.ci/run` on a clean clone with an empty HOME, 37 minutes 29 seconds on 8 cores with up to six other simulations on the machine at low priority), on the same cells as now. The model rows show the worst corner and the range over the three.
+Every figure is from the schematics with junction areas and estimated wire loads, from the check run of commit 491f0c2 (`.ci/run` on a clean clone with an empty HOME, 47 minutes 2 seconds on 8 cores, over the 45 minutes that CI should stay under, with nothing else on the machine). The model rows show the worst corner and the range over the three.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner (largest DIV - REF over the last ten cycles, 4.80 GHz, from 300 ps and a 60 mV vi offset) | at most 100 ps | 15.51 ps | 19.46 ps | 12.54 ps | lock |
-| lock_vi_return (share of the 60 mV vi offset removed) | at least 50% | 75.2% | 76.7% | 75.2% | lock |
+| lock_typical, lock_every_corner (largest DIV - REF over the last ten cycles, 4.80 GHz, from 300 ps and a 60 mV vi offset, on the controller's code and trim) | at most 100 ps | 12.53 ps (code 1) | 16.84 ps (code 0) | 9.85 ps (code 4) | lock |
+| lock_vi_return (smaller of the returns to the tail's and the calibrated lock value) | at least 50% | 82.4% | 90.9% | 80.9% | lock |
 | high_cycle_count, low_cycle_count | 0 | 0, 0 | 0, 0 | 0, 0 | cycles |
-| high_correction, low_correction (loop's own, twin run's drift removed) | at least 10% | 66.0%, 40.3% | 43.9%, 27.0% | 83.8%, 49.3% | cycles |
-| power (whole analog deck, 4.80 GHz; row at tt) | at most 36 mW | 20.7 mW | | | cycles |
+| high_correction, low_correction (loop's own, twin run's drift removed; codes 1 and 3, 0 and 0, 4 and 6) | at least 10% | 69.1%, 44.2% | 56.8%, 28.5% | 83.6%, 50.9% | cycles |
+| power (whole analog deck, 4.80 GHz; row at tt) | at most 36 mW | 20.5 mW | | | cycles |
 | output_swing (4.80 GHz into 150 fF per side) | at least 0.8 Vppd | | | 1.16 (least) | cycles |
 | high_mode_purity, low_mode_purity | at most -30 dBc | | -74.1, -80.6 dBc (worst) | | startup |
 | core_tail_headroom | at least 20 mV | | 42.9 mV (least) | | startup |
 | high_enable_settle, low_enable_settle | at most 250 ns | 104.7, 94.2 ns (worst) | | | enable |
 | high/low_band_bottom, high/low_band_top | at most 4.62, 2.37; at least 4.83, 2.43 GHz | 4.294, 2.218; 5.085, 2.545 | 4.167, 2.132; 4.953, 2.454 | 4.461, 2.326; 5.259, 2.673 | model |
 | high_code_overlap, low_code_overlap | at least 0 MHz | 136.8, 55.1 | 111.4, 43.2 | 162.6, 73.2 | model |
-| high_bandwidth, low_bandwidth (worst serving code, on the measured charge slopes; pending) | 2 to 6 MHz | 11.23, 10.99 | 9.02, 9.07 | 11.73, 12.48 | model |
-| high_phase_margin, low_phase_margin (least, on the slopes; pending) | at least 50 deg | 39.0, 40.5 | 38.1, 39.0 | 47.5, 46.6 | model |
-| charge_slope_ratio (near-lock charge slope over DC current, worst pump and trim; pending) | at most 1.3 | 3.60 | 3.31 | 3.40 | model |
+| high_bandwidth, low_bandwidth (worst serving code, on the measured charge slopes; pending) | 2 to 6 MHz | 10.71, 10.55 | 8.68, 8.96 | 10.99, 12.08 | model |
+| high_phase_margin, low_phase_margin (least, on the slopes; pending) | at least 50 deg | 40.6, 41.9 | 39.2, 39.4 | 49.3, 47.7 | model |
+| charge_slope_ratio (near-lock charge slope over DC current, worst pump and trim; pending) | at most 1.3 | 3.35 | 3.17 | 3.19 | model |
+| window_balance (late against early trip of the lock window) | at most 20% | 4.2% (113.0 / 108.3 ps) | 13.2% (126.0 / 110.3 ps) | 0.6% (80.9 / 80.4 ps) | model |
 | high/low_cold_start, high31_cold_start | at most 20 us | 14.43 us each | 14.43 us each | 14.43 us each | model |
-| high_jitter, low_jitter (estimate, shaped by the loop on the slopes) | at most 1.5 ps | 0.670, 0.616 ps | | | model |
+| high_jitter, low_jitter (estimate, shaped by the loop on the slopes) | at most 1.5 ps | 0.691, 0.629 ps | | | model |
 | divider_range (periods off N = 32 at 1.05 times the search top) | 0 | 0 | 0 | 0 | model |
-| static_phase_error (16 mismatch samples) | at most 40 ps | 30.50 ps | 28.34 ps | 31.67 ps (worst of 48) | pump |
-| high_settling, low_settling (300 ps step) | at most 100 ps | 12.76, 6.56 | 8.82, 5.49 | 15.59, 13.94 | settle |
-| high/low_model_agreement (300 ps step) | at most 20% | 6.59, 6.64 | 7.35, 7.91 | 5.18, 6.21 | settle |
-| high/low_small_step_agreement (20 ps step; pending) | at most 20% | 28.16, 27.26 | 25.89, 21.58 | 23.49, 26.29 | settle |
+| static_phase_error (16 mismatch samples) | at most 40 ps | 29.33 ps | 22.40 ps | 33.51 ps (worst of 48) | pump |
+| high_ref_spur, low_ref_spur (code 0 in both modes, trims 2'b01 and 2'b10) | at most -40 dBc | | -68.0, -99.7 dBc | | spur |
+| high_settling, low_settling (300 ps step) | at most 100 ps | 15.42, 8.76 | 12.37, 5.27 | 17.47, 15.68 | settle |
+| high/low_model_agreement (300 ps step) | at most 20% | 6.42, 6.83 | 7.18, 7.82 | 5.10, 5.92 | settle |
+| high/low_small_step_agreement (20 ps step; pending) | at most 20% | 25.83, 29.47 | 27.37, 24.23 | 21.08, 23.26 | settle |
 | pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | | | 4.82, 0.52 mV (worst) | cp_pulse |
-| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0 of 18 failed, 0 unknown | | | logic |
+| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0 of 23 failed, 0 unknown | | | logic |
 
 The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch) leaves cp_int unable to balance, so the loop has no lock point: the cold starts end in CAL_FAIL and the jitter row reads the free-running oscillator's figure (doc/model.md).
 
