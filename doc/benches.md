@@ -64,7 +64,7 @@ A check run of commit d58437c (`.ci/run` on a clean clone with an empty HOME, wi
 
 The check run of commit abd983f, the first with the band search and the controller's trims in the lock and cycles benches, ran with three other simulations on the machine at low priority and took 51 minutes 55 seconds (rows 2280 s, faults 742 s). Its lock runs took 28.7 to 31.2 minutes of wall time and its cycles runs 21.1 to 25.0, against 15.7 to 17.8 and 8.4 to 10.3 in the check run of d58437c, while the model bench's own CPU count rose only from 665 to 768 s at tt. A lock run at tt of commit e5d5d50 under `/usr/bin/time` then took 1144 CPU-seconds (19.1 minutes, 98% of a core, with two to four other simulations on the machine), so the search adds about 1.5 CPU-minutes to the lock run and the rest of that wall time was the machine's load. Its spur run gave no value, because the deck lost its script path to ngspice's lowercasing (doc/failures/spur-deck-lowercased-path.md).
 
-The check run of commit 491f0c2, with nothing else on the machine, took 47 minutes 2 seconds and 238 CPU-minutes: the rows 1805 s and the three faults 836 s. The lock runs took 21.5 to 22.3 minutes from deck to last output, the cycles runs 14.5 to 15.5, the model bench printed 840, 524 and 561 CPU-s and the settle bench 344, 352 and 336 s. That is over the 45 minutes that CI should stay under. The model fault's rerun at tt_27c_1v80 (about 14 minutes, a third of it the noise budget) runs alone after the rows, so it sets the last quarter of the wall time. The next step aims that fault at a shorter bench or shortens the model bench at tt before anything is added to the rows.
+The check run of commit 491f0c2, with nothing else on the machine, took 47 minutes 2 seconds and 238 CPU-minutes: the rows 1805 s and the three faults 836 s. The lock runs took 21.5 to 22.3 minutes from deck to last output, the cycles runs 14.5 to 15.5, the model bench printed 840, 524 and 561 CPU-s and the settle bench 344, 352 and 336 s. That is over the 45 minutes that CI should stay under. The model fault's rerun at tt_27c_1v80 (about 14 minutes, a third of it the noise budget) runs alone after the rows, so it sets the last quarter of the wall time. The next step aims that fault at a shorter bench or shortens the model bench at tt before anything is added to the rows. Two candidates were tried on a copy of commit 96052a2 with the fault patch applied, at tt_27c_1v80. The pump bench's search then ends 173.5 ps from zero charge and gives no value, which signoff does not count as a catch. The cp_pulse bench prints vi_offset_ps = 369.4 (net cp_int charge per cycle over the nominal Ii, at zero offset) in 2.1 minutes, against -0.61, 1.04 and -1.17 ps at tt, ss and ff on the clean cells (check run of d58437c), so a project row on that figure would catch the fault with a figure of its own.
 
 ## Outside signoff/
 
