@@ -201,13 +201,6 @@ def lock_include(path):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["--lock"]:
-        try:
-            print(deck_words(argv[1] if len(argv) > 1 else PARAMS))
-        except (OSError, ValueError) as error:
-            print(f"spur: {error}", file=sys.stderr)
-            return 1
-        return 0
     if argv[:1] == ["--write-lock"]:
         if len(argv) != 3:
             print("spur: --write-lock takes the parameter file and the include to write", file=sys.stderr)

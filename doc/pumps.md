@@ -261,7 +261,7 @@ Against commit bd08104 the figures agree within 0.5 ps at tt and ff, except ff s
 
 benches/spur.sp is the PFD and pump path of the pump bench with vp and vi free on the loop filter and a 0 V source in series with the cp_int output to carry its current. No oscillator runs in it. The oscillator gains come from the model that the model bench fits at ss_125c_1v71, which `make model-fit` copies to model/params_ss.txt. The deck runs the high mode (N = 32) and then the low mode (N = 16), each from its own operating point.
 
-- Lock point. The code is the one that the band search settles on, the code whose fitted curve at vi = vcm lies nearest N times 150 MHz. vi starts where that code's curve reaches N times 150 MHz. Kvp is the mode's fitted value, and Kvi is the slope of the curve's segment at that vi. benches/spur_measure.py computes them with the noise budget's lock point, and the deck reads vi from it when it starts.
+- Lock point. The code is the one that the band search settles on, the code whose fitted curve at vi = vcm lies nearest N times 150 MHz. vi starts where that code's curve reaches N times 150 MHz. Kvp is the mode's fitted value, and Kvi is the slope of the curve's segment at that vi. benches/spur_measure.py computes them with the noise budget's lock point and writes vi and the trims into benches/spur_lock_ss.inc (`--write-lock`, run by make model-fit), which the deck includes. This nearest-curve code is not the controller's search rule; both give code 0 in both modes at ss_125c_1v71 (lock and cycles benches in the check run of 491f0c2).
 - Trim. cp_prop runs at the controller's trim of the mode (TRIM_HIGH, 2'b01, and TRIM_LOW, 2'b10), read from the RTL.
 - Lock. DIV is aligned 10 ps after REF at the PFD inputs after three cycles. Blocks 1 and 2 (two cycles each, at cycles 6 and 9) give the slope of the cp_int charge against the offset, block 3 (four cycles from cycle 19) takes their secant step, and block 4 steps once more at the same slope, because the zero-charge offset still moves by about 1 ps while vp and vcm settle from the enable. DIV last moves at cycle 22.25, and the ripple window is block 4 itself, eight cycles later (cycles 30.25 to 34.25).
 - Ripple. vp and vi are fitted over the window with an offset, a slope and the harmonics of 75 MHz. The half-rate terms keep the alternation of clk_ctl out of the 150 MHz amplitudes Vp1 and Vi1, and the slope keeps the drift out. The spur is 20 log10(|Kvp Vp1 + Kvi Vi1| / (2 f_ref)).
