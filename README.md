@@ -105,7 +105,7 @@ Every figure is from the schematics with junction areas and estimated wire loads
 
 The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch) leaves cp_int unable to balance, so the loop has no lock point: the cold starts end in CAL_FAIL and the jitter row reads the free-running oscillator's figure (doc/model.md).
 
-The settle bench's development runs are in doc/model.md, section "Results". The lock transient of doc/lock_transient.png is the tt development run of the lock bench (scripts/plot_lock.py). The bench CPU times are in [doc/benches.md](doc/benches.md).
+The settle bench's development runs are in doc/model.md, section "Results". doc/lock_transient.png is the lock bench's tt run in the check run of commit 491f0c2 (scripts/plot_lock.py): the error peaks near 370 ps, enters 100 ps about 0.2 us after CLOSE and ends at 12.5 ps, while vi climbs from 0.716 V towards its lock value. The bench CPU times are in [doc/benches.md](doc/benches.md).
 
 The open rows, with their reasons, are in `signoff/pending`. The jitter figures of doc/noise.md are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient.
 

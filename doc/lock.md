@@ -126,7 +126,7 @@ Every figure below is from the schematics with junction areas and estimated wire
 | vi_return_pct | 72.5% | 71.8% | 75.0% |
 | CPU, calibration included | 21.8 min | 19.4 min | 14.9 min |
 
-The carrier over the first reference cycles after CLOSE climbs from the start reading (4.7796 and 4.7803 GHz) through 4.80 GHz in the fifth cycle, so the error first grows to 416 and 375 ps, falls below 100 ps about 0.12 us after CLOSE, and then follows the integral path's slow tail. At ss_125c_1v71 the error over the second half of the run shows no decay that the fit can tell from a drift, so its time constant and final value are not figures. doc/lock_transient.png is the tt run (scripts/plot_lock.py).
+The carrier over the first reference cycles after CLOSE climbs from the start reading (4.7796 and 4.7803 GHz) through 4.80 GHz in the fifth cycle, so the error first grows to 416 and 375 ps, falls below 100 ps about 0.12 us after CLOSE, and then follows the integral path's slow tail. At ss_125c_1v71 the error over the second half of the run shows no decay that the fit can tell from a drift, so its time constant and final value are not figures. doc/lock_transient.png now shows the tt run of the check run of commit 491f0c2, on the controller's code and trim.
 
 Before these, the same bench at commit 1b762bb (tt) and 1b9189d (ff), with 30 ns of settling before the first reading and 16 ns after a vi step, gave 16.98 ps and 72.9% at tt (18.1 CPU-min) and 14.61 ps and 72.7% at ff (17.8 CPU-min). The first loop's bench did not lock at ff (F12).
 
