@@ -101,9 +101,10 @@ Every figure is from the schematics with junction areas and estimated wire loads
 | high/low_model_agreement (300 ps step) | at most 20% | 6.42, 6.83 | 7.18, 7.82 | 5.10, 5.92 | settle |
 | high/low_small_step_agreement (20 ps step; pending) | at most 20% | 25.83, 29.47 | 27.37, 24.23 | 21.08, 23.26 | settle |
 | pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | | | 4.82, 0.52 mV (worst) | cp_pulse |
+| int_pump_balance | -10 to 10 ps | -0.61 | 1.04 | -1.17 | cp_pulse |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0 of 23 failed, 0 unknown | | | logic |
 
-The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch) leaves cp_int unable to balance, so the loop has no lock point: the cold starts end in CAL_FAIL and the jitter row reads the free-running oscillator's figure (doc/model.md).
+The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) fails int_pump_balance on the cp_pulse bench: cp_int nets 369.4 ps of charge a cycle under equal pulses at tt (a run on a patched copy of commit 96052a2). On the model bench the same fault leaves the loop with no lock point, so the cold starts end in CAL_FAIL and the jitter row reads the free-running oscillator's figure (doc/model.md); the fault check does not rerun that bench.
 
 The settle bench's development runs are in doc/model.md, section "Results". doc/lock_transient.png is the lock bench's tt run in the check run of commit 491f0c2 (scripts/plot_lock.py): the error peaks near 370 ps, enters 100 ps about 0.2 us after CLOSE and ends at 12.5 ps, while vi climbs from 0.716 V towards its lock value. The bench CPU times are in [doc/benches.md](doc/benches.md).
 

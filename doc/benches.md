@@ -12,7 +12,7 @@ signoff gives every bench run one core and starts the runs in the order of the r
 | startup | oscillator, bias, cml_out and divider, both modes at codes 0 and 7, purity over 50 to 80 ns; headroom at the operating point; divider with the tail off (doc/vco.md) | mode purity, core_tail_headroom, silent_divider | 3 |
 | enable | the same deck at code 4, enabled from rest, 300 ns a mode (doc/vco.md) | high_enable_settle, low_enable_settle | 3 |
 | tank | linear tank with the coupling pair in both states, codes 0 and 7, coil Q 10 and 12 | tank_mode_ratio, tank_wanted_gain, tank_unwanted_gain | 3 |
-| cp_pulse | pumps and filter, one pulse each way, and both pumps disabled (doc/pumps.md) | pumps_off_vp, pumps_off_vi | 3 |
+| cp_pulse | pumps and filter, one pulse each way, and both pumps disabled (doc/pumps.md) | pumps_off_vp, pumps_off_vi, int_pump_balance | 3 |
 | pump | PFD, both pumps, filter and phase window with vi held at 0.5, 0.9 and 1.3 V, searching the offset of zero cp_int charge, 16 mismatch samples (doc/pumps.md) | static_phase_error | 3 |
 | spur | PFD, both pumps, filter and phase window with vp and vi free, in each mode at the lock point of the model fitted at ss_125c_1v71 and the controller's trim, ripple on vp and vi over four cycles with the fitted gains (Charge pumps, loop filter and bias, section "Reference spur (spur bench)") | high_ref_spur, low_ref_spur | ss_125c_1v71 only |
 | logic | the controller RTL in the real-number model on model/params_tt.txt, 23 cases, and the Icarus reset test (doc/model.md) | logic_bench, logic_cases, logic_reset | one, no corners |

@@ -204,7 +204,7 @@ The figures are from the model bench (`signoff sim signoff/spectrumpair.toml mod
 
 For every code whose range holds a channel, model/loop.py takes the lock vi, the local Kvi (slope of the 0.05 V segment that holds it), the channel's Kvp, slope_p at the controller's trim of the mode (read from TRIM_HIGH and TRIM_LOW in rtl/spectrumpair_ctrl.sv) in place of Ip, slope_i in place of Ii, and the corner's R, C2' and C_I. The loop in lock runs on these slopes, not on the DC currents. The bench prints bandwidth, crossover and margin for each code, and under the row names the bandwidth nearest either limit of 2 to 6 MHz (by ratio) and the least margin of each mode. The cold starts run logic_tb on the run's own file at N = 32, 16 and 31 (project row high31_cold_start). doc/model_fit.md has every fitted value, the loop at every serving code and the CPU of each stage at the three corners.
 
-A fault in a copy (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) leaves Ii at 31.8 uA on average, so bandwidth and margin still pass (5.57 MHz and 60.7 degrees at trim 2'b00 in a development run), but the model then needs DIV far late for cp_int to balance, the lock window never stays clear and the cold start ends in CAL_FAIL with reason no_lock, printed as a lock time of 30 us. A loop whose integral pump never balances has no lock point, so the model bench then runs the noise budget with `--no-lock`, which passes the free-running oscillator's phase noise to the output whole, and the jitter rows read the free-running figure. The fault names high_jitter, a row of the typical corner alone, so the fault check reruns the model bench once and not at three corners. In a run of the fault at tt_27c_1v80 with the transfer runs (commit 8733c9a, on a patched copy), cp_int nets charge of one sign from -46 to +35 ps at both trims, the file takes the DC currents as its slopes, and all three cold starts end in CAL_FAIL with fail reason 5, printed as 30 us.
+A fault in a copy (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) leaves Ii at 31.8 uA on average, so bandwidth and margin still pass (5.57 MHz and 60.7 degrees at trim 2'b00 in a development run), but the model then needs DIV far late for cp_int to balance, the lock window never stays clear and the cold start ends in CAL_FAIL with reason no_lock, printed as a lock time of 30 us. A loop whose integral pump never balances has no lock point, so the model bench then runs the noise budget with `--no-lock`, which passes the free-running oscillator's phase noise to the output whole, and the jitter rows read the free-running figure. The fault check used to name high_jitter here and rerun this bench at tt, about 14 minutes alone at the end of CI; it now names int_pump_balance on the cp_pulse bench (about 2 minutes), and this paragraph records what the model bench does under the same fault. In a run of the fault at tt_27c_1v80 with the transfer runs (commit 8733c9a, on a patched copy), cp_int nets charge of one sign from -46 to +35 ps at both trims, the file takes the DC currents as its slopes, and all three cold starts end in CAL_FAIL with fail reason 5, printed as 30 us.
 
 `tests/cases/model_params_nominal.txt` is written by hand from the planned loop values and is only a fixture of the unit tests (tests/test_model_step.py, tests/test_model_cold_start.py, tests/test_noise_budget.py and the assertion test of tests/test_logic_bench.py), whose known answers were worked out on it. It is not a fit.
 
