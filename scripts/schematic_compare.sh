@@ -3,7 +3,8 @@
 # the same devices, sizes and connections. Used when a schematic is redrawn without changing its circuit.
 # usage: scripts/schematic_compare.sh CELL [REV]   (REV defaults to HEAD)
 # Prints netgen's final result and exits 0 only when the circuits match uniquely with no property error
-# (netgen compares W times m, L and nf of each device, and a resistor's or capacitor's size).
+# (netgen compares W times m, L and nf of each device, and a resistor's or capacitor's size) and the same
+# .subckt port order, which netgen does not check but every instance relies on.
 set -euo pipefail
 cell=${1:?usage: schematic_compare.sh CELL [REV]}
 rev=${2:-HEAD}
@@ -26,6 +27,12 @@ netgen -batch lvs "$out/old/$cell.spice $cell" "$out/new/$cell.spice $cell" "$se
 result=$(grep -h "^Final result" "$out/netgen.out" | tail -1 || true)
 [ -n "$result" ] || { echo "schematic_compare: netgen gave no final result (see $out/netgen.log)" >&2; exit 2; }
 devices=$(grep -c '^[Xx]' "$out/new/$cell.spice" || true)
+ports_old=$(grep -im1 '^\.subckt' "$out/old/$cell.spice" || true)
+ports_new=$(grep -im1 '^\.subckt' "$out/new/$cell.spice" || true)
+if [ -z "$ports_old" ] || [ "$ports_old" != "$ports_new" ]; then
+  echo "$cell: port order differs: '$ports_old' against '$ports_new'"
+  exit 1
+fi
 props="no property errors"
 grep -q "Property errors were found" "$out/netgen.out" && props="property errors (see $out/netgen.out)"
 echo "$cell: $rev against working tree, $devices device lines: $result, $props"

@@ -61,3 +61,14 @@ def test_missing_schematic_fails(repo):
     run = compare(repo)
     assert run.returncode == 2
     assert "missing" in run.stderr
+
+
+def test_changed_port_order_fails(repo):
+    sch = repo[0] / "cells" / f"{CELL}.sch"
+    text = sch.read_text()
+    port = next(line for line in text.splitlines(keepends=True) if "{name=p1 " in line)
+    edited = text.replace(port, "", 1) + port
+    sch.write_text(edited)
+    run = compare(repo)
+    assert run.returncode == 1
+    assert "port order differs" in run.stdout
