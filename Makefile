@@ -9,7 +9,7 @@ LOCK_RUN := build/signoff/spectrumpair.sim.lock/spec/lock/tt_27c_1v80
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/net/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists lock model-fit test unit rtl signoff crossings model-crossings drift clean
+.PHONY: all netlists layout lock model-fit test unit rtl signoff crossings model-crossings drift clean
 
 all: netlists lock
 
@@ -19,6 +19,17 @@ build/net/%.spice: cells/%.sch
 	@mkdir -p build/net $(HOME)/.xschem
 	xschem $(XSCHEM_FLAGS) -o build/net $<
 	@test -s $@
+
+# drawn cells: GDS from each cell's Magic script, never committed
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
 # typical-corner lock run and its plot
 lock: netlists
