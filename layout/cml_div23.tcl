@@ -1,0 +1,332 @@
+set top cml_div23
+set gds build/gds/cml_div23.gds
+
+# HELPERS
+proc um {value} { format %.3fum $value }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# via1 on a vertical source or drain stripe
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+# via1 on a pad that is wider than tall
+proc via1_flat {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via2 {x y} {
+    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc column {x y1 y2} {
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.18}] [expr {$x + 0.13}] [expr {$y2 + 0.18}]
+}
+
+proc track {y x1 x2} {
+    if {$x2 - $x1 < 1.0} { set x2 [expr {$x1 + 1.0}] }
+    rect m3 [expr {$x1 - 0.19}] [expr {$y - 0.165}] [expr {$x2 + 0.19}] [expr {$y + 0.165}]
+}
+
+# m2 column from a terminal to its m3 track
+proc strap {x y track_y} {
+    column $x $y $track_y
+    via2 $x $track_y
+}
+
+# psc or nsc row with li and m1 over it
+proc tap {contact diffusion x1 x2 y} {
+    rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    rect $diffusion [expr {$x1 - 0.12}] [expr {$y - 0.205}] [expr {$x2 + 0.12}] [expr {$y + 0.205}]
+    rect mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect m1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
+}
+
+# DEVICE CELLS
+# Each kit generator draws into its own cell, centred on the origin.
+proc device {name generator args} {
+    global top bbox
+    set cell ${top}_$name
+    load $cell -force
+    set parameters [dict merge [sky130::${generator}_defaults] $args]
+    sky130::${generator}_draw $parameters
+    select top cell
+    set bbox($cell) [box values]
+    return $cell
+}
+
+proc place {cell x y {orient 0}} {
+    global bbox
+    lassign $bbox($cell) llx lly urx ury
+    set dx [expr {round($x * 200)}]
+    set dy [expr {round($y * 200)}]
+    switch -- $orient {
+        0 { box position [expr {$dx + $llx}] [expr {$dy + $lly}] }
+        90 { box position [expr {$dx - $ury}] [expr {$dy + $llx}] }
+    }
+    getcell $cell $orient
+}
+
+set mos {nf 1 guard 0 topc 1 botc 0 full_metal 1}
+foreach w {4 6 8 12 14} {
+    device nlvt_$w sky130_fd_pr__nfet_01v8_lvt w $w l 0.15 {*}$mos
+}
+foreach w {0.5 0.84 1.5 3} {
+    device n_[string map {. p} $w] sky130_fd_pr__nfet_01v8 w $w l 0.15 {*}$mos
+}
+foreach w {1 1.5 3 6} {
+    device p_[string map {. p} $w] sky130_fd_pr__pfet_01v8 w $w l 0.15 {*}$mos
+}
+device tail sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 16 guard 0 topc 0 botc 1 full_metal 1
+device mirror sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 0 topc 0 botc 1 full_metal 1
+device load sky130_fd_pr__res_high_po_0p69 l 1.45 guard 0
+device bias sky130_fd_pr__res_high_po_0p35 l 25 guard 0
+device coupling sky130_fd_pr__cap_mim_m3_1 w 6 l 6 bconnect 0
+
+load $top -force
+box 0 0 0 0
+
+# FLOORPLAN
+# Device bottoms sit on y = 0. Sources and drains drop to the lower channel,
+# gates rise to the upper channel, and nets that are both pass the row in a gap.
+set pitch 1.6
+set lower {b0 -1.4 b1 -2.2 b2 -3.0 b3 -3.8 b4 -4.6 b5 -5.4 b6 -6.2 b7 -7.0 b8 -7.8}
+set upper {t0 15.8 t1 16.6 t2 17.4 t3 18.2 t4 19.0 t5 19.8 t6 20.6 t7 21.4 t8 22.2 t9 23.0}
+set load_y 26.5
+set vdd_y 28.3
+set tap_y -0.6
+
+# net -> list of {x track}
+array set taps {}
+proc tie {net x where} {
+    global taps
+    lappend taps($net) [list $x $where]
+}
+
+# one device: cell, centre x, gate via height, nets on the left and right stripe and the gate
+proc fet {cell x w kind left right gate} {
+    global tap_y
+    set offset [expr {$kind eq "p" ? 0.18 : 0.155}]
+    place $cell $x [expr {$w / 2.0 + $offset}]
+    set gate_y [expr {$w + 0.75}]
+    rect m1 [expr {$x - 0.145}] [expr {$w + 0.3}] [expr {$x + 0.145}] [expr {$gate_y}]
+    via1_flat $x $gate_y
+    tie $gate $x [list $gate_y high]
+    foreach side {-0.22 0.22} net [list $left $right] {
+        set sx [expr {$x + $side}]
+        if {$net in {vss vdd}} {
+            rect m1 [expr {$sx - 0.115}] $tap_y [expr {$sx + 0.115}] 0.2
+        } else {
+            via1 $sx 0.18
+            tie $net $sx {0.18 low}
+        }
+    }
+}
+
+# CML LATCHES
+# Mirrored about the latch centre: clock pair outside, data pair, regeneration
+# pair in the middle. The loads sit over the gaps where the outputs cross.
+proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
+    global pitch
+    set devices [list \
+        0 nlvt_8 $tail $source $clk1 \
+        1 nlvt_6 $source $out1 $in1 \
+        2 nlvt_4 $out1 $hold $out2 \
+        3 nlvt_4 $hold $out2 $out1 \
+        4 nlvt_6 $out2 $source $in2 \
+        5 nlvt_8 $hold $tail $clk2]
+    foreach {index cell left right gate} $devices {
+        set w [string range $cell 5 end]
+        fet cml_div23_$cell [expr {$start + $index * $pitch}] $w n $left $right $gate
+    }
+    foreach net [list $out1 $out2] gap {1.5 3.5} {
+        set x [expr {$start + $gap * $pitch}]
+        tie $net $x pass
+    }
+}
+
+# T master, T slave, M master, M slave
+set start(B) 0.0
+set start(A) 14.4
+set start(D) 30.4
+set start(C) 44.8
+latch $start(B) in_p in_n xp xn tn tp sB hB tB
+latch $start(A) in_n in_p tn tp xn xp sA hA tA
+latch $start(D) in_p in_n yp yn mn mp sD hD tD
+latch $start(C) in_n in_p tp tn yn yp sC hC tC
+
+# swallow path of the T master and mod_in path of the M master
+fet cml_div23_nlvt_14 [expr {$start(A) + 6 * $pitch}] 14 n xp fa mp
+fet cml_div23_nlvt_14 [expr {$start(A) + 7 * $pitch}] 14 n fa sA p
+fet cml_div23_nlvt_12 [expr {$start(C) + 6 * $pitch}] 12 n yp sC mod_inb
+
+# TAILS AND MIRROR
+set tail_y -7.555
+foreach latch {B A D C} centre {4.79 19.19 35.19 49.59} {
+    place cml_div23_tail $centre $tail_y
+    for {set k 0} {$k <= 16} {incr k} {
+        set x [expr {$centre - 6.32 + 0.79 * $k}]
+        if {$k % 2} {
+            via1 $x -6.58
+            tie t$latch $x {-6.58 low}
+        } else {
+            via1 $x -7.4
+        }
+    }
+}
+place cml_div23_mirror -4.0 $tail_y
+via1 -4.395 -7.4
+rect m1 -4.0 -8.79 -3.49 -8.3
+rect m1 -4.8 -8.79 56.2 -8.56
+rect m2 -6.63 -7.58 56.2 -7.22
+tap psc psd -6.7 56.1 -9.4
+
+# CONVERTER AND MOD_OUT FLOP
+set cmos {
+    n_0p5 n vss mod_inb mod_in
+    n_0p84 n vss qx mod_in
+    n_0p84 n vss qw out
+    n_0p84 n qw qy qx
+    n_0p84 n vss qz qy
+    n_0p84 n qz qb out
+    n_1p5 n vss mod_out qb
+    n_3 n vss ka ki
+    n_3 n vss kb ka
+    n_1p5 n vss out kb
+    - - - - -
+    p_1 p vdd mod_inb mod_in
+    p_1p5 p vdd qu mod_in
+    p_1p5 p qu qx out
+    p_1 p vdd qy out
+    p_1 p vdd qb qy
+    p_3 p vdd mod_out qb
+    p_6 p vdd ka ki
+    p_3 p vdd kb ka
+    p_3 p vdd out kb
+}
+set x 57.6
+foreach {cell kind left right gate} $cmos {
+    if {$cell ne "-"} {
+        set w [string map {p .} [string range $cell 2 end]]
+        fet cml_div23_$cell $x $w $kind $left $right $gate
+    }
+    set x [expr {$x + $pitch}]
+}
+foreach net {mod_inb qx qy qb ka kb out} x {58.4 60.0 63.2 66.4 69.6 71.2 72.8} {
+    tie $net $x pass
+}
+rect nwell 74.5 -1.05 88.75 7.6
+
+# LOADS, BIAS RESISTOR, COUPLING CAPACITOR
+foreach latch {B A D C} outputs {{tn tp} {xn xp} {mn mp} {yn yp}} {
+    foreach gap {1.5 3.5} net $outputs {
+        set x [expr {$start($latch) + $gap * $pitch}]
+        place cml_div23_load $x $load_y
+        via1 $x 24.25
+        tie $net $x {24.25 high}
+    }
+}
+rect m1 -1.0 [expr {$vdd_y - 0.3}] 109.2 [expr {$vdd_y + 0.3}]
+
+place cml_div23_bias 83.1 24.5 90
+via1_flat 69.6 24.5
+via1_flat 96.6 24.5
+tie ka 69.6 {24.5 high}
+tie ki 96.6 {24.5 high}
+
+set cap_x 104.0
+set cap_y 27.8
+place cml_div23_coupling $cap_x $cap_y
+rect m4 [expr {$cap_x - 5.9}] [expr {$cap_y - 0.4}] [expr {$cap_x - 3.3}] [expr {$cap_y + 0.4}]
+rect m3 [expr {$cap_x - 6.6}] [expr {$cap_y - 0.25}] [expr {$cap_x - 5.3}] [expr {$cap_y + 0.25}]
+box [um [expr {$cap_x - 5.76}]] [um [expr {$cap_y - 0.16}]] [um [expr {$cap_x - 5.44}]] [um [expr {$cap_y + 0.16}]]
+sky130::via3_draw
+via2 [expr {$cap_x - 6.2}] $cap_y
+tie ki [expr {$cap_x - 6.2}] [list $cap_y high]
+rect m3 [expr {$cap_x - 0.5}] [expr {$cap_y - 3.9}] [expr {$cap_x + 0.5}] [expr {$cap_y - 3.1}]
+via2 $cap_x [expr {$cap_y - 3.7}]
+tie tp $cap_x [list [expr {$cap_y - 3.7}] high]
+
+# TRACKS
+# net, lower and upper track; the outputs of each latch share tracks with the
+# other half of the cell where their spans do not meet
+set routes {
+    xn b0 t5  xp b1 t4  sB b2 -  hB b3 -  tB b5 -
+    tn b0 t3  tp b1 t2  sA b2 -  hA b3 -  fa b4 -  tA b5 -
+    mn b0 t7  mp b1 t6  sD b2 -  hD b3 -  tD b5 -
+    yn b0 t5  yp b1 t4  sC b2 -  hC b3 -  tC b5 -
+    in_p - t0  in_n - t1  p - t7
+    qw b0 -  qz b0 -  qu b0 -  mod_inb b1 t7  qx b2 t3  qy b3 t4  qb b4 t5
+    mod_out b5 -  ka b6 t8  kb b7 t6  out b8 t1  mod_in - t0  ki - t9
+}
+foreach {net low high} $routes {
+    set low_y [expr {$low eq "-" ? "" : [dict get $lower $low]}]
+    set high_y [expr {$high eq "-" ? "" : [dict get $upper $high]}]
+    set lows {}
+    set highs {}
+    foreach item $taps($net) {
+        lassign $item x where
+        if {$where eq "pass"} {
+            column $x $low_y $high_y
+            via2 $x $low_y
+            via2 $x $high_y
+            lappend lows $x
+            lappend highs $x
+        } else {
+            lassign $where y channel
+            if {$channel eq "low"} {
+                strap $x $y $low_y
+                lappend lows $x
+            } else {
+                strap $x $y $high_y
+                lappend highs $x
+            }
+        }
+    }
+    if {[llength $lows]} {
+        track $low_y [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$lows]
+    }
+    if {[llength $highs]} {
+        track $high_y [tcl::mathfunc::min {*}$highs] [tcl::mathfunc::max {*}$highs]
+    }
+}
+
+# SUPPLIES
+tap psc psd -6.7 73.2 $tap_y
+tap nsc nsd 74.9 88.35 $tap_y
+rect m1 88.35 [expr {$tap_y - 0.115}] 109.2 [expr {$tap_y + 0.115}]
+column -6.5 -9.4 $tap_y
+via1_flat -6.5 -9.4
+via1_flat -6.5 $tap_y
+column 109.0 $tap_y $vdd_y
+via1_flat 109.0 $tap_y
+via1_flat 109.0 $vdd_y
+
+# PORTS
+proc port {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name center $layer
+}
+port in_p m3 -0.1 15.7 0.1 15.9
+port in_n m3 7.9 16.5 8.1 16.7
+port p m3 25.5 21.3 25.7 21.5
+port mod_in m3 57.5 15.7 57.7 15.9
+port out m3 60.7 16.5 60.9 16.7
+port mod_out m3 67.3 -5.5 67.5 -5.3
+port ibias m1 -4.7 -8.75 -4.5 -8.6
+port vdd m1 -0.9 28.1 -0.7 28.5
+port vss m1 -2.1 -0.7 -1.9 -0.5
+
+gds write $gds
+quit -noprompt
