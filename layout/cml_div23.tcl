@@ -63,6 +63,9 @@ proc device {name generator args} {
     sky130::${generator}_draw $parameters
     select top cell
     set bbox($cell) [box values]
+    if {![catch {property FIXED_BBOX} fixed] && [llength $fixed] == 4} {
+        set bbox($cell) $fixed
+    }
     return $cell
 }
 
@@ -74,6 +77,7 @@ proc place {cell x y {orient 0}} {
     switch -- $orient {
         0 { box position [expr {$dx + $llx}] [expr {$dy + $lly}] }
         90 { box position [expr {$dx - $ury}] [expr {$dy + $llx}] }
+        180 { box position [expr {$dx - $urx}] [expr {$dy - $ury}] }
     }
     getcell $cell $orient
 }
@@ -157,10 +161,10 @@ proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
 }
 
 # T master, T slave, M master, M slave
-set start(B) 0.0
-set start(A) 14.4
-set start(D) 30.4
-set start(C) 44.8
+set start(C) 0.0
+set start(D) 14.4
+set start(A) 28.8
+set start(B) 44.8
 latch $start(B) in_p in_n xp xn tn tp sB hB tB
 latch $start(A) in_n in_p tn tp xn xp sA hA tA
 latch $start(D) in_p in_n yp yn mn mp sD hD tD
@@ -173,7 +177,7 @@ fet cml_div23_nlvt_12 [expr {$start(C) + 6 * $pitch}] 12 n yp sC mod_inb
 
 # TAILS AND MIRROR
 set tail_y -7.555
-foreach latch {B A D C} centre {4.79 19.19 35.19 49.59} {
+foreach latch {C D A B} centre {4.79 19.19 33.59 49.59} {
     place cml_div23_tail $centre $tail_y
     for {set k 0} {$k <= 16} {incr k} {
         set x [expr {$centre - 6.32 + 0.79 * $k}]
@@ -229,7 +233,7 @@ foreach net {mod_inb qx qy qb ka kb out} x {58.4 60.0 63.2 66.4 69.6 71.2 72.8} 
 rect nwell 74.5 -1.05 88.75 7.6
 
 # LOADS, BIAS RESISTOR, COUPLING CAPACITOR
-foreach latch {B A D C} outputs {{tn tp} {xn xp} {mn mp} {yn yp}} {
+foreach latch {C D A B} outputs {{yn yp} {mn mp} {xn xp} {tn tp}} {
     foreach gap {1.5 3.5} net $outputs {
         set x [expr {$start($latch) + $gap * $pitch}]
         place cml_div23_load $x $load_y
@@ -237,7 +241,7 @@ foreach latch {B A D C} outputs {{tn tp} {xn xp} {mn mp} {yn yp}} {
         tie $net $x {24.25 high}
     }
 }
-rect m1 -1.0 [expr {$vdd_y - 0.3}] 109.2 [expr {$vdd_y + 0.3}]
+rect m1 -1.0 [expr {$vdd_y - 0.3}] 99.2 [expr {$vdd_y + 0.3}]
 
 place cml_div23_bias 83.1 24.5 90
 via1_flat 69.6 24.5
@@ -245,30 +249,32 @@ via1_flat 96.6 24.5
 tie ka 69.6 {24.5 high}
 tie ki 96.6 {24.5 high}
 
-set cap_x 104.0
+# Turned over so that the top plate's m4 leaves on the side away from the
+# bottom plate's own m4 strip.
+set cap_x 56.0
 set cap_y 27.8
-place cml_div23_coupling $cap_x $cap_y
-rect m4 [expr {$cap_x - 5.9}] [expr {$cap_y - 0.4}] [expr {$cap_x - 3.3}] [expr {$cap_y + 0.4}]
-rect m3 [expr {$cap_x - 6.6}] [expr {$cap_y - 0.25}] [expr {$cap_x - 5.3}] [expr {$cap_y + 0.25}]
-box [um [expr {$cap_x - 5.76}]] [um [expr {$cap_y - 0.16}]] [um [expr {$cap_x - 5.44}]] [um [expr {$cap_y + 0.16}]]
+place cml_div23_coupling $cap_x $cap_y 180
+rect m4 [expr {$cap_x + 3.3}] [expr {$cap_y - 0.4}] [expr {$cap_x + 5.9}] [expr {$cap_y + 0.4}]
+rect m3 [expr {$cap_x + 5.3}] [expr {$cap_y - 0.25}] [expr {$cap_x + 6.6}] [expr {$cap_y + 0.25}]
+box [um [expr {$cap_x + 5.44}]] [um [expr {$cap_y - 0.16}]] [um [expr {$cap_x + 5.76}]] [um [expr {$cap_y + 0.16}]]
 sky130::via3_draw
-via2 [expr {$cap_x - 6.2}] $cap_y
-tie ki [expr {$cap_x - 6.2}] [list $cap_y high]
+via2 [expr {$cap_x + 6.2}] $cap_y
+tie ki [expr {$cap_x + 6.2}] [list $cap_y high]
 rect m3 [expr {$cap_x - 0.5}] [expr {$cap_y - 3.9}] [expr {$cap_x + 0.5}] [expr {$cap_y - 3.1}]
 via2 $cap_x [expr {$cap_y - 3.7}]
 tie tp $cap_x [list [expr {$cap_y - 3.7}] high]
 
 # TRACKS
-# net, lower and upper track; the outputs of each latch share tracks with the
-# other half of the cell where their spans do not meet
+# net, lower and upper track; nets whose spans do not meet share a track, and
+# the clocks run at the top, away from the T slave outputs
 set routes {
-    xn b0 t5  xp b1 t4  sB b2 -  hB b3 -  tB b5 -
-    tn b0 t3  tp b1 t2  sA b2 -  hA b3 -  fa b4 -  tA b5 -
-    mn b0 t7  mp b1 t6  sD b2 -  hD b3 -  tD b5 -
-    yn b0 t5  yp b1 t4  sC b2 -  hC b3 -  tC b5 -
-    in_p - t0  in_n - t1  p - t7
-    qw b0 -  qz b0 -  qu b0 -  mod_inb b1 t7  qx b2 t3  qy b3 t4  qb b4 t5
-    mod_out b5 -  ka b6 t8  kb b7 t6  out b8 t1  mod_in - t0  ki - t9
+    xn b0 t3  xp b1 t0  sB b2 -  hB b3 -  tB b5 -
+    tn b0 t2  tp b1 t1  sA b2 -  hA b3 -  fa b4 -  tA b5 -
+    mn b0 t5  mp b1 t4  sD b2 -  hD b3 -  tD b5 -
+    yn b0 t3  yp b1 t0  sC b2 -  hC b3 -  tC b5 -
+    in_p - t7  in_n - t8  p - t5
+    qw b0 -  qz b0 -  qu b0 -  mod_inb b1 t6  qx b2 t2  qy b3 t3  qb b4 t4
+    mod_out b5 -  ka b6 t8  kb b7 t5  out b8 t1  mod_in - t0  ki - t9
 }
 foreach {net low high} $routes {
     set low_y [expr {$low eq "-" ? "" : [dict get $lower $low]}]
@@ -295,38 +301,39 @@ foreach {net low high} $routes {
         }
     }
     if {[llength $lows]} {
-        track $low_y [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$lows]
+        set start_x($net) [tcl::mathfunc::min {*}$lows]
+        set start_y($net) $low_y
+        track $low_y $start_x($net) [tcl::mathfunc::max {*}$lows]
     }
     if {[llength $highs]} {
-        track $high_y [tcl::mathfunc::min {*}$highs] [tcl::mathfunc::max {*}$highs]
+        set start_x($net) [tcl::mathfunc::min {*}$highs]
+        set start_y($net) $high_y
+        track $high_y $start_x($net) [tcl::mathfunc::max {*}$highs]
     }
 }
 
 # SUPPLIES
 tap psc psd -6.7 73.2 $tap_y
 tap nsc nsd 74.9 88.35 $tap_y
-rect m1 88.35 [expr {$tap_y - 0.115}] 109.2 [expr {$tap_y + 0.115}]
+rect m1 88.35 [expr {$tap_y - 0.115}] 99.2 [expr {$tap_y + 0.115}]
 column -6.5 -9.4 $tap_y
 via1_flat -6.5 -9.4
 via1_flat -6.5 $tap_y
-column 109.0 $tap_y $vdd_y
-via1_flat 109.0 $tap_y
-via1_flat 109.0 $vdd_y
+column 99.0 $tap_y $vdd_y
+via1_flat 99.0 $tap_y
+via1_flat 99.0 $vdd_y
 
 # PORTS
-proc port {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+proc port {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name center $layer
 }
-port in_p m3 -0.1 15.7 0.1 15.9
-port in_n m3 7.9 16.5 8.1 16.7
-port p m3 25.5 21.3 25.7 21.5
-port mod_in m3 57.5 15.7 57.7 15.9
-port out m3 60.7 16.5 60.9 16.7
-port mod_out m3 67.3 -5.5 67.5 -5.3
-port ibias m1 -4.7 -8.75 -4.5 -8.6
-port vdd m1 -0.9 28.1 -0.7 28.5
-port vss m1 -2.1 -0.7 -1.9 -0.5
+foreach net {in_p in_n p mod_in out mod_out} {
+    port $net m3 $start_x($net) $start_y($net)
+}
+port ibias m1 -4.6 -8.675
+port vdd m1 -0.8 $vdd_y
+port vss m1 -2.0 $tap_y
 
 gds write $gds
 quit -noprompt
