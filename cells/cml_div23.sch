@@ -62,13 +62,13 @@ C {devices/lab_pin.sym} 300 220 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 300 280 0 0 {name=l37 lab=xn}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l38 lab=vss}
 T {matched load} 340 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 250 0 0 {name=MFA L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 250 0 0 {name=MFA L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l39 lab=xp}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l40 lab=mp}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l41 lab=fa}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l42 lab=vss}
 T {over 2x data width, wins over t pair when m high} 640 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 250 0 0 {name=MSA L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 250 0 0 {name=MSA L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l43 lab=fa}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l44 lab=p}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l45 lab=sA}

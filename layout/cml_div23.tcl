@@ -83,9 +83,10 @@ proc place {cell x y {orient 0}} {
 }
 
 set mos {nf 1 guard 0 topc 1 botc 0 full_metal 1}
-foreach w {4 6 8 12 14} {
+foreach w {4 6 8 12} {
     device nlvt_$w sky130_fd_pr__nfet_01v8_lvt w $w l 0.15 {*}$mos
 }
+device nlvt_10x2 sky130_fd_pr__nfet_01v8_lvt w 10 l 0.15 nf 2 guard 0 topc 1 botc 1 full_metal 1
 foreach w {0.5 0.84 1.5 3} {
     device n_[string map {. p} $w] sky130_fd_pr__nfet_01v8 w $w l 0.15 {*}$mos
 }
@@ -105,11 +106,17 @@ box 0 0 0 0
 # Device bottoms sit on y = 0. Sources and drains drop to the lower channel,
 # gates rise to the upper channel, and nets that are both pass the row in a gap.
 set pitch 1.6
-set lower {b0 -1.4 b1 -2.2 b2 -3.0 b3 -3.8 b4 -4.6 b5 -5.4 b6 -6.2 b7 -7.0 b8 -7.8}
-set upper {t0 15.8 t1 16.6 t2 17.4 t3 18.2 t4 19.0 t5 19.8 t6 20.6 t7 21.4 t8 22.2 t9 23.0}
-set load_y 26.5
-set vdd_y 28.3
-set tap_y -0.6
+set lower {}
+for {set k 0} {$k < 15} {incr k} {
+    lappend lower b$k [expr {-1.4 - 0.8 * $k}]
+}
+set upper {}
+for {set k 0} {$k < 16} {incr k} {
+    lappend upper t$k [expr {13.8 + 0.8 * $k}] c$k [expr {8.0 + 0.8 * $k}]
+}
+set load_y 29.2
+set vdd_y 31.0
+set tap_y -0.8
 
 # net -> list of {x track}
 array set taps {}
@@ -119,16 +126,25 @@ proc tie {net x where} {
 }
 
 # one device: cell, centre x, gate via height, nets on the left and right stripe and the gate
-proc fet {cell x w kind left right gate} {
+proc fet {cell x w kind left right gate {fingers 1}} {
     global tap_y
-    set offset [expr {$kind eq "p" ? 0.18 : 0.155}]
+    set offset [expr {$fingers == 2 ? 0.0 : $kind eq "p" ? 0.18 : 0.155}]
     place $cell $x [expr {$w / 2.0 + $offset}]
     set gate_y [expr {$w + 0.75}]
+    # The generator contacts the two fingers at opposite ends, so a poly strap
+    # carries the left finger to the top contact and its own pad is widened.
+    if {$fingers == 2} {
+        rect poly [expr {$x - 0.315}] [expr {$w + 0.11}] [expr {$x + 0.155}] [expr {$w + 0.26}]
+        rect m1 [expr {$x - 0.6}] -0.39 [expr {$x - 0.095}] -0.16
+        rect m1 [expr {$x - 0.145}] [expr {$w + 0.16}] [expr {$x + 0.385}] [expr {$w + 0.39}]
+    }
     rect m1 [expr {$x - 0.145}] [expr {$w + 0.3}] [expr {$x + 0.145}] [expr {$gate_y}]
     via1_flat $x $gate_y
     tie $gate $x [list $gate_y high]
-    foreach side {-0.22 0.22} net [list $left $right] {
-        set sx [expr {$x + $side}]
+    set spacing [expr {$fingers == 2 ? 0.48 : 0.44}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set sx [expr {$x + ($k - $fingers / 2.0) * $spacing}]
+        set net [expr {$k % 2 ? $right : $left}]
         if {$net in {vss vdd}} {
             rect m1 [expr {$sx - 0.115}] $tap_y [expr {$sx + 0.115}] 0.2
         } else {
@@ -171,8 +187,8 @@ latch $start(D) in_p in_n yp yn mn mp sD hD tD
 latch $start(C) in_n in_p tp tn yn yp sC hC tC
 
 # swallow path of the T master and mod_in path of the M master
-fet cml_div23_nlvt_14 [expr {$start(A) + 6 * $pitch}] 14 n xp fa mp
-fet cml_div23_nlvt_14 [expr {$start(A) + 7 * $pitch}] 14 n fa sA p
+fet cml_div23_nlvt_10x2 [expr {$start(A) + 6 * $pitch}] 10 n fa xp mp 2
+fet cml_div23_nlvt_10x2 [expr {$start(A) + 7 * $pitch}] 10 n sA fa p 2
 fet cml_div23_nlvt_12 [expr {$start(C) + 6 * $pitch}] 12 n yp sC mod_inb
 
 # TAILS AND MIRROR
@@ -205,54 +221,56 @@ set cmos {
     n_0p84 n vss qz qy
     n_0p84 n qz qb out
     n_1p5 n vss mod_out qb
-    n_3 n vss ka ki
-    n_3 n vss kb ka
     n_1p5 n vss out kb
+    n_3 n vss kb ka
+    n_3 n vss ka ki
     - - - - -
-    p_1 p vdd mod_inb mod_in
-    p_1p5 p vdd qu mod_in
-    p_1p5 p qu qx out
-    p_1 p vdd qy out
-    p_1 p vdd qb qy
-    p_3 p vdd mod_out qb
     p_6 p vdd ka ki
     p_3 p vdd kb ka
     p_3 p vdd out kb
+    p_3 p vdd mod_out qb
+    p_1 p vdd qb qy
+    p_1 p vdd qy out
+    p_1p5 p qx qu out
+    p_1p5 p qu vdd mod_in
+    p_1 p mod_inb vdd mod_in
 }
+# The flop is spread to 2.4 um so that the columns of a stage's input and
+# output do not run side by side at 0.54 um.
 set x 57.6
 foreach {cell kind left right gate} $cmos {
     if {$cell ne "-"} {
         set w [string map {p .} [string range $cell 2 end]]
         fet cml_div23_$cell $x $w $kind $left $right $gate
     }
-    set x [expr {$x + $pitch}]
+    set x [expr {$x + 2.4}]
 }
-foreach net {mod_inb qx qy qb ka kb out} x {58.4 60.0 63.2 66.4 69.6 71.2 72.8} {
+foreach net {mod_inb qx qy qb out kb ka} x {58.8 61.2 66.0 70.8 75.6 78.0 80.4} {
     tie $net $x pass
 }
-rect nwell 74.5 -1.05 88.75 7.6
+rect nwell 83.3 -1.25 103.9 7.6
 
 # LOADS, BIAS RESISTOR, COUPLING CAPACITOR
 foreach latch {C D A B} outputs {{yn yp} {mn mp} {xn xp} {tn tp}} {
     foreach gap {1.5 3.5} net $outputs {
         set x [expr {$start($latch) + $gap * $pitch}]
         place cml_div23_load $x $load_y
-        via1 $x 24.25
-        tie $net $x {24.25 high}
+        via1 $x 26.9
+        tie $net $x {26.9 high}
     }
 }
-rect m1 -1.0 [expr {$vdd_y - 0.3}] 99.2 [expr {$vdd_y + 0.3}]
+rect m1 -1.8 [expr {$vdd_y - 0.3}] 111.7 [expr {$vdd_y + 0.3}]
 
-place cml_div23_bias 83.1 24.5 90
-via1_flat 69.6 24.5
-via1_flat 96.6 24.5
-tie ka 69.6 {24.5 high}
-tie ki 96.6 {24.5 high}
+place cml_div23_bias 95.5 21.4 90
+via1_flat 82.0 21.4
+via1_flat 109.0 21.4
+tie ki 82.0 {21.4 high}
+tie ka 109.0 {21.4 high}
 
 # Turned over so that the top plate's m4 leaves on the side away from the
 # bottom plate's own m4 strip.
-set cap_x 56.0
-set cap_y 27.8
+set cap_x 80.0
+set cap_y 24.8
 place cml_div23_coupling $cap_x $cap_y 180
 rect m4 [expr {$cap_x + 3.3}] [expr {$cap_y - 0.4}] [expr {$cap_x + 5.9}] [expr {$cap_y + 0.4}]
 rect m3 [expr {$cap_x + 5.3}] [expr {$cap_y - 0.25}] [expr {$cap_x + 6.6}] [expr {$cap_y + 0.25}]
@@ -266,16 +284,28 @@ tie tp $cap_x [list [expr {$cap_y - 3.7}] high]
 
 # TRACKS
 # net, lower and upper track; nets whose spans do not meet share a track, and
-# the clocks run at the top, away from the T slave outputs
+# in the flop a free track separates the input and output of every stage
 set routes {
-    xn b0 t3  xp b1 t0  sB b2 -  hB b3 -  tB b5 -
-    tn b0 t2  tp b1 t1  sA b2 -  hA b3 -  fa b4 -  tA b5 -
-    mn b0 t5  mp b1 t4  sD b2 -  hD b3 -  tD b5 -
-    yn b0 t3  yp b1 t0  sC b2 -  hC b3 -  tC b5 -
-    in_p - t7  in_n - t8  p - t5
-    qw b0 -  qz b0 -  qu b0 -  mod_inb b1 t6  qx b2 t2  qy b3 t3  qb b4 t4
-    mod_out b5 -  ka b6 t8  kb b7 t5  out b8 t1  mod_in - t0  ki - t9
+    xn b0 t6  xp b1 t4  sB b2 -  hB b3 -  tB b5 -
+    tn b0 t10  tp b1 t8  sA b2 -  hA b3 -  fa b4 -  tA b5 -
+    mn b0 t14  mp b1 t12  sD b2 -  hD b3 -  tD b5 -
+    yn b0 t6  yp b1 t4  sC b2 -  hC b3 -  tC b5 -
+    in_p - t0  in_n - t2  p - t14
+    qw b0 -  qz b0 -  qu b0 -  mod_inb b1 t15  ka b2 c12  kb b4 c10  out b6 c6
+    qx b8 c2  qy b10 c8  qb b12 c4  mod_out b14 -  mod_in - c0  ki - c14
 }
+
+# Every clock and latch output track over the latches has a vdd track on each
+# side. Without them the T master and T slave outputs couple through about
+# 2 fF each, and the extracted cell loses the divide-by-3 cycle.
+foreach shield {t1 t3 t5 t7 t9 t11 t13} {
+    set y [dict get $upper $shield]
+    track $y -1.5 56.0
+    via2 -1.5 $y
+}
+column -1.5 [dict get $upper t1] $vdd_y
+via1_flat -1.5 $vdd_y
+
 foreach {net low high} $routes {
     set low_y [expr {$low eq "-" ? "" : [dict get $lower $low]}]
     set high_y [expr {$high eq "-" ? "" : [dict get $upper $high]}]
@@ -313,15 +343,15 @@ foreach {net low high} $routes {
 }
 
 # SUPPLIES
-tap psc psd -6.7 73.2 $tap_y
-tap nsc nsd 74.9 88.35 $tap_y
-rect m1 88.35 [expr {$tap_y - 0.115}] 99.2 [expr {$tap_y + 0.115}]
+tap psc psd -6.7 80.0 $tap_y
+tap nsc nsd 83.7 103.5 $tap_y
+rect m1 103.5 [expr {$tap_y - 0.115}] 111.7 [expr {$tap_y + 0.115}]
 column -6.5 -9.4 $tap_y
 via1_flat -6.5 -9.4
 via1_flat -6.5 $tap_y
-column 99.0 $tap_y $vdd_y
-via1_flat 99.0 $tap_y
-via1_flat 99.0 $vdd_y
+column 111.5 $tap_y $vdd_y
+via1_flat 111.5 $tap_y
+via1_flat 111.5 $vdd_y
 
 # PORTS
 proc port {name layer x y} {
