@@ -96,7 +96,7 @@ foreach w {1 1.5 3 6} {
 device tail sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 16 guard 0 topc 0 botc 1 full_metal 1
 device mirror sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 0 topc 0 botc 1 full_metal 1
 device load sky130_fd_pr__res_high_po_0p69 l 1.45 guard 0
-device bias sky130_fd_pr__res_high_po_0p35 l 25 guard 0
+device bias sky130_fd_pr__res_high_po_0p35 l 12.5 guard 0
 device coupling sky130_fd_pr__cap_mim_m3_1 w 6 l 6 bconnect 0
 
 load $top -force
@@ -147,6 +147,9 @@ proc fet {cell x w kind left right gate {fingers 1}} {
         set net [expr {$k % 2 ? $right : $left}]
         if {$net in {vss vdd}} {
             rect m1 [expr {$sx - 0.115}] $tap_y [expr {$sx + 0.115}] 0.2
+        } elseif {$net eq "vdd_routed"} {
+            via1 $sx 0.18
+            tie vdd $sx {0.18 low}
         } else {
             via1 $sx 0.18
             tie $net $sx {0.18 low}
@@ -213,7 +216,26 @@ rect m2 -6.63 -7.58 56.2 -7.22
 tap psc psd -6.7 56.1 -9.4
 
 # CONVERTER AND MOD_OUT FLOP
+# The converter inverters sit in pairs, each pfet in its own n-well with a tap
+# beside it and a routed vdd, to keep ki, ka, kb and out short.
+proc island {x w} {
+    rect nwell [expr {$x - 1.4}] -0.25 [expr {$x + 0.6}] [expr {$w + 0.5}]
+    set tap_x [expr {$x - 0.95}]
+    rect nsc [expr {$tap_x - 0.085}] 0.3 [expr {$tap_x + 0.085}] [expr {$w - 0.3}]
+    rect li [expr {$tap_x - 0.085}] 0.22 [expr {$tap_x + 0.085}] [expr {$w - 0.22}]
+    rect nsd [expr {$tap_x - 0.205}] 0.18 [expr {$tap_x + 0.205}] [expr {$w - 0.18}]
+    rect mcon [expr {$tap_x - 0.085}] 0.3 [expr {$tap_x + 0.085}] [expr {$w - 0.3}]
+    rect m1 [expr {$tap_x - 0.115}] 0.24 [expr {$tap_x + 0.115}] [expr {$w - 0.24}]
+    rect m1 $tap_x [expr {$w / 2.0 - 0.25}] [expr {$x - 0.22}] [expr {$w / 2.0 + 0.25}]
+}
+
 set cmos {
+    n_3 n vss ka ki
+    p_6 island vdd ka ki
+    n_3 n vss kb ka
+    p_3 island vdd kb ka
+    n_1p5 n vss out kb
+    p_3 island vdd out kb
     n_0p5 n vss mod_inb mod_in
     n_0p84 n vss qx mod_in
     n_0p84 n vss qw out
@@ -221,13 +243,7 @@ set cmos {
     n_0p84 n vss qz qy
     n_0p84 n qz qb out
     n_1p5 n vss mod_out qb
-    n_1p5 n vss out kb
-    n_3 n vss kb ka
-    n_3 n vss ka ki
     - - - - -
-    p_6 p vdd ka ki
-    p_3 p vdd kb ka
-    p_3 p vdd out kb
     p_3 p vdd mod_out qb
     p_1 p vdd qb qy
     p_1 p vdd qy out
@@ -235,20 +251,25 @@ set cmos {
     p_1p5 p qu vdd mod_in
     p_1 p mod_inb vdd mod_in
 }
-# The flop is spread to 2.4 um so that the columns of a stage's input and
-# output do not run side by side at 0.54 um.
 set x 57.6
 foreach {cell kind left right gate} $cmos {
     if {$cell ne "-"} {
         set w [string map {p .} [string range $cell 2 end]]
-        fet cml_div23_$cell $x $w $kind $left $right $gate
+        if {$kind eq "island"} {
+            island $x $w
+            fet cml_div23_$cell $x $w p vdd_routed $right $gate
+        } else {
+            fet cml_div23_$cell $x $w $kind $left $right $gate
+        }
     }
     set x [expr {$x + 2.4}]
 }
-foreach net {mod_inb qx qy qb out kb ka} x {58.8 61.2 66.0 70.8 75.6 78.0 80.4} {
+foreach net {ka kb out mod_inb qx qy qb} x {58.8 63.6 68.4 73.2 75.6 80.4 85.2} {
     tie $net $x pass
 }
-rect nwell 83.3 -1.25 103.9 7.6
+rect nwell 90.3 -1.25 103.9 7.6
+via1_flat 90.8 $tap_y
+tie vdd 90.8 [list $tap_y low]
 
 # LOADS, BIAS RESISTOR, COUPLING CAPACITOR
 foreach latch {C D A B} outputs {{yn yp} {mn mp} {xn xp} {tn tp}} {
@@ -259,18 +280,20 @@ foreach latch {C D A B} outputs {{yn yp} {mn mp} {xn xp} {tn tp}} {
         tie $net $x {26.9 high}
     }
 }
-rect m1 -1.8 [expr {$vdd_y - 0.3}] 111.7 [expr {$vdd_y + 0.3}]
+rect m1 -1.0 [expr {$vdd_y - 0.3}] 105.2 [expr {$vdd_y + 0.3}]
 
-place cml_div23_bias 95.5 21.4 90
-via1_flat 82.0 21.4
-via1_flat 109.0 21.4
-tie ki 82.0 {21.4 high}
-tie ka 109.0 {21.4 high}
+# The 28 kohm bias resistor is drawn as two 12.5 um halves joined at the top.
+foreach x {60.0 62.4} net {ki ka} {
+    place cml_div23_bias $x 19.85
+    via1 $x 12.6
+    tie $net $x {12.6 high}
+}
+rect m1 59.875 26.8 62.525 27.4
 
 # Turned over so that the top plate's m4 leaves on the side away from the
 # bottom plate's own m4 strip.
-set cap_x 80.0
-set cap_y 24.8
+set cap_x 57.0
+set cap_y 30.4
 place cml_div23_coupling $cap_x $cap_y 180
 rect m4 [expr {$cap_x + 3.3}] [expr {$cap_y - 0.4}] [expr {$cap_x + 5.9}] [expr {$cap_y + 0.4}]
 rect m3 [expr {$cap_x + 5.3}] [expr {$cap_y - 0.25}] [expr {$cap_x + 6.6}] [expr {$cap_y + 0.25}]
@@ -291,20 +314,14 @@ set routes {
     mn b0 t14  mp b1 t12  sD b2 -  hD b3 -  tD b5 -
     yn b0 t6  yp b1 t4  sC b2 -  hC b3 -  tC b5 -
     in_p - t0  in_n - t2  p - t14
-    qw b0 -  qz b0 -  qu b0 -  mod_inb b1 t15  ka b2 c12  kb b4 c10  out b6 c6
-    qx b8 c2  qy b10 c8  qb b12 c4  mod_out b14 -  mod_in - c0  ki - c14
+    ka b0 c2  kb b2 c0  out b4 c6  vdd b6 -  ki - c4
+    qw b0 -  qz b0 -  qu b0 -  mod_inb b1 t15  qx b8 c2  qy b10 c8  qb b12 c4
+    mod_out b14 -  mod_in - c0
 }
 
-# Every clock and latch output track over the latches has a vdd track on each
-# side. Without them the T master and T slave outputs couple through about
-# 2 fF each, and the extracted cell loses the divide-by-3 cycle.
-foreach shield {t1 t3 t5 t7 t9 t11 t13} {
-    set y [dict get $upper $shield]
-    track $y -1.5 56.0
-    via2 -1.5 $y
-}
-column -1.5 [dict get $upper t1] $vdd_y
-via1_flat -1.5 $vdd_y
+# Every clock and latch output track over the latches has a free track on
+# each side. At the 0.47 um gap the T master and T slave outputs coupled
+# through about 2 fF each, and the extracted cell lost the divide-by-3 cycle.
 
 foreach {net low high} $routes {
     set low_y [expr {$low eq "-" ? "" : [dict get $lower $low]}]
@@ -343,15 +360,15 @@ foreach {net low high} $routes {
 }
 
 # SUPPLIES
-tap psc psd -6.7 80.0 $tap_y
-tap nsc nsd 83.7 103.5 $tap_y
-rect m1 103.5 [expr {$tap_y - 0.115}] 111.7 [expr {$tap_y + 0.115}]
+tap psc psd -6.7 87.2 $tap_y
+tap nsc nsd 90.7 103.5 $tap_y
+rect m1 103.5 [expr {$tap_y - 0.115}] 105.2 [expr {$tap_y + 0.115}]
 column -6.5 -9.4 $tap_y
 via1_flat -6.5 -9.4
 via1_flat -6.5 $tap_y
-column 111.5 $tap_y $vdd_y
-via1_flat 111.5 $tap_y
-via1_flat 111.5 $vdd_y
+column 105.0 $tap_y $vdd_y
+via1_flat 105.0 $tap_y
+via1_flat 105.0 $vdd_y
 
 # PORTS
 proc port {name layer x y} {
