@@ -257,13 +257,13 @@ C {devices/lab_pin.sym} 900 1220 0 0 {name=l163 lab=ka}
 C {devices/lab_pin.sym} 900 1280 0 0 {name=l164 lab=ki}
 C {devices/lab_pin.sym} 880 1250 0 0 {name=l165 lab=vss}
 T {28 kohm self-bias, corner near 80 MHz} 940 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=MK1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=MK1 L=0.15 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l166 lab=ka}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l167 lab=ki}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l168 lab=vdd}
 C {devices/lab_pin.sym} 1220 1250 0 0 {name=l169 lab=vdd}
 T {self-biased gain stage, sized for ss at -40 C} 1240 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MK2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MK2 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 0 {name=l170 lab=ka}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=l171 lab=ki}
 C {devices/lab_pin.sym} 1520 1280 0 0 {name=l172 lab=vss}

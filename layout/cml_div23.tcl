@@ -87,10 +87,10 @@ foreach w {4 6 8 12} {
     device nlvt_$w sky130_fd_pr__nfet_01v8_lvt w $w l 0.15 {*}$mos
 }
 device nlvt_10x2 sky130_fd_pr__nfet_01v8_lvt w 10 l 0.15 nf 2 guard 0 topc 1 botc 1 full_metal 1
-foreach w {0.5 0.84 1.5 3} {
+foreach w {0.5 0.84 1.5 3 4.5} {
     device n_[string map {. p} $w] sky130_fd_pr__nfet_01v8 w $w l 0.15 {*}$mos
 }
-foreach w {1 1.5 3 6} {
+foreach w {1 1.5 3 9} {
     device p_[string map {. p} $w] sky130_fd_pr__pfet_01v8 w $w l 0.15 {*}$mos
 }
 device tail sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 16 guard 0 topc 0 botc 1 full_metal 1
@@ -114,6 +114,7 @@ set upper {}
 for {set k 0} {$k < 16} {incr k} {
     lappend upper t$k [expr {13.8 + 0.8 * $k}] c$k [expr {8.0 + 0.8 * $k}]
 }
+lappend upper k0 4.6 k1 5.4 k2 7.6 k3 3.8
 set load_y 29.2
 set vdd_y 31.0
 set tap_y -0.8
@@ -180,8 +181,8 @@ proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
 }
 
 # T master, T slave, M master, M slave
-set start(C) 0.0
-set start(D) 14.4
+set start(D) 0.0
+set start(C) 14.4
 set start(A) 28.8
 set start(B) 44.8
 latch $start(B) in_p in_n xp xn tn tp sB hB tB
@@ -196,7 +197,7 @@ fet cml_div23_nlvt_12 [expr {$start(C) + 6 * $pitch}] 12 n yp sC mod_inb
 
 # TAILS AND MIRROR
 set tail_y -7.555
-foreach latch {C D A B} centre {4.79 19.19 33.59 49.59} {
+foreach latch {D C A B} centre {4.79 19.19 33.59 49.59} {
     place cml_div23_tail $centre $tail_y
     for {set k 0} {$k <= 16} {incr k} {
         set x [expr {$centre - 6.32 + 0.79 * $k}]
@@ -217,62 +218,62 @@ tap psc psd -6.7 56.1 -9.4
 
 # CONVERTER AND MOD_OUT FLOP
 # The converter inverters sit in pairs, each pfet in its own n-well with a tap
-# beside it and a routed vdd, to keep ki, ka, kb and out short.
+# beside it and a routed vdd, and the two drains of a pair are joined on m2
+# right at the row, to keep ki, ka, kb and out short.
 proc island {x w} {
-    rect nwell [expr {$x - 1.4}] -0.25 [expr {$x + 0.6}] [expr {$w + 0.5}]
-    set tap_x [expr {$x - 0.95}]
+    rect nwell [expr {$x - 0.6}] -0.25 [expr {$x + 1.4}] [expr {$w + 0.5}]
+    set tap_x [expr {$x + 0.95}]
     rect nsc [expr {$tap_x - 0.085}] 0.3 [expr {$tap_x + 0.085}] [expr {$w - 0.3}]
     rect li [expr {$tap_x - 0.085}] 0.22 [expr {$tap_x + 0.085}] [expr {$w - 0.22}]
     rect nsd [expr {$tap_x - 0.205}] 0.18 [expr {$tap_x + 0.205}] [expr {$w - 0.18}]
     rect mcon [expr {$tap_x - 0.085}] 0.3 [expr {$tap_x + 0.085}] [expr {$w - 0.3}]
     rect m1 [expr {$tap_x - 0.115}] 0.24 [expr {$tap_x + 0.115}] [expr {$w - 0.24}]
-    rect m1 $tap_x [expr {$w / 2.0 - 0.25}] [expr {$x - 0.22}] [expr {$w / 2.0 + 0.25}]
+    rect m1 [expr {$x + 0.22}] [expr {$w / 2.0 - 0.25}] $tap_x [expr {$w / 2.0 + 0.25}]
 }
 
 set cmos {
-    n_3 n vss ka ki
-    p_6 island vdd ka ki
+    n_4p5 n vss ka ki
+    p_9 island ka vdd ki
     n_3 n vss kb ka
-    p_3 island vdd kb ka
+    p_3 island kb vdd ka
     n_1p5 n vss out kb
-    p_3 island vdd out kb
-    n_0p5 n vss mod_inb mod_in
-    n_0p84 n vss qx mod_in
+    p_3 island out vdd kb
     n_0p84 n vss qw out
+    p_1 island qy vdd out
+    n_0p84 n qz qb out
+    p_1p5 p qx qu out
+    p_1p5 island qu vdd mod_in
+    n_0p84 n vss qx mod_in
     n_0p84 n qw qy qx
     n_0p84 n vss qz qy
-    n_0p84 n qz qb out
+    p_1 island qb vdd qy
     n_1p5 n vss mod_out qb
-    - - - - -
-    p_3 p vdd mod_out qb
-    p_1 p vdd qb qy
-    p_1 p vdd qy out
-    p_1p5 p qx qu out
-    p_1p5 p qu vdd mod_in
-    p_1 p mod_inb vdd mod_in
+    p_3 island mod_out vdd qb
+    n_0p5 n vss mod_inb mod_in
+    p_1 island mod_inb vdd mod_in
 }
 set x 57.6
 foreach {cell kind left right gate} $cmos {
-    if {$cell ne "-"} {
-        set w [string map {p .} [string range $cell 2 end]]
-        if {$kind eq "island"} {
-            island $x $w
-            fet cml_div23_$cell $x $w p vdd_routed $right $gate
-        } else {
-            fet cml_div23_$cell $x $w $kind $left $right $gate
-        }
+    set w [string map {p .} [string range $cell 2 end]]
+    if {$kind eq "island"} {
+        island $x $w
+        fet cml_div23_$cell $x $w p $left vdd_routed $gate
+    } else {
+        fet cml_div23_$cell $x $w $kind $left $right $gate
     }
     set x [expr {$x + 2.4}]
 }
-foreach net {ka kb out mod_inb qx qy qb} x {58.8 63.6 68.4 73.2 75.6 80.4 85.2} {
+
+tie vdd 105.0 [list $vdd_y low]
+
+# the flop's clocked pfet shares the n-well of the pfet beside it
+rect nwell 78.6 -0.25 81.0 2.0
+foreach net {ka kb out qx qy qb mod_inb} x {58.8 63.6 68.4 85.2 87.6 92.4 99.6} {
     tie $net $x pass
 }
-rect nwell 90.3 -1.25 103.9 7.6
-via1_flat 90.8 $tap_y
-tie vdd 90.8 [list $tap_y low]
 
 # LOADS, BIAS RESISTOR, COUPLING CAPACITOR
-foreach latch {C D A B} outputs {{yn yp} {mn mp} {xn xp} {tn tp}} {
+foreach latch {D C A B} outputs {{mn mp} {yn yp} {xn xp} {tn tp}} {
     foreach gap {1.5 3.5} net $outputs {
         set x [expr {$start($latch) + $gap * $pitch}]
         place cml_div23_load $x $load_y
@@ -284,16 +285,16 @@ rect m1 -1.0 [expr {$vdd_y - 0.3}] 105.2 [expr {$vdd_y + 0.3}]
 
 # The 28 kohm bias resistor is drawn as two 12.5 um halves joined at the top.
 foreach x {60.0 62.4} net {ki ka} {
-    place cml_div23_bias $x 19.85
-    via1 $x 12.6
-    tie $net $x {12.6 high}
+    place cml_div23_bias $x 19.25
+    via1 $x 12.0
+    tie $net $x {12.0 high}
 }
-rect m1 59.875 26.8 62.525 27.4
+rect m1 59.875 26.2 62.525 26.8
 
 # Turned over so that the top plate's m4 leaves on the side away from the
 # bottom plate's own m4 strip.
-set cap_x 57.0
-set cap_y 30.4
+set cap_x 60.0
+set cap_y 15.2
 place cml_div23_coupling $cap_x $cap_y 180
 rect m4 [expr {$cap_x + 3.3}] [expr {$cap_y - 0.4}] [expr {$cap_x + 5.9}] [expr {$cap_y + 0.4}]
 rect m3 [expr {$cap_x + 5.3}] [expr {$cap_y - 0.25}] [expr {$cap_x + 6.6}] [expr {$cap_y + 0.25}]
@@ -301,22 +302,21 @@ box [um [expr {$cap_x + 5.44}]] [um [expr {$cap_y - 0.16}]] [um [expr {$cap_x + 
 sky130::via3_draw
 via2 [expr {$cap_x + 6.2}] $cap_y
 tie ki [expr {$cap_x + 6.2}] [list $cap_y high]
-rect m3 [expr {$cap_x - 0.5}] [expr {$cap_y - 3.9}] [expr {$cap_x + 0.5}] [expr {$cap_y - 3.1}]
-via2 $cap_x [expr {$cap_y - 3.7}]
-tie tp $cap_x [list [expr {$cap_y - 3.7}] high]
+set tp_y [dict get $upper t0]
+rect m3 [expr {$start(B) + 5.6}] [expr {$tp_y - 0.165}] [expr {$cap_x - 3.6}] [expr {$tp_y + 0.165}]
 
 # TRACKS
 # net, lower and upper track; nets whose spans do not meet share a track, and
 # in the flop a free track separates the input and output of every stage
 set routes {
     xn b0 t6  xp b1 t4  sB b2 -  hB b3 -  tB b5 -
-    tn b0 t10  tp b1 t8  sA b2 -  hA b3 -  fa b4 -  tA b5 -
+    tn b0 t2  tp b1 t0  sA b2 -  hA b3 -  fa b4 -  tA b5 -
     mn b0 t14  mp b1 t12  sD b2 -  hD b3 -  tD b5 -
     yn b0 t6  yp b1 t4  sC b2 -  hC b3 -  tC b5 -
-    in_p - t0  in_n - t2  p - t14
-    ka b0 c2  kb b2 c0  out b4 c6  vdd b6 -  ki - c4
-    qw b0 -  qz b0 -  qu b0 -  mod_inb b1 t15  qx b8 c2  qy b10 c8  qb b12 c4
-    mod_out b14 -  mod_in - c0
+    in_p - t8  in_n - t10  p - t14
+    ka link k1  kb link k0  out link k3  vdd b6 -  ki - k2
+    qu b0 -  mod_out b0 -  mod_inb b1 t15  qx b2 c2  qz b3 -  qy b4 c4  qw b5 -
+    qb b7 c6  mod_in - c0
 }
 
 # Every clock and latch output track over the latches has a free track on
@@ -324,7 +324,7 @@ set routes {
 # through about 2 fF each, and the extracted cell lost the divide-by-3 cycle.
 
 foreach {net low high} $routes {
-    set low_y [expr {$low eq "-" ? "" : [dict get $lower $low]}]
+    set low_y [expr {$low eq "-" ? "" : $low eq "link" ? 0.18 : [dict get $lower $low]}]
     set high_y [expr {$high eq "-" ? "" : [dict get $upper $high]}]
     set lows {}
     set highs {}
@@ -332,14 +332,14 @@ foreach {net low high} $routes {
         lassign $item x where
         if {$where eq "pass"} {
             column $x $low_y $high_y
-            via2 $x $low_y
+            if {$low ne "link"} { via2 $x $low_y }
             via2 $x $high_y
             lappend lows $x
             lappend highs $x
         } else {
             lassign $where y channel
             if {$channel eq "low"} {
-                strap $x $y $low_y
+                if {$low ne "link"} { strap $x $y $low_y }
                 lappend lows $x
             } else {
                 strap $x $y $high_y
@@ -347,7 +347,9 @@ foreach {net low high} $routes {
             }
         }
     }
-    if {[llength $lows]} {
+    if {[llength $lows] && $low eq "link"} {
+        rect m2 [expr {[tcl::mathfunc::min {*}$lows] - 0.13}] 0.0 [expr {[tcl::mathfunc::max {*}$lows] + 0.13}] 0.36
+    } elseif {[llength $lows]} {
         set start_x($net) [tcl::mathfunc::min {*}$lows]
         set start_y($net) $low_y
         track $low_y $start_x($net) [tcl::mathfunc::max {*}$lows]
@@ -360,14 +362,10 @@ foreach {net low high} $routes {
 }
 
 # SUPPLIES
-tap psc psd -6.7 87.2 $tap_y
-tap nsc nsd 90.7 103.5 $tap_y
-rect m1 103.5 [expr {$tap_y - 0.115}] 105.2 [expr {$tap_y + 0.115}]
+tap psc psd -6.7 99.0 $tap_y
 column -6.5 -9.4 $tap_y
 via1_flat -6.5 -9.4
 via1_flat -6.5 $tap_y
-column 105.0 $tap_y $vdd_y
-via1_flat 105.0 $tap_y
 via1_flat 105.0 $vdd_y
 
 # PORTS
