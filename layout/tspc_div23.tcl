@@ -6,7 +6,8 @@ set x0 0.70
 set width 14.20
 set n_top 2.40     ;# top edge of every NMOS diffusion
 set p_bottom 5.34  ;# bottom edge of every PMOS diffusion
-set track_y0 2.85  ;# lowest channel track, tracks 0.34 um apart
+set track_y0 2.85  ;# lowest channel track
+set track_pitch 0.34
 set vss_y 0.30
 set vdd_y 8.94
 
@@ -71,8 +72,8 @@ proc slot_x {slot} {
 }
 
 proc track_y {net} {
-    global track_y0 tracks
-    return [expr {$track_y0 + 0.34 * [dict get $tracks $net]}]
+    global track_y0 track_pitch tracks
+    return [expr {$track_y0 + $track_pitch * [dict get $tracks $net]}]
 }
 
 proc via_li_m1 {x y} {
@@ -82,6 +83,8 @@ proc via_li_m1 {x y} {
 load tspc_div23 -force
 
 # DEVICES
+# gencell puts the lower-left corner of the instance at the box. That corner
+# lies outside the diffusion by the gate poly end (NMOS) or the nwell (PMOS).
 set rows {}
 foreach {name type w slot} $devices {
     set x [slot_x $slot]
@@ -117,8 +120,8 @@ foreach {slot net} $gates {
 }
 
 # CHANNEL DROPS
-# Nets without a channel track (out, mod_out) join their PMOS and NMOS
-# columns with one metal1 strap that crosses the whole channel.
+# out and mod_out have no channel track. Their PMOS and NMOS columns meet in
+# one metal1 strap across the channel, at the height of track 3.
 foreach {slot row net} $drops {
     set x [slot_x $slot]
     set y [track_y $net]
