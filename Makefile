@@ -78,7 +78,7 @@ drift:
 	  done; \
 	done; exit $$status
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: netlists unit rtl signoff
