@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 1100 470 0 1 {name=l80 lab=vss}
 T {opens the divider when ibias is off} 1190 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 860 290 0 0 {name=CD model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {filters supply noise above 2 MHz} 875 325 0 0 0.2 0.2 {}
-T {Iref is 5/9 vdd over four copies of the filter resistor and holds Ip R over the resistor corner. Trim 01 (150 uA) serves the high mode and 10 (230 uA) the low mode} 0 760 0 0 0.25 0.25 {}
+T {Iref is 5/9 vdd over four copies of the filter resistor and holds Ip R over the resistor corner. Trim 01 (28 units, 140 uA nominal) serves the high mode and 10 (46 units, 230 uA) the low mode} 0 760 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} -60 -120 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} -60 700 0 0 {name=l82 lab=vss}
 C {devices/lab_wire.sym} 300 260 0 0 {name=l83 lab=vr}
