@@ -50,7 +50,9 @@ def test_changed_size_fails(repo):
 def test_changed_connection_fails(repo):
     sch = repo[0] / "cells" / f"{CELL}.sch"
     text = sch.read_text()
-    edited = text.replace("lab=vss}", "lab=vdd}", 1)
+    label = next(line for line in text.splitlines(keepends=True)
+                 if line.startswith("C {devices/lab_pin.sym}") and "lab=vss}" in line)
+    edited = text.replace(label, label.replace("lab=vss}", "lab=vdd}"), 1)
     assert edited != text
     sch.write_text(edited)
     assert compare(repo).returncode == 1
