@@ -73,7 +73,7 @@ It prints the time from the enable write to lock, the state, the band and the LO
 
 ## Results
 
-Every figure is from the schematics with junction areas and estimated wire loads, from the check run of commit 491f0c2 (`.ci/run` on a clean clone with an empty HOME, 47 minutes 2 seconds on 8 cores, over the 45 minutes that CI should stay under, with nothing else on the machine). The model rows show the worst corner and the range over the three.
+Every figure is from the schematics with junction areas and estimated wire loads, from the check run of commit 8163121 (`.ci/run` on a clean clone with an empty HOME, 42 minutes 32 seconds on 8 cores), which printed the same figures as the check run of commit 491f0c2 and adds int_pump_balance. The model rows show the worst corner and the range over the three.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Every figure is from the schematics with junction areas and estimated wire loads
 | int_pump_balance | -10 to 10 ps | -0.61 | 1.04 | -1.17 | cp_pulse |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0 of 23 failed, 0 unknown | | | logic |
 
-The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) fails int_pump_balance on the cp_pulse bench: cp_int nets 369.4 ps of charge a cycle under equal pulses at tt (a run on a patched copy of commit 96052a2). On the model bench the same fault leaves the loop with no lock point, so the cold starts end in CAL_FAIL and the jitter row reads the free-running oscillator's figure (doc/model.md); the fault check does not rerun that bench.
+The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) fails int_pump_balance on the cp_pulse bench: cp_int nets 369.4, 319.4 and 412.5 ps of charge a cycle under equal pulses at tt, ss and ff (fault runs of the check run of commit 8163121). On the model bench the same fault leaves the loop with no lock point, so the cold starts end in CAL_FAIL and the jitter row reads the free-running oscillator's figure (doc/model.md); the fault check does not rerun that bench.
 
 The settle bench's development runs are in doc/model.md, section "Results". doc/lock_transient.png is the lock bench's tt run in the check run of commit 491f0c2 (scripts/plot_lock.py): the error peaks near 370 ps, enters 100 ps about 0.2 us after CLOSE and ends at 12.5 ps, while vi climbs from 0.716 V towards its lock value. The bench CPU times are in [doc/benches.md](doc/benches.md).
 

@@ -66,6 +66,8 @@ The check run of commit abd983f, the first with the band search and the controll
 
 The check run of commit 491f0c2, with nothing else on the machine, took 47 minutes 2 seconds and 238 CPU-minutes: the rows 1805 s and the three faults 836 s. The lock runs took 21.5 to 22.3 minutes from deck to last output, the cycles runs 14.5 to 15.5, the model bench printed 840, 524 and 561 CPU-s and the settle bench 344, 352 and 336 s. That is over the 45 minutes that CI should stay under. The model fault's rerun at tt_27c_1v80 (about 14 minutes, a third of it the noise budget) runs alone after the rows, so it sets the last quarter of the wall time. The next step aims that fault at a shorter bench or shortens the model bench at tt before anything is added to the rows. Two candidates were tried on a copy of commit 96052a2 with the fault patch applied, at tt_27c_1v80. The pump bench's search then ends 173.5 ps from zero charge and gives no value, which signoff does not count as a catch. The cp_pulse bench prints vi_offset_ps = 369.4 (net cp_int charge per cycle over the nominal Ii, at zero offset) in 2.1 minutes, against -0.61, 1.04 and -1.17 ps at tt, ss and ff on the clean cells (check run of d58437c), so a project row on that figure would catch the fault with a figure of its own.
 
+Commit 8163121 adds that row (int_pump_balance, -10 to 10 ps) and aims the fault at it. Its check run (`.ci/run` on a clean clone, with helpers editing schematics and drawing layouts on the machine at the same time) took 42 minutes 32 seconds and 257 CPU-minutes: the rows 2120 s and the three faults 270 s. The clean cp_pulse runs printed -0.61, 1.04 and -1.17 ps at tt, ss and ff, and the fault runs 369.4, 319.4 and 412.5 ps. Every other figure is the same as in the check run of 491f0c2.
+
 ## Outside signoff/
 
 The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with one to three other simulations on the machine. Its cap of 1 minute is about twice the slowest sample (27.1 s). With it the caps allow at most 49 minutes for the rows and 2 for the faults (ci_budget.py, bound 51 minutes).
