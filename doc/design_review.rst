@@ -141,7 +141,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The model fault would rerun the model bench in two waves, and sixteen oscillator starts cost about 9 CPU-minutes before anything is fitted.
      - major
      - One ramped transient a mode, 6 CPU-minutes at ss and ff and 12 at tt.
-     - model bench in signoff/ (doc/model.md): 10.7 CPU-minutes at tt with the noise budget, 6.2 at ss and 6.8 at ff on a loaded machine, so ss and ff still run over their 6 by up to 0.8 minutes. ci_budget.py bound 96 minutes with the model fault (cp_int_sink_one_unit).
+     - model bench in signoff/ (doc/model.md): 10.7 CPU-minutes at tt with the noise budget, 6.2 at ss and 6.8 at ff on a loaded machine, so ss and ff still run over their 6 by up to 0.8 minutes. ci_budget.py bound 96 minutes while the model fault (cp_int_sink_one_unit) reran this bench; 78 minutes since commit 8163121 aims it at int_pump_balance on the cp_pulse bench.
    * - S2
      - The lock run cannot stay within its budget once it also enables the oscillator from rest.
      - major
