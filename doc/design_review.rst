@@ -115,8 +115,8 @@ The plan was reviewed against the requirements before design work, by working co
    * - F8
      - The leaf schematics hold devices and net labels but no wires.
      - major
-     - Redrawn with the layouts of the divider cells.
-     - not covered yet (pending with the layout work).
+     - All thirteen leaf schematics are drawn as circuit diagrams: signal path left to right, supplies at top and bottom, wires inside each cell, labels for ports, bulk ties and nets that cross a drawing. The two planted faults that edit schematics were remade on the drawings.
+     - scripts/schematic_compare.sh against commit c38faf6 for every cell, run at commit d6921ea: netgen finds the circuits match uniquely with no property error and the same port order (tables in the cell notes); tests/test_schematics_drawn.py holds the drawings to wires.
    * - F9
      - Kvp is about 210 MHz/V against 150 planned, so the bandwidth was 5.3 MHz at tt and over 6 MHz at ss.
      - major

@@ -139,6 +139,17 @@ The two failures seen at ss_125c_1v71 after the secondary was resized were fault
 | div_range, CPU | 185 s | 192 s | 206 s |
 | startup, CPU | 567 s | 533 s | 577 s |
 
+## Schematics
+
+The schematics are drawn as circuit diagrams (review finding F8): signal path left to right, vdd at the top and vss at the bottom, wires inside each cell, and labels only for ports, bulk ties and the few nets that would cross the drawing. Nets that a bench, script or note names keep their names. We compared each redrawn netlist with the one of commit c38faf6, before the redraw, by netgen (`scripts/schematic_compare.sh CELL c38faf6`, run at commit d6921ea): the same devices, sizes, connections and port order.
+
+| Cell | Devices | netgen against c38faf6 |
+|---|---|---|
+| div_buffer | 13 | circuits match uniquely, no property errors |
+| cml_div23 | 61 | circuits match uniquely, no property errors |
+| tspc_div23 | 34 | circuits match uniquely, no property errors |
+| tspc_div2 | 13 | circuits match uniquely, no property errors |
+
 ## Limitations
 
 - The divider has 191 transistors against an aim of 120 for the whole-loop deck. The four TSPC cells hold 136 of them, and each needs its 2/3 logic, an inverse of p and the inverters that make t, out and mod_out.

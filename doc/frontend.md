@@ -151,6 +151,17 @@ We ran both benches once at two crossings that the ranges allow, with `--at temp
 | cml_out swing at 0.85 V input common mode, Vppd | 0.95 | 0.90 |
 | cml_out supply, mA | 3.36 | 3.65 |
 
+## Schematics
+
+The schematics are drawn as circuit diagrams (review finding F8): signal path left to right, vdd at the top and vss at the bottom, wires inside each cell, and labels only for ports, bulk ties and the few nets that would cross the drawing. Nets that a bench, script or note names keep their names. We compared each redrawn netlist with the one of commit c38faf6, before the redraw, by netgen (`scripts/schematic_compare.sh CELL c38faf6`, run at commit d6921ea): the same devices, sizes, connections and port order.
+
+| Cell | Devices | netgen against c38faf6 |
+|---|---|---|
+| ref_buffer | 6 | circuits match uniquely, no property errors |
+| pfd | 42 | circuits match uniquely, no property errors |
+| phase_window | 52 | circuits match uniquely, no property errors |
+| cml_out | 8 | circuits match uniquely, no property errors |
+
 ## Open points
 
 - The slope of UP-DN over the input offset is 1.26 to 1.33 within 40 ps of zero and 1.04 to 1.07 beyond. The response has no dead zone and is monotonic, but it is not one straight line. Two effects add up. The NOR reset trips about 7 ps later when both hold nodes fall together than when one is already low, and the later of two 100 ps pulses loses some width in the output inverters. An earlier sizing with 166 ps of overlap gave 1.18. We kept the 100 ps overlap and left the slope open.

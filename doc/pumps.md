@@ -296,6 +296,17 @@ Kvp is the settled gain of the model bench's vp steps. At 150 MHz the varactor g
 
 The front-end repair planned for step 4a, a reset delay in the PFD, is not in the schematic. It was backed out after three recorded attempts, because the pump mismatch then took the static phase error past 40 ps (failure note "frontend: PFD and pumps deliver three times their current near lock"). The spur is therefore measured on the present front end, and there is no figure for the repaired one. The bench must be rerun when the reset delay goes in, because a longer overlap changes the pulses that both pumps deliver in lock.
 
+## Schematics
+
+The schematics are drawn as circuit diagrams (review finding F8): signal path left to right, vdd at the top and vss at the bottom, wires inside each cell, and labels only for ports, bulk ties and the few nets that would cross the drawing. Nets that a bench, script or note names keep their names. We compared each redrawn netlist with the one of commit c38faf6, before the redraw, by netgen (`scripts/schematic_compare.sh CELL c38faf6`, run at commit d6921ea): the same devices, sizes, connections and port order.
+
+| Cell | Devices | netgen against c38faf6 |
+|---|---|---|
+| cp_int | 29 | circuits match uniquely, no property errors |
+| cp_prop | 56 | circuits match uniquely, no property errors |
+| loop_filter | 7 | circuits match uniquely, no property errors |
+| bias | 23 | circuits match uniquely, no property errors |
+
 ## Open points
 
 - The tspc_div2 that makes clk_ctl toggles on every other REF edge, so alternate reference cycles differ by about 1.7 fC of cp_int charge in lock (+0.84 and -0.82 fC, spur bench, ss_125c_1v71, high mode). That puts 0.64 mV (high) and 0.97 mV (low) of 75 MHz ripple on vp, more than Vp1, and sidebands 75 MHz from the carrier at -60.3 and -66.4 dBc. They stand above the reference spur, but no row covers them.

@@ -168,3 +168,13 @@ The controller enables the core in START with the bias already on, vi and vp hel
 | CPU | | 4.7 min | 4.5 min | 4.9 min | 4.4 min |
 
 Runs: `signoff sim signoff/spectrumpair.toml enable --corner CORNER` and `signoff sim benches/crossings.toml enable --corner ss_m40c_1v71`, schematic, benches of commit 581a76a (at ss_125c_1v71 and ff_m40c_1v89 with the post script of commit 1554bda, which prints the same figures). The CPU is as for the start-up bench. The drift between the halves of the last 50 ns is at most 0.003% at the signoff corners and 0.024% at the crossing. Once the tank swings, the carrier lies 4 to 6% above its final frequency and falls with a time constant of 25 to 30 ns. We take that for the recovery of the varactor references (note "vco_core: enable from rest drags the varactor references down"), which these runs do not record. At the crossing the tank reaches a tenth of its swing only 42 to 52 ns after en_vco, and the low mode settles last, 72 ns inside the limit. The settled frequencies are at vi = vcm.
+
+## Schematics
+
+The schematic is drawn as a circuit diagram (review finding F8): signal path left to right, vdd at the top and vss at the bottom, wires inside the cell, and labels only for ports, bulk ties and the few nets that would cross the drawing. Nets that a bench, script or note names keep their names. We compared the redrawn netlist with the one of commit c38faf6, before the redraw, by netgen (`scripts/schematic_compare.sh CELL c38faf6`, run at commit d6921ea): the same devices, sizes, connections and port order.
+
+The varactor gates, the bank nodes and the start-up tail nodes are now unnamed wires (netN in the netlist), because nothing probes them by name. The noise budget finds the varactor gates by their connections.
+
+| Cell | Devices | netgen against c38faf6 |
+|---|---|---|
+| vco_core | 172 | circuits match uniquely, no property errors |
