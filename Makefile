@@ -28,6 +28,7 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
