@@ -115,8 +115,8 @@ The plan was reviewed against the requirements before design work, by working co
    * - F8
      - The leaf schematics hold devices and net labels but no wires.
      - major
-     - Redrawn with the layouts of the divider cells.
-     - not covered yet (pending with the layout work).
+     - All thirteen leaf schematics are drawn as circuit diagrams: signal path left to right, supplies at top and bottom, wires inside each cell, labels for ports, bulk ties and nets that cross a drawing. The two planted faults that edit schematics were remade on the drawings.
+     - scripts/schematic_compare.sh against commit c38faf6 for every cell, run at commit d6921ea: netgen finds the circuits match uniquely with no property error and the same port order (tables in the cell notes); tests/test_schematics_drawn.py holds the drawings to wires.
    * - F9
      - Kvp is about 210 MHz/V against 150 planned, so the bandwidth was 5.3 MHz at tt and over 6 MHz at ss.
      - major
@@ -141,7 +141,7 @@ The plan was reviewed against the requirements before design work, by working co
      - The model fault would rerun the model bench in two waves, and sixteen oscillator starts cost about 9 CPU-minutes before anything is fitted.
      - major
      - One ramped transient a mode, 6 CPU-minutes at ss and ff and 12 at tt.
-     - model bench in signoff/ (doc/model.md): 10.7 CPU-minutes at tt with the noise budget, 6.2 at ss and 6.8 at ff on a loaded machine, so ss and ff still run over their 6 by up to 0.8 minutes. ci_budget.py bound 96 minutes with the model fault (cp_int_sink_one_unit).
+     - model bench in signoff/ (doc/model.md): 10.7 CPU-minutes at tt with the noise budget, 6.2 at ss and 6.8 at ff on a loaded machine, so ss and ff still run over their 6 by up to 0.8 minutes. ci_budget.py bound 96 minutes while the model fault (cp_int_sink_one_unit) reran this bench; 78 minutes since commit 8163121 aims it at int_pump_balance on the cp_pulse bench.
    * - S2
      - The lock run cannot stay within its budget once it also enables the oscillator from rest.
      - major
