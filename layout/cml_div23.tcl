@@ -119,14 +119,15 @@ set load_y 29.2
 set vdd_y 31.0
 set tap_y -0.8
 
-# net -> list of {x track}
+# terminals of each net: x and either pass or {y low|high}
 array set taps {}
 proc tie {net x where} {
     global taps
     lappend taps($net) [list $x $where]
 }
 
-# one device: cell, centre x, gate via height, nets on the left and right stripe and the gate
+# one transistor: its cell, centre x, width, kind and the nets of the left and
+# right stripes and of the gate
 proc fet {cell x w kind left right gate {fingers 1}} {
     global tap_y
     set offset [expr {$fingers == 2 ? 0.0 : $kind eq "p" ? 0.18 : 0.155}]
@@ -264,13 +265,14 @@ foreach {cell kind left right gate} $cmos {
     set x [expr {$x + 2.4}]
 }
 
-tie vdd 105.0 [list $vdd_y low]
-
 # the flop's clocked pfet shares the n-well of the pfet beside it
 rect nwell 78.6 -0.25 81.0 2.0
 foreach net {ka kb out qx qy qb mod_inb} x {58.8 63.6 68.4 85.2 87.6 92.4 99.6} {
     tie $net $x pass
 }
+
+# routed vdd of the n-wells, up to the rail at the right edge
+tie vdd 105.0 [list $vdd_y low]
 
 # LOADS, BIAS RESISTOR, COUPLING CAPACITOR
 foreach latch {D C A B} outputs {{mn mp} {yn yp} {xn xp} {tn tp}} {
@@ -306,8 +308,10 @@ set tp_y [dict get $upper t0]
 rect m3 [expr {$start(B) + 5.6}] [expr {$tp_y - 0.165}] [expr {$cap_x - 3.6}] [expr {$tp_y + 0.165}]
 
 # TRACKS
-# net, lower and upper track; nets whose spans do not meet share a track, and
-# in the flop a free track separates the input and output of every stage
+# net, lower and upper track; nets whose spans do not meet share a track.
+# Every clock and latch output track over the latches has a free track on
+# each side. At the 0.47 um gap the T master and T slave outputs coupled
+# through about 2 fF each, and the extracted cell lost the divide-by-3 cycle.
 set routes {
     xn b0 t6  xp b1 t4  sB b2 -  hB b3 -  tB b5 -
     tn b0 t2  tp b1 t0  sA b2 -  hA b3 -  fa b4 -  tA b5 -
@@ -318,10 +322,6 @@ set routes {
     qu b0 -  mod_out b0 -  mod_inb b1 t15  qx b2 c2  qz b3 -  qy b4 c4  qw b5 -
     qb b7 c6  mod_in - c0
 }
-
-# Every clock and latch output track over the latches has a free track on
-# each side. At the 0.47 um gap the T master and T slave outputs coupled
-# through about 2 fF each, and the extracted cell lost the divide-by-3 cycle.
 
 foreach {net low high} $routes {
     set low_y [expr {$low eq "-" ? "" : $low eq "link" ? 0.18 : [dict get $lower $low]}]
