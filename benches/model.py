@@ -81,16 +81,12 @@ DIVIDER_PERIODS = 13
 DIVIDER_SHARE = 0.9             # the converter takes 158 ps against 196 ps between latch edges at ss_125c_1v71
 
 REDUCED_DIVIDER = """\
-* div_buffer with its own next stage, the CML cell, and that cell's load: the
-* first TSPC cell's clock gates (12 um at L = 0.15) and wires. The TSPC chain
-* sits behind the CMOS converter and does not load the tank.
+* div_buffer with its own next stage, the drawn CML cell, and that cell's load:
+* the first TSPC cell's clock gates (12 um at L = 0.15). The TSPC chain sits
+* behind the CMOS converter and does not load the tank.
 xbuf a_p a_n ck_p ck_n ib_divbuf vdd 0 div_buffer
 xcell0 ck_p ck_n 0 mod_out prog clk1 ib_cmldiv vdd 0 cml_div23
-cwck_p ck_p 0 5f
-cwck_n ck_n 0 5f
-cwclk1 clk1 0 4f
 ctspc_clk clk1 0 20f
-cwmod mod_out 0 4f
 .save v(a_p) v(a_n) v(vcm) v(vi)"""
 
 RAMP_COLUMNS = "v(a_p)-v(a_n) v(vcm) v(vi) v(a_p)"
