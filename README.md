@@ -19,8 +19,8 @@ clk_ctl, clk_cnt, out_of_window -> spectrumpair_ctrl (rtl/) -> band, mode, p, ex
 |---|---|---|
 | vco_core | a_p a_n b_p b_n sec_p sec_n vp vi band0 band1 band2 mode en ibias vdd vss | dual-resonant core, mode-steered coupling pair, 3-bit bank, split varactors, RC-filtered tail and reference bias ([doc/vco.md](doc/vco.md), [doc/noise.md](doc/noise.md)) |
 | div_buffer | in_p in_n out_p out_n ibias vdd vss | CML buffer with built-in input offset |
-| cml_div23 | in_p in_n mod_in mod_out p out ibias vdd vss | first 2/3 cell, CML |
-| tspc_div23 | clk mod_in mod_out p out ext vdd vss | 2/3 cell with range extension, four in the chain |
+| cml_div23 | in_p in_n mod_in mod_out p out ibias vdd vss | first 2/3 cell, CML; drawn, 112.15 x 41.94 um ([doc/layout.md](doc/layout.md)) |
+| tspc_div23 | clk mod_in mod_out p out ext vdd vss | 2/3 cell with range extension, four in the chain; drawn, 14.20 x 9.36 um ([doc/layout.md](doc/layout.md)) |
 | tspc_div2 | clk out rst_n vdd vss | clk_ctl and clk_cnt |
 | cml_out | in_p in_n lo_p lo_n ibias vdd vss | output buffer into 150 fF per side |
 | ref_buffer | in out vdd vss | self-biased receiver |
@@ -31,7 +31,7 @@ clk_ctl, clk_cnt, out_of_window -> spectrumpair_ctrl (rtl/) -> band, mode, p, ex
 | loop_filter | vp vi vcm preset vdd vss | 10 kohm and 1.1 pF on vp, 20 pF on vi, preset switch |
 | bias | en ib_vco ib_divbuf ib_cmldiv ib_out ib_cpp ib_cpi vcm vdd vss | beta multiplier, 25 uA outputs, vcm 0.9 V |
 
-Leaf cells are xschem schematics in `cells/`. `spice/vco.spice`, `spice/divider.spice` and `spice/synth.spice` are the hand-written levels above them, with the coil models of `spice/coils.spice` and estimated wire loads. Block notes: [doc/vco.md](doc/vco.md), [doc/divider.md](doc/divider.md), [doc/frontend.md](doc/frontend.md), [doc/pumps.md](doc/pumps.md), [doc/loop.md](doc/loop.md), [doc/lock.md](doc/lock.md), [doc/noise.md](doc/noise.md), [doc/controller.md](doc/controller.md), [doc/model.md](doc/model.md) with the fitted parameters in [doc/model_fit.md](doc/model_fit.md), and [doc/crossings.md](doc/crossings.md). The design review table is [doc/design_review.rst](doc/design_review.rst), and design failures are kept in `doc/failures/`.
+Leaf cells are xschem schematics in `cells/`, drawn as circuit diagrams. cml_div23 and tspc_div23 are also drawn in Magic (layout/, `make layout`) and signed off on their own by signoff/cml_div23.toml and signoff/tspc_div23.toml (DRC, LVS, capacitance extraction and a count bench on the extracted cell at the three corners). Every loop bench simulates those two cells extracted, and the other cells from their schematics. `spice/vco.spice`, `spice/divider.spice` and `spice/synth.spice` are the hand-written levels above them, with the coil models of `spice/coils.spice` and estimated wire loads. Block notes: [doc/vco.md](doc/vco.md), [doc/divider.md](doc/divider.md), [doc/frontend.md](doc/frontend.md), [doc/pumps.md](doc/pumps.md), [doc/loop.md](doc/loop.md), [doc/lock.md](doc/lock.md), [doc/noise.md](doc/noise.md), [doc/controller.md](doc/controller.md), [doc/model.md](doc/model.md) with the fitted parameters in [doc/model_fit.md](doc/model_fit.md), and [doc/crossings.md](doc/crossings.md). The design review table is [doc/design_review.rst](doc/design_review.rst), and design failures are kept in `doc/failures/`.
 
 ## Controller
 
