@@ -83,7 +83,7 @@ proc place {cell x y {orient 0}} {
 }
 
 set mos {nf 1 guard 0 topc 1 botc 0 full_metal 1}
-foreach w {4 6 8 12} {
+foreach w {2 3 8 12} {
     device nlvt_$w sky130_fd_pr__nfet_01v8_lvt w $w l 0.15 {*}$mos
 }
 device nlvt_10x2 sky130_fd_pr__nfet_01v8_lvt w 10 l 0.15 nf 2 guard 0 topc 1 botc 1 full_metal 1
@@ -160,24 +160,34 @@ proc fet {cell x w kind left right gate {fingers 1}} {
 }
 
 # CML LATCHES
-# Mirrored about the latch centre: clock pair outside, data pair, regeneration
-# pair in the middle. The loads sit over the gaps where the outputs cross.
+# Clock pair outside. The data and regeneration devices are each split into
+# two half-width fingers placed in mirror order (D1 R2 R1 D2 D2 R1 R2 D1), so
+# every pair is common-centroid about the latch centre and each device has one
+# finger of either orientation. The outputs cross, and the loads sit, in the
+# two wider gaps. The latch is 10.1 um wide so that the tail stripe of the
+# second clock device lands on a tail tap, whose via2 would otherwise sit too
+# close to it.
+set latch_width 10.1
+set crossings {1.775 8.325}
 proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
-    global pitch
+    global crossings
     set devices [list \
-        0 nlvt_8 $tail $source $clk1 \
-        1 nlvt_6 $source $out1 $in1 \
-        2 nlvt_4 $out1 $hold $out2 \
-        3 nlvt_4 $hold $out2 $out1 \
-        4 nlvt_6 $out2 $source $in2 \
-        5 nlvt_8 $hold $tail $clk2]
-    foreach {index cell left right gate} $devices {
+        0.0 nlvt_8 $tail $source $clk1 \
+        1.0 nlvt_3 $source $out1 $in1 \
+        2.55 nlvt_2 $out2 $hold $out1 \
+        3.55 nlvt_2 $hold $out1 $out2 \
+        4.55 nlvt_3 $out2 $source $in2 \
+        5.55 nlvt_3 $source $out2 $in2 \
+        6.55 nlvt_2 $out1 $hold $out2 \
+        7.55 nlvt_2 $hold $out2 $out1 \
+        9.1 nlvt_3 $out1 $source $in1 \
+        10.1 nlvt_8 $hold $tail $clk2]
+    foreach {offset cell left right gate} $devices {
         set w [string range $cell 5 end]
-        fet cml_div23_$cell [expr {$start + $index * $pitch}] $w n $left $right $gate
+        fet cml_div23_$cell [expr {$start + $offset}] $w n $left $right $gate
     }
-    foreach net [list $out1 $out2] gap {1.5 3.5} {
-        set x [expr {$start + $gap * $pitch}]
-        tie $net $x pass
+    foreach net [list $out1 $out2] offset $crossings {
+        tie $net [expr {$start + $offset}] pass
     }
 }
 
@@ -192,9 +202,10 @@ latch $start(D) in_p in_n yp yn mn mp sD hD tD
 latch $start(C) in_n in_p tp tn yn yp sC hC tC
 
 # swallow path of the T master and mod_in path of the M master
-fet cml_div23_nlvt_10x2 [expr {$start(A) + 6 * $pitch}] 10 n fa xp mp 2
-fet cml_div23_nlvt_10x2 [expr {$start(A) + 7 * $pitch}] 10 n sA fa p 2
-fet cml_div23_nlvt_12 [expr {$start(C) + 6 * $pitch}] 12 n yp sC mod_inb
+set swallow [expr {$latch_width + $pitch}]
+fet cml_div23_nlvt_10x2 [expr {$start(A) + $swallow}] 10 n fa xp mp 2
+fet cml_div23_nlvt_10x2 [expr {$start(A) + $swallow + $pitch}] 10 n sA fa p 2
+fet cml_div23_nlvt_12 [expr {$start(C) + $swallow}] 12 n yp sC mod_inb
 
 # TAILS AND MIRROR
 set tail_y -7.555
@@ -276,8 +287,8 @@ tie vdd 105.0 [list $vdd_y low]
 
 # LOADS, BIAS RESISTOR, COUPLING CAPACITOR
 foreach latch {D C A B} outputs {{mn mp} {yn yp} {xn xp} {tn tp}} {
-    foreach gap {1.5 3.5} net $outputs {
-        set x [expr {$start($latch) + $gap * $pitch}]
+    foreach offset $crossings net $outputs {
+        set x [expr {$start($latch) + $offset}]
         place cml_div23_load $x $load_y
         via1 $x 26.9
         tie $net $x {26.9 high}
@@ -305,7 +316,7 @@ sky130::via3_draw
 via2 [expr {$cap_x + 6.2}] $cap_y
 tie ki [expr {$cap_x + 6.2}] [list $cap_y high]
 set tp_y [dict get $upper t0]
-rect m3 [expr {$start(B) + 5.6}] [expr {$tp_y - 0.165}] [expr {$cap_x - 3.6}] [expr {$tp_y + 0.165}]
+rect m3 [expr {$start(B) + [lindex $crossings 1]}] [expr {$tp_y - 0.165}] [expr {$cap_x - 3.6}] [expr {$tp_y + 0.165}]
 
 # TRACKS
 # net, lower and upper track; nets whose spans do not meet share a track.
@@ -313,10 +324,10 @@ rect m3 [expr {$start(B) + 5.6}] [expr {$tp_y - 0.165}] [expr {$cap_x - 3.6}] [e
 # each side. At the 0.47 um gap the T master and T slave outputs coupled
 # through about 2 fF each, and the extracted cell lost the divide-by-3 cycle.
 set routes {
-    xn b0 t6  xp b1 t4  sB b2 -  hB b3 -  tB b5 -
-    tn b0 t2  tp b1 t0  sA b2 -  hA b3 -  fa b4 -  tA b5 -
-    mn b0 t14  mp b1 t12  sD b2 -  hD b3 -  tD b5 -
-    yn b0 t6  yp b1 t4  sC b2 -  hC b3 -  tC b5 -
+    xn b0 t6  xp b2 t4  sB b3 -  hB b1 -  tB b5 -
+    tn b0 t2  tp b2 t0  sA b3 -  hA b1 -  fa b4 -  tA b5 -
+    mn b0 t14  mp b2 t12  sD b3 -  hD b1 -  tD b5 -
+    yn b0 t6  yp b2 t4  sC b3 -  hC b1 -  tC b5 -
     in_p - t8  in_n - t10  p - t14
     ka link k1  kb link k0  out link k3  vdd b6 -  ki - k2
     qu b0 -  mod_out b0 -  mod_inb b1 t15  qx b2 c2  qz b3 -  qy b4 c4  qw b5 -
