@@ -128,7 +128,7 @@ proc tie {net x where} {
 
 # one transistor: its cell, centre x, width, kind and the nets of the left and
 # right stripes and of the gate
-proc fet {cell x w kind left right gate {fingers 1}} {
+proc fet {cell x w kind left right gate {fingers 1} {tied 1}} {
     global tap_y
     set offset [expr {$fingers == 2 ? 0.0 : $kind eq "p" ? 0.18 : 0.155}]
     place $cell $x [expr {$w / 2.0 + $offset}]
@@ -142,7 +142,7 @@ proc fet {cell x w kind left right gate {fingers 1}} {
     }
     rect m1 [expr {$x - 0.145}] [expr {$w + 0.3}] [expr {$x + 0.145}] [expr {$gate_y}]
     via1_flat $x $gate_y
-    tie $gate $x [list $gate_y high]
+    if {$tied} { tie $gate $x [list $gate_y high] }
     set spacing [expr {$fingers == 2 ? 0.48 : 0.44}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set sx [expr {$x + ($k - $fingers / 2.0) * $spacing}]
@@ -160,35 +160,60 @@ proc fet {cell x w kind left right gate {fingers 1}} {
 }
 
 # CML LATCHES
-# Clock pair outside. The data and regeneration devices are each split into
-# two half-width fingers placed in mirror order (D1 R2 R1 D2 D2 R1 R2 D1), so
-# every pair is common-centroid about the latch centre and each device has one
-# finger of either orientation. The outputs cross, and the loads sit, in the
-# two wider gaps. The latch is 10.1 um wide so that the tail stripe of the
-# second clock device lands on a tail tap, whose via2 would otherwise sit too
-# close to it.
+# Clock pairs outside, data quad (D2 D1 D1 D2) beside the first clock device
+# and regeneration quad (R1 R2 R2 R1) beside the second. Each data and
+# regeneration device is two half-width fingers, so both devices of a pair
+# share a centroid. Out1 crosses to its upper track, and its load sits, in the
+# wide gap between the quads, out2 in the wide gap inside the regeneration quad.
+# The latch is 10.1 um wide so that the tail stripe of the second clock device
+# lands on a tail tap, whose via2 would otherwise sit too close to it.
 set latch_width 10.1
-set crossings {1.775 8.325}
+set crossings {4.775 7.325}
+
+# m1 bar at y joining the gate straps of fingers that end at gate_y
+proc gate_bar {y gate_y args} {
+    foreach x $args {
+        rect m1 [expr {$x - 0.145}] $gate_y [expr {$x + 0.145}] [expr {$y + 0.13}]
+    }
+    rect m1 [expr {[tcl::mathfunc::min {*}$args] - 0.145}] [expr {$y - 0.13}] \
+        [expr {[tcl::mathfunc::max {*}$args] + 0.145}] [expr {$y + 0.13}]
+}
+
 proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
     global crossings
     set devices [list \
-        0.0 nlvt_8 $tail $source $clk1 \
-        1.0 nlvt_3 $source $out1 $in1 \
-        2.55 nlvt_2 $out2 $hold $out1 \
-        3.55 nlvt_2 $hold $out1 $out2 \
-        4.55 nlvt_3 $out2 $source $in2 \
-        5.55 nlvt_3 $source $out2 $in2 \
-        6.55 nlvt_2 $out1 $hold $out2 \
-        7.55 nlvt_2 $hold $out2 $out1 \
-        9.1 nlvt_3 $out1 $source $in1 \
-        10.1 nlvt_8 $hold $tail $clk2]
-    foreach {offset cell left right gate} $devices {
+        0.0 nlvt_8 $tail $source $clk1 1 \
+        1.0 nlvt_3 $out2 $source $in2 1 \
+        2.0 nlvt_3 $source $out1 $in1 1 \
+        3.0 nlvt_3 $out1 $source $in1 0 \
+        4.0 nlvt_3 $source $out2 $in2 0 \
+        5.55 nlvt_2 $out1 $hold $out2 0 \
+        6.55 nlvt_2 $hold $out2 $out1 0 \
+        8.1 nlvt_2 $out2 $hold $out1 0 \
+        9.1 nlvt_2 $hold $out1 $out2 0 \
+        10.1 nlvt_8 $hold $tail $clk2 1]
+    foreach {offset cell left right gate tied} $devices {
         set w [string range $cell 5 end]
-        fet cml_div23_$cell [expr {$start + $offset}] $w n $left $right $gate
+        fet cml_div23_$cell [expr {$start + $offset}] $w n $left $right $gate 1 $tied
     }
+    lassign $crossings pass1 pass2
     foreach net [list $out1 $out2] offset $crossings {
         tie $net [expr {$start + $offset}] pass
     }
+
+    # finger gates
+    # Fingers are joined just above the row and only one column per device
+    # rises to the upper channel. A column from every finger added up to 8 fF
+    # to the latch outputs and stopped the count at ss_125c_1v71 and 5.5 GHz.
+    gate_bar 3.75 3.75 [expr {$start + 2.0}] [expr {$start + 3.0}]
+    gate_bar 4.4 3.75 [expr {$start + 1.0}] [expr {$start + 4.0}]
+    gate_bar 3.6 2.75 [expr {$start + 5.55}] [expr {$start + 9.1}]
+    via1_flat [expr {$start + $pass2}] 3.6
+    gate_bar 2.75 2.75 [expr {$start + 6.55}] [expr {$start + 8.1}]
+    column [expr {$start + 6.55}] 2.75 4.6
+    via2 [expr {$start + 6.55}] 4.6
+    via2 [expr {$start + $pass1}] 4.6
+    track 4.6 [expr {$start + $pass1}] [expr {$start + 6.55}]
 }
 
 # T master, T slave, M master, M slave
