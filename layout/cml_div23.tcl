@@ -147,7 +147,9 @@ proc fet {cell x w kind left right gate {fingers 1} {tied 1}} {
     for {set k 0} {$k <= $fingers} {incr k} {
         set sx [expr {$x + ($k - $fingers / 2.0) * $spacing}]
         set net [expr {$k % 2 ? $right : $left}]
-        if {$net in {vss vdd}} {
+        if {$net eq "-"} {
+            continue
+        } elseif {$net in {vss vdd}} {
             rect m1 [expr {$sx - 0.115}] $tap_y [expr {$sx + 0.115}] 0.2
         } elseif {$net eq "vdd_routed"} {
             via1 $sx 0.18
@@ -192,9 +194,30 @@ proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
         8.1 nlvt_2 $out2 $hold $out1 0 \
         9.1 nlvt_2 $hold $out1 $out2 0 \
         10.1 nlvt_8 $hold $tail $clk2 1]
+
+    # Facing stripes of one net share a single via and column in the gap
+    # between them. Their fet calls get "-" for that side.
+    set shared [list 1.5 $source 2.5 $out1 3.5 $source 6.05 $hold 7.325 $out2 8.6 $hold]
+    array set stripes {}
     foreach {offset cell left right gate tied} $devices {
+        foreach side {left right} sign {-1 1} {
+            set stripe [expr {$offset + $sign * 0.22}]
+            foreach {centre net} $shared {
+                if {abs($stripe - $centre) < 0.6} {
+                    set $side -
+                    lappend stripes($centre) $stripe
+                }
+            }
+        }
         set w [string range $cell 5 end]
         fet cml_div23_$cell [expr {$start + $offset}] $w n $left $right $gate 1 $tied
+    }
+    foreach {centre net} $shared {
+        set x1 [expr {$start + [tcl::mathfunc::min {*}$stripes($centre)] - 0.13}]
+        set x2 [expr {$start + [tcl::mathfunc::max {*}$stripes($centre)] + 0.13}]
+        rect m1 $x1 0.0 $x2 0.36
+        via1 [expr {$start + $centre}] 0.18
+        tie $net [expr {$start + $centre}] {0.18 low}
     }
     lassign $crossings pass1 pass2
     foreach net [list $out1 $out2] offset $crossings {
