@@ -186,7 +186,7 @@ proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
     set devices [list \
         0.0 nlvt_8 $tail $source $clk1 1 \
         1.0 nlvt_3 $out2 $source $in2 1 \
-        2.0 nlvt_3 $source $out1 $in1 1 \
+        2.0 nlvt_3 $source $out1 $in1 0 \
         3.0 nlvt_3 $out1 $source $in1 0 \
         4.0 nlvt_3 $source $out2 $in2 0 \
         5.55 nlvt_2 $out1 $hold $out2 0 \
@@ -229,6 +229,8 @@ proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
     # rises to the upper channel. A column from every finger added up to 8 fF
     # to the latch outputs and stopped the count at ss_125c_1v71 and 5.5 GHz.
     gate_bar 3.75 3.75 [expr {$start + 2.0}] [expr {$start + 3.0}]
+    via1_flat [expr {$start + 2.5}] 3.75
+    tie $in1 [expr {$start + 2.5}] {3.75 high}
     gate_bar 4.4 3.75 [expr {$start + 1.0}] [expr {$start + 4.0}]
     gate_bar 3.6 2.75 [expr {$start + 5.55}] [expr {$start + 9.1}]
     via1_flat [expr {$start + $pass2}] 3.6
