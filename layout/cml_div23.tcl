@@ -127,7 +127,8 @@ proc tie {net x where} {
 }
 
 # one transistor: its cell, centre x, width, kind and the nets of the left and
-# right stripes and of the gate
+# right stripes and of the gate. A stripe named "-" gets no via, and an untied
+# gate gets its via but no route.
 proc fet {cell x w kind left right gate {fingers 1} {tied 1}} {
     global tap_y
     set offset [expr {$fingers == 2 ? 0.0 : $kind eq "p" ? 0.18 : 0.155}]
@@ -162,11 +163,11 @@ proc fet {cell x w kind left right gate {fingers 1} {tied 1}} {
 }
 
 # CML LATCHES
-# Clock pairs outside, data quad (D2 D1 D1 D2) beside the first clock device
-# and regeneration quad (R1 R2 R2 R1) beside the second. Each data and
+# Clock devices outside, the data pair beside the first as MD2 MD1 MD1 MD2 and
+# the regeneration pair beside the second as MR2 MR1 MR1 MR2. Every data and
 # regeneration device is two half-width fingers, so both devices of a pair
 # share a centroid. Out1 crosses to its upper track, and its load sits, in the
-# wide gap between the quads, out2 in the wide gap inside the regeneration quad.
+# wide gap between the two quads, out2 in the wide gap inside the second.
 # The latch is 10.1 um wide so that the tail stripe of the second clock device
 # lands on a tail tap, whose via2 would otherwise sit too close to it.
 set latch_width 10.1
@@ -195,8 +196,8 @@ proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
         9.1 nlvt_2 $hold $out1 $out2 0 \
         10.1 nlvt_8 $hold $tail $clk2 1]
 
-    # Facing stripes of one net share a single via and column in the gap
-    # between them. Their fet calls get "-" for that side.
+    # Facing stripes of one net share one via and column in the gap between
+    # them, and their fet calls get "-" for that side.
     set shared [list 1.5 $source 2.5 $out1 3.5 $source 6.05 $hold 7.325 $out2 8.6 $hold]
     array set stripes {}
     foreach {offset cell left right gate tied} $devices {
@@ -224,14 +225,18 @@ proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
         tie $net [expr {$start + $offset}] pass
     }
 
-    # finger gates
-    # Fingers are joined just above the row and only one column per device
-    # rises to the upper channel. A column from every finger added up to 8 fF
-    # to the latch outputs and stopped the count at ss_125c_1v71 and 5.5 GHz.
+    # The two fingers of a device are joined just above the row, so that one
+    # column per device rises to the upper channel. With a column from every
+    # finger the outputs carried 5 to 10 fF more and the cell stopped counting
+    # at ss_125c_1v71 and 5.5 GHz.
+
+    # data pair
     gate_bar 3.75 3.75 [expr {$start + 2.0}] [expr {$start + 3.0}]
     via1_flat [expr {$start + 2.5}] 3.75
     tie $in1 [expr {$start + 2.5}] {3.75 high}
     gate_bar 4.4 3.75 [expr {$start + 1.0}] [expr {$start + 4.0}]
+
+    # regeneration pair, MR2 to the out2 crossing, MR1 to the out1 crossing
     gate_bar 3.6 2.75 [expr {$start + 5.55}] [expr {$start + 9.1}]
     via1_flat [expr {$start + $pass2}] 3.6
     gate_bar 2.75 2.75 [expr {$start + 6.55}] [expr {$start + 8.1}]
@@ -374,9 +379,9 @@ rect m3 [expr {$start(B) + [lindex $crossings 1]}] [expr {$tp_y - 0.165}] [expr 
 # each side. At the 0.47 um gap the T master and T slave outputs coupled
 # through about 2 fF each, and the extracted cell lost the divide-by-3 cycle.
 set routes {
-    xn b0 t6  xp b2 t4  sB b3 -  hB b1 -  tB b5 -
+    xn b0 t6  xp b2 t4  sB b1 -  hB b1 -  tB b5 -
     tn b0 t2  tp b2 t0  sA b3 -  hA b1 -  fa b4 -  tA b5 -
-    mn b0 t14  mp b2 t12  sD b3 -  hD b1 -  tD b5 -
+    mn b0 t14  mp b2 t12  sD b1 -  hD b1 -  tD b5 -
     yn b0 t6  yp b2 t4  sC b3 -  hC b1 -  tC b5 -
     in_p - t8  in_n - t10  p - t14
     ka link k1  kb link k0  out link k3  vdd b6 -  ki - k2
