@@ -197,7 +197,7 @@ proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
         10.1 nlvt_8 $hold $tail $clk2 1]
 
     # Facing stripes of one net share one via and column in the gap between
-    # them, and their fet calls get "-" for that side.
+    # them. A stripe within 0.6 um of such a gap centre gets "-" in its fet call.
     set shared [list 1.5 $source 2.5 $out1 3.5 $source 6.05 $hold 7.325 $out2 8.6 $hold]
     array set stripes {}
     foreach {offset cell left right gate tied} $devices {
