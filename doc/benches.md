@@ -18,7 +18,18 @@ signoff gives every bench run one core and starts the runs in the order of the r
 | logic | the controller RTL in the real-number model on model/params_tt.txt, 23 cases, and the Icarus reset test (doc/model.md) | logic_bench, logic_cases, logic_reset | one, no corners |
 | model | every leaf cell: a tuning ramp a mode, Kvp, start-up, divider, pumps at each controller trim, filter, PFD and a charge transfer run a trim; the fitted file, the loop at every serving code, cold starts in Icarus and at tt the noise budget (doc/model.md) | band, overlap, bandwidth, margin, cold start and jitter rows, divider_range, high31_cold_start, charge_slope_ratio | 3 |
 
-The swapped-varactor fault reruns the tank bench, the shortest one that shows it, the watchdog fault of the controller reruns the logic bench, and the cp_int sink fault reruns the model bench at tt_27c_1v80 only, because it names high_jitter (a loop whose integral pump never balances has no lock point, and the noise budget then gives the free-running oscillator's jitter). It named high_cold_start before, which reran the model bench at the three corners in two waves on two cores.
+The swapped-varactor fault reruns the tank bench, the shortest one that shows it, the watchdog fault of the controller reruns the logic bench, and the cp_int sink fault reruns cp_pulse at the three corners, because it names int_pump_balance. It named high_jitter before, which reran the model bench at tt_27c_1v80 alone after the rows (about 14 minutes).
+
+## Drawn cells
+
+cml_div23 and tspc_div23 have their own configurations, run by `make signoff` after the models configuration. Each has one bench, `count`, on the extracted cell at the three corners, and tspc_div23 has the layout fault tb_pullup_open, which reruns its lvs check.
+
+| Configuration | Bench | What it runs | Rows | Cap, min |
+|---|---|---|---|---|
+| signoff/cml_div23.toml | count | div_buffer from a tank stand-in at 2.3 and 5.5 GHz into the extracted cell, a tspc_div23 as load, both ratios (doc/layout.md) | cml_div23_count | 1.0 |
+| signoff/tspc_div23.toml | count | two kit inverters from a pulse at 0.7 and 2.75 GHz into the extracted cell, the next tspc_div23 as load, both ratios (doc/layout.md) | tspc_div23_count | 0.6 |
+
+A run of each took 23 to 25 CPU-seconds a corner for cml_div23 and 11 to 14 for tspc_div23, and the whole `signoff run` of each 27 and 22 s of wall time on 8 cores (commit 1513816).
 
 ## CPU table
 
