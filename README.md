@@ -2,7 +2,7 @@
 
 spectrumpair is a dual-band LO synthesizer IP for SKY130 at 1.8 V. One integer-N charge-pump PLL with a proportional and an integral path locks a single LC oscillator whose tank has two resonant modes. From a 150 MHz reference it makes 2.40 GHz (N = 16) in the low mode and 4.65 or 4.80 GHz (N = 31, 32) in the high mode, as a differential CML clock into the mixer load.
 
-Status: the whole loop is built on transistors and locks at every corner. The lock and cycles benches choose the band code by the controller's own search on their readings and run cp_prop at the controller's trim of each mode, then start the loop with a phase error and a vi offset. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. Three attempts to bring that mismatch down are recorded in the failure note; most of it comes from cp_int's sources, sinks and switches. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench runs in signoff/ at ss_125c_1v71 on the fitted model of that corner (model/params_ss.txt). A mode write with the core running leaves the new mode weak at tt and ss and does not start it at ff (doc/vco.md), so the controller keeps the core off across every mode write. The loop rows on the slopes, charge_slope_ratio, the small-step agreement rows, the divider and lock window at the crossings, the band code's reach over temperature and supply (make drift), the flow, the layouts and the datasheet stand in `signoff/pending` with their reasons.
+Status: the whole loop is built on transistors and locks at every corner. Every leaf schematic is drawn as a circuit diagram, and the two fastest divider cells (cml_div23, tspc_div23) are drawn in Magic, pass DRC and LVS on their own, and run extracted in every loop bench. The lock and cycles benches choose the band code by the controller's own search on their readings and run cp_prop at the controller's trim of each mode, then start the loop with a phase error and a vi offset. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. Three attempts to bring that mismatch down are recorded in the failure note; most of it comes from cp_int's sources, sinks and switches. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench runs in signoff/ at ss_125c_1v71 on the fitted model of that corner (model/params_ss.txt). A mode write with the core running leaves the new mode weak at tt and ss and does not start it at ff (doc/vco.md), so the controller keeps the core off across every mode write. The loop rows on the slopes, charge_slope_ratio, the small-step agreement rows, the divider and lock window at the crossings, the band code's reach over temperature and supply (make drift), the flow and the datasheet stand in `signoff/pending` with their reasons.
 
 ```
 ref_in -> ref_buffer -> pfd -+-> cp_prop -> vp (R || C2) ---+
@@ -118,6 +118,9 @@ The open rows, with their reasons, are in `signoff/pending`. The jitter figures 
 |---|---|
 | `make` | netlists, then the typical-corner lock run and its plot (doc/lock_transient.png) |
 | `make test` | the test command: netlists, the measurement scripts' unit tests, the controller's lint and synthesis check, `signoff run` on each configuration in signoff/, and the pending list |
+| `make layout` | GDS of the drawn cells from their Magic scripts in layout/ (build/gds, never committed) |
+| `signoff run signoff/cml_div23.toml` | DRC, LVS, extraction and the count bench of one drawn cell ([doc/layout.md](doc/layout.md)) |
+| `scripts/schematic_compare.sh CELL REV` | netgen comparison of a cell's netlist at REV with the working tree, after a schematic is redrawn |
 | `make rtl` | Verilator lint (-Wall) and Yosys synthesis of the controller to sky130_fd_sc_hd, with no latch |
 | `make model-fit` | the model bench at the three corners: model/params_tt.txt, model/params_ss.txt and model/params_ff_m40c_1v89.txt, doc/tuning_tt.png, doc/phase_noise.png and doc/model_fit.md (about 22 CPU-minutes, outside CI) |
 | `make model-crossings` | the model bench at the four crossings and model/params_ff_125c_1v71.txt, outside CI |
@@ -127,4 +130,4 @@ The open rows, with their reasons, are in `signoff/pending`. The jitter figures 
 | `signoff sim benches/blocks.toml mode_change --corner ff_m40c_1v89` | a bench outside signoff/: the mode write with the core running (mode_change), or the check of the tuning ramp (tune_check) |
 | `signoff sim benches/blocks.toml div_ratio --corner tt_27c_1v80` | one block bench (their results are in the block notes) |
 
-Tools: ngspice, xschem, Icarus Verilog (iverilog, vvp), Verilator, Yosys with read_slang built in, the sky130A kit under PDK_ROOT, signoff, python3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages with pip, and Debian's Icarus, Verilator and Yosys where the machine lacks them). The PNG plots in doc/ are generated by the scripts in scripts/ from the run they name.
+Tools: ngspice, xschem, Magic, netgen, a Python with the klayout module (`PYTHON_EXE`), Icarus Verilog (iverilog, vvp), Verilator, Yosys with read_slang built in, the sky130A kit under PDK_ROOT, signoff, python3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages with pip, and Debian's Icarus, Verilator and Yosys where the machine lacks them). The PNG plots in doc/ are generated by the scripts in scripts/ from the run they name.
