@@ -83,7 +83,7 @@ proc place {cell x y {orient 0}} {
 }
 
 set mos {nf 1 guard 0 topc 1 botc 0 full_metal 1}
-foreach w {2 3 8 12} {
+foreach w {4 6 8 12} {
     device nlvt_$w sky130_fd_pr__nfet_01v8_lvt w $w l 0.15 {*}$mos
 }
 device nlvt_10x2 sky130_fd_pr__nfet_01v8_lvt w 10 l 0.15 nf 2 guard 0 topc 1 botc 1 full_metal 1
@@ -127,9 +127,8 @@ proc tie {net x where} {
 }
 
 # one transistor: its cell, centre x, width, kind and the nets of the left and
-# right stripes and of the gate. A stripe named "-" gets no via, and an untied
-# gate gets its via but no route.
-proc fet {cell x w kind left right gate {fingers 1} {tied 1}} {
+# right stripes and of the gate
+proc fet {cell x w kind left right gate {fingers 1}} {
     global tap_y
     set offset [expr {$fingers == 2 ? 0.0 : $kind eq "p" ? 0.18 : 0.155}]
     place $cell $x [expr {$w / 2.0 + $offset}]
@@ -143,14 +142,12 @@ proc fet {cell x w kind left right gate {fingers 1} {tied 1}} {
     }
     rect m1 [expr {$x - 0.145}] [expr {$w + 0.3}] [expr {$x + 0.145}] [expr {$gate_y}]
     via1_flat $x $gate_y
-    if {$tied} { tie $gate $x [list $gate_y high] }
+    tie $gate $x [list $gate_y high]
     set spacing [expr {$fingers == 2 ? 0.48 : 0.44}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set sx [expr {$x + ($k - $fingers / 2.0) * $spacing}]
         set net [expr {$k % 2 ? $right : $left}]
-        if {$net eq "-"} {
-            continue
-        } elseif {$net in {vss vdd}} {
+        if {$net in {vss vdd}} {
             rect m1 [expr {$sx - 0.115}] $tap_y [expr {$sx + 0.115}] 0.2
         } elseif {$net eq "vdd_routed"} {
             via1 $sx 0.18
@@ -163,87 +160,25 @@ proc fet {cell x w kind left right gate {fingers 1} {tied 1}} {
 }
 
 # CML LATCHES
-# Clock devices outside, the data pair beside the first as MD2 MD1 MD1 MD2 and
-# the regeneration pair beside the second as MR2 MR1 MR1 MR2. Every data and
-# regeneration device is two half-width fingers, so both devices of a pair
-# share a centroid. Out1 crosses to its upper track, and its load sits, in the
-# wide gap between the two quads, out2 in the wide gap inside the second.
-# The latch is 10.1 um wide so that the tail stripe of the second clock device
-# lands on a tail tap, whose via2 would otherwise sit too close to it.
-set latch_width 10.1
-set crossings {4.775 7.325}
-
-# m1 bar at y joining the gate straps of fingers that end at gate_y
-proc gate_bar {y gate_y args} {
-    foreach x $args {
-        rect m1 [expr {$x - 0.145}] $gate_y [expr {$x + 0.145}] [expr {$y + 0.13}]
-    }
-    rect m1 [expr {[tcl::mathfunc::min {*}$args] - 0.145}] [expr {$y - 0.13}] \
-        [expr {[tcl::mathfunc::max {*}$args] + 0.145}] [expr {$y + 0.13}]
-}
-
+# Mirrored about the latch centre: clock pair outside, data pair, regeneration
+# pair in the middle. The loads sit over the gaps where the outputs cross.
 proc latch {start clk1 clk2 in1 in2 out1 out2 source hold tail} {
-    global crossings
+    global pitch
     set devices [list \
-        0.0 nlvt_8 $tail $source $clk1 1 \
-        1.0 nlvt_3 $out2 $source $in2 1 \
-        2.0 nlvt_3 $source $out1 $in1 0 \
-        3.0 nlvt_3 $out1 $source $in1 0 \
-        4.0 nlvt_3 $source $out2 $in2 0 \
-        5.55 nlvt_2 $out1 $hold $out2 0 \
-        6.55 nlvt_2 $hold $out2 $out1 0 \
-        8.1 nlvt_2 $out2 $hold $out1 0 \
-        9.1 nlvt_2 $hold $out1 $out2 0 \
-        10.1 nlvt_8 $hold $tail $clk2 1]
-
-    # Facing stripes of one net share one via and column in the gap between
-    # them. A stripe within 0.6 um of such a gap centre gets "-" in its fet call.
-    set shared [list 1.5 $source 2.5 $out1 3.5 $source 6.05 $hold 7.325 $out2 8.6 $hold]
-    array set stripes {}
-    foreach {offset cell left right gate tied} $devices {
-        foreach side {left right} sign {-1 1} {
-            set stripe [expr {$offset + $sign * 0.22}]
-            foreach {centre net} $shared {
-                if {abs($stripe - $centre) < 0.6} {
-                    set $side -
-                    lappend stripes($centre) $stripe
-                }
-            }
-        }
+        0 nlvt_8 $tail $source $clk1 \
+        1 nlvt_6 $source $out1 $in1 \
+        2 nlvt_4 $out1 $hold $out2 \
+        3 nlvt_4 $hold $out2 $out1 \
+        4 nlvt_6 $out2 $source $in2 \
+        5 nlvt_8 $hold $tail $clk2]
+    foreach {index cell left right gate} $devices {
         set w [string range $cell 5 end]
-        fet cml_div23_$cell [expr {$start + $offset}] $w n $left $right $gate 1 $tied
+        fet cml_div23_$cell [expr {$start + $index * $pitch}] $w n $left $right $gate
     }
-    foreach {centre net} $shared {
-        set x1 [expr {$start + [tcl::mathfunc::min {*}$stripes($centre)] - 0.13}]
-        set x2 [expr {$start + [tcl::mathfunc::max {*}$stripes($centre)] + 0.13}]
-        rect m1 $x1 0.0 $x2 0.36
-        via1 [expr {$start + $centre}] 0.18
-        tie $net [expr {$start + $centre}] {0.18 low}
+    foreach net [list $out1 $out2] gap {1.5 3.5} {
+        set x [expr {$start + $gap * $pitch}]
+        tie $net $x pass
     }
-    lassign $crossings pass1 pass2
-    foreach net [list $out1 $out2] offset $crossings {
-        tie $net [expr {$start + $offset}] pass
-    }
-
-    # The two fingers of a device are joined just above the row, so that one
-    # column per device rises to the upper channel. With a column from every
-    # finger the outputs carried 5 to 10 fF more and the cell stopped counting
-    # at ss_125c_1v71 and 5.5 GHz.
-
-    # data pair
-    gate_bar 3.75 3.75 [expr {$start + 2.0}] [expr {$start + 3.0}]
-    via1_flat [expr {$start + 2.5}] 3.75
-    tie $in1 [expr {$start + 2.5}] {3.75 high}
-    gate_bar 4.4 3.75 [expr {$start + 1.0}] [expr {$start + 4.0}]
-
-    # regeneration pair, MR2 to the out2 crossing, MR1 to the out1 crossing
-    gate_bar 3.6 2.75 [expr {$start + 5.55}] [expr {$start + 9.1}]
-    via1_flat [expr {$start + $pass2}] 3.6
-    gate_bar 2.75 2.75 [expr {$start + 6.55}] [expr {$start + 8.1}]
-    column [expr {$start + 6.55}] 2.75 4.6
-    via2 [expr {$start + 6.55}] 4.6
-    via2 [expr {$start + $pass1}] 4.6
-    track 4.6 [expr {$start + $pass1}] [expr {$start + 6.55}]
 }
 
 # T master, T slave, M master, M slave
@@ -257,10 +192,9 @@ latch $start(D) in_p in_n yp yn mn mp sD hD tD
 latch $start(C) in_n in_p tp tn yn yp sC hC tC
 
 # swallow path of the T master and mod_in path of the M master
-set swallow [expr {$latch_width + $pitch}]
-fet cml_div23_nlvt_10x2 [expr {$start(A) + $swallow}] 10 n fa xp mp 2
-fet cml_div23_nlvt_10x2 [expr {$start(A) + $swallow + $pitch}] 10 n sA fa p 2
-fet cml_div23_nlvt_12 [expr {$start(C) + $swallow}] 12 n yp sC mod_inb
+fet cml_div23_nlvt_10x2 [expr {$start(A) + 6 * $pitch}] 10 n fa xp mp 2
+fet cml_div23_nlvt_10x2 [expr {$start(A) + 7 * $pitch}] 10 n sA fa p 2
+fet cml_div23_nlvt_12 [expr {$start(C) + 6 * $pitch}] 12 n yp sC mod_inb
 
 # TAILS AND MIRROR
 set tail_y -7.555
@@ -342,8 +276,8 @@ tie vdd 105.0 [list $vdd_y low]
 
 # LOADS, BIAS RESISTOR, COUPLING CAPACITOR
 foreach latch {D C A B} outputs {{mn mp} {yn yp} {xn xp} {tn tp}} {
-    foreach offset $crossings net $outputs {
-        set x [expr {$start($latch) + $offset}]
+    foreach gap {1.5 3.5} net $outputs {
+        set x [expr {$start($latch) + $gap * $pitch}]
         place cml_div23_load $x $load_y
         via1 $x 26.9
         tie $net $x {26.9 high}
@@ -371,7 +305,7 @@ sky130::via3_draw
 via2 [expr {$cap_x + 6.2}] $cap_y
 tie ki [expr {$cap_x + 6.2}] [list $cap_y high]
 set tp_y [dict get $upper t0]
-rect m3 [expr {$start(B) + [lindex $crossings 1]}] [expr {$tp_y - 0.165}] [expr {$cap_x - 3.6}] [expr {$tp_y + 0.165}]
+rect m3 [expr {$start(B) + 5.6}] [expr {$tp_y - 0.165}] [expr {$cap_x - 3.6}] [expr {$tp_y + 0.165}]
 
 # TRACKS
 # net, lower and upper track; nets whose spans do not meet share a track.
@@ -379,10 +313,10 @@ rect m3 [expr {$start(B) + [lindex $crossings 1]}] [expr {$tp_y - 0.165}] [expr 
 # each side. At the 0.47 um gap the T master and T slave outputs coupled
 # through about 2 fF each, and the extracted cell lost the divide-by-3 cycle.
 set routes {
-    xn b0 t6  xp b2 t4  sB b1 -  hB b1 -  tB b5 -
-    tn b0 t2  tp b2 t0  sA b3 -  hA b1 -  fa b4 -  tA b5 -
-    mn b0 t14  mp b2 t12  sD b1 -  hD b1 -  tD b5 -
-    yn b0 t6  yp b2 t4  sC b3 -  hC b1 -  tC b5 -
+    xn b0 t6  xp b1 t4  sB b2 -  hB b3 -  tB b5 -
+    tn b0 t2  tp b1 t0  sA b2 -  hA b3 -  fa b4 -  tA b5 -
+    mn b0 t14  mp b1 t12  sD b2 -  hD b3 -  tD b5 -
+    yn b0 t6  yp b1 t4  sC b2 -  hC b3 -  tC b5 -
     in_p - t8  in_n - t10  p - t14
     ka link k1  kb link k0  out link k3  vdd b6 -  ki - k2
     qu b0 -  mod_out b0 -  mod_inb b1 t15  qx b2 c2  qz b3 -  qy b4 c4  qw b5 -
