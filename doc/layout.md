@@ -6,7 +6,7 @@ The two divider cells that run fastest are drawn in Magic: cml_div23, which take
 
 The cell is 112.15 um by 41.94 um and holds the schematic's 61 devices. One row of lvt NMOS carries the four CML latches, from left to right the M slave, M master, T master and T slave, so the T slave ends next to the converter.
 
-- Each latch is one 10.1 um row with its clock devices at the ends. The data pair sits beside the first clock device as MD2 MD1 MD1 MD2 and the regeneration pair beside the second as MR2 MR1 MR1 MR2. Every pair device is two fingers of half its width, so both devices of a pair share one centroid and have one finger of each orientation. The two outputs cross the row between the groups, and the two 1.1 kohm loads stand over those crossings.
+- Each latch is mirrored about its centre: clock pair outside, data pair inside, regeneration pair in the middle. The two outputs cross the row in the gaps beside the regeneration pair, and the two 1.1 kohm loads stand over those gaps, mirrored the same way.
 - The swallow pair (MFA, MSA) sits right of the T master, and the mod_in device right of the M master.
 - Each 400 uA tail is one 16-finger device centred under its latch. The tails share one gate line with the mirror diode at the left end.
 - The converter and the mod_out flop continue the row as NMOS and PMOS pairs, each PMOS in its own n-well with a tap beside it. The 72 fF MIM sits over the first converter stage, and the 28 kohm bias resistor is drawn as two 12.5 um halves beside it (netgen merges them into the schematic's one resistor).
@@ -15,14 +15,15 @@ Sources and drains drop on metal2 to metal3 tracks below the row, and gates rise
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
-| tp | 24.31 | tn | 17.57 |
-| xp | 18.93 | xn | 13.67 |
-| yp | 18.99 | yn | 14.15 |
-| in_p | 11.83 | in_n | 11.67 |
-| ki | 8.39 | ka | 6.84 |
-| kb | 3.76 | out | 4.30 |
+| tp | 21.5 | tn | 14.7 |
+| xp | 17.0 | xn | 13.0 |
+| in_p | 11.7 | in_n | 11.7 |
+| ki | 8.4 | ka | 6.9 |
+| kb | 3.8 | out | 4.3 |
 
-tp carries more than tn because it also reaches the MIM's bottom plate. Facing stripes of one net share one via, and the two gates of a device are joined just above the row, so that one column per device rises to the upper channel. We first spread the fingers over the whole latch with a column from every finger. That added 5 to 10 fF to each latch output, and the extracted cell stopped counting at ss_125c_1v71 and 5.5 GHz. The groups of four add 0.7 to 2.9 fF per output over the mirrored single-finger latch drawn before. The pairs have no dummy fingers, so the outer finger of each group has other neighbours than the inner one. The clock pair is mirrored about the latch centre but is not common-centroid.
+tp carries more than tn because it also reaches the MIM's bottom plate. The pairs are mirrored but not common-centroid, because every pair device is one finger in the schematic. Each pair sits symmetric about its latch axis with the same neighbours, and its nets use mirrored columns and tracks of equal pitch. There are no dummies.
+
+Common-centroid pairs were drawn too (commit d0364f6): each data and regeneration pair as two groups of four half-width fingers, MD2 MD1 MD1 MD2 and MR2 MR1 MR1 MR2, with one shared via per facing stripe. That layout passes DRC, LVS and the count bench at the three corners, but it adds 0.7 to 2.9 fF to each latch output, and the converter then falls short. In the count bench at ss_125c_1v71, ratio 2 at 5.5 GHz, out falls only to 0.785 V against the 0.855 V threshold (0.658 V with the mirrored latches), and the model bench's whole divider, driven at 1.05 times the band search's highest frequency with the tank's own swing, gave no fb edge at ss (doc/failures/cml_div23-common-centroid-converter.md). The mirrored latches stay until the converter's first stage is made stronger.
 
 The count bench (benches/count_cml_div23.sp) drives the cell from div_buffer (schematic) with a tank stand-in at 2.3 and 5.5 GHz, loads out with a tspc_div23 (schematic) and holds mod_in high. The first 8 ns of each run are left out of the tables, so that the coupling capacitor has settled.
 
@@ -55,20 +56,20 @@ The count bench (benches/count_tspc_div23.sp) drives clk from a pulse through tw
 
 ## Results
 
-Runs: `make netlists layout`, then `signoff run signoff/cml_div23.toml` at commit e4d5f5b (31 s of wall time on 8 cores) and `signoff run signoff/tspc_div23.toml` at commit 88abee4 (22 s). `--only drc` and `--only lvs,pex` run the checks alone while drawing.
+Runs: `make netlists layout`, then `signoff run signoff/cml_div23.toml` at commit 1513816 (27 s of wall time on 8 cores) and `signoff run signoff/tspc_div23.toml` at commit 88abee4 (22 s). `--only drc` and `--only lvs,pex` run the checks alone while drawing.
 
 | Check | cml_div23 | tspc_div23 |
 |---|---|---|
 | DRC, kit KLayout deck and Magic full rules | no error | no error |
 | LVS, Magic and netgen | 61 devices and 9 ports match | 34 devices and 8 ports match |
 | Area (area_um2) | 4702.8 um2 | 132.84 um2 |
-| Wiring capacitance (wiring_fF, capacitance only) | 304.3 fF | 30.97 fF |
+| Wiring capacitance (wiring_fF, capacitance only) | 294.5 fF | 30.97 fF |
 | count errors, tt / ss / ff | 0 / 0 / 0 | 0 / 0 / 0 |
 | Layout fault | none planted | tb_pullup_open (MA11's drain strap left out), caught by lvs |
 
-Every count table held its expected number of periods within 0.01 cycle of the ratio. For cml_div23 that is 24 or 25 periods at ratio 2 and 16 at ratio 3 at 2.3 GHz, and 30 or 31 and 20 at 5.5 GHz. For tspc_div23 it is 26 and 17 at both 0.7 and 2.75 GHz.
+Every count table held its expected number of periods within 0.01 cycle of the ratio. For cml_div23 that is 24 periods at ratio 2 and 16 at ratio 3 at 2.3 GHz, and 30 or 31 and 20 at 5.5 GHz. For tspc_div23 it is 26 and 17 at both 0.7 and 2.75 GHz.
 
-The margins are thin at ss_125c_1v71. In cml_div23, set to 2 at 5.5 GHz, out falls only to 0.785 V against the 0.855 V threshold (0.658 V with the mirrored single-finger latches before, so the common-centroid groups cost about 130 mV of it). That is 11% above the highest carrier that the band search reaches at ss (4.95 GHz), and a larger first converter stage is the repair if more is needed. In tspc_div23, set to 3, the extracted cell counts at 3.0 GHz and drops a cycle at 3.1 GHz, while the schematic counts up to 3.5 GHz. With wire and contact resistance extracted as well (`parasitics = "rc"`, not what signoff judges), it counts at 2.70 GHz and fails at 2.75 GHz. Those were runs of the count deck by hand at other frequencies on the layout of commit 0598d77, outside CI. The critical loop is clk to y1 to tb to t to x2 within one input cycle, and the delay is spread over its wiring. Widening MA11 from 1.5 to 3 um, or MA15 from 1 to 2 um, gave no error at 2.9 GHz with resistance extracted, so that is the repair if the resistance is to be signed off too.
+The margins are thin at ss_125c_1v71. In cml_div23, set to 2 at 5.5 GHz, out falls only to 0.658 V against the 0.855 V threshold. 5.5 GHz is 11% above the highest carrier that the band search reaches at ss (4.95 GHz), and a larger first converter stage is the repair if more is needed. In tspc_div23, set to 3, the extracted cell counts at 3.0 GHz and drops a cycle at 3.1 GHz, while the schematic counts up to 3.5 GHz. With wire and contact resistance extracted as well (`parasitics = "rc"`, not what signoff judges), it counts at 2.70 GHz and fails at 2.75 GHz. Those were runs of the count deck by hand at other frequencies on the layout of commit 0598d77, outside CI. The critical loop is clk to y1 to tb to t to x2 within one input cycle, and the delay is spread over its wiring. Widening MA11 from 1.5 to 3 um, or MA15 from 1 to 2 um, gave no error at 2.9 GHz with resistance extracted, so that is the repair if the resistance is to be signed off too.
 
 The plots are made with `$PYTHON_EXE scripts/plot_layout.py build/gds/CELL.gds doc/CELL_layout.png`.
 
