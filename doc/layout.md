@@ -21,7 +21,7 @@ Sources and drains drop on metal2 to metal3 tracks below the row, and gates rise
 | ki | 8.4 | ka | 6.9 |
 | kb | 3.8 | out | 4.3 |
 
-tp carries more than tn because it also reaches the MIM's bottom plate. The pairs are mirrored but not common-centroid, because every pair device is one finger in the schematic. Each pair sits symmetric about its latch axis with the same neighbours, and its nets use mirrored columns and tracks of equal pitch. There are no dummies.
+tp carries more than tn because it also reaches the MIM's bottom plate. The pairs are mirrored but not common-centroid. Each pair sits symmetric about its latch axis with the same neighbours, and its nets use mirrored columns and tracks of equal pitch. There are no dummies.
 
 Common-centroid pairs were drawn too (commit d0364f6): each data and regeneration pair as two groups of four half-width fingers, MD2 MD1 MD1 MD2 and MR2 MR1 MR1 MR2, with one shared via per facing stripe. That layout passes DRC, LVS and the count bench at the three corners, but it adds 0.7 to 2.9 fF to each latch output, and the converter then falls short. In the count bench at ss_125c_1v71, ratio 2 at 5.5 GHz, out falls only to 0.785 V against the 0.855 V threshold (0.658 V with the mirrored latches), and the model bench's whole divider, driven at 1.05 times the band search's highest frequency with the tank's own swing, gave no fb edge at ss (doc/failures/cml_div23-common-centroid-converter.md). The mirrored latches stay until the converter's first stage is made stronger.
 
