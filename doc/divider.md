@@ -35,6 +35,8 @@ In general N = 16 + p0 + 2 p1 + 4 p2 + 8 p3 with ext high, and N = 32 + p0 + 2 p
 
 The divider has 4 + 51 + 4 x 34 = 191 transistors, and each fb load adds one tspc_div2 (13).
 
+cml_div23 and tspc_div23 are drawn in Magic and every loop bench simulates them extracted (capacitance only), with no wire estimate left in spice/divider.spice. Their floorplans, DRC, LVS and count results are in doc/layout.md.
+
 ### div_buffer
 
 The tank drives the pair through 150 fF MIM capacitors, so about 0.9 of its swing reaches the gates. The bottom plates are on the gate side to keep their parasitic off the tank. Each gate is biased through 20 kohm from a tap on a resistor string that carries the cell's own 25 uA into the mirror diode. The 2.2 kohm between the two taps puts the in_p gate 48 to 67 mV above the in_n gate over corners, and the 6 kohm below them lifts the gate common mode to about 1.0 V. The rest output is 120 to 174 mV differential with out_p high, whatever the tank's DC level. A 62 mV rest output was not enough to keep the CML latches still at ff_m40c_1v89 (doc/failures/div_buffer-offset.md), and an offset taken from unequal pair widths collapsed with the tank at vdd (doc/failures/div_buffer-tank-common-mode.md).
