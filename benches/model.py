@@ -77,16 +77,20 @@ PFD_SPREAD = 15e-12
 PFD_READ = 16e-9                # after clk_ctl has cleared the window latch once
 PFD_TRIALS = 6                  # bisection of 30 to 270 ps on each side, to 3.75 ps
 DIVIDER_MARGIN = 1.05           # divider driven this far above the search's highest frequency
-DIVIDER_PERIODS = 16            # the extracted chain's first fb edge comes about 19 ns after the drive at ss_125c_1v71
-DIVIDER_SHARE = 0.9             # the drawn converter takes 185 ps against 392 ps between falling latch edges at ss_125c_1v71
+DIVIDER_PERIODS = 13
+DIVIDER_SHARE = 0.9             # the converter takes 158 ps against 196 ps between latch edges at ss_125c_1v71
 
 REDUCED_DIVIDER = """\
-* div_buffer with its own next stage, the drawn CML cell, and that cell's load:
-* the first TSPC cell's clock gates (12 um at L = 0.15). The TSPC chain sits
-* behind the CMOS converter and does not load the tank.
+* div_buffer with its own next stage, the CML cell, and that cell's load: the
+* first TSPC cell's clock gates (12 um at L = 0.15) and wires. The TSPC chain
+* sits behind the CMOS converter and does not load the tank.
 xbuf a_p a_n ck_p ck_n ib_divbuf vdd 0 div_buffer
 xcell0 ck_p ck_n 0 mod_out prog clk1 ib_cmldiv vdd 0 cml_div23
+cwck_p ck_p 0 5f
+cwck_n ck_n 0 5f
+cwclk1 clk1 0 4f
 ctspc_clk clk1 0 20f
+cwmod mod_out 0 4f
 .save v(a_p) v(a_n) v(vcm) v(vi)"""
 
 RAMP_COLUMNS = "v(a_p)-v(a_n) v(vcm) v(vi) v(a_p)"
@@ -450,11 +454,8 @@ def measure_divider_range(runner, search_hz, swing, level):
         counted = div_range_count.figures(data[:, :3], runner.vdd)
         fb_edges = fit.crossings(t, fb, runner.vdd / 2, 1)
         fb_edges = fb_edges[fb_edges > div_range_count.SKIP_S]
-        # The converter's output rises three inversions after tp falls, so the latch is read on
-        # its falling crossings only. Read on both, the drawn converter's delay at ss comes within
-        # a few ps of half the latch period and the cause of each edge is ambiguous.
         chain = [fit.crossings(t, drive_v, 0.0, 0), fit.crossings(t, clock, 0.0, 0),
-                 fit.crossings(t, latch, 0.0, -1), fit.crossings(t, converter, runner.vdd / 2, 1)]
+                 fit.crossings(t, latch, 0.0, 0), fit.crossings(t, converter, runner.vdd / 2, 1)]
         delay = float(np.mean([fit.causal_delay(chain, edge, DIVIDER_SHARE) for edge in fb_edges]))
     except ValueError as error:
         raise BenchError(f"model_divider: {error}") from None

@@ -30,6 +30,11 @@ xbuf a_p a_n ck_p ck_n ib_divbuf vdd 0 div_buffer
 xcell0 ck_p ck_n mod1 fb 0 clk1 ib_cmldiv vdd 0 cml_div23
 xcell1 clk1 mod2 mod1 0 clk2 0 vdd 0 tspc_div23
 vmod2 mod2 0 0
+cwck_p ck_p 0 5f
+cwck_n ck_n 0 5f
+cwclk1 clk1 0 4f
+cwclk2 clk2 0 3f
+cwmod1 mod1 0 4f
 cpfd fb 0 5f
 cwire_fb fb 0 10f
 

@@ -11,4 +11,17 @@ xcell1 clk1 mod2 mod1 p1 clk2 vss vdd_tspc vss tspc_div23
 xcell2 clk2 mod3 mod2 p2 clk3 vss vdd_tspc vss tspc_div23
 xcell3 clk3 mod4 mod3 p3 clk4 ext vdd_tspc vss tspc_div23
 xcell4 clk4 vdd_tspc mod4 p4 clk5 vss vdd_tspc vss tspc_div23
+
+* wire estimates
+cwck_p ck_p vss 5f
+cwck_n ck_n vss 5f
+cwclk1 clk1 vss 4f
+cwclk2 clk2 vss 3f
+cwclk3 clk3 vss 3f
+cwclk4 clk4 vss 3f
+cwclk5 clk5 vss 1f
+cwmod1 mod1 vss 4f
+cwmod2 mod2 vss 3f
+cwmod3 mod3 vss 3f
+cwmod4 mod4 vss 3f
 .ends divider_core

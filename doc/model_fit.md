@@ -4,26 +4,26 @@ The model bench (`benches/model.py`) measures the leaf cells on transistors at e
 
 | Corner | Commit | Run folder | CPU of the run (s) |
 |---|---|---|---|
-| tt_27c_1v80 | aa943cc | `build/model/tt_27c_1v80/spec/model/tt_27c_1v80` | 954 |
-| ss_125c_1v71 | aa943cc | `build/model/ss_125c_1v71/spec/model/ss_125c_1v71` | 583 |
-| ff_m40c_1v89 | aa943cc | `build/model/ff_m40c_1v89/spec/model/ff_m40c_1v89` | 632 |
+| tt_27c_1v80 | 31e715f | `build/model_tt_27c_1v80/spec/model/tt_27c_1v80` | 728 |
+| ss_125c_1v71 | 31e715f | `build/model_ss_125c_1v71/spec/model/ss_125c_1v71` | 468 |
+| ff_m40c_1v89 | 31e715f | `build/model_ff_m40c_1v89/spec/model/ff_m40c_1v89` | 511 |
 
 CPU seconds of each stage on one core (ngspice and Icarus; the whole run adds the Python of the bench):
 
 | Stage | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| model_ramp_high | 178 | 169 | 186 |
-| model_ramp_low | 91 | 96 | 95 |
-| model_gain_high | 55 | 52 | 58 |
-| model_gain_low | 18 | 18 | 17 |
-| model_start_high | 18 | 18 | 20 |
-| model_start_low | 10 | 10 | 11 |
-| model_divider | 61 | 56 | 62 |
-| model_pumps | 12 | 7 | 16 |
-| model_pfd | 79 | 81 | 88 |
-| model_transfer_trim1 | 35 | 34 | 34 |
-| model_transfer_trim2 | 33 | 34 | 37 |
-| noise_cpu | 356 | not run | not run |
+| model_ramp_high | 124 | 127 | 136 |
+| model_ramp_low | 68 | 67 | 73 |
+| model_gain_high | 45 | 40 | 46 |
+| model_gain_low | 13 | 13 | 14 |
+| model_start_high | 14 | 14 | 15 |
+| model_start_low | 8 | 8 | 8 |
+| model_divider | 35 | 33 | 37 |
+| model_pumps | 13 | 7 | 16 |
+| model_pfd | 78 | 83 | 85 |
+| model_transfer_trim1 | 32 | 34 | 36 |
+| model_transfer_trim2 | 32 | 34 | 35 |
+| noise_cpu | 259 | not run | not run |
 
 ## Blocks
 
@@ -47,16 +47,16 @@ R and C_I are read from the filter's small-signal impedance with the idle pumps,
 | Ii at vi 0.5 V (uA) | 56.7 | 60.2 | 54.5 |
 | Ii at vi 0.9 V (uA) | 58.5 | 62.2 | 56.7 |
 | Ii at vi 1.3 V (uA) | 58.8 | 62.6 | 57.1 |
-| Kvp, high mode (MHz/V) | 223.1 | 212.4 | 211.7 |
+| Kvp, high mode (MHz/V) | 223.1 | 212.5 | 211.7 |
 | Kvp, low mode (MHz/V) | 73.1 | 71.3 | 73.2 |
 | PFD reset overlap (ps) | 81.5 | 92.7 | 61.7 |
 | PFD overlap spread over three cycles (ps) | 5.5 | 11.2 | 5.1 |
 | lock window, DIV late (ps) | 113.0 | 126.0 | 80.9 |
 | lock window, DIV early (ps) | 108.3 | 110.3 | 80.4 |
 | lock window asymmetry (%) | 4.2 | 13.2 | 0.6 |
-| divider delay (ps) | 458.9 | 402.9 | 345.6 |
-| start-up, high mode (ns) | 29.5 | 34.2 | 25.1 |
-| start-up, low mode (ns) | 31.0 | 33.4 | 28.0 |
+| divider delay (ps) | 323.6 | 393.0 | 261.0 |
+| start-up, high mode (ns) | 29.2 | 34.2 | 25.1 |
+| start-up, low mode (ns) | 30.9 | 33.2 | 28.0 |
 
 ## Charge tables
 
@@ -79,14 +79,14 @@ Each mode is read from one transient with the oscillator on from its operating p
 
 | Mode | Code | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|---|
-| high | 0 | 4.799 to 5.085 | 4.695 to 4.953 | 4.947 to 5.259 |
-| high | 1 | 4.717 to 4.989 | 4.606 to 4.853 | 4.867 to 5.167 |
+| high | 0 | 4.799 to 5.085 | 4.695 to 4.953 | 4.946 to 5.259 |
+| high | 1 | 4.716 to 4.988 | 4.605 to 4.853 | 4.867 to 5.166 |
 | high | 2 | 4.644 to 4.897 | 4.531 to 4.762 | 4.799 to 5.077 |
-| high | 3 | 4.562 to 4.809 | 4.446 to 4.671 | 4.720 to 4.993 |
+| high | 3 | 4.562 to 4.809 | 4.445 to 4.671 | 4.720 to 4.993 |
 | high | 4 | 4.502 to 4.730 | 4.396 to 4.591 | 4.661 to 4.914 |
-| high | 5 | 4.424 to 4.650 | 4.303 to 4.508 | 4.587 to 4.838 |
-| high | 6 | 4.363 to 4.573 | 4.240 to 4.431 | 4.529 to 4.762 |
-| high | 7 | 4.294 to 4.500 | 4.167 to 4.354 | 4.462 to 4.692 |
+| high | 5 | 4.424 to 4.650 | 4.302 to 4.507 | 4.587 to 4.837 |
+| high | 6 | 4.363 to 4.572 | 4.239 to 4.430 | 4.529 to 4.761 |
+| high | 7 | 4.294 to 4.500 | 4.167 to 4.354 | 4.461 to 4.692 |
 | low | 0 | 2.434 to 2.545 | 2.357 to 2.454 | 2.539 to 2.673 |
 | low | 1 | 2.398 to 2.504 | 2.317 to 2.411 | 2.505 to 2.633 |
 | low | 2 | 2.367 to 2.466 | 2.285 to 2.373 | 2.474 to 2.594 |
@@ -98,14 +98,14 @@ Each mode is read from one transient with the oscillator on from its operating p
 
 | Figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| high mode, lowest (GHz) | 4.294 | 4.167 | 4.462 |
+| high mode, lowest (GHz) | 4.294 | 4.167 | 4.461 |
 | high mode, highest (GHz) | 5.085 | 4.953 | 5.259 |
-| high mode, smallest code overlap (MHz) | 136.9 | 111.4 | 162.7 |
+| high mode, smallest code overlap (MHz) | 136.8 | 111.4 | 162.6 |
 | low mode, lowest (GHz) | 2.218 | 2.132 | 2.326 |
 | low mode, highest (GHz) | 2.545 | 2.454 | 2.673 |
 | low mode, smallest code overlap (MHz) | 55.1 | 43.2 | 73.2 |
-| band search top, high mode, code 0, vi = vcm (GHz) | 4.940 | 4.832 | 5.100 |
-| divider drive, 1.05 times that (GHz) | 5.187 | 5.074 | 5.355 |
+| band search top, high mode, code 0, vi = vcm (GHz) | 4.939 | 4.832 | 5.100 |
+| divider drive, 1.05 times that (GHz) | 5.186 | 5.073 | 5.355 |
 | divider periods that miss N = 32 at that drive | 0 | 0 | 0 |
 
 ## Loop at every serving code
@@ -114,30 +114,30 @@ Each code whose range holds the channel is evaluated at its own lock point with 
 
 | Corner | GHz | Code | vi (V) | Kvp (MHz/V) | Kvi (MHz/V) | Kvi over average | Crossover (MHz) | Bandwidth (MHz) | Margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27c_1v80 | 4.80 | 0 | 0.502 | 223 | 292 | 0.82 | 6.16 | 10.63 | 41.5 |
-| tt_27c_1v80 | 4.80 | 1 | 0.765 | 223 | 371 | 1.09 | 6.21 | 10.71 | 40.6 |
-| tt_27c_1v80 | 4.80 | 2 | 0.991 | 223 | 340 | 1.07 | 6.19 | 10.68 | 41.0 |
-| tt_27c_1v80 | 4.80 | 3 | 1.263 | 223 | 257 | 0.83 | 6.14 | 10.59 | 41.9 |
-| tt_27c_1v80 | 4.65 | 2 | 0.523 | 205 | 254 | 0.80 | 5.93 | 10.23 | 42.9 |
-| tt_27c_1v80 | 4.65 | 3 | 0.798 | 205 | 343 | 1.11 | 5.98 | 10.33 | 41.8 |
-| tt_27c_1v80 | 4.65 | 4 | 1.014 | 205 | 298 | 1.05 | 5.95 | 10.28 | 42.4 |
-| tt_27c_1v80 | 2.40 | 1 | 0.517 | 73 | 97 | 0.73 | 6.08 | 10.47 | 42.8 |
-| tt_27c_1v80 | 2.40 | 2 | 0.807 | 73 | 128 | 1.03 | 6.11 | 10.54 | 42.1 |
+| tt_27c_1v80 | 4.80 | 0 | 0.503 | 223 | 292 | 0.82 | 6.16 | 10.63 | 41.5 |
+| tt_27c_1v80 | 4.80 | 1 | 0.766 | 223 | 371 | 1.09 | 6.21 | 10.71 | 40.6 |
+| tt_27c_1v80 | 4.80 | 2 | 0.992 | 223 | 340 | 1.07 | 6.19 | 10.68 | 41.0 |
+| tt_27c_1v80 | 4.80 | 3 | 1.264 | 223 | 257 | 0.83 | 6.14 | 10.59 | 41.9 |
+| tt_27c_1v80 | 4.65 | 2 | 0.525 | 205 | 254 | 0.80 | 5.93 | 10.24 | 42.9 |
+| tt_27c_1v80 | 4.65 | 3 | 0.799 | 205 | 343 | 1.11 | 5.98 | 10.34 | 41.8 |
+| tt_27c_1v80 | 4.65 | 4 | 1.015 | 205 | 298 | 1.05 | 5.95 | 10.28 | 42.4 |
+| tt_27c_1v80 | 2.40 | 1 | 0.517 | 73 | 96 | 0.73 | 6.07 | 10.47 | 42.8 |
+| tt_27c_1v80 | 2.40 | 2 | 0.808 | 73 | 128 | 1.03 | 6.11 | 10.54 | 42.1 |
 | tt_27c_1v80 | 2.40 | 3 | 1.069 | 73 | 134 | 1.10 | 6.12 | 10.55 | 41.9 |
-| ss_125c_1v71 | 4.80 | 0 | 0.849 | 212 | 358 | 1.11 | 5.08 | 8.67 | 39.3 |
-| ss_125c_1v71 | 4.80 | 1 | 1.114 | 212 | 318 | 1.03 | 5.06 | 8.62 | 39.9 |
-| ss_125c_1v71 | 4.65 | 1 | 0.675 | 202 | 293 | 0.95 | 4.98 | 8.50 | 40.5 |
-| ss_125c_1v71 | 4.65 | 2 | 0.923 | 202 | 334 | 1.16 | 5.01 | 8.55 | 39.8 |
-| ss_125c_1v71 | 4.65 | 3 | 1.212 | 202 | 248 | 0.88 | 4.95 | 8.45 | 41.2 |
+| ss_125c_1v71 | 4.80 | 0 | 0.850 | 212 | 365 | 1.13 | 5.09 | 8.68 | 39.2 |
+| ss_125c_1v71 | 4.80 | 1 | 1.115 | 212 | 318 | 1.03 | 5.06 | 8.62 | 39.9 |
+| ss_125c_1v71 | 4.65 | 1 | 0.676 | 202 | 293 | 0.95 | 4.99 | 8.50 | 40.5 |
+| ss_125c_1v71 | 4.65 | 2 | 0.924 | 202 | 334 | 1.16 | 5.01 | 8.55 | 39.8 |
+| ss_125c_1v71 | 4.65 | 3 | 1.214 | 202 | 249 | 0.88 | 4.96 | 8.45 | 41.2 |
 | ss_125c_1v71 | 2.40 | 0 | 0.897 | 71 | 130 | 1.07 | 5.27 | 8.96 | 39.4 |
 | ss_125c_1v71 | 2.40 | 1 | 1.207 | 71 | 123 | 1.05 | 5.27 | 8.94 | 39.6 |
-| ff_m40c_1v89 | 4.80 | 2 | 0.502 | 212 | 346 | 1.00 | 6.17 | 10.95 | 49.7 |
+| ff_m40c_1v89 | 4.80 | 2 | 0.503 | 212 | 346 | 1.00 | 6.17 | 10.95 | 49.7 |
 | ff_m40c_1v89 | 4.80 | 3 | 0.726 | 212 | 378 | 1.11 | 6.19 | 10.99 | 49.3 |
-| ff_m40c_1v89 | 4.80 | 4 | 0.917 | 212 | 320 | 1.01 | 6.15 | 10.92 | 50.0 |
-| ff_m40c_1v89 | 4.80 | 5 | 1.141 | 212 | 288 | 0.92 | 6.14 | 10.88 | 50.4 |
-| ff_m40c_1v89 | 4.65 | 5 | 0.692 | 194 | 346 | 1.10 | 5.93 | 10.52 | 50.5 |
-| ff_m40c_1v89 | 4.65 | 6 | 0.889 | 194 | 301 | 1.04 | 5.90 | 10.46 | 51.1 |
-| ff_m40c_1v89 | 4.65 | 7 | 1.113 | 194 | 262 | 0.91 | 5.88 | 10.41 | 51.7 |
-| ff_m40c_1v89 | 2.40 | 5 | 0.650 | 73 | 133 | 0.97 | 6.82 | 12.07 | 47.7 |
-| ff_m40c_1v89 | 2.40 | 6 | 0.871 | 73 | 127 | 0.99 | 6.82 | 12.06 | 47.8 |
-| ff_m40c_1v89 | 2.40 | 7 | 1.077 | 73 | 135 | 1.06 | 6.82 | 12.08 | 47.7 |
+| ff_m40c_1v89 | 4.80 | 4 | 0.918 | 212 | 320 | 1.01 | 6.15 | 10.92 | 50.0 |
+| ff_m40c_1v89 | 4.80 | 5 | 1.142 | 212 | 288 | 0.92 | 6.14 | 10.88 | 50.4 |
+| ff_m40c_1v89 | 4.65 | 5 | 0.693 | 194 | 346 | 1.10 | 5.93 | 10.53 | 50.5 |
+| ff_m40c_1v89 | 4.65 | 6 | 0.889 | 194 | 301 | 1.04 | 5.90 | 10.47 | 51.1 |
+| ff_m40c_1v89 | 4.65 | 7 | 1.114 | 194 | 262 | 0.91 | 5.88 | 10.41 | 51.7 |
+| ff_m40c_1v89 | 2.40 | 5 | 0.651 | 73 | 133 | 0.97 | 6.82 | 12.07 | 47.7 |
+| ff_m40c_1v89 | 2.40 | 6 | 0.871 | 73 | 127 | 0.98 | 6.82 | 12.06 | 47.8 |
+| ff_m40c_1v89 | 2.40 | 7 | 1.078 | 73 | 135 | 1.06 | 6.82 | 12.08 | 47.7 |
