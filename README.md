@@ -2,7 +2,7 @@
 
 spectrumpair is a dual-band LO synthesizer IP for SKY130 at 1.8 V. One integer-N charge-pump PLL with a proportional and an integral path locks a single LC oscillator whose tank has two resonant modes. From a 150 MHz reference it makes 2.40 GHz (N = 16) in the low mode and 4.65 or 4.80 GHz (N = 31, 32) in the high mode, as a differential CML clock into the mixer load.
 
-Status: the whole loop is built on transistors and locks at every corner. Every leaf schematic is drawn as a circuit diagram, and the two fastest divider cells (cml_div23, tspc_div23) are drawn in Magic, pass DRC and LVS on their own, and run extracted in every loop bench. The lock and cycles benches choose the band code by the controller's own search on their readings and run cp_prop at the controller's trim of each mode, then start the loop with a phase error and a vi offset. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. Three attempts to bring that mismatch down are recorded in the failure note; most of it comes from cp_int's sources, sinks and switches. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench runs in signoff/ at ss_125c_1v71 on the fitted model of that corner (model/params_ss.txt). A mode write with the core running leaves the new mode weak at tt and ss and does not start it at ff (doc/vco.md), so the controller keeps the core off across every mode write. The loop rows on the slopes, charge_slope_ratio, the small-step agreement rows, the divider and lock window at the crossings, the band code's reach over temperature and supply (make drift), the flow and the datasheet stand in `signoff/pending` with their reasons.
+Status: the whole loop is built on transistors and locks at every corner. Every leaf schematic is drawn as a circuit diagram, and the two fastest divider cells (cml_div23, tspc_div23) are drawn in Magic and pass DRC, LVS and their count rows on their own. tspc_div23's configuration runs in CI. cml_div23's waits outside signoff/, because the sizes that its count row needs leave the whole loop without an operating point at ff, so the loop benches still simulate both cells from their schematics. The lock and cycles benches choose the band code by the controller's own search on their readings and run cp_prop at the controller's trim of each mode, then start the loop with a phase error and a vi offset. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. Three attempts to bring that mismatch down are recorded in the failure note; most of it comes from cp_int's sources, sinks and switches. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench runs in signoff/ at ss_125c_1v71 on the fitted model of that corner (model/params_ss.txt). A mode write with the core running leaves the new mode weak at tt and ss and does not start it at ff (doc/vco.md), so the controller keeps the core off across every mode write. The loop rows on the slopes, charge_slope_ratio, the small-step agreement rows, the divider and lock window at the crossings, the band code's reach over temperature and supply (make drift), the flow and the datasheet stand in `signoff/pending` with their reasons.
 
 ```
 ref_in -> ref_buffer -> pfd -+-> cp_prop -> vp (R || C2) ---+
@@ -19,7 +19,7 @@ clk_ctl, clk_cnt, out_of_window -> spectrumpair_ctrl (rtl/) -> band, mode, p, ex
 |---|---|---|
 | vco_core | a_p a_n b_p b_n sec_p sec_n vp vi band0 band1 band2 mode en ibias vdd vss | dual-resonant core, mode-steered coupling pair, 3-bit bank, split varactors, RC-filtered tail and reference bias ([doc/vco.md](doc/vco.md), [doc/noise.md](doc/noise.md)) |
 | div_buffer | in_p in_n out_p out_n ibias vdd vss | CML buffer with built-in input offset |
-| cml_div23 | in_p in_n mod_in mod_out p out ibias vdd vss | first 2/3 cell, CML; drawn, 112.15 x 41.94 um ([doc/layout.md](doc/layout.md)) |
+| cml_div23 | in_p in_n mod_in mod_out p out ibias vdd vss | first 2/3 cell, CML; drawn at resized swallow and converter devices, 112.15 x 41.94 um, configuration held out ([doc/layout.md](doc/layout.md)) |
 | tspc_div23 | clk mod_in mod_out p out ext vdd vss | 2/3 cell with range extension, four in the chain; drawn, 14.20 x 9.36 um ([doc/layout.md](doc/layout.md)) |
 | tspc_div2 | clk out rst_n vdd vss | clk_ctl and clk_cnt |
 | cml_out | in_p in_n lo_p lo_n ibias vdd vss | output buffer into 150 fF per side |
@@ -31,7 +31,7 @@ clk_ctl, clk_cnt, out_of_window -> spectrumpair_ctrl (rtl/) -> band, mode, p, ex
 | loop_filter | vp vi vcm preset vdd vss | 10 kohm and 1.1 pF on vp, 20 pF on vi, preset switch |
 | bias | en ib_vco ib_divbuf ib_cmldiv ib_out ib_cpp ib_cpi vcm vdd vss | beta multiplier, 25 uA outputs, vcm 0.9 V |
 
-Leaf cells are xschem schematics in `cells/`, drawn as circuit diagrams. cml_div23 and tspc_div23 are also drawn in Magic (layout/, `make layout`) and signed off on their own by signoff/cml_div23.toml and signoff/tspc_div23.toml (DRC, LVS, capacitance extraction and a count bench on the extracted cell at the three corners). Every loop bench simulates those two cells extracted, and the other cells from their schematics. `spice/vco.spice`, `spice/divider.spice` and `spice/synth.spice` are the hand-written levels above them, with the coil models of `spice/coils.spice` and estimated wire loads. Block notes: [doc/vco.md](doc/vco.md), [doc/divider.md](doc/divider.md), [doc/frontend.md](doc/frontend.md), [doc/pumps.md](doc/pumps.md), [doc/loop.md](doc/loop.md), [doc/lock.md](doc/lock.md), [doc/noise.md](doc/noise.md), [doc/controller.md](doc/controller.md), [doc/model.md](doc/model.md) with the fitted parameters in [doc/model_fit.md](doc/model_fit.md), and [doc/crossings.md](doc/crossings.md). The design review table is [doc/design_review.rst](doc/design_review.rst), and design failures are kept in `doc/failures/`.
+Leaf cells are xschem schematics in `cells/`, drawn as circuit diagrams. cml_div23 and tspc_div23 are also drawn in Magic (layout/, `make layout`) and checked on their own by layout/cml_div23.toml and signoff/tspc_div23.toml (DRC, LVS, capacitance extraction and a count bench on the extracted cell at the three corners). The loop benches simulate every cell from its schematic. `spice/vco.spice`, `spice/divider.spice` and `spice/synth.spice` are the hand-written levels above them, with the coil models of `spice/coils.spice` and estimated wire loads. Block notes: [doc/vco.md](doc/vco.md), [doc/divider.md](doc/divider.md), [doc/frontend.md](doc/frontend.md), [doc/pumps.md](doc/pumps.md), [doc/loop.md](doc/loop.md), [doc/lock.md](doc/lock.md), [doc/noise.md](doc/noise.md), [doc/controller.md](doc/controller.md), [doc/model.md](doc/model.md) with the fitted parameters in [doc/model_fit.md](doc/model_fit.md), and [doc/crossings.md](doc/crossings.md). The design review table is [doc/design_review.rst](doc/design_review.rst), and design failures are kept in `doc/failures/`.
 
 ## Controller
 
@@ -119,7 +119,7 @@ The open rows, with their reasons, are in `signoff/pending`. The jitter figures 
 | `make` | netlists, then the typical-corner lock run and its plot (doc/lock_transient.png) |
 | `make test` | the test command: netlists, the measurement scripts' unit tests, the controller's lint and synthesis check, `signoff run` on each configuration in signoff/, and the pending list |
 | `make layout` | GDS of the drawn cells from their Magic scripts in layout/ (build/gds, never committed) |
-| `signoff run signoff/cml_div23.toml` | DRC, LVS, extraction and the count bench of one drawn cell ([doc/layout.md](doc/layout.md)) |
+| `signoff run layout/cml_div23.toml` | DRC, LVS, extraction and the count bench of one drawn cell ([doc/layout.md](doc/layout.md)) |
 | `scripts/schematic_compare.sh CELL REV` | netgen comparison of a cell's netlist at REV with the working tree, after a schematic is redrawn |
 | `make rtl` | Verilator lint (-Wall) and Yosys synthesis of the controller to sky130_fd_sc_hd, with no latch |
 | `make model-fit` | the model bench at the three corners: model/params_tt.txt, model/params_ss.txt and model/params_ff_m40c_1v89.txt, doc/tuning_tt.png, doc/phase_noise.png and doc/model_fit.md (about 22 CPU-minutes, outside CI) |

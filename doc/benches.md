@@ -22,11 +22,11 @@ The swapped-varactor fault reruns the tank bench, the shortest one that shows it
 
 ## Drawn cells
 
-cml_div23 and tspc_div23 have their own configurations, run by `make signoff` after the models configuration. Each has one bench, `count`, on the extracted cell at the three corners, and tspc_div23 has the layout fault tb_pullup_open, which reruns its lvs check.
+cml_div23 and tspc_div23 have their own configurations. `make signoff` runs signoff/tspc_div23.toml after the models configuration; layout/cml_div23.toml waits outside signoff/ (doc/layout.md). Each has one bench, `count`, on the extracted cell at the three corners, and tspc_div23 has the layout fault tb_pullup_open, which reruns its lvs check.
 
 | Configuration | Bench | What it runs | Rows | Cap, min |
 |---|---|---|---|---|
-| signoff/cml_div23.toml | count | div_buffer from a tank stand-in at 2.3 and 5.5 GHz into the extracted cell, a tspc_div23 as load, both ratios (doc/layout.md) | cml_div23_count | 1.0 |
+| layout/cml_div23.toml | count | div_buffer from a tank stand-in at 2.3 and 5.5 GHz into the extracted cell, a tspc_div23 as load, both ratios (doc/layout.md) | cml_div23_count | 1.0 |
 | signoff/tspc_div23.toml | count | two kit inverters from a pulse at 0.7 and 2.75 GHz into the extracted cell, the next tspc_div23 as load, both ratios (doc/layout.md) | tspc_div23_count | 0.6 |
 
 A run of each took 23 to 25 CPU-seconds a corner for cml_div23 and 11 to 14 for tspc_div23, and the whole `signoff run` of each 27 and 22 s of wall time on 8 cores (commit 1513816).

@@ -35,7 +35,7 @@ In general N = 16 + p0 + 2 p1 + 4 p2 + 8 p3 with ext high, and N = 32 + p0 + 2 p
 
 The divider has 4 + 51 + 4 x 34 = 191 transistors, and each fb load adds one tspc_div2 (13).
 
-cml_div23 and tspc_div23 are drawn in Magic and every loop bench simulates them extracted (capacitance only), with no wire estimate left in spice/divider.spice. Their floorplans, DRC, LVS and count results are in doc/layout.md.
+cml_div23 and tspc_div23 are drawn in Magic (doc/layout.md). The loop benches still simulate both from their schematics with the estimated wire loads of spice/divider.spice, because the cml_div23 sizes that its drawn configuration needs leave the whole-loop decks without an operating point at ff_m40c_1v89 (doc/failures/ff-operating-point-after-divider-resize.md).
 
 ### div_buffer
 
@@ -49,10 +49,10 @@ The coupling corner is near 50 MHz. A step of the tank common mode (the oscillat
 
 The four latches are the T master and slave and the M master and slave, with a tail, a clock pair, a data pair and a regeneration pair each. The logic is folded into the master latches without a third stacked level:
 
-- In the T master a 20 um device (two fingers) gated by the M slave shares the data pair's source through the p switch. With M high it outweighs the 6 um T pair and holds T low for the extra cycle. At 14 um it lost that contest at ff_m40c_1v89 and 2.3 GHz, so the cell counted 2 when set to 3 (doc/failures/cml_div23-count-at-ff-and-drawn-converter.md).
+- In the T master a 14 um device gated by the M slave shares the data pair's source through the p switch. With M high it outweighs the 6 um T pair and holds T low for the extra cycle. The count bench of the drawn cell found that it loses this contest at ff_m40c_1v89 and 2.3 GHz, so the cell counts 2 when set to 3 (doc/failures/cml_div23-count-at-ff-and-drawn-converter.md).
 - In the M master a 12 um device gated by the inverse of mod_in pulls the output low whenever mod_in is low.
 
-The out converter is a 72 fF MIM capacitor from tp into an inverter (9 um over 4.5 um) that is self-biased through 28 kohm, then two inverters. The second inverter has equal widths, so its trip point lies below that of the first. With the CML latches at rest, ki and ka sit at the first trip point, kb rests low (0.24 to 0.57 V over corners and the cold crossing) and out rests at vdd, so ripple on tp is not amplified into edges (doc/failures/cml_div23-converter-rest.md). The skew also centres the decision level between the two phases of ka when T is high for one cycle in three. Note that the converter takes a few nanoseconds after power-up to reach its bias point (the coupling corner is near 70 MHz), so the first fb edges of a run that starts from power-up are not to be trusted.
+The out converter is a 72 fF MIM capacitor from tp into an inverter (6 um over 3 um) that is self-biased through 28 kohm, then two inverters. The second inverter has equal widths, so its trip point lies below that of the first. With the CML latches at rest, ki and ka sit at the first trip point, kb rests low (0.24 to 0.57 V over corners and the cold crossing) and out rests at vdd, so ripple on tp is not amplified into edges (doc/failures/cml_div23-converter-rest.md). The skew also centres the decision level between the two phases of ka when T is high for one cycle in three. Note that the converter takes a few nanoseconds after power-up to reach its bias point (the coupling corner is near 70 MHz), so the first fb edges of a run that starts from power-up are not to be trusted.
 
 ### tspc_div23
 

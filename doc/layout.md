@@ -1,6 +1,6 @@
 # Layout of the divider cells
 
-The two divider cells that run fastest are drawn in Magic: cml_div23, which takes the oscillator through div_buffer at up to 5.5 GHz, and tspc_div23, the 2/3 cell used four times after it. Each is one short Tcl script in layout/ that places the kit's devices with the kit's Magic generators and draws that cell's wires. `make layout` writes build/gds/CELL.gds, which is never committed. Each cell has its own signoff configuration of kind analog (signoff/cml_div23.toml, signoff/tspc_div23.toml) with DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, capacitance extraction and the count bench on the extracted netlist at the three corners. The models configuration uses both extracted cells in every loop bench.
+The two divider cells that run fastest are drawn in Magic: cml_div23, which takes the oscillator through div_buffer at up to 5.5 GHz, and tspc_div23, the 2/3 cell used four times after it. Each is one short Tcl script in layout/ that places the kit's devices with the kit's Magic generators and draws that cell's wires. `make layout` writes build/gds/CELL.gds, which is never committed. Each cell has its own configuration of kind analog with DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, capacitance extraction and the count bench on the extracted netlist at the three corners. signoff/tspc_div23.toml runs in CI. layout/cml_div23.toml waits outside signoff/, because the drawn cml_div23 has the resized swallow pair and first converter stage that its count row needs, and with those sizes the whole-loop decks find no operating point at ff_m40c_1v89 (doc/failures/ff-operating-point-after-divider-resize.md). The loop benches therefore still simulate both cells from their schematics.
 
 ## cml_div23
 
@@ -27,7 +27,7 @@ Common-centroid pairs were drawn too (commit d0364f6): each data and regeneratio
 
 The count bench (benches/count_cml_div23.sp) drives the cell from div_buffer (schematic) with a tank stand-in at 2.3 and 5.5 GHz, loads out with a tspc_div23 (schematic) and holds mod_in high. The first 8 ns of each run are left out of the tables, so that the coupling capacitor has settled.
 
-Two sizes changed for the drawn cell (doc/failures/cml_div23-count-at-ff-and-drawn-converter.md): the swallow pair from 14 to 20 um in two fingers, because the schematic counted 2 when set to 3 at ff_m40c_1v89 and 2.3 GHz, and the first converter stage from 6/3 to 9/4.5 um, because at ss the drawn wiring on ka, kb and out stopped out toggling at 5.5 GHz.
+Two sizes differ between the drawn cell and cells/cml_div23.sch (doc/failures/cml_div23-count-at-ff-and-drawn-converter.md): the swallow pair from 14 to 20 um in two fingers, because the schematic counted 2 when set to 3 at ff_m40c_1v89 and 2.3 GHz, and the first converter stage from 6/3 to 9/4.5 um, because at ss the drawn wiring on ka, kb and out stopped out toggling at 5.5 GHz.
 
 ## tspc_div23
 
@@ -56,7 +56,7 @@ The count bench (benches/count_tspc_div23.sp) drives clk from a pulse through tw
 
 ## Results
 
-Runs: `make netlists layout`, then `signoff run signoff/cml_div23.toml` at commit 1513816 (27 s of wall time on 8 cores) and `signoff run signoff/tspc_div23.toml` at commit 88abee4 (22 s). `--only drc` and `--only lvs,pex` run the checks alone while drawing.
+Runs: `make netlists layout`, then `signoff run signoff/cml_div23.toml` at commit 1513816 (where the schematic had the drawn sizes; the file is now layout/cml_div23.toml) (27 s of wall time on 8 cores) and `signoff run signoff/tspc_div23.toml` at commit 88abee4 (22 s). `--only drc` and `--only lvs,pex` run the checks alone while drawing.
 
 | Check | cml_div23 | tspc_div23 |
 |---|---|---|

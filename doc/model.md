@@ -159,7 +159,7 @@ Kvp comes from one transient a mode at the anchor code of each channel, the serv
 
 The steps start 30 ns (high) or 40 ns (low) after the oscillator starts from its operating point, once two successive windows before them agree within 0.05%. Where the bias cell gives 15 or 41 uA (the crossings of doc/crossings.md) the swing takes 10 to 50 ns to settle after the start, so the carrier still creeps at that time and the check fails. The bench then repeats the run once. The hold of the repeat comes from the creep itself: an exponential fitted to the readings before the steps gives its time constant, and the hold is lengthened until the window step would be a quarter of the tolerance (at least twice the hold, at most 300 ns). The code step's wait before the second channel is lengthened in the same ratio. The repeat must pass the same check, or the bench stops. A level that jumped within the 2 ns skip and then moved less than 0.05% over its record has no exponential left to fit. It is read as the mean of its last quarter and printed with a time constant of 0. The hold that each mode used is printed as kvp_hold_ns.
 
-The divider is driven by a sine with the tank's swing and mid level at the search top (high mode, code 0, vi = vcm, the highest frequency the band search visits), at 1.05 times that frequency, through 50 ohm and the tank's wire. Every fb period must hold exactly 32 input cycles (project row divider_range, design review F4), and the mean delay from an input edge to the fb edge it causes is div_delay_s. With the drawn cells extracted, the converter takes 185 ps at ss_125c_1v71 against 197 ps between the latch's crossings at that drive, so the chain reads the latch on its falling crossings only (the converter's output rises three inversions after tp falls), 392 ps apart, and allows a stage 0.9 of its input spacing. The extracted chain's first fb edge comes about 19 ns after the drive at ss, so the run holds 16 periods. In the refit at commit aa943cc, div_delay_s is 459, 403 and 346 ps at tt, ss and ff.
+The divider is driven by a sine with the tank's swing and mid level at the search top (high mode, code 0, vi = vcm, the highest frequency the band search visits), at 1.05 times that frequency, through 50 ohm and the tank's wire. Every fb period must hold exactly 32 input cycles (project row divider_range, design review F4), and the mean delay from an input edge to the fb edge it causes is div_delay_s. At ss_125c_1v71 the converter takes 158 ps against 196 ps between the latch's edges at that drive, so the edge chain allows a stage 0.9 of its input spacing.
 
 ### Lock window
 
