@@ -34,8 +34,9 @@ def plot(gds, png):
     # TITLE
     # The title is a text on a scratch layer of the loaded copy, so the view draws it with the
     # layers. The GDS on disk is not written.
-    if layer_properties():
-        view.load_layer_props(layer_properties(), True)
+    properties = layer_properties()
+    if properties:
+        view.load_layer_props(properties, True)
     title = f"{top.name}, {box.width():.2f} um x {box.height():.2f} um"
     title_layer = layout.layer(db.LayerInfo("title"))
     top.shapes(title_layer).insert(db.DText(title, db.DTrans(box.left, box.top + 0.6 * TITLE_SPACE * box.height())))

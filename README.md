@@ -73,19 +73,19 @@ It prints the time from the enable write to lock, the state, the band and the LO
 
 ## Results
 
-Every figure is from the schematics with junction areas and estimated wire loads, from the check run of commit 8163121 (`.ci/run` on a clean clone with an empty HOME, 42 minutes 32 seconds on 8 cores), which printed the same figures as the check run of commit 491f0c2 and adds int_pump_balance. The model rows show the worst corner and the range over the three.
+Every figure is from the schematics with junction areas and estimated wire loads, from the check run of commit e4147e0 (`.ci/run` on a clean clone with an empty HOME, 42 minutes 0 seconds on 8 cores). The redrawn schematics give the same netlists by netgen, but the device order in them changed, so the pump bench's mismatch samples are new draws (static_phase_error 35.05 ps at ff against 33.51 in the check run of commit 8163121) and a few transient figures moved by rounding (lock at tt 12.74 against 12.53 ps). The model rows show the worst corner and the range over the three.
 
 | Row | Limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner (largest DIV - REF over the last ten cycles, 4.80 GHz, from 300 ps and a 60 mV vi offset, on the controller's code and trim) | at most 100 ps | 12.53 ps (code 1) | 16.84 ps (code 0) | 9.85 ps (code 4) | lock |
-| lock_vi_return (smaller of the returns to the tail's and the calibrated lock value) | at least 50% | 82.4% | 90.9% | 80.9% | lock |
+| lock_typical, lock_every_corner (largest DIV - REF over the last ten cycles, 4.80 GHz, from 300 ps and a 60 mV vi offset, on the controller's code and trim) | at most 100 ps | 12.74 ps (code 1) | 16.82 ps (code 0) | 9.86 ps (code 4) | lock |
+| lock_vi_return (smaller of the returns to the tail's and the calibrated lock value) | at least 50% | 82.5% | 90.9% | 80.9% | lock |
 | high_cycle_count, low_cycle_count | 0 | 0, 0 | 0, 0 | 0, 0 | cycles |
-| high_correction, low_correction (loop's own, twin run's drift removed; codes 1 and 3, 0 and 0, 4 and 6) | at least 10% | 69.1%, 44.2% | 56.8%, 28.5% | 83.6%, 50.9% | cycles |
+| high_correction, low_correction (loop's own, twin run's drift removed; codes 1 and 3, 0 and 0, 4 and 6) | at least 10% | 69.8%, 44.2% | 56.8%, 28.5% | 83.6%, 50.9% | cycles |
 | power (whole analog deck, 4.80 GHz; row at tt) | at most 36 mW | 20.5 mW | | | cycles |
 | output_swing (4.80 GHz into 150 fF per side) | at least 0.8 Vppd | | | 1.16 (least) | cycles |
 | high_mode_purity, low_mode_purity | at most -30 dBc | | -74.1, -80.6 dBc (worst) | | startup |
 | core_tail_headroom | at least 20 mV | | 42.9 mV (least) | | startup |
-| high_enable_settle, low_enable_settle | at most 250 ns | 104.7, 94.2 ns (worst) | | | enable |
+| high_enable_settle, low_enable_settle | at most 250 ns | 104.7, 94.4 ns (worst) | | | enable |
 | high/low_band_bottom, high/low_band_top | at most 4.62, 2.37; at least 4.83, 2.43 GHz | 4.294, 2.218; 5.085, 2.545 | 4.167, 2.132; 4.953, 2.454 | 4.461, 2.326; 5.259, 2.673 | model |
 | high_code_overlap, low_code_overlap | at least 0 MHz | 136.8, 55.1 | 111.4, 43.2 | 162.6, 73.2 | model |
 | high_bandwidth, low_bandwidth (worst serving code, on the measured charge slopes; pending) | 2 to 6 MHz | 10.71, 10.55 | 8.68, 8.96 | 10.99, 12.08 | model |
@@ -95,16 +95,16 @@ Every figure is from the schematics with junction areas and estimated wire loads
 | high/low_cold_start, high31_cold_start | at most 20 us | 14.43 us each | 14.43 us each | 14.43 us each | model |
 | high_jitter, low_jitter (estimate, shaped by the loop on the slopes) | at most 1.5 ps | 0.691, 0.629 ps | | | model |
 | divider_range (periods off N = 32 at 1.05 times the search top) | 0 | 0 | 0 | 0 | model |
-| static_phase_error (16 mismatch samples) | at most 40 ps | 29.33 ps | 22.40 ps | 33.51 ps (worst of 48) | pump |
+| static_phase_error (16 mismatch samples) | at most 40 ps | 31.41 ps | 23.65 ps | 35.05 ps (worst of 48) | pump |
 | high_ref_spur, low_ref_spur (code 0 in both modes, trims 2'b01 and 2'b10) | at most -40 dBc | | -68.0, -99.7 dBc | | spur |
-| high_settling, low_settling (300 ps step) | at most 100 ps | 15.42, 8.76 | 12.37, 5.27 | 17.47, 15.68 | settle |
+| high_settling, low_settling (300 ps step) | at most 100 ps | 15.42, 8.76 | 12.37, 5.27 | 17.47, 15.66 | settle |
 | high/low_model_agreement (300 ps step) | at most 20% | 6.42, 6.83 | 7.18, 7.82 | 5.10, 5.92 | settle |
 | high/low_small_step_agreement (20 ps step; pending) | at most 20% | 25.83, 29.47 | 27.37, 24.23 | 21.08, 23.26 | settle |
 | pumps_off_vp, pumps_off_vi | at most 10 mV, 2 mV | | | 4.82, 0.52 mV (worst) | cp_pulse |
 | int_pump_balance | -10 to 10 ps | -0.61 | 1.04 | -1.17 | cp_pulse |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0 of 23 failed, 0 unknown | | | logic |
 
-The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) fails int_pump_balance on the cp_pulse bench: cp_int nets 369.4, 319.4 and 412.5 ps of charge a cycle under equal pulses at tt, ss and ff (fault runs of the check run of commit 8163121). On the model bench the same fault leaves the loop with no lock point, so the cold starts end in CAL_FAIL and the jitter row reads the free-running oscillator's figure (doc/model.md); the fault check does not rerun that bench.
+The swapped-varactor fault fails tank_mode_ratio in the same run: in the low-mode state no mode is left within 25% of 2.4 GHz (the modes move to 3.14 and 5.36 GHz at tt), so the ratio and the wanted gain read 0 at every corner. The controller fault (tests/faults/watchdog_lock_clear.patch, lock cleared by the watchdog only through the clk_ctl domain) fails logic_bench with 2 missed expectations in the reference_stop case. The model fault (tests/faults/cp_int_sink_one_unit.patch, cp_int's sink mirror with one unit instead of twelve) fails int_pump_balance on the cp_pulse bench: cp_int nets 369.4, 319.4 and 412.5 ps of charge a cycle under equal pulses at tt, ss and ff (fault runs of the check run of commit 8163121; the same three figures in the check run of e4147e0). On the model bench the same fault leaves the loop with no lock point, so the cold starts end in CAL_FAIL and the jitter row reads the free-running oscillator's figure (doc/model.md); the fault check does not rerun that bench.
 
 The settle bench's development runs are in doc/model.md, section "Results". doc/lock_transient.png is the lock bench's tt run in the check run of commit 491f0c2 (scripts/plot_lock.py): the error peaks near 370 ps, enters 100 ps about 0.2 us after CLOSE and ends at 12.5 ps, while vi climbs from 0.716 V towards its lock value. The bench CPU times are in [doc/benches.md](doc/benches.md).
 

@@ -79,6 +79,8 @@ The check run of commit 491f0c2, with nothing else on the machine, took 47 minut
 
 Commit 8163121 adds that row (int_pump_balance, -10 to 10 ps) and aims the fault at it. Its check run (`.ci/run` on a clean clone, with helpers editing schematics and drawing layouts on the machine at the same time) took 42 minutes 32 seconds and 257 CPU-minutes: the rows 2120 s and the three faults 270 s. The clean cp_pulse runs printed -0.61, 1.04 and -1.17 ps at tt, ss and ff, and the fault runs 369.4, 319.4 and 412.5 ps. Every other figure is the same as in the check run of 491f0c2.
 
+The check run of commit e4147e0, with the redrawn schematics and the tspc_div23 configuration, took 42 minutes 0 seconds on 8 cores with nothing else on the machine: the models configuration's rows 2100 s and its faults 244 s, tspc_div23's whole run under a minute. Two earlier check runs of that day were stopped: the one of d2bb9c6 (divider cells extracted in the loop, resized cml_div23) had a lock run at ff_m40c_1v89 hanging in ngspice's transient operating point after 31 CPU-minutes, and the one of 9a37c37 (stepping options in every simulation) stopped its lock and cycles runs at tt with no operating point with the core biased (doc/failures/ff-operating-point-after-divider-resize.md).
+
 ## Outside signoff/
 
 The pump bench runs 16 samples at each corner, each as its own run under the cap. Its means are the user time of `signoff sim ... --samples 16 -j 1` over 16, and its largest figures are the ngspice elapsed time of the slowest sample (run_s), with one to three other simulations on the machine. Its cap of 1 minute is about twice the slowest sample (27.1 s). With it the caps allow at most 49 minutes for the rows and 2 for the faults (ci_budget.py, bound 51 minutes).
