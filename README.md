@@ -2,7 +2,7 @@
 
 spectrumpair is a dual-band LO synthesizer IP for SKY130 at 1.8 V. One integer-N charge-pump PLL with a proportional and an integral path locks a single LC oscillator whose tank has two resonant modes. From a 150 MHz reference it makes 2.40 GHz (N = 16) in the low mode and 4.65 or 4.80 GHz (N = 31, 32) in the high mode, as a differential CML clock into the mixer load.
 
-Status: the whole loop is built on transistors and locks at every corner. Every leaf schematic is drawn as a circuit diagram, and the two fastest divider cells (cml_div23, tspc_div23) are drawn in Magic and pass DRC, LVS and their count rows on their own. tspc_div23's configuration runs in CI. cml_div23's waits outside signoff/, because the sizes that its count row needs leave the whole loop without an operating point at ff, so the loop benches still simulate both cells from their schematics. The lock and cycles benches choose the band code by the controller's own search on their readings and run cp_prop at the controller's trim of each mode, then start the loop with a phase error and a vi offset. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. Three attempts to bring that mismatch down are recorded in the failure note; most of it comes from cp_int's sources, sinks and switches. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench runs in signoff/ at ss_125c_1v71 on the fitted model of that corner (model/params_ss.txt). A mode write with the core running leaves the new mode weak at tt and ss and does not start it at ff (doc/vco.md), so the controller keeps the core off across every mode write. The loop rows on the slopes, charge_slope_ratio, the small-step agreement rows, the divider and lock window at the crossings, the band code's reach over temperature and supply (make drift), the flow and the datasheet stand in `signoff/pending` with their reasons.
+Status: the whole loop is built on transistors and locks at every corner. Every leaf schematic is drawn as a circuit diagram, and the two fastest divider cells (cml_div23, tspc_div23) are drawn in Magic. tspc_div23 passes DRC, LVS and its count row on its own, and its configuration runs in CI. cml_div23's layout matches the resized schematic of commit 1513816, not cells/cml_div23.sch, and its LVS against the present schematic fails; its configuration waits outside signoff/ for the reasons in its pending row (layout_cml_div23), so the loop benches still simulate both cells from their schematics. The lock and cycles benches choose the band code by the controller's own search on their readings and run cp_prop at the controller's trim of each mode, then start the loop with a phase error and a vi offset. The oscillator can be enabled from rest and settles within about 105 ns, its tails stay saturated at the slow corner and the cold crossing, and ten transistor cycles started in lock show the right count and a correction of the right sign in both modes at every corner. The controller RTL runs in signoff/ through its self-checking logic bench and the Icarus reset test. The model bench measures every leaf cell at each corner, fits the real-number model there and judges the band, overlap, bandwidth, margin, cold start and (at tt) jitter rows on it. The model bench also measures, at each trim that the controller sets, how much charge the PFD and pumps deliver per picosecond near lock. That slope is 3.2 to 3.6 times the DC pump current, because both PFD pulses are runts near lock (doc/failures/frontend-small-signal-gain.md), so the loop that the chip runs in lock is near 11 MHz with about 40 degrees, and the bandwidth and margin rows, now judged on the slopes, miss. A reset delay in the PFD brings the slope to 1.1 to 1.2, but it is not in the schematic, because the pump mismatch that the excess gain had hidden then takes the static phase error past 40 ps. Three attempts to bring that mismatch down are recorded in the failure note; most of it comes from cp_int's sources, sinks and switches. The pump bench judges the static phase error over 16 mismatch samples at each corner. The settle bench runs in signoff/ at the controller's trims, with a 20 ps and a 300 ps phase step in each mode. Its model agreement on the 20 ps step misses 20% at every corner. The spur bench runs in signoff/ at ss_125c_1v71 on the fitted model of that corner (model/params_ss.txt). A mode write with the core running leaves the new mode weak at tt and ss and does not start it at ff (doc/vco.md), so the controller keeps the core off across every mode write. The loop rows on the slopes, charge_slope_ratio, the small-step agreement rows, the divider and lock window at the crossings, the band code's reach over temperature and supply (make drift), the flow and the datasheet stand in `signoff/pending` with their reasons.
 
 ```
 ref_in -> ref_buffer -> pfd -+-> cp_prop -> vp (R || C2) ---+
